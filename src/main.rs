@@ -1,14 +1,1 @@
-pub mod arcs;
-pub mod cache;
-pub mod deck;
-pub mod fit;
-pub mod kit;
-pub mod liberty;
-pub mod logic;
-pub mod measure;
-pub mod ngspice;
-pub mod pool;
-pub mod report;
-pub mod worker;
-
 fn main() {}

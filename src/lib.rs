@@ -1,0 +1,15 @@
+//! vicorner: corner-scaled Liberty, SDF and Verilog specify models of IHP sg13g2 standard cells
+//! from few ngspice runs.
+
+pub mod arcs;
+pub mod cache;
+pub mod deck;
+pub mod fit;
+pub mod kit;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod ngspice;
+pub mod pool;
+pub mod report;
+pub mod worker;
