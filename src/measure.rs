@@ -118,13 +118,15 @@ impl std::fmt::Display for EdgeError {
 
 /// Share of the supply within which the output must start and end at its rails.
 pub const START_TOLERANCE: f64 = 0.10;
-pub const SETTLE_TOLERANCE: f64 = 0.01;
+/// 0.2 %: an output left 1 % short of its rail moved the next edge's delay by 0.26 %
+/// (nand3b_1 B, 0.3 pF, tt 1.2 V 25 C, ngspice at a 0.1 ps step).
+pub const SETTLE_TOLERANCE: f64 = 0.002;
 
 /// Measures one switching event inside [from, to]: the input makes `in_edge`, the output
 /// `out_edge`. Delay: input at input_threshold_pct to output at output_threshold_pct (it may
 /// be negative, DR-L1). Transition: between the slew thresholds of the output edge, times
 /// slew_derate_from_library. The output must start within 10 % of the supply from its
-/// starting rail at `from`, and end within 1 % of the other rail at `to`.
+/// starting rail at `from`, and end within 0.2 % of the other rail at `to`.
 pub fn measure_edge(
     t: &[f64],
     vin: &[f64],
@@ -180,6 +182,9 @@ pub fn measure_edge(
 /// with the ends interpolated.
 pub fn charge(t: &[f64], i: &[f64], from: f64, to: f64) -> Result<f64> {
     check_vectors("current", t, i)?;
+    // The simulator's last time point may differ from the requested stop in the last bits.
+    let span = t[t.len() - 1] - t[0];
+    let to = if to > t[t.len() - 1] && to - t[t.len() - 1] < 1e-9 * span { t[t.len() - 1] } else { to };
     if !(from < to) || from < t[0] || to > t[t.len() - 1] {
         bail!("charge window {from:e}..{to:e} s outside the simulated {:e}..{:e} s", t[0], t[t.len() - 1]);
     }
@@ -277,12 +282,12 @@ mod tests {
     fn not_settled_is_told_apart() {
         let t: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-12).collect();
         let vin: Vec<f64> = t.iter().map(|&x| (x / 10e-12).clamp(0.0, 1.0) * 1.2).collect();
-        // reaches 98.5 % of 1.2 V by the end: short of the 1 % settle tolerance
-        let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.985) * 1.2).collect();
+        // reaches 99.7 % of 1.2 V by the end: short of the 0.2 % settle tolerance
+        let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.997) * 1.2).collect();
         let r = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12);
         assert!(matches!(r, Err(EdgeError::NotSettled(_))), "{r:?}");
-        // 99.1 % is settled
-        let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.991) * 1.2).collect();
+        // 99.9 % is settled
+        let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.999) * 1.2).collect();
         assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12).is_ok());
     }
 

@@ -110,6 +110,12 @@ unsafe extern "C" fn cb_bg_running(_running: bool, _id: c_int, _user: *mut c_voi
     0
 }
 
+/// dlopen with RTLD_NOW | RTLD_GLOBAL.
+unsafe fn open_global(name: &str) -> std::result::Result<Library, libloading::Error> {
+    use libloading::os::unix::{Library as UnixLibrary, RTLD_GLOBAL, RTLD_NOW};
+    unsafe { UnixLibrary::open(Some(name), RTLD_NOW | RTLD_GLOBAL) }.map(Library::from)
+}
+
 /// A loaded libngspice. Only one may exist in a process.
 pub struct NgSpice {
     _lib: Library,
@@ -127,13 +133,17 @@ impl NgSpice {
     /// reads `.spiceinit` from the current folder during initialisation, so the caller changes
     /// into its run folder first.
     pub fn load(path: Option<&str>) -> Result<NgSpice> {
+        // The kit's OSDI models (loaded by ngspice with dlopen) need libm's symbols in the
+        // global namespace; so does ngspice itself for the code models it loads.
+        let libm = unsafe { open_global("libm.so.6") }.context("cannot load libm.so.6 for the OSDI models")?;
+        std::mem::forget(libm);
         let lib = match path {
-            Some(p) => unsafe { Library::new(p) }.with_context(|| format!("cannot load libngspice from {p}"))?,
+            Some(p) => unsafe { open_global(p) }.with_context(|| format!("cannot load libngspice from {p}"))?,
             None => {
                 let mut last = None;
                 let mut found = None;
                 for name in LIBRARY_NAMES {
-                    match unsafe { Library::new(name) } {
+                    match unsafe { open_global(name) } {
                         Ok(l) => {
                             found = Some(l);
                             break;

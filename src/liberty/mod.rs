@@ -6,7 +6,7 @@ pub mod read;
 pub mod write;
 
 /// Thresholds in percent of the supply, as the Liberty header names them.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Thresholds {
     pub input_threshold_pct_rise: f64,
     pub input_threshold_pct_fall: f64,
