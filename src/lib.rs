@@ -4,6 +4,7 @@
 pub mod arcs;
 pub mod cache;
 pub mod deck;
+pub mod flow;
 pub mod fit;
 pub mod kit;
 pub mod liberty;
@@ -12,4 +13,5 @@ pub mod measure;
 pub mod ngspice;
 pub mod pool;
 pub mod report;
+pub mod spec;
 pub mod worker;

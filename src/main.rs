@@ -10,6 +10,14 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
+    /// The default job: every cell of spec/scope.toml at every specification corner of each
+    /// process with anchors: simulate, fit, write Liberty under build/lib/, held-out gate,
+    /// reports under reports/.
+    Run {
+        /// Worker processes (default: the cores).
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -22,6 +30,9 @@ fn main() {
     let cli = Cli::parse();
     let r = match cli.cmd {
         Cmd::Worker { dir } => vicorner::worker::serve(&dir),
+        Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
+            vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
+        }),
     };
     if let Err(e) = r {
         eprintln!("vicorner: {e:#}");

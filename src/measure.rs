@@ -207,6 +207,22 @@ pub fn charge(t: &[f64], i: &[f64], from: f64, to: f64) -> Result<f64> {
     Ok(q)
 }
 
+/// The kit's thresholds (50 % delay, 20-80 % slew, derate 1), for tests.
+#[cfg(test)]
+pub fn tests_thresholds() -> Thresholds {
+    Thresholds {
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

@@ -1,1 +1,178 @@
-//! pool
+//! Job dispatch over worker processes (`vicorner worker`), each with its own run folder
+//! build/runs/wN and its own libngspice.
+//!
+//! Jobs come in a fixed order and are cut into chunks of consecutive jobs that share a deck,
+//! so a worker loads a bench once for many points. Each worker takes the next chunk when it is
+//! free; results are put back in job order, so the outcome does not depend on which worker ran
+//! what. A worker that dies fails the job it held (reported), is started again, and goes on.
+//! Progress goes to stderr as done/total with the job's label, at every 5 % of the jobs.
+
+use crate::worker::{Hello, Job, JobResult};
+use anyhow::{Context, Result, bail};
+use std::collections::VecDeque;
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::Mutex;
+
+/// Most jobs in a chunk.
+pub const CHUNK: usize = 25;
+
+struct Proc {
+    child: Child,
+    stdin: ChildStdin,
+    stdout: BufReader<ChildStdout>,
+    version: String,
+}
+
+fn spawn(exe: &Path, dir: &Path) -> Result<Proc> {
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+    let err = std::fs::OpenOptions::new()
+        .create(true)
+        .append(true)
+        .open(dir.join("worker.err"))
+        .with_context(|| format!("cannot open {}/worker.err", dir.display()))?;
+    let mut child = Command::new(exe)
+        .arg("worker")
+        .arg("--dir")
+        .arg(dir)
+        .stdin(Stdio::piped())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::from(err))
+        .spawn()
+        .with_context(|| format!("cannot start worker {}", exe.display()))?;
+    let stdin = child.stdin.take().context("worker stdin")?;
+    let mut stdout = BufReader::new(child.stdout.take().context("worker stdout")?);
+    let mut line = String::new();
+    stdout.read_line(&mut line)?;
+    let hello: Hello = serde_json::from_str(line.trim()).with_context(|| {
+        let tail = std::fs::read_to_string(dir.join("worker.err")).unwrap_or_default();
+        format!("worker in {} did not start: {}", dir.display(), tail.lines().last().unwrap_or("no message"))
+    })?;
+    Ok(Proc { child, stdin, stdout, version: hello.ngspice_version })
+}
+
+/// A set of running workers.
+pub struct Pool {
+    exe: PathBuf,
+    runs: PathBuf,
+    procs: Vec<Mutex<Option<Proc>>>,
+    /// ngspice version all workers reported.
+    pub ngspice_version: String,
+}
+
+impl Pool {
+    /// Starts `n` workers under `runs` (w0, w1, ...). All must report the same ngspice.
+    pub fn start(n: usize, runs: &Path) -> Result<Pool> {
+        if n == 0 {
+            bail!("--jobs must be at least 1");
+        }
+        let exe = std::env::current_exe().context("cannot find vicorner's own executable")?;
+        let mut procs = Vec::new();
+        let mut version = None;
+        for k in 0..n {
+            let p = spawn(&exe, &runs.join(format!("w{k}")))?;
+            match &version {
+                None => version = Some(p.version.clone()),
+                Some(v) if *v != p.version => bail!("workers report different ngspice versions: {v} and {}", p.version),
+                _ => {}
+            }
+            procs.push(Mutex::new(Some(p)));
+        }
+        Ok(Pool { exe, runs: runs.to_path_buf(), procs, ngspice_version: version.unwrap_or_default() })
+    }
+
+    /// Runs `jobs`; the results come back in the jobs' order, one each.
+    pub fn run(&self, jobs: &[Job], what: &str) -> Vec<JobResult> {
+        let total = jobs.len();
+        if total == 0 {
+            return Vec::new();
+        }
+        let mut chunks: VecDeque<(usize, usize)> = VecDeque::new();
+        let mut s = 0;
+        while s < total {
+            let mut e = s + 1;
+            while e < total && e - s < CHUNK && jobs[e].deck == jobs[s].deck {
+                e += 1;
+            }
+            chunks.push_back((s, e));
+            s = e;
+        }
+        let queue = Mutex::new(chunks);
+        let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; total]);
+        let done = Mutex::new(0usize);
+        let step = (total / 20).max(1);
+        std::thread::scope(|sc| {
+            for (k, slot) in self.procs.iter().enumerate() {
+                let (queue, results, done) = (&queue, &results, &done);
+                sc.spawn(move || {
+                    loop {
+                        let Some((s, e)) = queue.lock().unwrap().pop_front() else { break };
+                        for i in s..e {
+                            let r = self.run_one(k, slot, &jobs[i]);
+                            results.lock().unwrap()[i] = Some(r);
+                            let mut d = done.lock().unwrap();
+                            *d += 1;
+                            if *d % step == 0 || *d == total {
+                                eprintln!("{what}: {}/{} jobs ({})", *d, total, jobs[i].label);
+                            }
+                        }
+                    }
+                });
+            }
+        });
+        results.into_inner().unwrap().into_iter().map(|r| r.expect("every job has a result")).collect()
+    }
+
+    fn run_one(&self, k: usize, slot: &Mutex<Option<Proc>>, job: &Job) -> JobResult {
+        let mut guard = slot.lock().unwrap();
+        let dir = self.runs.join(format!("w{k}"));
+        if guard.is_none() {
+            match spawn(&self.exe, &dir) {
+                Ok(p) => *guard = Some(p),
+                Err(e) => return failed(job, format!("worker w{k} could not be started again: {e:#}")),
+            }
+        }
+        let p = guard.as_mut().unwrap();
+        let line = match serde_json::to_string(job) {
+            Ok(l) => l,
+            Err(e) => return failed(job, format!("job does not serialise: {e}")),
+        };
+        let mut answer = String::new();
+        let io = writeln!(p.stdin, "{line}").and_then(|_| p.stdin.flush()).and_then(|_| p.stdout.read_line(&mut answer));
+        let r = match io {
+            Ok(n) if n > 0 => serde_json::from_str::<JobResult>(answer.trim()).map_err(|e| format!("garbled answer from worker w{k}: {e}")),
+            Ok(_) => Err(format!("worker w{k} died")),
+            Err(e) => Err(format!("worker w{k} died: {e}")),
+        };
+        match r {
+            Ok(r) if r.key == job.key => r,
+            Ok(r) => failed(job, format!("worker w{k} answered for key {} instead", r.key)),
+            Err(msg) => {
+                // Reported, and replaced before the next job.
+                if let Some(mut p) = guard.take() {
+                    let _ = p.child.kill();
+                    let _ = p.child.wait();
+                }
+                let tail = std::fs::read_to_string(dir.join("worker.err")).unwrap_or_default();
+                eprintln!("{msg} on {}; last words: {}", job.label, tail.lines().last().unwrap_or("none"));
+                failed(job, msg)
+            }
+        }
+    }
+}
+
+fn failed(job: &Job, msg: String) -> JobResult {
+    JobResult { key: job.key.clone(), values: None, error: Some(format!("{}: {msg}", job.label)), kept: None }
+}
+
+impl Drop for Pool {
+    fn drop(&mut self) {
+        for slot in &self.procs {
+            if let Some(mut p) = slot.lock().unwrap_or_else(|e| e.into_inner()).take() {
+                drop(p.stdin);
+                let _ = p.child.wait();
+            }
+        }
+    }
+}

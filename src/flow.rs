@@ -1,0 +1,665 @@
+//! `vicorner run`: plan -> simulate -> fit -> write -> validate -> report, for every cell of
+//! spec/scope.toml and every specification corner of each process that spec/anchors.toml
+//! gives anchors for.
+
+use crate::arcs::{self, SideState};
+use crate::cache::{self, Cache, Lookup};
+use crate::deck::{self, ArcDeckSpec};
+use crate::fit::{self, Fitted, Point, Scale};
+use crate::kit::{self, Kit};
+use crate::liberty::{self, ArcModel, CellModel, CornerInfo, Direction, KitCell, LibraryModel, PinModel, Table, TimingSense};
+use crate::measure::{self, Edge};
+use crate::pool::Pool;
+use crate::report;
+use crate::spec::{self, ProcessAnchors, SpecCorner};
+use crate::worker::{self, ArcBench, ArcValues, Job, SimPoint};
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// Version of the bench driving and window rule (worker::Window, sweep_commands); part of
+/// every cache key.
+pub const BENCH_VERSION: u32 = 1;
+/// Simulator options every run sets, part of every cache key.
+pub const OPTIONS: &str = "num_threads=1";
+/// The shipped corner whose Liberty header, pins, functions, areas and grids are read.
+pub const KIT_HEADER_CORNER: &str = "typ_1p20V_25C";
+
+pub struct RunOptions {
+    pub jobs: usize,
+    pub root: PathBuf,
+}
+
+/// One arc under one side state of one cell.
+#[derive(Debug, Clone)]
+pub struct ArcPlan {
+    pub output: String,
+    pub related_pin: String,
+    pub state: SideState,
+    pub sense: TimingSense,
+    /// Whether the pin has one state only (plain arc, no `when`).
+    pub plain: bool,
+}
+
+impl ArcPlan {
+    pub fn label(&self) -> String {
+        if self.plain {
+            format!("{}->{}", self.related_pin, self.output)
+        } else {
+            format!("{}->{} when {}", self.related_pin, self.output, self.state.when())
+        }
+    }
+    fn out_edge_on_rise(&self) -> Result<Edge> {
+        match self.sense {
+            TimingSense::PositiveUnate => Ok(Edge::Rise),
+            TimingSense::NegativeUnate => Ok(Edge::Fall),
+            TimingSense::NonUnate => bail!("arc {} is non_unate under one state", self.label()),
+        }
+    }
+}
+
+pub struct CellPlan {
+    pub kit: KitCell,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub arcs: Vec<ArcPlan>,
+    /// index_1 (ns) and index_2 (pF) of the cell's kit grid, and the template name.
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub template: String,
+    /// For each input pin, the arc (index into `arcs`) and grid point whose charge gives its
+    /// capacitance: the pin's first arc, at the middle index_1 and the smallest load.
+    pub cap_source: Vec<(String, usize)>,
+}
+
+impl CellPlan {
+    pub fn cap_point(&self) -> (usize, usize) {
+        (self.index_1.len() / 2, 0)
+    }
+}
+
+/// Reads a cell from the kit and derives its arcs and grid.
+pub fn plan_cell(kitcell: &KitCell, netlist: &str) -> Result<CellPlan> {
+    let name = &kitcell.name;
+    let ports = kit::subckt_ports(netlist, name)?;
+    let inputs: Vec<String> = kitcell.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
+    let mut arcs_out = Vec::new();
+    let mut grid: Option<(Vec<f64>, Vec<f64>, String)> = None;
+    for out in kitcell.pins.iter().filter(|p| p.direction == Direction::Output) {
+        let f = out.function.as_deref().with_context(|| format!("{name}: output {} has no function", out.name))?;
+        let expr = crate::logic::parse_liberty(f).with_context(|| format!("{name}: function of {}", out.name))?;
+        for pa in arcs::pin_arcs(&out.name, &expr, &inputs).with_context(|| format!("{name}"))? {
+            let plain = pa.is_plain();
+            for (st, sense) in &pa.states {
+                arcs_out.push(ArcPlan {
+                    output: out.name.clone(),
+                    related_pin: pa.related_pin.clone(),
+                    state: st.clone(),
+                    sense: *sense,
+                    plain,
+                });
+            }
+        }
+        for t in &out.timings {
+            if let Some(tab) = &t.cell_rise {
+                let g = (tab.index_1.clone(), tab.index_2.clone(), t.template.clone());
+                match &grid {
+                    None => grid = Some(g),
+                    Some(h) if *h != g => bail!("{name}: the kit's timing tables do not share one grid"),
+                    _ => {}
+                }
+            }
+        }
+    }
+    let (index_1, index_2, template) = grid.with_context(|| format!("{name}: the kit gives no cell_rise table to take a grid from"))?;
+    let mut cap_source = Vec::new();
+    for i in &inputs {
+        let k = arcs_out.iter().position(|a| &a.related_pin == i).with_context(|| format!("{name}: input {i} controls no output"))?;
+        cap_source.push((i.clone(), k));
+    }
+    Ok(CellPlan { kit: kitcell.clone(), ports, inputs, arcs: arcs_out, index_1, index_2, template, cap_source })
+}
+
+/// Everything simulated for one process: values[cell][arc][corner] = grid of ArcValues.
+type Grid = Vec<Vec<ArcValues>>;
+
+struct Planned {
+    jobs: Vec<Job>,
+    /// (cell index, arc index, corner name, i, j) of each job
+    place: Vec<(usize, usize, String, usize, usize)>,
+}
+
+fn tstamp(t: Instant) -> String {
+    format!("{:.1} s", t.elapsed().as_secs_f64())
+}
+
+pub fn run(opts: &RunOptions) -> Result<()> {
+    let t_all = Instant::now();
+    let root = &opts.root;
+    let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
+    let processes = spec::read_anchors(&root.join("spec/anchors.toml"), &limits)?;
+    let scope = spec::read_scope(&root.join("spec/scope.toml"), &limits)?;
+    let kit = Kit::locate()?;
+    let names: Vec<&str> = scope.iter().map(String::as_str).collect();
+    let kitlib = liberty::read::read_library(&kit.liberty(KIT_HEADER_CORNER), &names)?;
+    let netlist_text = std::fs::read_to_string(kit.netlist()).with_context(|| format!("cannot read {}", kit.netlist().display()))?;
+    let template = deck::load_template(&root.join("decks/arc.sp"))?;
+    let cells: Vec<CellPlan> = kitlib.cells.iter().map(|c| plan_cell(c, &netlist_text)).collect::<Result<_>>()?;
+    let th = kitlib.header.thresholds.clone();
+    let files = kit.simulation_inputs()?;
+    let digest = kit::files_digest(&files)?;
+    eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
+
+    // Corners each process simulates: its anchors, then its held-out specification corners.
+    let mut sim_corners: Vec<(usize, Vec<SpecCorner>)> = Vec::new();
+    for (pi, p) in processes.iter().enumerate() {
+        let mut cs = p.anchors.clone();
+        cs.extend(limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
+        sim_corners.push((pi, cs));
+    }
+    for p in &processes {
+        for c in limits.corners.iter().filter(|c| c.process == p.process) {
+            if p.anchors.iter().any(|a| (a.vdd - c.vdd).abs() < 1e-9 && (a.temp - c.temp).abs() < 1e-9) {
+                eprintln!("note: written corner {} coincides with an anchor", c.name);
+            }
+        }
+    }
+
+    let runs = root.join("build/runs");
+    let cache = Cache::open(&root.join("build/cache"))?;
+    let t_sim = Instant::now();
+    let pool = Pool::start(opts.jobs, &runs)?;
+    let version = pool.ngspice_version.clone();
+
+    // values[(process, cell, arc, corner)] = grid
+    let mut values: BTreeMap<(String, usize, usize, String), Grid> = BTreeMap::new();
+    let mut failures: Vec<(String, String)> = Vec::new(); // (cell, message)
+    let mut garbled: Vec<String> = Vec::new();
+    let mut n_sim = 0usize;
+    let mut n_cached = 0usize;
+    let mut per_process_points: BTreeMap<String, (usize, usize)> = BTreeMap::new(); // anchors, held-out points
+    for (pi, corners) in &sim_corners {
+        let p = &processes[*pi];
+        let mut planned = Planned { jobs: Vec::new(), place: Vec::new() };
+        for (ci, cp) in cells.iter().enumerate() {
+            for (ai, a) in cp.arcs.iter().enumerate() {
+                let side: Vec<(String, bool)> = a.state.values.clone();
+                let spec = ArcDeckSpec {
+                    cell: &cp.kit.name,
+                    ports: &cp.ports,
+                    related_pin: &a.related_pin,
+                    output_pin: &a.output,
+                    side: &side,
+                    out_edge_on_rise: a.out_edge_on_rise()?,
+                    section: &spec::section(&p.process),
+                    netlist: &kit.netlist(),
+                };
+                let (deck_text, bench) = deck::arc_deck(&template, &spec)?;
+                for c in corners {
+                    for (i, &s) in cp.index_1.iter().enumerate() {
+                        for (j, &l) in cp.index_2.iter().enumerate() {
+                            let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: s, load_pf: l };
+                            let cmds = worker::sweep_commands(&bench, &point, &worker::Window::of(&point, &th, 0));
+                            let key = cache::key(&cache::KeyParts {
+                                deck: &deck_text,
+                                commands: &cmds,
+                                options: OPTIONS,
+                                files_digest: &digest,
+                                ngspice_version: &version,
+                                thresholds: &th,
+                                measure_version: measure::MEASURE_VERSION,
+                                bench_version: BENCH_VERSION,
+                            });
+                            planned.jobs.push(Job {
+                                key,
+                                label: format!("{} {} {} {}", cp.kit.name, a.label(), p.process, c.name),
+                                deck: deck_text.clone(),
+                                bench: bench_clone(&bench),
+                                point,
+                                thresholds: th.clone(),
+                            });
+                            planned.place.push((ci, ai, c.name.clone(), i, j));
+                        }
+                    }
+                }
+            }
+        }
+        let e = per_process_points.entry(p.process.clone()).or_default();
+        for (k, _) in planned.jobs.iter().enumerate() {
+            let corner = &planned.place[k].2;
+            if corner.starts_with("anchor_") {
+                e.0 += 1
+            } else {
+                e.1 += 1
+            }
+        }
+        // cache look-ups; misses go to the pool
+        let mut got: Vec<Option<ArcValues>> = vec![None; planned.jobs.len()];
+        let mut todo_idx = Vec::new();
+        for (k, j) in planned.jobs.iter().enumerate() {
+            match cache.get(&j.key) {
+                Lookup::Hit(v) => {
+                    got[k] = Some(v);
+                    n_cached += 1;
+                }
+                Lookup::Miss => todo_idx.push(k),
+                Lookup::Garbled(why) => {
+                    garbled.push(why);
+                    todo_idx.push(k);
+                }
+            }
+        }
+        let todo: Vec<Job> = todo_idx.iter().map(|&k| planned.jobs[k].clone()).collect();
+        eprintln!(
+            "simulate {}: {} points, {} from the cache, {} to run on {} workers",
+            p.process,
+            planned.jobs.len(),
+            planned.jobs.len() - todo.len(),
+            todo.len(),
+            opts.jobs
+        );
+        let results = pool.run(&todo, &format!("simulate {}", p.process));
+        n_sim += todo.len();
+        for (r, &k) in results.iter().zip(&todo_idx) {
+            match (&r.values, &r.error) {
+                (Some(v), _) => {
+                    cache.put(&r.key, v)?;
+                    got[k] = Some(*v);
+                }
+                (None, e) => {
+                    let ci = planned.place[k].0;
+                    let msg = format!("{}{}", e.clone().unwrap_or_default(), r.kept.as_ref().map(|d| format!(" (kept in {d})")).unwrap_or_default());
+                    failures.push((cells[ci].kit.name.clone(), msg));
+                }
+            }
+        }
+        for (k, v) in got.into_iter().enumerate() {
+            let (ci, ai, corner, i, j) = planned.place[k].clone();
+            let g = values.entry((p.process.clone(), ci, ai, corner)).or_insert_with(|| {
+                vec![vec![ArcValues { cell_rise: f64::NAN, rise_transition: f64::NAN, cell_fall: f64::NAN, fall_transition: f64::NAN, rise_capacitance: f64::NAN, fall_capacitance: f64::NAN }; cells[ci].index_2.len()]; cells[ci].index_1.len()]
+            });
+            if let Some(v) = v {
+                g[i][j] = v;
+            }
+        }
+    }
+    drop(pool);
+    eprintln!("simulate: {n_sim} run, {n_cached} from the cache ({})", tstamp(t_sim));
+    for g in &garbled {
+        eprintln!("cache: garbled entry, counted as a miss: {g}");
+    }
+    let failed_cells: std::collections::BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
+
+    // Fit and write.
+    let t_fit = Instant::now();
+    let lib_dir = root.join("build/lib");
+    std::fs::create_dir_all(&lib_dir)?;
+    let mut heldout_rows: Vec<report::HeldOutEntry> = Vec::new();
+    let mut written: Vec<String> = Vec::new();
+    let mut excluded: Vec<(String, String)> = Vec::new();
+    for p in &processes {
+        let targets: Vec<&SpecCorner> = limits.corners.iter().filter(|c| c.process == p.process).collect();
+        let mut fitted_cells: Vec<Option<FittedCell>> = Vec::new();
+        for (ci, cp) in cells.iter().enumerate() {
+            if failed_cells.contains(&cp.kit.name) {
+                fitted_cells.push(None);
+                continue;
+            }
+            match fit_cell(p, ci, cp, &values) {
+                Ok(f) => fitted_cells.push(Some(f)),
+                Err(e) => {
+                    excluded.push((cp.kit.name.clone(), format!("{e:#}")));
+                    fitted_cells.push(None);
+                }
+            }
+        }
+        for target in &targets {
+            let fl = fit::flags(&p.points(), target.point());
+            if !fl.outside_anchors.is_empty() {
+                bail!("corner {} lies outside the anchors of {}: {}", target.name, p.process, fl.outside_anchors.join("; "));
+            }
+            if fl.extrapolated {
+                eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", target.name, target.temp);
+            }
+            let mut cms = Vec::new();
+            for (ci, cp) in cells.iter().enumerate() {
+                let Some(fc) = &fitted_cells[ci] else { continue };
+                match predict_cell(cp, fc, target.point()) {
+                    Ok(cm) => cms.push(cm),
+                    Err(e) => excluded.push((cp.kit.name.clone(), format!("{}: {e:#}", target.name))),
+                }
+            }
+            let anchors_text =
+                p.anchors.iter().map(|a| format!("{} V {} C", a.vdd, a.temp)).collect::<Vec<_>>().join(", ");
+            let comment = format!(
+                "vicorner {}: predicted for {} ({}, {} V, {} C) from ngspice runs at the {} anchors {}; forms: delays {} (linear), transitions and capacitances {} (log); flags: {}",
+                env!("CARGO_PKG_VERSION"),
+                target.name,
+                p.process,
+                target.vdd,
+                target.temp,
+                p.process,
+                anchors_text,
+                p.delay_form.name(),
+                p.transition_form.name(),
+                if fl.extrapolated { "extrapolated" } else { "none" }
+            );
+            let lib = LibraryModel {
+                name: format!("vicorner_sg13g2_{}", target.name),
+                comment,
+                header: kitlib.header.clone(),
+                corner: CornerInfo { name: target.name.clone(), nom_process: 1.0, voltage: target.vdd, temperature: target.temp },
+                cells: cms,
+            };
+            let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
+            liberty::write::write_library_file(&lib, &path)?;
+            written.push(target.name.clone());
+            // held-out gate: predicted against direct ngspice at every grid point
+            if target.is_held_out() {
+                for (ci, cp) in cells.iter().enumerate() {
+                    let Some(cm) = lib.cells.iter().find(|c| c.name == cp.kit.name) else { continue };
+                    heldout_rows.extend(compare_heldout(p, ci, cp, cm, target, &values)?);
+                }
+            }
+        }
+    }
+    eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
+
+    let reports = root.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
+    let held = report::heldout_markdown(&heldout_rows, &run_id);
+    std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
+    let sims = report::simulations_markdown(&processes, &limits, &cells, &per_process_points, &written, &run_id);
+    std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
+
+    let misses: Vec<&report::HeldOutEntry> = heldout_rows.iter().filter(|r| !r.pass()).collect();
+    for (c, m) in &excluded {
+        eprintln!("left out: {c}: {m}");
+    }
+    for (c, m) in &failures {
+        eprintln!("failed run: {c}: {m}");
+    }
+    eprintln!("run: done in {}", tstamp(t_all));
+    if !failures.is_empty() {
+        bail!("{} simulations failed; their cells are not written", failures.len());
+    }
+    if !excluded.is_empty() {
+        bail!("{} cells left out of the written libraries", excluded.len());
+    }
+    if !misses.is_empty() {
+        for m in misses.iter().take(20) {
+            eprintln!("held-out miss: {}", m.describe());
+        }
+        bail!("held-out gate: {} of {} entries miss 5 % or 2 ps", misses.len(), heldout_rows.len());
+    }
+    if heldout_rows.is_empty() {
+        bail!("held-out gate: no held-out entry was compared");
+    }
+    Ok(())
+}
+
+fn bench_clone(b: &ArcBench) -> ArcBench {
+    b.clone()
+}
+
+/// The four tables and the pin capacitances of one cell, fitted per entry.
+pub struct FittedCell {
+    /// per arc: [cell_rise, rise_transition, cell_fall, fall_transition] each [i][j]
+    pub arcs: Vec<[Vec<Vec<Fitted>>; 4]>,
+    /// per input pin: (rise, fall) capacitance fits
+    pub caps: Vec<(String, Fitted, Fitted)>,
+}
+
+pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+
+pub fn table_value(v: &ArcValues, k: usize) -> f64 {
+    match k {
+        0 => v.cell_rise,
+        1 => v.rise_transition,
+        2 => v.cell_fall,
+        _ => v.fall_transition,
+    }
+}
+
+fn anchor_grid<'a>(p: &ProcessAnchors, ci: usize, ai: usize, values: &'a BTreeMap<(String, usize, usize, String), Grid>) -> Result<Vec<&'a Grid>> {
+    p.anchors
+        .iter()
+        .map(|a| values.get(&(p.process.clone(), ci, ai, a.name.clone())).with_context(|| format!("no values at anchor {}", a.name)))
+        .collect()
+}
+
+pub fn fit_cell(p: &ProcessAnchors, ci: usize, cp: &CellPlan, values: &BTreeMap<(String, usize, usize, String), Grid>) -> Result<FittedCell> {
+    let pts = p.points();
+    let mut arcs_f = Vec::new();
+    for (ai, a) in cp.arcs.iter().enumerate() {
+        let grids = anchor_grid(p, ci, ai, values)?;
+        let mut tabs: Vec<Vec<Vec<Fitted>>> = Vec::new();
+        for k in 0..4 {
+            let (form, scale) = if k % 2 == 0 { (p.delay_form, Scale::Linear) } else { (p.transition_form, Scale::Log) };
+            let mut entries = Vec::new();
+            for i in 0..cp.index_1.len() {
+                for j in 0..cp.index_2.len() {
+                    entries.push(grids.iter().map(|g| table_value(&g[i][j], k)).collect::<Vec<f64>>());
+                }
+            }
+            let fits = fit::fit_many(form, scale, &pts, &entries)
+                .with_context(|| format!("{} {} {}", cp.kit.name, a.label(), TABLE_KINDS[k]))?;
+            let n2 = cp.index_2.len();
+            let mut rows = Vec::new();
+            let mut it = fits.into_iter();
+            for _ in 0..cp.index_1.len() {
+                rows.push((0..n2).map(|_| it.next().unwrap()).collect());
+            }
+            tabs.push(rows);
+        }
+        let t: [Vec<Vec<Fitted>>; 4] = tabs.try_into().map_err(|_| anyhow::anyhow!("four tables"))?;
+        arcs_f.push(t);
+    }
+    let (ci1, ci2) = cp.cap_point();
+    let mut caps = Vec::new();
+    for (pin, ai) in &cp.cap_source {
+        let grids = anchor_grid(p, ci, *ai, values)?;
+        let r: Vec<f64> = grids.iter().map(|g| g[ci1][ci2].rise_capacitance).collect();
+        let f: Vec<f64> = grids.iter().map(|g| g[ci1][ci2].fall_capacitance).collect();
+        let fr = fit::fit(p.transition_form, Scale::Log, &pts, &r).with_context(|| format!("{} {pin} rise_capacitance", cp.kit.name))?;
+        let ff = fit::fit(p.transition_form, Scale::Log, &pts, &f).with_context(|| format!("{} {pin} fall_capacitance", cp.kit.name))?;
+        caps.push((pin.clone(), fr, ff));
+    }
+    Ok(FittedCell { arcs: arcs_f, caps })
+}
+
+fn predict_table(cp: &CellPlan, f: &[Vec<Fitted>], at: Point) -> Result<Table> {
+    let mut values = Vec::new();
+    for row in f {
+        values.push(row.iter().map(|e| e.try_predict(at)).collect::<Result<Vec<f64>>>()?);
+    }
+    Ok(Table { index_1: cp.index_1.clone(), index_2: cp.index_2.clone(), values })
+}
+
+/// Delays and transitions must grow with load along every row.
+fn check_monotonic_in_load(what: &str, t: &Table) -> Result<()> {
+    for (i, row) in t.values.iter().enumerate() {
+        for j in 1..row.len() {
+            if row[j] < row[j - 1] {
+                bail!("{what} not monotonic in load at index_1 {} between loads {} and {} pF", t.index_1[i], t.index_2[j - 1], t.index_2[j]);
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Entry-wise greatest of several tables (a default arc: the slowest state at each point).
+pub fn slowest(tables: &[&Table]) -> Table {
+    let mut out = tables[0].clone();
+    for t in &tables[1..] {
+        for (i, row) in t.values.iter().enumerate() {
+            for (j, v) in row.iter().enumerate() {
+                if *v > out.values[i][j] {
+                    out.values[i][j] = *v;
+                }
+            }
+        }
+    }
+    out
+}
+
+pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellModel> {
+    let mut pins = Vec::new();
+    for pin in cp.kit.pins.iter().filter(|p| p.direction == Direction::Input) {
+        let (_, fr, ff) = fc.caps.iter().find(|c| c.0 == pin.name).with_context(|| format!("no capacitance for {}", pin.name))?;
+        let (r, f) = (fr.try_predict(at)?, ff.try_predict(at)?);
+        pins.push(PinModel {
+            name: pin.name.clone(),
+            direction: Direction::Input,
+            function: None,
+            capacitance: Some(0.5 * (r + f)),
+            rise_capacitance: Some(r),
+            fall_capacitance: Some(f),
+            max_capacitance: None,
+            timings: vec![],
+        });
+    }
+    for out in cp.kit.pins.iter().filter(|p| p.direction == Direction::Output) {
+        let mut timings = Vec::new();
+        // arcs grouped by related pin, in the plan's order
+        let mut related: Vec<&str> = Vec::new();
+        for a in cp.arcs.iter().filter(|a| a.output == out.name) {
+            if !related.contains(&a.related_pin.as_str()) {
+                related.push(&a.related_pin);
+            }
+        }
+        for rp in related {
+            let idx: Vec<usize> = (0..cp.arcs.len()).filter(|&k| cp.arcs[k].output == out.name && cp.arcs[k].related_pin == rp).collect();
+            let mut models = Vec::new();
+            for &k in &idx {
+                let a = &cp.arcs[k];
+                let t: Vec<Table> = (0..4).map(|n| predict_table(cp, &fc.arcs[k][n], at)).collect::<Result<_>>()?;
+                for (n, tab) in t.iter().enumerate() {
+                    check_monotonic_in_load(&format!("{} {} {}", cp.kit.name, a.label(), TABLE_KINDS[n]), tab)?;
+                }
+                let [cr, rt, cf, ft]: [Table; 4] = t.try_into().map_err(|_| anyhow::anyhow!("four tables"))?;
+                models.push(ArcModel {
+                    related_pin: rp.to_string(),
+                    timing_type: "combinational".into(),
+                    timing_sense: a.sense,
+                    when: if a.plain { None } else { Some(a.state.when()) },
+                    sdf_cond: if a.plain { None } else { Some(a.state.sdf_cond()) },
+                    template: cp.template.clone(),
+                    cell_rise: cr,
+                    rise_transition: rt,
+                    cell_fall: cf,
+                    fall_transition: ft,
+                });
+            }
+            if idx.len() > 1 {
+                let senses: Vec<TimingSense> = idx.iter().map(|&k| cp.arcs[k].sense).collect();
+                let sense = if senses.iter().all(|s| *s == senses[0]) { senses[0] } else { TimingSense::NonUnate };
+                let pick = |f: fn(&ArcModel) -> &Table| slowest(&models.iter().map(f).collect::<Vec<_>>());
+                let d = ArcModel {
+                    related_pin: rp.to_string(),
+                    timing_type: "combinational".into(),
+                    timing_sense: sense,
+                    when: None,
+                    sdf_cond: None,
+                    template: cp.template.clone(),
+                    cell_rise: pick(|m| &m.cell_rise),
+                    rise_transition: pick(|m| &m.rise_transition),
+                    cell_fall: pick(|m| &m.cell_fall),
+                    fall_transition: pick(|m| &m.fall_transition),
+                };
+                models.push(d);
+            }
+            timings.extend(models);
+        }
+        pins.push(PinModel {
+            name: out.name.clone(),
+            direction: Direction::Output,
+            function: out.function.clone(),
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: Some(*cp.index_2.last().unwrap()),
+            timings,
+        });
+    }
+    Ok(CellModel { name: cp.kit.name.clone(), area: cp.kit.area, pins })
+}
+
+fn compare_heldout(
+    p: &ProcessAnchors,
+    ci: usize,
+    cp: &CellPlan,
+    cm: &CellModel,
+    target: &SpecCorner,
+    values: &BTreeMap<(String, usize, usize, String), Grid>,
+) -> Result<Vec<report::HeldOutEntry>> {
+    let mut rows = Vec::new();
+    for (ai, a) in cp.arcs.iter().enumerate() {
+        let sim = values
+            .get(&(p.process.clone(), ci, ai, target.name.clone()))
+            .with_context(|| format!("held-out gate: no direct simulation of {} {} at {}", cp.kit.name, a.label(), target.name))?;
+        let out = cm.pins.iter().find(|pm| pm.name == a.output).context("output pin")?;
+        let want_when = if a.plain { None } else { Some(a.state.when()) };
+        let am = out
+            .timings
+            .iter()
+            .find(|t| t.related_pin == a.related_pin && t.when == want_when)
+            .with_context(|| format!("written arc {} missing", a.label()))?;
+        let tabs = [&am.cell_rise, &am.rise_transition, &am.cell_fall, &am.fall_transition];
+        for k in 0..4 {
+            for i in 0..cp.index_1.len() {
+                for j in 0..cp.index_2.len() {
+                    rows.push(report::HeldOutEntry {
+                        corner: target.name.clone(),
+                        cell: cp.kit.name.clone(),
+                        arc: a.label(),
+                        kind: TABLE_KINDS[k].to_string(),
+                        slew_ns: cp.index_1[i],
+                        load_pf: cp.index_2[j],
+                        predicted: tabs[k].values[i][j],
+                        simulated: table_value(&sim[i][j], k),
+                    });
+                }
+            }
+        }
+    }
+    let (ci1, ci2) = cp.cap_point();
+    for (pin, ai) in &cp.cap_source {
+        let sim = values.get(&(p.process.clone(), ci, *ai, target.name.clone())).context("held-out capacitance")?;
+        let pm = cm.pins.iter().find(|pm| &pm.name == pin).context("input pin")?;
+        for (kind, pred, s) in [
+            ("rise_capacitance", pm.rise_capacitance.unwrap(), sim[ci1][ci2].rise_capacitance),
+            ("fall_capacitance", pm.fall_capacitance.unwrap(), sim[ci1][ci2].fall_capacitance),
+        ] {
+            rows.push(report::HeldOutEntry {
+                corner: target.name.clone(),
+                cell: cp.kit.name.clone(),
+                arc: pin.clone(),
+                kind: kind.to_string(),
+                slew_ns: cp.index_1[ci1],
+                load_pf: cp.index_2[ci2],
+                predicted: pred,
+                simulated: s,
+            });
+        }
+    }
+    Ok(rows)
+}
+
+/// Path helper for the project root.
+pub fn project_root() -> Result<PathBuf> {
+    let cwd = std::env::current_dir()?;
+    if !cwd.join("spec/anchors.toml").is_file() {
+        bail!("run vicorner from the project's root (no spec/anchors.toml in {})", cwd.display());
+    }
+    Ok(cwd)
+}
+
+pub fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+#[allow(dead_code)]
+fn _unused(_: &Path) {}

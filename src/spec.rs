@@ -1,0 +1,217 @@
+//! The specification and the method's settings, read from TOML:
+//! - signoff/vicorner.limits.toml: the locked cells and corners (process, supply V,
+//!   temperature degrees Celsius);
+//! - spec/anchors.toml: per process, the anchor corners and the fit forms;
+//! - spec/scope.toml: the cells characterised so far (the others stand in signoff/pending).
+
+use crate::fit::{self, Form};
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct SpecCorner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+impl SpecCorner {
+    /// Held-out corners are named heldout_* in the specification.
+    pub fn is_held_out(&self) -> bool {
+        self.name.starts_with("heldout_")
+    }
+    pub fn point(&self) -> fit::Point {
+        fit::Point { temp_c: self.temp, vdd: self.vdd }
+    }
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LimitsFile {
+    kind: String,
+    kit: String,
+    library: LimitsLibrary,
+    corner: Vec<SpecCorner>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LimitsLibrary {
+    cells: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Limits {
+    pub cells: Vec<String>,
+    pub corners: Vec<SpecCorner>,
+}
+
+fn read_text(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))
+}
+
+pub fn read_limits(path: &Path) -> Result<Limits> {
+    let f: LimitsFile = toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    if f.kind != "models" || f.kit != crate::kit::KIT {
+        bail!("{}: kind {} kit {} (expected models, {})", path.display(), f.kind, f.kit, crate::kit::KIT);
+    }
+    for c in &f.corner {
+        if !["tt", "ss", "ff"].contains(&c.process.as_str()) {
+            bail!("{}: corner {} has unknown process {}", path.display(), c.name, c.process);
+        }
+    }
+    Ok(Limits { cells: f.library.cells, corners: f.corner })
+}
+
+/// The kit section of cornerMOSlv.lib for a process.
+pub fn section(process: &str) -> String {
+    format!("mos_{process}")
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct AnchorPoint {
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ProcessFile {
+    delay_form: String,
+    transition_form: String,
+    anchors: Vec<AnchorPoint>,
+}
+
+/// A process's anchors and fit forms.
+#[derive(Debug, Clone)]
+pub struct ProcessAnchors {
+    pub process: String,
+    /// Fitted on a linear scale (delays may be negative, DR-L1).
+    pub delay_form: Form,
+    /// Transitions and pin capacitances, fitted on a log scale (always positive).
+    pub transition_form: Form,
+    pub anchors: Vec<SpecCorner>,
+}
+
+impl ProcessAnchors {
+    pub fn points(&self) -> Vec<fit::Point> {
+        self.anchors.iter().map(SpecCorner::point).collect()
+    }
+}
+
+/// Name of an anchor corner, e.g. anchor_tt_1p20V_m40C.
+pub fn anchor_name(process: &str, vdd: f64, temp: f64) -> String {
+    let v = format!("{vdd:.2}").replace('.', "p");
+    let t = if temp < 0.0 { format!("m{}", -temp) } else { format!("{temp}") };
+    format!("anchor_{process}_{v}V_{t}C")
+}
+
+/// Reads spec/anchors.toml and refuses a held-out corner among the anchors.
+pub fn read_anchors(path: &Path, limits: &Limits) -> Result<Vec<ProcessAnchors>> {
+    let f: BTreeMap<String, ProcessFile> =
+        toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    let mut out = Vec::new();
+    for (process, pf) in f {
+        if !["tt", "ss", "ff"].contains(&process.as_str()) {
+            bail!("{}: unknown process {process}", path.display());
+        }
+        let delay_form: Form = pf.delay_form.parse().with_context(|| format!("{}: [{process}] delay_form", path.display()))?;
+        let transition_form: Form =
+            pf.transition_form.parse().with_context(|| format!("{}: [{process}] transition_form", path.display()))?;
+        let anchors: Vec<SpecCorner> = pf
+            .anchors
+            .iter()
+            .map(|a| SpecCorner { name: anchor_name(&process, a.vdd, a.temp), process: process.clone(), vdd: a.vdd, temp: a.temp })
+            .collect();
+        let held: Vec<fit::Corner> = limits
+            .corners
+            .iter()
+            .filter(|c| c.is_held_out())
+            .map(|c| fit::Corner { name: c.name.clone(), process: c.process.clone(), vdd: c.vdd, temp_c: c.temp })
+            .collect();
+        let anc: Vec<fit::Corner> = anchors
+            .iter()
+            .map(|c| fit::Corner { name: c.name.clone(), process: c.process.clone(), vdd: c.vdd, temp_c: c.temp })
+            .collect();
+        fit::check_anchors(&anc, &held).with_context(|| format!("{}: [{process}]", path.display()))?;
+        for form in [delay_form, transition_form] {
+            if anchors.len() < form.n_params() {
+                bail!(
+                    "{}: [{process}] has {} anchors for the form {} of {} parameters",
+                    path.display(),
+                    anchors.len(),
+                    form.name(),
+                    form.n_params()
+                );
+            }
+        }
+        out.push(ProcessAnchors { process, delay_form, transition_form, anchors });
+    }
+    Ok(out)
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ScopeFile {
+    cells: Vec<String>,
+}
+
+/// Cells characterised so far: each must be one of the specification's.
+pub fn read_scope(path: &Path, limits: &Limits) -> Result<Vec<String>> {
+    let f: ScopeFile = toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    for c in &f.cells {
+        if !limits.cells.contains(c) {
+            bail!("{}: cell {c} is not in the specification", path.display());
+        }
+    }
+    Ok(f.cells)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn limits() -> Limits {
+        read_limits(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/vicorner.limits.toml"))).unwrap()
+    }
+
+    #[test]
+    fn the_locked_specification_reads() {
+        let l = limits();
+        assert_eq!(l.cells.len(), 6);
+        assert_eq!(l.corners.len(), 14);
+        assert_eq!(l.corners.iter().filter(|c| c.is_held_out()).count(), 5);
+    }
+
+    #[test]
+    fn anchor_names() {
+        assert_eq!(anchor_name("tt", 1.2, -40.0), "anchor_tt_1p20V_m40C");
+        assert_eq!(anchor_name("ss", 1.35, 150.0), "anchor_ss_1p35V_150C");
+    }
+
+    fn write(dir: &Path, text: &str) -> std::path::PathBuf {
+        let p = dir.join("anchors.toml");
+        std::fs::write(&p, text).unwrap();
+        p
+    }
+
+    #[test]
+    fn anchors_refuse_held_out_and_too_few() {
+        let d = tempfile::tempdir().unwrap();
+        let ok = "[tt]\ndelay_form = \"bilinear_logv\"\ntransition_form = \"bilinear_logv\"\nanchors = [{vdd = 1.2, temp = -40}, {vdd = 1.2, temp = 150}, {vdd = 1.5, temp = -40}, {vdd = 1.5, temp = 150}]\n";
+        assert_eq!(read_anchors(&write(d.path(), ok), &limits()).unwrap()[0].anchors.len(), 4);
+        let held = ok.replace("{vdd = 1.5, temp = 150}", "{vdd = 1.35, temp = 60}");
+        let e = read_anchors(&write(d.path(), &held), &limits()).unwrap_err();
+        assert!(format!("{e:#}").contains("heldout_tt_1p35V_60C"), "{e:#}");
+        let few = ok.replace(", {vdd = 1.5, temp = 150}]", "]");
+        assert!(read_anchors(&write(d.path(), &few), &limits()).is_err());
+        assert!(read_anchors(&write(d.path(), "[tt\n"), &limits()).is_err());
+        assert!(read_anchors(&d.path().join("none.toml"), &limits()).is_err());
+        let nokit = ok.replace("[tt]", "[nokit]");
+        assert!(read_anchors(&write(d.path(), &nokit), &limits()).is_err());
+    }
+}
