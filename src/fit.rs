@@ -73,22 +73,25 @@ pub enum Form {
     QuadTQuadLogV,
     /// 1, T, T^2, x, T*x, T^2*x, x^2, T*x^2, T^2*x^2
     BiquadLogV,
+    /// 1, T, x, x^2, T*x, T*x^2
+    LinTQuadLogV,
 }
 
 impl Form {
-    pub const ALL: [Form; 5] = [
+    pub const ALL: [Form; 6] = [
         Form::Bilinear,
         Form::BilinearLogV,
         Form::QuadTLogV,
         Form::QuadTQuadLogV,
         Form::BiquadLogV,
+        Form::LinTQuadLogV,
     ];
 
     /// Number of coefficients of the form.
     pub fn n_params(self) -> usize {
         match self {
             Form::Bilinear | Form::BilinearLogV => 4,
-            Form::QuadTLogV | Form::QuadTQuadLogV => 6,
+            Form::QuadTLogV | Form::QuadTQuadLogV | Form::LinTQuadLogV => 6,
             Form::BiquadLogV => 9,
         }
     }
@@ -101,6 +104,7 @@ impl Form {
             Form::QuadTLogV => "quad_t_logv",
             Form::QuadTQuadLogV => "quad_t_quad_logv",
             Form::BiquadLogV => "biquad_logv",
+            Form::LinTQuadLogV => "lin_t_quad_logv",
         }
     }
 
@@ -110,6 +114,7 @@ impl Form {
             Form::Bilinear | Form::BilinearLogV => (1, 1),
             Form::QuadTLogV => (2, 1),
             Form::QuadTQuadLogV | Form::BiquadLogV => (2, 2),
+            Form::LinTQuadLogV => (1, 2),
         }
     }
 
@@ -144,6 +149,7 @@ impl Form {
             Form::Bilinear | Form::BilinearLogV => vec![1.0, t, x, t * x],
             Form::QuadTLogV => vec![1.0, t, t * t, x, t * x, t * t * x],
             Form::QuadTQuadLogV => vec![1.0, t, t * t, x, x * x, t * x],
+            Form::LinTQuadLogV => vec![1.0, t, x, x * x, t * x, t * x * x],
             Form::BiquadLogV => vec![
                 1.0,
                 t,
@@ -790,5 +796,27 @@ mod tests {
         let bad = vec![a.clone(), vec![1.0, f64::INFINITY, 3.0, 4.0]];
         let e = fit_many(Form::Bilinear, Scale::Linear, &pts, &bad).unwrap_err();
         assert!(format!("{e:#}").starts_with("entry 1:"), "{e:#}");
+    }
+
+    #[test]
+    fn lin_t_quad_logv_recovers_its_function_from_two_temperatures_and_three_supplies() {
+        let x = |v: f64| (v - LOG_V_OFFSET).ln();
+        let y = |t: f64, v: f64| 0.3 + 0.001 * t - 0.2 * x(v) + 0.05 * x(v) * x(v) + 0.0004 * t * x(v) - 0.0002 * t * x(v) * x(v);
+        let mut pts = Vec::new();
+        let mut vals = Vec::new();
+        for &t in &[-40.0, 150.0] {
+            for &v in &[1.2, 1.35, 1.5] {
+                pts.push(Point { temp_c: t, vdd: v });
+                vals.push(y(t, v));
+            }
+        }
+        let f = fit(Form::LinTQuadLogV, Scale::Linear, &pts, &vals).unwrap();
+        let p = Point { temp_c: 60.0, vdd: 1.41 };
+        assert!((f.predict(p) - y(60.0, 1.41)).abs() < 1e-12 * y(60.0, 1.41).abs().max(1.0));
+        assert_eq!("lin_t_quad_logv".parse::<Form>().unwrap(), Form::LinTQuadLogV);
+        // two supplies cannot fix a quadratic in the supply
+        let pts2: Vec<Point> = pts.iter().copied().filter(|p| p.vdd != 1.35).chain([Point { temp_c: 55.0, vdd: 1.2 }, Point { temp_c: 55.0, vdd: 1.5 }]).collect();
+        let vals2: Vec<f64> = pts2.iter().map(|p| y(p.temp_c, p.vdd)).collect();
+        assert!(fit(Form::LinTQuadLogV, Scale::Linear, &pts2, &vals2).is_err());
     }
 }

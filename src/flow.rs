@@ -12,7 +12,7 @@ use crate::measure::{self, Edge};
 use crate::pool::Pool;
 use crate::report;
 use crate::spec::{self, ProcessAnchors, SpecCorner};
-use crate::worker::{self, ArcBench, ArcValues, Job, SimPoint};
+use crate::worker::{self, ArcValues, Job, SimPoint};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -134,9 +134,19 @@ fn tstamp(t: Instant) -> String {
     format!("{:.1} s", t.elapsed().as_secs_f64())
 }
 
-pub fn run(opts: &RunOptions) -> Result<()> {
-    let t_all = Instant::now();
-    let root = &opts.root;
+/// What every command reads before it simulates.
+pub struct Setup {
+    pub limits: spec::Limits,
+    pub processes: Vec<ProcessAnchors>,
+    pub kit: Kit,
+    pub header: liberty::Header,
+    pub cells: Vec<CellPlan>,
+    pub th: liberty::Thresholds,
+    pub digest: String,
+    pub template: String,
+}
+
+pub fn setup(root: &Path) -> Result<Setup> {
     let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
     let processes = spec::read_anchors(&root.join("spec/anchors.toml"), &limits)?;
     let scope = spec::read_scope(&root.join("spec/scope.toml"), &limits)?;
@@ -149,145 +159,173 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let th = kitlib.header.thresholds.clone();
     let files = kit.simulation_inputs()?;
     let digest = kit::files_digest(&files)?;
-    eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
+    Ok(Setup { limits, processes, kit, header: kitlib.header, cells, th, digest, template })
+}
 
-    // Corners each process simulates: its anchors, then its held-out specification corners.
-    let mut sim_corners: Vec<(usize, Vec<SpecCorner>)> = Vec::new();
-    for (pi, p) in processes.iter().enumerate() {
-        let mut cs = p.anchors.clone();
-        cs.extend(limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
-        sim_corners.push((pi, cs));
+/// Simulated grids: (process, cell index, arc index, corner name) -> grid of values.
+pub type Values = BTreeMap<(String, usize, usize, String), Grid>;
+
+#[derive(Default)]
+pub struct SimStats {
+    pub run: usize,
+    pub cached: usize,
+    pub garbled: Vec<String>,
+    /// (cell, message) of each failed simulation.
+    pub failures: Vec<(String, String)>,
+    /// (process, corner) -> simulations (points) planned.
+    pub points: BTreeMap<(String, String), usize>,
+}
+
+/// Simulates every arc of every cell at `corners` of `process` and every grid point, from
+/// the cache where it holds the point.
+pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &[SpecCorner], values: &mut Values, stats: &mut SimStats) -> Result<()> {
+    let version = pool.ngspice_version.clone();
+    let mut planned = Planned { jobs: Vec::new(), place: Vec::new() };
+    for (ci, cp) in s.cells.iter().enumerate() {
+        for (ai, a) in cp.arcs.iter().enumerate() {
+            let side: Vec<(String, bool)> = a.state.values.clone();
+            let netlist = s.kit.netlist();
+            let dspec = ArcDeckSpec {
+                cell: &cp.kit.name,
+                ports: &cp.ports,
+                related_pin: &a.related_pin,
+                output_pin: &a.output,
+                side: &side,
+                out_edge_on_rise: a.out_edge_on_rise()?,
+                section: &spec::section(process),
+                netlist: &netlist,
+            };
+            let (deck_text, bench) = deck::arc_deck(&s.template, &dspec)?;
+            for c in corners {
+                for (i, &sl) in cp.index_1.iter().enumerate() {
+                    for (j, &l) in cp.index_2.iter().enumerate() {
+                        let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: sl, load_pf: l };
+                        let cmds = worker::sweep_commands(&bench, &point, &worker::Window::of(&point, &s.th, 0));
+                        let key = cache::key(&cache::KeyParts {
+                            deck: &deck_text,
+                            commands: &cmds,
+                            options: OPTIONS,
+                            files_digest: &s.digest,
+                            ngspice_version: &version,
+                            thresholds: &s.th,
+                            measure_version: measure::MEASURE_VERSION,
+                            bench_version: BENCH_VERSION,
+                        });
+                        planned.jobs.push(Job {
+                            key,
+                            label: format!("{} {} {} {}", cp.kit.name, a.label(), process, c.name),
+                            deck: deck_text.clone(),
+                            bench: bench.clone(),
+                            point,
+                            thresholds: s.th.clone(),
+                        });
+                        planned.place.push((ci, ai, c.name.clone(), i, j));
+                        *stats.points.entry((process.to_string(), c.name.clone())).or_default() += 1;
+                    }
+                }
+            }
+        }
     }
-    for p in &processes {
+    let mut got: Vec<Option<ArcValues>> = vec![None; planned.jobs.len()];
+    let mut todo_idx = Vec::new();
+    for (k, j) in planned.jobs.iter().enumerate() {
+        match cache.get(&j.key) {
+            Lookup::Hit(v) => {
+                got[k] = Some(v);
+                stats.cached += 1;
+            }
+            Lookup::Miss => todo_idx.push(k),
+            Lookup::Garbled(why) => {
+                eprintln!("cache: garbled entry, counted as a miss: {why}");
+                stats.garbled.push(why);
+                todo_idx.push(k);
+            }
+        }
+    }
+    let todo: Vec<Job> = todo_idx.iter().map(|&k| planned.jobs[k].clone()).collect();
+    eprintln!(
+        "simulate {process}: {} points at {} corners, {} from the cache, {} to run",
+        planned.jobs.len(),
+        corners.len(),
+        planned.jobs.len() - todo.len(),
+        todo.len()
+    );
+    let results = pool.run(&todo, &format!("simulate {process}"));
+    stats.run += todo.len();
+    for (r, &k) in results.iter().zip(&todo_idx) {
+        match &r.values {
+            Some(v) => {
+                cache.put(&r.key, v)?;
+                got[k] = Some(*v);
+            }
+            None => {
+                let ci = planned.place[k].0;
+                let msg = format!(
+                    "{}{}",
+                    r.error.clone().unwrap_or_default(),
+                    r.kept.as_ref().map(|d| format!(" (kept in {d})")).unwrap_or_default()
+                );
+                stats.failures.push((s.cells[ci].kit.name.clone(), msg));
+            }
+        }
+    }
+    let nan = ArcValues {
+        cell_rise: f64::NAN,
+        rise_transition: f64::NAN,
+        cell_fall: f64::NAN,
+        fall_transition: f64::NAN,
+        rise_capacitance: f64::NAN,
+        fall_capacitance: f64::NAN,
+    };
+    for (k, v) in got.into_iter().enumerate() {
+        let (ci, ai, corner, i, j) = planned.place[k].clone();
+        let g = values
+            .entry((process.to_string(), ci, ai, corner))
+            .or_insert_with(|| vec![vec![nan; s.cells[ci].index_2.len()]; s.cells[ci].index_1.len()]);
+        if let Some(v) = v {
+            g[i][j] = v;
+        }
+    }
+    Ok(())
+}
+
+pub fn run(opts: &RunOptions) -> Result<()> {
+    let t_all = Instant::now();
+    let root = &opts.root;
+    let s = setup(root)?;
+    let (limits, processes, cells) = (&s.limits, &s.processes, &s.cells);
+    let digest = &s.digest;
+    eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
+    for p in processes {
         for c in limits.corners.iter().filter(|c| c.process == p.process) {
             if p.anchors.iter().any(|a| (a.vdd - c.vdd).abs() < 1e-9 && (a.temp - c.temp).abs() < 1e-9) {
                 eprintln!("note: written corner {} coincides with an anchor", c.name);
             }
         }
     }
-
-    let runs = root.join("build/runs");
     let cache = Cache::open(&root.join("build/cache"))?;
     let t_sim = Instant::now();
-    let pool = Pool::start(opts.jobs, &runs)?;
+    let pool = Pool::start(opts.jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
-
-    // values[(process, cell, arc, corner)] = grid
-    let mut values: BTreeMap<(String, usize, usize, String), Grid> = BTreeMap::new();
-    let mut failures: Vec<(String, String)> = Vec::new(); // (cell, message)
-    let mut garbled: Vec<String> = Vec::new();
-    let mut n_sim = 0usize;
-    let mut n_cached = 0usize;
-    let mut per_process_points: BTreeMap<String, (usize, usize)> = BTreeMap::new(); // anchors, held-out points
-    for (pi, corners) in &sim_corners {
-        let p = &processes[*pi];
-        let mut planned = Planned { jobs: Vec::new(), place: Vec::new() };
-        for (ci, cp) in cells.iter().enumerate() {
-            for (ai, a) in cp.arcs.iter().enumerate() {
-                let side: Vec<(String, bool)> = a.state.values.clone();
-                let spec = ArcDeckSpec {
-                    cell: &cp.kit.name,
-                    ports: &cp.ports,
-                    related_pin: &a.related_pin,
-                    output_pin: &a.output,
-                    side: &side,
-                    out_edge_on_rise: a.out_edge_on_rise()?,
-                    section: &spec::section(&p.process),
-                    netlist: &kit.netlist(),
-                };
-                let (deck_text, bench) = deck::arc_deck(&template, &spec)?;
-                for c in corners {
-                    for (i, &s) in cp.index_1.iter().enumerate() {
-                        for (j, &l) in cp.index_2.iter().enumerate() {
-                            let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: s, load_pf: l };
-                            let cmds = worker::sweep_commands(&bench, &point, &worker::Window::of(&point, &th, 0));
-                            let key = cache::key(&cache::KeyParts {
-                                deck: &deck_text,
-                                commands: &cmds,
-                                options: OPTIONS,
-                                files_digest: &digest,
-                                ngspice_version: &version,
-                                thresholds: &th,
-                                measure_version: measure::MEASURE_VERSION,
-                                bench_version: BENCH_VERSION,
-                            });
-                            planned.jobs.push(Job {
-                                key,
-                                label: format!("{} {} {} {}", cp.kit.name, a.label(), p.process, c.name),
-                                deck: deck_text.clone(),
-                                bench: bench_clone(&bench),
-                                point,
-                                thresholds: th.clone(),
-                            });
-                            planned.place.push((ci, ai, c.name.clone(), i, j));
-                        }
-                    }
-                }
-            }
-        }
-        let e = per_process_points.entry(p.process.clone()).or_default();
-        for (k, _) in planned.jobs.iter().enumerate() {
-            let corner = &planned.place[k].2;
-            if corner.starts_with("anchor_") {
-                e.0 += 1
-            } else {
-                e.1 += 1
-            }
-        }
-        // cache look-ups; misses go to the pool
-        let mut got: Vec<Option<ArcValues>> = vec![None; planned.jobs.len()];
-        let mut todo_idx = Vec::new();
-        for (k, j) in planned.jobs.iter().enumerate() {
-            match cache.get(&j.key) {
-                Lookup::Hit(v) => {
-                    got[k] = Some(v);
-                    n_cached += 1;
-                }
-                Lookup::Miss => todo_idx.push(k),
-                Lookup::Garbled(why) => {
-                    garbled.push(why);
-                    todo_idx.push(k);
-                }
-            }
-        }
-        let todo: Vec<Job> = todo_idx.iter().map(|&k| planned.jobs[k].clone()).collect();
-        eprintln!(
-            "simulate {}: {} points, {} from the cache, {} to run on {} workers",
-            p.process,
-            planned.jobs.len(),
-            planned.jobs.len() - todo.len(),
-            todo.len(),
-            opts.jobs
-        );
-        let results = pool.run(&todo, &format!("simulate {}", p.process));
-        n_sim += todo.len();
-        for (r, &k) in results.iter().zip(&todo_idx) {
-            match (&r.values, &r.error) {
-                (Some(v), _) => {
-                    cache.put(&r.key, v)?;
-                    got[k] = Some(*v);
-                }
-                (None, e) => {
-                    let ci = planned.place[k].0;
-                    let msg = format!("{}{}", e.clone().unwrap_or_default(), r.kept.as_ref().map(|d| format!(" (kept in {d})")).unwrap_or_default());
-                    failures.push((cells[ci].kit.name.clone(), msg));
-                }
-            }
-        }
-        for (k, v) in got.into_iter().enumerate() {
-            let (ci, ai, corner, i, j) = planned.place[k].clone();
-            let g = values.entry((p.process.clone(), ci, ai, corner)).or_insert_with(|| {
-                vec![vec![ArcValues { cell_rise: f64::NAN, rise_transition: f64::NAN, cell_fall: f64::NAN, fall_transition: f64::NAN, rise_capacitance: f64::NAN, fall_capacitance: f64::NAN }; cells[ci].index_2.len()]; cells[ci].index_1.len()]
-            });
-            if let Some(v) = v {
-                g[i][j] = v;
-            }
-        }
+    let mut values = Values::new();
+    let mut stats = SimStats::default();
+    for p in processes {
+        // its anchors, then its held-out specification corners
+        let mut cs = p.anchors.clone();
+        cs.extend(limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
+        simulate(&s, &pool, &cache, &p.process, &cs, &mut values, &mut stats)?;
     }
     drop(pool);
-    eprintln!("simulate: {n_sim} run, {n_cached} from the cache ({})", tstamp(t_sim));
-    for g in &garbled {
-        eprintln!("cache: garbled entry, counted as a miss: {g}");
+    eprintln!("simulate: {} run, {} from the cache ({})", stats.run, stats.cached, tstamp(t_sim));
+    let failures = stats.failures.clone();
+    let mut per_process_points: BTreeMap<String, (usize, usize)> = BTreeMap::new();
+    for ((proc_, corner), n) in &stats.points {
+        let e = per_process_points.entry(proc_.clone()).or_default();
+        if corner.starts_with("anchor_") {
+            e.0 += n
+        } else {
+            e.1 += n
+        }
     }
     let failed_cells: std::collections::BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
 
@@ -298,7 +336,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let mut heldout_rows: Vec<report::HeldOutEntry> = Vec::new();
     let mut written: Vec<String> = Vec::new();
     let mut excluded: Vec<(String, String)> = Vec::new();
-    for p in &processes {
+    for p in processes {
         let targets: Vec<&SpecCorner> = limits.corners.iter().filter(|c| c.process == p.process).collect();
         let mut fitted_cells: Vec<Option<FittedCell>> = Vec::new();
         for (ci, cp) in cells.iter().enumerate() {
@@ -348,7 +386,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             let lib = LibraryModel {
                 name: format!("vicorner_sg13g2_{}", target.name),
                 comment,
-                header: kitlib.header.clone(),
+                header: s.header.clone(),
                 corner: CornerInfo { name: target.name.clone(), nom_process: 1.0, voltage: target.vdd, temperature: target.temp },
                 cells: cms,
             };
@@ -371,7 +409,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
     let held = report::heldout_markdown(&heldout_rows, &run_id);
     std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
-    let sims = report::simulations_markdown(&processes, &limits, &cells, &per_process_points, &written, &run_id);
+    let sims = report::simulations_markdown(processes, limits, cells, &per_process_points, &written, &run_id);
     std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
 
     let misses: Vec<&report::HeldOutEntry> = heldout_rows.iter().filter(|r| !r.pass()).collect();
@@ -398,10 +436,6 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         bail!("held-out gate: no held-out entry was compared");
     }
     Ok(())
-}
-
-fn bench_clone(b: &ArcBench) -> ArcBench {
-    b.clone()
 }
 
 /// The four tables and the pin capacitances of one cell, fitted per entry.
@@ -660,6 +694,3 @@ pub fn project_root() -> Result<PathBuf> {
 pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
-
-#[allow(dead_code)]
-fn _unused(_: &Path) {}

@@ -14,4 +14,5 @@ pub mod ngspice;
 pub mod pool;
 pub mod report;
 pub mod spec;
+pub mod study;
 pub mod worker;

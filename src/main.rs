@@ -18,6 +18,12 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// The fit study of spec/study.toml: candidate anchors and forms judged at study corners;
+    /// writes reports/fit-study.md.
+    Study {
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -30,6 +36,8 @@ fn main() {
     let cli = Cli::parse();
     let r = match cli.cmd {
         Cmd::Worker { dir } => vicorner::worker::serve(&dir),
+        Cmd::Study { jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
         }),

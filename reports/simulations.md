@@ -6,7 +6,7 @@ Cells: sg13g2_nand3b_1, sg13g2_buf_8. One corner-grid: 196 simulations.
 
 | process | anchors | anchor simulations | held-out corners | held-out simulations | corners written | full grid |
 |---|---|---|---|---|---|---|
-| tt | 4 | 784 | 1 | 196 | 3 | 588 |
+| tt | 9 | 1764 | 1 | 196 | 3 | 588 |
 
 Corners written: typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
 Written corners that coincide with an anchor: none.
