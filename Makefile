@@ -1,0 +1,42 @@
+# vicorner: `make run` is the main job on its default; `make test` is what CI runs (.ci/run).
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CARGO ?= cargo
+TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
+VICORNER := $(TARGET_DIR)/release/vicorner
+
+# $(call stage,NAME,COMMAND): prints the stage's name, runs it, prints the seconds it took
+# (also when it fails) and keeps its exit status.
+define stage
+	@echo "== stage: $(1)"; t0=$$(date +%s); rc=0; { $(2); } || rc=$$?; \
+	echo "== stage: $(1): $$(( $$(date +%s) - t0 )) s$$( [[ $$rc == 0 ]] || echo ", failed (exit $$rc)")"; \
+	exit $$rc
+endef
+
+# The verdict is signoff's last line: SIGNOFF PASS or SIGNOFF OPEN is accepted; SIGNOFF FAIL,
+# SIGNOFF ERROR, any other line or a non-zero exit fails.
+SIGNOFF_RUN = mkdir -p build; s=0; \
+	signoff run signoff/vicorner.toml 2>&1 | tee build/signoff.out || s=$$?; \
+	last=$$(tail -n 1 build/signoff.out); \
+	if [[ $$s != 0 ]]; then echo "signoff: exit status $$s, last line '$$last'" >&2; false; \
+	elif [[ $$last != "SIGNOFF PASS" && $$last != "SIGNOFF OPEN" ]]; then \
+	echo "signoff: last line '$$last' is not SIGNOFF PASS or SIGNOFF OPEN" >&2; false; fi
+
+.PHONY: run test clean
+
+run:
+	$(CARGO) build --release
+	$(VICORNER) run
+
+test:
+	$(call stage,check-pending self-test,bash tools/check-pending.sh --self-test)
+	$(call stage,cargo test --release,$(CARGO) test --release)
+	$(call stage,cargo build --release,$(CARGO) build --release)
+	$(call stage,vicorner run,$(VICORNER) run)
+	$(call stage,signoff run signoff/vicorner.toml,$(SIGNOFF_RUN))
+	$(call stage,check-pending,bash tools/check-pending.sh)
+	@echo "== Unmet figures (signoff/pending)"; cat signoff/pending
+
+clean:
+	rm -rf build target

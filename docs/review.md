@@ -1,0 +1,30 @@
+# The project's own review table
+
+One row per finding of the design review (its table of findings, DR-O1 to DR-O6). "Covered
+by" names the test or run that covers the finding now, or the project issue that will. Nothing
+else is claimed.
+
+| ID | finding | covered by |
+|---|---|---|
+| DR-O1 | OpenSTA's default `write_sdf` leaves typ empty; Icarus annotates nothing | issue 6 |
+| DR-O2 / DR-L2 | single-state arcs written with `when` give COND-only IOPATHs; COND items vs the timed-path gate | issue 4 and issue 6 |
+| DR-B1 | transient count and per-point cost over budget | issue 3 (simulation engine to budget) |
+| DR-B2 | faults re-run everything on a cold key; a 1000x larger load crashes | issues 4 and 5 (faults with narrow builds) |
+| DR-B3 | grid refinement used the whole 5 % / 2 ps; budget not split | issue 3 (simulation engine to budget) |
+| DR-L3 | anchors with different grids; shard job lists without midpoints | issue 3 (simulation engine to budget) |
+| DR-B4 | first issue too large; first cells cannot pass on the kit grid | the order of work (issues 2 to 9) |
+| DR-B5 | "few simulations" loses by the plan's own count | issue 5 |
+| DR-L1 | o21ai_1 A2 to Y delay is negative (-86 ps); log fit dropped it | measure unit test `measure::tests::delay_and_transition_by_hand` (negative delay measured) and fit test for a negative delay on a linear scale (`fit` module tests: `log_scale_refuses_non_positive_linear_takes_negative`); the o21ai_1 entry itself: issue 4 (state-dependent arcs) |
+| DR-L4 | a library below every anchor written without a flag; no held-out corner above 125 C | `fit::tests` flags tests (`flags_limits_and_anchor_ranges`; written, issue 5 wires them into `write`) |
+| DR-L5 | cache key misses model files, included files, ngspice and measurement versions | `kit::tests::a_changed_included_file_changes_the_digest`, plus the cache tests (being written in issue 2) |
+| DR-O5 | inversion search stopped at 125 C and reported fit noise | issue 8 |
+| DR-O6 | kit header's nom_voltage and nom_temperature copied into another corner | Liberty writer test that nom_voltage is the corner's (`liberty::write` tests: `order_and_corner_values`) |
+
+## Second review of the plan (cases from an issue)
+
+| # | case | status |
+|---|---|---|
+| 1 | pin capacitance has no check | issue 2 fits pin capacitance over T and V like table entries; a check against a second simulation is to come |
+| 2 | held-out corners choosing the fit form | open: to be settled in the fit study, issue 5 |
+| 3 | default-arc IOPATH order in SDF | not built yet: SDF comes in issues 6 and 7 |
+| 4 | six-anchor budget | not built yet: budgets are measured in issue 3 |
