@@ -137,6 +137,7 @@ fn tstamp(t: Instant) -> String {
 /// What every command reads before it simulates.
 pub struct Setup {
     pub limits: spec::Limits,
+    pub left_out: Vec<spec::LeftOut>,
     pub processes: Vec<ProcessAnchors>,
     pub kit: Kit,
     pub header: liberty::Header,
@@ -150,6 +151,7 @@ pub fn setup(root: &Path) -> Result<Setup> {
     let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
     let processes = spec::read_anchors(&root.join("spec/anchors.toml"), &limits)?;
     let scope = spec::read_scope(&root.join("spec/scope.toml"), &limits)?;
+    let left_out = spec::read_left_out(&root.join("spec/left_out.toml"), &limits)?;
     let kit = Kit::locate()?;
     let names: Vec<&str> = scope.iter().map(String::as_str).collect();
     let kitlib = liberty::read::read_library(&kit.liberty(KIT_HEADER_CORNER), &names)?;
@@ -159,7 +161,7 @@ pub fn setup(root: &Path) -> Result<Setup> {
     let th = kitlib.header.thresholds.clone();
     let files = kit.simulation_inputs()?;
     let digest = kit::files_digest(&files)?;
-    Ok(Setup { limits, processes, kit, header: kitlib.header, cells, th, digest, template })
+    Ok(Setup { limits, left_out, processes, kit, header: kitlib.header, cells, th, digest, template })
 }
 
 /// Simulated grids: (process, cell index, arc index, corner name) -> grid of values.
@@ -363,6 +365,13 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             let mut cms = Vec::new();
             for (ci, cp) in cells.iter().enumerate() {
                 let Some(fc) = &fitted_cells[ci] else { continue };
+                if let Some(l) = s.left_out.iter().find(|l| l.cell == cp.kit.name && l.corner == target.name) {
+                    eprintln!("left out: {} at {}: {}", l.cell, l.corner, l.error);
+                    if target.is_held_out() {
+                        bail!("{} is left out at held-out corner {}: the held-out gate cannot leave a cell out", l.cell, l.corner);
+                    }
+                    continue;
+                }
                 match predict_cell(cp, fc, target.point()) {
                     Ok(cm) => cms.push(cm),
                     Err(e) => excluded.push((cp.kit.name.clone(), format!("{}: {e:#}", target.name))),

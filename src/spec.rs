@@ -154,6 +154,42 @@ pub fn read_anchors(path: &Path, limits: &Limits) -> Result<Vec<ProcessAnchors>>
     Ok(out)
 }
 
+/// A cell left out of the library of one corner because its model missed a check: the
+/// measured error and the check that found it are recorded with it (spec/left_out.toml).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeftOut {
+    pub cell: String,
+    pub corner: String,
+    /// The measured error and where it was measured.
+    pub error: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LeftOutFile {
+    #[serde(default)]
+    left_out: Vec<LeftOut>,
+}
+
+/// Reads spec/left_out.toml; every cell and corner must be the specification's, and every
+/// entry must give its measured error.
+pub fn read_left_out(path: &Path, limits: &Limits) -> Result<Vec<LeftOut>> {
+    let f: LeftOutFile = toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    for l in &f.left_out {
+        if !limits.cells.contains(&l.cell) {
+            bail!("{}: cell {} is not in the specification", path.display(), l.cell);
+        }
+        if !limits.corners.iter().any(|c| c.name == l.corner) {
+            bail!("{}: corner {} is not in the specification", path.display(), l.corner);
+        }
+        if l.error.trim().is_empty() {
+            bail!("{}: {} at {} is left out without its measured error", path.display(), l.cell, l.corner);
+        }
+    }
+    Ok(f.left_out)
+}
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ScopeFile {
@@ -185,6 +221,19 @@ mod tests {
         assert_eq!(l.cells.len(), 6);
         assert_eq!(l.corners.len(), 14);
         assert_eq!(l.corners.iter().filter(|c| c.is_held_out()).count(), 5);
+    }
+
+    #[test]
+    fn left_out_entries_need_their_error() {
+        let d = tempfile::tempdir().unwrap();
+        let p = d.path().join("left_out.toml");
+        std::fs::write(&p, "[[left_out]]\ncell = \"sg13g2_buf_8\"\ncorner = \"typ_1p50V_25C\"\nerror = \"-8.2 %\"\n").unwrap();
+        assert_eq!(read_left_out(&p, &limits()).unwrap().len(), 1);
+        std::fs::write(&p, "[[left_out]]\ncell = \"sg13g2_buf_8\"\ncorner = \"typ_1p50V_25C\"\nerror = \" \"\n").unwrap();
+        assert!(read_left_out(&p, &limits()).is_err());
+        std::fs::write(&p, "[[left_out]]\ncell = \"nokit_buf_8\"\ncorner = \"typ_1p50V_25C\"\nerror = \"x\"\n").unwrap();
+        assert!(read_left_out(&p, &limits()).is_err());
+        assert!(read_left_out(&d.path().join("none.toml"), &limits()).is_err());
     }
 
     #[test]

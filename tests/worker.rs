@@ -1,0 +1,135 @@
+//! The worker process against a second simulation: the same rendered deck and sweep commands
+//! run by the ngspice command line, measured there with `meas`; and a deck made to fail.
+
+use std::io::Write;
+use std::path::Path;
+use std::process::{Command, Stdio};
+use vicorner::deck::{self, ArcDeckSpec};
+use vicorner::kit::Kit;
+use vicorner::measure::Edge;
+use vicorner::worker::{Job, JobResult, SimPoint, Window, sweep_commands};
+
+fn thresholds() -> vicorner::liberty::Thresholds {
+    let kit = Kit::locate().expect("PDK_ROOT must name the kit");
+    vicorner::liberty::read::read_library(&kit.liberty("typ_1p20V_25C"), &[]).unwrap().header.thresholds
+}
+
+fn nand3b_b_job(point: SimPoint) -> (Job, Vec<String>) {
+    let kit = Kit::locate().unwrap();
+    let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
+    let ports = vicorner::kit::subckt_ports(&netlist, "sg13g2_nand3b_1").unwrap();
+    let template = deck::load_template(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/decks/arc.sp"))).unwrap();
+    let side = vec![("A_N".to_string(), false), ("C".to_string(), true)];
+    let spec = ArcDeckSpec {
+        cell: "sg13g2_nand3b_1",
+        ports: &ports,
+        related_pin: "B",
+        output_pin: "Y",
+        side: &side,
+        out_edge_on_rise: Edge::Fall,
+        section: "mos_tt",
+        netlist: &kit.netlist(),
+    };
+    let (text, bench) = deck::arc_deck(&template, &spec).unwrap();
+    let th = thresholds();
+    let cmds = sweep_commands(&bench, &point, &Window::of(&point, &th, 0));
+    (Job { key: "0123456789abcdef0123".into(), label: "test".into(), deck: text, bench, point, thresholds: th }, cmds)
+}
+
+fn run_worker(dir: &Path, jobs: &[Job]) -> Vec<JobResult> {
+    let mut child = Command::new(env!("CARGO_BIN_EXE_vicorner"))
+        .args(["worker", "--dir"])
+        .arg(dir)
+        .stdin(Stdio::piped())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::inherit())
+        .spawn()
+        .unwrap();
+    {
+        let mut stdin = child.stdin.take().unwrap();
+        for j in jobs {
+            writeln!(stdin, "{}", serde_json::to_string(j).unwrap()).unwrap();
+        }
+    }
+    let out = child.wait_with_output().unwrap();
+    assert!(out.status.success(), "worker failed");
+    let text = String::from_utf8(out.stdout).unwrap();
+    let mut lines = text.lines();
+    let hello = lines.next().expect("hello line");
+    assert!(hello.contains("ngspice"), "{hello}");
+    lines.map(|l| serde_json::from_str(l).unwrap()).collect()
+}
+
+/// One table entry (nand3b_1 B to Y, 0.174 ns, 0.039 pF, tt 1.35 V 60 C) against the ngspice
+/// command line on the same deck and commands, measured there by `meas` at 50 % and 20/80 %:
+/// within 0.2 ps, which a swapped edge (cell_rise for cell_fall) would miss by far.
+#[test]
+fn one_entry_against_the_ngspice_command_line() {
+    let point = SimPoint { temp_c: 60.0, vdd: 1.35, slew_ns: 0.174, load_pf: 0.039 };
+    let (job, cmds) = nand3b_b_job(point);
+    let d = tempfile::tempdir().unwrap();
+    let r = run_worker(&d.path().join("w0"), &[job.clone()]);
+    let v = r[0].values.expect("the worker measured the point");
+
+    // second simulation: ngspice -b in a folder with the kit's .spiceinit
+    let kit = Kit::locate().unwrap();
+    let cli = d.path().join("cli");
+    std::fs::create_dir_all(&cli).unwrap();
+    std::fs::copy(kit.spiceinit(), cli.join(".spiceinit")).unwrap();
+    let vdd = point.vdd;
+    let mut deck: Vec<String> = job.deck.lines().filter(|l| l.trim() != ".end").map(String::from).collect();
+    deck.push(".control".into());
+    deck.extend(cmds.iter().cloned());
+    let h = vdd / 2.0;
+    deck.push(format!("meas tran tf trig v(b) val={h} rise=1 targ v(y) val={h} fall=1"));
+    deck.push(format!("meas tran tr trig v(b) val={h} fall=1 targ v(y) val={h} rise=1"));
+    deck.push(format!("meas tran sf trig v(y) val={} fall=1 targ v(y) val={} fall=1", 0.8 * vdd, 0.2 * vdd));
+    deck.push(format!("meas tran sr trig v(y) val={} rise=1 targ v(y) val={} rise=1", 0.2 * vdd, 0.8 * vdd));
+    deck.push(".endc".into());
+    deck.push(".end".into());
+    std::fs::write(cli.join("deck.sp"), deck.join("\n") + "\n").unwrap();
+    let out = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&cli)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .expect("the ngspice command line must be on PATH");
+    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    let get = |name: &str| -> f64 {
+        let line = text
+            .lines()
+            .find(|l| l.trim_start().starts_with(name) && l.contains('='))
+            .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{text}"));
+        line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse::<f64>().unwrap() * 1e9
+    };
+    let pairs = [
+        ("cell_fall", v.cell_fall, get("tf ")),
+        ("cell_rise", v.cell_rise, get("tr ")),
+        ("fall_transition", v.fall_transition, get("sf ")),
+        ("rise_transition", v.rise_transition, get("sr ")),
+    ];
+    for (name, ours, theirs) in pairs {
+        assert!((ours - theirs).abs() < 0.0002, "{name}: worker {ours} ns, ngspice command line {theirs} ns");
+    }
+    // the edges differ by far more than the bound, so a swap would be caught
+    assert!((v.cell_rise - v.cell_fall).abs() > 0.002);
+}
+
+/// A deck made to fail (a subcircuit the netlist lacks): no value, an error naming the job,
+/// and the deck, commands and log kept in the run folder.
+#[test]
+fn a_failing_deck_gives_no_value_and_keeps_its_files() {
+    let point = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 };
+    let (mut job, _) = nand3b_b_job(point);
+    job.deck = job.deck.replace("sg13g2_nand3b_1\nCLOAD", "sg13g2_nokit_1\nCLOAD");
+    assert!(job.deck.contains("sg13g2_nokit_1"));
+    job.label = "made to fail".into();
+    let d = tempfile::tempdir().unwrap();
+    let r = run_worker(&d.path().join("w0"), &[job]);
+    assert!(r[0].values.is_none());
+    assert!(r[0].error.as_deref().unwrap().contains("made to fail"));
+    let kept = Path::new(r[0].kept.as_deref().expect("kept folder"));
+    for f in ["deck.sp", "commands.txt", "ngspice.log"] {
+        assert!(kept.join(f).is_file(), "{f} not kept");
+    }
+}
