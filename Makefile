@@ -14,14 +14,14 @@ define stage
 	exit $$rc
 endef
 
-# The verdict is signoff's last line: SIGNOFF PASS or SIGNOFF OPEN is accepted; SIGNOFF FAIL,
+# The verdict is signoff's last line: one starting SIGNOFF PASS or SIGNOFF OPEN is accepted; SIGNOFF FAIL,
 # SIGNOFF ERROR, any other line or a non-zero exit fails.
 SIGNOFF_RUN = mkdir -p build; s=0; \
 	signoff run signoff/vicorner.toml 2>&1 | tee build/signoff.out || s=$$?; \
 	last=$$(tail -n 1 build/signoff.out); \
 	if [[ $$s != 0 ]]; then echo "signoff: exit status $$s, last line '$$last'" >&2; false; \
-	elif [[ $$last != "SIGNOFF PASS" && $$last != "SIGNOFF OPEN" ]]; then \
-	echo "signoff: last line '$$last' is not SIGNOFF PASS or SIGNOFF OPEN" >&2; false; fi
+	elif [[ $$last != "SIGNOFF PASS "* && $$last != "SIGNOFF OPEN "* ]]; then \
+	echo "signoff: last line '$$last' is neither SIGNOFF PASS nor SIGNOFF OPEN" >&2; false; fi
 
 .PHONY: run test clean
 

@@ -48,30 +48,41 @@ reports/                                 short reports, committed
 
 ## Layout
 
+What exists now (the plan's section Layout names the parts still to come):
+
 ```
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, grid, plan, simulate, worker, fit, write, validate, sdf, report
-src/kit.rs            kit paths, netlists, shipped header and grids
-src/logic.rs          Boolean expressions: parse Liberty and Verilog forms, evaluate, enumerate
-src/arcs.rs           arcs and side states from a function
+src/main.rs           clap commands: run, study, worker
+src/flow.rs           vicorner run: plan, simulate, fit, write, held-out gate, reports
+src/study.rs          vicorner study: fit forms and anchors judged at study corners
+src/spec.rs           specification, anchors, scope and left-out cells from TOML
+src/kit.rs            kit paths, subcircuit ports, files a simulation reads
+src/logic.rs          Boolean expressions: parse Liberty and Verilog forms, evaluate
+src/arcs.rs           arcs and side states from a function; when, sdf_cond, Verilog if
 src/deck.rs           deck templates -> text
 src/ngspice.rs        FFI to libngspice (shared API, callbacks)
-src/worker.rs         worker process loop; pool.rs: job dispatch; cache.rs
-src/measure.rs        crossings, delay, transition, charge, leakage
+src/worker.rs         worker process: window rule, sweep commands, measurement of a point
+src/pool.rs           job dispatch over worker processes
+src/cache.rs          result cache keyed by everything a number depends on
+src/measure.rs        crossings, delay, transition, charge
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
-src/sdf/              read.rs (nom), write.rs, merge.rs
-src/verilog.rs        specify model writer
-src/report.rs         counts, held-out errors, inversion, histograms
-decks/                SPICE deck templates
-sta/                  Tcl for OpenSTA: write_sdf.tcl
-synth/                the small design and its Yosys script
-spec/                 anchors.toml, grids.toml (generated), matrix.toml
+src/report.rs         held-out errors, simulations used
+decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
+spec/                 anchors.toml, scope.toml, study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
-tests/                integration tests, fixtures, faults/*.patch
+tests/                integration tests and fixtures
 tools/                check-pending.sh: no accuracy gate on signoff/pending
 docs/                 review.md: the project's own review table
-lib/, reports/        committed samples and short reports
+doc/                  design_review.rst: cases of the second review of the plan
+lib/, reports/        committed Liberty sample and short reports
 ```
+
+## Method settings
+
+`spec/anchors.toml` gives each process's anchor corners and fit forms, chosen with
+`vicorner study` (reports/fit-study.md). `spec/scope.toml` lists the cells characterised so
+far. `spec/left_out.toml` lists cells left out of a corner's library with their measured error;
+each also stands in signoff/pending.

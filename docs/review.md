@@ -13,10 +13,10 @@ else is claimed.
 | DR-B3 | grid refinement used the whole 5 % / 2 ps; budget not split | issue 3 (simulation engine to budget) |
 | DR-L3 | anchors with different grids; shard job lists without midpoints | issue 3 (simulation engine to budget) |
 | DR-B4 | first issue too large; first cells cannot pass on the kit grid | the order of work (issues 2 to 9) |
-| DR-B5 | "few simulations" loses by the plan's own count | issue 5 |
+| DR-B5 | "few simulations" loses by the plan's own count | issue 5; the count is reported now by `vicorner run` in the report "Simulations used" (process tt: 9 anchors, more simulations than a full grid of its three written corners) |
 | DR-L1 | o21ai_1 A2 to Y delay is negative (-86 ps); log fit dropped it | measure unit test `measure::tests::delay_and_transition_by_hand` (negative delay measured) and fit test for a negative delay on a linear scale (`fit` module tests: `log_scale_refuses_non_positive_linear_takes_negative`); the o21ai_1 entry itself: issue 4 (state-dependent arcs) |
 | DR-L4 | a library below every anchor written without a flag; no held-out corner above 125 C | `fit::tests` flags tests (`flags_limits_and_anchor_ranges`; written, issue 5 wires them into `write`) |
-| DR-L5 | cache key misses model files, included files, ngspice and measurement versions | `kit::tests::a_changed_included_file_changes_the_digest`, plus the cache tests (being written in issue 2) |
+| DR-L5 | cache key misses model files, included files, ngspice and measurement versions | `kit::tests::a_changed_included_file_changes_the_digest`, `kit::tests::simulation_inputs_reach_every_depth`, `cache::tests::every_part_changes_the_key`, `cache::tests::put_get_and_garbled_entries` |
 | DR-O5 | inversion search stopped at 125 C and reported fit noise | issue 8 |
 | DR-O6 | kit header's nom_voltage and nom_temperature copied into another corner | Liberty writer test that nom_voltage is the corner's (`liberty::write` tests: `order_and_corner_values`) |
 
