@@ -119,7 +119,8 @@ fn within_bound(sta: f64, spice: f64, bound: f64) -> bool {
 
 /// True when both rise and fall are within `bound`.
 fn both_within(sta: Delays, spice: Delays, bound: f64) -> bool {
-    within_bound(sta.rise_ns, spice.rise_ns, bound) && within_bound(sta.fall_ns, spice.fall_ns, bound)
+    within_bound(sta.rise_ns, spice.rise_ns, bound)
+        && within_bound(sta.fall_ns, spice.fall_ns, bound)
 }
 
 /// Renders DECK for the kit netlist and the input slew (20-80 %) in ns.
@@ -142,7 +143,10 @@ fn value_after(text: &str, key: &str, source: &str) -> Result<f64> {
     let line = text
         .lines()
         .map(str::trim)
-        .find(|l| l.strip_prefix(key).is_some_and(|rest| rest.trim_start().starts_with('=')))
+        .find(|l| {
+            l.strip_prefix(key)
+                .is_some_and(|rest| rest.trim_start().starts_with('='))
+        })
         .with_context(|| format!("{source}: no line '{key} = <value>'"))?;
     let value = line[key.len()..].trim_start()[1..].trim();
     value
@@ -157,14 +161,23 @@ fn parse_ngspice(text: &str) -> Result<Delays> {
     let src = "ngspice load_by_cell_input deck";
     let rise = value_after(text, "vicorner cell_rise_s", src)?;
     let fall = value_after(text, "vicorner cell_fall_s", src)?;
-    ensure!(rise > 0.0 && fall > 0.0, "{src}: delays must be positive (rise {rise} s, fall {fall} s)");
-    Ok(Delays { rise_ns: rise * 1e9, fall_ns: fall * 1e9 })
+    ensure!(
+        rise > 0.0 && fall > 0.0,
+        "{src}: delays must be positive (rise {rise} s, fall {fall} s)"
+    );
+    Ok(Delays {
+        rise_ns: rise * 1e9,
+        fall_ns: fall * 1e9,
+    })
 }
 
 /// Parses sta/dcalc_load.tcl's output; any Warning or Error in it is a failure.
 fn parse_sta(text: &str) -> Result<StaRun> {
     let src = SCRIPT_REL;
-    if let Some(l) = text.lines().find(|l| l.contains("Warning") || l.contains("Error")) {
+    if let Some(l) = text
+        .lines()
+        .find(|l| l.contains("Warning") || l.contains("Error"))
+    {
         bail!("{src}: OpenSTA reported '{}'", l.trim());
     }
     let run = StaRun {
@@ -224,14 +237,26 @@ fn read_pin_caps(lib: &str, cell: &str, pin: &str, file: &str) -> Result<PinCaps
             .map(str::trim)
             .find(|l| l.split(':').next().map(str::trim) == Some(attr))
             .with_context(|| format!("{file}: cell {cell} pin {pin}: no {attr}"))?;
-        let value = line.split(':').nth(1).unwrap_or("").trim().trim_end_matches(';').trim();
+        let value = line
+            .split(':')
+            .nth(1)
+            .unwrap_or("")
+            .trim()
+            .trim_end_matches(';')
+            .trim();
         value
             .parse::<f64>()
             .ok()
             .filter(|v| v.is_finite() && *v > 0.0)
-            .with_context(|| format!("{file}: cell {cell} pin {pin}: {attr} '{value}' is not a positive number"))
+            .with_context(|| {
+                format!("{file}: cell {cell} pin {pin}: {attr} '{value}' is not a positive number")
+            })
     };
-    Ok(PinCaps { cap_pf: get("capacitance")?, rise_pf: get("rise_capacitance")?, fall_pf: get("fall_capacitance")? })
+    Ok(PinCaps {
+        cap_pf: get("capacitance")?,
+        rise_pf: get("rise_capacitance")?,
+        fall_pf: get("fall_capacitance")?,
+    })
 }
 
 /// Copy of the Liberty text with capacitance, rise_capacitance and fall_capacitance of one pin
@@ -282,7 +307,11 @@ fn run_sta(lib: &Path) -> (Result<StaRun>, String) {
     let parsed = if out.status.success() {
         parse_sta(&text).with_context(|| format!("sta on {}", lib.display()))
     } else {
-        Err(anyhow::anyhow!("sta on {} exited with {}", lib.display(), out.status))
+        Err(anyhow::anyhow!(
+            "sta on {} exited with {}",
+            lib.display(),
+            out.status
+        ))
     };
     (parsed, text)
 }
@@ -290,12 +319,20 @@ fn run_sta(lib: &Path) -> (Result<StaRun>, String) {
 /// Writes the deck into `dir` with the kit's .spiceinit and runs `ngspice -b` there.
 fn run_ngspice(dir: &Path, deck: &str) -> (Result<Delays>, String) {
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let spiceinit = PathBuf::from(format!("{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"));
+    let spiceinit = PathBuf::from(format!(
+        "{pdk_root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    ));
     if let Err(e) = fs::copy(&spiceinit, dir.join(".spiceinit")) {
-        return (Err(anyhow::anyhow!("cannot copy {}: {e}", spiceinit.display())), String::new());
+        return (
+            Err(anyhow::anyhow!("cannot copy {}: {e}", spiceinit.display())),
+            String::new(),
+        );
     }
     if let Err(e) = fs::write(dir.join("load.sp"), deck) {
-        return (Err(anyhow::anyhow!("cannot write load.sp: {e}")), String::new());
+        return (
+            Err(anyhow::anyhow!("cannot write load.sp: {e}")),
+            String::new(),
+        );
     }
     let out = Command::new("ngspice")
         .args(["-b", "load.sp"])
@@ -305,7 +342,12 @@ fn run_ngspice(dir: &Path, deck: &str) -> (Result<Delays>, String) {
         .output();
     let out = match out {
         Ok(o) => o,
-        Err(e) => return (Err(anyhow::anyhow!("cannot run ngspice: {e}")), String::new()),
+        Err(e) => {
+            return (
+                Err(anyhow::anyhow!("cannot run ngspice: {e}")),
+                String::new(),
+            )
+        }
     };
     let text = format!(
         "{}{}",
@@ -339,7 +381,10 @@ fn load_by_cell_input_matches_ngspice() {
     let root = crate_root();
     let lib_path = root.join(LIB_REL);
     if !lib_path.is_file() {
-        panic!("run `make run` (vicorner run) first: {} missing", lib_path.display());
+        panic!(
+            "run `make run` (vicorner run) first: {} missing",
+            lib_path.display()
+        );
     }
     let lib_text = fs::read_to_string(&lib_path)
         .unwrap_or_else(|e| panic!("cannot read {}: {e}", lib_path.display()));
@@ -347,8 +392,9 @@ fn load_by_cell_input_matches_ngspice() {
     let caps = read_pin_caps(&lib_text, "sg13g2_buf_8", "A", &lib_name).unwrap();
 
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let kit_netlist =
-        PathBuf::from(format!("{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"));
+    let kit_netlist = PathBuf::from(format!(
+        "{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    ));
     let deck = render_deck(&kit_netlist, SLEW_NS);
     let spice_dir = tempfile::tempdir().unwrap();
     let (spice, spice_out) = run_ngspice(spice_dir.path(), &deck);
@@ -356,7 +402,10 @@ fn load_by_cell_input_matches_ngspice() {
         panic!("{e:#}\n--- deck ---\n{deck}\n--- ngspice output ---\n{spice_out}")
     });
 
-    let mut outputs = vec![format!("--- deck ---\n{deck}"), format!("--- ngspice output ---\n{spice_out}")];
+    let mut outputs = vec![
+        format!("--- deck ---\n{deck}"),
+        format!("--- ngspice output ---\n{spice_out}"),
+    ];
     let mut failures: Vec<String> = Vec::new();
     let mut lines = vec![format!(
         "ngspice: cell_rise {:.6} ns, cell_fall {:.6} ns (slew {SLEW_NS} ns, BOUND {:.1} %)",
@@ -367,7 +416,11 @@ fn load_by_cell_input_matches_ngspice() {
 
     // Product library, then copies with sg13g2_buf_8 pin A's capacitances x2 and x0.5.
     let tmp = tempfile::tempdir().unwrap();
-    for (name, factor) in [("library", 1.0), ("buf_8 A cap x2", 2.0), ("buf_8 A cap x0.5", 0.5)] {
+    for (name, factor) in [
+        ("library", 1.0),
+        ("buf_8 A cap x2", 2.0),
+        ("buf_8 A cap x0.5", 0.5),
+    ] {
         let path = if factor == 1.0 {
             lib_path.clone()
         } else {
@@ -377,7 +430,10 @@ fn load_by_cell_input_matches_ngspice() {
             p
         };
         let (sta, sta_out) = run_sta(&path);
-        outputs.push(format!("--- sta output ({name}, {}) ---\n{sta_out}", path.display()));
+        outputs.push(format!(
+            "--- sta output ({name}, {}) ---\n{sta_out}",
+            path.display()
+        ));
         let sta = match sta {
             Ok(s) => s,
             Err(e) => {
@@ -391,7 +447,9 @@ fn load_by_cell_input_matches_ngspice() {
         // buf_8 inputs rise) and 4 x its fall_capacitance for Y falling; 0.038760 / 0.038764 pF
         // printed against 4 x 0.00968997 / 4 x 0.00969099 pF in the library of `vicorner run`.
         let (want_rise, want_fall) = (LOADS * caps.rise_pf * factor, LOADS * caps.fall_pf * factor);
-        if (sta.load_rise_pf - want_rise).abs() > LOAD_TOL_PF || (sta.load_fall_pf - want_fall).abs() > LOAD_TOL_PF {
+        if (sta.load_rise_pf - want_rise).abs() > LOAD_TOL_PF
+            || (sta.load_fall_pf - want_fall).abs() > LOAD_TOL_PF
+        {
             failures.push(format!(
                 "{name}: OpenSTA load on n rise {} / fall {} pF, expected 4 x pin A = {want_rise:.8} / {want_fall:.8} pF",
                 sta.load_rise_pf, sta.load_fall_pf
@@ -400,7 +458,11 @@ fn load_by_cell_input_matches_ngspice() {
 
         let ok = both_within(sta.delays, spice, BOUND);
         if factor == 1.0 && !ok {
-            failures.push(format!("{name}: a delay misses BOUND {:.1} % ({})", 100.0 * BOUND, describe(name, sta.delays, spice)));
+            failures.push(format!(
+                "{name}: a delay misses BOUND {:.1} % ({})",
+                100.0 * BOUND,
+                describe(name, sta.delays, spice)
+            ));
         }
         if factor != 1.0 && ok {
             failures.push(format!(
@@ -457,31 +519,70 @@ library (x) {
 
     #[test]
     fn both_within_needs_rise_and_fall() {
-        let spice = Delays { rise_ns: 1.0, fall_ns: 2.0 };
-        assert!(both_within(Delays { rise_ns: 1.05, fall_ns: 2.1 }, spice, 0.1));
+        let spice = Delays {
+            rise_ns: 1.0,
+            fall_ns: 2.0,
+        };
+        assert!(both_within(
+            Delays {
+                rise_ns: 1.05,
+                fall_ns: 2.1
+            },
+            spice,
+            0.1
+        ));
         // Rise off, fall fine; then fall off, rise fine.
-        assert!(!both_within(Delays { rise_ns: 1.2, fall_ns: 2.0 }, spice, 0.1));
-        assert!(!both_within(Delays { rise_ns: 1.0, fall_ns: 2.5 }, spice, 0.1));
+        assert!(!both_within(
+            Delays {
+                rise_ns: 1.2,
+                fall_ns: 2.0
+            },
+            spice,
+            0.1
+        ));
+        assert!(!both_within(
+            Delays {
+                rise_ns: 1.0,
+                fall_ns: 2.5
+            },
+            spice,
+            0.1
+        ));
     }
 
     #[test]
     fn reads_caps_of_the_named_cell_and_pin() {
         let caps = read_pin_caps(LIB, "sg13g2_buf_8", "A", "t.lib").unwrap();
-        assert_eq!(caps, PinCaps { cap_pf: 0.0097, rise_pf: 0.0096, fall_pf: 0.0098 });
+        assert_eq!(
+            caps,
+            PinCaps {
+                cap_pf: 0.0097,
+                rise_pf: 0.0096,
+                fall_pf: 0.0098
+            }
+        );
         let b = read_pin_caps(LIB, "sg13g2_nand3b_1", "B", "t.lib").unwrap();
         assert_eq!(b.rise_pf, 0.0031);
     }
 
     #[test]
     fn missing_cell_pin_or_value_names_them() {
-        let e = read_pin_caps(LIB, "sg13g2_inv_1", "A", "t.lib").unwrap_err().to_string();
+        let e = read_pin_caps(LIB, "sg13g2_inv_1", "A", "t.lib")
+            .unwrap_err()
+            .to_string();
         assert!(e.contains("t.lib") && e.contains("sg13g2_inv_1"), "{e}");
-        let e = read_pin_caps(LIB, "sg13g2_buf_8", "B", "t.lib").unwrap_err().to_string();
+        let e = read_pin_caps(LIB, "sg13g2_buf_8", "B", "t.lib")
+            .unwrap_err()
+            .to_string();
         assert!(e.contains("sg13g2_buf_8") && e.contains("pin B"), "{e}");
         let garbled = LIB.replace("rise_capacitance : 0.0096", "rise_capacitance : abc");
-        let e = read_pin_caps(&garbled, "sg13g2_buf_8", "A", "t.lib").unwrap_err().to_string();
+        let e = read_pin_caps(&garbled, "sg13g2_buf_8", "A", "t.lib")
+            .unwrap_err()
+            .to_string();
         assert!(e.contains("rise_capacitance") && e.contains("abc"), "{e}");
-        let e = read_pin_caps(&LIB[..LIB.len() - 40], "sg13g2_buf_8", "A", "t.lib").unwrap_err().to_string();
+        let e = read_pin_caps(&LIB[..LIB.len() - 40], "sg13g2_buf_8", "A", "t.lib")
+            .unwrap_err()
+            .to_string();
         assert!(e.contains("not closed") || e.contains("unbalanced"), "{e}");
     }
 
@@ -489,9 +590,19 @@ library (x) {
     fn scaling_touches_only_the_named_pin() {
         let scaled = scale_pin_caps(LIB, "sg13g2_buf_8", "A", 2.0, "t.lib").unwrap();
         let a = read_pin_caps(&scaled, "sg13g2_buf_8", "A", "t.lib").unwrap();
-        assert_eq!(a, PinCaps { cap_pf: 0.0194, rise_pf: 0.0192, fall_pf: 0.0196 });
+        assert_eq!(
+            a,
+            PinCaps {
+                cap_pf: 0.0194,
+                rise_pf: 0.0192,
+                fall_pf: 0.0196
+            }
+        );
         let b = read_pin_caps(&scaled, "sg13g2_nand3b_1", "B", "t.lib").unwrap();
-        assert_eq!(b, read_pin_caps(LIB, "sg13g2_nand3b_1", "B", "t.lib").unwrap());
+        assert_eq!(
+            b,
+            read_pin_caps(LIB, "sg13g2_nand3b_1", "B", "t.lib").unwrap()
+        );
         assert!(scaled.contains("related_pin : \"A\""));
         assert_eq!(scaled.lines().count(), LIB.lines().count());
     }
@@ -500,15 +611,28 @@ library (x) {
     fn parses_sta_output_and_rejects_warnings_and_gaps() {
         let good = "dcalc rise = 0.201742\ndcalc fall = 0.336721\nload pf rise = 0.038760\nload pf fall = 0.038764\n";
         let run = parse_sta(good).unwrap();
-        assert_eq!(run.delays, Delays { rise_ns: 0.201742, fall_ns: 0.336721 });
+        assert_eq!(
+            run.delays,
+            Delays {
+                rise_ns: 0.201742,
+                fall_ns: 0.336721
+            }
+        );
         assert_eq!((run.load_rise_pf, run.load_fall_pf), (0.03876, 0.038764));
-        let e = parse_sta(&format!("Warning: t.lib line 3, unknown attribute.\n{good}")).unwrap_err();
+        let e = parse_sta(&format!(
+            "Warning: t.lib line 3, unknown attribute.\n{good}"
+        ))
+        .unwrap_err();
         assert!(e.to_string().contains("Warning"), "{e}");
         let e = parse_sta(&format!("Error: cannot read file t.lib.\n{good}")).unwrap_err();
         assert!(e.to_string().contains("Error"), "{e}");
-        let e = parse_sta(&good.replace("dcalc fall = 0.336721\n", "")).unwrap_err().to_string();
+        let e = parse_sta(&good.replace("dcalc fall = 0.336721\n", ""))
+            .unwrap_err()
+            .to_string();
         assert!(e.contains(SCRIPT_REL) && e.contains("dcalc fall"), "{e}");
-        let e = parse_sta(&good.replace("0.201742", "nan?")).unwrap_err().to_string();
+        let e = parse_sta(&good.replace("0.201742", "nan?"))
+            .unwrap_err()
+            .to_string();
         assert!(e.contains("dcalc rise") && e.contains("nan?"), "{e}");
     }
 
@@ -529,12 +653,18 @@ library (x) {
     #[test]
     fn deck_ramp_is_slew_over_0p6_and_has_no_capacitor_on_n() {
         let deck = render_deck(Path::new("cells.spice"), 0.174);
-        assert!(deck.contains("pwl(0 0 1n 0 1.290000n 1.2 6n 1.2 6.290000n 0)"), "{deck}");
+        assert!(
+            deck.contains("pwl(0 0 1n 0 1.290000n 1.2 6n 1.2 6.290000n 0)"),
+            "{deck}"
+        );
         assert!(deck.contains(".include cells.spice") && deck.contains("option temp=25"));
         assert!(deck.contains("val=0.6 rise=1 targ v(n) val=0.6 fall=1"));
         assert!(!deck.contains('{'), "unrendered placeholder:\n{deck}");
         let caps: Vec<&str> = deck.lines().filter(|l| l.starts_with('C')).collect();
         assert_eq!(caps.len(), 4);
-        assert!(caps.iter().all(|l| !l.split_whitespace().any(|w| w == "n")), "{caps:?}");
+        assert!(
+            caps.iter().all(|l| !l.split_whitespace().any(|w| w == "n")),
+            "{caps:?}"
+        );
     }
 }
