@@ -2,7 +2,7 @@
 //! candidate anchors and the study corners (neither anchors nor corners of the specification),
 //! fits every table entry and pin capacitance with each trial's anchors and forms, and compares
 //! the prediction with direct ngspice at the study corners. It writes reports/fit-study.md;
-//! the choice goes into spec/anchors.toml by hand of the developer, citing that report.
+//! the choice is written into spec/anchors.toml, citing that report.
 
 use crate::cache::Cache;
 use crate::fit::{self, Form, Scale};

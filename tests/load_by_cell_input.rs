@@ -37,7 +37,7 @@ const LOADS: f64 = 4.0;
 ///   ngspice cell_rise 0.175929 ns, cell_fall 0.275722 ns;
 ///   STA     cell_rise 0.201742 ns (+14.7 %), cell_fall 0.336721 ns (+22.1 %).
 /// No bound at or below the 10 % ceiling holds, so BOUND is that ceiling and the test is marked
-/// as a known miss. Also run by hand (decks not kept in the repository): the same ngspice bench
+/// as a known miss. Also run once while this test was written (decks not kept in the repository): the same ngspice bench
 /// with an ideal 38.764 fF capacitor instead of the four buf_8 gives 0.201855 / 0.335865 ns
 /// (STA agrees within 0.3 %); the buf_8 inputs act on the delay like about 28.7 fF (fall) and
 /// 29.4 fF (rise), i.e. about 7.2-7.4 fF each, while charge over the full swing into one buf_8

@@ -85,6 +85,11 @@ fn one_entry_against_the_ngspice_command_line() {
     deck.push(format!("meas tran tr trig v(b) val={h} fall=1 targ v(y) val={h} rise=1"));
     deck.push(format!("meas tran sf trig v(y) val={} fall=1 targ v(y) val={} fall=1", 0.8 * vdd, 0.2 * vdd));
     deck.push(format!("meas tran sr trig v(y) val={} rise=1 targ v(y) val={} rise=1", 0.2 * vdd, 0.8 * vdd));
+    // charge into the related pin over each edge's window, for the pin capacitance
+    let w = Window::of(&point, &job.thresholds, 0);
+    let (t0, t1, t2) = (w.t0 * 1e-9, w.t1() * 1e-9, w.stop() * 1e-9);
+    deck.push(format!("meas tran qr integ i(vin) from={t0:e} to={t1:e}"));
+    deck.push(format!("meas tran qf integ i(vin) from={t1:e} to={:e}", t2 * (1.0 - 1e-12)));
     deck.push(".endc".into());
     deck.push(".end".into());
     std::fs::write(cli.join("deck.sp"), deck.join("\n") + "\n").unwrap();
@@ -113,6 +118,15 @@ fn one_entry_against_the_ngspice_command_line() {
     }
     // the edges differ by far more than the bound, so a swap would be caught
     assert!((v.cell_rise - v.cell_fall).abs() > 0.002);
+    // pin capacitance: charge over the swing, from ngspice's own integral of the source
+    // current (ns -> the helper scales by 1e9; undo it) over each edge's window, within 1 %:
+    // counting both edges (twice the value) or the wrong sign would miss by far.
+    let qr = -get("qr ") / 1e9;
+    let qf = get("qf ") / 1e9;
+    let (cr, cf) = (qr / vdd * 1e12, qf / vdd * 1e12);
+    assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, ngspice integral {cr} pF", v.rise_capacitance);
+    assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, ngspice integral {cf} pF", v.fall_capacitance);
+    assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
 }
 
 /// A deck made to fail (a subcircuit the netlist lacks): no value, an error naming the job,

@@ -22,9 +22,12 @@ else is claimed.
 
 ## Second review of the plan (cases from an issue)
 
+Each case that held is entered, with what was run, in the document "Second review of the plan:
+cases that held".
+
 | # | case | status |
 |---|---|---|
-| 1 | pin capacitance has no check | issue 2 fits pin capacitance over T and V like table entries; a check against a second simulation is to come |
-| 2 | held-out corners choosing the fit form | open: to be settled in the fit study, issue 5 |
-| 3 | default-arc IOPATH order in SDF | not built yet: SDF comes in issues 6 and 7 |
-| 4 | six-anchor budget | not built yet: budgets are measured in issue 3 |
+| 1 | pin capacitance has no check | fixed in part: fitted over T and V, in the held-out gate (5 %), and compared with ngspice's own charge integral within 1 % (`tests/worker.rs`); the delay into real cell inputs misses by 14.7 % and 22.1 % (listed in signoff/pending, test kept as a known miss) |
+| 2 | held-out corners choosing the fit form | fixed: `vicorner study` chooses on study corners (spec/study.toml); one held-out result of a four-anchor first run was read before the study existed |
+| 3 | default-arc IOPATH order in SDF | not built yet (issue 6); the rule stands with the SDF row of signoff/pending |
+| 4 | anchor budget | still open and listed: tt needs 9 anchors with per-entry forms; 0.22 CPU-s a point |
