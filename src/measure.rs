@@ -228,17 +228,7 @@ mod tests {
     use super::*;
 
     fn th() -> Thresholds {
-        Thresholds {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-        }
+        tests_thresholds()
     }
 
     #[test]

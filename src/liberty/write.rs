@@ -398,7 +398,7 @@ pub fn write_library_file(lib: &LibraryModel, path: &Path) -> Result<()> {
 mod tests {
     use super::*;
     use crate::liberty::read::{parse_liberty, read_library};
-    use crate::liberty::{CornerInfo, Header, Template, Thresholds, TimingSense};
+    use crate::liberty::{CornerInfo, Header, Template, TimingSense};
     use std::process::Command;
 
     fn header() -> Header {
@@ -410,17 +410,7 @@ mod tests {
             pulling_resistance_unit: "1kohm".to_string(),
             leakage_power_unit: "1pW".to_string(),
             capacitive_load_unit: (1.0, "pf".to_string()),
-            thresholds: Thresholds {
-                input_threshold_pct_rise: 50.0,
-                input_threshold_pct_fall: 50.0,
-                output_threshold_pct_rise: 50.0,
-                output_threshold_pct_fall: 50.0,
-                slew_lower_threshold_pct_rise: 20.0,
-                slew_upper_threshold_pct_rise: 80.0,
-                slew_lower_threshold_pct_fall: 20.0,
-                slew_upper_threshold_pct_fall: 80.0,
-                slew_derate_from_library: 1.0,
-            },
+            thresholds: crate::measure::tests_thresholds(),
             templates: vec![
                 Template {
                     name: "DELAY_3x2".to_string(),
