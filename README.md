@@ -83,6 +83,6 @@ lib/, reports/        committed Liberty sample and short reports
 ## Method settings
 
 `spec/anchors.toml` gives each process's anchor corners and fit forms, chosen with
-`vicorner study` (reports/fit-study.md). `spec/scope.toml` lists the cells characterised so
+`vicorner study` (the report "Fit study" under reports/). `spec/scope.toml` lists the cells characterised so
 far. `spec/left_out.toml` lists cells left out of a corner's library with their measured error;
 each also stands in signoff/pending.
