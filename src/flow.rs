@@ -405,6 +405,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             // held-out gate: predicted against direct ngspice at every grid point
             if target.is_held_out() {
                 for (ci, cp) in cells.iter().enumerate() {
+                    // A cell absent here failed a run or was left out by the fit; both end the
+                    // run with an error below, so the gate never passes without it.
                     let Some(cm) = lib.cells.iter().find(|c| c.name == cp.kit.name) else { continue };
                     heldout_rows.extend(compare_heldout(p, ci, cp, cm, target, &values)?);
                 }
