@@ -346,7 +346,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
                 fitted_cells.push(None);
                 continue;
             }
-            match fit_cell(p, ci, cp, &values) {
+            match fit_cell(p, Scale::Linear, ci, cp, &values) {
                 Ok(f) => fitted_cells.push(Some(f)),
                 Err(e) => {
                     excluded.push((cp.kit.name.clone(), format!("{e:#}")));
@@ -453,7 +453,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
 pub struct FittedCell {
     /// per arc: [cell_rise, rise_transition, cell_fall, fall_transition] each [i][j]
     pub arcs: Vec<[Vec<Vec<Fitted>>; 4]>,
-    /// per input pin: (rise, fall) capacitance fits
+    /// per input pin: (rise, fall) capacitance fits, at CellPlan::cap_point of the pin's
+    /// cap_source arc
     pub caps: Vec<(String, Fitted, Fitted)>,
 }
 
@@ -468,21 +469,24 @@ pub fn table_value(v: &ArcValues, k: usize) -> f64 {
     }
 }
 
-fn anchor_grid<'a>(p: &ProcessAnchors, ci: usize, ai: usize, values: &'a BTreeMap<(String, usize, usize, String), Grid>) -> Result<Vec<&'a Grid>> {
+fn anchor_grid<'a>(p: &ProcessAnchors, ci: usize, ai: usize, values: &'a Values) -> Result<Vec<&'a Grid>> {
     p.anchors
         .iter()
         .map(|a| values.get(&(p.process.clone(), ci, ai, a.name.clone())).with_context(|| format!("no values at anchor {}", a.name)))
         .collect()
 }
 
-pub fn fit_cell(p: &ProcessAnchors, ci: usize, cp: &CellPlan, values: &BTreeMap<(String, usize, usize, String), Grid>) -> Result<FittedCell> {
+/// Fits every table entry of every arc and each input's capacitances from the anchors of `p`:
+/// delays on `delay_scale` with p.delay_form, transitions and capacitances on a log scale with
+/// p.transition_form.
+pub fn fit_cell(p: &ProcessAnchors, delay_scale: Scale, ci: usize, cp: &CellPlan, values: &Values) -> Result<FittedCell> {
     let pts = p.points();
     let mut arcs_f = Vec::new();
     for (ai, a) in cp.arcs.iter().enumerate() {
         let grids = anchor_grid(p, ci, ai, values)?;
         let mut tabs: Vec<Vec<Vec<Fitted>>> = Vec::new();
         for k in 0..4 {
-            let (form, scale) = if k % 2 == 0 { (p.delay_form, Scale::Linear) } else { (p.transition_form, Scale::Log) };
+            let (form, scale) = if k % 2 == 0 { (p.delay_form, delay_scale) } else { (p.transition_form, Scale::Log) };
             let mut entries = Vec::new();
             for i in 0..cp.index_1.len() {
                 for j in 0..cp.index_2.len() {
@@ -638,7 +642,7 @@ fn compare_heldout(
     cp: &CellPlan,
     cm: &CellModel,
     target: &SpecCorner,
-    values: &BTreeMap<(String, usize, usize, String), Grid>,
+    values: &Values,
 ) -> Result<Vec<report::HeldOutEntry>> {
     let mut rows = Vec::new();
     for (ai, a) in cp.arcs.iter().enumerate() {

@@ -39,12 +39,16 @@ impl HeldOutEntry {
     pub fn error_ps(&self) -> f64 {
         (self.predicted - self.simulated).abs() * 1000.0
     }
-    /// Within 5 % or, for a time, within 2 ps. A non-finite value never passes.
-    pub fn pass(&self) -> bool {
+    /// Within `pct` percent or, for a time, within `ps`. A non-finite value never is.
+    pub fn within(&self, pct: f64, ps: f64) -> bool {
         if !self.predicted.is_finite() || !self.simulated.is_finite() {
             return false;
         }
-        self.error_pct() <= GATE_PCT || (!self.is_capacitance() && self.error_ps() <= GATE_PS)
+        self.error_pct() <= pct || (!self.is_capacitance() && self.error_ps() <= ps)
+    }
+    /// The gate: within 5 % or, for a time, within 2 ps.
+    pub fn pass(&self) -> bool {
+        self.within(GATE_PCT, GATE_PS)
     }
     pub fn describe(&self) -> String {
         format!(

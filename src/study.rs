@@ -5,11 +5,11 @@
 //! the choice is written into spec/anchors.toml, citing that report.
 
 use crate::cache::Cache;
-use crate::fit::{self, Form, Scale};
+use crate::fit::{Form, Scale};
 use crate::flow::{self, SimStats, TABLE_KINDS, Values, table_value};
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
-use crate::spec::{AnchorPoint, SpecCorner, anchor_name};
+use crate::spec::{AnchorPoint, ProcessAnchors, SpecCorner, anchor_name};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -46,10 +46,6 @@ fn same(a: &AnchorPoint, vdd: f64, temp: f64) -> bool {
 /// Fit bounds of the plan's error budget: 2.5 % or 1 ps.
 pub const FIT_PCT: f64 = 2.5;
 pub const FIT_PS: f64 = 1.0;
-
-fn within(e: &HeldOutEntry, pct: f64, ps: f64) -> bool {
-    e.predicted.is_finite() && e.simulated.is_finite() && (e.error_pct() <= pct || (!e.is_capacitance() && e.error_ps() <= ps))
-}
 
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let s = flow::setup(root)?;
@@ -117,8 +113,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         let _ = writeln!(md, "| trial | anchors | form | delay worst % | delay worst ps | transition worst % | capacitance worst % | misses of 5 % or 2 ps | misses of 2.5 % or 1 ps | entries |");
         let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|");
         for t in &st.trial {
-            let anchors: Vec<&SpecCorner> = t.anchors.iter().map(|a| cand.iter().find(|c| same(a, c.vdd, c.temp)).unwrap()).collect();
-            let pts: Vec<fit::Point> = anchors.iter().map(|c| c.point()).collect();
+            let anchors: Vec<SpecCorner> =
+                t.anchors.iter().map(|a| cand.iter().find(|c| same(a, c.vdd, c.temp)).unwrap().clone()).collect();
             let dscale = match t.delay_scale.as_deref() {
                 None | Some("linear") => Scale::Linear,
                 Some("log") => Scale::Log,
@@ -126,7 +122,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             };
             for fname in &t.forms {
                 let form: Form = fname.parse()?;
-                let rows = match evaluate(&s, process, &anchors, &pts, form, dscale, &studyc, &values) {
+                let trial = ProcessAnchors { process: process.clone(), delay_form: form, transition_form: form, anchors: anchors.clone() };
+                let rows = match evaluate(&s, &trial, dscale, &studyc, &values) {
                     Ok(r) => r,
                     Err(e) => {
                         let _ = writeln!(md, "| {} | {} | {} | refused: {} |||||||", t.name, anchors.len(), form.name(), format!("{e:#}").replace('|', "/"));
@@ -137,8 +134,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                 let trans: Vec<&HeldOutEntry> = rows.iter().filter(|r| r.kind.ends_with("transition")).collect();
                 let caps: Vec<&HeldOutEntry> = rows.iter().filter(|r| r.is_capacitance()).collect();
                 let maxf = |v: &[&HeldOutEntry], f: fn(&HeldOutEntry) -> f64| v.iter().map(|r| f(r)).fold(0.0f64, f64::max);
-                let gate = rows.iter().filter(|r| !within(r, 5.0, 2.0)).count();
-                let budget = rows.iter().filter(|r| !within(r, FIT_PCT, FIT_PS)).count();
+                let gate = rows.iter().filter(|r| !r.pass()).count();
+                let budget = rows.iter().filter(|r| !r.within(FIT_PCT, FIT_PS)).count();
                 let _ = writeln!(
                     md,
                     "| {} | {} | {} ({}) | {:.2} | {:.2} | {:.2} | {:.2} | {gate} | {budget} | {} |",
@@ -164,61 +161,50 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     Ok(())
 }
 
-fn evaluate(
-    s: &flow::Setup,
-    process: &str,
-    anchors: &[&SpecCorner],
-    pts: &[fit::Point],
-    form: Form,
-    delay_scale: Scale,
-    studyc: &[SpecCorner],
-    values: &Values,
-) -> Result<Vec<HeldOutEntry>> {
+/// Fits every cell with the trial's anchors and forms (flow::fit_cell) and compares each
+/// entry's prediction with direct ngspice at each study corner.
+fn evaluate(s: &flow::Setup, trial: &ProcessAnchors, delay_scale: Scale, studyc: &[SpecCorner], values: &Values) -> Result<Vec<HeldOutEntry>> {
     let mut rows = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
-        let (c1, c2) = cp.cap_point();
-        for (ai, a) in cp.arcs.iter().enumerate() {
-            let grids: Vec<&Vec<Vec<crate::worker::ArcValues>>> = anchors
-                .iter()
-                .map(|c| values.get(&(process.to_string(), ci, ai, c.name.clone())).context("anchor values"))
-                .collect::<Result<_>>()?;
-            for k in 0..6 {
-                let scale = if k == 0 || k == 2 { delay_scale } else { Scale::Log };
-                let cap = k >= 4;
-                if cap && !cp.cap_source.iter().any(|(_, x)| *x == ai) {
-                    continue;
-                }
-                let entries: Vec<(usize, usize)> = if cap {
-                    vec![(c1, c2)]
-                } else {
-                    (0..cp.index_1.len()).flat_map(|i| (0..cp.index_2.len()).map(move |j| (i, j))).collect()
-                };
-                let get = |v: &crate::worker::ArcValues| match k {
-                    4 => v.rise_capacitance,
-                    5 => v.fall_capacitance,
-                    _ => table_value(v, k),
-                };
-                for (i, j) in entries {
-                    let y: Vec<f64> = grids.iter().map(|g| get(&g[i][j])).collect();
-                    let f = fit::fit(form, scale, pts, &y)?;
-                    for sc in studyc {
-                        let sim = values.get(&(process.to_string(), ci, ai, sc.name.clone())).context("study values")?;
-                        let kind = match k {
-                            4 => "rise_capacitance".to_string(),
-                            5 => "fall_capacitance".to_string(),
-                            _ => TABLE_KINDS[k].to_string(),
-                        };
-                        rows.push(HeldOutEntry {
-                            corner: sc.name.clone(),
-                            cell: cp.kit.name.clone(),
-                            arc: a.label(),
-                            kind,
-                            slew_ns: cp.index_1[i],
-                            load_pf: cp.index_2[j],
-                            predicted: f.try_predict(sc.point())?,
-                            simulated: get(&sim[i][j]),
-                        });
+        let fc = flow::fit_cell(trial, delay_scale, ci, cp, values)?;
+        for sc in studyc {
+            let key = |ai: usize| (trial.process.clone(), ci, ai, sc.name.clone());
+            for (ai, a) in cp.arcs.iter().enumerate() {
+                let sim = values.get(&key(ai)).context("study values")?;
+                for k in 0..4 {
+                    for i in 0..cp.index_1.len() {
+                        for j in 0..cp.index_2.len() {
+                            rows.push(HeldOutEntry {
+                                corner: sc.name.clone(),
+                                cell: cp.kit.name.clone(),
+                                arc: a.label(),
+                                kind: TABLE_KINDS[k].to_string(),
+                                slew_ns: cp.index_1[i],
+                                load_pf: cp.index_2[j],
+                                predicted: fc.arcs[ai][k][i][j].try_predict(sc.point())?,
+                                simulated: table_value(&sim[i][j], k),
+                            });
+                        }
                     }
+                }
+            }
+            let (c1, c2) = cp.cap_point();
+            for ((pin, ai), (_, fr, ff)) in cp.cap_source.iter().zip(&fc.caps) {
+                let sim = values.get(&key(*ai)).context("study values")?;
+                for (kind, f, v) in [
+                    ("rise_capacitance", fr, sim[c1][c2].rise_capacitance),
+                    ("fall_capacitance", ff, sim[c1][c2].fall_capacitance),
+                ] {
+                    rows.push(HeldOutEntry {
+                        corner: sc.name.clone(),
+                        cell: cp.kit.name.clone(),
+                        arc: pin.clone(),
+                        kind: kind.to_string(),
+                        slew_ns: cp.index_1[c1],
+                        load_pf: cp.index_2[c2],
+                        predicted: f.try_predict(sc.point())?,
+                        simulated: v,
+                    });
                 }
             }
         }
