@@ -124,10 +124,11 @@ pub fn plan_cell(kitcell: &KitCell, netlist: &str) -> Result<CellPlan> {
 /// Everything simulated for one process: values[cell][arc][corner] = grid of ArcValues.
 type Grid = Vec<Vec<ArcValues>>;
 
-struct Planned {
-    jobs: Vec<Job>,
+/// A planned job list: the jobs in their fixed order and where each one's values go.
+pub struct Planned {
+    pub jobs: Vec<Job>,
     /// (cell index, arc index, corner name, i, j) of each job
-    place: Vec<(usize, usize, String, usize, usize)>,
+    pub place: Vec<(usize, usize, String, usize, usize)>,
 }
 
 fn tstamp(t: Instant) -> String {
@@ -178,62 +179,77 @@ pub struct SimStats {
     pub points: BTreeMap<(String, String), usize>,
 }
 
-/// Simulates every arc of every cell at `corners` of `process` and every grid point, from
-/// the cache where it holds the point.
-pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &[SpecCorner], values: &mut Values, stats: &mut SimStats) -> Result<()> {
-    let version = pool.ngspice_version.clone();
+/// The rendered bench of one arc at one process, and how the worker drives it.
+pub fn arc_bench(s: &Setup, process: &str, cp: &CellPlan, a: &ArcPlan) -> Result<(String, worker::ArcBench)> {
+    let netlist = s.kit.netlist();
+    let dspec = ArcDeckSpec {
+        cell: &cp.kit.name,
+        ports: &cp.ports,
+        related_pin: &a.related_pin,
+        output_pin: &a.output,
+        side: &a.state.values,
+        out_edge_on_rise: a.out_edge_on_rise()?,
+        section: &spec::section(process),
+        netlist: &netlist,
+    };
+    deck::arc_deck(&s.template, &dspec)
+}
+
+/// One point of a rendered bench as a job; its key covers everything the number depends on.
+pub fn point_job(s: &Setup, ngspice_version: &str, deck_text: &str, bench: &worker::ArcBench, label: String, point: SimPoint) -> Job {
+    let cmds = worker::sweep_commands(bench, &point, &worker::Window::of(&point, &s.th, 0));
+    let key = cache::key(&cache::KeyParts {
+        deck: deck_text,
+        commands: &cmds,
+        options: OPTIONS,
+        files_digest: &s.digest,
+        ngspice_version,
+        thresholds: &s.th,
+        measure_version: measure::MEASURE_VERSION,
+        bench_version: BENCH_VERSION,
+    });
+    Job { key, label, deck: deck_text.to_string(), bench: bench.clone(), point, thresholds: s.th.clone() }
+}
+
+/// Every arc of every cell at `corners` of `process` and every grid point, in a fixed order:
+/// cell, arc, corner, index_1, index_2.
+pub fn plan_jobs(s: &Setup, ngspice_version: &str, process: &str, corners: &[SpecCorner]) -> Result<Planned> {
     let mut planned = Planned { jobs: Vec::new(), place: Vec::new() };
     for (ci, cp) in s.cells.iter().enumerate() {
         for (ai, a) in cp.arcs.iter().enumerate() {
-            let side: Vec<(String, bool)> = a.state.values.clone();
-            let netlist = s.kit.netlist();
-            let dspec = ArcDeckSpec {
-                cell: &cp.kit.name,
-                ports: &cp.ports,
-                related_pin: &a.related_pin,
-                output_pin: &a.output,
-                side: &side,
-                out_edge_on_rise: a.out_edge_on_rise()?,
-                section: &spec::section(process),
-                netlist: &netlist,
-            };
-            let (deck_text, bench) = deck::arc_deck(&s.template, &dspec)?;
+            let (deck_text, bench) = arc_bench(s, process, cp, a)?;
             for c in corners {
                 for (i, &sl) in cp.index_1.iter().enumerate() {
                     for (j, &l) in cp.index_2.iter().enumerate() {
                         let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: sl, load_pf: l };
-                        let cmds = worker::sweep_commands(&bench, &point, &worker::Window::of(&point, &s.th, 0));
-                        let key = cache::key(&cache::KeyParts {
-                            deck: &deck_text,
-                            commands: &cmds,
-                            options: OPTIONS,
-                            files_digest: &s.digest,
-                            ngspice_version: &version,
-                            thresholds: &s.th,
-                            measure_version: measure::MEASURE_VERSION,
-                            bench_version: BENCH_VERSION,
-                        });
-                        planned.jobs.push(Job {
-                            key,
-                            label: format!("{} {} {} {}", cp.kit.name, a.label(), process, c.name),
-                            deck: deck_text.clone(),
-                            bench: bench.clone(),
-                            point,
-                            thresholds: s.th.clone(),
-                        });
+                        let label = format!("{} {} {} {}", cp.kit.name, a.label(), process, c.name);
+                        planned.jobs.push(point_job(s, ngspice_version, &deck_text, &bench, label, point));
                         planned.place.push((ci, ai, c.name.clone(), i, j));
-                        *stats.points.entry((process.to_string(), c.name.clone())).or_default() += 1;
                     }
                 }
             }
         }
     }
-    let mut got: Vec<Option<ArcValues>> = vec![None; planned.jobs.len()];
+    Ok(planned)
+}
+
+/// The corners `vicorner run` simulates for a process: its anchors, then its held-out
+/// specification corners.
+pub fn run_corners(s: &Setup, p: &ProcessAnchors) -> Vec<SpecCorner> {
+    let mut cs = p.anchors.clone();
+    cs.extend(s.limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
+    cs
+}
+
+/// Takes each job from the cache or runs it; one result each, in the jobs' order: the values,
+/// or the failure's message (naming the folder where its files are kept).
+pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mut SimStats) -> Result<Vec<std::result::Result<ArcValues, String>>> {
+    let mut got: Vec<Option<std::result::Result<ArcValues, String>>> = vec![None; jobs.len()];
     let mut todo_idx = Vec::new();
-    for (k, j) in planned.jobs.iter().enumerate() {
+    for (k, j) in jobs.iter().enumerate() {
         match cache.get(&j.key) {
             Lookup::Hit(v) => {
-                got[k] = Some(v);
+                got[k] = Some(Ok(v));
                 stats.cached += 1;
             }
             Lookup::Miss => todo_idx.push(k),
@@ -244,33 +260,34 @@ pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &
             }
         }
     }
-    let todo: Vec<Job> = todo_idx.iter().map(|&k| planned.jobs[k].clone()).collect();
-    eprintln!(
-        "simulate {process}: {} points at {} corners, {} from the cache, {} to run",
-        planned.jobs.len(),
-        corners.len(),
-        planned.jobs.len() - todo.len(),
-        todo.len()
-    );
-    let results = pool.run(&todo, &format!("simulate {process}"));
+    let todo: Vec<Job> = todo_idx.iter().map(|&k| jobs[k].clone()).collect();
+    eprintln!("{what}: {} points, {} from the cache, {} to run", jobs.len(), jobs.len() - todo.len(), todo.len());
+    let results = pool.run(&todo, what);
     stats.run += todo.len();
     for (r, &k) in results.iter().zip(&todo_idx) {
-        match &r.values {
+        got[k] = Some(match &r.values {
             Some(v) => {
                 cache.put(&r.key, v)?;
-                got[k] = Some(*v);
+                Ok(*v)
             }
-            None => {
-                let ci = planned.place[k].0;
-                let msg = format!(
-                    "{}{}",
-                    r.error.clone().unwrap_or_default(),
-                    r.kept.as_ref().map(|d| format!(" (kept in {d})")).unwrap_or_default()
-                );
-                stats.failures.push((s.cells[ci].kit.name.clone(), msg));
-            }
-        }
+            None => Err(format!(
+                "{}{}",
+                r.error.clone().unwrap_or_default(),
+                r.kept.as_ref().map(|d| format!(" (kept in {d})")).unwrap_or_default()
+            )),
+        });
     }
+    Ok(got.into_iter().map(|g| g.expect("every job has a result")).collect())
+}
+
+/// Simulates every arc of every cell at `corners` of `process` and every grid point, from
+/// the cache where it holds the point.
+pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &[SpecCorner], values: &mut Values, stats: &mut SimStats) -> Result<()> {
+    let planned = plan_jobs(s, &pool.ngspice_version, process, corners)?;
+    for (_, _, corner, _, _) in &planned.place {
+        *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
+    }
+    let got = run_jobs(pool, cache, &planned.jobs, &format!("simulate {process}"), stats)?;
     let nan = ArcValues {
         cell_rise: f64::NAN,
         rise_transition: f64::NAN,
@@ -284,8 +301,9 @@ pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &
         let g = values
             .entry((process.to_string(), ci, ai, corner))
             .or_insert_with(|| vec![vec![nan; s.cells[ci].index_2.len()]; s.cells[ci].index_1.len()]);
-        if let Some(v) = v {
-            g[i][j] = v;
+        match v {
+            Ok(v) => g[i][j] = v,
+            Err(msg) => stats.failures.push((s.cells[ci].kit.name.clone(), msg)),
         }
     }
     Ok(())
@@ -312,10 +330,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let mut values = Values::new();
     let mut stats = SimStats::default();
     for p in processes {
-        // its anchors, then its held-out specification corners
-        let mut cs = p.anchors.clone();
-        cs.extend(limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
-        simulate(&s, &pool, &cache, &p.process, &cs, &mut values, &mut stats)?;
+        simulate(&s, &pool, &cache, &p.process, &run_corners(&s, p), &mut values, &mut stats)?;
     }
     drop(pool);
     eprintln!("simulate: {} run, {} from the cache ({})", stats.run, stats.cached, tstamp(t_sim));
