@@ -11,6 +11,7 @@ use crate::liberty::{self, ArcModel, CellModel, CornerInfo, Direction, KitCell, 
 use crate::measure::{self, Edge};
 use crate::pool::Pool;
 use crate::report;
+use crate::shard::Shard;
 use crate::spec::{self, ProcessAnchors, SpecCorner};
 use crate::worker::{self, ArcValues, Job, SimPoint};
 use anyhow::{Context, Result, bail};
@@ -305,6 +306,61 @@ pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &
             Ok(v) => g[i][j] = v,
             Err(msg) => stats.failures.push((s.cells[ci].kit.name.clone(), msg)),
         }
+    }
+    Ok(())
+}
+
+pub struct SimulateOptions {
+    pub jobs: usize,
+    pub root: PathBuf,
+    pub shard: Shard,
+}
+
+/// `vicorner simulate`: one part of the job list of `vicorner run` into build/cache, nothing
+/// fitted or written. Its workers have run folders of their own under build/runs/, so parts can
+/// run at the same time in one project.
+pub fn simulate_part(opts: &SimulateOptions) -> Result<()> {
+    let t_all = Instant::now();
+    let s = setup(&opts.root)?;
+    let cache = Cache::open(&opts.root.join("build/cache"))?;
+    let runs = opts.root.join("build/runs").join(format!("shard{}of{}", opts.shard.k, opts.shard.n));
+    let pool = Pool::start(opts.jobs, &runs)?;
+
+    // plan every process, then take the part
+    let mut jobs = Vec::new();
+    for p in &s.processes {
+        let planned = plan_jobs(&s, &pool.ngspice_version, &p.process, &run_corners(&s, p))?;
+        eprintln!("plan: {} {} points", p.process, planned.jobs.len());
+        jobs.extend(planned.jobs);
+    }
+    let part = opts.shard.range(jobs.len());
+    eprintln!(
+        "plan: {} points in all; part {} holds {} of them (points {} to {})",
+        jobs.len(),
+        opts.shard,
+        part.len(),
+        part.start + 1,
+        part.end
+    );
+
+    let mut stats = SimStats::default();
+    let got = run_jobs(&pool, &cache, &jobs[part.clone()], &format!("simulate part {}", opts.shard), &mut stats)?;
+    drop(pool);
+    let failures: Vec<&String> = got.iter().filter_map(|g| g.as_ref().err()).collect();
+    eprintln!(
+        "simulate: part {} of {} points: {} from the cache, {} run, {} failed ({})",
+        opts.shard,
+        part.len(),
+        stats.cached,
+        stats.run,
+        failures.len(),
+        tstamp(t_all)
+    );
+    for f in &failures {
+        eprintln!("failed run: {f}");
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} simulations of part {} failed", failures.len(), part.len(), opts.shard);
     }
     Ok(())
 }

@@ -13,6 +13,7 @@ pub mod measure;
 pub mod ngspice;
 pub mod pool;
 pub mod report;
+pub mod shard;
 pub mod spec;
 pub mod study;
 pub mod worker;

@@ -18,6 +18,17 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Part of the simulations of `run` into build/cache, nothing fitted or written: the job
+    /// list of `run` cut into N contiguous parts, of which it runs part K. A later `run` takes
+    /// every point it finds from the cache.
+    Simulate {
+        /// The part, K/N (1-based; default 1/1, the whole list).
+        #[arg(long, value_name = "K/N")]
+        shard: Option<String>,
+        /// Worker processes (default: the cores).
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// The fit study of spec/study.toml: candidate anchors and forms judged at study corners;
     /// writes reports/fit-study.md.
     Study {
@@ -38,6 +49,14 @@ fn main() {
         Cmd::Worker { dir } => vicorner::worker::serve(&dir),
         Cmd::Study { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::Simulate { shard, jobs } => shard
+            .as_deref()
+            .map_or(Ok(vicorner::shard::Shard::WHOLE), str::parse)
+            .and_then(|shard| {
+                let root = vicorner::flow::project_root()?;
+                let jobs = jobs.unwrap_or_else(vicorner::flow::default_jobs);
+                vicorner::flow::simulate_part(&vicorner::flow::SimulateOptions { jobs, root, shard })
+            }),
         Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
         }),

@@ -4,8 +4,13 @@
 //! Jobs come in a fixed order and are cut into chunks of consecutive jobs that share a deck,
 //! so a worker loads a bench once for many points. Each worker takes the next chunk when it is
 //! free; results are put back in job order, so the outcome does not depend on which worker ran
-//! what. A worker that dies fails the job it held (reported), is started again, and goes on.
-//! Progress goes to stderr as done/total with the job's label, at every 5 % of the jobs.
+//! what. Progress goes to stderr as done/total with the job's label, at every 5 % of the jobs.
+//!
+//! A worker found dead before it took a job (the job cannot be written to it) is reported,
+//! replaced, and the job is sent once more. A worker that dies holding a job (no answer, or a
+//! garbled one) fails that job, is reported with its last words from worker.err, and is
+//! replaced before its next job. A worker that means to end closes its stdin before its last
+//! answer, so the next job finds it dead instead of being lost with it.
 
 use crate::worker::{Hello, Job, JobResult};
 use anyhow::{Context, Result, bail};
@@ -59,15 +64,23 @@ pub struct Pool {
     procs: Vec<Mutex<Option<Proc>>>,
     /// ngspice version all workers reported.
     pub ngspice_version: String,
+    /// What the pool reported about its workers, in order.
+    reports: Mutex<Vec<String>>,
 }
 
 impl Pool {
     /// Starts `n` workers under `runs` (w0, w1, ...). All must report the same ngspice.
     pub fn start(n: usize, runs: &Path) -> Result<Pool> {
+        let exe = std::env::current_exe().context("cannot find vicorner's own executable")?;
+        Pool::start_with(&exe, n, runs)
+    }
+
+    /// Starts `n` workers of the executable `exe`, each as `exe worker --dir <runs>/wN`.
+    pub fn start_with(exe: &Path, n: usize, runs: &Path) -> Result<Pool> {
         if n == 0 {
             bail!("--jobs must be at least 1");
         }
-        let exe = std::env::current_exe().context("cannot find vicorner's own executable")?;
+        let exe = exe.to_path_buf();
         let mut procs = Vec::new();
         let mut version = None;
         for k in 0..n {
@@ -79,7 +92,27 @@ impl Pool {
             }
             procs.push(Mutex::new(Some(p)));
         }
-        Ok(Pool { exe, runs: runs.to_path_buf(), procs, ngspice_version: version.unwrap_or_default() })
+        Ok(Pool { exe, runs: runs.to_path_buf(), procs, ngspice_version: version.unwrap_or_default(), reports: Mutex::new(Vec::new()) })
+    }
+
+    /// The lines the pool printed about dead and replaced workers so far.
+    pub fn reports(&self) -> Vec<String> {
+        self.reports.lock().unwrap().clone()
+    }
+
+    fn report(&self, line: String) {
+        eprintln!("{line}");
+        self.reports.lock().unwrap().push(line);
+    }
+
+    /// Ends the worker in `slot` and gives its last words.
+    fn bury(&self, k: usize, slot: &mut Option<Proc>) -> String {
+        if let Some(mut p) = slot.take() {
+            let _ = p.child.kill();
+            let _ = p.child.wait();
+        }
+        let tail = std::fs::read_to_string(self.runs.join(format!("w{k}")).join("worker.err")).unwrap_or_default();
+        tail.lines().last().unwrap_or("none").to_string()
     }
 
     /// Runs `jobs`; the results come back in the jobs' order, one each.
@@ -127,36 +160,54 @@ impl Pool {
     fn run_one(&self, k: usize, slot: &Mutex<Option<Proc>>, job: &Job) -> JobResult {
         let mut guard = slot.lock().unwrap();
         let dir = self.runs.join(format!("w{k}"));
-        if guard.is_none() {
-            match spawn(&self.exe, &dir) {
-                Ok(p) => *guard = Some(p),
-                Err(e) => return failed(job, format!("worker w{k} could not be started again: {e:#}")),
-            }
-        }
-        let p = guard.as_mut().unwrap();
         let line = match serde_json::to_string(job) {
             Ok(l) => l,
             Err(e) => return failed(job, format!("job does not serialise: {e}")),
         };
+
+        // send the job, to a new worker once more if this one was dead before it took it
+        let mut sent = false;
+        for _ in 0..2 {
+            if guard.is_none() {
+                match spawn(&self.exe, &dir) {
+                    Ok(p) => *guard = Some(p),
+                    Err(e) => return failed(job, format!("worker w{k} could not be started again: {e:#}")),
+                }
+            }
+            let p = guard.as_mut().unwrap();
+            match writeln!(p.stdin, "{line}").and_then(|_| p.stdin.flush()) {
+                Ok(()) => {
+                    sent = true;
+                    break;
+                }
+                Err(e) => {
+                    let words = self.bury(k, &mut guard);
+                    self.report(format!(
+                        "worker w{k} was found dead before it took {} ({e}); last words: {words}; replaced, and the job sent again",
+                        job.label
+                    ));
+                }
+            }
+        }
+        if !sent {
+            return failed(job, format!("worker w{k} was found dead twice before it took the job"));
+        }
+
+        // read its answer
+        let p = guard.as_mut().unwrap();
         let mut answer = String::new();
-        let io = writeln!(p.stdin, "{line}").and_then(|_| p.stdin.flush()).and_then(|_| p.stdout.read_line(&mut answer));
-        let r = match io {
-            Ok(n) if n > 0 => serde_json::from_str::<JobResult>(answer.trim()).map_err(|e| format!("garbled answer from worker w{k}: {e}")),
-            Ok(_) => Err(format!("worker w{k} died")),
-            Err(e) => Err(format!("worker w{k} died: {e}")),
+        let r = match p.stdout.read_line(&mut answer) {
+            Ok(n) if n > 0 => serde_json::from_str::<JobResult>(answer.trim()).map_err(|e| format!("worker w{k} gave a garbled answer ({e})")),
+            Ok(_) => Err(format!("worker w{k} died holding the job")),
+            Err(e) => Err(format!("worker w{k} died holding the job ({e})")),
         };
         match r {
             Ok(r) if r.key == job.key => r,
             Ok(r) => failed(job, format!("worker w{k} answered for key {} instead", r.key)),
             Err(msg) => {
-                // Reported, and replaced before the next job.
-                if let Some(mut p) = guard.take() {
-                    let _ = p.child.kill();
-                    let _ = p.child.wait();
-                }
-                let tail = std::fs::read_to_string(dir.join("worker.err")).unwrap_or_default();
-                eprintln!("{msg} on {}; last words: {}", job.label, tail.lines().last().unwrap_or("none"));
-                failed(job, msg)
+                let words = self.bury(k, &mut guard);
+                self.report(format!("{msg} on {}; last words: {words}; replaced", job.label));
+                failed(job, format!("{msg}; last words: {words}"))
             }
         }
     }

@@ -10,9 +10,10 @@ use crate::kit::Kit;
 use crate::liberty::Thresholds;
 use crate::measure::{self, Edge, EdgeError};
 use crate::ngspice::NgSpice;
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 use std::io::{BufRead, Write};
+use std::os::fd::FromRawFd;
 use std::path::{Path, PathBuf};
 
 /// One grid point at one corner: temperature (degrees Celsius), supply (V), input transition
@@ -318,10 +319,18 @@ pub fn serve(dir: &Path) -> Result<()> {
         }
         let job: Job = serde_json::from_str(&line).with_context(|| format!("worker got a garbled job line: {line:.80}"))?;
         let r = w.run(&job);
+        let ending = w.ng.exit_requested();
+        if ending {
+            // Say so and close stdin before the last answer: the parent then finds this worker
+            // dead when it sends the next job, reads why, and sends that job to a new worker.
+            eprintln!("vicorner: ngspice asked to exit; worker ends");
+            // SAFETY: fd 0 is not used again; the process ends after this answer.
+            drop(unsafe { std::os::fd::OwnedFd::from_raw_fd(0) });
+        }
         writeln!(out, "{}", serde_json::to_string(&r)?)?;
         out.flush()?;
-        if w.ng.exit_requested() {
-            bail!("ngspice asked to exit; worker ends");
+        if ending {
+            std::process::exit(1);
         }
     }
     Ok(())

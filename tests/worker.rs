@@ -1,5 +1,5 @@
 //! The worker process against a second simulation: the same rendered deck and sweep commands
-//! run by the ngspice command line, measured there with `meas`; and a deck made to fail.
+//! run by the ngspice command line, measured there with `meas`; and decks made to fail.
 
 use std::io::Write;
 use std::path::Path;
@@ -129,8 +129,9 @@ fn one_entry_against_the_ngspice_command_line() {
     assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
 }
 
-/// A deck made to fail (a subcircuit the netlist lacks): no value, an error naming the job,
-/// and the deck, commands and log kept in the run folder.
+/// A deck made to fail (a subcircuit the netlist lacks): one retry with a quarter of the step,
+/// then no value, an error naming the job, and the deck, commands and log kept in the run
+/// folder.
 #[test]
 fn a_failing_deck_gives_no_value_and_keeps_its_files() {
     let point = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 };
@@ -146,4 +147,46 @@ fn a_failing_deck_gives_no_value_and_keeps_its_files() {
     for f in ["deck.sp", "commands.txt", "ngspice.log"] {
         assert!(kept.join(f).is_file(), "{f} not kept");
     }
+
+    // one retry with a quarter of the step, then the failure
+    let log = std::fs::read_to_string(kept.join("ngspice.log")).unwrap();
+    eprintln!("kept log:\n{log}");
+    assert_eq!(log.matches("retrying with a quarter of the step").count(), 1, "{log}");
+    assert_eq!(log.matches("unknown subckt").count(), 4, "two attempts, each naming the subcircuit twice:\n{log}");
+    let commands = std::fs::read_to_string(kept.join("commands.txt")).unwrap();
+    let tran = commands.lines().find(|l| l.starts_with("tran ")).expect("a tran command");
+    let step: f64 = tran.split_whitespace().nth(1).unwrap().parse().unwrap();
+    let first = Window::of(&point, &thresholds(), 0).tmax * 1e-9;
+    eprintln!("kept step {step:e} s, first step {first:e} s");
+    assert!((step - first / 4.0).abs() < 1e-6 * first, "kept commands: {tran}");
+}
+
+/// A deck that makes ngspice ask to exit (a model section the kit lacks) through the pool with
+/// one real worker: that job fails with its files kept, the worker ends and is replaced, and
+/// the next job (of a sound deck) gets its value.
+#[test]
+fn a_worker_that_ngspice_ends_costs_no_other_job() {
+    let point = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 };
+    let (good, _) = nand3b_b_job(point);
+    let mut bad = good.clone();
+    bad.deck = bad.deck.replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_nokit");
+    assert!(bad.deck.contains("mos_nokit"));
+    bad.key = "fedcba9876543210fedc".into();
+    bad.label = "section made to fail".into();
+
+    eprintln!("run a failing and a sound job on one worker");
+    let d = tempfile::tempdir().unwrap();
+    let pool = vicorner::pool::Pool::start_with(Path::new(env!("CARGO_BIN_EXE_vicorner")), 1, d.path()).unwrap();
+    let r = pool.run(&[bad, good], "pool");
+    eprintln!("results: {r:#?}");
+    assert!(r[0].values.is_none());
+    assert!(r[0].error.as_deref().unwrap().contains("ngspice asked to exit"), "{:?}", r[0].error);
+    assert!(Path::new(r[0].kept.as_deref().expect("kept folder")).join("deck.sp").is_file());
+    assert!(r[1].values.is_some(), "the sound job after it failed: {:?}", r[1].error);
+
+    let reports = pool.reports();
+    eprintln!("reports: {reports:#?}");
+    assert_eq!(reports.len(), 1);
+    assert!(reports[0].contains("found dead before it took test"), "{}", reports[0]);
+    assert!(reports[0].contains("last words: vicorner: ngspice asked to exit; worker ends"), "{}", reports[0]);
 }
