@@ -503,7 +503,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     eprintln!("run: done in {}", tstamp(t_all));
     if !failures.is_empty() {
-        bail!("{} simulations failed; their cells are not written", failures.len());
+        let names: Vec<&str> = failed_cells.iter().map(String::as_str).collect();
+        bail!("{} simulations failed (listed above as failed run); not written: {}", failures.len(), names.join(", "));
     }
     if !excluded.is_empty() {
         bail!("{} cells left out of the written libraries", excluded.len());

@@ -1,0 +1,107 @@
+//! Project roots of the run tests
+
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command, Output, Stdio};
+use std::time::Instant;
+
+/// The project's own anchors reduced to the four box corners of tt, bilinear in both forms.
+pub const BOX_ANCHORS: &str = "# Written by the vicorner run tests: four box anchors of tt.
+[tt]
+delay_form = \"bilinear\"
+transition_form = \"bilinear\"
+anchors = [
+  { vdd = 1.20, temp = -40 }, { vdd = 1.20, temp = 150 },
+  { vdd = 1.50, temp = -40 }, { vdd = 1.50, temp = 150 },
+]
+";
+
+fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
+        let e = e.unwrap();
+        let name = e.file_name().to_string_lossy().into_owned();
+        if skip.contains(&name.as_str()) {
+            continue;
+        }
+        if e.file_type().unwrap().is_dir() {
+            copy_tree(&e.path(), &to.join(&name), &[]);
+        } else {
+            std::fs::copy(e.path(), to.join(&name)).unwrap();
+        }
+    }
+}
+
+/// A project root in `root` with copies of the project's decks/, every file under spec/ and
+/// signoff/vicorner.limits.toml; spec/scope.toml holds `cells` and spec/anchors.toml
+/// BOX_ANCHORS.
+pub fn make_root(root: &Path, cells: &[&str]) {
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    copy_tree(&project.join("decks"), &root.join("decks"), &[]);
+    copy_tree(&project.join("spec"), &root.join("spec"), &["scope.toml", "anchors.toml"]);
+    std::fs::create_dir_all(root.join("signoff")).unwrap();
+    std::fs::copy(project.join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
+    let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
+    let scope = format!("# Written by the vicorner run tests.\ncells = [{}]\n", list.join(", "));
+    std::fs::write(root.join("spec/scope.toml"), scope).unwrap();
+    std::fs::write(root.join("spec/anchors.toml"), BOX_ANCHORS).unwrap();
+}
+
+fn command(root: &Path, args: &[&str]) -> Command {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder holding the kit");
+    let mut c = Command::new(env!("CARGO_BIN_EXE_vicorner"));
+    c.args(args).current_dir(root).env("PDK_ROOT", pdk_root).stdout(Stdio::piped()).stderr(Stdio::piped());
+    c
+}
+
+/// Starts `vicorner args` in `root`.
+pub fn start(root: &Path, args: &[&str]) -> Child {
+    eprintln!("start: vicorner {} in {}", args.join(" "), root.display());
+    command(root, args).spawn().expect("cannot start vicorner")
+}
+
+/// A finished vicorner: its exit, stderr, and the seconds it took.
+pub struct Done {
+    pub ok: bool,
+    pub stderr: String,
+    pub seconds: f64,
+}
+
+impl Done {
+    /// The last line of its stderr.
+    pub fn last_line(&self) -> &str {
+        self.stderr.lines().last().unwrap_or("")
+    }
+    /// Lines of its stderr other than progress.
+    pub fn summary(&self) -> String {
+        self.stderr.lines().filter(|l| !l.contains(" jobs (")).collect::<Vec<_>>().join("\n")
+    }
+}
+
+/// Waits for a started vicorner.
+pub fn finish(child: Child, args: &[&str], started: Instant) -> Done {
+    let out: Output = child.wait_with_output().unwrap();
+    let done = Done {
+        ok: out.status.success(),
+        stderr: String::from_utf8_lossy(&out.stderr).into_owned(),
+        seconds: started.elapsed().as_secs_f64(),
+    };
+    eprintln!("done: vicorner {} ({}, {:.1} s): {}", args.join(" "), out.status, done.seconds, done.last_line());
+    done
+}
+
+/// Runs `vicorner args` in `root` to its end.
+pub fn vicorner(root: &Path, args: &[&str]) -> Done {
+    let t = Instant::now();
+    let child = start(root, args);
+    finish(child, args, t)
+}
+
+/// The files of `dir`, sorted by name.
+pub fn files(dir: &Path) -> Vec<PathBuf> {
+    let mut v: Vec<PathBuf> = match std::fs::read_dir(dir) {
+        Ok(rd) => rd.map(|e| e.unwrap().path()).filter(|p| p.is_file()).collect(),
+        Err(_) => Vec::new(),
+    };
+    v.sort();
+    v
+}
