@@ -99,3 +99,17 @@ fn two_shards_then_run_equal_cold_runs_on_one_and_three_workers() {
         same_files(what, &shards.join(sub), &wide.join(sub));
     }
 }
+
+/// A garbled or out-of-range `--shard` is a one-line error, before anything is simulated.
+#[test]
+fn a_garbled_shard_is_a_one_line_error() {
+    let t = tempfile::tempdir().unwrap();
+    make_root(t.path(), &["sg13g2_buf_8"]);
+    for bad in ["0/2", "3/2", "1/0", "0/0", "x/2", "1-2", ""] {
+        let d = vicorner(t.path(), &["simulate", "--shard", bad, "--jobs", "1"]);
+        assert!(!d.ok, "--shard {bad:?} was accepted");
+        assert_eq!(d.stderr.lines().count(), 1, "--shard {bad:?}: {}", d.stderr);
+        assert!(d.last_line().starts_with(&format!("vicorner: --shard {bad}")), "{}", d.last_line());
+    }
+    assert!(!t.path().join("build").exists(), "a refused --shard made build/");
+}
