@@ -1,16 +1,4 @@
-//! Job dispatch over worker processes (`vicorner worker`), each with its own run folder
-//! build/runs/wN and its own libngspice.
-//!
-//! Jobs come in a fixed order and are cut into chunks of consecutive jobs that share a deck,
-//! so a worker loads a bench once for many points. Each worker takes the next chunk when it is
-//! free; results are put back in job order, so the outcome does not depend on which worker ran
-//! what. Progress goes to stderr as done/total with the job's label, at every 5 % of the jobs.
-//!
-//! A worker found dead before it took a job (the job cannot be written to it) is reported,
-//! replaced, and the job is sent once more. A worker that dies holding a job (no answer, or a
-//! garbled one) fails that job, is reported with its last words from worker.err, and is
-//! replaced before its next job. A worker that means to end closes its stdin before its last
-//! answer, so the next job finds it dead instead of being lost with it.
+//! Worker pool
 
 use crate::worker::{Hello, Job, JobResult};
 use anyhow::{Context, Result, bail};
@@ -57,7 +45,7 @@ fn spawn(exe: &Path, dir: &Path) -> Result<Proc> {
     Ok(Proc { child, stdin, stdout, version: hello.ngspice_version })
 }
 
-/// A set of running workers.
+/// A set of running workers, each with its own run folder and libngspice.
 pub struct Pool {
     exe: PathBuf,
     runs: PathBuf,
@@ -115,7 +103,9 @@ impl Pool {
         tail.lines().last().unwrap_or("none").to_string()
     }
 
-    /// Runs `jobs`; the results come back in the jobs' order, one each.
+    /// Runs `jobs`; the results come back in the jobs' order, one each. Consecutive jobs that
+    /// share a deck go to one worker as a chunk, so it loads the bench once. Progress goes to
+    /// stderr at every 5 % of the jobs.
     pub fn run(&self, jobs: &[Job], what: &str) -> Vec<JobResult> {
         let total = jobs.len();
         if total == 0 {
@@ -157,6 +147,11 @@ impl Pool {
         results.into_inner().unwrap().into_iter().map(|r| r.expect("every job has a result")).collect()
     }
 
+    /// Sends one job to worker `k` and reads its answer. A worker found dead before it took
+    /// the job (the write fails) is replaced and the job sent once more. A worker that dies
+    /// holding the job fails it, with its last words from worker.err, and is replaced. The
+    /// real worker closes its stdin before the last answer it gives, so its end is found by
+    /// the next write and costs no job.
     fn run_one(&self, k: usize, slot: &Mutex<Option<Proc>>, job: &Job) -> JobResult {
         let mut guard = slot.lock().unwrap();
         let dir = self.runs.join(format!("w{k}"));

@@ -7,7 +7,8 @@ use common::{files, make_root, vicorner};
 /// decks/arc.sp made to fail for sg13g2_buf_8 only: the model section comes from a file named
 /// after the cell, and buf_8's names a section the kit lacks. `vicorner run` exits non-zero
 /// naming the failed runs and their folders, and no written library holds buf_8, while
-/// nand3b_1 is written wherever spec/left_out.toml does not leave it out.
+/// nand3b_1 is written wherever spec/left_out.toml does not leave it out. `vicorner simulate`
+/// then takes nand3b_1 from the cache and fails on buf_8 again, listing its runs.
 #[test]
 fn a_cell_whose_runs_fail_is_not_written() {
     let t = tempfile::tempdir().unwrap();
@@ -29,7 +30,7 @@ fn a_cell_whose_runs_fail_is_not_written() {
     let failed: Vec<&str> = d.stderr.lines().filter(|l| l.starts_with("failed run: ")).collect();
     eprintln!("{} failed runs; the first: {}", failed.len(), failed.first().unwrap_or(&"none"));
     eprintln!("last line: {}", d.last_line());
-    assert!(!d.ok, "run passed with failed simulations");
+    assert!(!d.ok, "run passed with failed simulations:\n{}", d.summary());
     assert_eq!(failed.len(), 245, "not every point of buf_8 (5 grids of 49) failed, or more failed");
     assert!(failed.iter().all(|l| l.starts_with("failed run: sg13g2_buf_8: sg13g2_buf_8 A->X tt ")), "a run of another cell failed");
     assert!(failed.iter().all(|l| l.contains("(kept in ")), "a failed run names no kept folder");
@@ -61,4 +62,13 @@ fn a_cell_whose_runs_fail_is_not_written() {
     }
     let with_nand3b = libs.iter().filter(|l| std::fs::read_to_string(l).unwrap().contains("cell (sg13g2_nand3b_1)")).count();
     assert!(with_nand3b > 0, "no library holds sg13g2_nand3b_1");
+
+    eprintln!("step 5: simulate on the same cache");
+    let d = vicorner(&root, &["simulate", "--jobs", "3"]);
+    let failed = d.stderr.lines().filter(|l| l.starts_with("failed run: sg13g2_buf_8 A->X tt ")).count();
+    eprintln!("{failed} failed runs; last line: {}", d.last_line());
+    assert!(!d.ok, "simulate passed with failed simulations");
+    assert_eq!(failed, 245);
+    assert!(d.stderr.contains("part 1/1 of 980 points: 735 from the cache, 245 run, 245 failed"), "{}", d.summary());
+    assert_eq!(d.last_line(), "vicorner: 245 of 980 simulations of part 1/1 failed");
 }
