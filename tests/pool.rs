@@ -2,6 +2,7 @@
 
 use std::os::unix::fs::PermissionsExt;
 use std::path::Path;
+use std::sync::{Mutex, MutexGuard};
 use vicorner::liberty::Thresholds;
 use vicorner::measure::Edge;
 use vicorner::pool::Pool;
@@ -54,6 +55,15 @@ fn job(label: &str, deck: &str) -> Job {
     }
 }
 
+/// Held by each test for its whole length. A script written while another test's thread forks
+/// can be held open for writing in that child, and its own start then fails with "Text file
+/// busy"; one test at a time avoids it.
+static ONE_AT_A_TIME: Mutex<()> = Mutex::new(());
+
+fn one_at_a_time() -> MutexGuard<'static, ()> {
+    ONE_AT_A_TIME.lock().unwrap_or_else(|e| e.into_inner())
+}
+
 fn fake_worker(dir: &Path) -> std::path::PathBuf {
     let exe = dir.join("fake-worker.sh");
     std::fs::write(&exe, FAKE_WORKER).unwrap();
@@ -65,6 +75,7 @@ fn fake_worker(dir: &Path) -> std::path::PathBuf {
 /// before and after get values, and the death is reported.
 #[test]
 fn a_worker_that_dies_fails_only_the_job_it_held() {
+    let _serial = one_at_a_time();
     let d = tempfile::tempdir().unwrap();
     let exe = fake_worker(d.path());
     let labels = ["job one", "job two", "job three dies", "job four", "job five"];
@@ -101,6 +112,7 @@ fn a_worker_that_dies_fails_only_the_job_it_held() {
 /// job finds it dead, goes to a new worker and gets its value.
 #[test]
 fn a_worker_that_ends_after_answering_fails_no_other_job() {
+    let _serial = one_at_a_time();
     let d = tempfile::tempdir().unwrap();
     let exe = fake_worker(d.path());
     let labels = ["job one", "job two last", "job three", "job four last", "job five"];
@@ -129,6 +141,7 @@ fn a_worker_that_ends_after_answering_fails_no_other_job() {
 /// fail, whichever worker ran them.
 #[test]
 fn deaths_across_workers_fail_exactly_the_jobs_held() {
+    let _serial = one_at_a_time();
     let d = tempfile::tempdir().unwrap();
     let exe = fake_worker(d.path());
     let mut jobs = Vec::new();
@@ -151,6 +164,7 @@ fn deaths_across_workers_fail_exactly_the_jobs_held() {
 /// A worker that dies before its hello line stops the pool from starting.
 #[test]
 fn a_worker_that_never_starts_is_an_error() {
+    let _serial = one_at_a_time();
     let d = tempfile::tempdir().unwrap();
     let exe = d.path().join("mute-worker.sh");
     std::fs::write(&exe, "#!/bin/sh\n# mute worker\necho 'mute worker: no kit' >&2\nexit 2\n").unwrap();
