@@ -6,6 +6,7 @@ use crate::arcs::{self, SideState};
 use crate::cache::{self, Cache, Lookup};
 use crate::deck::{self, ArcDeckSpec};
 use crate::fit::{self, Fitted, Point, Scale};
+use crate::grid::{self, Grids};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, ArcModel, CellModel, CornerInfo, Direction, KitCell, LibraryModel, PinModel, Table, TimingSense};
 use crate::measure::{self, Edge};
@@ -64,23 +65,29 @@ pub struct CellPlan {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub arcs: Vec<ArcPlan>,
-    /// index_1 (ns) and index_2 (pF) of the cell's kit grid, and the template name.
+    /// index_1 (ns) and index_2 (pF) of the cell's grid (spec/grids.toml, or the kit's), and
+    /// the name of the template its tables refer to.
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub template: String,
+    /// The kit's own grid of the cell.
+    pub kit_index_1: Vec<f64>,
+    pub kit_index_2: Vec<f64>,
     /// For each input pin, the arc (index into `arcs`) and grid point whose charge gives its
-    /// capacitance: the pin's first arc, at the middle index_1 and the smallest load.
+    /// capacitance: the pin's first arc, at the kit's middle index_1 and the smallest load.
     pub cap_source: Vec<(String, usize)>,
+    cap_index: (usize, usize),
 }
 
 impl CellPlan {
     pub fn cap_point(&self) -> (usize, usize) {
-        (self.index_1.len() / 2, 0)
+        self.cap_index
     }
 }
 
-/// Reads a cell from the kit and derives its arcs and grid.
-pub fn plan_cell(kitcell: &KitCell, netlist: &str) -> Result<CellPlan> {
+/// Reads a cell from the kit and derives its arcs, and its grid from `grids` (the kit's grid
+/// without it).
+pub fn plan_cell(kitcell: &KitCell, netlist: &str, grids: Option<&Grids>) -> Result<CellPlan> {
     let name = &kitcell.name;
     let ports = kit::subckt_ports(netlist, name)?;
     let inputs: Vec<String> = kitcell.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
@@ -112,13 +119,54 @@ pub fn plan_cell(kitcell: &KitCell, netlist: &str) -> Result<CellPlan> {
             }
         }
     }
-    let (index_1, index_2, template) = grid.with_context(|| format!("{name}: the kit gives no cell_rise table to take a grid from"))?;
+    let (kit_index_1, kit_index_2, template) = grid.with_context(|| format!("{name}: the kit gives no cell_rise table to take a grid from"))?;
+    let (index_1, index_2) = match grids {
+        Some(g) => g.axes(name, &kit_index_1, &kit_index_2)?,
+        None => (kit_index_1.clone(), kit_index_2.clone()),
+    };
     let mut cap_source = Vec::new();
     for i in &inputs {
         let k = arcs_out.iter().position(|a| &a.related_pin == i).with_context(|| format!("{name}: input {i} controls no output"))?;
         cap_source.push((i.clone(), k));
     }
-    Ok(CellPlan { kit: kitcell.clone(), ports, inputs, arcs: arcs_out, index_1, index_2, template, cap_source })
+    let middle = kit_index_1[kit_index_1.len() / 2];
+    let cap_index = (index_1.iter().position(|x| *x == middle).context("kit point in the grid")?, 0);
+    Ok(CellPlan { kit: kitcell.clone(), ports, inputs, arcs: arcs_out, index_1, index_2, template, kit_index_1, kit_index_2, cap_source, cap_index })
+}
+
+/// Gives every cell whose grid is not its kit template's own a template of its grid, added to
+/// the header; cells with equal grids share one.
+pub fn assign_templates(header: &mut liberty::Header, cells: &mut [CellPlan]) -> Result<()> {
+    for cp in cells.iter_mut() {
+        let kit = header
+            .templates
+            .iter()
+            .find(|t| t.name == cp.template)
+            .with_context(|| format!("{}: template {} is not in the kit's header", cp.kit.name, cp.template))?
+            .clone();
+        if kit.index_1 == cp.index_1 && kit.index_2.as_ref() == Some(&cp.index_2) {
+            continue;
+        }
+        let same = header.templates.iter().find(|t| {
+            t.name.starts_with("vicorner_delay_") && t.index_1 == cp.index_1 && t.index_2.as_ref() == Some(&cp.index_2)
+        });
+        cp.template = match same {
+            Some(t) => t.name.clone(),
+            None => {
+                let name = format!("vicorner_delay_{}x{}_{}", cp.index_1.len(), cp.index_2.len(), cp.kit.name);
+                header.templates.push(liberty::Template {
+                    name: name.clone(),
+                    group: kit.group.clone(),
+                    variable_1: kit.variable_1.clone(),
+                    variable_2: kit.variable_2.clone(),
+                    index_1: cp.index_1.clone(),
+                    index_2: Some(cp.index_2.clone()),
+                });
+                name
+            }
+        };
+    }
+    Ok(())
 }
 
 /// Everything simulated for one process: values[cell][arc][corner] = grid of ArcValues.
@@ -148,21 +196,39 @@ pub struct Setup {
     pub template: String,
 }
 
+/// Every cell of spec/scope.toml on its grid of spec/grids.toml.
 pub fn setup(root: &Path) -> Result<Setup> {
+    setup_with(root, None, true)
+}
+
+/// The cells named (each of the specification), or those of spec/scope.toml; on the grids of
+/// spec/grids.toml, or on the kit's grids.
+pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Result<Setup> {
     let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
     let processes = spec::read_anchors(&root.join("spec/anchors.toml"), &limits)?;
-    let scope = spec::read_scope(&root.join("spec/scope.toml"), &limits)?;
+    let scope = match named {
+        Some(cells) => {
+            if let Some(c) = cells.iter().find(|c| !limits.cells.contains(c)) {
+                bail!("cell {c} is not in the specification");
+            }
+            cells.to_vec()
+        }
+        None => spec::read_scope(&root.join("spec/scope.toml"), &limits)?,
+    };
     let left_out = spec::read_left_out(&root.join("spec/left_out.toml"), &limits)?;
+    let grids = if use_grids { Some(grid::read_grids(&root.join("spec/grids.toml"))?) } else { None };
     let kit = Kit::locate()?;
     let names: Vec<&str> = scope.iter().map(String::as_str).collect();
     let kitlib = liberty::read::read_library(&kit.liberty(KIT_HEADER_CORNER), &names)?;
     let netlist_text = std::fs::read_to_string(kit.netlist()).with_context(|| format!("cannot read {}", kit.netlist().display()))?;
     let template = deck::load_template(&root.join("decks/arc.sp"))?;
-    let cells: Vec<CellPlan> = kitlib.cells.iter().map(|c| plan_cell(c, &netlist_text)).collect::<Result<_>>()?;
-    let th = kitlib.header.thresholds.clone();
+    let mut cells: Vec<CellPlan> = kitlib.cells.iter().map(|c| plan_cell(c, &netlist_text, grids.as_ref())).collect::<Result<_>>()?;
+    let mut header = kitlib.header;
+    assign_templates(&mut header, &mut cells)?;
+    let th = header.thresholds.clone();
     let files = kit.simulation_inputs()?;
     let digest = kit::files_digest(&files)?;
-    Ok(Setup { limits, left_out, processes, kit, header: kitlib.header, cells, th, digest, template })
+    Ok(Setup { limits, left_out, processes, kit, header, cells, th, digest, template })
 }
 
 /// Simulated grids: (process, cell index, arc index, corner name) -> grid of values.
@@ -723,4 +789,82 @@ pub fn project_root() -> Result<PathBuf> {
 
 pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::{CellGrid, GridFile, Worst};
+
+    fn root_without_grids() -> tempfile::TempDir {
+        let d = tempfile::tempdir().unwrap();
+        let src = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/scope.toml", "spec/left_out.toml", "decks/arc.sp"] {
+            std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
+            std::fs::copy(src.join(f), d.path().join(f)).unwrap();
+        }
+        d
+    }
+
+    fn entry(index_1: Vec<f64>, index_2: Vec<f64>) -> CellGrid {
+        CellGrid {
+            index_1,
+            index_2,
+            rounds: 1,
+            sweep: vec![],
+            worst: Worst { error_pct: 0.0, error_ps: 0.0, at: "test".into() },
+            largest: vec![],
+        }
+    }
+
+    fn error(root: &Path) -> String {
+        match setup(root) {
+            Ok(_) => panic!("setup accepted spec/grids.toml"),
+            Err(e) => format!("{e:#}"),
+        }
+    }
+
+    #[test]
+    fn setup_takes_every_grid_from_the_grid_file() {
+        eprintln!("setup: grid file missing, a cell without entry, a kit point missing, then complete");
+        let d = root_without_grids();
+        let e = error(d.path());
+        assert!(e.contains("spec/grids.toml") && e.contains("run vicorner grid"), "{e}");
+
+        let kit = setup_with(d.path(), None, false).unwrap();
+        let (nand, buf) = (&kit.cells[0], &kit.cells[1]);
+        assert_eq!((nand.kit.name.as_str(), buf.kit.name.as_str()), ("sg13g2_nand3b_1", "sg13g2_buf_8"));
+        let mut file = GridFile {
+            ngspice: "test".into(),
+            kit_digest: kit.digest.clone(),
+            bound_pct: 2.0,
+            bound_ps: 0.8,
+            max_rounds: 6,
+            cells: Default::default(),
+        };
+        let mut refined_2 = buf.kit_index_2.clone();
+        refined_2.insert(1, 0.1);
+        file.cells.insert(buf.kit.name.clone(), entry(buf.kit_index_1.clone(), refined_2.clone()));
+        let path = d.path().join("spec/grids.toml");
+        grid::write_grids(&file, &path).unwrap();
+        let e = error(d.path());
+        assert!(e.contains("spec/grids.toml") && e.contains("no grid for sg13g2_nand3b_1"), "{e}");
+
+        let mut short_1 = nand.kit_index_1.clone();
+        short_1.remove(2);
+        file.cells.insert(nand.kit.name.clone(), entry(short_1, nand.kit_index_2.clone()));
+        grid::write_grids(&file, &path).unwrap();
+        let e = error(d.path());
+        assert!(e.contains("spec/grids.toml") && e.contains("sg13g2_nand3b_1 index_1 lacks the kit point 0.174"), "{e}");
+
+        file.cells.insert(nand.kit.name.clone(), entry(nand.kit_index_1.clone(), nand.kit_index_2.clone()));
+        grid::write_grids(&file, &path).unwrap();
+        let s = setup(d.path()).unwrap();
+        assert_eq!(s.cells[1].index_2, refined_2);
+        assert_eq!(s.cells[0].template, "TIMING_DELAY_7x7ds1");
+        assert_eq!(s.cells[1].template, "vicorner_delay_7x8_sg13g2_buf_8");
+        assert!(s.header.templates.iter().any(|t| t.name == s.cells[1].template && t.index_2.as_ref() == Some(&refined_2)));
+        // the pin capacitance stays at the kit's middle slew
+        assert_eq!(s.cells[1].index_1[s.cells[1].cap_point().0], 0.3294);
+    }
 }

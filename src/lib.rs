@@ -6,6 +6,7 @@ pub mod cache;
 pub mod deck;
 pub mod flow;
 pub mod fit;
+pub mod grid;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

@@ -18,6 +18,17 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Refined grids: sweeps each cell at the slowest and fastest box corner of every process
+    /// and bisects intervals until interpolation is within 2 % or 0.8 ps; writes
+    /// spec/grids.toml.
+    Grid {
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Cells to grid, comma-separated (default: spec/scope.toml); other cells' entries of
+        /// spec/grids.toml are kept.
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+    },
     /// The fit study of spec/study.toml: candidate anchors and forms judged at study corners;
     /// writes reports/fit-study.md.
     Study {
@@ -38,6 +49,9 @@ fn main() {
         Cmd::Worker { dir } => vicorner::worker::serve(&dir),
         Cmd::Study { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::Grid { jobs, cells } => vicorner::flow::project_root().and_then(|root| {
+            vicorner::grid::run(&vicorner::grid::GridOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
+        }),
         Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
         }),

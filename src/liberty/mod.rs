@@ -145,8 +145,8 @@ pub struct ArcModel {
     pub timing_sense: TimingSense,
     pub when: Option<String>,
     pub sdf_cond: Option<String>,
-    /// Template the tables refer to (one of Header::templates); the tables carry their own
-    /// index_1/index_2, which may differ from the template's.
+    /// Template the tables refer to (one of Header::templates), whose index_1 and index_2
+    /// are the tables' own.
     pub template: String,
     pub cell_rise: Table,
     pub rise_transition: Table,

@@ -14,7 +14,8 @@
 //! Refused (error naming library, cell, pin, arc and table): a table whose values do not
 //! match its index sizes or with an empty index, a non-finite number anywhere, a transition
 //! (rise_transition, fall_transition) entry that is not positive, a table template that the
-//! header does not hold, and a string holding a newline. Negative delays are written: they are
+//! header does not hold or whose index_1 and index_2 are not the table's (as written), and a
+//! string holding a newline. Negative delays are written: they are
 //! measurements.
 
 use std::fmt::Write as _;
@@ -158,12 +159,12 @@ fn table(
 
 fn arc(out: &mut String, lib: &LibraryModel, a: &ArcModel, whose: &str) -> Result<()> {
     let w = format!("{whose}: timing related_pin {}", a.related_pin);
-    if !lib.header.templates.iter().any(|t| t.name == a.template) {
+    let Some(tp) = lib.header.templates.iter().find(|t| t.name == a.template) else {
         bail!(
             "{w}: template {} is not among the header's templates",
             a.template
         );
-    }
+    };
     writeln!(out, "      timing () {{").unwrap();
     writeln!(out, "        related_pin : {};", quote(&a.related_pin, &w)?).unwrap();
     writeln!(out, "        timing_sense : {};", a.timing_sense.liberty()).unwrap();
@@ -192,6 +193,26 @@ fn arc(out: &mut String, lib: &LibraryModel, a: &ArcModel, whose: &str) -> Resul
         true,
         &w,
     )?;
+    for (kind, t) in [
+        ("cell_rise", &a.cell_rise),
+        ("rise_transition", &a.rise_transition),
+        ("cell_fall", &a.cell_fall),
+        ("fall_transition", &a.fall_transition),
+    ] {
+        let same = |x: &[f64], y: &[f64]| {
+            x.len() == y.len() && x.iter().zip(y).all(|(p, q)| fmt_num(*p) == fmt_num(*q))
+        };
+        if !same(&t.index_1, &tp.index_1)
+            || !tp.index_2.as_deref().is_some_and(|i2| same(&t.index_2, i2))
+        {
+            bail!(
+                "{w}: {kind}: grid of {} by {} points is not that of its template {}",
+                t.index_1.len(),
+                t.index_2.len(),
+                a.template
+            );
+        }
+    }
     writeln!(out, "      }}").unwrap();
     Ok(())
 }
@@ -421,6 +442,22 @@ mod tests {
                     index_2: Some(vec![0.001, 0.2]),
                 },
                 Template {
+                    name: "DELAY_4x2".to_string(),
+                    group: "lu_table_template".to_string(),
+                    variable_1: "input_net_transition".to_string(),
+                    variable_2: Some("total_output_net_capacitance".to_string()),
+                    index_1: vec![0.01, 0.05, 0.1, 1.0],
+                    index_2: Some(vec![0.001, 0.2]),
+                },
+                Template {
+                    name: "DELAY_3x3".to_string(),
+                    group: "lu_table_template".to_string(),
+                    variable_1: "input_net_transition".to_string(),
+                    variable_2: Some("total_output_net_capacitance".to_string()),
+                    index_1: vec![0.01, 0.1, 1.0],
+                    index_2: Some(vec![0.001, 0.1, 0.3]),
+                },
+                Template {
                     name: "POWER_3".to_string(),
                     group: "power_lut_template".to_string(),
                     variable_1: "input_transition_time".to_string(),
@@ -462,7 +499,7 @@ mod tests {
             timing_sense: sense,
             when: when.map(str::to_string),
             sdf_cond: when.map(|w| format!("{w} == 1'b1")),
-            template: "DELAY_3x2".to_string(),
+            template: format!("DELAY_{}x{}", i1.len(), i2.len()),
             cell_rise: table(i1, i2, 0.0211111111),
             rise_transition: table(i1, i2, 0.015),
             cell_fall: table(i1, i2, 0.0189999),
@@ -799,6 +836,29 @@ mod tests {
         a.cell_rise.index_2.clear();
         a.cell_rise.values = vec![vec![]; 4];
         refused(&m, "empty index");
+    }
+
+    #[test]
+    fn grid_other_than_the_template_refused() {
+        eprintln!("writer: a table on another grid than its template's");
+        let mut m = model();
+        inv_arc(&mut m).template = "DELAY_3x2".to_string();
+        refused(
+            &m,
+            "cell_rise: grid of 4 by 2 points is not that of its template DELAY_3x2",
+        );
+        let mut m = model();
+        let a = inv_arc(&mut m);
+        a.fall_transition.index_2[1] = 0.3;
+        refused(
+            &m,
+            "fall_transition: grid of 4 by 2 points is not that of its template DELAY_4x2",
+        );
+        let mut m = model();
+        inv_arc(&mut m).rise_transition.index_1[1] = 0.05000001;
+        write_library(&m).unwrap();
+        inv_arc(&mut m).rise_transition.index_1[1] = 0.0500001;
+        refused(&m, "rise_transition: grid of 4 by 2");
     }
 
     #[test]
