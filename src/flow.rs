@@ -228,6 +228,9 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
     let th = header.thresholds.clone();
     let files = kit.simulation_inputs()?;
     let digest = kit::files_digest(&files)?;
+    if let Some(g) = grids.as_ref().filter(|g| g.file.kit_digest != digest) {
+        eprintln!("note: {} was made on kit inputs {}, these are {} (run vicorner grid)", g.path.display(), g.file.kit_digest, digest);
+    }
     Ok(Setup { limits, left_out, processes, kit, header, cells, th, digest, template })
 }
 
