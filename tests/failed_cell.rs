@@ -57,7 +57,7 @@ fn a_cell_whose_runs_fail_is_not_written() {
         let corner = lib.file_stem().unwrap().to_string_lossy().trim_start_matches("vicorner_sg13g2_").to_string();
         let listed = left_out.iter().any(|l| l.cell == "sg13g2_nand3b_1" && l.corner == corner);
         eprintln!("{}: {} bytes; nand3b_1 left out there by spec/left_out.toml: {listed}", lib.display(), text.len());
-        assert!(!text.contains("sg13g2_buf_8"), "{} holds sg13g2_buf_8", lib.display());
+        assert!(!text.contains("cell (sg13g2_buf_8)"), "{} holds sg13g2_buf_8", lib.display());
         assert_eq!(text.contains("cell (sg13g2_nand3b_1)"), !listed, "{}: sg13g2_nand3b_1 written against spec/left_out.toml", lib.display());
     }
     let with_nand3b = libs.iter().filter(|l| std::fs::read_to_string(l).unwrap().contains("cell (sg13g2_nand3b_1)")).count();

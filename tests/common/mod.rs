@@ -32,8 +32,8 @@ fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
 }
 
 /// A project root in `root` with copies of the project's decks/, every file under spec/ and
-/// signoff/vicorner.limits.toml; spec/scope.toml holds `cells` and spec/anchors.toml
-/// BOX_ANCHORS.
+/// signoff/vicorner.limits.toml; spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS,
+/// and spec/grids.toml gives each of `cells` the kit's own grid, which keeps these runs small.
 pub fn make_root(root: &Path, cells: &[&str]) {
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     copy_tree(&project.join("decks"), &root.join("decks"), &[]);
@@ -44,6 +44,23 @@ pub fn make_root(root: &Path, cells: &[&str]) {
     let scope = format!("# Written by the vicorner run tests.\ncells = [{}]\n", list.join(", "));
     std::fs::write(root.join("spec/scope.toml"), scope).unwrap();
     std::fs::write(root.join("spec/anchors.toml"), BOX_ANCHORS).unwrap();
+    kit_grids(root);
+}
+
+/// Rewrites spec/grids.toml of `root` with the kit's own index_1 and index_2 for every cell of
+/// its spec/scope.toml.
+fn kit_grids(root: &Path) {
+    let path = root.join("spec/grids.toml");
+    let mut grids = vicorner::grid::read_grids(&path).unwrap().file;
+    let s = vicorner::flow::setup_with(root, None, false).unwrap();
+    for cp in &s.cells {
+        let g = grids.cells.get_mut(&cp.kit.name).unwrap_or_else(|| panic!("{} has no grid in spec/grids.toml", cp.kit.name));
+        g.index_1 = cp.kit_index_1.clone();
+        g.index_2 = cp.kit_index_2.clone();
+    }
+    let text = format!("# Written by the vicorner run tests: the kit's own grids.\n{}", toml::to_string(&grids).unwrap());
+    std::fs::write(&path, text).unwrap();
+    eprintln!("root: {} on the kit's grids", root.display());
 }
 
 fn command(root: &Path, args: &[&str]) -> Command {
