@@ -1,5 +1,143 @@
-Second review of the plan: cases that held
-==========================================
+Design review of vicorner
+=========================
+
+This is the project's one review table. The first part gives each finding of the design review
+(the document "vicorner: design review of the architecture", IDs DR-xx) with the test or run
+that covers it now, or the step of the plan's section "Order of work" that will. The second part
+holds the cases of the second review of the plan. Nothing more is claimed than the row says.
+
+Findings of the design review
+-----------------------------
+
+The review ranked its findings in its first table as serious faults, except DR-O5 and DR-O6,
+which it left unranked. It gave no rank to the corrections made after the first landing (DR-B6,
+DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 40 40
+
+   * - ID
+     - severity
+     - failing case
+     - covered by
+   * - DR-O1
+     - serious
+     - OpenSTA's default ``write_sdf`` leaves typ empty and Icarus annotates nothing.
+     - Not built yet (Order of work, step 6).
+   * - DR-O2 / DR-L2
+     - serious
+     - Single-state arcs written with ``when`` give COND-only IOPATHs, which Icarus ignores.
+     - Single-state pins get plain arcs (``arcs`` tests ``check_when_sdf_cond_kit_and_plan_spellings``
+       and ``kit_strings_match``). The COND stand-in in the timed-path gate is step 6.
+   * - DR-B1
+     - serious
+     - Transient count and cost a point over budget.
+     - The cost a point: reports "Measurement study" and "Benchmark" (figures there, each with
+       its command). The count stands in signoff/pending (``plan:budget:anchors``).
+   * - DR-B2
+     - serious
+     - Faults re-run everything on a cold key, and a 1000 times larger load crashes.
+     - Not built yet (steps 3 and 5: faults with narrow builds).
+   * - DR-B3
+     - serious
+     - Grid refinement used the whole 5 % or 2 ps, so fit and measurement error come on top.
+     - ``vicorner grid`` refines to 2 % or 0.8 ps (``grid`` tests ``miss_just_past_each_bound``,
+       ``refinement_bisects_the_curved_axis_only``, ``interpolation_at_and_between_grid_points``);
+       the measurement budget of 0.5 % or 0.2 ps is held by the report "Measurement study";
+       signoff's between-points items pass for sg13g2_nand3b_1 and sg13g2_buf_8 at the tt corners
+       (``make test``, stage signoff).
+   * - DR-L3
+     - serious
+     - Anchors with different grids, and shard job lists without the midpoints.
+     - One grid a cell in spec/grids.toml, made before any anchor run and read by every run and
+       shard (``flow::tests::setup_takes_every_grid_from_the_grid_file``,
+       ``grid::tests::grid_file_errors_name_the_file``); two shards into one cache write the
+       libraries of a single run (``tests/shards.rs``).
+   * - DR-B4
+     - serious
+     - The first issue was too large, and its cells could not pass on the kit grid.
+     - The order of work in nine steps; first cells sg13g2_nand3b_1 and sg13g2_buf_8.
+   * - DR-B5
+     - serious
+     - "Few simulations" loses by the plan's own count.
+     - Counted by ``vicorner run`` in the report "Simulations used". The fit with fewer anchors is
+       step 4.
+   * - DR-L1
+     - serious
+     - The o21ai_1 A2 to Y delay is negative (-86 ps), and a log fit dropped it.
+     - ``measure::tests::delay_and_transition_by_hand`` (a negative delay is measured) and
+       ``fit::tests::log_scale_refuses_non_positive_linear_takes_negative``. The o21ai_1 entry
+       itself comes with step 3.
+   * - DR-L4
+     - serious
+     - A library below every anchor was written without a flag, and no held-out corner lay above
+       125 C.
+     - ``fit::tests::flags_limits_and_anchor_ranges``. ``write`` with the flags is step 4.
+   * - DR-L5
+     - serious
+     - The cache key missed model files, included files, and the ngspice and measurement
+       versions.
+     - ``kit::tests::a_changed_included_file_changes_the_digest``,
+       ``kit::tests::simulation_inputs_reach_every_depth``,
+       ``cache::tests::every_part_changes_the_key``, ``cache::tests::put_get_and_garbled_entries``.
+   * - DR-O5
+     - unranked
+     - The inversion search stopped at 125 C and reported fit noise.
+     - Not built yet (step 8).
+   * - DR-O6
+     - unranked
+     - The kit header's nom_voltage and nom_temperature were copied into another corner.
+     - ``liberty::write::tests::order_and_corner_values``.
+   * - DR-B6
+     - not ranked
+     - The plan bounded CI at 100 minutes where the specification allows 60.
+     - The plan's Budgets now use 60 minutes on 2 cores. The projection of the whole run in the
+       report "Simulations used" is step 5a; the count stands in signoff/pending.
+   * - DR-O7
+     - not ranked
+     - The full-swing charge overstates a real input's load on its driver (buf_8 A, 22.1 %).
+     - Not built yet (step 5a). The case stands in signoff/pending
+       (``plan:check:load_by_cell_input``) with ``tests/load_by_cell_input.rs`` as a listed miss.
+   * - DR-B7
+     - not ranked
+     - The first rewrite of the budget still did not fit, and nothing failed when it was missed.
+     - Not built yet (steps 4 and 5a: the count gate on the planned job list).
+   * - DR-O8
+     - not ranked
+     - A capacitance measure below 0.74 of the full-swing charge passes the project's gate and
+       fails signoff.
+     - Not built yet (step 5a). Today's measure is the full-swing charge itself.
+   * - DR-L6
+     - not ranked
+     - A pin-capacitance method chosen and gated at one corner confirms itself.
+     - Not built yet (step 5a).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - case
+     - finding
+     - status
+   * - 1
+     - Pin capacitance has no check.
+     - Fixed in part. It is fitted over T and V, in the held-out gate (5 %), and compared with
+       ngspice's own charge integral within 1 % (``tests/worker.rs``). The delay into real cell
+       inputs misses by 14.7 % and 22.1 % (listed in signoff/pending, test kept as a listed miss).
+   * - 2
+     - Held-out corners chose the fit form.
+     - Fixed. ``vicorner study`` chooses on study corners (spec/study.toml). One held-out result
+       of a four-anchor first run was read before the study existed.
+   * - 3
+     - A default IOPATH can overwrite conditional delays in SDF.
+     - Not built yet (step 6). The rule stands with the SDF row of signoff/pending.
+   * - 4
+     - The anchor budget.
+     - Still open and listed. tt needs 9 anchors with per-entry forms (report "Fit study").
 
 Cases from the issue "Cases from a second review of the plan", each checked against the plan
 (the plan, sections Measurement, Fit, Checks, Views and Budgets) with the shortest run that
@@ -7,7 +145,7 @@ shows it. Only cases that held for the plan are entered; each names what was run
 case now stands.
 
 1. Pin capacitance had no check
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held. The plan fitted only table entries, and no gate compares a pin capacitance tightly (the
 sign-off compares it within a factor of 1.35).
@@ -30,7 +168,7 @@ kept as a listed miss (ignored in ``cargo test``); with the capacitance doubled 
 and 106 %, with it halved by 18 % and 21 %.
 
 2. Held-out corners chose the fit form, then served as its gate
----------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Held: the plan chose forms by held-out error. Now ``vicorner study`` chooses forms and anchors
 on study corners (spec/study.toml) that are neither anchors nor corners of the specification;
@@ -43,7 +181,7 @@ the supply 1.35 V with heldout_tt_1p35V_60C, so that corner measures the fit acr
 more than across supply.
 
 3. A default arc's plain IOPATH can overwrite conditional delays in SDF
------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Not built yet: SDF is written from issue 6 on. The rule for that part: in single-corner and
 merged SDF, each default (plain) IOPATH is written before the COND IOPATHs of the same path, and
@@ -51,7 +189,7 @@ a test applies the entries in file order and checks the final delay of every con
 The case stands in signoff/pending under ``plan:view:sdf``.
 
 4. The anchor budget
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 Held, and is larger than the case said. The study for tt (report "Fit study") found that
 per-entry forms need nine anchors to stay within 5 % or 2 ps at the study corners; four and six
