@@ -20,7 +20,7 @@ use std::time::Instant;
 
 /// Version of the bench driving and window rule (worker::Window, sweep_commands); part of
 /// every cache key.
-pub const BENCH_VERSION: u32 = 1;
+pub const BENCH_VERSION: u32 = 2;
 /// Simulator options every run sets, part of every cache key.
 pub const OPTIONS: &str = "num_threads=1";
 /// The shipped corner whose Liberty header, pins, functions, areas and grids are read.
@@ -195,9 +195,24 @@ pub fn arc_bench(s: &Setup, process: &str, cp: &CellPlan, a: &ArcPlan) -> Result
     deck::arc_deck(&s.template, &dspec)
 }
 
-/// One point of a rendered bench as a job; its key covers everything the number depends on.
+/// One point of a rendered bench as a job under the chosen window rule (worker::WINDOW_RULE);
+/// its key covers everything the number depends on.
 pub fn point_job(s: &Setup, ngspice_version: &str, deck_text: &str, bench: &worker::ArcBench, label: String, point: SimPoint) -> Job {
-    let cmds = worker::sweep_commands(bench, &point, &worker::Window::of(&point, &s.th, 0));
+    rule_job(s, ngspice_version, deck_text, bench, label, point, &worker::WINDOW_RULE)
+}
+
+/// One point of a rendered bench as a job under `rule`. The rule enters the key through the
+/// point's sweep commands.
+pub fn rule_job(
+    s: &Setup,
+    ngspice_version: &str,
+    deck_text: &str,
+    bench: &worker::ArcBench,
+    label: String,
+    point: SimPoint,
+    rule: &worker::WindowRule,
+) -> Job {
+    let cmds = worker::sweep_commands(bench, &point, &worker::Window::of(&point, &s.th, rule, 0));
     let key = cache::key(&cache::KeyParts {
         deck: deck_text,
         commands: &cmds,
@@ -208,7 +223,7 @@ pub fn point_job(s: &Setup, ngspice_version: &str, deck_text: &str, bench: &work
         measure_version: measure::MEASURE_VERSION,
         bench_version: BENCH_VERSION,
     });
-    Job { key, label, deck: deck_text.to_string(), bench: bench.clone(), point, thresholds: s.th.clone() }
+    Job { key, label, deck: deck_text.to_string(), bench: bench.clone(), point, thresholds: s.th.clone(), rule: *rule }
 }
 
 /// Every arc of every cell at `corners` of `process` and every grid point, in a fixed order:

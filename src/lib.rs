@@ -2,6 +2,7 @@
 //! from few ngspice runs.
 
 pub mod arcs;
+pub mod bench;
 pub mod cache;
 pub mod deck;
 pub mod flow;
@@ -9,6 +10,7 @@ pub mod fit;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
+pub mod measurement_study;
 pub mod measure;
 pub mod ngspice;
 pub mod pool;

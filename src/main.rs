@@ -24,6 +24,18 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// The measurement study of spec/measurement-study.toml: candidate window rules against a
+    /// 0.1 ps reference; writes reports/measurement-study.md.
+    StudyMeasurement {
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// CPU per point at typ_1p20V_25C through the workers and as one ngspice -b a point (no
+    /// cache); writes reports/benchmark.md.
+    Bench {
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -38,6 +50,9 @@ fn main() {
         Cmd::Worker { dir } => vicorner::worker::serve(&dir),
         Cmd::Study { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
         Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
         }),

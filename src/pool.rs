@@ -163,7 +163,15 @@ impl Pool {
 }
 
 fn failed(job: &Job, msg: String) -> JobResult {
-    JobResult { key: job.key.clone(), values: None, error: Some(format!("{}: {msg}", job.label)), kept: None }
+    JobResult {
+        key: job.key.clone(),
+        values: None,
+        error: Some(format!("{}: {msg}", job.label)),
+        kept: None,
+        cpu_s: 0.0,
+        settle_doublings: 0,
+        finer_step: false,
+    }
 }
 
 impl Drop for Pool {

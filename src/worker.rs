@@ -48,6 +48,8 @@ pub struct Job {
     pub bench: ArcBench,
     pub point: SimPoint,
     pub thresholds: Thresholds,
+    /// Window rule of the transient (flow::point_job gives WINDOW_RULE).
+    pub rule: WindowRule,
 }
 
 /// Values measured at one point, ns and pF. Edges are named by the output's edge.
@@ -70,6 +72,15 @@ pub struct JobResult {
     pub error: Option<String>,
     /// Folder holding the deck, commands and log of a failed run.
     pub kept: Option<String>,
+    /// CPU seconds (user and system) the worker spent on the job, retries included.
+    #[serde(default)]
+    pub cpu_s: f64,
+    /// Settle doublings of the try that gave the result.
+    #[serde(default)]
+    pub settle_doublings: u32,
+    /// Whether that try took a quarter of the step.
+    #[serde(default)]
+    pub finer_step: bool,
 }
 
 /// The first line a worker prints: who it is.
@@ -91,21 +102,89 @@ pub struct Window {
     pub tmax: f64,
 }
 
-/// Settle time per pF of load (ns/pF) of the first attempt; doubled on each retry.
-pub const SETTLE_NS_PER_PF: f64 = 40.0;
+/// How a point's window and largest step follow from its input transition and load.
+///
+/// settle = settle_base_ns + settle_ramps x ramp + settle_ns_per_pf x load, doubled on each
+/// retry; the expected output edge is edge_transitions x transition + edge_ns_per_pf x load, and the largest step
+/// is that edge over step_divisor, held within step_least_ps and step_greatest_ps.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WindowRule {
+    pub settle_base_ns: f64,
+    pub settle_ramps: f64,
+    pub settle_ns_per_pf: f64,
+    pub edge_transitions: f64,
+    pub edge_ns_per_pf: f64,
+    pub step_divisor: f64,
+    pub step_least_ps: f64,
+    pub step_greatest_ps: f64,
+}
+
+/// The rule every run uses, chosen by `vicorner study-measurement` (report "Measurement study").
+pub const WINDOW_RULE: WindowRule = WindowRule {
+    settle_base_ns: 0.1,
+    settle_ramps: 2.0,
+    settle_ns_per_pf: 40.0,
+    edge_transitions: 1.0,
+    edge_ns_per_pf: 4.0,
+    step_divisor: 50.0,
+    step_least_ps: 0.5,
+    step_greatest_ps: 10.0,
+};
+
 /// Retries with a doubled settle time before a point fails as not settled.
 pub const SETTLE_RETRIES: u32 = 3;
 
+impl WindowRule {
+    /// A rule must have positive steps in order, a positive divisor and no negative settle term.
+    pub fn check(&self) -> Result<()> {
+        let finite = [
+            self.settle_base_ns,
+            self.settle_ramps,
+            self.settle_ns_per_pf,
+            self.edge_transitions,
+            self.edge_ns_per_pf,
+            self.step_divisor,
+            self.step_least_ps,
+            self.step_greatest_ps,
+        ]
+        .iter()
+        .all(|x| x.is_finite());
+        if !finite {
+            bail!("window rule has a non-finite term: {self:?}");
+        }
+        if self.settle_base_ns < 0.0 || self.settle_ramps < 0.0 || self.settle_ns_per_pf < 0.0 || self.edge_transitions < 0.0 || self.edge_ns_per_pf < 0.0 {
+            bail!("window rule has a negative settle or edge term: {self:?}");
+        }
+        if self.settle_base_ns + self.settle_ramps == 0.0 {
+            bail!("window rule gives no settle time at zero load: {self:?}");
+        }
+        if !(self.step_divisor > 0.0 && self.step_least_ps > 0.0 && self.step_least_ps <= self.step_greatest_ps) {
+            bail!("window rule needs a positive divisor and 0 < least step <= greatest step: {self:?}");
+        }
+        Ok(())
+    }
+}
+
 impl Window {
-    /// The window rule: ramp = transition / 0.6 for 20-80 % thresholds; settle = 0.1 ns + 2 ramps
-    /// + 40 ns/pF of load, doubled `attempt` times; tmax = (transition + 4 ns/pF x load) / 50,
-    /// within 0.5 ps and 10 ps.
-    pub fn of(p: &SimPoint, th: &Thresholds, attempt: u32) -> Window {
+    /// The window of a point under `rule`, its settle time doubled `attempt` times. The ramp is
+    /// transition / 0.6 for 20-80 % thresholds.
+    pub fn of(p: &SimPoint, th: &Thresholds, rule: &WindowRule, attempt: u32) -> Window {
         let span = (th.slew_upper_threshold_pct_rise - th.slew_lower_threshold_pct_rise) / 100.0;
         let ramp = p.slew_ns / span;
-        let settle = (0.1 + 2.0 * ramp + SETTLE_NS_PER_PF * p.load_pf) * f64::powi(2.0, attempt as i32);
-        let tmax = ((p.slew_ns + 4.0 * p.load_pf) / 50.0).clamp(0.0005, 0.010);
+        let settle = (rule.settle_base_ns + rule.settle_ramps * ramp + rule.settle_ns_per_pf * p.load_pf) * f64::powi(2.0, attempt as i32);
+        let edge = rule.edge_transitions * p.slew_ns + rule.edge_ns_per_pf * p.load_pf;
+        let tmax = (edge / rule.step_divisor).clamp(rule.step_least_ps * 1e-3, rule.step_greatest_ps * 1e-3);
         Window { t0: 0.05, ramp, settle, tmax }
+    }
+    /// The window of a job's try: `attempt` doublings of the settle time, and a quarter of the
+    /// step when `finer`.
+    pub fn of_try(job: &Job, attempt: u32, finer: bool) -> Window {
+        let mut w = Window::of(&job.point, &job.thresholds, &job.rule, attempt);
+        if finer {
+            w.tmax /= 4.0;
+        }
+        w
     }
     /// End of the rising edge's window and start of the falling ramp.
     pub fn t1(&self) -> f64 {
@@ -143,6 +222,67 @@ pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window) -> Vec<String> {
     c.push(format!("alter cload c={}", g(p.load_pf * 1e-12)));
     c.push(format!("tran {} {} 0 {}", g(w.tmax * ns), g(w.stop() * ns), g(w.tmax * ns)));
     c
+}
+
+/// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
+/// `.control` block with one thread, the sweep commands of window `w` and `meas` lines for
+/// both edges' delay and transition and the charge into the related pin over each edge.
+pub fn standalone_deck(job: &Job, w: &Window) -> String {
+    let b = &job.bench;
+    let (p, th) = (&job.point, &job.thresholds);
+    let mut d: Vec<String> = job.deck.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).map(String::from).collect();
+    d.push(".control".into());
+    d.push("set num_threads=1".into());
+    d.extend(sweep_commands(b, p, w));
+    let (vin, vout) = (format!("v({})", b.input_node), format!("v({})", b.output_node));
+    let word = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
+    for out in [Edge::Rise, Edge::Fall] {
+        let inp = if out == b.out_edge_on_rise { Edge::Rise } else { Edge::Fall };
+        let in_pct = if inp == Edge::Rise { th.input_threshold_pct_rise } else { th.input_threshold_pct_fall };
+        let (out_pct, lo, hi) = match out {
+            Edge::Rise => (th.output_threshold_pct_rise, th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
+            Edge::Fall => (th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall),
+        };
+        let v = |pct: f64| g(p.vdd * pct / 100.0);
+        d.push(format!(
+            "meas tran sa_cell_{o} trig {vin} val={} {i}=1 targ {vout} val={} {o}=1",
+            v(in_pct),
+            v(out_pct),
+            i = word(inp),
+            o = word(out)
+        ));
+        let (first, last) = if out == Edge::Rise { (lo, hi) } else { (hi, lo) };
+        d.push(format!("meas tran sa_{o}_transition trig {vout} val={} {o}=1 targ {vout} val={} {o}=1", v(first), v(last), o = word(out)));
+    }
+    let ns = 1e-9;
+    // End the second integral a hair before the stop, which the last time point may miss.
+    d.push(format!("meas tran sa_q_rise integ i(vin) from={} to={}", g(w.t0 * ns), g(w.t1() * ns)));
+    d.push(format!("meas tran sa_q_fall integ i(vin) from={} to={}", g(w.t1() * ns), g(w.stop() * ns * (1.0 - 1e-12))));
+    d.push(".endc".into());
+    d.push(".end".into());
+    d.join("\n") + "\n"
+}
+
+/// Values of a standalone run (standalone_deck) from the `meas` lines ngspice printed. A
+/// missing or unparsed line is an error.
+pub fn read_standalone(text: &str, job: &Job) -> Result<ArcValues> {
+    let get = |name: &str| -> Result<f64> {
+        let line = text
+            .lines()
+            .find(|l| l.split_whitespace().next() == Some(name) && l.contains('='))
+            .with_context(|| format!("ngspice printed no {name} for {}", job.label))?;
+        let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
+        value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
+    };
+    let (ns, derate, vdd) = (1e-9, job.thresholds.slew_derate_from_library, job.point.vdd);
+    Ok(ArcValues {
+        cell_rise: get("sa_cell_rise")? / ns,
+        rise_transition: get("sa_rise_transition")? * derate / ns,
+        cell_fall: get("sa_cell_fall")? / ns,
+        fall_transition: get("sa_fall_transition")? * derate / ns,
+        rise_capacitance: -get("sa_q_rise")? / vdd * 1e12,
+        fall_capacitance: get("sa_q_fall")? / vdd * 1e12,
+    })
 }
 
 /// Reads both edges of a finished transient.
@@ -254,15 +394,22 @@ impl Worker {
         let mut last_cmds;
         let err;
         loop {
-            let mut w = Window::of(&job.point, &job.thresholds, attempt);
-            if finer {
-                w.tmax /= 4.0;
-            }
+            let w = Window::of_try(job, attempt, finer);
             last_cmds = sweep_commands(&job.bench, &job.point, &w);
             let r = self.run_once(job, &w, &last_cmds);
             log_all.extend(self.ng.take_log());
             match r {
-                Ok(Ok(v)) => return JobResult { key: job.key.clone(), values: Some(v), error: None, kept: None },
+                Ok(Ok(v)) => {
+                    return JobResult {
+                        key: job.key.clone(),
+                        values: Some(v),
+                        error: None,
+                        kept: None,
+                        cpu_s: 0.0,
+                        settle_doublings: attempt,
+                        finer_step: finer,
+                    };
+                }
                 Ok(Err(EdgeError::NotSettled(m))) if attempt < SETTLE_RETRIES => {
                     log_all.push(format!("vicorner: {m}; retrying with a doubled settle time"));
                     attempt += 1;
@@ -288,7 +435,15 @@ impl Worker {
         }
         self.loaded_deck = None;
         let kept = self.keep_failure(job, &last_cmds, &log_all, &err);
-        JobResult { key: job.key.clone(), values: None, error: Some(format!("{}: {err}", job.label)), kept }
+        JobResult {
+            key: job.key.clone(),
+            values: None,
+            error: Some(format!("{}: {err}", job.label)),
+            kept,
+            cpu_s: 0.0,
+            settle_doublings: attempt,
+            finer_step: finer,
+        }
     }
 
     fn keep_failure(&self, job: &Job, cmds: &[String], log: &[String], err: &str) -> Option<String> {
@@ -299,6 +454,21 @@ impl Worker {
             && std::fs::write(d.join("ngspice.log"), log.join("\n") + "\n" + err + "\n").is_ok();
         ok.then(|| d.to_string_lossy().into_owned())
     }
+}
+
+/// User and system CPU seconds of this process (RUSAGE_SELF) or of its waited-for children
+/// (RUSAGE_CHILDREN).
+pub fn cpu_seconds(who: libc::c_int) -> Result<f64> {
+    // SAFETY: getrusage writes one rusage into the zeroed struct it is given.
+    let mut u: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(who, &mut u) } != 0 {
+        bail!("getrusage failed: {}", std::io::Error::last_os_error());
+    }
+    Ok(timeval_s(&u.ru_utime) + timeval_s(&u.ru_stime))
+}
+
+pub fn timeval_s(t: &libc::timeval) -> f64 {
+    t.tv_sec as f64 + t.tv_usec as f64 * 1e-6
 }
 
 /// The worker's main loop: a hello line, then one result line for each job line.
@@ -317,7 +487,9 @@ pub fn serve(dir: &Path) -> Result<()> {
             continue;
         }
         let job: Job = serde_json::from_str(&line).with_context(|| format!("worker got a garbled job line: {line:.80}"))?;
-        let r = w.run(&job);
+        let before = cpu_seconds(libc::RUSAGE_SELF)?;
+        let mut r = w.run(&job);
+        r.cpu_s = cpu_seconds(libc::RUSAGE_SELF)? - before;
         writeln!(out, "{}", serde_json::to_string(&r)?)?;
         out.flush()?;
         if w.ng.exit_requested() {
@@ -337,18 +509,79 @@ mod tests {
 
     #[test]
     fn window_rule_and_its_bounds() {
+        println!("window rule: ramp, settle terms, step clamps");
+        let r = WindowRule {
+            settle_base_ns: 0.1,
+            settle_ramps: 2.0,
+            settle_ns_per_pf: 40.0,
+            edge_transitions: 1.0,
+            edge_ns_per_pf: 4.0,
+            step_divisor: 50.0,
+            step_least_ps: 0.5,
+            step_greatest_ps: 10.0,
+        };
         let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.6, load_pf: 0.0 };
-        let w = Window::of(&p, &th(), 0);
+        let w = Window::of(&p, &th(), &r, 0);
         assert!((w.ramp - 1.0).abs() < 1e-12);
         assert!((w.settle - 2.1).abs() < 1e-12);
-        assert!((Window::of(&SimPoint { load_pf: 0.1, ..p }, &th(), 0).settle - 6.1).abs() < 1e-12);
+        assert!((Window::of(&SimPoint { load_pf: 0.1, ..p }, &th(), &r, 0).settle - 6.1).abs() < 1e-12);
         assert!((w.tmax - 0.01).abs() < 1e-12);
-        assert!((Window::of(&p, &th(), 2).settle - 8.4).abs() < 1e-12);
-        // tmax just inside and just past each bound of its clamp
-        let tm = |s: f64| Window::of(&SimPoint { slew_ns: s, ..p }, &th(), 0).tmax;
-        assert_eq!(tm(0.0249), 0.0005);
-        assert!((tm(0.0251) - 0.0251 / 50.0).abs() < 1e-15 && tm(0.0251) > 0.0005);
-        assert!(tm(0.499) < 0.010 && tm(0.501) == 0.010);
+
+        // least step: the edge over the divisor just past and just inside 0.5 ps
+        let tm = |slew_ns: f64, load_pf: f64| Window::of(&SimPoint { slew_ns, load_pf, ..p }, &th(), &r, 0).tmax;
+        assert_eq!(tm(0.0249, 0.0), 0.0005);
+        assert!((tm(0.0251, 0.0) - 0.0251 / 50.0).abs() < 1e-15 && tm(0.0251, 0.0) > 0.0005);
+        // greatest step: just inside and just past 10 ps
+        assert!(tm(0.499, 0.0) < 0.010 && (tm(0.499, 0.0) - 0.499 / 50.0).abs() < 1e-15);
+        assert_eq!(tm(0.501, 0.0), 0.010);
+        // the load's share of the edge reaches the same clamps
+        assert!((tm(0.0, 0.1249) - 0.4996 / 50.0).abs() < 1e-15);
+        assert_eq!(tm(0.0, 0.1251), 0.010);
+        assert_eq!(tm(0.0, 0.0062), 0.0005);
+        assert!(tm(0.0, 0.0063) > 0.0005);
+    }
+
+    #[test]
+    fn retry_doubles_the_settle_time() {
+        println!("retries: settle doubled, then a quarter of the step");
+        let r = WINDOW_RULE;
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.6, load_pf: 0.1 };
+        let first = Window::of(&p, &th(), &r, 0);
+        for attempt in 1..=SETTLE_RETRIES {
+            let w = Window::of(&p, &th(), &r, attempt);
+            assert!((w.settle - first.settle * f64::powi(2.0, attempt as i32)).abs() < 1e-12);
+            assert_eq!((w.ramp, w.tmax, w.t0), (first.ramp, first.tmax, first.t0));
+        }
+        let job = Job {
+            key: "k".into(),
+            label: "l".into(),
+            deck: String::new(),
+            bench: ArcBench { input_node: "a".into(), output_node: "x".into(), side: vec![], out_edge_on_rise: Edge::Rise },
+            point: p,
+            thresholds: th(),
+            rule: r,
+        };
+        let w = Window::of_try(&job, 1, true);
+        assert!((w.settle - 2.0 * first.settle).abs() < 1e-12 && (w.tmax - first.tmax / 4.0).abs() < 1e-15);
+    }
+
+    #[test]
+    fn a_reference_rule_steps_a_tenth_of_a_ps() {
+        println!("a rule whose clamps are both 0.1 ps");
+        let r = WindowRule { step_divisor: 1.0, step_least_ps: 0.1, step_greatest_ps: 0.1, ..WINDOW_RULE };
+        for (slew_ns, load_pf) in [(0.0186, 0.001), (2.5074, 2.4)] {
+            let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns, load_pf };
+            assert!((Window::of(&p, &th(), &r, 0).tmax - 0.0001).abs() < 1e-15);
+        }
+    }
+
+    #[test]
+    fn rule_check_refuses_bad_rules() {
+        assert!(WINDOW_RULE.check().is_ok());
+        assert!(WindowRule { step_least_ps: 20.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { step_divisor: 0.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { settle_ns_per_pf: -1.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { step_greatest_ps: f64::NAN, ..WINDOW_RULE }.check().is_err());
     }
 
     #[test]
@@ -360,7 +593,7 @@ mod tests {
             out_edge_on_rise: Edge::Rise,
         };
         let p = SimPoint { temp_c: -40.0, vdd: 1.35, slew_ns: 0.0186, load_pf: 0.001 };
-        let c = sweep_commands(&b, &p, &Window::of(&p, &th(), 0));
+        let c = sweep_commands(&b, &p, &Window::of(&p, &th(), &WINDOW_RULE, 0));
         assert_eq!(c[0], "option temp=-4.000000000e1");
         assert!(c[2].starts_with("alter vs_b dc=1.35"));
         assert_eq!(c[3], "alter vs_c dc=0");

@@ -7,14 +7,14 @@ use std::process::{Command, Stdio};
 use vicorner::deck::{self, ArcDeckSpec};
 use vicorner::kit::Kit;
 use vicorner::measure::Edge;
-use vicorner::worker::{Job, JobResult, SimPoint, Window, sweep_commands};
+use vicorner::worker::{Job, JobResult, SimPoint, WINDOW_RULE, Window, read_standalone, standalone_deck};
 
 fn thresholds() -> vicorner::liberty::Thresholds {
     let kit = Kit::locate().expect("PDK_ROOT must name the kit");
     vicorner::liberty::read::read_library(&kit.liberty("typ_1p20V_25C"), &[]).unwrap().header.thresholds
 }
 
-fn nand3b_b_job(point: SimPoint) -> (Job, Vec<String>) {
+fn nand3b_b_job(point: SimPoint) -> Job {
     let kit = Kit::locate().unwrap();
     let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
     let ports = vicorner::kit::subckt_ports(&netlist, "sg13g2_nand3b_1").unwrap();
@@ -32,8 +32,7 @@ fn nand3b_b_job(point: SimPoint) -> (Job, Vec<String>) {
     };
     let (text, bench) = deck::arc_deck(&template, &spec).unwrap();
     let th = thresholds();
-    let cmds = sweep_commands(&bench, &point, &Window::of(&point, &th, 0));
-    (Job { key: "0123456789abcdef0123".into(), label: "test".into(), deck: text, bench, point, thresholds: th }, cmds)
+    Job { key: "0123456789abcdef0123".into(), label: "test".into(), deck: text, bench, point, thresholds: th, rule: WINDOW_RULE }
 }
 
 fn run_worker(dir: &Path, jobs: &[Job]) -> Vec<JobResult> {
@@ -61,38 +60,26 @@ fn run_worker(dir: &Path, jobs: &[Job]) -> Vec<JobResult> {
 }
 
 /// One table entry (nand3b_1 B to Y, 0.174 ns, 0.039 pF, tt 1.35 V 60 C) against the ngspice
-/// command line on the same deck and commands, measured there by `meas` at 50 % and 20/80 %:
-/// within 0.2 ps, which a swapped edge (cell_rise for cell_fall) would miss by far.
+/// command line on the same deck and commands (worker::standalone_deck), measured there by
+/// `meas` at 50 % and 20/80 %: within 0.2 ps, which a swapped edge (cell_rise for cell_fall)
+/// would miss by far.
 #[test]
 fn one_entry_against_the_ngspice_command_line() {
     let point = SimPoint { temp_c: 60.0, vdd: 1.35, slew_ns: 0.174, load_pf: 0.039 };
-    let (job, cmds) = nand3b_b_job(point);
+    let job = nand3b_b_job(point);
     let d = tempfile::tempdir().unwrap();
+    println!("worker run");
     let r = run_worker(&d.path().join("w0"), &[job.clone()]);
     let v = r[0].values.expect("the worker measured the point");
+    assert!(r[0].cpu_s > 0.0, "the worker reports its CPU seconds");
 
-    // second simulation: ngspice -b in a folder with the kit's .spiceinit
+    println!("second simulation: ngspice -b in a folder with the kit's .spiceinit");
     let kit = Kit::locate().unwrap();
     let cli = d.path().join("cli");
     std::fs::create_dir_all(&cli).unwrap();
     std::fs::copy(kit.spiceinit(), cli.join(".spiceinit")).unwrap();
-    let vdd = point.vdd;
-    let mut deck: Vec<String> = job.deck.lines().filter(|l| l.trim() != ".end").map(String::from).collect();
-    deck.push(".control".into());
-    deck.extend(cmds.iter().cloned());
-    let h = vdd / 2.0;
-    deck.push(format!("meas tran tf trig v(b) val={h} rise=1 targ v(y) val={h} fall=1"));
-    deck.push(format!("meas tran tr trig v(b) val={h} fall=1 targ v(y) val={h} rise=1"));
-    deck.push(format!("meas tran sf trig v(y) val={} fall=1 targ v(y) val={} fall=1", 0.8 * vdd, 0.2 * vdd));
-    deck.push(format!("meas tran sr trig v(y) val={} rise=1 targ v(y) val={} rise=1", 0.2 * vdd, 0.8 * vdd));
-    // charge into the related pin over each edge's window, for the pin capacitance
-    let w = Window::of(&point, &job.thresholds, 0);
-    let (t0, t1, t2) = (w.t0 * 1e-9, w.t1() * 1e-9, w.stop() * 1e-9);
-    deck.push(format!("meas tran qr integ i(vin) from={t0:e} to={t1:e}"));
-    deck.push(format!("meas tran qf integ i(vin) from={t1:e} to={:e}", t2 * (1.0 - 1e-12)));
-    deck.push(".endc".into());
-    deck.push(".end".into());
-    std::fs::write(cli.join("deck.sp"), deck.join("\n") + "\n").unwrap();
+    let w = Window::of_try(&job, r[0].settle_doublings, r[0].finer_step);
+    std::fs::write(cli.join("deck.sp"), standalone_deck(&job, &w)).unwrap();
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(&cli)
@@ -100,33 +87,37 @@ fn one_entry_against_the_ngspice_command_line() {
         .output()
         .expect("the ngspice command line must be on PATH");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    let get = |name: &str| -> f64 {
-        let line = text
-            .lines()
-            .find(|l| l.trim_start().starts_with(name) && l.contains('='))
-            .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{text}"));
-        line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse::<f64>().unwrap() * 1e9
-    };
+    let theirs = read_standalone(&text, &job).unwrap_or_else(|e| panic!("{e:#}\n{text}"));
     let pairs = [
-        ("cell_fall", v.cell_fall, get("tf ")),
-        ("cell_rise", v.cell_rise, get("tr ")),
-        ("fall_transition", v.fall_transition, get("sf ")),
-        ("rise_transition", v.rise_transition, get("sr ")),
+        ("cell_fall", v.cell_fall, theirs.cell_fall),
+        ("cell_rise", v.cell_rise, theirs.cell_rise),
+        ("fall_transition", v.fall_transition, theirs.fall_transition),
+        ("rise_transition", v.rise_transition, theirs.rise_transition),
     ];
     for (name, ours, theirs) in pairs {
         assert!((ours - theirs).abs() < 0.0002, "{name}: worker {ours} ns, ngspice command line {theirs} ns");
     }
     // the edges differ by far more than the bound, so a swap would be caught
     assert!((v.cell_rise - v.cell_fall).abs() > 0.002);
-    // pin capacitance: charge over the swing, from ngspice's own integral of the source
-    // current (ns -> the helper scales by 1e9; undo it) over each edge's window, within 1 %:
-    // counting both edges (twice the value) or the wrong sign would miss by far.
-    let qr = -get("qr ") / 1e9;
-    let qf = get("qf ") / 1e9;
-    let (cr, cf) = (qr / vdd * 1e12, qf / vdd * 1e12);
+    // Pin capacitance from ngspice's own integral of the source current over each edge's
+    // window, within 1 %: counting both edges (twice the value) or the wrong sign would miss.
+    let (cr, cf) = (theirs.rise_capacitance, theirs.fall_capacitance);
     assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, ngspice integral {cr} pF", v.rise_capacitance);
     assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, ngspice integral {cf} pF", v.fall_capacitance);
     assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
+}
+
+/// A standalone run's output with a `meas` line missing or garbled gives no value.
+#[test]
+fn standalone_output_missing_or_garbled_fails() {
+    let job = nand3b_b_job(SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 });
+    let good = "sa_cell_rise = 1.0e-11\nsa_rise_transition = 2e-11\nsa_cell_fall = 1.5e-11\nsa_fall_transition = 2e-11\nsa_q_rise = -3.6e-15\nsa_q_fall = 3.6e-15\n";
+    let v = read_standalone(good, &job).unwrap();
+    assert!((v.cell_rise - 0.01).abs() < 1e-12 && (v.rise_capacitance - 0.003).abs() < 1e-12);
+    let missing = good.replace("sa_cell_fall = 1.5e-11\n", "");
+    assert!(format!("{:#}", read_standalone(&missing, &job).unwrap_err()).contains("sa_cell_fall"));
+    let garbled = good.replace("1.5e-11", "failed");
+    assert!(format!("{:#}", read_standalone(&garbled, &job).unwrap_err()).contains("unparsed"));
 }
 
 /// A deck made to fail (a subcircuit the netlist lacks): no value, an error naming the job,
@@ -134,7 +125,7 @@ fn one_entry_against_the_ngspice_command_line() {
 #[test]
 fn a_failing_deck_gives_no_value_and_keeps_its_files() {
     let point = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 };
-    let (mut job, _) = nand3b_b_job(point);
+    let mut job = nand3b_b_job(point);
     job.deck = job.deck.replace("sg13g2_nand3b_1\nCLOAD", "sg13g2_nokit_1\nCLOAD");
     assert!(job.deck.contains("sg13g2_nokit_1"));
     job.label = "made to fail".into();

@@ -1,0 +1,463 @@
+//! Measurement study
+
+use crate::cache::Cache;
+use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
+use crate::pool::Pool;
+use crate::report::HeldOutEntry;
+use crate::spec::anchor_name;
+use crate::worker::{self, ArcValues, Job, JobResult, SimPoint, WindowRule};
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::fmt::Write;
+use std::path::Path;
+
+/// Measurement budget: 0.5 % or 0.2 ps for times, 0.5 % for capacitance.
+pub const MEASURE_PCT: f64 = 0.5;
+pub const MEASURE_PS: f64 = 0.2;
+
+/// The process and anchors (V, degrees Celsius) the study runs at: the slowest and the fastest.
+pub const PROCESS: &str = "tt";
+pub const CORNERS: [(f64, f64); 2] = [(1.20, 150.0), (1.50, -40.0)];
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NamedRule {
+    pub name: String,
+    pub rule: WindowRule,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StudySpec {
+    pub reference: NamedRule,
+    pub candidate: Vec<NamedRule>,
+}
+
+/// Reads and checks spec/measurement-study.toml; a missing or garbled file fails naming it.
+pub fn read_spec(path: &Path) -> Result<StudySpec> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let spec: StudySpec = toml::from_str(&text).with_context(|| format!("garbled {}", path.display()))?;
+    if spec.candidate.is_empty() {
+        bail!("{}: no candidate rule", path.display());
+    }
+    for r in std::iter::once(&spec.reference).chain(&spec.candidate) {
+        r.rule.check().with_context(|| format!("{}: rule {}", path.display(), r.name))?;
+    }
+    for (k, r) in spec.candidate.iter().enumerate() {
+        if spec.candidate[..k].iter().any(|q| q.name == r.name) || r.name == spec.reference.name {
+            bail!("{}: rule name {} is given twice", path.display(), r.name);
+        }
+    }
+    Ok(spec)
+}
+
+/// One studied point and where it sits.
+#[derive(Debug, Clone)]
+pub struct StudyPoint {
+    pub corner: String,
+    pub cell: String,
+    pub arc: String,
+    pub point: SimPoint,
+}
+
+/// Grid indices the study takes of an axis of `n` points: first, middle and last.
+pub fn corner_and_centre(n1: usize, n2: usize) -> Vec<(usize, usize)> {
+    let (l1, l2) = (n1 - 1, n2 - 1);
+    vec![(0, 0), (0, l2), (l1, 0), (l1, l2), (n1 / 2, n2 / 2)]
+}
+
+/// Candidate against reference, one entry a table value and capacitance of each point. A
+/// point the candidate could not measure gives NaN entries (outside the budget); a point
+/// without a reference result fails the comparison.
+pub fn compare(points: &[StudyPoint], reference: &[Option<ArcValues>], candidate: &[Option<ArcValues>]) -> Result<Vec<HeldOutEntry>> {
+    if reference.len() != points.len() || candidate.len() != points.len() {
+        bail!("{} points, {} reference and {} candidate results", points.len(), reference.len(), candidate.len());
+    }
+    let mut rows = Vec::new();
+    for (k, p) in points.iter().enumerate() {
+        let r = reference[k].with_context(|| format!("no reference result at {} {} {} {} ns {} pF", p.corner, p.cell, p.arc, p.point.slew_ns, p.point.load_pf))?;
+        let entry = |kind: &str, predicted: f64, simulated: f64| HeldOutEntry {
+            corner: p.corner.clone(),
+            cell: p.cell.clone(),
+            arc: p.arc.clone(),
+            kind: kind.to_string(),
+            slew_ns: p.point.slew_ns,
+            load_pf: p.point.load_pf,
+            predicted,
+            simulated,
+        };
+        let c = candidate[k];
+        for (t, kind) in TABLE_KINDS.iter().enumerate() {
+            rows.push(entry(kind, c.map_or(f64::NAN, |c| table_value(&c, t)), table_value(&r, t)));
+        }
+        rows.push(entry("rise_capacitance", c.map_or(f64::NAN, |c| c.rise_capacitance), r.rise_capacitance));
+        rows.push(entry("fall_capacitance", c.map_or(f64::NAN, |c| c.fall_capacitance), r.fall_capacitance));
+    }
+    Ok(rows)
+}
+
+/// Index of the greatest `f` over `rows`; a non-finite value counts as the greatest, and ties
+/// keep the first.
+pub fn worst_by(rows: &[&HeldOutEntry], f: impl Fn(&HeldOutEntry) -> f64) -> Option<usize> {
+    let key = |r: &HeldOutEntry| {
+        let x = f(r);
+        if x.is_finite() { x } else { f64::INFINITY }
+    };
+    let mut best: Option<usize> = None;
+    for (k, r) in rows.iter().enumerate() {
+        match best {
+            None => best = Some(k),
+            Some(b) if key(r) > key(rows[b]) => best = Some(k),
+            _ => {}
+        }
+    }
+    best
+}
+
+/// Whether an entry is within the measurement budget.
+pub fn within_budget(e: &HeldOutEntry) -> bool {
+    e.within(MEASURE_PCT, MEASURE_PS)
+}
+
+/// What the report gives of one candidate.
+#[derive(Debug, Clone)]
+pub struct Summary {
+    pub name: String,
+    pub misses: usize,
+    pub entries: usize,
+    pub cpu_mean: f64,
+    pub cpu_max: f64,
+    pub retries: usize,
+}
+
+/// The cheapest candidate by mean CPU a point with no entry outside the budget; ties keep the
+/// first.
+pub fn choose(summaries: &[Summary]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (k, s) in summaries.iter().enumerate() {
+        if s.misses > 0 || s.entries == 0 {
+            continue;
+        }
+        match best {
+            Some(b) if s.cpu_mean >= summaries[b].cpu_mean => {}
+            _ => best = Some(k),
+        }
+    }
+    best
+}
+
+fn describe(e: &HeldOutEntry) -> String {
+    format!(
+        "{} {} {} {} at {} ns, {} pF: {:.6} against {:.6}",
+        e.corner, e.cell, e.arc, e.kind, e.slew_ns, e.load_pf, e.predicted, e.simulated
+    )
+}
+
+fn rule_text(r: &WindowRule) -> String {
+    format!(
+        "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps",
+        r.settle_base_ns, r.settle_ramps, r.settle_ns_per_pf, r.edge_transitions, r.edge_ns_per_pf, r.step_divisor, r.step_least_ps, r.step_greatest_ps
+    )
+}
+
+/// `vicorner study-measurement`: every candidate rule of spec/measurement-study.toml against
+/// the reference rule at the study's points; writes reports/measurement-study.md.
+pub fn run(root: &Path, jobs: usize) -> Result<()> {
+    let spec_path = root.join("spec/measurement-study.toml");
+    let spec = read_spec(&spec_path)?;
+    let s = flow::setup(root)?;
+    let cache = Cache::open(&root.join("build/cache"))?;
+    let pool = Pool::start(jobs, &root.join("build/runs"))?;
+    let version = pool.ngspice_version.clone();
+
+    // plan the points and their jobs
+    let mut points: Vec<StudyPoint> = Vec::new();
+    let mut benches: Vec<(String, worker::ArcBench)> = Vec::new();
+    let mut bench_of: Vec<usize> = Vec::new();
+    for cp in &s.cells {
+        for a in &cp.arcs {
+            let (deck_text, bench) = flow::arc_bench(&s, PROCESS, cp, a)?;
+            benches.push((deck_text, bench));
+            for &(vdd, temp) in &CORNERS {
+                for (i, j) in corner_and_centre(cp.index_1.len(), cp.index_2.len()) {
+                    points.push(StudyPoint {
+                        corner: anchor_name(PROCESS, vdd, temp),
+                        cell: cp.kit.name.clone(),
+                        arc: a.label(),
+                        point: SimPoint { temp_c: temp, vdd, slew_ns: cp.index_1[i], load_pf: cp.index_2[j] },
+                    });
+                    bench_of.push(benches.len() - 1);
+                }
+            }
+        }
+    }
+    let jobs_of = |rule: &WindowRule, name: &str| -> Vec<Job> {
+        points
+            .iter()
+            .zip(&bench_of)
+            .map(|(p, &b)| {
+                let label = format!("{} {} {} {} {} ns {} pF", name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
+                flow::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
+            })
+            .collect()
+    };
+
+    // reference, from the cache where it holds the point
+    let mut stats = SimStats::default();
+    let reference_jobs = jobs_of(&spec.reference.rule, &spec.reference.name);
+    let got = flow::run_jobs(&pool, &cache, &reference_jobs, "reference", &mut stats)?;
+    let mut reference = Vec::new();
+    for g in got {
+        match g {
+            Ok(v) => reference.push(Some(v)),
+            Err(msg) => {
+                eprintln!("reference failed: {msg}");
+                reference.push(None);
+            }
+        }
+    }
+
+    // candidates, run afresh so their CPU is measured
+    let mut summaries = Vec::new();
+    let mut sections = String::new();
+    for c in &spec.candidate {
+        let results: Vec<JobResult> = pool.run(&jobs_of(&c.rule, &c.name), &c.name);
+        let values: Vec<Option<ArcValues>> = results.iter().map(|r| r.values).collect();
+        for r in results.iter().filter(|r| r.values.is_none()) {
+            eprintln!("{} failed: {}", c.name, r.error.as_deref().unwrap_or("no message"));
+        }
+        let rows = compare(&points, &reference, &values)?;
+        for e in rows.iter().filter(|e| !within_budget(e)) {
+            eprintln!("{}: outside the budget: {} ({:.3} %, {:.3} ps)", c.name, describe(e), e.error_pct(), e.error_ps());
+        }
+        let cpu: Vec<f64> = results.iter().map(|r| r.cpu_s).collect();
+        let summary = Summary {
+            name: c.name.clone(),
+            misses: rows.iter().filter(|e| !within_budget(e)).count(),
+            entries: rows.len(),
+            cpu_mean: cpu.iter().sum::<f64>() / cpu.len() as f64,
+            cpu_max: cpu.iter().cloned().fold(0.0, f64::max),
+            retries: results.iter().filter(|r| r.settle_doublings > 0 || r.finer_step).count(),
+        };
+        eprintln!("{}: {} of {} entries outside the budget, {:.4} CPU-s a point", c.name, summary.misses, summary.entries, summary.cpu_mean);
+        let _ = write!(sections, "{}", candidate_row(&summary, &rows));
+        summaries.push(summary);
+    }
+    drop(pool);
+
+    let chosen = choose(&summaries);
+    let mut md = String::new();
+    let _ = writeln!(md, "# Measurement study\n");
+    let _ = writeln!(
+        md,
+        "Generated by `vicorner study-measurement --jobs {jobs}` (src/measurement_study.rs) from spec/measurement-study.toml, with ngspice \"{}\" and kit inputs digest {}.\n",
+        version.trim_start_matches("** "),
+        &s.digest[..12]
+    );
+    let _ = writeln!(
+        md,
+        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included; the candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point.\n",
+        points.len(),
+        s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
+        CORNERS.iter().map(|(v, t)| format!("{v:.2} V {t} C")).collect::<Vec<_>>().join(" and "),
+        spec.reference.name,
+        rule_text(&spec.reference.rule)
+    );
+    let _ = writeln!(md, "| candidate | settle and step | entries outside the budget | CPU-s a point, mean | CPU-s a point, greatest | points retried | meets the budget |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|");
+    for (c, sm) in spec.candidate.iter().zip(&summaries) {
+        let _ = writeln!(
+            md,
+            "| {} | {} | {} of {} | {:.4} | {:.4} | {} | {} |",
+            c.name,
+            rule_text(&c.rule),
+            sm.misses,
+            sm.entries,
+            sm.cpu_mean,
+            sm.cpu_max,
+            sm.retries,
+            if sm.misses == 0 { "yes" } else { "no" }
+        );
+    }
+    let _ = writeln!(md, "\n## Worst entries\n");
+    let _ = writeln!(md, "| candidate | delay worst % | delay worst ps | worst delay entry | transition worst % | transition worst ps | worst transition entry | capacitance worst % | worst capacitance entry |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
+    md.push_str(&sections);
+    let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps; the worst % is over every entry of the kind, including those within {MEASURE_PS} ps.\n");
+    let _ = writeln!(md, "## Choice\n");
+    match chosen {
+        Some(k) => {
+            let c = &spec.candidate[k];
+            let _ = writeln!(
+                md,
+                "The cheapest candidate with every entry within the budget is `{}` ({:.4} CPU-s a point on average). worker::WINDOW_RULE of the build that wrote this report {} this rule.",
+                c.name,
+                summaries[k].cpu_mean,
+                if c.rule == worker::WINDOW_RULE { "is" } else { "is not" }
+            );
+        }
+        None => {
+            let _ = writeln!(md, "No candidate has every entry within the budget, so none is chosen.");
+        }
+    }
+    let out = root.join("reports/measurement-study.md");
+    std::fs::create_dir_all(root.join("reports"))?;
+    std::fs::write(&out, md).with_context(|| format!("cannot write {}", out.display()))?;
+    eprintln!("study-measurement: wrote {}", out.display());
+    match chosen {
+        Some(k) => {
+            eprintln!("study-measurement: chosen {}", spec.candidate[k].name);
+            Ok(())
+        }
+        None => bail!("no candidate rule meets the measurement budget"),
+    }
+}
+
+fn candidate_row(sm: &Summary, rows: &[HeldOutEntry]) -> String {
+    let kind = |f: fn(&HeldOutEntry) -> bool| -> Vec<&HeldOutEntry> { rows.iter().filter(|r| f(r)).collect() };
+    let delays = kind(|r| r.kind.starts_with("cell_"));
+    let trans = kind(|r| r.kind.ends_with("transition"));
+    let caps = kind(|r| r.is_capacitance());
+    let pct = |v: &[&HeldOutEntry]| worst_by(v, |r| r.error_pct()).map_or(f64::NAN, |k| v[k].error_pct());
+    let ps = |v: &[&HeldOutEntry]| worst_by(v, |r| r.error_ps()).map(|k| (v[k].error_ps(), describe(v[k])));
+    let (dps, dentry) = ps(&delays).unwrap_or((f64::NAN, String::new()));
+    let (tps, tentry) = ps(&trans).unwrap_or((f64::NAN, String::new()));
+    let centry = worst_by(&caps, |r| r.error_pct()).map(|k| describe(caps[k])).unwrap_or_default();
+    format!(
+        "| {} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {} | {:.3} | {} |\n",
+        sm.name,
+        pct(&delays),
+        dps,
+        dentry,
+        pct(&trans),
+        tps,
+        tentry,
+        pct(&caps),
+        centry
+    )
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn entry(kind: &str, predicted: f64, simulated: f64) -> HeldOutEntry {
+        HeldOutEntry {
+            corner: "anchor_tt_1p20V_150C".into(),
+            cell: "sg13g2_buf_8".into(),
+            arc: "A->X".into(),
+            kind: kind.into(),
+            slew_ns: 0.0186,
+            load_pf: 0.001,
+            predicted,
+            simulated,
+        }
+    }
+
+    #[test]
+    fn budget_just_inside_and_just_past() {
+        println!("measurement budget: 0.5 % or 0.2 ps");
+        // 0.5 % of a large delay, where 0.2 ps is the smaller bound
+        assert!(within_budget(&entry("cell_rise", 1.004_99, 1.0)));
+        assert!(!within_budget(&entry("cell_rise", 1.005_01, 1.0)));
+        // 0.2 ps on a small delay, where 0.5 % is the smaller bound
+        assert!(within_budget(&entry("cell_fall", 0.010_199_9, 0.010)));
+        assert!(!within_budget(&entry("cell_fall", 0.010_200_1, 0.010)));
+        // capacitance: percent only, 0.2 fF of a 2 fF pin is past however small in ps
+        assert!(within_budget(&entry("rise_capacitance", 0.002_009_9, 0.002)));
+        assert!(!within_budget(&entry("rise_capacitance", 0.002_010_1, 0.002)));
+        assert!(!within_budget(&entry("fall_capacitance", 0.0021, 0.002)));
+        // a failed candidate point is outside
+        assert!(!within_budget(&entry("cell_rise", f64::NAN, 1.0)));
+    }
+
+    #[test]
+    fn worst_entry_in_both_orders() {
+        println!("worst entry by ps and by percent, both orders");
+        let a = entry("cell_rise", 1.003, 1.0); // 3 ps, 0.3 %
+        let b = entry("cell_rise", 0.0105, 0.01); // 0.5 ps, 5 %
+        for (rows, by_ps, by_pct) in [(vec![&a, &b], 0, 1), (vec![&b, &a], 1, 0)] {
+            assert_eq!(worst_by(&rows, |r| r.error_ps()), Some(by_ps));
+            assert_eq!(worst_by(&rows, |r| r.error_pct()), Some(by_pct));
+        }
+        let failed = entry("cell_rise", f64::NAN, 1.0);
+        assert_eq!(worst_by(&[&a, &failed], |r| r.error_ps()), Some(1));
+        assert_eq!(worst_by(&[&failed, &a], |r| r.error_ps()), Some(0));
+        assert_eq!(worst_by(&[], |r| r.error_ps()), None);
+    }
+
+    fn summary(name: &str, misses: usize, cpu: f64) -> Summary {
+        Summary { name: name.into(), misses, entries: 10, cpu_mean: cpu, cpu_max: cpu, retries: 0 }
+    }
+
+    #[test]
+    fn cheapest_within_budget_in_both_orders() {
+        println!("choice: cheapest with no miss");
+        let cheap = summary("cheap", 0, 0.05);
+        let dear = summary("dear", 0, 0.20);
+        let missing = summary("missing", 1, 0.01);
+        assert_eq!(choose(&[cheap.clone(), dear.clone(), missing.clone()]), Some(0));
+        assert_eq!(choose(&[missing.clone(), dear.clone(), cheap.clone()]), Some(2));
+        assert_eq!(choose(&[missing]), None);
+    }
+
+    fn values(x: f64) -> ArcValues {
+        ArcValues { cell_rise: x, rise_transition: x, cell_fall: x, fall_transition: x, rise_capacitance: 0.002, fall_capacitance: 0.002 }
+    }
+
+    fn point() -> StudyPoint {
+        StudyPoint {
+            corner: "anchor_tt_1p50V_m40C".into(),
+            cell: "sg13g2_nand3b_1".into(),
+            arc: "B->Y".into(),
+            point: SimPoint { temp_c: -40.0, vdd: 1.5, slew_ns: 0.0186, load_pf: 0.001 },
+        }
+    }
+
+    #[test]
+    fn candidate_without_reference_fails() {
+        println!("a candidate point with no reference result");
+        let e = compare(&[point()], &[None], &[Some(values(0.1))]).unwrap_err();
+        assert!(format!("{e:#}").contains("no reference result"), "{e:#}");
+        let rows = compare(&[point()], &[Some(values(0.1))], &[None]).unwrap();
+        assert_eq!(rows.len(), 6);
+        assert!(rows.iter().all(|r| !within_budget(r)));
+        let rows = compare(&[point()], &[Some(values(0.1))], &[Some(values(0.1001))]).unwrap();
+        assert!(rows.iter().all(within_budget));
+    }
+
+    #[test]
+    fn missing_or_garbled_candidate_file_fails_naming_it() {
+        println!("candidate file: missing, garbled, bad rule, and the project's own");
+        let d = tempfile::tempdir().unwrap();
+        let missing = d.path().join("measurement-study.toml");
+        assert!(format!("{:#}", read_spec(&missing).unwrap_err()).contains("measurement-study.toml"));
+        std::fs::write(&missing, "[reference]\nname = \"r\"\nrule = { settle_base_ns = 0.1 }\n").unwrap();
+        assert!(format!("{:#}", read_spec(&missing).unwrap_err()).contains("garbled"));
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let own = read_spec(&root.join("spec/measurement-study.toml")).unwrap();
+        let mut text = std::fs::read_to_string(root.join("spec/measurement-study.toml")).unwrap();
+        text = text.replacen("step_divisor = ", "step_divisor = -", 1);
+        std::fs::write(&missing, text).unwrap();
+        assert!(format!("{:#}", read_spec(&missing).unwrap_err()).contains("divisor"));
+        assert!(!own.candidate.is_empty());
+    }
+
+    #[test]
+    fn reference_rule_steps_at_most_a_tenth_of_a_ps() {
+        println!("the reference rule's step is 0.1 ps at every studied point");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = read_spec(&root.join("spec/measurement-study.toml")).unwrap();
+        let th = crate::measure::tests_thresholds();
+        for (slew_ns, load_pf) in [(0.0186, 0.001), (2.5074, 2.4), (0.3294, 0.0648)] {
+            let p = SimPoint { temp_c: 150.0, vdd: 1.2, slew_ns, load_pf };
+            let w = crate::worker::Window::of(&p, &th, &spec.reference.rule, 0);
+            assert!((w.tmax - 0.0001).abs() < 1e-15, "reference step {} ns", w.tmax);
+        }
+    }
+
+    #[test]
+    fn five_points_of_each_grid() {
+        assert_eq!(corner_and_centre(7, 7), vec![(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]);
+    }
+}
