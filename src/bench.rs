@@ -21,8 +21,8 @@ pub struct Standalone {
 }
 
 /// Runs `ngspice -b deck.sp` in `dir` (a folder of its own, with the kit's .spiceinit and
-/// PDK=ihp-sg13g2) and reads the job's values from its `meas` lines. CPU seconds come from
-/// wait4 on the child.
+/// PDK=ihp-sg13g2) and reads the job's values from its `meas` lines and rawfile. CPU seconds
+/// come from wait4 on the child.
 pub fn run_standalone(job: &Job, w: &Window, dir: &Path, spiceinit: &Path, pdk_root: &Path) -> Result<Standalone> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     std::fs::copy(spiceinit, dir.join(".spiceinit")).with_context(|| format!("cannot copy {} into {}", spiceinit.display(), dir.display()))?;
@@ -52,7 +52,9 @@ pub fn run_standalone(job: &Job, w: &Window, dir: &Path, spiceinit: &Path, pdk_r
     if !status.success() {
         bail!("ngspice -b in {} ended with {status}", dir.display());
     }
-    let values = worker::read_standalone(&text, job).with_context(|| format!("in {}", dir.display()))?;
+    let raw_path = dir.join(worker::STANDALONE_RAW);
+    let raw = std::fs::read_to_string(&raw_path).with_context(|| format!("ngspice wrote no {}", raw_path.display()))?;
+    let values = worker::read_standalone(&text, &raw, job, w).with_context(|| format!("in {}", dir.display()))?;
     Ok(Standalone { values, cpu_s })
 }
 
@@ -152,7 +154,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE (settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps), with no cache. The same decks and sweep commands were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas`. A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included; a standalone run's are those of the ngspice child (wait4). {jobs} worker(s) and {jobs} standalone run(s) at a time.\n",
+        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE (settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps), with no cache. The same decks and sweep commands were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included; a standalone run's are those of the ngspice child (wait4). {jobs} worker(s) and {jobs} standalone run(s) at a time.\n",
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
         r.settle_base_ns,
         r.settle_ramps,

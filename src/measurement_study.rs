@@ -127,11 +127,15 @@ pub struct Summary {
     pub entries: usize,
     pub cpu_mean: f64,
     pub cpu_max: f64,
+    /// Time points of the transients a point, retries included (mean).
+    pub steps_mean: f64,
     pub retries: usize,
+    pub failed: usize,
 }
 
-/// The cheapest candidate by mean CPU a point with no entry outside the budget; ties keep the
-/// first.
+/// The cheapest candidate with no entry outside the budget; ties keep the first. Cost is the
+/// mean count of time points a point, which follows CPU time but, unlike it, does not change
+/// from run to run with the load of a shared machine.
 pub fn choose(summaries: &[Summary]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (k, s) in summaries.iter().enumerate() {
@@ -139,7 +143,7 @@ pub fn choose(summaries: &[Summary]) -> Option<usize> {
             continue;
         }
         match best {
-            Some(b) if s.cpu_mean >= summaries[b].cpu_mean => {}
+            Some(b) if s.steps_mean >= summaries[b].steps_mean => {}
             _ => best = Some(k),
         }
     }
@@ -237,7 +241,9 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             entries: rows.len(),
             cpu_mean: cpu.iter().sum::<f64>() / cpu.len() as f64,
             cpu_max: cpu.iter().cloned().fold(0.0, f64::max),
+            steps_mean: results.iter().map(|r| r.time_points as f64).sum::<f64>() / results.len() as f64,
             retries: results.iter().filter(|r| r.settle_doublings > 0 || r.finer_step).count(),
+            failed: results.iter().filter(|r| r.values.is_none()).count(),
         };
         eprintln!("{}: {} of {} entries outside the budget, {:.4} CPU-s a point", c.name, summary.misses, summary.entries, summary.cpu_mean);
         let _ = write!(sections, "{}", candidate_row(&summary, &rows));
@@ -256,26 +262,28 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included; the candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point.\n",
+        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included; the candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its six entries outside the budget.\n",
         points.len(),
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
         CORNERS.iter().map(|(v, t)| format!("{v:.2} V {t} C")).collect::<Vec<_>>().join(" and "),
         spec.reference.name,
         rule_text(&spec.reference.rule)
     );
-    let _ = writeln!(md, "| candidate | settle and step | entries outside the budget | CPU-s a point, mean | CPU-s a point, greatest | points retried | meets the budget |");
-    let _ = writeln!(md, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(md, "| candidate | settle and step | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | points failed | meets the budget |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
     for (c, sm) in spec.candidate.iter().zip(&summaries) {
         let _ = writeln!(
             md,
-            "| {} | {} | {} of {} | {:.4} | {:.4} | {} | {} |",
+            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} |",
             c.name,
             rule_text(&c.rule),
             sm.misses,
             sm.entries,
+            sm.steps_mean,
             sm.cpu_mean,
             sm.cpu_max,
             sm.retries,
+            sm.failed,
             if sm.misses == 0 { "yes" } else { "no" }
         );
     }
@@ -290,8 +298,9 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             let c = &spec.candidate[k];
             let _ = writeln!(
                 md,
-                "The cheapest candidate with every entry within the budget is `{}` ({:.4} CPU-s a point on average). worker::WINDOW_RULE of the build that wrote this report {} this rule.",
+                "The cheapest candidate with every entry within the budget is `{}`, with {:.0} time points and {:.4} CPU-s a point on average. Candidates are ranked by time points, which follow CPU time but do not vary with the load of the machine from run to run. worker::WINDOW_RULE of the build that wrote this report {} this rule.",
                 c.name,
+                summaries[k].steps_mean,
                 summaries[k].cpu_mean,
                 if c.rule == worker::WINDOW_RULE { "is" } else { "is not" }
             );
@@ -386,16 +395,16 @@ mod tests {
         assert_eq!(worst_by(&[], |r| r.error_ps()), None);
     }
 
-    fn summary(name: &str, misses: usize, cpu: f64) -> Summary {
-        Summary { name: name.into(), misses, entries: 10, cpu_mean: cpu, cpu_max: cpu, retries: 0 }
+    fn summary(name: &str, misses: usize, steps: f64) -> Summary {
+        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, failed: 0 }
     }
 
     #[test]
     fn cheapest_within_budget_in_both_orders() {
         println!("choice: cheapest with no miss");
-        let cheap = summary("cheap", 0, 0.05);
-        let dear = summary("dear", 0, 0.20);
-        let missing = summary("missing", 1, 0.01);
+        let cheap = summary("cheap", 0, 3000.0);
+        let dear = summary("dear", 0, 9000.0);
+        let missing = summary("missing", 1, 1000.0);
         assert_eq!(choose(&[cheap.clone(), dear.clone(), missing.clone()]), Some(0));
         assert_eq!(choose(&[missing.clone(), dear.clone(), cheap.clone()]), Some(2));
         assert_eq!(choose(&[missing]), None);
@@ -433,7 +442,8 @@ mod tests {
         let missing = d.path().join("measurement-study.toml");
         assert!(format!("{:#}", read_spec(&missing).unwrap_err()).contains("measurement-study.toml"));
         std::fs::write(&missing, "[reference]\nname = \"r\"\nrule = { settle_base_ns = 0.1 }\n").unwrap();
-        assert!(format!("{:#}", read_spec(&missing).unwrap_err()).contains("garbled"));
+        let e = format!("{:#}", read_spec(&missing).unwrap_err());
+        assert!(e.contains("garbled") && e.contains("measurement-study.toml"), "{e}");
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let own = read_spec(&root.join("spec/measurement-study.toml")).unwrap();
         let mut text = std::fs::read_to_string(root.join("spec/measurement-study.toml")).unwrap();

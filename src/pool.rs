@@ -169,6 +169,7 @@ fn failed(job: &Job, msg: String) -> JobResult {
         error: Some(format!("{}: {msg}", job.label)),
         kept: None,
         cpu_s: 0.0,
+        time_points: 0,
         settle_doublings: 0,
         finer_step: false,
     }

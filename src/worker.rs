@@ -75,6 +75,9 @@ pub struct JobResult {
     /// CPU seconds (user and system) the worker spent on the job, retries included.
     #[serde(default)]
     pub cpu_s: f64,
+    /// Time points of the job's transients, retries included.
+    #[serde(default)]
+    pub time_points: u64,
     /// Settle doublings of the try that gave the result.
     #[serde(default)]
     pub settle_doublings: u32,
@@ -122,14 +125,14 @@ pub struct WindowRule {
 
 /// The rule every run uses, chosen by `vicorner study-measurement` (report "Measurement study").
 pub const WINDOW_RULE: WindowRule = WindowRule {
-    settle_base_ns: 0.1,
-    settle_ramps: 2.0,
-    settle_ns_per_pf: 40.0,
-    edge_transitions: 1.0,
+    settle_base_ns: 0.3,
+    settle_ramps: 1.0,
+    settle_ns_per_pf: 5.0,
+    edge_transitions: 0.1,
     edge_ns_per_pf: 4.0,
     step_divisor: 50.0,
-    step_least_ps: 0.5,
-    step_greatest_ps: 10.0,
+    step_least_ps: 2.0,
+    step_greatest_ps: 12.0,
 };
 
 /// Retries with a doubled settle time before a point fails as not settled.
@@ -224,9 +227,13 @@ pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window) -> Vec<String> {
     c
 }
 
+/// File the standalone deck writes the related pin's current into (ASCII rawfile).
+pub const STANDALONE_RAW: &str = "current.raw";
+
 /// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
-/// `.control` block with one thread, the sweep commands of window `w` and `meas` lines for
-/// both edges' delay and transition and the charge into the related pin over each edge.
+/// `.control` block with one thread, the sweep commands of window `w`, `meas` lines for both
+/// edges' delay and transition, and the current of VIN written to STANDALONE_RAW for the
+/// charge.
 pub fn standalone_deck(job: &Job, w: &Window) -> String {
     let b = &job.bench;
     let (p, th) = (&job.point, &job.thresholds);
@@ -254,18 +261,53 @@ pub fn standalone_deck(job: &Job, w: &Window) -> String {
         let (first, last) = if out == Edge::Rise { (lo, hi) } else { (hi, lo) };
         d.push(format!("meas tran sa_{o}_transition trig {vout} val={} {o}=1 targ {vout} val={} {o}=1", v(first), v(last), o = word(out)));
     }
-    let ns = 1e-9;
-    // End the second integral a hair before the stop, which the last time point may miss.
-    d.push(format!("meas tran sa_q_rise integ i(vin) from={} to={}", g(w.t0 * ns), g(w.t1() * ns)));
-    d.push(format!("meas tran sa_q_fall integ i(vin) from={} to={}", g(w.t1() * ns), g(w.stop() * ns * (1.0 - 1e-12))));
+    // Take the charge from the rawfile: meas integ missed 1.1 % of a 31 ps ramp's charge
+    // that the trapezoid over the same time points keeps.
+    d.push("set filetype=ascii".into());
+    d.push(format!("write {STANDALONE_RAW} i(vin)"));
     d.push(".endc".into());
     d.push(".end".into());
     d.join("\n") + "\n"
 }
 
-/// Values of a standalone run (standalone_deck) from the `meas` lines ngspice printed. A
+/// Columns of an ASCII rawfile of one real plot: names and values, the scale (time) first.
+pub fn read_ascii_raw(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
+    let mut lines = text.lines();
+    let mut count: Option<usize> = None;
+    for l in lines.by_ref() {
+        if let Some(n) = l.strip_prefix("No. Variables:") {
+            count = Some(n.trim().parse().with_context(|| format!("garbled rawfile line: {l}"))?);
+        }
+        if l.trim() == "Variables:" {
+            break;
+        }
+    }
+    let n = count.context("rawfile gives no variable count")?;
+    let mut names = Vec::new();
+    for _ in 0..n {
+        let l = lines.next().context("rawfile ends inside its variables")?;
+        names.push(l.split_whitespace().nth(1).context("garbled rawfile variable line")?.to_string());
+    }
+    if lines.next().map(str::trim) != Some("Values:") {
+        bail!("rawfile has no Values: after its variables (binary or complex file?)");
+    }
+    let tokens: Vec<&str> = lines.flat_map(str::split_whitespace).collect();
+    if tokens.is_empty() || tokens.len() % (n + 1) != 0 {
+        bail!("rawfile holds {} values, not a whole number of points of {} variables", tokens.len(), n);
+    }
+    let mut cols = vec![Vec::with_capacity(tokens.len() / (n + 1)); n];
+    for point in tokens.chunks(n + 1) {
+        for (c, x) in cols.iter_mut().zip(&point[1..]) {
+            c.push(x.parse::<f64>().with_context(|| format!("unparsed rawfile value {x}"))?);
+        }
+    }
+    Ok((names, cols))
+}
+
+/// Values of a standalone run (standalone_deck): delays and transitions from the `meas` lines
+/// ngspice printed, charges from the current in its rawfile, over the windows of `w`. A
 /// missing or unparsed line is an error.
-pub fn read_standalone(text: &str, job: &Job) -> Result<ArcValues> {
+pub fn read_standalone(text: &str, raw: &str, job: &Job, w: &Window) -> Result<ArcValues> {
     let get = |name: &str| -> Result<f64> {
         let line = text
             .lines()
@@ -274,14 +316,20 @@ pub fn read_standalone(text: &str, job: &Job) -> Result<ArcValues> {
         let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
         value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
     };
+    let (names, cols) = read_ascii_raw(raw).context("standalone rawfile")?;
+    if names.len() != 2 || names[0] != "time" || !names[1].eq_ignore_ascii_case("i(vin)") {
+        bail!("standalone rawfile holds {names:?}, not time and i(vin)");
+    }
     let (ns, derate, vdd) = (1e-9, job.thresholds.slew_derate_from_library, job.point.vdd);
+    let q_rise = -measure::charge(&cols[0], &cols[1], w.t0 * ns, w.t1() * ns)?;
+    let q_fall = measure::charge(&cols[0], &cols[1], w.t1() * ns, w.stop() * ns)?;
     Ok(ArcValues {
         cell_rise: get("sa_cell_rise")? / ns,
         rise_transition: get("sa_rise_transition")? * derate / ns,
         cell_fall: get("sa_cell_fall")? / ns,
         fall_transition: get("sa_fall_transition")? * derate / ns,
-        rise_capacitance: -get("sa_q_rise")? / vdd * 1e12,
-        fall_capacitance: get("sa_q_fall")? / vdd * 1e12,
+        rise_capacitance: q_rise / vdd * 1e12,
+        fall_capacitance: q_fall / vdd * 1e12,
     })
 }
 
@@ -324,6 +372,8 @@ pub struct Worker {
     ng: NgSpice,
     dir: PathBuf,
     loaded_deck: Option<String>,
+    /// Time points of the transients since the last job began.
+    time_points: u64,
 }
 
 impl Worker {
@@ -342,7 +392,7 @@ impl Worker {
         let ng = NgSpice::load(lib.as_deref())?;
         ng.command("set num_threads=1")?;
         ng.take_log();
-        Ok(Worker { ng, dir: std::env::current_dir()?, loaded_deck: None })
+        Ok(Worker { ng, dir: std::env::current_dir()?, loaded_deck: None, time_points: 0 })
     }
 
     /// ngspice's version line, e.g. "ngspice-45".
@@ -376,6 +426,7 @@ impl Worker {
             self.ng.command(c)?;
         }
         let t = self.ng.vector("time")?;
+        self.time_points += t.len() as u64;
         let vin = self.ng.vector(&job.bench.input_node)?;
         let vout = self.ng.vector(&job.bench.output_node)?;
         let iin = self.ng.vector("vin#branch")?;
@@ -389,6 +440,7 @@ impl Worker {
     /// deck, commands and log in the run folder and gives no value.
     pub fn run(&mut self, job: &Job) -> JobResult {
         let mut log_all: Vec<String> = Vec::new();
+        self.time_points = 0;
         let mut attempt = 0;
         let mut finer = false;
         let mut last_cmds;
@@ -406,6 +458,7 @@ impl Worker {
                         error: None,
                         kept: None,
                         cpu_s: 0.0,
+                        time_points: self.time_points,
                         settle_doublings: attempt,
                         finer_step: finer,
                     };
@@ -441,6 +494,7 @@ impl Worker {
             error: Some(format!("{}: {err}", job.label)),
             kept,
             cpu_s: 0.0,
+            time_points: self.time_points,
             settle_doublings: attempt,
             finer_step: finer,
         }

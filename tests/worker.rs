@@ -87,7 +87,8 @@ fn one_entry_against_the_ngspice_command_line() {
         .output()
         .expect("the ngspice command line must be on PATH");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    let theirs = read_standalone(&text, &job).unwrap_or_else(|e| panic!("{e:#}\n{text}"));
+    let raw = std::fs::read_to_string(cli.join(vicorner::worker::STANDALONE_RAW)).expect("ngspice wrote the rawfile");
+    let theirs = read_standalone(&text, &raw, &job, &w).unwrap_or_else(|e| panic!("{e:#}\n{text}"));
     let pairs = [
         ("cell_fall", v.cell_fall, theirs.cell_fall),
         ("cell_rise", v.cell_rise, theirs.cell_rise),
@@ -99,25 +100,38 @@ fn one_entry_against_the_ngspice_command_line() {
     }
     // the edges differ by far more than the bound, so a swap would be caught
     assert!((v.cell_rise - v.cell_fall).abs() > 0.002);
-    // Pin capacitance from ngspice's own integral of the source current over each edge's
-    // window, within 1 %: counting both edges (twice the value) or the wrong sign would miss.
+    // Pin capacitance from the command line's current over each edge's window, within 1 %:
+    // counting both edges (twice the value) or the wrong sign would miss.
     let (cr, cf) = (theirs.rise_capacitance, theirs.fall_capacitance);
-    assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, ngspice integral {cr} pF", v.rise_capacitance);
-    assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, ngspice integral {cf} pF", v.fall_capacitance);
+    assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, command line {cr} pF", v.rise_capacitance);
+    assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, command line {cf} pF", v.fall_capacitance);
     assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
 }
 
-/// A standalone run's output with a `meas` line missing or garbled gives no value.
+/// A standalone run's output with a `meas` line or rawfile missing or garbled gives no value.
 #[test]
 fn standalone_output_missing_or_garbled_fails() {
+    println!("standalone output: good, missing and garbled meas lines and rawfiles");
     let job = nand3b_b_job(SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 });
-    let good = "sa_cell_rise = 1.0e-11\nsa_rise_transition = 2e-11\nsa_cell_fall = 1.5e-11\nsa_fall_transition = 2e-11\nsa_q_rise = -3.6e-15\nsa_q_fall = 3.6e-15\n";
-    let v = read_standalone(good, &job).unwrap();
-    assert!((v.cell_rise - 0.01).abs() < 1e-12 && (v.rise_capacitance - 0.003).abs() < 1e-12);
+    let w = Window::of(&job.point, &job.thresholds, &job.rule, 0);
+    let good = "sa_cell_rise = 1.0e-11\nsa_rise_transition = 2e-11\nsa_cell_fall = 1.5e-11\nsa_fall_transition = 2e-11\n";
+    // a current of -1 uA over the rising window and +1 uA over the falling one
+    let (t0, t1, t2) = (w.t0 * 1e-9, w.t1() * 1e-9, w.stop() * 1e-9);
+    let mut raw = String::from("Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\n\t1\ti(vin)\tcurrent\nValues:\n");
+    for (k, (t, i)) in [(0.0, -1e-6), (t1, -1e-6), (t1 * (1.0 + 1e-9), 1e-6), (t2, 1e-6)].iter().enumerate() {
+        raw.push_str(&format!(" {k}\t{t:e}\n\t{i:e}\n"));
+    }
+    let v = read_standalone(good, &raw, &job, &w).unwrap();
+    assert!((v.cell_rise - 0.01).abs() < 1e-12);
+    let expected = 1e-6 * (t1 - t0) / 1.2 * 1e12;
+    assert!((v.rise_capacitance - expected).abs() < 1e-6 * expected, "{} against {expected}", v.rise_capacitance);
     let missing = good.replace("sa_cell_fall = 1.5e-11\n", "");
-    assert!(format!("{:#}", read_standalone(&missing, &job).unwrap_err()).contains("sa_cell_fall"));
+    assert!(format!("{:#}", read_standalone(&missing, &raw, &job, &w).unwrap_err()).contains("sa_cell_fall"));
     let garbled = good.replace("1.5e-11", "failed");
-    assert!(format!("{:#}", read_standalone(&garbled, &job).unwrap_err()).contains("unparsed"));
+    assert!(format!("{:#}", read_standalone(&garbled, &raw, &job, &w).unwrap_err()).contains("unparsed"));
+    assert!(read_standalone(good, "", &job, &w).is_err());
+    let cut = raw.rsplit_once("\n\t").unwrap().0.to_string() + "\n";
+    assert!(format!("{:#}", read_standalone(good, &cut, &job, &w).unwrap_err()).contains("whole number"));
 }
 
 /// A deck made to fail (a subcircuit the netlist lacks): no value, an error naming the job,
