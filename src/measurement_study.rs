@@ -262,7 +262,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included; the candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its six entries outside the budget.\n",
+        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included. The candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its six entries outside the budget.\n",
         points.len(),
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
         CORNERS.iter().map(|(v, t)| format!("{v:.2} V {t} C")).collect::<Vec<_>>().join(" and "),
@@ -291,7 +291,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "| candidate | delay worst % | delay worst ps | worst delay entry | transition worst % | transition worst ps | worst transition entry | capacitance worst % | worst capacitance entry |");
     let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
     md.push_str(&sections);
-    let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps; the worst % is over every entry of the kind, including those within {MEASURE_PS} ps.\n");
+    let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps, and each gives the candidate's value against the reference's (ns or pF). The worst % is over every entry of the kind, including those within {MEASURE_PS} ps.\n");
     let _ = writeln!(md, "## Choice\n");
     match chosen {
         Some(k) => {

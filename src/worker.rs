@@ -596,6 +596,34 @@ mod tests {
     }
 
     #[test]
+    fn chosen_rule_just_inside_and_past_each_clamp() {
+        println!("WINDOW_RULE: each clamp of the step by load and by transition, and the settle");
+        let r = WINDOW_RULE;
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0, load_pf: 0.0 };
+        let (least, greatest) = (r.step_least_ps * 1e-3, r.step_greatest_ps * 1e-3);
+        for bound in [least, greatest] {
+            let edge = bound * r.step_divisor;
+            let by_load = |f: f64| Window::of(&SimPoint { load_pf: edge / r.edge_ns_per_pf * f, ..p }, &th(), &r, 0).tmax;
+            let by_slew = |f: f64| Window::of(&SimPoint { slew_ns: edge / r.edge_transitions * f, ..p }, &th(), &r, 0).tmax;
+            let ways: [&dyn Fn(f64) -> f64; 2] = [&by_load, &by_slew];
+            for tm in ways {
+                let (below, above) = (tm(0.999), tm(1.001));
+                if bound == least {
+                    assert_eq!(below, least);
+                    assert!(above > least && (above - 1.001 * least).abs() < 1e-12, "{above}");
+                } else {
+                    assert!(below < greatest && (below - 0.999 * greatest).abs() < 1e-12, "{below}");
+                    assert_eq!(above, greatest);
+                }
+            }
+        }
+        let q = SimPoint { slew_ns: 0.6, load_pf: 0.1, ..p };
+        let w = Window::of(&q, &th(), &r, 0);
+        let expected = r.settle_base_ns + r.settle_ramps * 1.0 + r.settle_ns_per_pf * 0.1;
+        assert!((w.settle - expected).abs() < 1e-12 && (w.ramp - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
     fn retry_doubles_the_settle_time() {
         println!("retries: settle doubled, then a quarter of the step");
         let r = WINDOW_RULE;
