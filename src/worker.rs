@@ -10,7 +10,7 @@ use crate::kit::Kit;
 use crate::liberty::Thresholds;
 use crate::measure::{self, Edge, EdgeError};
 use crate::ngspice::NgSpice;
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 use std::io::{BufRead, Write};
 use std::os::fd::FromRawFd;
@@ -49,6 +49,8 @@ pub struct Job {
     pub bench: ArcBench,
     pub point: SimPoint,
     pub thresholds: Thresholds,
+    /// Window rule of the transient (flow::point_job gives WINDOW_RULE).
+    pub rule: WindowRule,
 }
 
 /// Values measured at one point, ns and pF. Edges are named by the output's edge.
@@ -71,6 +73,18 @@ pub struct JobResult {
     pub error: Option<String>,
     /// Folder holding the deck, commands and log of a failed run.
     pub kept: Option<String>,
+    /// CPU seconds (user and system) the worker spent on the job, retries included.
+    #[serde(default)]
+    pub cpu_s: f64,
+    /// Time points of the job's transients, retries included.
+    #[serde(default)]
+    pub time_points: u64,
+    /// Settle doublings of the try that gave the result.
+    #[serde(default)]
+    pub settle_doublings: u32,
+    /// Whether that try took a quarter of the step.
+    #[serde(default)]
+    pub finer_step: bool,
 }
 
 /// The first line a worker prints: who it is.
@@ -92,21 +106,89 @@ pub struct Window {
     pub tmax: f64,
 }
 
-/// Settle time per pF of load (ns/pF) of the first attempt; doubled on each retry.
-pub const SETTLE_NS_PER_PF: f64 = 40.0;
+/// How a point's window and largest step follow from its input transition and load.
+///
+/// settle = settle_base_ns + settle_ramps x ramp + settle_ns_per_pf x load, doubled on each
+/// retry; the expected output edge is edge_transitions x transition + edge_ns_per_pf x load, and the largest step
+/// is that edge over step_divisor, held within step_least_ps and step_greatest_ps.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct WindowRule {
+    pub settle_base_ns: f64,
+    pub settle_ramps: f64,
+    pub settle_ns_per_pf: f64,
+    pub edge_transitions: f64,
+    pub edge_ns_per_pf: f64,
+    pub step_divisor: f64,
+    pub step_least_ps: f64,
+    pub step_greatest_ps: f64,
+}
+
+/// The rule every run uses, chosen by `vicorner study-measurement` (report "Measurement study").
+pub const WINDOW_RULE: WindowRule = WindowRule {
+    settle_base_ns: 0.3,
+    settle_ramps: 1.0,
+    settle_ns_per_pf: 5.0,
+    edge_transitions: 0.1,
+    edge_ns_per_pf: 4.0,
+    step_divisor: 50.0,
+    step_least_ps: 2.0,
+    step_greatest_ps: 12.0,
+};
+
 /// Retries with a doubled settle time before a point fails as not settled.
 pub const SETTLE_RETRIES: u32 = 3;
 
+impl WindowRule {
+    /// A rule must have positive steps in order, a positive divisor and no negative settle term.
+    pub fn check(&self) -> Result<()> {
+        let finite = [
+            self.settle_base_ns,
+            self.settle_ramps,
+            self.settle_ns_per_pf,
+            self.edge_transitions,
+            self.edge_ns_per_pf,
+            self.step_divisor,
+            self.step_least_ps,
+            self.step_greatest_ps,
+        ]
+        .iter()
+        .all(|x| x.is_finite());
+        if !finite {
+            bail!("window rule has a non-finite term: {self:?}");
+        }
+        if self.settle_base_ns < 0.0 || self.settle_ramps < 0.0 || self.settle_ns_per_pf < 0.0 || self.edge_transitions < 0.0 || self.edge_ns_per_pf < 0.0 {
+            bail!("window rule has a negative settle or edge term: {self:?}");
+        }
+        if self.settle_base_ns + self.settle_ramps == 0.0 {
+            bail!("window rule gives no settle time at zero load: {self:?}");
+        }
+        if !(self.step_divisor > 0.0 && self.step_least_ps > 0.0 && self.step_least_ps <= self.step_greatest_ps) {
+            bail!("window rule needs a positive divisor and 0 < least step <= greatest step: {self:?}");
+        }
+        Ok(())
+    }
+}
+
 impl Window {
-    /// The window rule: ramp = transition / 0.6 for 20-80 % thresholds; settle = 0.1 ns + 2 ramps
-    /// + 40 ns/pF of load, doubled `attempt` times; tmax = (transition + 4 ns/pF x load) / 50,
-    /// within 0.5 ps and 10 ps.
-    pub fn of(p: &SimPoint, th: &Thresholds, attempt: u32) -> Window {
+    /// The window of a point under `rule`, its settle time doubled `attempt` times. The ramp is
+    /// transition / 0.6 for 20-80 % thresholds.
+    pub fn of(p: &SimPoint, th: &Thresholds, rule: &WindowRule, attempt: u32) -> Window {
         let span = (th.slew_upper_threshold_pct_rise - th.slew_lower_threshold_pct_rise) / 100.0;
         let ramp = p.slew_ns / span;
-        let settle = (0.1 + 2.0 * ramp + SETTLE_NS_PER_PF * p.load_pf) * f64::powi(2.0, attempt as i32);
-        let tmax = ((p.slew_ns + 4.0 * p.load_pf) / 50.0).clamp(0.0005, 0.010);
+        let settle = (rule.settle_base_ns + rule.settle_ramps * ramp + rule.settle_ns_per_pf * p.load_pf) * f64::powi(2.0, attempt as i32);
+        let edge = rule.edge_transitions * p.slew_ns + rule.edge_ns_per_pf * p.load_pf;
+        let tmax = (edge / rule.step_divisor).clamp(rule.step_least_ps * 1e-3, rule.step_greatest_ps * 1e-3);
         Window { t0: 0.05, ramp, settle, tmax }
+    }
+    /// The window of a job's try: `attempt` doublings of the settle time, and a quarter of the
+    /// step when `finer`.
+    pub fn of_try(job: &Job, attempt: u32, finer: bool) -> Window {
+        let mut w = Window::of(&job.point, &job.thresholds, &job.rule, attempt);
+        if finer {
+            w.tmax /= 4.0;
+        }
+        w
     }
     /// End of the rising edge's window and start of the falling ramp.
     pub fn t1(&self) -> f64 {
@@ -144,6 +226,112 @@ pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window) -> Vec<String> {
     c.push(format!("alter cload c={}", g(p.load_pf * 1e-12)));
     c.push(format!("tran {} {} 0 {}", g(w.tmax * ns), g(w.stop() * ns), g(w.tmax * ns)));
     c
+}
+
+/// File the standalone deck writes the related pin's current into (ASCII rawfile).
+pub const STANDALONE_RAW: &str = "current.raw";
+
+/// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
+/// `.control` block with one thread, the sweep commands of window `w`, `meas` lines for both
+/// edges' delay and transition, and the current of VIN written to STANDALONE_RAW for the
+/// charge.
+pub fn standalone_deck(job: &Job, w: &Window) -> String {
+    let b = &job.bench;
+    let (p, th) = (&job.point, &job.thresholds);
+    let mut d: Vec<String> = job.deck.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).map(String::from).collect();
+    d.push(".control".into());
+    d.push("set num_threads=1".into());
+    d.extend(sweep_commands(b, p, w));
+    let (vin, vout) = (format!("v({})", b.input_node), format!("v({})", b.output_node));
+    let word = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
+    for out in [Edge::Rise, Edge::Fall] {
+        let inp = if out == b.out_edge_on_rise { Edge::Rise } else { Edge::Fall };
+        let in_pct = if inp == Edge::Rise { th.input_threshold_pct_rise } else { th.input_threshold_pct_fall };
+        let (out_pct, lo, hi) = match out {
+            Edge::Rise => (th.output_threshold_pct_rise, th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
+            Edge::Fall => (th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall),
+        };
+        let v = |pct: f64| g(p.vdd * pct / 100.0);
+        d.push(format!(
+            "meas tran sa_cell_{o} trig {vin} val={} {i}=1 targ {vout} val={} {o}=1",
+            v(in_pct),
+            v(out_pct),
+            i = word(inp),
+            o = word(out)
+        ));
+        let (first, last) = if out == Edge::Rise { (lo, hi) } else { (hi, lo) };
+        d.push(format!("meas tran sa_{o}_transition trig {vout} val={} {o}=1 targ {vout} val={} {o}=1", v(first), v(last), o = word(out)));
+    }
+    // Take the charge from the rawfile: meas integ missed 1.1 % of a 31 ps ramp's charge
+    // that the trapezoid over the same time points keeps.
+    d.push("set filetype=ascii".into());
+    d.push(format!("write {STANDALONE_RAW} i(vin)"));
+    d.push(".endc".into());
+    d.push(".end".into());
+    d.join("\n") + "\n"
+}
+
+/// Columns of an ASCII rawfile of one real plot: names and values, the scale (time) first.
+pub fn read_ascii_raw(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
+    let mut lines = text.lines();
+    let mut count: Option<usize> = None;
+    for l in lines.by_ref() {
+        if let Some(n) = l.strip_prefix("No. Variables:") {
+            count = Some(n.trim().parse().with_context(|| format!("garbled rawfile line: {l}"))?);
+        }
+        if l.trim() == "Variables:" {
+            break;
+        }
+    }
+    let n = count.context("rawfile gives no variable count")?;
+    let mut names = Vec::new();
+    for _ in 0..n {
+        let l = lines.next().context("rawfile ends inside its variables")?;
+        names.push(l.split_whitespace().nth(1).context("garbled rawfile variable line")?.to_string());
+    }
+    if lines.next().map(str::trim) != Some("Values:") {
+        bail!("rawfile has no Values: after its variables (binary or complex file?)");
+    }
+    let tokens: Vec<&str> = lines.flat_map(str::split_whitespace).collect();
+    if tokens.is_empty() || tokens.len() % (n + 1) != 0 {
+        bail!("rawfile holds {} values, not a whole number of points of {} variables", tokens.len(), n);
+    }
+    let mut cols = vec![Vec::with_capacity(tokens.len() / (n + 1)); n];
+    for point in tokens.chunks(n + 1) {
+        for (c, x) in cols.iter_mut().zip(&point[1..]) {
+            c.push(x.parse::<f64>().with_context(|| format!("unparsed rawfile value {x}"))?);
+        }
+    }
+    Ok((names, cols))
+}
+
+/// Values of a standalone run (standalone_deck): delays and transitions from the `meas` lines
+/// ngspice printed, charges from the current in its rawfile, over the windows of `w`. A
+/// missing or unparsed line is an error.
+pub fn read_standalone(text: &str, raw: &str, job: &Job, w: &Window) -> Result<ArcValues> {
+    let get = |name: &str| -> Result<f64> {
+        let line = text
+            .lines()
+            .find(|l| l.split_whitespace().next() == Some(name) && l.contains('='))
+            .with_context(|| format!("ngspice printed no {name} for {}", job.label))?;
+        let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
+        value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
+    };
+    let (names, cols) = read_ascii_raw(raw).context("standalone rawfile")?;
+    if names.len() != 2 || names[0] != "time" || !names[1].eq_ignore_ascii_case("i(vin)") {
+        bail!("standalone rawfile holds {names:?}, not time and i(vin)");
+    }
+    let (ns, derate, vdd) = (1e-9, job.thresholds.slew_derate_from_library, job.point.vdd);
+    let q_rise = -measure::charge(&cols[0], &cols[1], w.t0 * ns, w.t1() * ns)?;
+    let q_fall = measure::charge(&cols[0], &cols[1], w.t1() * ns, w.stop() * ns)?;
+    Ok(ArcValues {
+        cell_rise: get("sa_cell_rise")? / ns,
+        rise_transition: get("sa_rise_transition")? * derate / ns,
+        cell_fall: get("sa_cell_fall")? / ns,
+        fall_transition: get("sa_fall_transition")? * derate / ns,
+        rise_capacitance: q_rise / vdd * 1e12,
+        fall_capacitance: q_fall / vdd * 1e12,
+    })
 }
 
 /// Reads both edges of a finished transient.
@@ -185,6 +373,8 @@ pub struct Worker {
     ng: NgSpice,
     dir: PathBuf,
     loaded_deck: Option<String>,
+    /// Time points of the transients since the last job began.
+    time_points: u64,
 }
 
 impl Worker {
@@ -203,7 +393,7 @@ impl Worker {
         let ng = NgSpice::load(lib.as_deref())?;
         ng.command("set num_threads=1")?;
         ng.take_log();
-        Ok(Worker { ng, dir: std::env::current_dir()?, loaded_deck: None })
+        Ok(Worker { ng, dir: std::env::current_dir()?, loaded_deck: None, time_points: 0 })
     }
 
     /// ngspice's version line, e.g. "ngspice-45".
@@ -237,6 +427,7 @@ impl Worker {
             self.ng.command(c)?;
         }
         let t = self.ng.vector("time")?;
+        self.time_points += t.len() as u64;
         let vin = self.ng.vector(&job.bench.input_node)?;
         let vout = self.ng.vector(&job.bench.output_node)?;
         let iin = self.ng.vector("vin#branch")?;
@@ -250,20 +441,29 @@ impl Worker {
     /// deck, commands and log in the run folder and gives no value.
     pub fn run(&mut self, job: &Job) -> JobResult {
         let mut log_all: Vec<String> = Vec::new();
+        self.time_points = 0;
         let mut attempt = 0;
         let mut finer = false;
         let mut last_cmds;
         let err;
         loop {
-            let mut w = Window::of(&job.point, &job.thresholds, attempt);
-            if finer {
-                w.tmax /= 4.0;
-            }
+            let w = Window::of_try(job, attempt, finer);
             last_cmds = sweep_commands(&job.bench, &job.point, &w);
             let r = self.run_once(job, &w, &last_cmds);
             log_all.extend(self.ng.take_log());
             match r {
-                Ok(Ok(v)) => return JobResult { key: job.key.clone(), values: Some(v), error: None, kept: None },
+                Ok(Ok(v)) => {
+                    return JobResult {
+                        key: job.key.clone(),
+                        values: Some(v),
+                        error: None,
+                        kept: None,
+                        cpu_s: 0.0,
+                        time_points: self.time_points,
+                        settle_doublings: attempt,
+                        finer_step: finer,
+                    };
+                }
                 Ok(Err(EdgeError::NotSettled(m))) if attempt < SETTLE_RETRIES => {
                     log_all.push(format!("vicorner: {m}; retrying with a doubled settle time"));
                     attempt += 1;
@@ -289,7 +489,16 @@ impl Worker {
         }
         self.loaded_deck = None;
         let kept = self.keep_failure(job, &last_cmds, &log_all, &err);
-        JobResult { key: job.key.clone(), values: None, error: Some(format!("{}: {err}", job.label)), kept }
+        JobResult {
+            key: job.key.clone(),
+            values: None,
+            error: Some(format!("{}: {err}", job.label)),
+            kept,
+            cpu_s: 0.0,
+            time_points: self.time_points,
+            settle_doublings: attempt,
+            finer_step: finer,
+        }
     }
 
     fn keep_failure(&self, job: &Job, cmds: &[String], log: &[String], err: &str) -> Option<String> {
@@ -300,6 +509,21 @@ impl Worker {
             && std::fs::write(d.join("ngspice.log"), log.join("\n") + "\n" + err + "\n").is_ok();
         ok.then(|| d.to_string_lossy().into_owned())
     }
+}
+
+/// User and system CPU seconds of this process (RUSAGE_SELF) or of its waited-for children
+/// (RUSAGE_CHILDREN).
+pub fn cpu_seconds(who: libc::c_int) -> Result<f64> {
+    // SAFETY: getrusage writes one rusage into the zeroed struct it is given.
+    let mut u: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(who, &mut u) } != 0 {
+        bail!("getrusage failed: {}", std::io::Error::last_os_error());
+    }
+    Ok(timeval_s(&u.ru_utime) + timeval_s(&u.ru_stime))
+}
+
+pub fn timeval_s(t: &libc::timeval) -> f64 {
+    t.tv_sec as f64 + t.tv_usec as f64 * 1e-6
 }
 
 /// The worker's main loop: a hello line, then one result line for each job line.
@@ -318,7 +542,9 @@ pub fn serve(dir: &Path) -> Result<()> {
             continue;
         }
         let job: Job = serde_json::from_str(&line).with_context(|| format!("worker got a garbled job line: {line:.80}"))?;
-        let r = w.run(&job);
+        let before = cpu_seconds(libc::RUSAGE_SELF)?;
+        let mut r = w.run(&job);
+        r.cpu_s = cpu_seconds(libc::RUSAGE_SELF)? - before;
         let ending = w.ng.exit_requested();
         if ending {
             // Say so and close stdin before the last answer: the parent then finds this worker
@@ -346,18 +572,107 @@ mod tests {
 
     #[test]
     fn window_rule_and_its_bounds() {
+        println!("window rule: ramp, settle terms, step clamps");
+        let r = WindowRule {
+            settle_base_ns: 0.1,
+            settle_ramps: 2.0,
+            settle_ns_per_pf: 40.0,
+            edge_transitions: 1.0,
+            edge_ns_per_pf: 4.0,
+            step_divisor: 50.0,
+            step_least_ps: 0.5,
+            step_greatest_ps: 10.0,
+        };
         let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.6, load_pf: 0.0 };
-        let w = Window::of(&p, &th(), 0);
+        let w = Window::of(&p, &th(), &r, 0);
         assert!((w.ramp - 1.0).abs() < 1e-12);
         assert!((w.settle - 2.1).abs() < 1e-12);
-        assert!((Window::of(&SimPoint { load_pf: 0.1, ..p }, &th(), 0).settle - 6.1).abs() < 1e-12);
+        assert!((Window::of(&SimPoint { load_pf: 0.1, ..p }, &th(), &r, 0).settle - 6.1).abs() < 1e-12);
         assert!((w.tmax - 0.01).abs() < 1e-12);
-        assert!((Window::of(&p, &th(), 2).settle - 8.4).abs() < 1e-12);
-        // tmax just inside and just past each bound of its clamp
-        let tm = |s: f64| Window::of(&SimPoint { slew_ns: s, ..p }, &th(), 0).tmax;
-        assert_eq!(tm(0.0249), 0.0005);
-        assert!((tm(0.0251) - 0.0251 / 50.0).abs() < 1e-15 && tm(0.0251) > 0.0005);
-        assert!(tm(0.499) < 0.010 && tm(0.501) == 0.010);
+
+        // least step: the edge over the divisor just past and just inside 0.5 ps
+        let tm = |slew_ns: f64, load_pf: f64| Window::of(&SimPoint { slew_ns, load_pf, ..p }, &th(), &r, 0).tmax;
+        assert_eq!(tm(0.0249, 0.0), 0.0005);
+        assert!((tm(0.0251, 0.0) - 0.0251 / 50.0).abs() < 1e-15 && tm(0.0251, 0.0) > 0.0005);
+        // greatest step: just inside and just past 10 ps
+        assert!(tm(0.499, 0.0) < 0.010 && (tm(0.499, 0.0) - 0.499 / 50.0).abs() < 1e-15);
+        assert_eq!(tm(0.501, 0.0), 0.010);
+        // the load's share of the edge reaches the same clamps
+        assert!((tm(0.0, 0.1249) - 0.4996 / 50.0).abs() < 1e-15);
+        assert_eq!(tm(0.0, 0.1251), 0.010);
+        assert_eq!(tm(0.0, 0.0062), 0.0005);
+        assert!(tm(0.0, 0.0063) > 0.0005);
+    }
+
+    #[test]
+    fn chosen_rule_just_inside_and_past_each_clamp() {
+        println!("WINDOW_RULE: each clamp of the step by load and by transition, and the settle");
+        let r = WINDOW_RULE;
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0, load_pf: 0.0 };
+        let (least, greatest) = (r.step_least_ps * 1e-3, r.step_greatest_ps * 1e-3);
+        for bound in [least, greatest] {
+            let edge = bound * r.step_divisor;
+            let by_load = |f: f64| Window::of(&SimPoint { load_pf: edge / r.edge_ns_per_pf * f, ..p }, &th(), &r, 0).tmax;
+            let by_slew = |f: f64| Window::of(&SimPoint { slew_ns: edge / r.edge_transitions * f, ..p }, &th(), &r, 0).tmax;
+            let ways: [&dyn Fn(f64) -> f64; 2] = [&by_load, &by_slew];
+            for tm in ways {
+                let (below, above) = (tm(0.999), tm(1.001));
+                if bound == least {
+                    assert_eq!(below, least);
+                    assert!(above > least && (above - 1.001 * least).abs() < 1e-12, "{above}");
+                } else {
+                    assert!(below < greatest && (below - 0.999 * greatest).abs() < 1e-12, "{below}");
+                    assert_eq!(above, greatest);
+                }
+            }
+        }
+        let q = SimPoint { slew_ns: 0.6, load_pf: 0.1, ..p };
+        let w = Window::of(&q, &th(), &r, 0);
+        let expected = r.settle_base_ns + r.settle_ramps * 1.0 + r.settle_ns_per_pf * 0.1;
+        assert!((w.settle - expected).abs() < 1e-12 && (w.ramp - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn retry_doubles_the_settle_time() {
+        println!("retries: settle doubled, then a quarter of the step");
+        let r = WINDOW_RULE;
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.6, load_pf: 0.1 };
+        let first = Window::of(&p, &th(), &r, 0);
+        for attempt in 1..=SETTLE_RETRIES {
+            let w = Window::of(&p, &th(), &r, attempt);
+            assert!((w.settle - first.settle * f64::powi(2.0, attempt as i32)).abs() < 1e-12);
+            assert_eq!((w.ramp, w.tmax, w.t0), (first.ramp, first.tmax, first.t0));
+        }
+        let job = Job {
+            key: "k".into(),
+            label: "l".into(),
+            deck: String::new(),
+            bench: ArcBench { input_node: "a".into(), output_node: "x".into(), side: vec![], out_edge_on_rise: Edge::Rise },
+            point: p,
+            thresholds: th(),
+            rule: r,
+        };
+        let w = Window::of_try(&job, 1, true);
+        assert!((w.settle - 2.0 * first.settle).abs() < 1e-12 && (w.tmax - first.tmax / 4.0).abs() < 1e-15);
+    }
+
+    #[test]
+    fn a_reference_rule_steps_a_tenth_of_a_ps() {
+        println!("a rule whose clamps are both 0.1 ps");
+        let r = WindowRule { step_divisor: 1.0, step_least_ps: 0.1, step_greatest_ps: 0.1, ..WINDOW_RULE };
+        for (slew_ns, load_pf) in [(0.0186, 0.001), (2.5074, 2.4)] {
+            let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns, load_pf };
+            assert!((Window::of(&p, &th(), &r, 0).tmax - 0.0001).abs() < 1e-15);
+        }
+    }
+
+    #[test]
+    fn rule_check_refuses_bad_rules() {
+        assert!(WINDOW_RULE.check().is_ok());
+        assert!(WindowRule { step_least_ps: 20.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { step_divisor: 0.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { settle_ns_per_pf: -1.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { step_greatest_ps: f64::NAN, ..WINDOW_RULE }.check().is_err());
     }
 
     #[test]
@@ -369,7 +684,7 @@ mod tests {
             out_edge_on_rise: Edge::Rise,
         };
         let p = SimPoint { temp_c: -40.0, vdd: 1.35, slew_ns: 0.0186, load_pf: 0.001 };
-        let c = sweep_commands(&b, &p, &Window::of(&p, &th(), 0));
+        let c = sweep_commands(&b, &p, &Window::of(&p, &th(), &WINDOW_RULE, 0));
         assert_eq!(c[0], "option temp=-4.000000000e1");
         assert!(c[2].starts_with("alter vs_b dc=1.35"));
         assert_eq!(c[3], "alter vs_c dc=0");

@@ -41,6 +41,7 @@ fn job(label: &str, deck: &str) -> Job {
         deck: deck.to_string(),
         bench: ArcBench { input_node: "a".into(), output_node: "x".into(), side: vec![], out_edge_on_rise: Edge::Rise },
         point: SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 },
+        rule: vicorner::worker::WINDOW_RULE,
         thresholds: Thresholds {
             input_threshold_pct_rise: 50.0,
             input_threshold_pct_fall: 50.0,
