@@ -137,7 +137,8 @@ Second review of the plan
      - Not built yet (step 6). The rule stands with the SDF row of signoff/pending.
    * - 4
      - The anchor budget.
-     - Still open and listed. tt needs 9 anchors with per-entry forms (report "Fit study").
+     - Still open and listed. tt needs 9 anchors with per-entry forms (report "Fit study"), and
+       the refined grids hold more points than the plan's estimate.
 
 Cases from the issue "Cases from a second review of the plan", each checked against the plan
 (the plan, sections Measurement, Fit, Checks, Views and Budgets) with the shortest run that
@@ -192,9 +193,9 @@ The case stands in signoff/pending under ``plan:view:sdf``.
 ~~~~~~~~~~~~~~~~~~~~
 
 Held, and is larger than the case said. The study for tt (report "Fit study") found that
-per-entry forms need nine anchors to stay within 5 % or 2 ps at the study corners; four and six
-missed. The worker's measured cost is about 0.22 CPU-seconds a point (``make test`` in CI:
-1960 points in 54.7 s on 8 workers), above the plan's 0.15 s. At nine anchors a process and
-that cost, the full specification would not fit the plan's 50 minutes on 2 cores. Still open,
-and listed in signoff/pending under ``plan:budget:anchors``; the shared-shape fit and the
-cheaper point are the two ways the plan names (issues 3 and 5).
+per-entry forms need nine anchors to stay within 5 % or 2 ps at the study corners, and four and
+six missed. A point now costs 0.097 CPU-seconds (report "Benchmark", ``vicorner bench --jobs 1``
+on the 670 grid points of typ_1p20V_25C), within the plan's 0.15 s. The refined grids hold 130
+and 180 points an arc, more than the plan's estimate of about 71, so the count of simulations
+is still over the Budgets. It stays open and listed in signoff/pending under
+``plan:budget:anchors``. The fit with fewer anchors is step 4 of the plan's order of work.

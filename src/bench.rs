@@ -154,16 +154,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE (settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps), with no cache. The same decks and sweep commands were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
+        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE ({r}), with no cache. The same decks and sweep commands were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
-        r.settle_base_ns,
-        r.settle_ramps,
-        r.settle_ns_per_pf,
-        r.edge_transitions,
-        r.edge_ns_per_pf,
-        r.step_divisor,
-        r.step_least_ps,
-        r.step_greatest_ps
     );
     let greatest = |v: &[f64]| v.iter().cloned().fold(0.0, f64::max);
     let _ = writeln!(md, "| way | points | CPU-s in all | CPU-s a point, mean | CPU-s a point, greatest |");

@@ -157,13 +157,6 @@ fn describe(e: &HeldOutEntry) -> String {
     )
 }
 
-fn rule_text(r: &WindowRule) -> String {
-    format!(
-        "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps",
-        r.settle_base_ns, r.settle_ramps, r.settle_ns_per_pf, r.edge_transitions, r.edge_ns_per_pf, r.step_divisor, r.step_least_ps, r.step_greatest_ps
-    )
-}
-
 /// `vicorner study-measurement`: every candidate rule of spec/measurement-study.toml against
 /// the reference rule at the study's points; writes reports/measurement-study.md.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
@@ -267,7 +260,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
         CORNERS.iter().map(|(v, t)| format!("{v:.2} V {t} C")).collect::<Vec<_>>().join(" and "),
         spec.reference.name,
-        rule_text(&spec.reference.rule)
+        format!("{}", spec.reference.rule)
     );
     let _ = writeln!(md, "| candidate | settle and step | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | points failed | meets the budget |");
     let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
@@ -276,7 +269,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             md,
             "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} |",
             c.name,
-            rule_text(&c.rule),
+            format!("{}", c.rule),
             sm.misses,
             sm.entries,
             sm.steps_mean,

@@ -124,16 +124,33 @@ pub struct WindowRule {
     pub step_greatest_ps: f64,
 }
 
+impl std::fmt::Display for WindowRule {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps",
+            self.settle_base_ns,
+            self.settle_ramps,
+            self.settle_ns_per_pf,
+            self.edge_transitions,
+            self.edge_ns_per_pf,
+            self.step_divisor,
+            self.step_least_ps,
+            self.step_greatest_ps
+        )
+    }
+}
+
 /// The rule every run uses, chosen by `vicorner study-measurement` (report "Measurement study").
 pub const WINDOW_RULE: WindowRule = WindowRule {
     settle_base_ns: 0.3,
     settle_ramps: 1.0,
-    settle_ns_per_pf: 5.0,
+    settle_ns_per_pf: 10.0,
     edge_transitions: 0.1,
     edge_ns_per_pf: 4.0,
     step_divisor: 50.0,
     step_least_ps: 2.0,
-    step_greatest_ps: 12.0,
+    step_greatest_ps: 10.0,
 };
 
 /// Retries with a doubled settle time before a point fails as not settled.

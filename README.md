@@ -36,11 +36,37 @@ make test    # the tests, the main job and the sign-off, as CI runs them via .ci
 `build/signoff.out`, fails on SIGNOFF FAIL or SIGNOFF ERROR, runs `tools/check-pending.sh`
 (accuracy gates never stand on signoff/pending) and prints the unmet figures.
 
+The binary's own commands are run from the project's root. Every one takes `--jobs N`, the
+number of worker processes (default: the cores).
+
+| command | what it does |
+|---|---|
+| `vicorner run` | simulates the anchors and held-out corners of every process in spec/anchors.toml (points already in build/cache are not run again), fits, writes the Liberty files and the reports, and applies the held-out gate |
+| `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
+| `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
+| `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
+| `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
+| `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
+
+To spread a run over several machines, start `vicorner simulate --shard K/N` for K = 1 to N (for
+example as a Slurm array job) with build/cache on a shared file system, then run `vicorner run`
+on one machine. Parts may run at the same time in one project, because each part's workers use
+their own run folders. The grid must be fixed before the first part starts, and the cache key
+holds the ngspice version and the content of every model file, so results of unlike machines
+never mix.
+
+A simulation that fails is retried once with a quarter of the step. If it fails again, its deck,
+sweep commands and ngspice log are kept under build/runs/, the cell is not written, and the
+command exits non-zero naming the failed runs. A worker that dies is reported with its last
+words and replaced, and only the job it held fails.
+
 ## Outputs
 
 ```
 build/lib/vicorner_sg13g2_<corner>.lib   Liberty, one file per corner
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)
+build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
+build/bench/                             run folders of `vicorner bench`
 build/cache/                             simulation results by key (<sha256>.json)
 build/signoff.out                        output of the last sign-off in make test
 reports/                                 short reports, committed
@@ -54,9 +80,13 @@ What exists now (the plan's section Layout names the parts still to come):
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, study, worker
-src/flow.rs           vicorner run: plan, simulate, fit, write, held-out gate, reports
+src/main.rs           clap commands: run, simulate, grid, study, study-measurement, bench, worker
+src/flow.rs           vicorner run: plan, simulate, fit, write, held-out gate, reports; vicorner simulate
 src/study.rs          vicorner study: fit forms and anchors judged at study corners
+src/grid.rs           vicorner grid: refined grids, bilinear interpolation, spec/grids.toml
+src/shard.rs          the split of a job list into parts
+src/measurement_study.rs  vicorner study-measurement: window rules against a 0.1 ps reference
+src/bench.rs          vicorner bench: CPU a point, worker against ngspice -b
 src/spec.rs           specification, anchors, scope and left-out cells from TOML
 src/kit.rs            kit paths, subcircuit ports, files a simulation reads
 src/logic.rs          Boolean expressions: parse Liberty and Verilog forms, evaluate
@@ -71,18 +101,23 @@ src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
-spec/                 anchors.toml, scope.toml, study.toml, left_out.toml
+spec/                 anchors.toml, grids.toml (generated), scope.toml, study.toml,
+                      measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
 tests/                integration tests and fixtures
 tools/                check-pending.sh: no accuracy gate on signoff/pending
-docs/                 review.md: the project's own review table
-doc/                  design_review.rst: cases of the second review of the plan
+doc/                  design_review.rst: the project's one review table
 lib/, reports/        committed Liberty sample and short reports
 ```
 
 ## Method settings
 
 `spec/anchors.toml` gives each process's anchor corners and fit forms, chosen with
-`vicorner study` (the report "Fit study" under reports/). `spec/scope.toml` lists the cells characterised so
-far. `spec/left_out.toml` lists cells left out of a corner's library with their measured error;
+`vicorner study` (the report "Fit study" under reports/). `spec/scope.toml` lists the cells
+characterised so far. `spec/grids.toml` is generated by `vicorner grid` and gives each cell's
+index_1 (input transition, ns) and index_2 (load, pF). It holds every point of the kit's own grid
+and the points added until linear interpolation stays within 2 % or 0.8 ps at every interval
+midpoint and cell centre, at the slowest and fastest corner of each process. Every run, shard and
+library uses it. The transient's window and largest step follow `worker::WINDOW_RULE`, chosen
+with `vicorner study-measurement` (the report "Measurement study"). `spec/left_out.toml` lists cells left out of a corner's library with their measured error;
 each also stands in signoff/pending.
