@@ -548,9 +548,12 @@ pub fn run(opts: &GridOptions) -> Result<()> {
         max_rounds: MAX_ROUNDS,
         cells: BTreeMap::new(),
     };
-    if opts.cells.is_some() && path.exists() {
+    // keep the entries of an earlier file made the same way
+    if path.exists() {
         let old = read_grids(&path)?.file;
-        if old.ngspice != file.ngspice || old.kit_digest != file.kit_digest || old.bound_pct != file.bound_pct || old.bound_ps != file.bound_ps {
+        if old.ngspice == file.ngspice && old.kit_digest == file.kit_digest && old.bound_pct == file.bound_pct && old.bound_ps == file.bound_ps {
+            file.cells = old.cells;
+        } else if opts.cells.is_some() {
             bail!(
                 "{}: made with ngspice \"{}\", kit digest {}, bound {} % or {} ps; its other cells cannot be kept (run vicorner grid for every cell)",
                 path.display(),
@@ -560,7 +563,6 @@ pub fn run(opts: &GridOptions) -> Result<()> {
                 old.bound_ps
             );
         }
-        file.cells = old.cells;
     }
     let mut errors = Vec::new();
     for cp in &s.cells {
@@ -569,7 +571,8 @@ pub fn run(opts: &GridOptions) -> Result<()> {
                 file.cells.insert(cp.kit.name.clone(), g);
             }
             Err(e) => {
-                eprintln!("grid {}: no grid written: {e:#}", cp.kit.name);
+                let kept = if file.cells.contains_key(&cp.kit.name) { "its earlier grid is kept" } else { "it has no grid" };
+                eprintln!("grid {}: no new grid, {kept}: {e:#}", cp.kit.name);
                 errors.push(format!("{e:#}"));
             }
         }

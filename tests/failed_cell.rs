@@ -4,6 +4,20 @@ mod common;
 
 use common::{files, make_root, vicorner};
 
+/// Makes decks/arc.sp of `root` take its model section from a file named after the cell, and
+/// sg13g2_buf_8's name a section the kit lacks.
+fn fail_buf_8(root: &std::path::Path) {
+    let decks = root.join("decks");
+    let template = std::fs::read_to_string(decks.join("arc.sp")).unwrap();
+    let line = ".lib cornerMOSlv.lib {section}";
+    assert!(template.contains(line), "decks/arc.sp has no line `{line}`");
+    let include = format!("* process section {{section}}\n.include {}/{{cell}}.inc", decks.display());
+    std::fs::write(decks.join("arc.sp"), template.replace(line, &include)).unwrap();
+    for (cell, section) in [("sg13g2_nand3b_1", "mos_tt"), ("sg13g2_buf_8", "mos_nokit")] {
+        std::fs::write(decks.join(format!("{cell}.inc")), format!("* written by the failed-cell test\n.lib cornerMOSlv.lib {section}\n")).unwrap();
+    }
+}
+
 /// decks/arc.sp made to fail for sg13g2_buf_8 only: the model section comes from a file named
 /// after the cell, and buf_8's names a section the kit lacks. `vicorner run` exits non-zero
 /// naming the failed runs and their folders, and no written library holds buf_8, while
@@ -16,14 +30,7 @@ fn a_cell_whose_runs_fail_is_not_written() {
     make_root(&root, &["sg13g2_nand3b_1", "sg13g2_buf_8"]);
 
     eprintln!("step 1: a deck template whose model section depends on the cell");
-    let decks = root.join("decks");
-    let template = std::fs::read_to_string(decks.join("arc.sp")).unwrap();
-    let line = ".lib cornerMOSlv.lib {section}";
-    assert!(template.contains(line), "decks/arc.sp has no line `{line}`");
-    let include = format!("* process section {{section}}\n.include {}/{{cell}}.inc", decks.display());
-    std::fs::write(decks.join("arc.sp"), template.replace(line, &include)).unwrap();
-    std::fs::write(decks.join("sg13g2_nand3b_1.inc"), "* written by the failed-cell test\n.lib cornerMOSlv.lib mos_tt\n").unwrap();
-    std::fs::write(decks.join("sg13g2_buf_8.inc"), "* written by the failed-cell test\n.lib cornerMOSlv.lib mos_nokit\n").unwrap();
+    fail_buf_8(&root);
 
     eprintln!("step 2: run");
     let d = vicorner(&root, &["run", "--jobs", "3"]);
@@ -71,4 +78,31 @@ fn a_cell_whose_runs_fail_is_not_written() {
     assert_eq!(failed, 245);
     assert!(d.stderr.contains("part 1/1 of 980 points: 735 from the cache, 245 run, 245 failed"), "{}", d.summary());
     assert_eq!(d.last_line(), "vicorner: 245 of 980 simulations of part 1/1 failed");
+}
+
+/// `vicorner grid` on a cell whose runs fail: it exits non-zero listing the failed runs, and
+/// spec/grids.toml keeps the cell's earlier grid.
+#[test]
+fn grid_of_a_cell_whose_runs_fail_keeps_its_earlier_grid() {
+    let t = tempfile::tempdir().unwrap();
+    let root = t.path().join("root");
+    make_root(&root, &["sg13g2_buf_8"]);
+    fail_buf_8(&root);
+    let path = root.join("spec/grids.toml");
+    let before = vicorner::grid::read_grids(&path).unwrap().file;
+
+    eprintln!("step 1: grid");
+    let d = vicorner(&root, &["grid", "--cells", "sg13g2_buf_8", "--jobs", "2"]);
+    eprintln!("{}", d.summary());
+    assert!(!d.ok, "grid passed with failed simulations");
+    assert!(d.stderr.contains("grid sg13g2_buf_8: no new grid, its earlier grid is kept"), "{}", d.summary());
+    let verdict = d.stderr.split_once("vicorner: 1 cells have no new grid:\n").expect("no closing error naming the cell").1;
+    let listed: Vec<&str> = verdict.lines().filter(|l| l.starts_with("  sg13g2_buf_8 A->X sweep_tt_")).collect();
+    assert_eq!(listed.len(), 4, "the four runs at tt's box corners are not listed:\n{verdict}");
+    assert!(listed.iter().all(|l| l.contains("(kept in ")), "{verdict}");
+
+    eprintln!("step 2: the grid file");
+    let after = vicorner::grid::read_grids(&path).unwrap().file;
+    assert_eq!(after.cells.get("sg13g2_buf_8"), before.cells.get("sg13g2_buf_8"));
+    assert_eq!(after.cells.keys().collect::<Vec<_>>(), before.cells.keys().collect::<Vec<_>>());
 }

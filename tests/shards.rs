@@ -41,11 +41,11 @@ fn same_files(what: &str, a: &Path, b: &Path) {
 }
 
 /// Parts 1/2 and 2/2 simulated by two processes at the same time into one cache, then `run`
-/// there with every point from the cache; `run --jobs 1` and `run --jobs 3` each from a cold
+/// there with every point from the cache; `run --jobs 1` and `run --jobs 4` each from a cold
 /// cache of their own. The three hold the same cache entries (values bit for bit) and write the
 /// same libraries and reports, byte for byte.
 #[test]
-fn two_shards_then_run_equal_cold_runs_on_one_and_three_workers() {
+fn two_shards_then_run_equal_cold_runs_on_one_and_four_workers() {
     let t = tempfile::tempdir().unwrap();
     let (shards, single, wide) = (t.path().join("shards"), t.path().join("single"), t.path().join("wide"));
     for r in [&shards, &single, &wide] {
@@ -81,8 +81,8 @@ fn two_shards_then_run_equal_cold_runs_on_one_and_three_workers() {
     let r_single = vicorner(&single, &["run", "--jobs", "1"]);
     assert!(r_single.stderr.contains(&format!("simulate: {} run, 0 from the cache", n1 + n2)), "{}", r_single.summary());
 
-    eprintln!("step 4: three workers from a cold cache");
-    let r_wide = vicorner(&wide, &["run", "--jobs", "3"]);
+    eprintln!("step 4: four workers from a cold cache");
+    let r_wide = vicorner(&wide, &["run", "--jobs", "4"]);
     assert!(r_wide.stderr.contains(&format!("simulate: {} run, 0 from the cache", n1 + n2)), "{}", r_wide.summary());
 
     eprintln!("step 5: compare");

@@ -55,10 +55,13 @@ their own run folders. The grid must be fixed before the first part starts, and 
 holds the ngspice version and the content of every model file, so results of unlike machines
 never mix.
 
-A simulation that fails is retried once with a quarter of the step. If it fails again, its deck,
-sweep commands and ngspice log are kept under build/runs/, the cell is not written, and the
-command exits non-zero naming the failed runs. A worker that dies is reported with its last
-words and replaced, and only the job it held fails.
+A point whose output has not settled by the end of its window is run again with the settle time
+doubled, up to three times. A simulation that fails in another way is retried once with a
+quarter of the step, unless ngspice itself ended. If it fails again, its deck, sweep commands
+and ngspice log are kept under build/runs/, the cell is not written, and the command exits
+non-zero naming the failed runs. `vicorner grid` then keeps the cell's earlier grid in
+spec/grids.toml. A worker that dies is reported with its last words and replaced, and only the
+job it held fails.
 
 ## Outputs
 
