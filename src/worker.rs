@@ -126,17 +126,11 @@ pub struct WindowRule {
 
 impl std::fmt::Display for WindowRule {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let t = self.terms();
         write!(
             f,
             "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps",
-            self.settle_base_ns,
-            self.settle_ramps,
-            self.settle_ns_per_pf,
-            self.edge_transitions,
-            self.edge_ns_per_pf,
-            self.step_divisor,
-            self.step_least_ps,
-            self.step_greatest_ps
+            t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7]
         )
     }
 }
@@ -157,9 +151,9 @@ pub const WINDOW_RULE: WindowRule = WindowRule {
 pub const SETTLE_RETRIES: u32 = 3;
 
 impl WindowRule {
-    /// A rule must have positive steps in order, a positive divisor and no negative settle term.
-    pub fn check(&self) -> Result<()> {
-        let finite = [
+    /// Every term, in the order the struct declares them.
+    fn terms(&self) -> [f64; 8] {
+        [
             self.settle_base_ns,
             self.settle_ramps,
             self.settle_ns_per_pf,
@@ -169,8 +163,11 @@ impl WindowRule {
             self.step_least_ps,
             self.step_greatest_ps,
         ]
-        .iter()
-        .all(|x| x.is_finite());
+    }
+
+    /// A rule must have positive steps in order, a positive divisor and no negative settle term.
+    pub fn check(&self) -> Result<()> {
+        let finite = self.terms().iter().all(|x| x.is_finite());
         if !finite {
             bail!("window rule has a non-finite term: {self:?}");
         }
