@@ -33,6 +33,7 @@ test:
 	$(call stage,check-pending self-test,bash tools/check-pending.sh --self-test)
 	$(call stage,cargo build --release,$(CARGO) build --release)
 	$(call stage,vicorner run,$(VICORNER) run)
+	$(call stage,check-conditions,$(VICORNER) check-conditions build/lib/*.lib)
 	$(call stage,cargo test --release,$(CARGO) test --release)
 	$(call stage,signoff run signoff/vicorner.toml,$(SIGNOFF_RUN))
 	$(call stage,check-pending,bash tools/check-pending.sh)

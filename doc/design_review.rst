@@ -29,7 +29,10 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
      - serious
      - Single-state arcs written with ``when`` give COND-only IOPATHs, which Icarus ignores.
      - Single-state pins get plain arcs (``arcs`` tests ``check_when_sdf_cond_kit_and_plan_spellings``
-       and ``kit_strings_match``). The COND stand-in in the timed-path gate is step 6.
+       and ``kit_strings_match``). ``vicorner check-conditions`` refuses a conditional arc on a
+       pin with one state, and ``make test`` runs it on every written library
+       (``conditions::tests::single_state_pin_must_be_plain``). The COND stand-in in the
+       timed-path gate is step 6.
    * - DR-B1
      - serious
      - Transient count and cost a point over budget.
@@ -38,7 +41,9 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
    * - DR-B2
      - serious
      - Faults re-run everything on a cold key, and a 1000 times larger load crashes.
-     - Not built yet (steps 3 and 5: faults with narrow builds).
+     - In part. The two faults of step 3 (``sdf_cond`` negated on a mux2_1 arc, o21ai_1 sense
+       made positive) are ``[[fault]]`` entries whose build is ``vicorner run --cells`` of one
+       cell at process tt on the copied cache. The kelvin and load faults come with step 5.
    * - DR-B3
      - serious
      - Grid refinement used the whole 5 % or 2 ps, so fit and measurement error come on top.
@@ -67,8 +72,10 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
      - serious
      - The o21ai_1 A2 to Y delay is negative (-86 ps), and a log fit dropped it.
      - ``measure::tests::delay_and_transition_by_hand`` (a negative delay is measured) and
-       ``fit::tests::log_scale_refuses_non_positive_linear_takes_negative``. The o21ai_1 entry
-       itself comes with step 3.
+       ``fit::tests::log_scale_refuses_non_positive_linear_takes_negative``. The entry itself is
+       ``tests/worker.rs``, ``o21ai_a2_falls_before_its_input``: the worker measures -86.1 ps at
+       the review's point (ff, 1.65 V, -40 C, 2.507 ns, 1 fF). The writer keeps negative delays
+       (``liberty::write`` tests).
    * - DR-L4
      - serious
      - A library below every anchor was written without a flag, and no held-out corner lay above
@@ -134,7 +141,11 @@ Second review of the plan
        of a four-anchor first run was read before the study existed.
    * - 3
      - A default IOPATH can overwrite conditional delays in SDF.
-     - Not built yet (step 6). The rule stands with the SDF row of signoff/pending.
+     - In part. OpenSTA 3.1.0 writes a pin's IOPATHs in the reverse order of its timing groups,
+       so the Liberty writer puts each default arc after its state arcs, and
+       ``tests/sdf_order.rs`` checks on the committed library that ``write_sdf`` gives the
+       default IOPATH of every sg13g2_mux2_1 pin first. The SDF view itself is step 6, and the
+       rule stands with the SDF row of signoff/pending.
    * - 4
      - The anchor budget.
      - Still open and listed. tt needs 9 anchors with per-entry forms (report "Fit study"), and
@@ -184,7 +195,12 @@ more than across supply.
 3. A default arc's plain IOPATH can overwrite conditional delays in SDF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not built yet: SDF is written from issue 6 on. The rule for that part: in single-corner and
+Not built yet: SDF is written from step 6 on. One part is in place. OpenSTA 3.1.0 writes the
+IOPATHs of a pin in the reverse order of the pin's timing groups (seen by running
+``write_sdf -include_typ`` on a library with the default arc first, where the default IOPATH came
+last). The Liberty writer therefore puts each default arc after its state arcs, and
+``tests/sdf_order.rs`` runs ``sta/write_sdf.tcl`` on the committed library with one
+sg13g2_mux2_1 and checks that the default IOPATH of each pin comes first. The rule for the rest: in single-corner and
 merged SDF, each default (plain) IOPATH is written before the COND IOPATHs of the same path, and
 a test applies the entries in file order and checks the final delay of every conditional path.
 The case stands in signoff/pending under ``plan:view:sdf``.

@@ -31,6 +31,8 @@ pub const KIT_HEADER_CORNER: &str = "typ_1p20V_25C";
 pub struct RunOptions {
     pub jobs: usize,
     pub root: PathBuf,
+    /// Only these cells; the reports are then not written.
+    pub cells: Option<Vec<String>>,
 }
 
 /// One arc under one side state of one cell.
@@ -452,7 +454,7 @@ pub fn simulate_part(opts: &SimulateOptions) -> Result<()> {
 pub fn run(opts: &RunOptions) -> Result<()> {
     let t_all = Instant::now();
     let root = &opts.root;
-    let s = setup(root)?;
+    let s = setup_with(root, opts.cells.as_deref(), true)?;
     let (limits, processes, cells) = (&s.limits, &s.processes, &s.cells);
     let digest = &s.digest;
     eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
@@ -570,13 +572,17 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
 
-    let reports = root.join("reports");
-    std::fs::create_dir_all(&reports)?;
-    let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
-    let held = report::heldout_markdown(&heldout_rows, &run_id);
-    std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
-    let sims = report::simulations_markdown(processes, limits, cells, &per_process_points, &written, &run_id);
-    std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
+    if opts.cells.is_some() {
+        eprintln!("reports: not written, as --cells narrows the run");
+    } else {
+        let reports = root.join("reports");
+        std::fs::create_dir_all(&reports)?;
+        let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
+        let held = report::heldout_markdown(&heldout_rows, &run_id);
+        std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
+        let sims = report::simulations_markdown(processes, limits, cells, &per_process_points, &written, &run_id);
+        std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
+    }
 
     let misses: Vec<&report::HeldOutEntry> = heldout_rows.iter().filter(|r| !r.pass()).collect();
     for (c, m) in &excluded {
@@ -695,19 +701,29 @@ fn check_monotonic_in_load(what: &str, t: &Table) -> Result<()> {
     Ok(())
 }
 
-/// Entry-wise greatest of several tables (a default arc: the slowest state at each point).
-pub fn slowest(tables: &[&Table]) -> Table {
-    let mut out = tables[0].clone();
-    for t in &tables[1..] {
-        for (i, row) in t.values.iter().enumerate() {
+/// The delay and transition tables of a default arc: at each point and for each output edge,
+/// the delay and the transition of the slowest state there (the greatest delay; the first of
+/// equals).
+pub fn slowest_state(states: &[(&Table, &Table)]) -> Result<(Table, Table)> {
+    let Some(&(first_delay, first_transition)) = states.first() else { bail!("a default arc needs at least one state") };
+    let (mut delay, mut transition) = (first_delay.clone(), first_transition.clone());
+    for &(d, t) in &states[1..] {
+        if d.values.len() != delay.values.len() || t.values.len() != delay.values.len() {
+            bail!("default arc: the states' tables differ in size");
+        }
+        for (i, row) in d.values.iter().enumerate() {
+            if row.len() != delay.values[i].len() || t.values[i].len() != row.len() {
+                bail!("default arc: the states' tables differ in size");
+            }
             for (j, v) in row.iter().enumerate() {
-                if *v > out.values[i][j] {
-                    out.values[i][j] = *v;
+                if *v > delay.values[i][j] {
+                    delay.values[i][j] = *v;
+                    transition.values[i][j] = t.values[i][j];
                 }
             }
         }
     }
-    out
+    Ok((delay, transition))
 }
 
 pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellModel> {
@@ -761,20 +777,24 @@ pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellMod
             if idx.len() > 1 {
                 let senses: Vec<TimingSense> = idx.iter().map(|&k| cp.arcs[k].sense).collect();
                 let sense = if senses.iter().all(|s| *s == senses[0]) { senses[0] } else { TimingSense::NonUnate };
-                let pick = |f: fn(&ArcModel) -> &Table| slowest(&models.iter().map(f).collect::<Vec<_>>());
-                let d = ArcModel {
-                    related_pin: rp.to_string(),
-                    timing_type: "combinational".into(),
-                    timing_sense: sense,
-                    when: None,
-                    sdf_cond: None,
-                    template: cp.template.clone(),
-                    cell_rise: pick(|m| &m.cell_rise),
-                    rise_transition: pick(|m| &m.rise_transition),
-                    cell_fall: pick(|m| &m.cell_fall),
-                    fall_transition: pick(|m| &m.fall_transition),
-                };
-                models.push(d);
+                let (cell_rise, rise_transition) = slowest_state(&models.iter().map(|m| (&m.cell_rise, &m.rise_transition)).collect::<Vec<_>>())?;
+                let (cell_fall, fall_transition) = slowest_state(&models.iter().map(|m| (&m.cell_fall, &m.fall_transition)).collect::<Vec<_>>())?;
+                // OpenSTA 3.1.0 writes a pin's IOPATHs in the reverse order of its timing
+                // groups, so the default arc comes last here to be first in SDF
+                models.push(
+                    ArcModel {
+                        related_pin: rp.to_string(),
+                        timing_type: "combinational".into(),
+                        timing_sense: sense,
+                        when: None,
+                        sdf_cond: None,
+                        template: cp.template.clone(),
+                        cell_rise,
+                        rise_transition,
+                        cell_fall,
+                        fall_transition,
+                    },
+                );
             }
             timings.extend(models);
         }
@@ -874,10 +894,11 @@ mod tests {
     fn root_without_grids() -> tempfile::TempDir {
         let d = tempfile::tempdir().unwrap();
         let src = Path::new(env!("CARGO_MANIFEST_DIR"));
-        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/scope.toml", "spec/left_out.toml", "decks/arc.sp"] {
+        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/left_out.toml", "decks/arc.sp"] {
             std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
             std::fs::copy(src.join(f), d.path().join(f)).unwrap();
         }
+        std::fs::write(d.path().join("spec/scope.toml"), "cells = [\"sg13g2_nand3b_1\", \"sg13g2_buf_8\"]\n").unwrap();
         d
     }
 
@@ -897,6 +918,33 @@ mod tests {
             Ok(_) => panic!("setup accepted spec/grids.toml"),
             Err(e) => format!("{e:#}"),
         }
+    }
+
+    fn table(values: Vec<Vec<f64>>) -> Table {
+        Table { index_1: vec![0.1, 0.5], index_2: vec![0.001, 0.01], values }
+    }
+
+    #[test]
+    fn default_arc_takes_the_slowest_state_at_each_point() {
+        eprintln!("default arc: slowest state per point, in both orders, transition from the same state");
+        let d1 = table(vec![vec![0.10, 0.30], vec![-0.02, 0.50]]);
+        let t1 = table(vec![vec![0.05, 0.07], vec![0.20, 0.40]]);
+        let d2 = table(vec![vec![0.12, 0.25], vec![-0.01, 0.50]]);
+        let t2 = table(vec![vec![0.04, 0.09], vec![0.10, 0.60]]);
+        for states in [vec![(&d1, &t1), (&d2, &t2)], vec![(&d2, &t2), (&d1, &t1)]] {
+            let (d, t) = slowest_state(&states).unwrap();
+            assert_eq!(d.values[0], vec![0.12, 0.30]);
+            // the slower state's transition, not the greater transition
+            assert_eq!(t.values[0], vec![0.04, 0.07]);
+            // a negative delay: the one nearer zero is the slower
+            assert_eq!((d.values[1][0], t.values[1][0]), (-0.01, 0.10));
+        }
+        // equal delays: the first state's transition
+        assert_eq!(slowest_state(&[(&d1, &t1), (&d2, &t2)]).unwrap().1.values[1][1], 0.40);
+        assert_eq!(slowest_state(&[(&d2, &t2), (&d1, &t1)]).unwrap().1.values[1][1], 0.60);
+        assert!(slowest_state(&[]).is_err());
+        let short = table(vec![vec![0.1, 0.2]]);
+        assert!(slowest_state(&[(&d1, &t1), (&short, &t2)]).is_err());
     }
 
     #[test]

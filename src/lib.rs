@@ -4,6 +4,7 @@
 pub mod arcs;
 pub mod bench;
 pub mod cache;
+pub mod conditions;
 pub mod deck;
 pub mod flow;
 pub mod fit;

@@ -17,6 +17,18 @@ enum Cmd {
         /// Worker processes (default: the cores).
         #[arg(long)]
         jobs: Option<usize>,
+        /// Only these cells, comma-separated (default: spec/scope.toml): the libraries hold
+        /// them alone and the reports are not written.
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+    },
+    /// Checks the state conditions of written libraries: `when` and `sdf_cond` of every arc
+    /// agree over the whole truth table and name one state where the related pin controls the
+    /// output, and each pin has its plain arc, or a default arc and an arc for every state.
+    CheckConditions {
+        /// Liberty files.
+        #[arg(required = true)]
+        libs: Vec<PathBuf>,
     },
     /// Part of the simulations of `run` into build/cache, nothing fitted or written: the job
     /// list of `run` cut into N contiguous parts, of which it runs part K. A later `run` takes
@@ -66,6 +78,30 @@ enum Cmd {
     },
 }
 
+fn check_conditions(libs: &[PathBuf]) -> anyhow::Result<()> {
+    let mut failed = 0;
+    for lib in libs {
+        match vicorner::conditions::check_library(lib) {
+            Ok(c) => println!(
+                "conditions: {}: {} cells, {} plain arcs, {} state arcs and {} default arcs agree with the function",
+                lib.display(),
+                c.cells,
+                c.plain_arcs,
+                c.state_arcs,
+                c.default_arcs
+            ),
+            Err(e) => {
+                println!("conditions: FAIL {e:#}");
+                failed += 1;
+            }
+        }
+    }
+    if failed > 0 {
+        anyhow::bail!("{failed} of {} libraries fail the condition check", libs.len());
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let r = match cli.cmd {
@@ -86,9 +122,10 @@ fn main() {
         Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
-        Cmd::Run { jobs } => vicorner::flow::project_root().and_then(|root| {
-            vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root })
+        Cmd::Run { jobs, cells } => vicorner::flow::project_root().and_then(|root| {
+            vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
+        Cmd::CheckConditions { libs } => check_conditions(&libs),
     };
     if let Err(e) = r {
         eprintln!("vicorner: {e:#}");

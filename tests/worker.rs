@@ -14,25 +14,31 @@ fn thresholds() -> vicorner::liberty::Thresholds {
     vicorner::liberty::read::read_library(&kit.liberty("typ_1p20V_25C"), &[]).unwrap().header.thresholds
 }
 
-fn nand3b_b_job(point: SimPoint) -> Job {
+/// The bench of one arc of `cell` from `related` to `output` under the side state `side`.
+fn arc_job(cell: &str, related: &str, output: &str, side: &[(&str, bool)], out_edge_on_rise: Edge, process: &str, point: SimPoint) -> Job {
     let kit = Kit::locate().unwrap();
     let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
-    let ports = vicorner::kit::subckt_ports(&netlist, "sg13g2_nand3b_1").unwrap();
+    let ports = vicorner::kit::subckt_ports(&netlist, cell).unwrap();
     let template = deck::load_template(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/decks/arc.sp"))).unwrap();
-    let side = vec![("A_N".to_string(), false), ("C".to_string(), true)];
+    let side: Vec<(String, bool)> = side.iter().map(|(n, v)| (n.to_string(), *v)).collect();
+    let section = format!("mos_{process}");
     let spec = ArcDeckSpec {
-        cell: "sg13g2_nand3b_1",
+        cell,
         ports: &ports,
-        related_pin: "B",
-        output_pin: "Y",
+        related_pin: related,
+        output_pin: output,
         side: &side,
-        out_edge_on_rise: Edge::Fall,
-        section: "mos_tt",
+        out_edge_on_rise,
+        section: &section,
         netlist: &kit.netlist(),
     };
     let (text, bench) = deck::arc_deck(&template, &spec).unwrap();
     let th = thresholds();
     Job { key: "0123456789abcdef0123".into(), label: "test".into(), deck: text, bench, point, thresholds: th, rule: WINDOW_RULE }
+}
+
+fn nand3b_b_job(point: SimPoint) -> Job {
+    arc_job("sg13g2_nand3b_1", "B", "Y", &[("A_N", false), ("C", true)], Edge::Fall, "tt", point)
 }
 
 fn run_worker(dir: &Path, jobs: &[Job]) -> Vec<JobResult> {
@@ -106,6 +112,22 @@ fn one_entry_against_the_ngspice_command_line() {
     assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, command line {cr} pF", v.rise_capacitance);
     assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, command line {cf} pF", v.fall_capacitance);
     assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
+}
+
+/// A negative delay is a measurement (o21ai_1 A2 to Y falling, ff 1.65 V -40 C, 2.507 ns,
+/// 1 fF): the output crosses 50 % before the slow input does.
+#[test]
+fn o21ai_a2_falls_before_its_input() {
+    let point = SimPoint { temp_c: -40.0, vdd: 1.65, slew_ns: 2.507, load_pf: 0.001 };
+    let job = arc_job("sg13g2_o21ai_1", "A2", "Y", &[("A1", false), ("B1", true)], Edge::Fall, "ff", point);
+    let d = tempfile::tempdir().unwrap();
+    println!("worker run: o21ai_1 A2 to Y, ff 1.65 V -40 C, 2.507 ns, 0.001 pF");
+    let r = run_worker(&d.path().join("w0"), &[job]);
+    let v = r[0].values.unwrap_or_else(|| panic!("no value: {:?}", r[0].error));
+    println!("cell_fall {} ns, fall_transition {} ns, cell_rise {} ns", v.cell_fall, v.fall_transition, v.cell_rise);
+    // the design review's own ngspice run gave -86 ps here
+    assert!(v.cell_fall < -0.082 && v.cell_fall > -0.090, "cell_fall {} ns", v.cell_fall);
+    assert!(v.fall_transition > 0.0 && v.cell_rise > 0.0);
 }
 
 /// A standalone run's output with a `meas` line or rawfile missing or garbled gives no value.

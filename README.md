@@ -42,6 +42,8 @@ number of worker processes (default: the cores).
 | command | what it does |
 |---|---|
 | `vicorner run` | simulates the anchors and held-out corners of every process in spec/anchors.toml (points already in build/cache are not run again), fits, writes the Liberty files and the reports, and applies the held-out gate |
+| `vicorner run --cells a,b` | the same for the cells named; the libraries hold those cells only and the reports are not written (the narrow build of a planted fault) |
+| `vicorner check-conditions LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
@@ -83,7 +85,8 @@ What exists now (the plan's section Layout names the parts still to come):
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, simulate, grid, study, study-measurement, bench, worker
+src/main.rs           clap commands: run, simulate, grid, study, study-measurement, bench,
+                      check-conditions, worker
 src/flow.rs           vicorner run: plan, simulate, fit, write, held-out gate, reports; vicorner simulate
 src/study.rs          vicorner study: fit forms and anchors judged at study corners
 src/grid.rs           vicorner grid: refined grids, bilinear interpolation, spec/grids.toml
@@ -94,6 +97,7 @@ src/spec.rs           specification, anchors, scope and left-out cells from TOML
 src/kit.rs            kit paths, subcircuit ports, files a simulation reads
 src/logic.rs          Boolean expressions: parse Liberty and Verilog forms, evaluate
 src/arcs.rs           arcs and side states from a function; when, sdf_cond, Verilog if
+src/conditions.rs     the state conditions of a written library against each cell's function
 src/deck.rs           deck templates -> text
 src/ngspice.rs        FFI to libngspice (shared API, callbacks)
 src/worker.rs         worker process: window rule, sweep commands, measurement of a point
@@ -107,11 +111,35 @@ decks/arc.sp          the arc bench template (also gives pin capacitance by char
 spec/                 anchors.toml, grids.toml (generated), scope.toml, study.toml,
                       measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
-tests/                integration tests and fixtures
+tests/                integration tests, fixtures and planted faults (tests/faults/)
 tools/                check-pending.sh: no accuracy gate on signoff/pending
 doc/                  design_review.rst: the project's one review table
 lib/, reports/        committed Liberty sample and short reports
 ```
+
+## Arcs and states
+
+For each output and related input, vicorner finds the side states from the cell's `function`:
+the values of the other inputs under which the output follows the related pin. A pin with one
+state gets one plain arc, as the kit writes it. A pin with several states gets one arc for each
+state, with `when` (Liberty syntax, `A2&!B1&!B2`), `sdf_cond` (Verilog syntax,
+`A2==1'b1 && B1==1'b0 && B2==1'b0`) and the `timing_sense` under that state, and a default arc
+without a condition, which is written after them. OpenSTA 3.1.0 writes a pin's IOPATHs in the
+reverse order, so the default IOPATH comes before the COND IOPATHs in its SDF. At each grid point and for each output edge,
+the default arc holds the delay and the transition of the state whose delay is greatest there.
+Its sense is non_unate where the states' senses differ.
+
+| cell | related pins with one state (plain arcs) | related pins with several states |
+|---|---|---|
+| sg13g2_nand3b_1 | A_N, B, C | |
+| sg13g2_buf_8 | A | |
+| sg13g2_xor2_1 | | A, B (2 states each) |
+| sg13g2_mux2_1 | | A0, A1, S (2 states each) |
+| sg13g2_a22oi_1 | | A1, A2, B1, B2 (3 states each) |
+| sg13g2_o21ai_1 | A1, A2 | B1 (3 states) |
+
+Delays can be negative, for example where the output crosses 50 % before a slow input does
+(sg13g2_o21ai_1 A2 to Y falling), and are written as measured. Transitions must be positive.
 
 ## Method settings
 
