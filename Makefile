@@ -1,4 +1,4 @@
-# vicorner: `make run` is the main job on its default; `make test` is what CI runs (.ci/run).
+# Run and test targets
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 

@@ -1,6 +1,4 @@
-//! `vicorner run`: plan -> simulate -> fit -> write -> validate -> report, for every cell of
-//! spec/scope.toml and every specification corner of each process that spec/anchors.toml
-//! gives anchors for.
+//! The run: plan, simulate, fit, write
 
 use crate::arcs::{self, SideState};
 use crate::cache::{self, Cache, Lookup};
@@ -781,20 +779,18 @@ pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellMod
                 let (cell_fall, fall_transition) = slowest_state(&models.iter().map(|m| (&m.cell_fall, &m.fall_transition)).collect::<Vec<_>>())?;
                 // OpenSTA 3.1.0 writes a pin's IOPATHs in the reverse order of its timing
                 // groups, so the default arc comes last here to be first in SDF
-                models.push(
-                    ArcModel {
-                        related_pin: rp.to_string(),
-                        timing_type: "combinational".into(),
-                        timing_sense: sense,
-                        when: None,
-                        sdf_cond: None,
-                        template: cp.template.clone(),
-                        cell_rise,
-                        rise_transition,
-                        cell_fall,
-                        fall_transition,
-                    },
-                );
+                models.push(ArcModel {
+                    related_pin: rp.to_string(),
+                    timing_type: "combinational".into(),
+                    timing_sense: sense,
+                    when: None,
+                    sdf_cond: None,
+                    template: cp.template.clone(),
+                    cell_rise,
+                    rise_transition,
+                    cell_fall,
+                    fall_transition,
+                });
             }
             timings.extend(models);
         }

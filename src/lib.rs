@@ -1,5 +1,4 @@
-//! vicorner: corner-scaled Liberty, SDF and Verilog specify models of IHP sg13g2 standard cells
-//! from few ngspice runs.
+//! Corner-scaled timing models of sg13g2 cells
 
 pub mod arcs;
 pub mod bench;

@@ -1,3 +1,5 @@
+//! The vicorner command line
+
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 

@@ -1,5 +1,4 @@
-//! The worker process against a second simulation: the same rendered deck and sweep commands
-//! run by the ngspice command line, measured there with `meas`; and decks made to fail.
+//! The worker against a second simulation
 
 use std::io::Write;
 use std::path::Path;

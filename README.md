@@ -108,10 +108,12 @@ src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
+sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF), dcalc_load.tcl
 spec/                 anchors.toml, grids.toml (generated), scope.toml, study.toml,
                       measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
-tests/                integration tests, fixtures and planted faults (tests/faults/)
+tests/                integration tests, their inputs (tests/cases/, tests/fixtures/) and the
+                      planted faults (tests/faults/)
 tools/                check-pending.sh: no accuracy gate on signoff/pending
 doc/                  design_review.rst: the project's one review table
 lib/, reports/        committed Liberty sample and short reports
