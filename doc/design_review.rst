@@ -99,8 +99,11 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
    * - DR-B6
      - not ranked
      - The plan bounded CI at 100 minutes where the specification allows 60.
-     - The plan's Budgets now use 60 minutes on 2 cores. The projection of the whole run in the
-       report "Simulations used" is step 5a; the count stands in signoff/pending.
+     - The plan's Budgets now use 60 minutes on 2 cores. With the six cells at tt (9 anchors),
+       ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``) took 57 min 47 s, so
+       processes ss and ff cannot be added before the anchors are fewer. The projection of the
+       whole run in the report "Simulations used" is step 5a; the count stands in
+       signoff/pending.
    * - DR-O7
      - not ranked
      - The full-swing charge overstates a real input's load on its driver (buf_8 A, 22.1 %).
@@ -211,7 +214,8 @@ The case stands in signoff/pending under ``plan:view:sdf``.
 Held, and is larger than the case said. The study for tt (report "Fit study") found that
 per-entry forms need nine anchors to stay within 5 % or 2 ps at the study corners, and four and
 six missed. A point now costs 0.097 CPU-seconds (report "Benchmark", ``vicorner bench --jobs 1``
-on the 670 grid points of typ_1p20V_25C), within the plan's 0.15 s. The refined grids hold 130
-and 180 points an arc, more than the plan's estimate of about 71, so the count of simulations
-is still over the Budgets. It stays open and listed in signoff/pending under
+on the 670 grid points of typ_1p20V_25C), within the plan's 0.15 s. The refined grids of the six
+cells hold 130 to 252 points an arc, more than the plan's estimate of about 71. A cold run of
+process tt alone is 54,500 simulations, over the 26,400 the Budgets allow for the whole
+specification. It stays open and listed in signoff/pending under
 ``plan:budget:anchors``. The fit with fewer anchors is step 4 of the plan's order of work.
