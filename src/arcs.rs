@@ -89,7 +89,7 @@ impl PinArcs {
 }
 
 /// Assignment number `k` of `names`, first name most significant.
-fn assignment(names: &[&str], k: usize) -> Vec<(String, bool)> {
+pub(crate) fn assignment(names: &[&str], k: usize) -> Vec<(String, bool)> {
     let n = names.len();
     names
         .iter()
@@ -179,7 +179,7 @@ pub fn pin_arcs(output: &str, function: &Expr, inputs: &[String]) -> Result<Vec<
     Ok(out)
 }
 
-fn format_vector(bits: &[(String, bool)]) -> String {
+pub(crate) fn format_vector(bits: &[(String, bool)]) -> String {
     bits.iter()
         .map(|(n, v)| format!("{n}={}", *v as u8))
         .collect::<Vec<_>>()

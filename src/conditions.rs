@@ -23,9 +23,8 @@ fn side_inputs(cell: &KitCell, related: &str) -> Vec<String> {
 
 /// Every assignment of `names`, first name most significant.
 fn vectors(names: &[String]) -> Vec<Vec<(String, bool)>> {
-    (0..1usize << names.len())
-        .map(|k| names.iter().enumerate().map(|(j, n)| (n.clone(), (k >> (names.len() - 1 - j)) & 1 == 1)).collect())
-        .collect()
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    (0..1usize << names.len()).map(|k| arcs::assignment(&names, k)).collect()
 }
 
 fn eval_at(e: &Expr, vector: &[(String, bool)], related: Option<(&str, bool)>) -> Result<bool> {
@@ -33,10 +32,6 @@ fn eval_at(e: &Expr, vector: &[(String, bool)], related: Option<(&str, bool)>) -
         Some((r, v)) if r == name => Some(v),
         _ => vector.iter().find(|(n, _)| n == name).map(|(_, v)| *v),
     })
-}
-
-fn text(vector: &[(String, bool)]) -> String {
-    vector.iter().map(|(n, v)| format!("{n}={}", *v as u8)).collect::<Vec<_>>().join(" ")
 }
 
 /// Checks one conditional timing group: `when` and `sdf_cond` agree over every vector of the
@@ -69,7 +64,7 @@ fn check_state(cell: &KitCell, output: &str, function: &Expr, t: &KitTiming) -> 
     };
     let (f0, f1) = (eval_at(function, state, Some((&t.related_pin, false)))?, eval_at(function, state, Some((&t.related_pin, true)))?);
     if f0 == f1 {
-        bail!("{at}: when \"{when}\" holds at {}, where {} does not control {output}", text(state), t.related_pin);
+        bail!("{at}: when \"{when}\" holds at {}, where {} does not control {output}", arcs::format_vector(state), t.related_pin);
     }
     Ok(state.clone())
 }
@@ -101,7 +96,7 @@ pub fn check_cell(cell: &KitCell, count: &mut ConditionCount) -> Result<()> {
             for t in timings.iter().filter(|t| t.when.is_some() || t.sdf_cond.is_some()) {
                 let state = check_state(cell, &out.name, &function, t)?;
                 if seen.contains(&state) {
-                    bail!("{at}: two arcs for the state {}", text(&state));
+                    bail!("{at}: two arcs for the state {}", arcs::format_vector(&state));
                 }
                 seen.push(state);
             }
@@ -114,7 +109,7 @@ pub fn check_cell(cell: &KitCell, count: &mut ConditionCount) -> Result<()> {
             }
             for (st, _) in &pa.states {
                 if !seen.contains(&st.values) {
-                    bail!("{at}: no arc for the state {}", text(&st.values));
+                    bail!("{at}: no arc for the state {}", arcs::format_vector(&st.values));
                 }
             }
             count.state_arcs += seen.len();
@@ -127,14 +122,10 @@ pub fn check_cell(cell: &KitCell, count: &mut ConditionCount) -> Result<()> {
 
 /// Checks the state conditions of every cell of a Liberty file.
 pub fn check_library(path: &Path) -> Result<ConditionCount> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    let top = liberty::read::parse_liberty(&text).map_err(|e| anyhow!("{}: Liberty syntax error at {e}", path.display()))?;
-    let names: Vec<String> = top.children("cell").filter_map(|c| c.args.first().cloned()).collect();
-    if names.is_empty() {
+    let lib = liberty::read::read_every_cell(path)?;
+    if lib.cells.is_empty() {
         bail!("{}: no cell", path.display());
     }
-    let refs: Vec<&str> = names.iter().map(String::as_str).collect();
-    let lib = liberty::read::read_library(path, &refs)?;
     let mut count = ConditionCount::default();
     for cell in &lib.cells {
         check_cell(cell, &mut count).with_context(|| path.display().to_string())?;

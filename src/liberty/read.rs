@@ -648,6 +648,16 @@ fn read_cell(file: &str, c: &Group, templates: &[Template]) -> Result<KitCell> {
 /// direction `internal` (state-table nodes) are left out; other directions than input,
 /// output and internal are refused.
 pub fn read_library(path: &Path, cells: &[&str]) -> Result<KitLibrary> {
+    read_cells(path, Some(cells))
+}
+
+/// Reads the header of a Liberty file and every cell, in file order, with the checks of
+/// `read_library`.
+pub fn read_every_cell(path: &Path) -> Result<KitLibrary> {
+    read_cells(path, None)
+}
+
+fn read_cells(path: &Path, cells: Option<&[&str]>) -> Result<KitLibrary> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path)
         .map_err(|e| anyhow!("{file}: cannot read Liberty file: {e}"))?;
@@ -656,6 +666,8 @@ pub fn read_library(path: &Path, cells: &[&str]) -> Result<KitLibrary> {
         bail!("{file}: top group is '{}', expected library", top.kind);
     }
     let header = read_header(&file, &top)?;
+    let every: Vec<&str> = top.children("cell").filter_map(|c| c.args.first().map(String::as_str)).collect();
+    let cells = cells.unwrap_or(&every);
     let mut out = Vec::with_capacity(cells.len());
     for &name in cells {
         let c = top
