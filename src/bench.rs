@@ -79,7 +79,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let runs = root.join("build/bench");
     let pool = Pool::start(jobs, &runs.join("workers"))?;
     let version = pool.ngspice_version.clone();
-    let planned = flow::plan_jobs(&s, &version, "tt", std::slice::from_ref(&corner))?;
+    let planned = flow::plan_jobs(&s, &version, "tt", &[(corner.clone(), crate::spec::Coverage::Grid)])?;
     let n = planned.jobs.len();
 
     // through the workers

@@ -11,10 +11,12 @@ use crate::measure::{self, Edge};
 use crate::pool::Pool;
 use crate::report;
 use crate::shard::Shard;
-use crate::spec::{self, ProcessAnchors, SpecCorner};
+use crate::reconstruct;
+use crate::sample;
+use crate::spec::{self, Coverage, ProcessAnchors, SpecCorner};
 use crate::worker::{self, ArcValues, Job, SimPoint};
 use anyhow::{Context, Result, bail};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -78,6 +80,9 @@ pub struct CellPlan {
     /// capacitance: the pin's first arc, at the kit's middle index_1 and the smallest load.
     pub cap_source: Vec<(String, usize)>,
     cap_index: (usize, usize),
+    /// The three midpoints of largest interpolation error that `vicorner grid` measured
+    /// (slew ns, load pF); empty on the kit's grid.
+    pub largest: Vec<(f64, f64)>,
 }
 
 impl CellPlan {
@@ -125,6 +130,10 @@ pub fn plan_cell(kitcell: &KitCell, netlist: &str, grids: Option<&Grids>) -> Res
         Some(g) => g.axes(name, &kit_index_1, &kit_index_2)?,
         None => (kit_index_1.clone(), kit_index_2.clone()),
     };
+    let largest = grids
+        .and_then(|g| g.file.cells.get(name))
+        .map(|c| c.largest.iter().map(|l| (l.slew_ns, l.load_pf)).collect())
+        .unwrap_or_default();
     let mut cap_source = Vec::new();
     for i in &inputs {
         let k = arcs_out.iter().position(|a| &a.related_pin == i).with_context(|| format!("{name}: input {i} controls no output"))?;
@@ -132,7 +141,7 @@ pub fn plan_cell(kitcell: &KitCell, netlist: &str, grids: Option<&Grids>) -> Res
     }
     let middle = kit_index_1[kit_index_1.len() / 2];
     let cap_index = (index_1.iter().position(|x| *x == middle).context("kit point in the grid")?, 0);
-    Ok(CellPlan { kit: kitcell.clone(), ports, inputs, arcs: arcs_out, index_1, index_2, template, kit_index_1, kit_index_2, cap_source, cap_index })
+    Ok(CellPlan { kit: kitcell.clone(), ports, inputs, arcs: arcs_out, index_1, index_2, template, kit_index_1, kit_index_2, cap_source, cap_index, largest })
 }
 
 /// Gives every cell whose grid is not its kit template's own a template of its grid, added to
@@ -195,6 +204,9 @@ pub struct Setup {
     pub th: liberty::Thresholds,
     pub digest: String,
     pub template: String,
+    /// Held-out corners simulated at every grid point (spec/heldout.toml); the others are
+    /// sampled (sample::sample_points).
+    pub heldout_full: Vec<String>,
 }
 
 /// Every cell of spec/scope.toml on its grid of spec/grids.toml.
@@ -217,6 +229,7 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
         None => spec::read_scope(&root.join("spec/scope.toml"), &limits)?,
     };
     let left_out = spec::read_left_out(&root.join("spec/left_out.toml"), &limits)?;
+    let heldout_full = spec::read_heldout(&root.join("spec/heldout.toml"), &limits)?;
     let grids = if use_grids { Some(grid::read_grids(&root.join("spec/grids.toml"))?) } else { None };
     let kit = Kit::locate()?;
     let names: Vec<&str> = scope.iter().map(String::as_str).collect();
@@ -232,7 +245,7 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
     if let Some(g) = grids.as_ref().filter(|g| g.file.kit_digest != digest) {
         eprintln!("note: {} was made on kit inputs {}, these are {} (run vicorner grid)", g.path.display(), g.file.kit_digest, digest);
     }
-    Ok(Setup { limits, left_out, processes, kit, header, cells, th, digest, template })
+    Ok(Setup { limits, left_out, processes, kit, header, cells, th, digest, template, heldout_full })
 }
 
 /// Simulated grids: (process, cell index, arc index, corner name) -> grid of values.
@@ -247,6 +260,10 @@ pub struct SimStats {
     pub failures: Vec<(String, String)>,
     /// (process, corner) -> simulations (points) planned.
     pub points: BTreeMap<(String, String), usize>,
+    /// CPU seconds of the workers over the points run, retries included.
+    pub cpu_s: f64,
+    /// process -> (points run, CPU seconds).
+    pub cost: BTreeMap<String, (usize, f64)>,
 }
 
 /// The rendered bench of one arc at one process, and how the worker drives it.
@@ -296,21 +313,37 @@ pub fn rule_job(
     Job { key, label, deck: deck_text.to_string(), bench: bench.clone(), point, thresholds: s.th.clone(), rule: *rule }
 }
 
-/// Every arc of every cell at `corners` of `process` and every grid point, in a fixed order:
-/// cell, arc, corner, index_1, index_2.
-pub fn plan_jobs(s: &Setup, ngspice_version: &str, process: &str, corners: &[SpecCorner]) -> Result<Planned> {
+/// Grid points (i, j) of one arc at a corner of `coverage`: every point, or the subgrid and,
+/// for an arc that gives a pin capacitance, the capacitance point.
+pub fn coverage_points(cp: &CellPlan, ai: usize, coverage: &Coverage) -> Result<Vec<(usize, usize)>> {
+    let (n1, n2) = (cp.index_1.len(), cp.index_2.len());
+    match coverage {
+        Coverage::Grid => Ok((0..n1).flat_map(|i| (0..n2).map(move |j| (i, j))).collect()),
+        Coverage::Subgrid { points, .. } => {
+            let rows = reconstruct::subgrid_indices(n1, points[0]).with_context(|| format!("{} index_1", cp.kit.name))?;
+            let cols = reconstruct::subgrid_indices(n2, points[1]).with_context(|| format!("{} index_2", cp.kit.name))?;
+            let mut v: Vec<(usize, usize)> = rows.iter().flat_map(|&i| cols.iter().map(move |&j| (i, j))).collect();
+            if cp.cap_source.iter().any(|(_, k)| *k == ai) && !v.contains(&cp.cap_point()) {
+                v.push(cp.cap_point());
+            }
+            Ok(v)
+        }
+    }
+}
+
+/// Every arc of every cell at `corners` of `process`, at the points of each corner's coverage,
+/// in a fixed order: cell, arc, corner, index_1, index_2.
+pub fn plan_jobs(s: &Setup, ngspice_version: &str, process: &str, corners: &[(SpecCorner, Coverage)]) -> Result<Planned> {
     let mut planned = Planned { jobs: Vec::new(), place: Vec::new() };
     for (ci, cp) in s.cells.iter().enumerate() {
         for (ai, a) in cp.arcs.iter().enumerate() {
             let (deck_text, bench) = arc_bench(s, process, cp, a)?;
-            for c in corners {
-                for (i, &sl) in cp.index_1.iter().enumerate() {
-                    for (j, &l) in cp.index_2.iter().enumerate() {
-                        let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: sl, load_pf: l };
-                        let label = format!("{} {} {} {}", cp.kit.name, a.label(), process, c.name);
-                        planned.jobs.push(point_job(s, ngspice_version, &deck_text, &bench, label, point));
-                        planned.place.push((ci, ai, c.name.clone(), i, j));
-                    }
+            for (c, coverage) in corners {
+                for (i, j) in coverage_points(cp, ai, coverage)? {
+                    let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: cp.index_1[i], load_pf: cp.index_2[j] };
+                    let label = format!("{} {} {} {}", cp.kit.name, a.label(), process, c.name);
+                    planned.jobs.push(point_job(s, ngspice_version, &deck_text, &bench, label, point));
+                    planned.place.push((ci, ai, c.name.clone(), i, j));
                 }
             }
         }
@@ -318,12 +351,52 @@ pub fn plan_jobs(s: &Setup, ngspice_version: &str, process: &str, corners: &[Spe
     Ok(planned)
 }
 
-/// The corners `vicorner run` simulates for a process: its anchors, then its held-out
-/// specification corners.
-pub fn run_corners(s: &Setup, p: &ProcessAnchors) -> Vec<SpecCorner> {
-    let mut cs = p.anchors.clone();
-    cs.extend(s.limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned());
+/// Sample points of held-out corners, planned: the jobs and, for each, (cell, arc, corner,
+/// sample point).
+pub struct SamplePlanned {
+    pub jobs: Vec<Job>,
+    pub place: Vec<(usize, usize, String, sample::SamplePoint)>,
+}
+
+/// Every arc of every cell at the sample points of its cell (sample::sample_points) at
+/// `corners` of `process`, in the order cell, arc, corner, point.
+pub fn plan_samples(s: &Setup, ngspice_version: &str, process: &str, corners: &[SpecCorner]) -> Result<SamplePlanned> {
+    let mut planned = SamplePlanned { jobs: Vec::new(), place: Vec::new() };
+    for (ci, cp) in s.cells.iter().enumerate() {
+        let points = sample::sample_points(cp)?;
+        for (ai, a) in cp.arcs.iter().enumerate() {
+            let (deck_text, bench) = arc_bench(s, process, cp, a)?;
+            let gives_cap = cp.cap_source.iter().any(|(_, k)| *k == ai);
+            for c in corners {
+                for sp in points.iter().filter(|sp| gives_cap || sp.why != sample::CAPACITANCE) {
+                    let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: sp.slew_ns, load_pf: sp.load_pf };
+                    let label = format!("{} {} {} {} sample", cp.kit.name, a.label(), process, c.name);
+                    planned.jobs.push(point_job(s, ngspice_version, &deck_text, &bench, label, point));
+                    planned.place.push((ci, ai, c.name.clone(), sp.clone()));
+                }
+            }
+        }
+    }
+    Ok(planned)
+}
+
+/// The corners `vicorner run` simulates on a grid for a process: its anchors by their
+/// coverage, then its held-out corners named in spec/heldout.toml at every grid point.
+pub fn run_corners(s: &Setup, p: &ProcessAnchors) -> Vec<(SpecCorner, Coverage)> {
+    let mut cs: Vec<(SpecCorner, Coverage)> = p.anchors.iter().cloned().zip(p.coverage.iter().cloned()).collect();
+    cs.extend(
+        s.limits
+            .corners
+            .iter()
+            .filter(|c| c.process == p.process && c.is_held_out() && s.heldout_full.contains(&c.name))
+            .map(|c| (c.clone(), Coverage::Grid)),
+    );
     cs
+}
+
+/// The held-out corners of a process that are sampled, not simulated at every grid point.
+pub fn sampled_corners(s: &Setup, p: &ProcessAnchors) -> Vec<SpecCorner> {
+    s.limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out() && !s.heldout_full.contains(&c.name)).cloned().collect()
 }
 
 /// Takes each job from the cache or runs it; one result each, in the jobs' order: the values,
@@ -349,6 +422,7 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     eprintln!("{what}: {} points, {} from the cache, {} to run", jobs.len(), jobs.len() - todo.len(), todo.len());
     let results = pool.run(&todo, what);
     stats.run += todo.len();
+    stats.cpu_s += results.iter().map(|r| r.cpu_s).sum::<f64>();
     for (r, &k) in results.iter().zip(&todo_idx) {
         got[k] = Some(match &r.values {
             Some(v) => {
@@ -365,22 +439,27 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     Ok(got.into_iter().map(|g| g.expect("every job has a result")).collect())
 }
 
-/// Simulates every arc of every cell at `corners` of `process` and every grid point, from
-/// the cache where it holds the point.
-pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &[SpecCorner], values: &mut Values, stats: &mut SimStats) -> Result<()> {
+/// Simulates every arc of every cell at `corners` of `process` at the points of each corner's
+/// coverage, from the cache where it holds the point; points not simulated stay NaN.
+pub fn simulate(
+    s: &Setup,
+    pool: &Pool,
+    cache: &Cache,
+    process: &str,
+    corners: &[(SpecCorner, Coverage)],
+    values: &mut Values,
+    stats: &mut SimStats,
+) -> Result<()> {
     let planned = plan_jobs(s, &pool.ngspice_version, process, corners)?;
     for (_, _, corner, _, _) in &planned.place {
         *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
     }
+    let (run0, cpu0) = (stats.run, stats.cpu_s);
     let got = run_jobs(pool, cache, &planned.jobs, &format!("simulate {process}"), stats)?;
-    let nan = ArcValues {
-        cell_rise: f64::NAN,
-        rise_transition: f64::NAN,
-        cell_fall: f64::NAN,
-        fall_transition: f64::NAN,
-        rise_capacitance: f64::NAN,
-        fall_capacitance: f64::NAN,
-    };
+    let e = stats.cost.entry(process.to_string()).or_default();
+    e.0 += stats.run - run0;
+    e.1 += stats.cpu_s - cpu0;
+    let nan = NAN_VALUES;
     for (k, v) in got.into_iter().enumerate() {
         let (ci, ai, corner, i, j) = planned.place[k].clone();
         let g = values
@@ -389,6 +468,120 @@ pub fn simulate(s: &Setup, pool: &Pool, cache: &Cache, process: &str, corners: &
         match v {
             Ok(v) => g[i][j] = v,
             Err(msg) => stats.failures.push((s.cells[ci].kit.name.clone(), msg)),
+        }
+    }
+    Ok(())
+}
+
+pub const NAN_VALUES: ArcValues = ArcValues {
+    cell_rise: f64::NAN,
+    rise_transition: f64::NAN,
+    cell_fall: f64::NAN,
+    fall_transition: f64::NAN,
+    rise_capacitance: f64::NAN,
+    fall_capacitance: f64::NAN,
+};
+
+/// Values at the sample points of held-out corners: (process, cell, arc, corner) -> each
+/// point with its values.
+pub type SampleValues = BTreeMap<(String, usize, usize, String), Vec<(sample::SamplePoint, ArcValues)>>;
+
+/// Simulates the sample points of `corners` of `process` (plan_samples).
+pub fn simulate_samples(
+    s: &Setup,
+    pool: &Pool,
+    cache: &Cache,
+    process: &str,
+    corners: &[SpecCorner],
+    values: &mut SampleValues,
+    stats: &mut SimStats,
+) -> Result<()> {
+    let planned = plan_samples(s, &pool.ngspice_version, process, corners)?;
+    for (_, _, corner, _) in &planned.place {
+        *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
+    }
+    let (run0, cpu0) = (stats.run, stats.cpu_s);
+    let got = run_jobs(pool, cache, &planned.jobs, &format!("sample {process}"), stats)?;
+    let e = stats.cost.entry(process.to_string()).or_default();
+    e.0 += stats.run - run0;
+    e.1 += stats.cpu_s - cpu0;
+    for (k, v) in got.into_iter().enumerate() {
+        let (ci, ai, corner, sp) = planned.place[k].clone();
+        match v {
+            Ok(v) => values.entry((process.to_string(), ci, ai, corner)).or_default().push((sp, v)),
+            Err(msg) => stats.failures.push((s.cells[ci].kit.name.clone(), msg)),
+        }
+    }
+    Ok(())
+}
+
+/// Delay shift of each input slew for a delay table (reconstruct::delay_shift): k 0 is
+/// cell_rise, 2 cell_fall; the input edge follows the arc's sense.
+fn shift_of(s: &Setup, cp: &CellPlan, a: &ArcPlan, k: usize) -> Result<Vec<f64>> {
+    if k % 2 == 1 {
+        return Ok(vec![0.0; cp.index_1.len()]);
+    }
+    let out_rises = k == 0;
+    let input_rises = out_rises == (a.sense == TimingSense::PositiveUnate);
+    let th = &s.th;
+    if input_rises {
+        reconstruct::delay_shift(&cp.index_1, th.input_threshold_pct_rise, th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise)
+    } else {
+        reconstruct::delay_shift(&cp.index_1, 100.0 - th.input_threshold_pct_fall, th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall)
+    }
+}
+
+/// Fills the whole grid of every anchor simulated on a subgrid from its parent's grid
+/// (reconstruct::child_table), parents first. Cells in `skip` (failed runs) are left alone.
+pub fn complete_anchors(s: &Setup, processes: &[ProcessAnchors], values: &mut Values, skip: &BTreeSet<String>) -> Result<()> {
+    let mut todo: Vec<(String, SpecCorner, String, [usize; 2])> = Vec::new();
+    for p in processes {
+        for (a, c) in p.anchors.iter().zip(&p.coverage) {
+            if let Coverage::Subgrid { parent, points } = c {
+                todo.push((p.process.clone(), a.clone(), parent.clone(), *points));
+            }
+        }
+    }
+    let process_of = |name: &str| {
+        processes
+            .iter()
+            .find(|p| p.anchors.iter().any(|a| a.name == name))
+            .map(|p| p.process.clone())
+            .or_else(|| spec::anchor_process(name).map(str::to_string))
+    };
+    while !todo.is_empty() {
+        let ready = todo
+            .iter()
+            .position(|(_, _, parent, _)| !todo.iter().any(|(_, c, _, _)| &c.name == parent))
+            .context("anchors: the parents form a loop")?;
+        let (process, corner, parent, points) = todo.remove(ready);
+        let parent_process = process_of(&parent).with_context(|| format!("{}: parent {parent} is not an anchor", corner.name))?;
+        for (ci, cp) in s.cells.iter().enumerate() {
+            if skip.contains(&cp.kit.name) {
+                continue;
+            }
+            let rows = reconstruct::subgrid_indices(cp.index_1.len(), points[0])?;
+            let cols = reconstruct::subgrid_indices(cp.index_2.len(), points[1])?;
+            for (ai, a) in cp.arcs.iter().enumerate() {
+                let what = || format!("{} {} at {} from {parent}", cp.kit.name, a.label(), corner.name);
+                let pg = values.get(&(parent_process.clone(), ci, ai, parent.clone())).with_context(|| format!("{}: no parent grid", what()))?.clone();
+                let key = (process.clone(), ci, ai, corner.name.clone());
+                let child = values.get(&key).with_context(|| format!("{}: no subgrid", what()))?.clone();
+                let mut full = child.clone();
+                for k in 0..4 {
+                    let pt: Vec<Vec<f64>> = pg.iter().map(|r| r.iter().map(|v| table_value(v, k)).collect()).collect();
+                    let ct: Vec<Vec<f64>> = child.iter().map(|r| r.iter().map(|v| table_value(v, k)).collect()).collect();
+                    let shift = shift_of(s, cp, a, k)?;
+                    let t = reconstruct::child_table(&cp.index_1, &cp.index_2, &rows, &cols, &pt, &ct, &shift)
+                        .with_context(|| format!("{} {}", what(), TABLE_KINDS[k]))?;
+                    for (i, row) in t.iter().enumerate() {
+                        for (j, v) in row.iter().enumerate() {
+                            set_table_value(&mut full[i][j], k, *v);
+                        }
+                    }
+                }
+                values.insert(key, full);
+            }
         }
     }
     Ok(())
@@ -414,8 +607,10 @@ pub fn simulate_part(opts: &SimulateOptions) -> Result<()> {
     let mut jobs = Vec::new();
     for p in &s.processes {
         let planned = plan_jobs(&s, &pool.ngspice_version, &p.process, &run_corners(&s, p))?;
-        eprintln!("plan: {} {} points", p.process, planned.jobs.len());
+        let samples = plan_samples(&s, &pool.ngspice_version, &p.process, &sampled_corners(&s, p))?;
+        eprintln!("plan: {} {} grid points and {} sample points", p.process, planned.jobs.len(), samples.jobs.len());
         jobs.extend(planned.jobs);
+        jobs.extend(samples.jobs);
     }
     let part = opts.shard.range(jobs.len());
     eprintln!(
@@ -468,23 +663,17 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let pool = Pool::start(opts.jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
     let mut values = Values::new();
+    let mut samples = SampleValues::new();
     let mut stats = SimStats::default();
     for p in processes {
         simulate(&s, &pool, &cache, &p.process, &run_corners(&s, p), &mut values, &mut stats)?;
+        simulate_samples(&s, &pool, &cache, &p.process, &sampled_corners(&s, p), &mut samples, &mut stats)?;
     }
     drop(pool);
     eprintln!("simulate: {} run, {} from the cache ({})", stats.run, stats.cached, tstamp(t_sim));
     let failures = stats.failures.clone();
-    let mut per_process_points: BTreeMap<String, (usize, usize)> = BTreeMap::new();
-    for ((proc_, corner), n) in &stats.points {
-        let e = per_process_points.entry(proc_.clone()).or_default();
-        if corner.starts_with("anchor_") {
-            e.0 += n
-        } else {
-            e.1 += n
-        }
-    }
-    let failed_cells: std::collections::BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
+    let failed_cells: BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
+    complete_anchors(&s, processes, &mut values, &failed_cells)?;
 
     // Fit and write.
     let t_fit = Instant::now();
@@ -557,13 +746,19 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
             liberty::write::write_library_file(&lib, &path)?;
             written.push(target.name.clone());
-            // held-out gate: predicted against direct ngspice at every grid point
+            // held-out gate: predicted against direct ngspice at every grid point, or at the
+            // sample points
             if target.is_held_out() {
+                let full = s.heldout_full.contains(&target.name);
                 for (ci, cp) in cells.iter().enumerate() {
                     // A cell absent here failed a run or was left out by the fit; both end the
                     // run with an error below, so the gate never passes without it.
                     let Some(cm) = lib.cells.iter().find(|c| c.name == cp.kit.name) else { continue };
-                    heldout_rows.extend(compare_heldout(p, ci, cp, cm, target, &values)?);
+                    if full {
+                        heldout_rows.extend(compare_heldout(p, ci, cp, cm, target, &values)?);
+                    } else {
+                        heldout_rows.extend(compare_samples(p, ci, cp, cm, target, &samples)?);
+                    }
                 }
             }
         }
@@ -576,9 +771,12 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let reports = root.join("reports");
         std::fs::create_dir_all(&reports)?;
         let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
-        let held = report::heldout_markdown(&heldout_rows, &run_id);
+        let held = report::heldout_markdown(&heldout_rows, &s.heldout_full, &run_id);
         std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
-        let sims = report::simulations_markdown(processes, limits, cells, &per_process_points, &written, &run_id);
+        let counts = crate::count::cold_run(&s)?;
+        let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
+        let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cost, &written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 
@@ -619,6 +817,15 @@ pub struct FittedCell {
 }
 
 pub const TABLE_KINDS: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+
+pub fn set_table_value(v: &mut ArcValues, k: usize, x: f64) {
+    match k {
+        0 => v.cell_rise = x,
+        1 => v.rise_transition = x,
+        2 => v.cell_fall = x,
+        _ => v.fall_transition = x,
+    }
+}
 
 pub fn table_value(v: &ArcValues, k: usize) -> f64 {
     match k {
@@ -821,13 +1028,7 @@ fn compare_heldout(
         let sim = values
             .get(&(p.process.clone(), ci, ai, target.name.clone()))
             .with_context(|| format!("held-out gate: no direct simulation of {} {} at {}", cp.kit.name, a.label(), target.name))?;
-        let out = cm.pins.iter().find(|pm| pm.name == a.output).context("output pin")?;
-        let want_when = if a.plain { None } else { Some(a.state.when()) };
-        let am = out
-            .timings
-            .iter()
-            .find(|t| t.related_pin == a.related_pin && t.when == want_when)
-            .with_context(|| format!("written arc {} missing", a.label()))?;
+        let am = written_arc(cm, a)?;
         let tabs = [&am.cell_rise, &am.rise_transition, &am.cell_fall, &am.fall_transition];
         for k in 0..4 {
             for i in 0..cp.index_1.len() {
@@ -869,6 +1070,80 @@ fn compare_heldout(
     Ok(rows)
 }
 
+/// The written arc of `a` in a cell model: its state arc, or its plain arc.
+fn written_arc<'a>(cm: &'a CellModel, a: &ArcPlan) -> Result<&'a ArcModel> {
+    let out = cm.pins.iter().find(|pm| pm.name == a.output).context("output pin")?;
+    let want_when = if a.plain { None } else { Some(a.state.when()) };
+    out.timings
+        .iter()
+        .find(|t| t.related_pin == a.related_pin && t.when == want_when)
+        .with_context(|| format!("written arc {} missing", a.label()))
+}
+
+/// The written tables at each sample point, interpolated as OpenSTA reads them, against direct
+/// ngspice there; each pin capacitance against the charge at its capacitance point.
+fn compare_samples(
+    p: &ProcessAnchors,
+    ci: usize,
+    cp: &CellPlan,
+    cm: &CellModel,
+    target: &SpecCorner,
+    samples: &SampleValues,
+) -> Result<Vec<report::HeldOutEntry>> {
+    let mut rows = Vec::new();
+    for (ai, a) in cp.arcs.iter().enumerate() {
+        let got = samples
+            .get(&(p.process.clone(), ci, ai, target.name.clone()))
+            .filter(|v| !v.is_empty())
+            .with_context(|| format!("held-out gate: no sample of {} {} at {}", cp.kit.name, a.label(), target.name))?;
+        let am = written_arc(cm, a)?;
+        let tabs = [&am.cell_rise, &am.rise_transition, &am.cell_fall, &am.fall_transition];
+        for (sp, v) in got {
+            if sp.why == sample::CAPACITANCE {
+                continue;
+            }
+            for k in 0..4 {
+                let t = tabs[k];
+                rows.push(report::HeldOutEntry {
+                    corner: target.name.clone(),
+                    cell: cp.kit.name.clone(),
+                    arc: a.label(),
+                    kind: TABLE_KINDS[k].to_string(),
+                    slew_ns: sp.slew_ns,
+                    load_pf: sp.load_pf,
+                    predicted: grid::interpolate(&t.index_1, &t.index_2, &t.values, sp.slew_ns, sp.load_pf),
+                    simulated: table_value(v, k),
+                });
+            }
+        }
+    }
+    for (pin, ai) in &cp.cap_source {
+        let got = samples.get(&(p.process.clone(), ci, *ai, target.name.clone())).context("held-out capacitance")?;
+        let (_, v) = got
+            .iter()
+            .find(|(sp, _)| sp.why == sample::CAPACITANCE)
+            .with_context(|| format!("held-out gate: no capacitance sample of {} {pin} at {}", cp.kit.name, target.name))?;
+        let pm = cm.pins.iter().find(|pm| &pm.name == pin).context("input pin")?;
+        let (c1, c2) = cp.cap_point();
+        for (kind, pred, sim) in [
+            ("rise_capacitance", pm.rise_capacitance.context("rise_capacitance")?, v.rise_capacitance),
+            ("fall_capacitance", pm.fall_capacitance.context("fall_capacitance")?, v.fall_capacitance),
+        ] {
+            rows.push(report::HeldOutEntry {
+                corner: target.name.clone(),
+                cell: cp.kit.name.clone(),
+                arc: pin.clone(),
+                kind: kind.to_string(),
+                slew_ns: cp.index_1[c1],
+                load_pf: cp.index_2[c2],
+                predicted: pred,
+                simulated: sim,
+            });
+        }
+    }
+    Ok(rows)
+}
+
 /// Path helper for the project root.
 pub fn project_root() -> Result<PathBuf> {
     let cwd = std::env::current_dir()?;
@@ -890,7 +1165,7 @@ mod tests {
     fn root_without_grids() -> tempfile::TempDir {
         let d = tempfile::tempdir().unwrap();
         let src = Path::new(env!("CARGO_MANIFEST_DIR"));
-        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/left_out.toml", "decks/arc.sp"] {
+        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/left_out.toml", "spec/heldout.toml", "decks/arc.sp"] {
             std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
             std::fs::copy(src.join(f), d.path().join(f)).unwrap();
         }

@@ -1,8 +1,4 @@
-//! The specification and the method's settings, read from TOML:
-//! - signoff/vicorner.limits.toml: the locked cells and corners (process, supply V,
-//!   temperature degrees Celsius);
-//! - spec/anchors.toml: per process, the anchor corners and the fit forms;
-//! - spec/scope.toml: the cells characterised so far (the others stand in signoff/pending).
+//! Specification and method settings
 
 use crate::fit::{self, Form};
 use anyhow::{Context, Result, bail};
@@ -76,6 +72,29 @@ pub fn section(process: &str) -> String {
 pub struct AnchorPoint {
     pub vdd: f64,
     pub temp: f64,
+    /// The parent anchor whose grid this one's subgrid scales (process: this one's if absent).
+    #[serde(default)]
+    pub from: Option<ParentPoint>,
+    /// Points of the subgrid on index_1 and on index_2.
+    #[serde(default)]
+    pub subgrid: Option<[usize; 2]>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ParentPoint {
+    #[serde(default)]
+    pub process: Option<String>,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// How an anchor is simulated: at every grid point, or on a subgrid scaled from its parent.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Coverage {
+    Grid,
+    /// Parent anchor's corner name, and the subgrid's points on index_1 and index_2.
+    Subgrid { parent: String, points: [usize; 2] },
 }
 
 #[derive(Debug, Deserialize)]
@@ -95,6 +114,8 @@ pub struct ProcessAnchors {
     /// Transitions and pin capacitances, fitted on a log scale (always positive).
     pub transition_form: Form,
     pub anchors: Vec<SpecCorner>,
+    /// Coverage of each anchor, in the order of `anchors`.
+    pub coverage: Vec<Coverage>,
 }
 
 impl ProcessAnchors {
@@ -103,11 +124,17 @@ impl ProcessAnchors {
     }
 }
 
-/// Name of an anchor corner, e.g. anchor_tt_1p20V_m40C.
+/// Name of an anchor corner, e.g. anchor_tt_1p20V_m40C (three decimals where two lose the supply).
 pub fn anchor_name(process: &str, vdd: f64, temp: f64) -> String {
-    let v = format!("{vdd:.2}").replace('.', "p");
+    let two = format!("{vdd:.2}");
+    let v = if (two.parse::<f64>().unwrap_or(f64::NAN) - vdd).abs() < 1e-9 { two } else { format!("{vdd:.3}") }.replace('.', "p");
     let t = if temp < 0.0 { format!("m{}", -temp) } else { format!("{temp}") };
     format!("anchor_{process}_{v}V_{t}C")
+}
+
+/// Process of an anchor's name (anchor_tt_1p20V_m40C is of tt).
+pub fn anchor_process(name: &str) -> Option<&str> {
+    name.strip_prefix("anchor_")?.split('_').next().filter(|p| ["tt", "ss", "ff"].contains(p))
 }
 
 /// Reads spec/anchors.toml and refuses a held-out corner among the anchors.
@@ -138,6 +165,22 @@ pub fn read_anchors(path: &Path, limits: &Limits) -> Result<Vec<ProcessAnchors>>
             .map(|c| fit::Corner { name: c.name.clone(), process: c.process.clone(), vdd: c.vdd, temp_c: c.temp })
             .collect();
         fit::check_anchors(&anc, &held).with_context(|| format!("{}: [{process}]", path.display()))?;
+        let mut coverage = Vec::new();
+        for a in &pf.anchors {
+            coverage.push(match (&a.from, a.subgrid) {
+                (None, None) => Coverage::Grid,
+                (Some(f), Some(points)) => Coverage::Subgrid {
+                    parent: anchor_name(f.process.as_deref().unwrap_or(&process), f.vdd, f.temp),
+                    points,
+                },
+                _ => bail!(
+                    "{}: [{process}] anchor {} V {} C needs both `from` and `subgrid`, or neither",
+                    path.display(),
+                    a.vdd,
+                    a.temp
+                ),
+            });
+        }
         for form in [delay_form, transition_form] {
             if anchors.len() < form.n_params() {
                 bail!(
@@ -149,9 +192,60 @@ pub fn read_anchors(path: &Path, limits: &Limits) -> Result<Vec<ProcessAnchors>>
                 );
             }
         }
-        out.push(ProcessAnchors { process, delay_form, transition_form, anchors });
+        out.push(ProcessAnchors { process, delay_form, transition_form, anchors, coverage });
     }
+    check_parents(&out).with_context(|| format!("{}", path.display()))?;
     Ok(out)
+}
+
+/// Every parent is an anchor of some process, and every chain of parents ends in an anchor
+/// simulated at every grid point.
+pub fn check_parents(processes: &[ProcessAnchors]) -> Result<()> {
+    let parent_of = |name: &str| -> Option<Option<String>> {
+        processes.iter().find_map(|p| {
+            p.anchors.iter().position(|a| a.name == name).map(|k| match &p.coverage[k] {
+                Coverage::Grid => None,
+                Coverage::Subgrid { parent, .. } => Some(parent.clone()),
+            })
+        })
+    };
+    let total: usize = processes.iter().map(|p| p.anchors.len()).sum();
+    for p in processes {
+        for a in &p.anchors {
+            let mut name = a.name.clone();
+            let mut steps = 0;
+            loop {
+                match parent_of(&name) {
+                    None => bail!("{}: parent {name} is not an anchor", a.name),
+                    Some(None) => break,
+                    Some(Some(up)) => name = up,
+                }
+                steps += 1;
+                if steps > total {
+                    bail!("{}: its parents form a loop", a.name);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Held-out corners simulated at every grid point (spec/heldout.toml); every other held-out
+/// corner is sampled.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct HeldOutFile {
+    full: Vec<String>,
+}
+
+pub fn read_heldout(path: &Path, limits: &Limits) -> Result<Vec<String>> {
+    let f: HeldOutFile = toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    for n in &f.full {
+        if !limits.corners.iter().any(|c| &c.name == n && c.is_held_out()) {
+            bail!("{}: {n} is not a held-out corner of the specification", path.display());
+        }
+    }
+    Ok(f.full)
 }
 
 /// A cell left out of the library of one corner because its model missed a check: the
@@ -240,6 +334,10 @@ mod tests {
     fn anchor_names() {
         assert_eq!(anchor_name("tt", 1.2, -40.0), "anchor_tt_1p20V_m40C");
         assert_eq!(anchor_name("ss", 1.35, 150.0), "anchor_ss_1p35V_150C");
+        assert_eq!(anchor_name("ss", 1.215, 55.0), "anchor_ss_1p215V_55C");
+        assert_eq!(anchor_process("anchor_ss_1p215V_55C"), Some("ss"));
+        assert_eq!(anchor_process("anchor_nokit_1p2V_55C"), None);
+        assert_eq!(anchor_process("study_tt_1p2V_55C"), None);
     }
 
     fn write(dir: &Path, text: &str) -> std::path::PathBuf {
@@ -262,5 +360,43 @@ mod tests {
         assert!(read_anchors(&d.path().join("none.toml"), &limits()).is_err());
         let nokit = ok.replace("[tt]", "[nokit]");
         assert!(read_anchors(&write(d.path(), &nokit), &limits()).is_err());
+    }
+
+    #[test]
+    fn subgrid_anchors_need_a_parent_that_ends_in_a_full_grid() {
+        eprintln!("anchors: parents across processes, a missing parent, a loop, half a subgrid entry");
+        let d = tempfile::tempdir().unwrap();
+        let base = "[tt]\ndelay_form = \"bilinear_logv\"\ntransition_form = \"bilinear_logv\"\nanchors = [{vdd = 1.2, temp = -40}, {vdd = 1.2, temp = 150, from = {vdd = 1.2, temp = -40}, subgrid = [4, 4]}, {vdd = 1.5, temp = -40, from = {vdd = 1.2, temp = 150}, subgrid = [5, 4]}, {vdd = 1.5, temp = 150}]\n";
+        let ss = "[ss]\ndelay_form = \"bilinear_logv\"\ntransition_form = \"bilinear_logv\"\nanchors = [{vdd = 1.08, temp = -40, from = {process = \"tt\", vdd = 1.2, temp = -40}, subgrid = [4, 4]}, {vdd = 1.08, temp = 150, from = {vdd = 1.08, temp = -40}, subgrid = [4, 4]}, {vdd = 1.35, temp = -40, from = {process = \"tt\", vdd = 1.5, temp = 150}, subgrid = [4, 4]}, {vdd = 1.35, temp = 150, from = {process = \"tt\", vdd = 1.5, temp = 150}, subgrid = [4, 4]}]\n";
+        let ps = read_anchors(&write(d.path(), &format!("{base}{ss}")), &limits()).unwrap();
+        let tt = ps.iter().find(|p| p.process == "tt").unwrap();
+        assert_eq!(tt.coverage[0], Coverage::Grid);
+        assert_eq!(tt.coverage[2], Coverage::Subgrid { parent: "anchor_tt_1p20V_150C".into(), points: [5, 4] });
+        let ssp = ps.iter().find(|p| p.process == "ss").unwrap();
+        assert_eq!(ssp.coverage[0], Coverage::Subgrid { parent: "anchor_tt_1p20V_m40C".into(), points: [4, 4] });
+
+        let missing = base.replace("from = {vdd = 1.2, temp = -40}", "from = {vdd = 1.3, temp = -40}");
+        let e = read_anchors(&write(d.path(), &missing), &limits()).unwrap_err();
+        assert!(format!("{e:#}").contains("anchor_tt_1p30V_m40C is not an anchor"), "{e:#}");
+        let looped = base.replace("{vdd = 1.2, temp = -40}, {vdd = 1.2, temp = 150,", "{vdd = 1.2, temp = -40, from = {vdd = 1.5, temp = -40}, subgrid = [4, 4]}, {vdd = 1.2, temp = 150,");
+        let e = read_anchors(&write(d.path(), &looped), &limits()).unwrap_err();
+        assert!(format!("{e:#}").contains("loop"), "{e:#}");
+        let half = base.replace(", subgrid = [5, 4]", "");
+        let e = read_anchors(&write(d.path(), &half), &limits()).unwrap_err();
+        assert!(format!("{e:#}").contains("both `from` and `subgrid`"), "{e:#}");
+    }
+
+    #[test]
+    fn heldout_full_names_held_out_corners() {
+        eprintln!("held-out file: a held-out corner, a written corner, a garbled file");
+        let d = tempfile::tempdir().unwrap();
+        let p = d.path().join("heldout.toml");
+        std::fs::write(&p, "full = [\"heldout_ss_1p20V_150C\"]\n").unwrap();
+        assert_eq!(read_heldout(&p, &limits()).unwrap(), vec!["heldout_ss_1p20V_150C".to_string()]);
+        std::fs::write(&p, "full = [\"typ_1p20V_25C\"]\n").unwrap();
+        assert!(read_heldout(&p, &limits()).is_err());
+        std::fs::write(&p, "full = \n").unwrap();
+        assert!(read_heldout(&p, &limits()).is_err());
+        assert!(read_heldout(&d.path().join("none.toml"), &limits()).is_err());
     }
 }
