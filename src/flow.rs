@@ -517,43 +517,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             if fl.extrapolated {
                 eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", target.name, target.temp);
             }
-            let mut cms = Vec::new();
-            for (ci, cp) in cells.iter().enumerate() {
-                let Some(fc) = &fitted_cells[ci] else { continue };
-                if let Some(l) = s.left_out.iter().find(|l| l.cell == cp.kit.name && l.corner == target.name) {
-                    eprintln!("left out: {} at {}: {}", l.cell, l.corner, l.error);
-                    if target.is_held_out() {
-                        bail!("{} is left out at held-out corner {}: the held-out gate cannot leave a cell out", l.cell, l.corner);
-                    }
-                    continue;
-                }
-                match predict_cell(cp, fc, target.point()) {
-                    Ok(cm) => cms.push(cm),
-                    Err(e) => excluded.push((cp.kit.name.clone(), format!("{}: {e:#}", target.name))),
-                }
-            }
-            let anchors_text =
-                p.anchors.iter().map(|a| format!("{} V {} C", a.vdd, a.temp)).collect::<Vec<_>>().join(", ");
-            let comment = format!(
-                "vicorner {}: predicted for {} ({}, {} V, {} C) from ngspice runs at the {} anchors {}; forms: delays {} (linear), transitions and capacitances {} (log); flags: {}",
-                env!("CARGO_PKG_VERSION"),
-                target.name,
-                p.process,
-                target.vdd,
-                target.temp,
-                p.process,
-                anchors_text,
-                p.delay_form.name(),
-                p.transition_form.name(),
-                if fl.extrapolated { "extrapolated" } else { "none" }
-            );
-            let lib = LibraryModel {
-                name: format!("vicorner_sg13g2_{}", target.name),
-                comment,
-                header: s.header.clone(),
-                corner: CornerInfo { name: target.name.clone(), nom_process: 1.0, voltage: target.vdd, temperature: target.temp },
-                cells: cms,
-            };
+            let (lib, dropped) = corner_library(&s, p, &fitted_cells, target, &fl)?;
+            excluded.extend(dropped);
             let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
             liberty::write::write_library_file(&lib, &path)?;
             written.push(target.name.clone());
@@ -607,6 +572,70 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         bail!("held-out gate: no held-out entry was compared");
     }
     Ok(())
+}
+
+/// The library of one corner: each fitted cell predicted at `target`, except the cells that
+/// spec/left_out.toml leaves out there, under a comment naming the anchors, forms and flags.
+/// The cells whose prediction fails are returned with the reason.
+pub fn corner_library(
+    s: &Setup,
+    p: &ProcessAnchors,
+    fitted_cells: &[Option<FittedCell>],
+    target: &SpecCorner,
+    fl: &fit::Flags,
+) -> Result<(LibraryModel, Vec<(String, String)>)> {
+    let mut cms = Vec::new();
+    let mut excluded = Vec::new();
+    for (ci, cp) in s.cells.iter().enumerate() {
+        let Some(fc) = &fitted_cells[ci] else { continue };
+        if let Some(l) = s.left_out.iter().find(|l| l.cell == cp.kit.name && l.corner == target.name) {
+            eprintln!("left out: {} at {}: {}", l.cell, l.corner, l.error);
+            if target.is_held_out() {
+                bail!("{} is left out at held-out corner {}: the held-out gate cannot leave a cell out", l.cell, l.corner);
+            }
+            continue;
+        }
+        match predict_cell(cp, fc, target.point()) {
+            Ok(cm) => cms.push(cm),
+            Err(e) => excluded.push((cp.kit.name.clone(), format!("{}: {e:#}", target.name))),
+        }
+    }
+
+    let anchors_text = p.anchors.iter().map(|a| format!("{} V {} C", a.vdd, a.temp)).collect::<Vec<_>>().join(", ");
+    let comment = format!(
+        "vicorner {}: predicted for {} ({}, {} V, {} C) from ngspice runs at the {} anchors {}; forms: delays {} (linear), transitions and capacitances {} (log); flags: {}",
+        env!("CARGO_PKG_VERSION"),
+        target.name,
+        p.process,
+        target.vdd,
+        target.temp,
+        p.process,
+        anchors_text,
+        p.delay_form.name(),
+        p.transition_form.name(),
+        flags_text(fl)
+    );
+    let lib = LibraryModel {
+        name: format!("vicorner_sg13g2_{}", target.name),
+        comment,
+        header: s.header.clone(),
+        corner: CornerInfo { name: target.name.clone(), nom_process: 1.0, voltage: target.vdd, temperature: target.temp },
+        cells: cms,
+    };
+    Ok((lib, excluded))
+}
+
+/// The flags of a corner as its library's comment gives them: `none`, or `extrapolated` and
+/// `outside_anchors` with the axes outside.
+pub fn flags_text(fl: &fit::Flags) -> String {
+    let mut names = Vec::new();
+    if fl.extrapolated {
+        names.push("extrapolated".to_string());
+    }
+    if !fl.outside_anchors.is_empty() {
+        names.push(format!("outside_anchors ({})", fl.outside_anchors.join("; ")));
+    }
+    if names.is_empty() { "none".to_string() } else { names.join(", ") }
 }
 
 /// The four tables and the pin capacitances of one cell, fitted per entry.
