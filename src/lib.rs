@@ -20,3 +20,4 @@ pub mod shard;
 pub mod spec;
 pub mod study;
 pub mod worker;
+pub mod write_corner;

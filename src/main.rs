@@ -24,6 +24,29 @@ enum Cmd {
         #[arg(long, value_delimiter = ',')]
         cells: Option<Vec<String>>,
     },
+    /// The Liberty of one target corner from the anchors in build/cache, with no simulation: a
+    /// corner of the specification by name, or any point of a process that has anchors.
+    Write {
+        /// A corner of signoff/vicorner.limits.toml, by name.
+        #[arg(long)]
+        corner: Option<String>,
+        /// Process of the point: tt, ss or ff.
+        #[arg(long)]
+        process: Option<String>,
+        /// Supply of the point, V.
+        #[arg(long, value_name = "V", allow_negative_numbers = true)]
+        vdd: Option<f64>,
+        /// Temperature of the point, degrees Celsius.
+        #[arg(long, value_name = "T", allow_negative_numbers = true)]
+        temp: Option<f64>,
+        /// Name of the point's corner (default <process>_<v>V_<t>C, e.g. tt_1p27V_m10C).
+        #[arg(long)]
+        name: Option<String>,
+        /// Writes a point outside the anchors' span of temperature or supply, flagged
+        /// outside_anchors.
+        #[arg(long)]
+        extrapolate: bool,
+    },
     /// Checks the state conditions of written libraries: `when` and `sdf_cond` of every arc
     /// agree over the whole truth table and name one state where the related pin controls the
     /// output, and each pin has its plain arc, or a default arc and an arc for every state.
@@ -128,6 +151,12 @@ fn main() {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
         Cmd::CheckConditions { libs } => check_conditions(&libs),
+        Cmd::Write { corner, process, vdd, temp, name, extrapolate } => {
+            vicorner::write_corner::Target::from_args(corner, process, vdd, temp, name).and_then(|target| {
+                let root = vicorner::flow::project_root()?;
+                vicorner::write_corner::write(&root, &target, extrapolate)
+            })
+        }
     };
     if let Err(e) = r {
         eprintln!("vicorner: {e:#}");

@@ -1,0 +1,326 @@
+//! Liberty of any target corner
+
+use crate::cache::{Cache, Lookup};
+use crate::fit::{self, Scale};
+use crate::flow::{self, FittedCell, Setup, Values};
+use crate::liberty::{self, LibraryModel};
+use crate::pool::Pool;
+use crate::spec::{ProcessAnchors, SpecCorner};
+use crate::worker::ArcValues;
+use anyhow::{Context, Result, bail};
+use std::path::{Path, PathBuf};
+
+/// The corner to write: a corner of the specification by name, or any point of a process.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Target {
+    Named(String),
+    Point { process: String, vdd: f64, temp: f64, name: Option<String> },
+}
+
+impl Target {
+    /// The target from the options of `vicorner write`: `--corner`, or `--process`, `--vdd`
+    /// and `--temp` with an optional `--name`.
+    pub fn from_args(
+        corner: Option<String>,
+        process: Option<String>,
+        vdd: Option<f64>,
+        temp: Option<f64>,
+        name: Option<String>,
+    ) -> Result<Target> {
+        let point_given = process.is_some() || vdd.is_some() || temp.is_some();
+        if let Some(corner) = corner {
+            if point_given {
+                bail!("--corner and --process/--vdd/--temp are exclusive: give one of the two");
+            }
+            if name.is_some() {
+                bail!("--name goes with --process/--vdd/--temp; --corner writes the corner under its own name");
+            }
+            if corner.trim().is_empty() {
+                bail!("--corner needs the name of a corner of the specification");
+            }
+            return Ok(Target::Named(corner));
+        }
+        if !point_given {
+            bail!("give --corner NAME, or --process P --vdd V --temp T");
+        }
+
+        // every part of the point
+        let missing: Vec<&str> = [("--process", process.is_none()), ("--vdd", vdd.is_none()), ("--temp", temp.is_none())]
+            .iter()
+            .filter(|m| m.1)
+            .map(|m| m.0)
+            .collect();
+        if !missing.is_empty() {
+            bail!("{} missing: a point needs --process, --vdd and --temp", missing.join(" and "));
+        }
+        let (process, vdd, temp) = (process.unwrap_or_default(), vdd.unwrap_or_default(), temp.unwrap_or_default());
+        if !["tt", "ss", "ff"].contains(&process.as_str()) {
+            bail!("--process {process} is not a process (tt, ss or ff)");
+        }
+        if !(vdd.is_finite() && vdd > 0.0) {
+            bail!("--vdd {vdd} is not a supply (a positive number of volts)");
+        }
+        if !(temp.is_finite() && temp >= -273.15) {
+            bail!("--temp {temp} is not a temperature (degrees Celsius, -273.15 or above)");
+        }
+        if let Some(n) = &name {
+            if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
+                bail!("--name '{n}' is not a corner name (letters, digits, _ and - only)");
+            }
+        }
+        Ok(Target::Point { process, vdd, temp, name })
+    }
+}
+
+/// A number as a corner name writes it: `p` for the point, `m` for the minus sign, at least
+/// `decimals` digits after the point.
+fn name_number(x: f64, decimals: usize) -> String {
+    let text = format!("{}", x.abs());
+    let (whole, fraction) = text.split_once('.').unwrap_or((&text, ""));
+    let mut fraction = fraction.to_string();
+    while fraction.len() < decimals {
+        fraction.push('0');
+    }
+    let sign = if x < 0.0 { "m" } else { "" };
+    if fraction.is_empty() { format!("{sign}{whole}") } else { format!("{sign}{whole}p{fraction}") }
+}
+
+/// Name of a point's corner, as `spec::anchor_name` without its prefix (tt_1p27V_m10C); a
+/// supply or temperature with more digits keeps them all (tt_1p199V_125p1C).
+pub fn corner_name(process: &str, vdd: f64, temp: f64) -> String {
+    format!("{process}_{}V_{}C", name_number(vdd, 2), name_number(temp, 0))
+}
+
+/// A target found in the specification and the anchors.
+#[derive(Debug, Clone)]
+pub struct Resolved {
+    pub process: ProcessAnchors,
+    pub corner: SpecCorner,
+    pub flags: fit::Flags,
+}
+
+/// Finds the target's corner and its process's anchors, and its flags. A point outside the
+/// anchors' span of temperature or supply is refused unless `extrapolate` is set.
+pub fn resolve(s: &Setup, target: &Target, extrapolate: bool) -> Result<Resolved> {
+    let corner = match target {
+        Target::Named(n) => match s.limits.corners.iter().find(|c| &c.name == n) {
+            Some(c) => c.clone(),
+            None => {
+                let names: Vec<&str> = s.limits.corners.iter().map(|c| c.name.as_str()).collect();
+                bail!("corner {n} is not in the specification; its corners are {}", names.join(", "));
+            }
+        },
+        Target::Point { process, vdd, temp, name } => {
+            if let Some(n) = name.as_ref().filter(|n| s.limits.corners.iter().any(|c| &c.name == *n)) {
+                bail!("--name {n} is a corner of the specification: write that corner with --corner {n}");
+            }
+            let name = name.clone().unwrap_or_else(|| corner_name(process, *vdd, *temp));
+            SpecCorner { name, process: process.clone(), vdd: *vdd, temp: *temp }
+        }
+    };
+    let Some(process) = s.processes.iter().find(|p| p.process == corner.process) else {
+        bail!("process {} has no anchors in spec/anchors.toml, so corner {} cannot be written", corner.process, corner.name);
+    };
+    let flags = fit::flags(&process.points(), corner.point());
+    if !flags.outside_anchors.is_empty() && !extrapolate {
+        bail!(
+            "corner {} lies outside the anchors of {}: {}; --extrapolate writes it flagged outside_anchors",
+            corner.name,
+            process.process,
+            flags.outside_anchors.join("; ")
+        );
+    }
+    Ok(Resolved { process: process.clone(), corner, flags })
+}
+
+/// The ngspice version of the cache keys, from the hello of one worker of `exe` started in
+/// `runs`/w0 and ended at once.
+pub fn ngspice_version(exe: &Path, runs: &Path) -> Result<String> {
+    let pool = Pool::start_with(exe, 1, runs)?;
+    Ok(pool.ngspice_version.clone())
+}
+
+/// Every anchor point of `p` from the cache, planned as `vicorner run` plans them. Fails
+/// naming how many points the cache lacks; a garbled entry counts as missing.
+pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &ProcessAnchors) -> Result<Values> {
+    let planned = flow::plan_jobs(s, ngspice_version, &p.process, &p.anchors)?;
+    let nan = ArcValues {
+        cell_rise: f64::NAN,
+        rise_transition: f64::NAN,
+        cell_fall: f64::NAN,
+        fall_transition: f64::NAN,
+        rise_capacitance: f64::NAN,
+        fall_capacitance: f64::NAN,
+    };
+    let mut values = Values::new();
+    let (mut missing, mut garbled) = (0usize, 0usize);
+    for (job, (ci, ai, corner, i, j)) in planned.jobs.iter().zip(&planned.place) {
+        let v = match cache.get(&job.key) {
+            Lookup::Hit(v) => v,
+            Lookup::Miss => {
+                missing += 1;
+                continue;
+            }
+            Lookup::Garbled(why) => {
+                eprintln!("cache: garbled entry, counted as missing: {why}");
+                missing += 1;
+                garbled += 1;
+                continue;
+            }
+        };
+        let cp = &s.cells[*ci];
+        let grid = values
+            .entry((p.process.clone(), *ci, *ai, corner.clone()))
+            .or_insert_with(|| vec![vec![nan; cp.index_2.len()]; cp.index_1.len()]);
+        grid[*i][*j] = v;
+    }
+    if missing > 0 {
+        let of_them = if garbled > 0 { format!(" ({garbled} of them garbled)") } else { String::new() };
+        bail!(
+            "{missing} of {} anchor points of {} are missing from build/cache{of_them}; vicorner run makes them",
+            planned.jobs.len(),
+            p.process
+        );
+    }
+    eprintln!("cache: {} anchor points of {} at {} anchors", planned.jobs.len(), p.process, p.anchors.len());
+    Ok(values)
+}
+
+/// Fits every cell from the anchor values as `vicorner run` does, and predicts the corner's
+/// library. Returns the cells left out by the fit or the prediction, with the reason.
+pub fn corner_model(s: &Setup, r: &Resolved, values: &Values) -> Result<(LibraryModel, Vec<(String, String)>)> {
+    let mut fitted: Vec<Option<FittedCell>> = Vec::new();
+    let mut excluded = Vec::new();
+    for (ci, cp) in s.cells.iter().enumerate() {
+        match flow::fit_cell(&r.process, Scale::Linear, ci, cp, values) {
+            Ok(f) => fitted.push(Some(f)),
+            Err(e) => {
+                excluded.push((cp.kit.name.clone(), format!("{e:#}")));
+                fitted.push(None);
+            }
+        }
+    }
+    let (lib, dropped) = flow::corner_library(s, &r.process, &fitted, &r.corner, &r.flags)?;
+    excluded.extend(dropped);
+    Ok((lib, excluded))
+}
+
+/// Path of a corner's library under `root`.
+pub fn library_path(root: &Path, corner: &str) -> PathBuf {
+    root.join("build/lib").join(format!("vicorner_sg13g2_{corner}.lib"))
+}
+
+/// `vicorner write`: the library of `target` from the anchors in build/cache, with no
+/// simulation.
+pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
+    let s = flow::setup(root)?;
+    let r = resolve(&s, target, extrapolate)?;
+    let c = &r.corner;
+    if r.flags.extrapolated {
+        eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", c.name, c.temp);
+    }
+    if !r.flags.outside_anchors.is_empty() {
+        eprintln!(
+            "flag: {} lies outside the anchors of {}: {} (written flagged outside_anchors, as --extrapolate asks)",
+            c.name,
+            r.process.process,
+            r.flags.outside_anchors.join("; ")
+        );
+    }
+
+    // anchors from the cache
+    let exe = std::env::current_exe().context("cannot find vicorner's own executable")?;
+    let version = ngspice_version(&exe, &root.join("build/runs/write"))?;
+    let cache = Cache::open(&root.join("build/cache"))?;
+    let values = anchor_values(&s, &cache, &version, &r.process)?;
+
+    // fit, predict and write
+    let (lib, excluded) = corner_model(&s, &r, &values)?;
+    let path = library_path(root, &c.name);
+    std::fs::create_dir_all(path.parent().context("library folder")?)?;
+    liberty::write::write_library_file(&lib, &path)?;
+    for (cell, why) in &excluded {
+        eprintln!("left out: {cell}: {why}");
+    }
+    eprintln!(
+        "write: {} ({}, {} V, {} C): {} cells, flags: {} -> {}",
+        c.name,
+        c.process,
+        c.vdd,
+        c.temp,
+        lib.cells.len(),
+        flow::flags_text(&r.flags),
+        path.display()
+    );
+    if !excluded.is_empty() {
+        bail!("{} cells left out of {}", excluded.len(), path.display());
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spec::anchor_name;
+
+    fn point(process: &str, vdd: f64, temp: f64) -> Result<Target> {
+        Target::from_args(None, Some(process.into()), Some(vdd), Some(temp), None)
+    }
+
+    fn error(r: Result<Target>) -> String {
+        format!("{:#}", r.expect_err("accepted"))
+    }
+
+    #[test]
+    fn corner_names_follow_the_anchor_names() {
+        eprintln!("corner names: as anchor_name without its prefix, more digits kept");
+        for (v, t) in [(1.2, -40.0), (1.35, 55.0), (1.5, 150.0), (1.08, 0.0)] {
+            assert_eq!(format!("anchor_{}", corner_name("tt", v, t)), anchor_name("tt", v, t));
+        }
+        assert_eq!(corner_name("tt", 1.27, -10.0), "tt_1p27V_m10C");
+        assert_eq!(corner_name("tt", 1.199, 125.1), "tt_1p199V_125p1C");
+        assert_eq!(corner_name("ss", 1.0, -40.1), "ss_1p00V_m40p1C");
+        assert_eq!(corner_name("ff", 1.65, -0.0), "ff_1p65V_0C");
+    }
+
+    #[test]
+    fn a_point_needs_every_part() {
+        eprintln!("targets: a corner, a point, and each missing or garbled value");
+        assert_eq!(Target::from_args(Some("typ_1p20V_25C".into()), None, None, None, None).unwrap(), Target::Named("typ_1p20V_25C".into()));
+        assert_eq!(
+            point("tt", 1.27, -10.0).unwrap(),
+            Target::Point { process: "tt".into(), vdd: 1.27, temp: -10.0, name: None }
+        );
+        let named = Target::from_args(None, Some("tt".into()), Some(1.27), Some(-10.0), Some("cold-1".into())).unwrap();
+        assert_eq!(named, Target::Point { process: "tt".into(), vdd: 1.27, temp: -10.0, name: Some("cold-1".into()) });
+
+        let both = error(Target::from_args(Some("typ_1p20V_25C".into()), Some("tt".into()), None, None, None));
+        assert!(both.contains("exclusive"), "{both}");
+        let both = error(Target::from_args(Some("typ_1p20V_25C".into()), None, None, Some(25.0), None));
+        assert!(both.contains("exclusive"), "{both}");
+        let renamed = error(Target::from_args(Some("typ_1p20V_25C".into()), None, None, None, Some("x".into())));
+        assert!(renamed.contains("--name"), "{renamed}");
+        assert!(error(Target::from_args(Some(" ".into()), None, None, None, None)).contains("--corner"));
+        assert!(error(Target::from_args(None, None, None, None, None)).contains("--corner NAME"));
+        assert!(error(Target::from_args(None, None, None, None, Some("x".into()))).contains("--corner NAME"));
+
+        let e = error(Target::from_args(None, Some("tt".into()), Some(1.2), None, None));
+        assert_eq!(e, "--temp missing: a point needs --process, --vdd and --temp");
+        let e = error(Target::from_args(None, None, Some(1.2), None, None));
+        assert!(e.starts_with("--process and --temp missing"), "{e}");
+
+        assert!(error(point("nokit", 1.2, 25.0)).contains("--process nokit is not a process"));
+        assert!(error(point("TT", 1.2, 25.0)).contains("--process TT"));
+        for v in [f64::NAN, f64::INFINITY, 0.0, -1.2] {
+            assert!(error(point("tt", v, 25.0)).contains("is not a supply"), "{v}");
+        }
+        for t in [f64::NAN, f64::NEG_INFINITY, -273.2] {
+            assert!(error(point("tt", 1.2, t)).contains("is not a temperature"), "{t}");
+        }
+        assert!(point("tt", 1.2, -273.15).is_ok());
+        for n in ["", "a/b", "a b", "../x", "t.lib"] {
+            let e = error(Target::from_args(None, Some("tt".into()), Some(1.2), Some(25.0), Some(n.into())));
+            assert!(e.contains("is not a corner name"), "{n}: {e}");
+        }
+    }
+}
