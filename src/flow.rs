@@ -725,10 +725,32 @@ pub fn slowest_state(states: &[(&Table, &Table)]) -> Result<(Table, Table)> {
 }
 
 pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellModel> {
-    let mut pins = Vec::new();
+    let mut caps = Vec::new();
     for pin in cp.kit.pins.iter().filter(|p| p.direction == Direction::Input) {
         let (_, fr, ff) = fc.caps.iter().find(|c| c.0 == pin.name).with_context(|| format!("no capacitance for {}", pin.name))?;
-        let (r, f) = (fr.try_predict(at)?, ff.try_predict(at)?);
+        caps.push((pin.name.clone(), fr.try_predict(at)?, ff.try_predict(at)?));
+    }
+    let mut tables = Vec::new();
+    for (k, a) in cp.arcs.iter().enumerate() {
+        let t: Vec<Table> = (0..4).map(|n| predict_table(cp, &fc.arcs[k][n], at)).collect::<Result<_>>()?;
+        for (n, tab) in t.iter().enumerate() {
+            check_monotonic_in_load(&format!("{} {} {}", cp.kit.name, a.label(), TABLE_KINDS[n]), tab)?;
+        }
+        tables.push(t.try_into().map_err(|_| anyhow::anyhow!("four tables"))?);
+    }
+    cell_model(cp, &tables, &caps)
+}
+
+/// A cell's model from its tables and pin capacitances: `tables[k]` holds cell_rise,
+/// rise_transition, cell_fall and fall_transition of arc k of the plan, `caps` each input's
+/// rise and fall capacitance (pF). Pins with several states also get their default arc.
+pub fn cell_model(cp: &CellPlan, tables: &[[Table; 4]], caps: &[(String, f64, f64)]) -> Result<CellModel> {
+    if tables.len() != cp.arcs.len() {
+        bail!("{}: {} arcs planned but {} given tables", cp.kit.name, cp.arcs.len(), tables.len());
+    }
+    let mut pins = Vec::new();
+    for pin in cp.kit.pins.iter().filter(|p| p.direction == Direction::Input) {
+        let &(_, r, f) = caps.iter().find(|c| c.0 == pin.name).with_context(|| format!("no capacitance for {}", pin.name))?;
         pins.push(PinModel {
             name: pin.name.clone(),
             direction: Direction::Input,
@@ -754,11 +776,7 @@ pub fn predict_cell(cp: &CellPlan, fc: &FittedCell, at: Point) -> Result<CellMod
             let mut models = Vec::new();
             for &k in &idx {
                 let a = &cp.arcs[k];
-                let t: Vec<Table> = (0..4).map(|n| predict_table(cp, &fc.arcs[k][n], at)).collect::<Result<_>>()?;
-                for (n, tab) in t.iter().enumerate() {
-                    check_monotonic_in_load(&format!("{} {} {}", cp.kit.name, a.label(), TABLE_KINDS[n]), tab)?;
-                }
-                let [cr, rt, cf, ft]: [Table; 4] = t.try_into().map_err(|_| anyhow::anyhow!("four tables"))?;
+                let [cr, rt, cf, ft] = tables[k].clone();
                 models.push(ArcModel {
                     related_pin: rp.to_string(),
                     timing_type: "combinational".into(),

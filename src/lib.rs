@@ -5,6 +5,7 @@ pub mod bench;
 pub mod cache;
 pub mod conditions;
 pub mod deck;
+pub mod direct;
 pub mod flow;
 pub mod fit;
 pub mod grid;

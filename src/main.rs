@@ -23,6 +23,10 @@ enum Cmd {
         /// them alone and the reports are not written.
         #[arg(long, value_delimiter = ',')]
         cells: Option<Vec<String>>,
+        /// Simulate the cells of --cells at this corner of the specification at every grid
+        /// point, with no anchor and no fit, and write its library alone.
+        #[arg(long, value_name = "CORNER")]
+        direct: Option<String>,
     },
     /// Checks the state conditions of written libraries: `when` and `sdf_cond` of every arc
     /// agree over the whole truth table and name one state where the related pin controls the
@@ -124,7 +128,10 @@ fn main() {
         Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
-        Cmd::Run { jobs, cells } => vicorner::flow::project_root().and_then(|root| {
+        Cmd::Run { jobs, cells, direct: Some(corner) } => vicorner::flow::project_root().and_then(|root| {
+            vicorner::direct::run(&vicorner::direct::DirectOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, corner })
+        }),
+        Cmd::Run { jobs, cells, direct: None } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
         Cmd::CheckConditions { libs } => check_conditions(&libs),
