@@ -6,6 +6,7 @@ pub mod cache;
 pub mod conditions;
 pub mod count;
 pub mod deck;
+pub mod direct;
 pub mod flow;
 pub mod fit;
 pub mod grid;
