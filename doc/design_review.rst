@@ -43,7 +43,10 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
      - Faults re-run everything on a cold key, and a 1000 times larger load crashes.
      - In part. The two faults of step 3 (``sdf_cond`` negated on a mux2_1 arc, o21ai_1 sense
        made positive) are ``[[fault]]`` entries whose build is ``vicorner run --cells`` of one
-       cell at process tt on the copied cache. The kelvin and load faults come with step 5.
+       cell at process tt on the copied cache. The temperature in kelvin and the load read as
+       fF (``temperature_kelvin``, ``load_milli``) are built by ``vicorner run --cells
+       sg13g2_buf_8 --direct typ_1p20V_25C``, which simulates 130 points of one cell at one
+       corner with no fit (``tests/direct.rs``). The doubled channel length is step 5.
    * - DR-B3
      - serious
      - Grid refinement used the whole 5 % or 2 ps, so fit and measurement error come on top.
@@ -66,8 +69,14 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
    * - DR-B5
      - serious
      - "Few simulations" loses by the plan's own count.
-     - Counted by ``vicorner run`` in the report "Simulations used". The fit with fewer anchors is
-       step 4.
+     - In part, and missed as counted. Anchors on subgrids scaled from a parent grid
+       (``reconstruct`` tests; the report "Fit study") take one grid and 8 subgrids a process,
+       12,504 simulations or 2.29 corner-grids, where per-entry forms took 9 grids. The report
+       "Simulations used" counts a full grid at every written corner beside them. The whole
+       specification still plans 44,526 simulations against the plan's 26,400
+       (``tests/simulation_count.rs``, a listed miss, and ``plan:budget:anchors``). The shared
+       shape of three functions and the alpha-power law were measured and missed the gate at
+       the study corners. The automotive corner matrix is step 5.
    * - DR-L1
      - serious
      - The o21ai_1 A2 to Y delay is negative (-86 ps), and a log fit dropped it.
@@ -80,7 +89,11 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
      - serious
      - A library below every anchor was written without a flag, and no held-out corner lay above
        125 C.
-     - ``fit::tests::flags_limits_and_anchor_ranges``. ``write`` with the flags is step 4.
+     - ``fit::tests::flags_limits_and_anchor_ranges``; ``vicorner write`` refuses a point
+       outside the anchors without ``--extrapolate`` and names the axis, and flags a
+       temperature past 125 C (``tests/write_corner.rs``,
+       ``flags_at_the_temperature_limits_and_outside_the_anchors``). heldout_ss_1p20V_150C is
+       simulated at every grid point in ``vicorner run`` and gated (report "Held-out error").
    * - DR-L5
      - serious
      - The cache key missed model files, included files, and the ngspice and measurement
@@ -99,11 +112,11 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
    * - DR-B6
      - not ranked
      - The plan bounded CI at 100 minutes where the specification allows 60.
-     - The plan's Budgets now use 60 minutes on 2 cores. With the six cells at tt (9 anchors),
-       ``.ci/run`` on a fresh clone pinned to 2 cores (``taskset -c 0,1``) took 57 min 47 s, so
-       processes ss and ff cannot be added before the anchors are fewer. The projection of the
-       whole run in the report "Simulations used" is step 5a; the count stands in
-       signoff/pending.
+     - The plan's Budgets now use 60 minutes on 2 cores. The report "Simulations used" gives
+       the whole specification's cold run (processes not built projected) and its CPU time at
+       the costs of spec/cost.toml, each with the run that measured it: 57.7 minutes of
+       simulation on 2 cores for all three processes, so ff will not fit with the other steps
+       unless its point costs less than ss's. The count stands in signoff/pending.
    * - DR-O7
      - not ranked
      - The full-swing charge overstates a real input's load on its driver (buf_8 A, 22.1 %).
@@ -112,7 +125,12 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
    * - DR-B7
      - not ranked
      - The first rewrite of the budget still did not fit, and nothing failed when it was missed.
-     - Not built yet (steps 4 and 5a: the count gate on the planned job list).
+     - In part. ``count::cold_run`` counts the planned job list (``tests/simulation_count.rs``
+       checks it against ``plan_jobs`` and ``plan_samples``), and one grid at
+       heldout_ss_1p20V_150C with ten points an arc elsewhere is the held-out set in CI. The
+       count gate fails, so it stands as a listed miss (ignored test) with
+       ``plan:budget:anchors``, and CI does not fail on it. Full grids at every held-out corner
+       are not run as a study yet.
    * - DR-O8
      - not ranked
      - A capacitance measure below 0.74 of the full-swing charge passes the project's gate and
@@ -151,8 +169,11 @@ Second review of the plan
        rule stands with the SDF row of signoff/pending.
    * - 4
      - The anchor budget.
-     - Still open and listed. tt needs 9 anchors with per-entry forms (report "Fit study"), and
-       the refined grids hold more points than the plan's estimate.
+     - In part, and still listed. tt and ss take one grid and 8 subgrid anchors each (12,504
+       simulations, 2.29 grids) where tt took 9 grids; the held-out gate passes at every built
+       held-out corner (report "Held-out error"). The refined grids hold 5,450 simulations a
+       corner-grid against the plan's 2,200, so the whole specification plans 44,526 where the
+       plan allows 26,400 (``plan:budget:anchors``).
 
 Cases from the issue "Cases from a second review of the plan", each checked against the plan
 (the plan, sections Measurement, Fit, Checks, Views and Budgets) with the shortest run that
@@ -188,7 +209,8 @@ and 106 %, with it halved by 18 % and 21 %.
 Held: the plan chose forms by held-out error. Now ``vicorner study`` chooses forms and anchors
 on study corners (spec/study.toml) that are neither anchors nor corners of the specification;
 the held-out corners take part only in the gate of ``vicorner run``. For process tt the choice is
-in spec/anchors.toml and the report "Fit study". One exception, said plainly: the first run of
+and for process ss the choice is in spec/anchors.toml and the report "Fit study", which judges
+every trial at five study corners of each process. One exception, said plainly: the first run of
 the pipeline used four anchors at the corners of tt's box and was judged at
 heldout_tt_1p35V_60C (133 of 792 entries missed), before the study existed; that result was read.
 The study then chose the nine-anchor form from the study corners alone. The chosen anchors share
@@ -217,5 +239,15 @@ six missed. A point now costs 0.097 CPU-seconds (report "Benchmark", ``vicorner 
 on the 670 grid points of typ_1p20V_25C), within the plan's 0.15 s. The refined grids of the six
 cells hold 130 to 252 points an arc, more than the plan's estimate of about 71. A cold run of
 process tt alone is 54,500 simulations, over the 26,400 the Budgets allow for the whole
-specification. It stays open and listed in signoff/pending under
-``plan:budget:anchors``. The fit with fewer anchors is step 4 of the plan's order of work.
+specification.
+
+Now: most anchors are simulated on a subgrid and completed from a parent anchor's grid by the
+ratio of the two (src/reconstruct.rs). The study (report "Fit study") judged per-entry forms on
+nine grids, a shared shape of three functions, the alpha-power law and four subgrid layouts at
+five study corners of tt and of ss. The chosen layout (one grid, 8 by 8 subgrids at the other
+two supplies, 4 by 4 at the other two temperatures) takes 12,504 simulations a process and
+keeps every study-corner entry within 5 % or 2 ps. It misses the plan's fit budget of 2.5 % or
+1 ps at 13 (tt) and 14 (ss) entries, and the layout that meets it at ss takes 3.23 grids. The
+cold run of tt and ss is 31,436 simulations, and of the whole specification 44,526 (report
+"Simulations used"). It stays open and listed in signoff/pending under
+``plan:budget:anchors``.

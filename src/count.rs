@@ -11,6 +11,11 @@ use std::path::Path;
 /// anchor grids a process, the held-out set and the planted faults, 26,400 at 0.15 CPU-s).
 pub const PLAN_COUNT: usize = 26_400;
 
+/// Whether a cold run of `total` planned simulations stays within the plan's count.
+pub fn within_plan(total: usize) -> bool {
+    total <= PLAN_COUNT
+}
+
 /// Planned simulations of one process in the cold run.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct ProcessCount {

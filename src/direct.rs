@@ -109,7 +109,7 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
     let pool = Pool::start(opts.jobs, &root.join("build/runs"))?;
     let mut values = Values::new();
     let mut stats = SimStats::default();
-    flow::simulate(&s, &pool, &cache, &corner.process, std::slice::from_ref(&corner), &mut values, &mut stats)?;
+    flow::simulate(&s, &pool, &cache, &corner.process, &[(corner.clone(), crate::spec::Coverage::Grid)], &mut values, &mut stats)?;
     drop(pool);
     eprintln!("simulate: {} run, {} from the cache ({:.1} s)", stats.run, stats.cached, t_all.elapsed().as_secs_f64());
 

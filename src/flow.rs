@@ -710,7 +710,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             excluded.extend(dropped);
             let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
             liberty::write::write_library_file(&lib, &path)?;
-            written.push(target.name.clone());
+            written.push(if fl.extrapolated { format!("{} (flagged {})", target.name, flags_text(&fl)) } else { target.name.clone() });
             // held-out gate: predicted against direct ngspice at every grid point, or at the
             // sample points
             if target.is_held_out() {
@@ -1127,6 +1127,14 @@ fn written_arc<'a>(cm: &'a CellModel, a: &ArcPlan) -> Result<&'a ArcModel> {
         .with_context(|| format!("written arc {} missing", a.label()))
 }
 
+/// The sample points of one arc at a held-out corner; none (absent or empty) is an error.
+pub fn arc_samples<'a>(samples: &'a SampleValues, process: &str, ci: usize, ai: usize, corner: &str) -> Result<&'a [(sample::SamplePoint, ArcValues)]> {
+    match samples.get(&(process.to_string(), ci, ai, corner.to_string())) {
+        Some(v) if !v.is_empty() => Ok(v),
+        _ => bail!("no sample point of cell {ci} arc {ai} at {corner} was simulated"),
+    }
+}
+
 /// The written tables at each sample point, interpolated as OpenSTA reads them, against direct
 /// ngspice there; each pin capacitance against the charge at its capacitance point.
 fn compare_samples(
@@ -1139,9 +1147,7 @@ fn compare_samples(
 ) -> Result<Vec<report::HeldOutEntry>> {
     let mut rows = Vec::new();
     for (ai, a) in cp.arcs.iter().enumerate() {
-        let got = samples
-            .get(&(p.process.clone(), ci, ai, target.name.clone()))
-            .filter(|v| !v.is_empty())
+        let got = arc_samples(samples, &p.process, ci, ai, &target.name)
             .with_context(|| format!("held-out gate: no sample of {} {} at {}", cp.kit.name, a.label(), target.name))?;
         let am = written_arc(cm, a)?;
         let tabs = [&am.cell_rise, &am.rise_transition, &am.cell_fall, &am.fall_transition];
@@ -1240,6 +1246,20 @@ mod tests {
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table { index_1: vec![0.1, 0.5], index_2: vec![0.001, 0.01], values }
+    }
+
+    #[test]
+    fn a_missing_or_empty_sample_fails_the_gate() {
+        eprintln!("held-out samples: present, absent, empty");
+        let mut samples = SampleValues::new();
+        let point = sample::SamplePoint { slew_ns: 0.1, load_pf: 0.01, why: sample::CENTRE };
+        let v = ArcValues { cell_rise: 0.1, rise_transition: 0.05, cell_fall: 0.08, fall_transition: 0.04, rise_capacitance: 0.002, fall_capacitance: 0.002 };
+        samples.insert(("ss".into(), 0, 1, "heldout_ss_1p14V_0C".into()), vec![(point, v)]);
+        samples.insert(("ss".into(), 0, 2, "heldout_ss_1p14V_0C".into()), vec![]);
+        assert_eq!(arc_samples(&samples, "ss", 0, 1, "heldout_ss_1p14V_0C").unwrap().len(), 1);
+        assert!(arc_samples(&samples, "ss", 0, 2, "heldout_ss_1p14V_0C").is_err());
+        assert!(arc_samples(&samples, "ss", 0, 3, "heldout_ss_1p14V_0C").is_err());
+        assert!(arc_samples(&samples, "tt", 0, 1, "heldout_ss_1p14V_0C").is_err());
     }
 
     #[test]

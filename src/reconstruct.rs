@@ -2,14 +2,16 @@
 
 use anyhow::{Result, bail};
 
-/// Grid indices of a subgrid of `k` points on an axis of `n`: round(i (n - 1) / (k - 1)).
+/// Grid indices of a subgrid of `k` points on an axis of `n`: round(i (n - 1) / (k - 1)), or
+/// every point of an axis of `k` points or fewer.
 pub fn subgrid_indices(n: usize, k: usize) -> Result<Vec<usize>> {
     if n < 2 {
         bail!("an axis of {n} points has no subgrid");
     }
-    if k < 2 || k > n {
-        bail!("a subgrid of {k} points on an axis of {n} (it needs 2 to {n})");
+    if k < 2 {
+        bail!("a subgrid of {k} points on an axis (it needs at least 2)");
     }
+    let k = k.min(n);
     let idx: Vec<usize> = (0..k).map(|i| ((i * (n - 1)) as f64 / (k - 1) as f64).round() as usize).collect();
     Ok(idx)
 }
@@ -183,7 +185,7 @@ mod tests {
         assert_eq!(subgrid_indices(11, 4).unwrap(), vec![0, 3, 7, 10]);
         assert_eq!(subgrid_indices(5, 5).unwrap(), vec![0, 1, 2, 3, 4]);
         assert_eq!(subgrid_indices(18, 2).unwrap(), vec![0, 17]);
-        assert!(subgrid_indices(5, 6).is_err());
+        assert_eq!(subgrid_indices(5, 6).unwrap(), vec![0, 1, 2, 3, 4]);
         assert!(subgrid_indices(5, 1).is_err());
         assert!(subgrid_indices(1, 1).is_err());
     }

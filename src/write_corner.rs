@@ -5,8 +5,7 @@ use crate::fit::{self, Scale};
 use crate::flow::{self, FittedCell, Setup, Values};
 use crate::liberty::{self, LibraryModel};
 use crate::pool::Pool;
-use crate::spec::{ProcessAnchors, SpecCorner};
-use crate::worker::ArcValues;
+use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
 use std::path::{Path, PathBuf};
 
@@ -140,19 +139,26 @@ pub fn ngspice_version(exe: &Path, runs: &Path) -> Result<String> {
     Ok(pool.ngspice_version.clone())
 }
 
-/// Every anchor point of `p` from the cache, planned as `vicorner run` plans them. Fails
-/// naming how many points the cache lacks; a garbled entry counts as missing.
+/// Every anchor point of every process from the cache, planned as `vicorner run` plans them,
+/// with each subgrid anchor completed from its parent (a parent may be of another process).
+/// Fails naming how many points of `p` or of a parent process the cache lacks; a garbled entry
+/// counts as missing.
 pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &ProcessAnchors) -> Result<Values> {
-    let planned = flow::plan_jobs(s, ngspice_version, &p.process, &p.anchors)?;
-    let nan = ArcValues {
-        cell_rise: f64::NAN,
-        rise_transition: f64::NAN,
-        cell_fall: f64::NAN,
-        fall_transition: f64::NAN,
-        rise_capacitance: f64::NAN,
-        fall_capacitance: f64::NAN,
-    };
     let mut values = Values::new();
+    let mut total = 0;
+    for q in &s.processes {
+        let anchors: Vec<(SpecCorner, Coverage)> = q.anchors.iter().cloned().zip(q.coverage.iter().cloned()).collect();
+        let planned = flow::plan_jobs(s, ngspice_version, &q.process, &anchors)?;
+        total += planned.jobs.len();
+        process_values(s, cache, &q.process, &planned, &mut values)?;
+    }
+    flow::complete_anchors(s, &s.processes, &mut values, &Default::default())?;
+    eprintln!("cache: {total} anchor points of {} processes; {} at {} anchors", s.processes.len(), p.process, p.anchors.len());
+    Ok(values)
+}
+
+fn process_values(s: &Setup, cache: &Cache, process: &str, planned: &flow::Planned, values: &mut Values) -> Result<()> {
+    let nan = flow::NAN_VALUES;
     let (mut missing, mut garbled) = (0usize, 0usize);
     for (job, (ci, ai, corner, i, j)) in planned.jobs.iter().zip(&planned.place) {
         let v = match cache.get(&job.key) {
@@ -170,20 +176,18 @@ pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &Proces
         };
         let cp = &s.cells[*ci];
         let grid = values
-            .entry((p.process.clone(), *ci, *ai, corner.clone()))
+            .entry((process.to_string(), *ci, *ai, corner.clone()))
             .or_insert_with(|| vec![vec![nan; cp.index_2.len()]; cp.index_1.len()]);
         grid[*i][*j] = v;
     }
     if missing > 0 {
         let of_them = if garbled > 0 { format!(" ({garbled} of them garbled)") } else { String::new() };
         bail!(
-            "{missing} of {} anchor points of {} are missing from build/cache{of_them}; vicorner run makes them",
-            planned.jobs.len(),
-            p.process
+            "{missing} of {} anchor points of {process} are missing from build/cache{of_them}; vicorner run makes them",
+            planned.jobs.len()
         );
     }
-    eprintln!("cache: {} anchor points of {} at {} anchors", planned.jobs.len(), p.process, p.anchors.len());
-    Ok(values)
+    Ok(())
 }
 
 /// Fits every cell from the anchor values as `vicorner run` does, and predicts the corner's

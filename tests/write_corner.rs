@@ -258,7 +258,8 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
     let s = flow::setup(&root).unwrap();
     let p = s.processes.iter().find(|p| p.process == "tt").unwrap();
     let version = write_corner::ngspice_version(Path::new(env!("CARGO_BIN_EXE_vicorner")), &root.join("build/runs/test")).unwrap();
-    let planned = flow::plan_jobs(&s, &version, "tt", &p.anchors).unwrap();
+    let anchors: Vec<_> = p.anchors.iter().cloned().zip(p.coverage.iter().cloned()).collect();
+    let planned = flow::plan_jobs(&s, &version, "tt", &anchors).unwrap();
     let project = Cache::open(&project_cache()).unwrap();
     let cache = root.join("build/cache");
     std::fs::create_dir_all(&cache).unwrap();
@@ -291,7 +292,7 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
     eprintln!("step 3: refused targets write nothing");
     let cases: [(&[&str], &str); 10] = [
         (&["--corner", "typ_1p20V_26C"], "corner typ_1p20V_26C is not in the specification"),
-        (&["--corner", "hot_lowsupply"], "process ss has no anchors in spec/anchors.toml"),
+        (&["--corner", "hot_highsupply"], "process ff has no anchors in spec/anchors.toml"),
         (&["--process", "nokit", "--vdd", "1.2", "--temp", "25"], "--process nokit is not a process (tt, ss or ff)"),
         (&["--process", "ff", "--vdd", "1.2", "--temp", "25"], "process ff has no anchors in spec/anchors.toml"),
         (&["--corner", "typ_1p20V_25C", "--process", "tt", "--vdd", "1.2", "--temp", "25"], "are exclusive"),

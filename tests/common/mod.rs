@@ -32,14 +32,16 @@ fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
 }
 
 /// A project root in `root` with copies of the project's decks/, every file under spec/ and
-/// signoff/vicorner.limits.toml; spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS,
-/// and spec/grids.toml gives each of `cells` the kit's own grid, which keeps these runs small.
+/// signoff/vicorner.limits.toml, and a signoff/vicorner.toml with no planted fault;
+/// spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS, and spec/grids.toml gives each
+/// of `cells` the kit's own grid, which keeps these runs small.
 pub fn make_root(root: &Path, cells: &[&str]) {
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     copy_tree(&project.join("decks"), &root.join("decks"), &[]);
     copy_tree(&project.join("spec"), &root.join("spec"), &["scope.toml", "anchors.toml"]);
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project.join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
+    std::fs::write(root.join("signoff/vicorner.toml"), "# Written by the vicorner run tests: no planted fault.\n").unwrap();
     let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
     let scope = format!("# Written by the vicorner run tests.\ncells = [{}]\n", list.join(", "));
     std::fs::write(root.join("spec/scope.toml"), scope).unwrap();

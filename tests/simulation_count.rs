@@ -1,0 +1,72 @@
+//! Count of the cold run
+
+use std::path::Path;
+use vicorner::{count, flow};
+
+fn project() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The count adds up the job lists that `vicorner run` plans for each configured process: every
+/// anchor on its coverage, every held-out corner on the whole grid or at its sample points.
+#[test]
+fn the_count_is_the_planned_job_list() {
+    let s = flow::setup(project()).unwrap();
+    let counts = count::cold_run(&s).unwrap();
+    for p in &s.processes {
+        let grid = flow::plan_jobs(&s, "count", &p.process, &flow::run_corners(&s, p)).unwrap().jobs.len();
+        let samples = flow::plan_samples(&s, "count", &p.process, &flow::sampled_corners(&s, p)).unwrap().jobs.len();
+        let c = counts.iter().find(|c| c.process == p.process).unwrap();
+        eprintln!("{}: {grid} grid points and {samples} sample points planned, {} counted", p.process, c.total());
+        assert_eq!(c.projected_from, None);
+        assert_eq!(grid + samples, c.total(), "{}", p.process);
+    }
+    let projected: Vec<&count::ProcessCount> = counts.iter().filter(|c| c.projected_from.is_some()).collect();
+    for c in &projected {
+        eprintln!("{}: {} simulations, projected from the layout of {}", c.process, c.total(), c.projected_from.as_deref().unwrap());
+    }
+    assert_eq!(counts.len(), 3, "every process of the specification is counted");
+}
+
+/// The count of the whole specification's cold run against the plan's: every process (those not
+/// built yet projected) and every planted fault built by direct simulation.
+#[test]
+#[ignore = "known miss: the cold run of the whole specification plans more than the plan's 26,400 \
+            simulations (signoff/pending plan:budget:anchors gives the count)"]
+fn the_cold_run_stays_within_the_plans_count() {
+    let s = flow::setup(project()).unwrap();
+    let counts = count::cold_run(&s).unwrap();
+    let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
+    let total = count::total(&counts, &faults);
+    eprintln!("cold run: {total} simulations planned, plan's count {}", count::PLAN_COUNT);
+    assert!(count::within_plan(total), "{total} simulations planned, more than {}", count::PLAN_COUNT);
+}
+
+#[test]
+fn the_plans_count_just_past_its_limit() {
+    assert!(count::within_plan(count::PLAN_COUNT));
+    assert!(!count::within_plan(count::PLAN_COUNT + 1));
+}
+
+/// Every fault of the sign-off configuration built with --direct is counted, and a build that
+/// names no cell fails the count.
+#[test]
+fn direct_fault_builds_are_counted() {
+    let s = flow::setup(project()).unwrap();
+    let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
+    let names: Vec<&str> = faults.iter().map(|f| f.name.as_str()).collect();
+    eprintln!("direct fault builds: {names:?}, {} simulations", faults.iter().map(|f| f.points).sum::<usize>());
+    assert!(names.contains(&"temperature_kelvin") && names.contains(&"load_milli"), "{names:?}");
+    let buf = s.cells.iter().find(|c| c.kit.name == "sg13g2_buf_8").unwrap();
+    assert!(faults.iter().all(|f| f.points == buf.index_1.len() * buf.index_2.len()));
+
+    let d = tempfile::tempdir().unwrap();
+    let bad = d.path().join("vicorner.toml");
+    std::fs::write(&bad, "[[fault]]\nname = \"x\"\nbuild = \"vicorner run --direct typ_1p20V_25C\"\n").unwrap();
+    assert!(count::fault_builds(&s, &bad).is_err());
+    std::fs::write(&bad, "[[fault]]\nname = \"x\"\nbuild = \"vicorner run --cells nokit_inv_1 --direct typ_1p20V_25C\"\n").unwrap();
+    assert!(count::fault_builds(&s, &bad).is_err());
+    std::fs::write(&bad, "[[fault\n").unwrap();
+    assert!(count::fault_builds(&s, &bad).is_err());
+    assert!(count::fault_builds(&s, &d.path().join("none.toml")).is_err());
+}

@@ -36,13 +36,16 @@ make test    # the tests, the main job and the sign-off, as CI runs them via .ci
 `build/signoff.out`, fails on SIGNOFF FAIL or SIGNOFF ERROR, runs `tools/check-pending.sh`
 (accuracy gates never stand on signoff/pending) and prints the unmet figures.
 
-The binary's own commands are run from the project's root. Every one takes `--jobs N`, the
-number of worker processes (default: the cores).
+The binary's own commands are run from the project's root. Every command that simulates takes
+`--jobs N`, the number of worker processes (default: the cores).
 
 | command | what it does |
 |---|---|
 | `vicorner run` | simulates the anchors and held-out corners of every process in spec/anchors.toml (points already in build/cache are not run again), fits, writes the Liberty files and the reports, and applies the held-out gate |
 | `vicorner run --cells a,b` | the same for the cells named; the libraries hold those cells only and the reports are not written (the narrow build of a planted fault) |
+| `vicorner run --cells a,b --direct CORNER` | simulates the cells named at every grid point of one corner of the specification and writes that corner's library from the simulated tables, with no anchor and no fit (the narrow build of a fault in the simulation) |
+| `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
+| `vicorner write --process P --vdd V --temp T [--name N] [--extrapolate]` | the same at any point of a process (supply in V, temperature in degrees Celsius); see Flags below |
 | `vicorner check-conditions LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
@@ -65,6 +68,13 @@ non-zero naming the failed runs. `vicorner grid` then keeps the cell's earlier g
 spec/grids.toml. A worker that dies is reported with its last words and replaced, and only the
 job it held fails.
 
+## Flags
+
+A library predicted at a temperature outside -40..125 C is flagged `extrapolated`: in its
+Liberty comment, on stderr and in the reports. A point outside the span of its process's anchors
+(temperature or supply) is flagged `outside_anchors`. `vicorner write` refuses it unless
+`--extrapolate` is given, and the message names the axis, the value and the anchors' span.
+
 ## Outputs
 
 ```
@@ -85,10 +95,16 @@ What exists now (the plan's section Layout names the parts still to come):
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, simulate, grid, study, study-measurement, bench,
+src/main.rs           clap commands: run, write, simulate, grid, study, study-measurement, bench,
                       check-conditions, worker
-src/flow.rs           vicorner run: plan, simulate, fit, write, held-out gate, reports; vicorner simulate
-src/study.rs          vicorner study: fit forms and anchors judged at study corners
+src/flow.rs           vicorner run: plan, simulate, complete subgrid anchors, fit, write, held-out
+                      gate, reports; vicorner simulate
+src/reconstruct.rs    an anchor's grid from its subgrid and its parent's grid (ratio by splines)
+src/sample.rs         the sample points of held-out corners
+src/count.rs          the planned simulations of the cold run, against the plan's count
+src/write_corner.rs   vicorner write: any corner from the fitted anchors, with its flags
+src/direct.rs         vicorner run --direct: one corner simulated at every grid point, no fit
+src/study.rs          vicorner study: anchor layouts and fit methods judged at study corners
 src/grid.rs           vicorner grid: refined grids, bilinear interpolation, spec/grids.toml
 src/shard.rs          the split of a job list into parts
 src/measurement_study.rs  vicorner study-measurement: window rules against a 0.1 ps reference
@@ -109,8 +125,8 @@ src/liberty/          read.rs (nom), write.rs
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF), dcalc_load.tcl
-spec/                 anchors.toml, grids.toml (generated), scope.toml, study.toml,
-                      measurement-study.toml, left_out.toml
+spec/                 anchors.toml, heldout.toml, cost.toml, grids.toml (generated), scope.toml,
+                      study.toml, measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
 tests/                integration tests, their inputs (tests/cases/, tests/fixtures/) and the
                       planted faults (tests/faults/)
@@ -146,7 +162,18 @@ Delays can be negative, for example where the output crosses 50 % before a slow 
 ## Method settings
 
 `spec/anchors.toml` gives each process's anchor corners and fit forms, chosen with
-`vicorner study` (the report "Fit study" under reports/). `spec/scope.toml` lists the cells
+`vicorner study` (the report "Fit study" under reports/). Most anchors are simulated on a
+subgrid only (a few rows of index_1 by a few columns of index_2, ends kept). The rest of such an
+anchor's grid is its parent anchor's grid times the ratio of the two, measured on the subgrid
+and interpolated by splines in ln(slew) and ln(load). A delay is shifted by the input ramp's
+time to its threshold before the ratio is taken, so that a delay near zero or below it keeps a
+meaningful ratio. Each table entry is then fitted over (T, V). `spec/heldout.toml` names the
+held-out corners simulated at every grid point. Every other held-out corner is simulated at ten
+points an arc (the four grid corners, the centre, the last interval of each axis and the three
+midpoints of largest interpolation error from `vicorner grid`) and at the capacitance point of
+each input. `spec/cost.toml` gives the CPU time a point of each process with the run that
+measured it, and the report "Simulations used" gives the count and CPU time of the whole
+specification's cold run. `spec/scope.toml` lists the cells
 characterised so far. `spec/grids.toml` is generated by `vicorner grid` and gives each cell's
 index_1 (input transition, ns) and index_2 (load, pF). It holds every point of the kit's own grid
 and the points added until linear interpolation stays within 2 % or 0.8 ps at every interval
