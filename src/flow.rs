@@ -671,6 +671,9 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     drop(pool);
     eprintln!("simulate: {} run, {} from the cache ({})", stats.run, stats.cached, tstamp(t_sim));
+    for (process, (n, cpu)) in stats.cost.iter().filter(|(_, (n, _))| *n > 0) {
+        eprintln!("cost: {process}: {:.3} CPU-s a point over the {n} points run", cpu / *n as f64);
+    }
     let failures = stats.failures.clone();
     let failed_cells: BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
     complete_anchors(&s, processes, &mut values, &failed_cells)?;
@@ -741,7 +744,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let counts = crate::count::cold_run(&s)?;
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cost, &written, &run_id)?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 

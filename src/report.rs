@@ -128,7 +128,6 @@ pub fn simulations_markdown(
     counts: &[ProcessCount],
     faults: &[FaultBuild],
     costs: &BTreeMap<String, (f64, String)>,
-    measured: &BTreeMap<String, (usize, f64)>,
     written: &[String],
     run_id: &str,
 ) -> Result<String> {
@@ -200,11 +199,6 @@ pub fn simulations_markdown(
         let _ = writeln!(m, "| planted faults | {fault_points} | {cpu:.3} | process tt: {run} | {minutes:.1} | {:.1} |", minutes / 2.0);
     }
     let _ = writeln!(m, "| whole specification | {whole} | | | {cpu_all:.1} | {:.1} |\n", cpu_all / 2.0);
-    let runs: Vec<String> = measured
-        .iter()
-        .map(|(p, (n, cpu))| if *n == 0 { format!("{p}: no point run (all from the cache)") } else { format!("{p}: {:.3} CPU-s a point over {n} points run", cpu / *n as f64) })
-        .collect();
-    let _ = writeln!(m, "Measured in this run: {}.\n", if runs.is_empty() { "nothing".to_string() } else { runs.join("; ") });
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
     Ok(m)
 }

@@ -139,21 +139,36 @@ pub fn ngspice_version(exe: &Path, runs: &Path) -> Result<String> {
     Ok(pool.ngspice_version.clone())
 }
 
-/// Every anchor point of every process from the cache, planned as `vicorner run` plans them,
-/// with each subgrid anchor completed from its parent (a parent may be of another process).
-/// Fails naming how many points of `p` or of a parent process the cache lacks; a garbled entry
-/// counts as missing.
+/// Every anchor point of `p` and of each process holding one of its anchors' parents, from the
+/// cache, planned as `vicorner run` plans them, with each subgrid anchor completed from its
+/// parent. Fails naming how many points of a process the cache lacks; a garbled entry counts as
+/// missing.
 pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &ProcessAnchors) -> Result<Values> {
+    let mut needed = vec![p.process.clone()];
+    let mut k = 0;
+    while k < needed.len() {
+        let q = s.processes.iter().find(|q| q.process == needed[k]).with_context(|| format!("process {} has no anchors", needed[k]))?;
+        for c in &q.coverage {
+            if let Coverage::Subgrid { parent, .. } = c {
+                let owner = crate::spec::anchor_process(parent).with_context(|| format!("parent {parent} names no process"))?;
+                if !needed.iter().any(|n| n == owner) {
+                    needed.push(owner.to_string());
+                }
+            }
+        }
+        k += 1;
+    }
+    let used: Vec<ProcessAnchors> = s.processes.iter().filter(|q| needed.contains(&q.process)).cloned().collect();
     let mut values = Values::new();
     let mut total = 0;
-    for q in &s.processes {
+    for q in &used {
         let anchors: Vec<(SpecCorner, Coverage)> = q.anchors.iter().cloned().zip(q.coverage.iter().cloned()).collect();
         let planned = flow::plan_jobs(s, ngspice_version, &q.process, &anchors)?;
         total += planned.jobs.len();
         process_values(s, cache, &q.process, &planned, &mut values)?;
     }
-    flow::complete_anchors(s, &s.processes, &mut values, &Default::default())?;
-    eprintln!("cache: {total} anchor points of {} processes; {} at {} anchors", s.processes.len(), p.process, p.anchors.len());
+    flow::complete_anchors(s, &used, &mut values, &Default::default())?;
+    eprintln!("cache: {total} anchor points of {}; {} at {} anchors", needed.join(", "), p.process, p.anchors.len());
     Ok(values)
 }
 

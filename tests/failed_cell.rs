@@ -38,10 +38,10 @@ fn a_cell_whose_runs_fail_is_not_written() {
     eprintln!("{} failed runs; the first: {}", failed.len(), failed.first().unwrap_or(&"none"));
     eprintln!("last line: {}", d.last_line());
     assert!(!d.ok, "run passed with failed simulations:\n{}", d.summary());
-    assert_eq!(failed.len(), 207, "not every point of buf_8 (4 grids of 49 and 11 sample points) failed, or more failed");
+    assert_eq!(failed.len(), 245, "not every point of buf_8 (5 grids of 49) failed, or more failed");
     assert!(failed.iter().all(|l| l.starts_with("failed run: sg13g2_buf_8: sg13g2_buf_8 A->X tt ")), "a run of another cell failed");
     assert!(failed.iter().all(|l| l.contains("(kept in ")), "a failed run names no kept folder");
-    assert!(d.last_line().starts_with("vicorner: 207 simulations failed"), "{}", d.last_line());
+    assert!(d.last_line().starts_with("vicorner: 245 simulations failed"), "{}", d.last_line());
     assert!(d.last_line().ends_with("not written: sg13g2_buf_8"), "{}", d.last_line());
 
     eprintln!("step 3: the kept files of a failed run");
@@ -75,9 +75,9 @@ fn a_cell_whose_runs_fail_is_not_written() {
     let failed = d.stderr.lines().filter(|l| l.starts_with("failed run: sg13g2_buf_8 A->X tt ")).count();
     eprintln!("{failed} failed runs; last line: {}", d.last_line());
     assert!(!d.ok, "simulate passed with failed simulations");
-    assert_eq!(failed, 207);
-    assert!(d.stderr.contains("part 1/1 of 828 points: 621 from the cache, 207 run, 207 failed"), "{}", d.summary());
-    assert_eq!(d.last_line(), "vicorner: 207 of 828 simulations of part 1/1 failed");
+    assert_eq!(failed, 245);
+    assert!(d.stderr.contains("part 1/1 of 980 points: 735 from the cache, 245 run, 245 failed"), "{}", d.summary());
+    assert_eq!(d.last_line(), "vicorner: 245 of 980 simulations of part 1/1 failed");
 }
 
 /// `vicorner grid` on a cell whose runs fail: it exits non-zero listing the failed runs, and

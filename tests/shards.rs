@@ -63,7 +63,7 @@ fn two_shards_then_run_equal_cold_runs_on_one_and_four_workers() {
     let (n1, n2) = (count_after(&d1.stderr, "part 1/2 holds "), count_after(&d2.stderr, "part 2/2 holds "));
     let (all1, all2) = (count_after(&d1.stderr, "plan: "), count_after(&d2.stderr, "plan: "));
     eprintln!("parts of {n1} and {n2} points, of {all1} and {all2} planned");
-    assert_eq!((all1, all2), (207, 207), "the plan is not the 4 grids of 49 points and 11 sample points of buf_8");
+    assert_eq!((all1, all2), (245, 245), "the plan is not the 5 grids of 49 points of buf_8");
     assert!(n1 > 0 && n2 > 0);
     assert_eq!(n1 + n2, all1, "the parts do not make the whole list");
     assert!(d1.stderr.contains(&format!("0 from the cache, {n1} run, 0 failed")), "part 1/2 did not run its points");

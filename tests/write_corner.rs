@@ -41,6 +41,7 @@ fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
     copy_tree(&project().join("spec"), &root.join("spec"));
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
+    std::fs::copy(project().join("signoff/vicorner.toml"), root.join("signoff/vicorner.toml")).unwrap();
     if let Some(cells) = cells {
         let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
         std::fs::write(root.join("spec/scope.toml"), format!("# Written by the vicorner write tests.\ncells = [{}]\n", list.join(", "))).unwrap();

@@ -15,6 +15,12 @@ anchors = [
 ]
 ";
 
+/// The held-out corner of tt simulated at every grid point: the sample points lie between the
+/// kit's coarse grid points, where linear interpolation alone can miss 5 %.
+pub const HELDOUT_FULL: &str = "# Written by the vicorner run tests: the held-out corner of tt on its whole grid.
+full = [\"heldout_tt_1p35V_60C\"]
+";
+
 fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
     std::fs::create_dir_all(to).unwrap();
     for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
@@ -33,8 +39,8 @@ fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
 
 /// A project root in `root` with copies of the project's decks/, every file under spec/ and
 /// signoff/vicorner.limits.toml, and a signoff/vicorner.toml with no planted fault;
-/// spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS, and spec/grids.toml gives each
-/// of `cells` the kit's own grid, which keeps these runs small.
+/// spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS, spec/heldout.toml HELDOUT_FULL,
+/// and spec/grids.toml gives each of `cells` the kit's own grid, which keeps these runs small.
 pub fn make_root(root: &Path, cells: &[&str]) {
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     copy_tree(&project.join("decks"), &root.join("decks"), &[]);
@@ -46,6 +52,7 @@ pub fn make_root(root: &Path, cells: &[&str]) {
     let scope = format!("# Written by the vicorner run tests.\ncells = [{}]\n", list.join(", "));
     std::fs::write(root.join("spec/scope.toml"), scope).unwrap();
     std::fs::write(root.join("spec/anchors.toml"), BOX_ANCHORS).unwrap();
+    std::fs::write(root.join("spec/heldout.toml"), HELDOUT_FULL).unwrap();
     kit_grids(root);
 }
 

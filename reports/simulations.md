@@ -24,6 +24,4 @@ The plan's section Budgets allows at most 26400 simulations in the cold run; thi
 | planted faults | 260 | 0.118 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 39a75de, where `vicorner run` took 3,219 s for 54,500 points | 0.5 | 0.3 |
 | whole specification | 44526 | | | 115.3 | 57.7 |
 
-Measured in this run: ss: no point run (all from the cache); tt: no point run (all from the cache).
-
 Corners written in this run: slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
