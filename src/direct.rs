@@ -2,7 +2,7 @@
 
 use crate::cache::Cache;
 use crate::flow::{self, CellPlan, SimStats, Values};
-use crate::liberty::{self, CornerInfo, LibraryModel, Table};
+use crate::liberty::{self, Table};
 use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};
 use crate::worker::ArcValues;
@@ -130,13 +130,7 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
         corner.vdd,
         corner.temp
     );
-    let lib = LibraryModel {
-        name: format!("vicorner_sg13g2_{}", corner.name),
-        comment,
-        header: s.header.clone(),
-        corner: CornerInfo { name: corner.name.clone(), nom_process: 1.0, voltage: corner.vdd, temperature: corner.temp },
-        cells: models,
-    };
+    let lib = flow::library_model(&s, &corner, comment, models);
     let path = library_path(root, &corner.name);
     std::fs::create_dir_all(path.parent().expect("build/lib"))?;
     liberty::write::write_library_file(&lib, &path)?;

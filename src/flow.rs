@@ -816,14 +816,19 @@ pub fn corner_library(
         p.transition_form.name(),
         flags_text(fl)
     );
-    let lib = LibraryModel {
-        name: format!("vicorner_sg13g2_{}", target.name),
+    Ok((library_model(s, target, comment, cms), excluded))
+}
+
+/// The library of one corner: the kit's header with the corner's own process, supply and
+/// temperature.
+pub fn library_model(s: &Setup, corner: &SpecCorner, comment: String, cells: Vec<CellModel>) -> LibraryModel {
+    LibraryModel {
+        name: format!("vicorner_sg13g2_{}", corner.name),
         comment,
         header: s.header.clone(),
-        corner: CornerInfo { name: target.name.clone(), nom_process: 1.0, voltage: target.vdd, temperature: target.temp },
-        cells: cms,
-    };
-    Ok((lib, excluded))
+        corner: CornerInfo { name: corner.name.clone(), nom_process: 1.0, voltage: corner.vdd, temperature: corner.temp },
+        cells,
+    }
 }
 
 /// The flags of a corner as its library's comment gives them: `none`, or `extrapolated` and
@@ -1100,22 +1105,31 @@ fn compare_heldout(
     let (ci1, ci2) = cp.cap_point();
     for (pin, ai) in &cp.cap_source {
         let sim = values.get(&(p.process.clone(), ci, *ai, target.name.clone())).context("held-out capacitance")?;
-        let pm = cm.pins.iter().find(|pm| &pm.name == pin).context("input pin")?;
-        for (kind, pred, s) in [
-            ("rise_capacitance", pm.rise_capacitance.unwrap(), sim[ci1][ci2].rise_capacitance),
-            ("fall_capacitance", pm.fall_capacitance.unwrap(), sim[ci1][ci2].fall_capacitance),
-        ] {
-            rows.push(report::HeldOutEntry {
-                corner: target.name.clone(),
-                cell: cp.kit.name.clone(),
-                arc: pin.clone(),
-                kind: kind.to_string(),
-                slew_ns: cp.index_1[ci1],
-                load_pf: cp.index_2[ci2],
-                predicted: pred,
-                simulated: s,
-            });
-        }
+        rows.extend(capacitance_entries(cp, cm, target, pin, &sim[ci1][ci2])?);
+    }
+    Ok(rows)
+}
+
+/// A pin's written rise and fall capacitance against the charge simulated at its capacitance
+/// point.
+fn capacitance_entries(cp: &CellPlan, cm: &CellModel, target: &SpecCorner, pin: &str, sim: &ArcValues) -> Result<Vec<report::HeldOutEntry>> {
+    let pm = cm.pins.iter().find(|pm| pm.name == pin).context("input pin")?;
+    let (c1, c2) = cp.cap_point();
+    let mut rows = Vec::new();
+    for (kind, pred, simulated) in [
+        ("rise_capacitance", pm.rise_capacitance.context("rise_capacitance")?, sim.rise_capacitance),
+        ("fall_capacitance", pm.fall_capacitance.context("fall_capacitance")?, sim.fall_capacitance),
+    ] {
+        rows.push(report::HeldOutEntry {
+            corner: target.name.clone(),
+            cell: cp.kit.name.clone(),
+            arc: pin.to_string(),
+            kind: kind.to_string(),
+            slew_ns: cp.index_1[c1],
+            load_pf: cp.index_2[c2],
+            predicted: pred,
+            simulated,
+        });
     }
     Ok(rows)
 }
@@ -1179,23 +1193,7 @@ fn compare_samples(
             .iter()
             .find(|(sp, _)| sp.why == sample::CAPACITANCE)
             .with_context(|| format!("held-out gate: no capacitance sample of {} {pin} at {}", cp.kit.name, target.name))?;
-        let pm = cm.pins.iter().find(|pm| &pm.name == pin).context("input pin")?;
-        let (c1, c2) = cp.cap_point();
-        for (kind, pred, sim) in [
-            ("rise_capacitance", pm.rise_capacitance.context("rise_capacitance")?, v.rise_capacitance),
-            ("fall_capacitance", pm.fall_capacitance.context("fall_capacitance")?, v.fall_capacitance),
-        ] {
-            rows.push(report::HeldOutEntry {
-                corner: target.name.clone(),
-                cell: cp.kit.name.clone(),
-                arc: pin.clone(),
-                kind: kind.to_string(),
-                slew_ns: cp.index_1[c1],
-                load_pf: cp.index_2[c2],
-                predicted: pred,
-                simulated: sim,
-            });
-        }
+        rows.extend(capacitance_entries(cp, cm, target, pin, v)?);
     }
     Ok(rows)
 }
