@@ -361,16 +361,28 @@ pub struct SamplePlanned {
 /// Every arc of every cell at the sample points of its cell (sample::sample_points) at
 /// `corners` of `process`, in the order cell, arc, corner, point.
 pub fn plan_samples(s: &Setup, ngspice_version: &str, process: &str, corners: &[SpecCorner]) -> Result<SamplePlanned> {
+    plan_points(s, ngspice_version, process, corners, sample::sample_points)
+}
+
+/// Every arc of every cell at the points `points_of` gives its cell (a capacitance point only
+/// for an arc that gives a pin capacitance), at `corners` of `process`.
+pub fn plan_points(
+    s: &Setup,
+    ngspice_version: &str,
+    process: &str,
+    corners: &[SpecCorner],
+    points_of: impl Fn(&CellPlan) -> Result<Vec<sample::SamplePoint>>,
+) -> Result<SamplePlanned> {
     let mut planned = SamplePlanned { jobs: Vec::new(), place: Vec::new() };
     for (ci, cp) in s.cells.iter().enumerate() {
-        let points = sample::sample_points(cp)?;
+        let points = points_of(cp)?;
         for (ai, a) in cp.arcs.iter().enumerate() {
             let (deck_text, bench) = arc_bench(s, process, cp, a)?;
             let gives_cap = cp.cap_source.iter().any(|(_, k)| *k == ai);
             for c in corners {
                 for sp in points.iter().filter(|sp| gives_cap || sp.why != sample::CAPACITANCE) {
                     let point = SimPoint { temp_c: c.temp, vdd: c.vdd, slew_ns: sp.slew_ns, load_pf: sp.load_pf };
-                    let label = format!("{} {} {} {} sample", cp.kit.name, a.label(), process, c.name);
+                    let label = format!("{} {} {} {} {}", cp.kit.name, a.label(), process, c.name, sp.why);
                     planned.jobs.push(point_job(s, ngspice_version, &deck_text, &bench, label, point));
                     planned.place.push((ci, ai, c.name.clone(), sp.clone()));
                 }
@@ -497,11 +509,26 @@ pub fn simulate_samples(
     stats: &mut SimStats,
 ) -> Result<()> {
     let planned = plan_samples(s, &pool.ngspice_version, process, corners)?;
+    simulate_planned(s, pool, cache, process, planned, "sample", values, stats)
+}
+
+/// Runs planned points (plan_points) and keeps their values by cell, arc and corner.
+#[allow(clippy::too_many_arguments)]
+pub fn simulate_planned(
+    s: &Setup,
+    pool: &Pool,
+    cache: &Cache,
+    process: &str,
+    planned: SamplePlanned,
+    what: &str,
+    values: &mut SampleValues,
+    stats: &mut SimStats,
+) -> Result<()> {
     for (_, _, corner, _) in &planned.place {
         *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
     }
     let (run0, cpu0) = (stats.run, stats.cpu_s);
-    let got = run_jobs(pool, cache, &planned.jobs, &format!("sample {process}"), stats)?;
+    let got = run_jobs(pool, cache, &planned.jobs, &format!("{what} {process}"), stats)?;
     let e = stats.cost.entry(process.to_string()).or_default();
     e.0 += stats.run - run0;
     e.1 += stats.cpu_s - cpu0;
@@ -725,7 +752,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
                     if full {
                         heldout_rows.extend(compare_heldout(p, ci, cp, cm, target, &values)?);
                     } else {
-                        heldout_rows.extend(compare_samples(p, ci, cp, cm, target, &samples)?);
+                        heldout_rows.extend(compare_samples(p, ci, cp, cm, target, &samples, true)?);
                     }
                 }
             }
@@ -1070,7 +1097,7 @@ pub fn cell_model(cp: &CellPlan, tables: &[[Table; 4]], caps: &[(String, f64, f6
     Ok(CellModel { name: cp.kit.name.clone(), area: cp.kit.area, pins })
 }
 
-fn compare_heldout(
+pub fn compare_heldout(
     p: &ProcessAnchors,
     ci: usize,
     cp: &CellPlan,
@@ -1154,13 +1181,14 @@ pub fn arc_samples<'a>(samples: &'a SampleValues, process: &str, ci: usize, ai: 
 
 /// The written tables at each sample point, interpolated as OpenSTA reads them, against direct
 /// ngspice there; each pin capacitance against the charge at its capacitance point.
-fn compare_samples(
+pub fn compare_samples(
     p: &ProcessAnchors,
     ci: usize,
     cp: &CellPlan,
     cm: &CellModel,
     target: &SpecCorner,
     samples: &SampleValues,
+    with_capacitance: bool,
 ) -> Result<Vec<report::HeldOutEntry>> {
     let mut rows = Vec::new();
     for (ai, a) in cp.arcs.iter().enumerate() {
@@ -1187,7 +1215,7 @@ fn compare_samples(
             }
         }
     }
-    for (pin, ai) in &cp.cap_source {
+    for (pin, ai) in cp.cap_source.iter().filter(|_| with_capacitance) {
         let got = samples.get(&(p.process.clone(), ci, *ai, target.name.clone())).context("held-out capacitance")?;
         let (_, v) = got
             .iter()

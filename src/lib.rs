@@ -10,6 +10,7 @@ pub mod direct;
 pub mod flow;
 pub mod fit;
 pub mod grid;
+pub mod heldout_study;
 pub mod kit;
 pub mod liberty;
 pub mod logic;

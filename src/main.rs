@@ -87,6 +87,12 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Every held-out corner at every grid point and cell centre, outside CI; writes
+    /// reports/heldout-study.md.
+    StudyHeldout {
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// The measurement study of spec/measurement-study.toml: candidate window rules against a
     /// 0.1 ps reference; writes reports/measurement-study.md.
     StudyMeasurement {
@@ -148,6 +154,8 @@ fn main() {
         Cmd::Grid { jobs, cells } => vicorner::flow::project_root().and_then(|root| {
             vicorner::grid::run(&vicorner::grid::GridOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
+        Cmd::StudyHeldout { jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::heldout_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),

@@ -9,6 +9,7 @@ pub const LAST_SLEW_INTERVAL: &str = "last slew interval";
 pub const LAST_LOAD_INTERVAL: &str = "last load interval";
 pub const LARGEST: &str = "largest interpolation error";
 pub const CAPACITANCE: &str = "capacitance point";
+pub const CELL_CENTRE: &str = "cell centre";
 
 /// A point (slew ns, load pF) at which a held-out corner is simulated, and why it was chosen.
 #[derive(Debug, Clone, PartialEq)]
@@ -80,6 +81,17 @@ fn points(
     Ok(v)
 }
 
+/// The centre of every cell of a grid (the midpoint of an interval on each axis).
+pub fn cell_centres(index_1: &[f64], index_2: &[f64]) -> Vec<SamplePoint> {
+    let mut v = Vec::new();
+    for a in index_1.windows(2) {
+        for b in index_2.windows(2) {
+            v.push(SamplePoint { slew_ns: 0.5 * (a[0] + a[1]), load_pf: 0.5 * (b[0] + b[1]), why: CELL_CENTRE });
+        }
+    }
+    v
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -113,6 +125,16 @@ mod tests {
             assert!((got.0 - want.0).abs() < 1e-12 && (got.1 - want.1).abs() < 1e-12, "{got:?} {want:?}");
         }
         assert_eq!(l.len(), 3);
+    }
+
+    #[test]
+    fn every_cell_has_its_centre() {
+        eprintln!("sample: cell centres of a 3 by 4 grid");
+        let v = cell_centres(&[0.1, 0.3, 1.1], &[0.001, 0.003, 0.011, 0.1]);
+        assert_eq!(v.len(), 6);
+        assert!((v[0].slew_ns - 0.2).abs() < 1e-12 && (v[0].load_pf - 0.002).abs() < 1e-12);
+        assert!((v[5].slew_ns - 0.7).abs() < 1e-12 && (v[5].load_pf - 0.0555).abs() < 1e-12);
+        assert!(cell_centres(&[0.1], &[0.001, 0.01]).is_empty());
     }
 
     #[test]
