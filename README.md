@@ -50,6 +50,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
+| `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, outside CI, written to the report "Held-out study" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
 
@@ -95,8 +96,8 @@ What exists now (the plan's section Layout names the parts still to come):
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, write, simulate, grid, study, study-measurement, bench,
-                      check-conditions, worker
+src/main.rs           clap commands: run, write, simulate, grid, study, study-heldout,
+                      study-measurement, bench, check-conditions, worker
 src/flow.rs           vicorner run: plan, simulate, complete subgrid anchors, fit, write, held-out
                       gate, reports; vicorner simulate
 src/reconstruct.rs    an anchor's grid from its subgrid and its parent's grid (ratio by splines)
@@ -104,6 +105,7 @@ src/sample.rs         the sample points of held-out corners
 src/count.rs          the planned simulations of the cold run, against the plan's count
 src/write_corner.rs   vicorner write: any corner from the fitted anchors, with its flags
 src/direct.rs         vicorner run --direct: one corner simulated at every grid point, no fit
+src/heldout_study.rs  vicorner study-heldout: every held-out corner on its whole grid and cell centres
 src/study.rs          vicorner study: anchor layouts and fit methods judged at study corners
 src/grid.rs           vicorner grid: refined grids, bilinear interpolation, spec/grids.toml
 src/shard.rs          the split of a job list into parts
