@@ -451,6 +451,23 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     Ok(got.into_iter().map(|g| g.expect("every job has a result")).collect())
 }
 
+/// run_jobs for the jobs of one process, adding the points run and their CPU time to its cost.
+fn run_process_jobs(
+    pool: &Pool,
+    cache: &Cache,
+    process: &str,
+    jobs: &[Job],
+    what: &str,
+    stats: &mut SimStats,
+) -> Result<Vec<std::result::Result<ArcValues, String>>> {
+    let (run0, cpu0) = (stats.run, stats.cpu_s);
+    let got = run_jobs(pool, cache, jobs, what, stats)?;
+    let e = stats.cost.entry(process.to_string()).or_default();
+    e.0 += stats.run - run0;
+    e.1 += stats.cpu_s - cpu0;
+    Ok(got)
+}
+
 /// Simulates every arc of every cell at `corners` of `process` at the points of each corner's
 /// coverage, from the cache where it holds the point; points not simulated stay NaN.
 pub fn simulate(
@@ -466,11 +483,7 @@ pub fn simulate(
     for (_, _, corner, _, _) in &planned.place {
         *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
     }
-    let (run0, cpu0) = (stats.run, stats.cpu_s);
-    let got = run_jobs(pool, cache, &planned.jobs, &format!("simulate {process}"), stats)?;
-    let e = stats.cost.entry(process.to_string()).or_default();
-    e.0 += stats.run - run0;
-    e.1 += stats.cpu_s - cpu0;
+    let got = run_process_jobs(pool, cache, process, &planned.jobs, &format!("simulate {process}"), stats)?;
     let nan = NAN_VALUES;
     for (k, v) in got.into_iter().enumerate() {
         let (ci, ai, corner, i, j) = planned.place[k].clone();
@@ -527,11 +540,7 @@ pub fn simulate_planned(
     for (_, _, corner, _) in &planned.place {
         *stats.points.entry((process.to_string(), corner.clone())).or_default() += 1;
     }
-    let (run0, cpu0) = (stats.run, stats.cpu_s);
-    let got = run_jobs(pool, cache, &planned.jobs, &format!("{what} {process}"), stats)?;
-    let e = stats.cost.entry(process.to_string()).or_default();
-    e.0 += stats.run - run0;
-    e.1 += stats.cpu_s - cpu0;
+    let got = run_process_jobs(pool, cache, process, &planned.jobs, &format!("{what} {process}"), stats)?;
     for (k, v) in got.into_iter().enumerate() {
         let (ci, ai, corner, sp) = planned.place[k].clone();
         match v {
