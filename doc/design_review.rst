@@ -129,8 +129,9 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
        checks it against ``plan_jobs`` and ``plan_samples``), and one grid at
        heldout_ss_1p20V_150C with ten points an arc elsewhere is the held-out set in CI. The
        count gate fails, so it stands as a listed miss (ignored test) with
-       ``plan:budget:anchors``, and CI does not fail on it. Full grids at every held-out corner
-       are not run as a study yet.
+       ``plan:budget:anchors``, and CI does not fail on it. Full grids and every cell centre at
+       the four held-out corners of tt and ss are the study ``vicorner study-heldout``, outside
+       CI (report "Held-out study": 161,808 entries, none past 5 % or 2 ps).
    * - DR-O8
      - not ranked
      - A capacitance measure below 0.74 of the full-swing charge passes the project's gate and
