@@ -96,15 +96,7 @@ fn direct_build_fails_on_a_failed_run() {
     let d = tempfile::tempdir().unwrap();
     let root = d.path();
     common::make_root(root, &["sg13g2_nand3b_1", "sg13g2_buf_8"]);
-    let decks = root.join("decks");
-    let template = std::fs::read_to_string(decks.join("arc.sp")).unwrap();
-    let line = ".lib cornerMOSlv.lib {section}";
-    assert!(template.contains(line), "decks/arc.sp has no line `{line}`");
-    let include = format!("* process section {{section}}\n.include {}/{{cell}}.inc", decks.display());
-    std::fs::write(decks.join("arc.sp"), template.replace(line, &include)).unwrap();
-    for (cell, section) in [("sg13g2_nand3b_1", "mos_tt"), ("sg13g2_buf_8", "mos_nokit")] {
-        std::fs::write(decks.join(format!("{cell}.inc")), format!("* written by the direct test\n.lib cornerMOSlv.lib {section}\n")).unwrap();
-    }
+    common::fail_buf_8(root);
 
     let done = common::vicorner(root, &["run", "--cells", "sg13g2_nand3b_1,sg13g2_buf_8", "--direct", CORNER, "--jobs", "3"]);
     let failed = done.stderr.lines().filter(|l| l.starts_with("failed run: sg13g2_buf_8: ")).count();

@@ -2,21 +2,7 @@
 
 mod common;
 
-use common::{files, make_root, vicorner};
-
-/// Makes decks/arc.sp of `root` take its model section from a file named after the cell, and
-/// sg13g2_buf_8's name a section the kit lacks.
-fn fail_buf_8(root: &std::path::Path) {
-    let decks = root.join("decks");
-    let template = std::fs::read_to_string(decks.join("arc.sp")).unwrap();
-    let line = ".lib cornerMOSlv.lib {section}";
-    assert!(template.contains(line), "decks/arc.sp has no line `{line}`");
-    let include = format!("* process section {{section}}\n.include {}/{{cell}}.inc", decks.display());
-    std::fs::write(decks.join("arc.sp"), template.replace(line, &include)).unwrap();
-    for (cell, section) in [("sg13g2_nand3b_1", "mos_tt"), ("sg13g2_buf_8", "mos_nokit")] {
-        std::fs::write(decks.join(format!("{cell}.inc")), format!("* written by the failed-cell test\n.lib cornerMOSlv.lib {section}\n")).unwrap();
-    }
-}
+use common::{fail_buf_8, files, make_root, vicorner};
 
 /// decks/arc.sp made to fail for sg13g2_buf_8 only: the model section comes from a file named
 /// after the cell, and buf_8's names a section the kit lacks. `vicorner run` exits non-zero

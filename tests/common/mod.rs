@@ -131,3 +131,18 @@ pub fn files(dir: &Path) -> Vec<PathBuf> {
     v.sort();
     v
 }
+
+/// Makes decks/arc.sp of `root` take its model section from a file named after the cell, and
+/// sg13g2_buf_8's name a section the kit lacks.
+#[allow(dead_code)]
+pub fn fail_buf_8(root: &std::path::Path) {
+    let decks = root.join("decks");
+    let template = std::fs::read_to_string(decks.join("arc.sp")).unwrap();
+    let line = ".lib cornerMOSlv.lib {section}";
+    assert!(template.contains(line), "decks/arc.sp has no line `{line}`");
+    let include = format!("* process section {{section}}\n.include {}/{{cell}}.inc", decks.display());
+    std::fs::write(decks.join("arc.sp"), template.replace(line, &include)).unwrap();
+    for (cell, section) in [("sg13g2_nand3b_1", "mos_tt"), ("sg13g2_buf_8", "mos_nokit")] {
+        std::fs::write(decks.join(format!("{cell}.inc")), format!("* written by the vicorner run tests\n.lib cornerMOSlv.lib {section}\n")).unwrap();
+    }
+}
