@@ -114,9 +114,10 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
      - The plan bounded CI at 100 minutes where the specification allows 60.
      - The plan's Budgets now use 60 minutes on 2 cores. The report "Simulations used" gives
        the whole specification's cold run (processes not built projected) and its CPU time at
-       the costs of spec/cost.toml, each with the run that measured it: 57.7 minutes of
-       simulation on 2 cores for all three processes, so ff will not fit with the other steps
-       unless its point costs less than ss's. The count stands in signoff/pending.
+       the costs of spec/cost.toml, each with the run that measured it: 50.0 minutes of
+       simulation on 2 cores for all three processes, ff at ss's cost. ``.ci/run`` on a fresh
+       clone pinned to 2 cores (``taskset -c 0,1``) took 39 min 39 s with tt and ss at commit
+       c2f1bca, of which ``vicorner run`` took 2,108 s. The count stands in signoff/pending.
    * - DR-O7
      - not ranked
      - The full-swing charge overstates a real input's load on its driver (buf_8 A, 22.1 %).

@@ -18,10 +18,10 @@ The plan's section Budgets allows at most 26400 simulations in the cold run; thi
 
 | process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |
 |---|---|---|---|---|---|
-| ff | 12830 | 0.171 | process ss: `time vicorner run` on 8 workers at the first build of process ss, which simulated 6,102 points of ss (every grid point at heldout_ss_1p20V_150C and the samples at the other two held-out corners) in 1,042 s of user and system time | 36.6 | 18.3 |
-| ss | 18606 | 0.171 | `time vicorner run` on 8 workers at the first build of process ss, which simulated 6,102 points of ss (every grid point at heldout_ss_1p20V_150C and the samples at the other two held-out corners) in 1,042 s of user and system time | 53.0 | 26.5 |
-| tt | 12830 | 0.118 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 39a75de, where `vicorner run` took 3,219 s for 54,500 points | 25.2 | 12.6 |
-| planted faults | 260 | 0.118 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 39a75de, where `vicorner run` took 3,219 s for 54,500 points | 0.5 | 0.3 |
-| whole specification | 44526 | | | 115.3 | 57.7 |
+| ff | 12830 | 0.142 | process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit c2f1bca, where `vicorner run` simulated 18,606 points of ss (its stderr line `cost:`) | 30.4 | 15.2 |
+| ss | 18606 | 0.142 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit c2f1bca, where `vicorner run` simulated 18,606 points of ss (its stderr line `cost:`) | 44.0 | 22.0 |
+| tt | 12830 | 0.117 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit c2f1bca, where `vicorner run` simulated 12,830 points of tt (its stderr line `cost:`) | 25.0 | 12.5 |
+| planted faults | 260 | 0.117 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit c2f1bca, where `vicorner run` simulated 12,830 points of tt (its stderr line `cost:`) | 0.5 | 0.3 |
+| whole specification | 44526 | | | 99.9 | 50.0 |
 
 Corners written in this run: slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
