@@ -301,7 +301,7 @@ pub fn evaluate(s: &flow::Setup, trial: &ProcessAnchors, method: Method, studyc:
                         }
                         out
                     }
-                    Method::SharedShape(rank) => shared_shape_table(s, trial, ci, cp, ai, k, rank, &tv, &targets)?,
+                    Method::SharedShape(rank) => shared_shape_table(trial, ci, cp, ai, k, rank, &tv, &targets)?,
                     Method::AlphaPower => alpha_power_table(trial, ci, cp, ai, k, &tv, &targets)?,
                 };
                 for (t, sc) in studyc.iter().enumerate() {
@@ -363,7 +363,6 @@ fn anchor_matrix(trial: &ProcessAnchors, ci: usize, cp: &CellPlan, ai: usize, k:
 
 #[allow(clippy::too_many_arguments)]
 fn shared_shape_table(
-    s: &flow::Setup,
     trial: &ProcessAnchors,
     ci: usize,
     cp: &CellPlan,
@@ -373,7 +372,6 @@ fn shared_shape_table(
     tv: &Values,
     targets: &[Point],
 ) -> Result<Vec<Vec<f64>>> {
-    let _ = s;
     let log = k % 2 == 1;
     let y = anchor_matrix(trial, ci, cp, ai, k, tv)?;
     let n2 = cp.index_2.len();
