@@ -266,6 +266,19 @@ pub struct SimStats {
     pub cost: BTreeMap<String, (usize, f64)>,
 }
 
+impl SimStats {
+    /// Lists every failed simulation on stderr and fails naming their count and `what` ran.
+    pub fn fail_on_failures(&self, what: &str) -> Result<()> {
+        for f in &self.failures {
+            eprintln!("failed run: {}: {}", f.0, f.1);
+        }
+        if !self.failures.is_empty() {
+            bail!("{} simulations of {what} failed", self.failures.len());
+        }
+        Ok(())
+    }
+}
+
 /// The rendered bench of one arc at one process, and how the worker drives it.
 pub fn arc_bench(s: &Setup, process: &str, cp: &CellPlan, a: &ArcPlan) -> Result<(String, worker::ArcBench)> {
     let netlist = s.kit.netlist();

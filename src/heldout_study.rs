@@ -36,12 +36,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         held.extend(corners.into_iter().map(|c| (k, c)));
     }
     drop(pool);
-    if !stats.failures.is_empty() {
-        for f in &stats.failures {
-            eprintln!("failed run: {}: {}", f.0, f.1);
-        }
-        bail!("{} simulations of the held-out study failed", stats.failures.len());
-    }
+    stats.fail_on_failures("the held-out study")?;
     flow::complete_anchors(&s, &s.processes, &mut values, &BTreeSet::new())?;
 
     let mut rows = Vec::new();

@@ -132,12 +132,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         flow::simulate(&s, &pool, &cache, process, &all, &mut values, &mut stats)?;
     }
     drop(pool);
-    if !stats.failures.is_empty() {
-        for f in &stats.failures {
-            eprintln!("failed run: {}: {}", f.0, f.1);
-        }
-        bail!("{} simulations of the study failed", stats.failures.len());
-    }
+    stats.fail_on_failures("the study")?;
     let cost: Vec<String> =
         stats.cost.iter().filter(|(_, (n, _))| *n > 0).map(|(p, (n, c))| format!("{p} {:.3} CPU-s a point over {n} points run", c / *n as f64)).collect();
     eprintln!("study: simulated {}, {} from the cache; {}", stats.run, stats.cached, if cost.is_empty() { "no point run".to_string() } else { cost.join(", ") });
