@@ -185,7 +185,7 @@ mod tests {
     use super::*;
 
     fn v(x: f64, c: f64) -> ArcValues {
-        ArcValues { cell_rise: x, rise_transition: 0.1, cell_fall: 0.2, fall_transition: 0.1, rise_capacitance: c, fall_capacitance: 0.002 }
+        ArcValues { cell_rise: x, rise_transition: 0.1, cell_fall: 0.2, fall_transition: 0.1, rise_capacitance: c, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.75 * c, fall_capacitance_to_threshold: 0.0015 }
     }
 
     #[test]

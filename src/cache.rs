@@ -109,6 +109,8 @@ mod tests {
             fall_transition: 0.3,
             rise_capacitance: 0.002,
             fall_capacitance: 0.0021,
+            rise_capacitance_to_threshold: 0.0015,
+            fall_capacitance_to_threshold: 0.0016,
         }
     }
 

@@ -70,10 +70,11 @@ pub fn cell_from_values(process: &str, ci: usize, cp: &CellPlan, corner: &str, v
     let mut caps = Vec::new();
     for (pin, ai) in &cp.cap_source {
         let v = &grid(*ai)?[ci1][ci2];
-        if !(v.rise_capacitance.is_finite() && v.fall_capacitance.is_finite()) {
+        let (rise, fall) = crate::pin_capacitance::written(v);
+        if !(rise.is_finite() && fall.is_finite()) {
             bail!("{} {pin}: no capacitance at {corner}", cp.kit.name);
         }
-        caps.push((pin.clone(), v.rise_capacitance, v.fall_capacitance));
+        caps.push((pin.clone(), rise, fall));
     }
     flow::cell_model(cp, &tables, &caps)
 }
@@ -164,6 +165,8 @@ mod tests {
             fall_transition: x + 32.0,
             rise_capacitance: 0.001,
             fall_capacitance: 0.002,
+            rise_capacitance_to_threshold: 0.00075,
+            fall_capacitance_to_threshold: 0.0015,
         }
     }
 
@@ -230,11 +233,16 @@ mod tests {
             (0..cp.index_1.len()).map(|i| (0..cp.index_2.len()).map(|j| point(1.0 + i as f64 + 0.25 * j as f64)).collect()).collect();
         grid[ci1][ci2].rise_capacitance = 0.0071;
         grid[ci1][ci2].fall_capacitance = 0.0069;
+        grid[ci1][ci2].rise_capacitance_to_threshold = 0.0060;
+        grid[ci1][ci2].fall_capacitance_to_threshold = 0.0050;
         let mut values = Values::new();
         values.insert(("tt".into(), 0, 0, "typ_1p20V_25C".into()), grid);
         let cm = cell_from_values("tt", 0, &cp, "typ_1p20V_25C", &values).unwrap();
         let a = cm.pins.iter().find(|p| p.name == "A").unwrap();
-        assert_eq!((a.rise_capacitance, a.fall_capacitance), (Some(0.0071), Some(0.0069)));
+        // the written measure: rise to its threshold, fall held at 0.76 of its full swing
+        assert_eq!(crate::pin_capacitance::WRITTEN, crate::pin_capacitance::Measure::ToThresholdFloored);
+        assert_eq!(a.rise_capacitance, Some(0.0060));
+        assert!((a.fall_capacitance.unwrap() - 0.76 * 0.0069).abs() < 1e-15);
         let x = cm.pins.iter().find(|p| p.name == "X").unwrap();
         assert_eq!(x.timings.len(), 1);
         assert_eq!(x.timings[0].cell_rise.values[2][1], 3.25);

@@ -8,6 +8,7 @@ use crate::grid::{self, Grids};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, ArcModel, CellModel, CornerInfo, Direction, KitCell, LibraryModel, PinModel, Table, TimingSense};
 use crate::measure::{self, Edge};
+use crate::pin_capacitance;
 use crate::pool::Pool;
 use crate::report;
 use crate::shard::Shard;
@@ -54,7 +55,7 @@ impl ArcPlan {
             format!("{}->{} when {}", self.related_pin, self.output, self.state.when())
         }
     }
-    fn out_edge_on_rise(&self) -> Result<Edge> {
+    pub fn out_edge_on_rise(&self) -> Result<Edge> {
         match self.sense {
             TimingSense::PositiveUnate => Ok(Edge::Rise),
             TimingSense::NegativeUnate => Ok(Edge::Fall),
@@ -518,6 +519,8 @@ pub const NAN_VALUES: ArcValues = ArcValues {
     fall_transition: f64::NAN,
     rise_capacitance: f64::NAN,
     fall_capacitance: f64::NAN,
+    rise_capacitance_to_threshold: f64::NAN,
+    fall_capacitance_to_threshold: f64::NAN,
 };
 
 /// Values at the sample points of held-out corners: (process, cell, arc, corner) -> each
@@ -963,8 +966,8 @@ pub fn fit_cell(p: &ProcessAnchors, delay_scale: Scale, ci: usize, cp: &CellPlan
     let mut caps = Vec::new();
     for (pin, ai) in &cp.cap_source {
         let grids = anchor_grid(p, ci, *ai, values)?;
-        let r: Vec<f64> = grids.iter().map(|g| g[ci1][ci2].rise_capacitance).collect();
-        let f: Vec<f64> = grids.iter().map(|g| g[ci1][ci2].fall_capacitance).collect();
+        let r: Vec<f64> = grids.iter().map(|g| pin_capacitance::written(&g[ci1][ci2]).0).collect();
+        let f: Vec<f64> = grids.iter().map(|g| pin_capacitance::written(&g[ci1][ci2]).1).collect();
         let fr = fit::fit(p.transition_form, Scale::Log, &pts, &r).with_context(|| format!("{} {pin} rise_capacitance", cp.kit.name))?;
         let ff = fit::fit(p.transition_form, Scale::Log, &pts, &f).with_context(|| format!("{} {pin} fall_capacitance", cp.kit.name))?;
         caps.push((pin.clone(), fr, ff));
@@ -1165,9 +1168,10 @@ fn capacitance_entries(cp: &CellPlan, cm: &CellModel, target: &SpecCorner, pin: 
     let pm = cm.pins.iter().find(|pm| pm.name == pin).context("input pin")?;
     let (c1, c2) = cp.cap_point();
     let mut rows = Vec::new();
+    let (rise, fall) = pin_capacitance::written(sim);
     for (kind, pred, simulated) in [
-        ("rise_capacitance", pm.rise_capacitance.context("rise_capacitance")?, sim.rise_capacitance),
-        ("fall_capacitance", pm.fall_capacitance.context("fall_capacitance")?, sim.fall_capacitance),
+        ("rise_capacitance", pm.rise_capacitance.context("rise_capacitance")?, rise),
+        ("fall_capacitance", pm.fall_capacitance.context("fall_capacitance")?, fall),
     ] {
         rows.push(report::HeldOutEntry {
             corner: target.name.clone(),
@@ -1304,7 +1308,7 @@ mod tests {
         eprintln!("held-out samples: present, absent, empty");
         let mut samples = SampleValues::new();
         let point = sample::SamplePoint { slew_ns: 0.1, load_pf: 0.01, why: sample::CENTRE };
-        let v = ArcValues { cell_rise: 0.1, rise_transition: 0.05, cell_fall: 0.08, fall_transition: 0.04, rise_capacitance: 0.002, fall_capacitance: 0.002 };
+        let v = ArcValues { cell_rise: 0.1, rise_transition: 0.05, cell_fall: 0.08, fall_transition: 0.04, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015 };
         samples.insert(("ss".into(), 0, 1, "heldout_ss_1p14V_0C".into()), vec![(point, v)]);
         samples.insert(("ss".into(), 0, 2, "heldout_ss_1p14V_0C".into()), vec![]);
         assert_eq!(arc_samples(&samples, "ss", 0, 1, "heldout_ss_1p14V_0C").unwrap().len(), 1);

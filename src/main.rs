@@ -99,11 +99,31 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// The pin capacitance study: candidate measures judged by OpenSTA against ngspice on the
+    /// load cases at typ_1p20V_25C and an ss study corner; writes reports/pin-capacitance.md.
+    StudyPinCapacitance {
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// CPU per point at typ_1p20V_25C through the workers and as one ngspice -b a point (no
     /// cache); writes reports/benchmark.md.
     Bench {
         #[arg(long, default_value_t = 1)]
         jobs: usize,
+    },
+    /// Load by cell inputs: the fixed cases of tests/cases/load/cases.toml at a corner of the
+    /// specification, ngspice with real receivers against OpenSTA on the written library; each
+    /// driver delay within 10 %.
+    CheckLoad {
+        /// A corner of signoff/vicorner.limits.toml, by name.
+        #[arg(long)]
+        corner: String,
+        /// The library to judge (default: build/lib/vicorner_sg13g2_<corner>.lib).
+        #[arg(long)]
+        lib: Option<PathBuf>,
+        /// ngspice processes at a time (default: the cores).
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
@@ -158,6 +178,8 @@ fn main() {
             .and_then(|root| vicorner::heldout_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::StudyPinCapacitance { jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::pin_capacitance_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
         Cmd::Run { jobs, cells, direct: Some(corner) } => vicorner::flow::project_root().and_then(|root| {
             vicorner::direct::run(&vicorner::direct::DirectOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, corner })
@@ -166,6 +188,8 @@ fn main() {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
         Cmd::CheckConditions { libs } => check_conditions(&libs),
+        Cmd::CheckLoad { corner, lib, jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::load::check(&root, &corner, lib.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Write { corner, process, vdd, temp, name, extrapolate } => {
             vicorner::write_corner::Target::from_args(corner, process, vdd, temp, name).and_then(|target| {
                 let root = vicorner::flow::project_root()?;

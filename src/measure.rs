@@ -8,7 +8,7 @@ use crate::liberty::Thresholds;
 use anyhow::{Result, bail};
 
 /// Changes whenever a rule of this module changes; part of every cache key (DR-L5).
-pub const MEASURE_VERSION: u32 = 1;
+pub const MEASURE_VERSION: u32 = 2;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
 pub enum Edge {

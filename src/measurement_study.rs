@@ -404,7 +404,7 @@ mod tests {
     }
 
     fn values(x: f64) -> ArcValues {
-        ArcValues { cell_rise: x, rise_transition: x, cell_fall: x, fall_transition: x, rise_capacitance: 0.002, fall_capacitance: 0.002 }
+        ArcValues { cell_rise: x, rise_transition: x, cell_fall: x, fall_transition: x, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015 }
     }
 
     fn point() -> StudyPoint {

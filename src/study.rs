@@ -322,9 +322,8 @@ pub fn evaluate(s: &flow::Setup, trial: &ProcessAnchors, method: Method, studyc:
         for sc in studyc {
             for ((pin, ai), (_, fr, ff)) in cp.cap_source.iter().zip(&fc.caps) {
                 let sim = values.get(&(trial.process.clone(), ci, *ai, sc.name.clone())).context("study values")?;
-                for (kind, f, v) in
-                    [("rise_capacitance", fr, sim[c1][c2].rise_capacitance), ("fall_capacitance", ff, sim[c1][c2].fall_capacitance)]
-                {
+                let (rise, fall) = crate::pin_capacitance::written(&sim[c1][c2]);
+                for (kind, f, v) in [("rise_capacitance", fr, rise), ("fall_capacitance", ff, fall)] {
                     rows.push(HeldOutEntry {
                         corner: sc.name.clone(),
                         cell: cp.kit.name.clone(),

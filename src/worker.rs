@@ -60,10 +60,16 @@ pub struct ArcValues {
     pub rise_transition: f64,
     pub cell_fall: f64,
     pub fall_transition: f64,
-    /// Charge into the related pin over its rising edge's window, over the supply (pF).
+    /// Charge into the related pin over its rising edge's whole window, over the supply (pF):
+    /// the charge of the full swing.
     pub rise_capacitance: f64,
     /// The same over its falling edge (pF).
     pub fall_capacitance: f64,
+    /// Charge into the related pin from the start of its rising ramp until the ramp reaches
+    /// the input delay threshold, over the voltage it has swung by then (pF).
+    pub rise_capacitance_to_threshold: f64,
+    /// The same over its falling edge (pF).
+    pub fall_capacitance_to_threshold: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -336,15 +342,16 @@ pub fn read_standalone(text: &str, raw: &str, job: &Job, w: &Window) -> Result<A
         bail!("standalone rawfile holds {names:?}, not time and i(vin)");
     }
     let (ns, derate, vdd) = (1e-9, job.thresholds.slew_derate_from_library, job.point.vdd);
-    let q_rise = -measure::charge(&cols[0], &cols[1], w.t0 * ns, w.t1() * ns)?;
-    let q_fall = measure::charge(&cols[0], &cols[1], w.t1() * ns, w.stop() * ns)?;
+    let caps = input_charges(&cols[0], &cols[1], vdd, w, &job.thresholds)?;
     Ok(ArcValues {
         cell_rise: get("sa_cell_rise")? / ns,
         rise_transition: get("sa_rise_transition")? * derate / ns,
         cell_fall: get("sa_cell_fall")? / ns,
         fall_transition: get("sa_fall_transition")? * derate / ns,
-        rise_capacitance: q_rise / vdd * 1e12,
-        fall_capacitance: q_fall / vdd * 1e12,
+        rise_capacitance: caps[0],
+        fall_capacitance: caps[1],
+        rise_capacitance_to_threshold: caps[2],
+        fall_capacitance_to_threshold: caps[3],
     })
 }
 
@@ -367,19 +374,35 @@ pub fn measure_point(
         Edge::Rise => (first, second),
         Edge::Fall => (second, first),
     };
-    let f = |e: anyhow::Error| EdgeError::Failed(e.to_string());
-    // The source's branch current flows into its + terminal: charging the pin draws it
-    // negative on the rising ramp.
-    let q_rise = -measure::charge(t, iin, t0, t1).map_err(f)?;
-    let q_fall = measure::charge(t, iin, t1, stop).map_err(f)?;
+    let caps = input_charges(t, iin, p.vdd, w, th).map_err(|e| EdgeError::Failed(e.to_string()))?;
     Ok(ArcValues {
         cell_rise: rise.delay / ns,
         rise_transition: rise.transition / ns,
         cell_fall: fall.delay / ns,
         fall_transition: fall.transition / ns,
-        rise_capacitance: q_rise / p.vdd * 1e12,
-        fall_capacitance: q_fall / p.vdd * 1e12,
+        rise_capacitance: caps[0],
+        fall_capacitance: caps[1],
+        rise_capacitance_to_threshold: caps[2],
+        fall_capacitance_to_threshold: caps[3],
     })
+}
+
+/// Charges into the related pin over its two ramps of window `w`, each over the voltage swung
+/// (pF): the full swing of the rising and the falling edge, then each edge from the start of
+/// its ramp to the input delay threshold.
+pub fn input_charges(t: &[f64], iin: &[f64], vdd: f64, w: &Window, th: &Thresholds) -> Result<[f64; 4]> {
+    let ns = 1e-9;
+    let (t0, t1, stop) = (w.t0 * ns, w.t1() * ns, w.stop() * ns);
+    let up = th.input_threshold_pct_rise / 100.0;
+    let down = 1.0 - th.input_threshold_pct_fall / 100.0;
+    // The source's branch current flows into its + terminal: charging the pin draws it
+    // negative on the rising ramp.
+    let q_rise = -measure::charge(t, iin, t0, t1)?;
+    let q_fall = measure::charge(t, iin, t1, stop)?;
+    let q_rise_thr = -measure::charge(t, iin, t0, t0 + up * w.ramp * ns)?;
+    let q_fall_thr = measure::charge(t, iin, t1, t1 + down * w.ramp * ns)?;
+    let pf = |q: f64, v: f64| q / v * 1e12;
+    Ok([pf(q_rise, vdd), pf(q_fall, vdd), pf(q_rise_thr, up * vdd), pf(q_fall_thr, down * vdd)])
 }
 
 /// The worker's state across jobs.
@@ -582,6 +605,52 @@ mod tests {
 
     fn th() -> Thresholds {
         crate::measure::tests_thresholds()
+    }
+
+    /// Source current of an input whose capacitance (pF) is `before` until the ramp passes
+    /// `split` of its swing and `after` from there, on both ramps of window `w`, 0.1 ps apart.
+    fn input_current(w: &Window, vdd: f64, rise: (f64, f64), fall: (f64, f64), split: f64) -> (Vec<f64>, Vec<f64>) {
+        let ns = 1e-9;
+        let slope = vdd / (w.ramp * ns);
+        let (mut t, mut i) = (Vec::new(), Vec::new());
+        let n = (w.stop() * 10000.0).round() as usize;
+        for k in 0..=n {
+            let x = k as f64 * 1e-13;
+            let on_rise = (x - w.t0 * ns) / (w.ramp * ns);
+            let on_fall = (x - w.t1() * ns) / (w.ramp * ns);
+            let c = if (0.0..1.0).contains(&on_rise) {
+                -(if on_rise < split { rise.0 } else { rise.1 })
+            } else if (0.0..1.0).contains(&on_fall) {
+                if on_fall < 1.0 - split { fall.0 } else { fall.1 }
+            } else {
+                0.0
+            };
+            t.push(x);
+            i.push(c * 1e-12 * slope);
+        }
+        (t, i)
+    }
+
+    #[test]
+    fn input_charges_of_the_swing_and_to_the_threshold() {
+        println!("input charges: rising and falling ramps, swing and threshold windows");
+        let w = Window { t0: 0.05, ramp: 0.2, settle: 0.3, tmax: 0.001 };
+        let vdd = 1.2;
+        // 2 fF rising and 3 fF falling until the threshold, twice that beyond it
+        let (t, i) = input_current(&w, vdd, (0.002, 0.004), (0.003, 0.006), 0.5);
+        let c = input_charges(&t, &i, vdd, &w, &th()).unwrap();
+        let want = [0.003, 0.0045, 0.002, 0.003];
+        for (k, (got, want)) in c.iter().zip(want).enumerate() {
+            assert!((got - want).abs() < 1e-3 * want, "charge {k}: {got} pF against {want} pF");
+        }
+        // thresholds at 30 % rising and 70 % falling: each window ends where its ramp does
+        let mut th = th();
+        th.input_threshold_pct_rise = 30.0;
+        th.input_threshold_pct_fall = 70.0;
+        let (t, i) = input_current(&w, vdd, (0.002, 0.004), (0.003, 0.006), 0.3);
+        let c = input_charges(&t, &i, vdd, &w, &th).unwrap();
+        assert!((c[2] - 0.002).abs() < 1e-3 * 0.002 && (c[3] - 0.003).abs() < 1e-3 * 0.003, "{c:?}");
+        assert!(input_charges(&t[..10], &i[..10], vdd, &w, &th).is_err());
     }
 
     #[test]

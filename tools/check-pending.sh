@@ -4,7 +4,8 @@
 # Rows are KEY<whitespace>REASON; blank lines and lines starting with # are comments.
 # Fails on: a missing file; a row without a reason; a key whose CHECK (the second field of
 # NAME:CHECK:ITEM) names an accuracy check: arcs, reference, held-out or heldout, timed or
-# timed path, whatever its NAME. An ITEM may name a held-out corner (a corner's library not
+# timed path, whatever its NAME; a key naming load_by_cell_input or check_load anywhere
+# (hyphens read as underscores). An ITEM may name a held-out corner (a corner's library not
 # written yet, vicorner:liberty:heldout_.../present). Only keys are judged; a reason may name a
 # gate (the Icarus COND row names its stand-in).
 # Usage: check-pending.sh [FILE]   (default signoff/pending)
@@ -23,9 +24,10 @@ check() {
             echo "check-pending: $file:$n: row '$key' has no reason" >&2; return 1
         fi
         local k=${key,,}
+        k=${k//-/_}
         local check_field
         check_field=$(cut -d: -f2 <<<"$k")
-        if [[ $check_field =~ ^(arcs|reference|held-?out|timed) ]]; then
+        if [[ $check_field =~ ^(arcs|reference|held-?out|timed) || $k == *load_by_cell_input* || $k == *check_load* ]]; then
             echo "check-pending: $file:$n: row '$key' names an accuracy gate, which never stands on the list" >&2
             return 1
         fi
@@ -40,13 +42,17 @@ self_test() {
     printf 'vicorner:liberty:heldout_ss_1p14V_0C/present  process ss not built yet\n' >>"$dir/clean"
     printf 'vicorner:arcs:x  y\n' >"$dir/gate"
     printf 'plan:heldout:ss  y\n' >"$dir/gate2"
+    printf 'plan:check:load_by_cell_input  y\n' >"$dir/gate3"
+    printf 'plan:check:Load-By-Cell-Input  y\n' >"$dir/gate4"
     printf 'vicorner:liberty:x\n' >"$dir/noreason"
     if ! check "$dir/clean" 2>/dev/null; then echo "self-test: clean file failed" >&2; bad=1; fi
     if check "$dir/gate" 2>/dev/null; then echo "self-test: vicorner:arcs row passed" >&2; bad=1; fi
     if check "$dir/gate2" 2>/dev/null; then echo "self-test: plan:heldout row passed" >&2; bad=1; fi
+    if check "$dir/gate3" 2>/dev/null; then echo "self-test: load_by_cell_input row passed" >&2; bad=1; fi
+    if check "$dir/gate4" 2>/dev/null; then echo "self-test: Load-By-Cell-Input row passed" >&2; bad=1; fi
     if check "$dir/noreason" 2>/dev/null; then echo "self-test: reasonless row passed" >&2; bad=1; fi
     if check "$dir/absent" 2>/dev/null; then echo "self-test: missing file passed" >&2; bad=1; fi
-    [[ $bad == 0 ]] && echo "check-pending self-test: 5 cases as expected"
+    [[ $bad == 0 ]] && echo "check-pending self-test: 7 cases as expected"
     return "$bad"
 }
 

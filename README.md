@@ -46,12 +46,14 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner run --cells a,b --direct CORNER` | simulates the cells named at every grid point of one corner of the specification and writes that corner's library from the simulated tables, with no anchor and no fit (the narrow build of a fault in the simulation) |
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
 | `vicorner write --process P --vdd V --temp T [--name N] [--extrapolate]` | the same at any point of a process (supply in V, temperature in degrees Celsius); see Flags below |
+| `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
 | `vicorner check-conditions LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
 | `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, outside CI, written to the report "Held-out study" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
+| `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study" |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
 
 To spread a run over several machines, start `vicorner simulate --shard K/N` for K = 1 to N (for
@@ -122,11 +124,15 @@ src/worker.rs         worker process: window rule, sweep commands, measurement o
 src/pool.rs           job dispatch over worker processes
 src/cache.rs          result cache keyed by everything a number depends on
 src/measure.rs        crossings, delay, transition, charge
+src/pin_capacitance.rs  the pin capacitance written from the charges of a capacitance point
+src/pin_capacitance_study.rs  vicorner study-pin-capacitance: candidate measures on the load cases
+src/load.rs           load by cell inputs: driver delays into real cell inputs, ngspice against OpenSTA
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
-sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF), dcalc_load.tcl
+decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
+sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF), load_by_cell_input.tcl
 spec/                 anchors.toml, heldout.toml, cost.toml, grids.toml (generated), scope.toml,
                       study.toml, measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
