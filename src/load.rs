@@ -26,6 +26,13 @@ const SETTLE_NS: f64 = 2.5;
 const STEP_LEAST_PS: f64 = 1.0;
 const STEP_GREATEST_PS: f64 = 5.0;
 
+/// The corners of the gate in CI: the kit's typical corner and a held-out corner of each
+/// process built.
+pub const GATE_CORNERS: [&str; 3] = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p14V_0C"];
+
+/// Decks of the gate's second simulation: the real inputs, and an ideal capacitor for each edge.
+pub const SECOND_SIMULATION_DECKS: usize = 3;
+
 /// The fixed cases, relative to the project's root.
 pub const CASES_FILE: &str = "tests/cases/load/cases.toml";
 
@@ -542,6 +549,12 @@ pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Resu
     }
     ensure!(misses == 0, "{misses} of {} delays miss {} % at {}", rows.len(), 100.0 * BOUND, corner.name);
     Ok(())
+}
+
+/// ngspice decks the gate runs in CI: every case at every gated corner and the second
+/// simulation.
+pub fn gate_decks(cases: &Cases) -> usize {
+    GATE_CORNERS.len() * cases.cases.len() + SECOND_SIMULATION_DECKS
 }
 
 /// Work folder of a corner's load cases under build/.

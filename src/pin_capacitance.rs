@@ -5,10 +5,11 @@ use crate::worker::ArcValues;
 /// Signoff compares each pin capacitance with its own charge over the swing within this factor.
 pub const SIGNOFF_FACTOR: f64 = 1.35;
 
-/// The least share of the full-swing charge that the floored measure writes: 1 / 1.35 is
-/// 0.741, and the rest leaves room for the difference between signoff's charge and this
-/// project's and for the measurement budget of 0.5 %.
-pub const FLOOR_SHARE: f64 = 0.76;
+/// The least share of the full-swing charge that the floored measure writes. 1 / 1.35 is 0.741;
+/// the rest is room for the measurement budget of 0.5 % on the charge and for signoff's own
+/// charge over the swing, which came out up to 2.2 % above this project's where the share was
+/// 0.76 (the report "Pin capacitance study").
+pub const FLOOR_SHARE: f64 = 0.78;
 
 /// Ways to turn the charges of a capacitance point into a Liberty pin capacitance.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -84,17 +85,17 @@ mod tests {
 
     #[test]
     fn the_floor_holds_just_below_and_gives_way_just_above() {
-        let below = values(0.01, 0.0075);
+        let below = values(0.01, 0.0077);
         let (r, f) = Measure::ToThresholdFloored.of(&below);
-        assert!((r - 0.0076).abs() < 1e-15 && (f - 0.0152).abs() < 1e-15);
-        let above = values(0.01, 0.0077);
-        assert_eq!(Measure::ToThresholdFloored.of(&above), (0.0077, 0.0154));
+        assert!((r - 0.0078).abs() < 1e-15 && (f - 0.0156).abs() < 1e-15);
+        let above = values(0.01, 0.0079);
+        assert_eq!(Measure::ToThresholdFloored.of(&above), (0.0079, 0.0158));
     }
 
     #[test]
     fn margin_is_zero_at_the_factor() {
         assert!(margin_to_signoff(1.0 / 1.35, 1.0).abs() < 1e-12);
         assert!(margin_to_signoff(0.74, 1.0) < 0.0 && margin_to_signoff(0.742, 1.0) > 0.0);
-        assert!((margin_to_signoff(FLOOR_SHARE, 1.0) - 0.026).abs() < 1e-12);
+        assert!((margin_to_signoff(FLOOR_SHARE, 1.0) - 0.053).abs() < 1e-12);
     }
 }

@@ -252,6 +252,28 @@ fn report(s: &Setup, version: &str, cases: &Cases, results: &[CornerResult]) -> 
         }
     }
 
+    let _ = writeln!(md, "\n## Choice\n");
+    let _ = writeln!(md, "A candidate may be written only if it stays inside signoff's factor at every pin, edge and study corner; of those, the one of least worst delay error over both corners is chosen.\n");
+    let _ = writeln!(md, "| candidate | pin, edge and corner outside the factor | worst abs. delay error over both corners |\n|---|---|---|");
+    for cand in CANDIDATES {
+        let outside = results
+            .iter()
+            .flat_map(|cr| cr.pins.iter())
+            .map(|p| {
+                let (r, f) = p.of(cand);
+                let (sr, sf) = Measure::Swing.of(&p.values);
+                usize::from(pin_capacitance::margin_to_signoff(r, sr) < 0.0) + usize::from(pin_capacitance::margin_to_signoff(f, sf) < 0.0)
+            })
+            .sum::<usize>();
+        let worst = results
+            .iter()
+            .flat_map(|cr| cr.rows.iter().filter(|(n, _)| n == cand.name()).flat_map(|(_, rows)| rows.iter()))
+            .map(|r| r.error().abs())
+            .fold(0.0, f64::max);
+        let total: usize = results.iter().map(|cr| 2 * cr.pins.len()).sum();
+        let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % |", cand.name(), 100.0 * worst);
+    }
+    let _ = writeln!(md, "\nWritten: {} (`pin_capacitance::WRITTEN`).", pin_capacitance::WRITTEN.name());
     let _ = writeln!(md, "\n## Capacitance of each pin\n");
     let _ = writeln!(md, "Values in fF. The margin is each measure's share of the full-swing charge times {}, less one: signoff fails a pin below zero.\n", pin_capacitance::SIGNOFF_FACTOR);
     let _ = writeln!(md, "| corner | pin | edge | swing | to_threshold | floored | equivalent | kit | margin to_threshold | margin floored | margin equivalent |\n|---|---|---|---|---|---|---|---|---|---|---|");

@@ -135,6 +135,7 @@ pub fn simulations_markdown(
     counts: &[ProcessCount],
     faults: &[FaultBuild],
     costs: &BTreeMap<String, (f64, String)>,
+    load_decks: usize,
     written: &[String],
     run_id: &str,
 ) -> Result<String> {
@@ -188,6 +189,10 @@ pub fn simulations_markdown(
             whole - count::PLAN_COUNT
         );
     }
+    let _ = writeln!(
+        m,
+        "The load-by-cell-input gate of `cargo test` runs {load_decks} ngspice decks besides, each a driver into its receiving cells or into an ideal capacitor, both edges (tests/load_by_cell_input.rs). They are not in the count above, and spec/cost.toml gives no cost for them.\n"
+    );
     let _ = writeln!(m, "## CPU time\n");
     let _ = writeln!(m, "| process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |");
     let _ = writeln!(m, "|---|---|---|---|---|---|");

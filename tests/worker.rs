@@ -111,6 +111,11 @@ fn one_entry_against_the_ngspice_command_line() {
     assert!((v.rise_capacitance - cr).abs() < 0.01 * cr, "rise_capacitance: worker {} pF, command line {cr} pF", v.rise_capacitance);
     assert!((v.fall_capacitance - cf).abs() < 0.01 * cf, "fall_capacitance: worker {} pF, command line {cf} pF", v.fall_capacitance);
     assert!(cr > 0.001 && cr < 0.01, "B's capacitance {cr} pF is not of a 1x input");
+    // the same for the charge up to the delay threshold, which is the written measure's own
+    let (tr, tf) = (theirs.rise_capacitance_to_threshold, theirs.fall_capacitance_to_threshold);
+    assert!((v.rise_capacitance_to_threshold - tr).abs() < 0.01 * tr, "to threshold, rising: worker {} pF, command line {tr} pF", v.rise_capacitance_to_threshold);
+    assert!((v.fall_capacitance_to_threshold - tf).abs() < 0.01 * tf, "to threshold, falling: worker {} pF, command line {tf} pF", v.fall_capacitance_to_threshold);
+    assert!(tr < 0.95 * cr && tf < 0.95 * cf, "the charge to the threshold is not below the full swing's: {tr} / {cr}, {tf} / {cf} pF");
 }
 
 /// A negative delay is a measurement (o21ai_1 A2 to Y falling, ff 1.65 V -40 C, 2.507 ns,
