@@ -225,8 +225,8 @@ over temperature and supply like a table entry and predicted at every written co
 "Held-out error"). Both charges of the worker are compared with ngspice's own integral of the
 source current, on the command line, within 1 % (``tests/worker.rs``,
 ``one_entry_against_the_ngspice_command_line``): counting both edges would miss by a factor of 2.
-``worker::tests::input_charges_of_the_swing_and_to_the_threshold`` checks both windows by hand
-on an input whose capacitance doubles at the threshold.
+``worker::tests::input_charges_of_the_swing_and_to_the_threshold`` checks both windows against
+charges worked out in closed form for an input whose capacitance doubles at the threshold.
 
 A driver loaded by real cell inputs (sg13g2_nand3b_1 B to Y into four sg13g2_buf_8 A inputs,
 tt, 1.2 V, 25 C, 0.174 ns) gave OpenSTA delays 14.7 % (rise) and 22.1 % (fall) above ngspice

@@ -1,8 +1,4 @@
 //! Load by cell inputs
-//!
-//! A driver arc loaded by the inputs of real cells, simulated by ngspice on the kit's
-//! transistor netlists and computed by OpenSTA from a written library, whose only load is the
-//! pin capacitance of those inputs. The fixed cases come from tests/cases/load/cases.toml.
 
 use crate::deck;
 use crate::flow::{CellPlan, Setup};
