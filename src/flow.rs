@@ -796,8 +796,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let counts = crate::count::cold_run(&s)?;
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
-        let cases = crate::load::read_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, crate::load::gate_decks(&cases), &written, &run_id)?;
+        let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, crate::load::gate_decks(cases), &written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 

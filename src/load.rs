@@ -100,16 +100,33 @@ fn stage(cp: &CellPlan, ai: usize) -> Result<Stage> {
 /// Reads the case file: every driver in it, into every input pin of `cells` (each under the
 /// side state of the arc that gives its capacitance), at every fan-out and input transition.
 pub fn read_cases(path: &Path, cells: &[CellPlan]) -> Result<Cases> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    let f: CasesFile = toml::from_str(&text).with_context(|| format!("garbled case file {}", path.display()))?;
-    cases_from(f, cells).with_context(|| format!("case file {}", path.display()))
+    cases_from(read_file(path)?, cells).with_context(|| format!("case file {}", path.display()))
 }
 
-fn cases_from(f: CasesFile, cells: &[CellPlan]) -> Result<Cases> {
+/// The number of cases of the case file into the input pins of `cells`, with no driver looked
+/// up (for the count of a run whose cells may not hold the drivers).
+pub fn count_cases(path: &Path, cells: &[CellPlan]) -> Result<usize> {
+    let f = read_file(path)?;
+    let pins: usize = cells.iter().map(|c| c.inputs.len()).sum();
+    Ok(f.drivers.len() * pins * f.fanouts.len() * f.slews_ns.len())
+}
+
+fn read_file(path: &Path) -> Result<CasesFile> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let f: CasesFile = toml::from_str(&text).with_context(|| format!("garbled case file {}", path.display()))?;
+    check_file(&f).with_context(|| format!("case file {}", path.display()))?;
+    Ok(f)
+}
+
+fn check_file(f: &CasesFile) -> Result<()> {
     ensure!(!f.drivers.is_empty(), "no driver");
     ensure!(!f.fanouts.is_empty() && f.fanouts.iter().all(|&n| n > 0), "fanouts must be positive counts: {:?}", f.fanouts);
     ensure!(!f.slews_ns.is_empty() && f.slews_ns.iter().all(|s| s.is_finite() && *s > 0.0), "slews_ns must be positive: {:?}", f.slews_ns);
     ensure!(f.receiver_load_pf.is_finite() && f.receiver_load_pf > 0.0, "receiver_load_pf {} is not a positive capacitance", f.receiver_load_pf);
+    Ok(())
+}
+
+fn cases_from(f: CasesFile, cells: &[CellPlan]) -> Result<Cases> {
     let mut drivers = Vec::new();
     for d in &f.drivers {
         let cp = cells.iter().find(|c| c.kit.name == d.cell).with_context(|| format!("driver cell {} is not among the cells built", d.cell))?;
@@ -549,8 +566,8 @@ pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Resu
 
 /// ngspice decks the gate runs in CI: every case at every gated corner and the second
 /// simulation.
-pub fn gate_decks(cases: &Cases) -> usize {
-    GATE_CORNERS.len() * cases.cases.len() + SECOND_SIMULATION_DECKS
+pub fn gate_decks(cases: usize) -> usize {
+    GATE_CORNERS.len() * cases + SECOND_SIMULATION_DECKS
 }
 
 /// Work folder of a corner's load cases under build/.
@@ -655,6 +672,21 @@ mod tests {
         ] {
             assert!(parse_sta(&bad, &cases).is_err(), "accepted:\n{bad}");
         }
+    }
+
+    #[test]
+    fn case_file_values_just_past_their_limits_fail() {
+        let good = || CasesFile { drivers: vec![DriverEntry { cell: "sg13g2_buf_8".into(), pin: "A".into() }], fanouts: vec![1, 4], slews_ns: vec![0.1], receiver_load_pf: 0.001 };
+        assert!(check_file(&good()).is_ok());
+        assert!(check_file(&CasesFile { drivers: vec![], ..good() }).is_err());
+        assert!(check_file(&CasesFile { fanouts: vec![1, 0], ..good() }).is_err());
+        assert!(check_file(&CasesFile { fanouts: vec![], ..good() }).is_err());
+        assert!(check_file(&CasesFile { slews_ns: vec![0.0], ..good() }).is_err());
+        assert!(check_file(&CasesFile { slews_ns: vec![f64::NAN], ..good() }).is_err());
+        assert!(check_file(&CasesFile { receiver_load_pf: -1e-9, ..good() }).is_err());
+        let garbled: std::result::Result<CasesFile, _> = toml::from_str("drivers = []\nfanouts = [1]\nslews_ns = [0.1]\nreceiver_load_pf = 0.001\nextra = 1\n");
+        assert!(garbled.is_err());
+        assert!(read_file(Path::new("no/such/cases.toml")).is_err());
     }
 
     #[test]

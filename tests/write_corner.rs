@@ -33,11 +33,12 @@ fn project_cache() -> PathBuf {
     cache
 }
 
-/// A project root in `root` with copies of the project's decks/, spec/ and
+/// A project root in `root` with copies of the project's decks/, the load cases, spec/ and
 /// signoff/vicorner.limits.toml, and spec/scope.toml holding `cells` where given. Its
 /// build/cache is the project's own when `link_cache` is set, and absent otherwise.
 fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
     copy_tree(&project().join("decks"), &root.join("decks"));
+    copy_tree(&project().join("tests/cases/load"), &root.join("tests/cases/load"));
     copy_tree(&project().join("spec"), &root.join("spec"));
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
@@ -194,7 +195,8 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
     for ((pin, ai), (_, rise, fall)) in cp.cap_source.iter().zip(&fc.caps) {
         let sim = &values[&("tt".to_string(), ci, *ai, anchor.name.clone())][ci1][ci2];
         let pm = cm.pins.iter().find(|p| &p.name == pin).unwrap();
-        for (w, v, f) in [(pm.rise_capacitance.unwrap(), sim.rise_capacitance, rise), (pm.fall_capacitance.unwrap(), sim.fall_capacitance, fall)] {
+        let (sim_rise, sim_fall) = vicorner::pin_capacitance::written(sim);
+        for (w, v, f) in [(pm.rise_capacitance.unwrap(), sim_rise, rise), (pm.fall_capacitance.unwrap(), sim_fall, fall)] {
             assert!((w - v).abs() <= f.residual_max() + 1e-9, "{pin} capacitance: written {w}, simulated {v}");
             entries += 1;
         }

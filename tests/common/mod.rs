@@ -37,13 +37,14 @@ fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
     }
 }
 
-/// A project root in `root` with copies of the project's decks/, every file under spec/ and
-/// signoff/vicorner.limits.toml, and a signoff/vicorner.toml with no planted fault;
+/// A project root in `root` with copies of the project's decks/, the load cases, every file
+/// under spec/ and signoff/vicorner.limits.toml, and a signoff/vicorner.toml with no planted fault;
 /// spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS, spec/heldout.toml HELDOUT_FULL,
 /// and spec/grids.toml gives each of `cells` the kit's own grid, which keeps these runs small.
 pub fn make_root(root: &Path, cells: &[&str]) {
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     copy_tree(&project.join("decks"), &root.join("decks"), &[]);
+    copy_tree(&project.join("tests/cases/load"), &root.join("tests/cases/load"), &[]);
     copy_tree(&project.join("spec"), &root.join("spec"), &["scope.toml", "anchors.toml"]);
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project.join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
