@@ -607,8 +607,9 @@ mod tests {
         crate::measure::tests_thresholds()
     }
 
-    /// Source current of an input whose capacitance (pF) is `before` until the ramp passes
-    /// `split` of its swing and `after` from there, on both ramps of window `w`, 0.1 ps apart.
+    /// Source current, 0.1 ps apart, of an input whose capacitance (pF) is the first of `rise`
+    /// on the rising ramp until it passes `split` of its swing and the second from there, and
+    /// likewise `fall` on the falling ramp of window `w`.
     fn input_current(w: &Window, vdd: f64, rise: (f64, f64), fall: (f64, f64), split: f64) -> (Vec<f64>, Vec<f64>) {
         let ns = 1e-9;
         let slope = vdd / (w.ramp * ns);
