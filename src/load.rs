@@ -383,7 +383,7 @@ pub fn simulate_cases(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner
 
 /// Verilog of every case for OpenSTA: module top, one input port, driver and net a case, the
 /// receivers on that net, every other input on the port `side`.
-pub fn sta_netlist(cases: &[Case]) -> Result<String> {
+pub fn sta_netlist(cases: &[Case]) -> String {
     let mut ports = vec!["side".to_string()];
     let mut body = Vec::new();
     for (k, c) in cases.iter().enumerate() {
@@ -412,7 +412,7 @@ pub fn sta_netlist(cases: &[Case]) -> Result<String> {
         }
     }
     let inputs: Vec<String> = ports.iter().map(|p| format!("  input {p};")).collect();
-    Ok(format!("// Load cases, written by vicorner (src/load.rs)\nmodule top ({});\n{}\n{}\nendmodule\n", ports.join(", "), inputs.join("\n"), body.join("\n")))
+    format!("// Load cases, written by vicorner (src/load.rs)\nmodule top ({});\n{}\n{}\nendmodule\n", ports.join(", "), inputs.join("\n"), body.join("\n"))
 }
 
 /// The case list sta/load_by_cell_input.tcl reads: name, port, transition, instance, pins.
@@ -464,7 +464,7 @@ pub fn parse_sta(text: &str, cases: &[Case]) -> Result<Vec<StaCase>> {
 pub fn run_sta(root: &Path, lib: &Path, dir: &Path, cases: &[Case]) -> Result<Vec<StaCase>> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     let (netlist, list) = (dir.join("cases.v"), dir.join("cases.txt"));
-    std::fs::write(&netlist, sta_netlist(cases)?)?;
+    std::fs::write(&netlist, sta_netlist(cases))?;
     std::fs::write(&list, sta_case_lines(cases))?;
     let out = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
@@ -698,7 +698,7 @@ mod tests {
 
     #[test]
     fn netlist_wires_each_case_apart() {
-        let v = sta_netlist(&[case("a")]).unwrap();
+        let v = sta_netlist(&[case("a")]);
         assert!(v.contains("sg13g2_nand3b_1 d0 (.Y(n0), .A_N(side), .B(in0), .C(side));"), "{v}");
         assert_eq!(v.matches("sg13g2_buf_8 r0_").count(), 4);
         assert!(v.contains("sg13g2_buf_8 r0_3 (.X(), .A(n0));"), "{v}");

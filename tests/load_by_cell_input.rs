@@ -5,8 +5,6 @@ use std::path::PathBuf;
 use vicorner::load::{self, BOUND, Load};
 use vicorner::measure::Edge;
 
-const CORNERS: [&str; 3] = load::GATE_CORNERS;
-
 /// The case of the sensitivity checks and the second simulation: the weaker driver into four
 /// sg13g2_buf_8 A inputs at the faster transition.
 const PROBE: &str = "nand3b_1.B-buf_8.A-x4-0.0966ns";
@@ -90,7 +88,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
     let s = vicorner::flow::setup(&root).unwrap();
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells).unwrap();
     let mut failures = Vec::new();
-    for name in CORNERS {
+    for name in load::GATE_CORNERS {
         let corner = vicorner::direct::spec_corner(&s.limits, name).unwrap();
         let lib = library(name);
         let text = std::fs::read_to_string(&lib).unwrap();
@@ -117,7 +115,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
         }
 
         // a receiver's capacitance twice or half as large must fail
-        if name == CORNERS[0] {
+        if name == load::GATE_CORNERS[0] {
             let k = cases.cases.iter().position(|c| c.name == PROBE).expect("probe case");
             let probe = &cases.cases[k];
             for factor in [2.0, 0.5] {
@@ -149,7 +147,7 @@ fn an_ideal_capacitor_of_the_written_value_gives_the_real_delay() {
     let root = root();
     let s = vicorner::flow::setup(&root).unwrap();
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells).unwrap();
-    let name = CORNERS[0];
+    let name = load::GATE_CORNERS[0];
     let corner = vicorner::direct::spec_corner(&s.limits, name).unwrap();
     let text = std::fs::read_to_string(library(name)).unwrap();
     let probe = cases.cases.iter().find(|c| c.name == PROBE).expect("probe case");
