@@ -11,7 +11,8 @@ Findings of the design review
 
 The review ranked its findings in its first table as serious faults, except DR-O5 and DR-O6,
 which it left unranked. It gave no rank to the corrections made after the first landing (DR-B6,
-DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
+DR-O7), to the findings of the later review (DR-B7, DR-O8, DR-L6), or to the corrections after
+step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +155,8 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
        (commit 9b942ba) passed every capacitance item, but its own charge over the swing came
        out up to 2.2 % above this project's, which left +0.41 % (sg13g2_nand3b_1 C at heldout_ss_1p14V_0C) and +0.52 %
        (sg13g2_a22oi_1 A1 at cold_lowsupply), less than the measurement budget of 0.5 % on the
-       charge (DR-O10). At 0.78 the least margin in ``signoff run`` is +1.80 % (sg13g2_a22oi_1
-       A1 at cold_lowsupply). The price is a listed miss: at typ_1p20V_25C an ideal capacitor of
+       charge (DR-O10). At 0.78 the least margin in ``signoff run`` (commit b9ae091) is +1.80 %
+       (sg13g2_a22oi_1 A1 at cold_lowsupply). The price is a listed miss: at typ_1p20V_25C an ideal capacitor of
        the written sg13g2_buf_8 A fall capacitance misses the real inputs' delay by +3.63 %
        against the 2 % of the second simulation (``plan:check:pin_capacitance_second_simulation``).
    * - DR-L6
@@ -166,11 +167,59 @@ DR-O7) or to the findings of the later review (DR-B7, DR-O8, DR-L6).
        (commit "Pin capacitance study and its choice"). The floor was raised from 0.76 to 0.78
        afterwards for signoff's factor (DR-O8), after signoff's capacitance items at the
        held-out corners had been read; the load cases at heldout_tt_1p35V_60C and
-       heldout_ss_1p14V_0C had also been run once at 0.76 by then (worst +5.87 % and +5.38 %;
-       at 0.78 +5.87 % and +6.85 %).
+       heldout_ss_1p14V_0C had also been run once at 0.76 by then (``cargo test --release --test
+       load_by_cell_input`` at commit 9b942ba: worst +5.87 % and +5.38 %; at b9ae091, with
+       0.78: +5.87 % and +6.85 %).
        The gate runs at heldout_tt_1p35V_60C and heldout_ss_1p14V_0C besides typ_1p20V_25C. No
        cell misses, so none is left out; the path that runs a left-out cell's cases on its
        unwritten tables is not built.
+   * - DR-B8
+     - not ranked
+     - The refined grids hold 5,450 simulations a corner-grid, so the count gate cannot hold by
+       fewer anchors alone.
+     - In part, and missed as counted: the count of the cold run against the plan's
+       (``tests/simulation_count.rs``, a listed miss) and ``plan:budget:anchors``. The levers (a
+       cheaper point, one parent grid, a grid per arc) are not built yet (Order of work, steps
+       5b and 5).
+   * - DR-B9
+     - not ranked
+     - The measurement study varied only step caps and settle windows, and 24 % of points ran
+       again to settle.
+     - Not built yet (Order of work, step 5b).
+   * - DR-O11
+     - not ranked
+     - The second edge of the two-edge bench starts after a window in which inner nodes have not
+       settled (up to 7.37 % apart from a run from the DC operating point).
+     - Not built yet for the arc bench (Order of work, step 5b). The load bench of this change
+       (decks/load.sp) runs each edge as a transient of its own from the DC operating point.
+   * - DR-B10
+     - not ranked
+     - The anchor row lost its count and fit budget, and no gate counts the time points.
+     - In part: the anchor row and the fit budget stand in ``plan:budget:anchors``. The gate on
+       the time points is not built yet (Order of work, step 5b).
+   * - DR-B11
+     - not ranked
+     - A process could join CI with five minutes left for steps 6 to 9.
+     - The plan's rule (33 minutes of simulation on 2 cores) applies when process ff joins
+       (Order of work, step 5); not checked yet.
+   * - DR-O9
+     - not ranked
+     - The measurement study's points missed the rule's known weak edges.
+     - Not built yet (Order of work, step 5b).
+   * - DR-O10
+     - not ranked
+     - The measurement budget left out the charge of pin capacitance.
+     - In part. The report "Pin capacitance study" gives each measure's margin to signoff's
+       factor; the written measure is held at 0.78 of the full-swing charge, 5.3 % above the
+       factor against this project's charge, and the least margin in ``signoff run`` is +1.80 %,
+       above the 0.5 % budget on the charge (DR-O8). The measurement study's rule with 0.5 % on
+       the charge is step 5b.
+   * - DR-B12
+     - not ranked
+     - The chosen anchors miss the fit budget at 13 (tt) and 14 (ss) study-corner entries.
+     - Listed in ``plan:budget:anchors``; the report "Held-out study" (``vicorner
+       study-heldout``, every held-out corner of tt and ss at every grid point and cell centre)
+       is the evidence until it is met.
 
 Second review of the plan
 -------------------------
