@@ -1,6 +1,7 @@
 //! CPU benchmark of a point
 
-use crate::flow::{self, TABLE_KINDS, table_value};
+use crate::flow::{TABLE_KINDS, table_value};
+use crate::plan;
 use crate::pool::Pool;
 use crate::spec::SpecCorner;
 use crate::worker::{self, ArcValues, Job, Window};
@@ -74,12 +75,12 @@ pub fn worst_difference(a: &ArcValues, b: &ArcValues) -> (f64, f64) {
 /// through the workers with no cache, then as one `ngspice -b` a point; writes
 /// reports/benchmark.md.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let corner = SpecCorner { name: CORNER.into(), process: "tt".into(), vdd: 1.20, temp: 25.0 };
     let runs = root.join("build/bench");
     let pool = Pool::start(jobs, &runs.join("workers"))?;
     let version = pool.ngspice_version.clone();
-    let planned = flow::plan_jobs(&s, &version, "tt", &[(corner.clone(), crate::spec::Coverage::Grid)])?;
+    let planned = plan::plan_jobs(&s, &version, "tt", &[(corner.clone(), crate::spec::Coverage::Grid)])?;
     let n = planned.jobs.len();
 
     // through the workers

@@ -1,6 +1,6 @@
 //! Simulations of the cold run
 
-use crate::flow::{self, Setup};
+use crate::plan::{self, Setup};
 use crate::sample;
 use crate::spec::{Coverage, ProcessAnchors};
 use anyhow::{Context, Result, bail};
@@ -50,7 +50,7 @@ fn coverage_count(s: &Setup, coverage: &Coverage) -> Result<usize> {
     let mut n = 0;
     for cp in &s.cells {
         for ai in 0..cp.arcs.len() {
-            n += flow::coverage_points(cp, ai, coverage)?.len();
+            n += plan::coverage_points(cp, ai, coverage)?.len();
         }
     }
     Ok(n)
@@ -59,7 +59,7 @@ fn coverage_count(s: &Setup, coverage: &Coverage) -> Result<usize> {
 fn sample_count(s: &Setup) -> Result<usize> {
     let mut n = 0;
     for cp in &s.cells {
-        let points = sample::sample_points(cp)?;
+        let points = plan::sample_points(cp)?;
         for ai in 0..cp.arcs.len() {
             let gives_cap = cp.cap_source.iter().any(|(_, k)| *k == ai);
             n += points.iter().filter(|p| gives_cap || p.why != sample::CAPACITANCE).count();

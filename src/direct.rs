@@ -1,8 +1,9 @@
 //! Direct build at one corner
 
 use crate::cache::Cache;
-use crate::flow::{self, CellPlan, SimStats, Values};
+use crate::flow::{self, SimStats, Values};
 use crate::liberty::{self, Table};
+use crate::plan::{self, CellPlan};
 use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};
 use crate::worker::ArcValues;
@@ -94,7 +95,7 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
     let root = &opts.root;
     let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
     let corner = spec_corner(&limits, &opts.corner)?;
-    let s = flow::setup_with(root, Some(cells), true)?;
+    let s = plan::setup_with(root, Some(cells), true)?;
     eprintln!(
         "plan: {} cells simulated directly at {} ({}, {} V, {} C), kit inputs digest {}",
         s.cells.len(),
@@ -173,9 +174,9 @@ mod tests {
     /// A plan of buf_8's one arc on a 2 by 3 grid, read from the kit.
     fn buf_8_plan() -> CellPlan {
         let kit = crate::kit::Kit::locate().expect("PDK_ROOT must name the kit");
-        let lib = liberty::read::read_library(&kit.liberty(flow::KIT_HEADER_CORNER), &["sg13g2_buf_8"]).unwrap();
+        let lib = liberty::read::read_library(&kit.liberty(plan::KIT_HEADER_CORNER), &["sg13g2_buf_8"]).unwrap();
         let netlist = std::fs::read_to_string(kit.netlist()).unwrap();
-        let mut cp = flow::plan_cell(&lib.cells[0], &netlist, None).unwrap();
+        let mut cp = plan::plan_cell(&lib.cells[0], &netlist, None).unwrap();
         cp.index_1 = vec![0.1, 0.5];
         cp.index_2 = vec![0.001, 0.01, 0.1];
         cp

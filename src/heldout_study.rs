@@ -3,6 +3,7 @@
 use crate::cache::Cache;
 use crate::fit::{self, Scale};
 use crate::flow::{self, SampleValues, SimStats, Values};
+use crate::plan;
 use crate::pool::Pool;
 use crate::report;
 use crate::sample;
@@ -17,7 +18,7 @@ use std::path::Path;
 /// `vicorner run` predicts them and compared there: grid points entry by entry, cell centres
 /// interpolated as OpenSTA reads a table. Writes reports/heldout-study.md.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let cache = Cache::open(&root.join("build/cache"))?;
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
@@ -31,7 +32,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         let corners: Vec<SpecCorner> = s.limits.corners.iter().filter(|c| c.process == p.process && c.is_held_out()).cloned().collect();
         let whole: Vec<(SpecCorner, Coverage)> = corners.iter().map(|c| (c.clone(), Coverage::Grid)).collect();
         flow::simulate(&s, &pool, &cache, &p.process, &whole, &mut values, &mut stats)?;
-        let planned = flow::plan_points(&s, &version, &p.process, &corners, |cp| Ok(sample::cell_centres(&cp.index_1, &cp.index_2)))?;
+        let planned = plan::plan_points(&s, &version, &p.process, &corners, |cp| Ok(sample::cell_centres(&cp.index_1, &cp.index_2)))?;
         flow::simulate_planned(&s, &pool, &cache, &p.process, planned, "centres", &mut centres, &mut stats)?;
         held.extend(corners.into_iter().map(|c| (k, c)));
     }

@@ -1,7 +1,7 @@
 //! Load by cell inputs
 
 use crate::deck;
-use crate::flow::{CellPlan, Setup};
+use crate::plan::{CellPlan, Setup};
 use crate::kit::Kit;
 use crate::liberty::Thresholds;
 use crate::measure::Edge;
@@ -549,7 +549,7 @@ pub fn table(rows: &[Row]) -> String {
 /// `vicorner check-load`: the fixed cases at a corner of the specification against its
 /// written library (or `lib`); every row is printed and a miss fails.
 pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Result<()> {
-    let s = crate::flow::setup(root)?;
+    let s = crate::plan::setup(root)?;
     let corner = s.limits.corners.iter().find(|c| c.name == corner).cloned().with_context(|| format!("corner {corner} is not in the specification"))?;
     let lib = lib.map(Path::to_path_buf).unwrap_or_else(|| crate::write_corner::library_path(root, &corner.name));
     ensure!(lib.is_file(), "library {} does not exist (vicorner run writes it)", lib.display());

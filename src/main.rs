@@ -172,7 +172,7 @@ fn main() {
                 vicorner::flow::simulate_part(&vicorner::flow::SimulateOptions { jobs, root, shard })
             }),
         Cmd::Grid { jobs, cells } => vicorner::flow::project_root().and_then(|root| {
-            vicorner::grid::run(&vicorner::grid::GridOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
+            vicorner::grid_sweep::run(&vicorner::grid_sweep::GridOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
         Cmd::StudyHeldout { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::heldout_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),

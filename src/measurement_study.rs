@@ -2,6 +2,7 @@
 
 use crate::cache::Cache;
 use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
+use crate::plan;
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
 use crate::spec::anchor_name;
@@ -162,7 +163,7 @@ fn describe(e: &HeldOutEntry) -> String {
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let spec_path = root.join("spec/measurement-study.toml");
     let spec = read_spec(&spec_path)?;
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let cache = Cache::open(&root.join("build/cache"))?;
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
@@ -173,7 +174,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let mut bench_of: Vec<usize> = Vec::new();
     for cp in &s.cells {
         for a in &cp.arcs {
-            let (deck_text, bench) = flow::arc_bench(&s, PROCESS, cp, a)?;
+            let (deck_text, bench) = plan::arc_bench(&s, PROCESS, cp, a)?;
             benches.push((deck_text, bench));
             for &(vdd, temp) in &CORNERS {
                 for (i, j) in corner_and_centre(cp.index_1.len(), cp.index_2.len()) {
@@ -194,7 +195,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             .zip(&bench_of)
             .map(|(p, &b)| {
                 let label = format!("{} {} {} {} {} ns {} pF", name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
-                flow::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
+                plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
             })
             .collect()
     };

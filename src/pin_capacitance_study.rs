@@ -1,11 +1,12 @@
 //! Pin capacitance study
 
 use crate::cache::Cache;
-use crate::flow::{self, SampleValues, Setup, SimStats};
+use crate::flow::{self, SampleValues, SimStats};
 use crate::liberty::{self, LibraryModel};
 use crate::load::{self, Cases, Load, Row};
 use crate::measure::Edge;
 use crate::pin_capacitance::{self, Measure};
+use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::sample::{self, SamplePoint};
 use crate::spec::SpecCorner;
@@ -82,7 +83,7 @@ struct CornerResult {
 /// `vicorner study-pin-capacitance`: every candidate measure judged by OpenSTA against
 /// ngspice on the load cases, at the study corners; writes reports/pin-capacitance.md.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells)?;
     let cache = Cache::open(&root.join("build/cache"))?;
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
@@ -109,7 +110,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
 
 /// The capacitance point of every input pin at `corner`, simulated (or taken from the cache).
 fn capacitance_points(s: &Setup, pool: &Pool, cache: &Cache, version: &str, corner: &SpecCorner, stats: &mut SimStats) -> Result<Vec<(String, String, ArcValues)>> {
-    let planned = flow::plan_points(s, version, &corner.process, std::slice::from_ref(corner), |cp| {
+    let planned = plan::plan_points(s, version, &corner.process, std::slice::from_ref(corner), |cp| {
         let (i, j) = cp.cap_point();
         Ok(vec![SamplePoint { slew_ns: cp.index_1[i], load_pf: cp.index_2[j], why: sample::CAPACITANCE }])
     })?;

@@ -1,7 +1,7 @@
 //! Held-out error and simulations reports
 
 use crate::count::{self, FaultBuild, ProcessCount};
-use crate::flow::Setup;
+use crate::plan::Setup;
 use anyhow::{Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write;

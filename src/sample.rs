@@ -1,6 +1,5 @@
 //! Sample points of held-out corners
 
-use crate::flow::CellPlan;
 use anyhow::{Result, bail};
 
 pub const GRID_CORNER: &str = "grid corner";
@@ -34,11 +33,7 @@ fn last_interval(axis: &[f64]) -> f64 {
 /// load interval, each at the middle interval of the other axis; and the three midpoints of
 /// largest interpolation error from spec/grids.toml, or on the kit's grid the centres of its
 /// first, middle and last diagonal cells.
-pub fn sample_points(cp: &CellPlan) -> Result<Vec<SamplePoint>> {
-    points(&cp.index_1, &cp.index_2, &cp.largest, &cp.kit_index_1, &cp.kit_index_2, (cp.index_1[cp.cap_point().0], cp.index_2[cp.cap_point().1]))
-}
-
-fn points(
+pub fn points(
     index_1: &[f64],
     index_2: &[f64],
     largest: &[(f64, f64)],

@@ -2,7 +2,8 @@
 
 use crate::cache::Cache;
 use crate::fit::{self, Form, Point, Scale};
-use crate::flow::{self, CellPlan, SimStats, TABLE_KINDS, Values, table_value};
+use crate::flow::{self, SimStats, TABLE_KINDS, Values, table_value};
+use crate::plan::{self, CellPlan};
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
 use crate::spec::{AnchorPoint, Coverage, ProcessAnchors, SpecCorner, anchor_name};
@@ -89,7 +90,7 @@ fn trial_anchors(process: &str, t: &Trial) -> Result<ProcessAnchors> {
 }
 
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let path = root.join("spec/study.toml");
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let studies: BTreeMap<String, ProcessStudy> = toml::from_str(&text).with_context(|| format!("garbled {}", path.display()))?;
@@ -223,7 +224,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
 
 /// Whether spec/anchors.toml gives the trial's process exactly these anchors, coverages and
 /// forms.
-fn is_configured(s: &flow::Setup, trial: &ProcessAnchors) -> bool {
+fn is_configured(s: &plan::Setup, trial: &ProcessAnchors) -> bool {
     let Some(p) = s.processes.iter().find(|p| p.process == trial.process) else { return false };
     let set = |q: &ProcessAnchors| {
         let mut v: Vec<String> = q.anchors.iter().zip(&q.coverage).map(|(a, c)| format!("{} {c:?}", a.name)).collect();
@@ -234,12 +235,12 @@ fn is_configured(s: &flow::Setup, trial: &ProcessAnchors) -> bool {
 }
 
 /// Simulations of a trial's own anchors: every point of their coverage.
-fn trial_simulations(s: &flow::Setup, trial: &ProcessAnchors) -> Result<usize> {
+fn trial_simulations(s: &plan::Setup, trial: &ProcessAnchors) -> Result<usize> {
     let mut n = 0;
     for cov in &trial.coverage {
         for cp in &s.cells {
             for ai in 0..cp.arcs.len() {
-                n += flow::coverage_points(cp, ai, cov)?.len();
+                n += plan::coverage_points(cp, ai, cov)?.len();
             }
         }
     }
@@ -249,14 +250,14 @@ fn trial_simulations(s: &flow::Setup, trial: &ProcessAnchors) -> Result<usize> {
 /// The trial's anchor grids: each subgrid anchor keeps its coverage's points only and is then
 /// completed from its parent (flow::complete_anchors); parents of another process keep their
 /// whole grid.
-fn trial_values(s: &flow::Setup, trial: &ProcessAnchors, values: &Values) -> Result<Values> {
+fn trial_values(s: &plan::Setup, trial: &ProcessAnchors, values: &Values) -> Result<Values> {
     let mut tv = Values::new();
     for ((process, ci, ai, corner), g) in values {
         let own = trial.anchors.iter().position(|a| &a.name == corner && process == &trial.process);
         match own {
             Some(k) => {
                 let cp = &s.cells[*ci];
-                let keep: BTreeSet<(usize, usize)> = flow::coverage_points(cp, *ai, &trial.coverage[k])?.into_iter().collect();
+                let keep: BTreeSet<(usize, usize)> = plan::coverage_points(cp, *ai, &trial.coverage[k])?.into_iter().collect();
                 let mut m = g.clone();
                 for (i, row) in m.iter_mut().enumerate() {
                     for (j, v) in row.iter_mut().enumerate() {
@@ -278,7 +279,7 @@ fn trial_values(s: &flow::Setup, trial: &ProcessAnchors, values: &Values) -> Res
 
 /// Predicts every entry of every cell at each study corner with the trial's method and compares
 /// it with direct ngspice there.
-pub fn evaluate(s: &flow::Setup, trial: &ProcessAnchors, method: Method, studyc: &[SpecCorner], values: &Values) -> Result<Vec<HeldOutEntry>> {
+pub fn evaluate(s: &plan::Setup, trial: &ProcessAnchors, method: Method, studyc: &[SpecCorner], values: &Values) -> Result<Vec<HeldOutEntry>> {
     let tv = trial_values(s, trial, values)?;
     let targets: Vec<Point> = studyc.iter().map(SpecCorner::point).collect();
     let mut rows = Vec::new();
@@ -373,7 +374,7 @@ fn shared_shape_table(
         .coverage
         .iter()
         .map(|cov| -> Result<Vec<bool>> {
-            let pts = flow::coverage_points(cp, ai, cov)?;
+            let pts = plan::coverage_points(cp, ai, cov)?;
             let mut m = vec![false; y.len()];
             for (i, j) in pts {
                 m[i * n2 + j] = true;

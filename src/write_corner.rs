@@ -2,8 +2,9 @@
 
 use crate::cache::{Cache, Lookup};
 use crate::fit::{self, Scale};
-use crate::flow::{self, FittedCell, Setup, Values};
+use crate::flow::{self, FittedCell, Values};
 use crate::liberty::{self, LibraryModel};
+use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
@@ -163,7 +164,7 @@ pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &Proces
     let mut total = 0;
     for q in &used {
         let anchors: Vec<(SpecCorner, Coverage)> = q.anchors.iter().cloned().zip(q.coverage.iter().cloned()).collect();
-        let planned = flow::plan_jobs(s, ngspice_version, &q.process, &anchors)?;
+        let planned = plan::plan_jobs(s, ngspice_version, &q.process, &anchors)?;
         total += planned.jobs.len();
         process_values(s, cache, &q.process, &planned, &mut values)?;
     }
@@ -172,7 +173,7 @@ pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &Proces
     Ok(values)
 }
 
-fn process_values(s: &Setup, cache: &Cache, process: &str, planned: &flow::Planned, values: &mut Values) -> Result<()> {
+fn process_values(s: &Setup, cache: &Cache, process: &str, planned: &plan::Planned, values: &mut Values) -> Result<()> {
     let nan = flow::NAN_VALUES;
     let (mut missing, mut garbled) = (0usize, 0usize);
     for (job, (ci, ai, corner, i, j)) in planned.jobs.iter().zip(&planned.place) {
@@ -232,7 +233,7 @@ pub fn library_path(root: &Path, corner: &str) -> PathBuf {
 /// `vicorner write`: the library of `target` from the anchors in build/cache, with no
 /// simulation.
 pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
-    let s = flow::setup(root)?;
+    let s = plan::setup(root)?;
     let r = resolve(&s, target, extrapolate)?;
     let c = &r.corner;
     if r.flags.extrapolated {

@@ -85,7 +85,7 @@ fn library(corner: &str) -> PathBuf {
 #[test]
 fn every_driver_delay_into_cell_inputs_within_the_bound() {
     let root = root();
-    let s = vicorner::flow::setup(&root).unwrap();
+    let s = vicorner::plan::setup(&root).unwrap();
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells).unwrap();
     let mut failures = Vec::new();
     for name in load::GATE_CORNERS {
@@ -145,7 +145,7 @@ const LISTED_MISSES: [Edge; 1] = [Edge::Fall];
 #[test]
 fn an_ideal_capacitor_of_the_written_value_gives_the_real_delay() {
     let root = root();
-    let s = vicorner::flow::setup(&root).unwrap();
+    let s = vicorner::plan::setup(&root).unwrap();
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells).unwrap();
     let name = load::GATE_CORNERS[0];
     let corner = vicorner::direct::spec_corner(&s.limits, name).unwrap();

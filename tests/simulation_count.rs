@@ -1,7 +1,7 @@
 //! Count of the cold run
 
 use std::path::Path;
-use vicorner::{count, flow};
+use vicorner::{count, plan};
 
 fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -11,11 +11,11 @@ fn project() -> &'static Path {
 /// anchor on its coverage, every held-out corner on the whole grid or at its sample points.
 #[test]
 fn the_count_is_the_planned_job_list() {
-    let s = flow::setup(project()).unwrap();
+    let s = plan::setup(project()).unwrap();
     let counts = count::cold_run(&s).unwrap();
     for p in &s.processes {
-        let grid = flow::plan_jobs(&s, "count", &p.process, &flow::run_corners(&s, p)).unwrap().jobs.len();
-        let samples = flow::plan_samples(&s, "count", &p.process, &flow::sampled_corners(&s, p)).unwrap().jobs.len();
+        let grid = plan::plan_jobs(&s, "count", &p.process, &plan::run_corners(&s, p)).unwrap().jobs.len();
+        let samples = plan::plan_samples(&s, "count", &p.process, &plan::sampled_corners(&s, p)).unwrap().jobs.len();
         let c = counts.iter().find(|c| c.process == p.process).unwrap();
         eprintln!("{}: {grid} grid points and {samples} sample points planned, {} counted", p.process, c.total());
         assert_eq!(c.projected_from, None);
@@ -34,7 +34,7 @@ fn the_count_is_the_planned_job_list() {
 #[ignore = "known miss: the cold run of the whole specification plans more than the plan's 26,400 \
             simulations (signoff/pending plan:budget:anchors gives the count)"]
 fn the_cold_run_stays_within_the_plans_count() {
-    let s = flow::setup(project()).unwrap();
+    let s = plan::setup(project()).unwrap();
     let counts = count::cold_run(&s).unwrap();
     let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
     let total = count::total(&counts, &faults);
@@ -52,7 +52,7 @@ fn the_plans_count_just_past_its_limit() {
 /// names no cell fails the count.
 #[test]
 fn direct_fault_builds_are_counted() {
-    let s = flow::setup(project()).unwrap();
+    let s = plan::setup(project()).unwrap();
     let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
     let names: Vec<&str> = faults.iter().map(|f| f.name.as_str()).collect();
     eprintln!("direct fault builds: {names:?}, {} simulations", faults.iter().map(|f| f.points).sum::<usize>());

@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use vicorner::cache::{Cache, Lookup};
 use vicorner::flow::{self, TABLE_KINDS};
 use vicorner::liberty::{ArcModel, LibraryModel};
+use vicorner::plan;
 use vicorner::write_corner::{self, Target};
 
 fn project() -> &'static Path {
@@ -156,7 +157,7 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
     let written = std::fs::read_to_string(library(&root, "tt_1p35V_55C")).unwrap();
 
     eprintln!("step 2: the same library built here, and the anchors from the cache");
-    let s = flow::setup(&root).unwrap();
+    let s = plan::setup(&root).unwrap();
     let target = Target::from_args(None, Some("tt".into()), Some(1.35), Some(55.0), None).unwrap();
     let r = write_corner::resolve(&s, &target, false).unwrap();
     let anchor = r.process.anchors.iter().find(|a| a.vdd == 1.35 && a.temp == 55.0).expect("1.35 V 55 C is an anchor of tt").clone();
@@ -258,11 +259,11 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
     project_root(&root, Some(&["sg13g2_buf_8"]), false);
 
     eprintln!("step 1: a cache of the anchors of sg13g2_buf_8 less two entries, and one garbled");
-    let s = flow::setup(&root).unwrap();
+    let s = plan::setup(&root).unwrap();
     let p = s.processes.iter().find(|p| p.process == "tt").unwrap();
     let version = write_corner::ngspice_version(Path::new(env!("CARGO_BIN_EXE_vicorner")), &root.join("build/runs/test")).unwrap();
     let anchors: Vec<_> = p.anchors.iter().cloned().zip(p.coverage.iter().cloned()).collect();
-    let planned = flow::plan_jobs(&s, &version, "tt", &anchors).unwrap();
+    let planned = plan::plan_jobs(&s, &version, "tt", &anchors).unwrap();
     let project = Cache::open(&project_cache()).unwrap();
     let cache = root.join("build/cache");
     std::fs::create_dir_all(&cache).unwrap();

@@ -62,7 +62,7 @@ pub fn make_root(root: &Path, cells: &[&str]) {
 fn kit_grids(root: &Path) {
     let path = root.join("spec/grids.toml");
     let mut grids = vicorner::grid::read_grids(&path).unwrap().file;
-    let s = vicorner::flow::setup_with(root, None, false).unwrap();
+    let s = vicorner::plan::setup_with(root, None, false).unwrap();
     for cp in &s.cells {
         let g = grids.cells.get_mut(&cp.kit.name).unwrap_or_else(|| panic!("{} has no grid in spec/grids.toml", cp.kit.name));
         g.index_1 = cp.kit_index_1.clone();

@@ -100,7 +100,9 @@ Makefile              make run, make test, make clean
 .ci/run               CI entry: checks tools and kit, then make test
 src/main.rs           clap commands: run, write, simulate, grid, study, study-heldout,
                       study-measurement, bench, check-conditions, worker
-src/flow.rs           vicorner run: plan, simulate, complete subgrid anchors, fit, write, held-out
+src/plan.rs           the plan: cells, arcs and states on their grids, the job list and its
+                      coverage points
+src/flow.rs           vicorner run: simulate, complete subgrid anchors, fit, write, held-out
                       gate, reports; vicorner simulate
 src/reconstruct.rs    an anchor's grid from its subgrid and its parent's grid (ratio by splines)
 src/sample.rs         the sample points of held-out corners
@@ -109,7 +111,8 @@ src/write_corner.rs   vicorner write: any corner from the fitted anchors, with i
 src/direct.rs         vicorner run --direct: one corner simulated at every grid point, no fit
 src/heldout_study.rs  vicorner study-heldout: every held-out corner on its whole grid and cell centres
 src/study.rs          vicorner study: anchor layouts and fit methods judged at study corners
-src/grid.rs           vicorner grid: refined grids, bilinear interpolation, spec/grids.toml
+src/grid.rs           refinement, bilinear interpolation, spec/grids.toml
+src/grid_sweep.rs     vicorner grid: each cell swept at its box corners and its grid refined
 src/shard.rs          the split of a job list into parts
 src/measurement_study.rs  vicorner study-measurement: window rules against a 0.1 ps reference
 src/bench.rs          vicorner bench: CPU a point, worker against ngspice -b
