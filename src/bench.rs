@@ -24,7 +24,7 @@ pub struct Standalone {
 /// Runs `ngspice -b deck.sp` in `dir` (a folder of its own, with the kit's .spiceinit and
 /// PDK=ihp-sg13g2) and reads the job's values from its `meas` lines and rawfile. CPU seconds
 /// come from wait4 on the child.
-pub fn run_standalone(job: &Job, w: &Window, dir: &Path, spiceinit: &Path, pdk_root: &Path) -> Result<Standalone> {
+pub fn run_standalone(job: &Job, w: &[Window; 2], dir: &Path, spiceinit: &Path, pdk_root: &Path) -> Result<Standalone> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     std::fs::copy(spiceinit, dir.join(".spiceinit")).with_context(|| format!("cannot copy {} into {}", spiceinit.display(), dir.display()))?;
     std::fs::write(dir.join("deck.sp"), worker::standalone_deck(job, w))?;
@@ -53,9 +53,13 @@ pub fn run_standalone(job: &Job, w: &Window, dir: &Path, spiceinit: &Path, pdk_r
     if !status.success() {
         bail!("ngspice -b in {} ended with {status}", dir.display());
     }
-    let raw_path = dir.join(worker::STANDALONE_RAW);
-    let raw = std::fs::read_to_string(&raw_path).with_context(|| format!("ngspice wrote no {}", raw_path.display()))?;
-    let values = worker::read_standalone(&text, &raw, job, w).with_context(|| format!("in {}", dir.display()))?;
+    let raws = worker::STANDALONE_RAW.map(|name| {
+        let path = dir.join(name);
+        std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))
+    });
+    let [rise, fall] = raws;
+    let raws = [rise?, fall?];
+    let values = worker::read_standalone(&text, &raws, job, w).with_context(|| format!("in {}", dir.display()))?;
     Ok(Standalone { values, cpu_s })
 }
 
@@ -64,8 +68,13 @@ pub fn run_standalone(job: &Job, w: &Window, dir: &Path, spiceinit: &Path, pdk_r
 pub fn worst_difference(a: &ArcValues, b: &ArcValues) -> (f64, f64) {
     let finite = |x: f64| if x.is_nan() { f64::INFINITY } else { x };
     let ps = (0..TABLE_KINDS.len()).map(|k| finite((table_value(a, k) - table_value(b, k)).abs() * 1000.0)).fold(0.0, f64::max);
-    let pct = [(a.rise_capacitance, b.rise_capacitance), (a.fall_capacitance, b.fall_capacitance)]
-        .iter()
+    let pct = [
+        (a.rise_capacitance, b.rise_capacitance),
+        (a.fall_capacitance, b.fall_capacitance),
+        (a.rise_capacitance_to_threshold, b.rise_capacitance_to_threshold),
+        (a.fall_capacitance_to_threshold, b.fall_capacitance_to_threshold),
+    ]
+    .iter()
         .map(|(x, y)| finite(100.0 * (x - y).abs() / y.abs()))
         .fold(0.0, f64::max);
     (ps, pct)
@@ -111,7 +120,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                         break;
                     }
                     let (job, r) = (&planned.jobs[k], &results[k]);
-                    let w = Window::of_try(job, r.settle_doublings, r.finer_step);
+                    let w = r.windows(job);
                     let dir: PathBuf = runs.join("cli").join(format!("p{k:03}"));
                     let got = run_standalone(job, &w, &dir, &spiceinit, &pdk_root);
                     if (k + 1) % 20 == 0 || k + 1 == n {
@@ -155,8 +164,9 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE ({r}), with no cache. The same decks and sweep commands were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
+        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE ({r}), each input edge a transient of its own from the DC operating point, with no cache. The same decks and sweep commands, both transients of a point in one deck, were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions, found on a line between time points where the worker uses crossings of order {}) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
+        r.crossing_order,
     );
     let greatest = |v: &[f64]| v.iter().cloned().fold(0.0, f64::max);
     let _ = writeln!(md, "| way | points | CPU-s in all | CPU-s a point, mean | CPU-s a point, greatest |");
@@ -167,12 +177,17 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "| figure | value |");
     let _ = writeln!(md, "|---|---|");
     let _ = writeln!(md, "| ratio, ngspice -b over worker | {:.2} |", cc / wc);
-    let _ = writeln!(md, "| budget a point (worker) | at most 0.15 CPU-s, goal 0.1 CPU-s |");
+    let points_mean = results.iter().map(|r| r.time_points as f64).sum::<f64>() / n as f64;
+    let _ = writeln!(md, "| time points a point (worker), mean | {points_mean:.0} |");
+    let _ = writeln!(md, "| budget a point (worker) | at most 0.15 CPU-s, goal 0.05 CPU-s |");
     let _ = writeln!(md, "| worker within the budget | {} |", if wc / n as f64 <= 0.15 { "yes" } else { "no" });
+    let _ = writeln!(md, "| worker within the goal | {} |", if wc / n as f64 <= 0.05 { "yes" } else { "no" });
     let _ = writeln!(md, "| worst difference of a delay or transition | {:.4} ps ({}) |", worst_ps.0, place(worst_ps.1));
     let _ = writeln!(md, "| worst difference of a pin capacitance | {:.4} % ({}) |", worst_pct.0, place(worst_pct.1));
-    let retried = results.iter().filter(|r| r.settle_doublings > 0 || r.finer_step).count();
+    let retried = results.iter().filter(|r| r.retried()).count();
+    let reruns: u32 = results.iter().map(|r| r.reruns_to_settle()).sum();
     let _ = writeln!(md, "| points the worker retried | {retried} |");
+    let _ = writeln!(md, "| transients the worker ran again to settle | {reruns} |");
     let _ = writeln!(md, "\nA retried point's standalone run uses the window of the worker's last try.");
     let out = root.join("reports/benchmark.md");
     std::fs::create_dir_all(root.join("reports"))?;

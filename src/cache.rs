@@ -19,6 +19,8 @@ use std::path::{Path, PathBuf};
 pub struct KeyParts<'a> {
     pub deck: &'a str,
     pub commands: &'a [String],
+    /// The measurement rule, its crossing order included.
+    pub rule: &'a crate::worker::WindowRule,
     pub options: &'a str,
     pub files_digest: &'a str,
     pub ngspice_version: &'a str,
@@ -37,17 +39,21 @@ pub fn key(parts: &KeyParts) -> String {
 struct Entry {
     key: String,
     values: ArcValues,
+    /// Time points of the transients that gave the values, retries included.
+    time_points: u64,
     checksum: String,
 }
 
-fn checksum(v: &ArcValues) -> String {
-    hex::encode(Sha256::digest(serde_json::to_string(v).expect("values serialise").as_bytes()))
+fn checksum(v: &ArcValues, time_points: u64) -> String {
+    let text = serde_json::to_string(&(v, time_points)).expect("values serialise");
+    hex::encode(Sha256::digest(text.as_bytes()))
 }
 
 /// What a look-up found.
 #[derive(Debug, PartialEq)]
 pub enum Lookup {
-    Hit(ArcValues),
+    /// The values and the time points of the transients that gave them.
+    Hit(ArcValues, u64),
     Miss,
     /// An entry was there but unusable: the reason, for the report.
     Garbled(String),
@@ -81,14 +87,14 @@ impl Cache {
         if e.key != key {
             return Lookup::Garbled(format!("{}: holds key {}", p.display(), e.key));
         }
-        if checksum(&e.values) != e.checksum {
+        if checksum(&e.values, e.time_points) != e.checksum {
             return Lookup::Garbled(format!("{}: checksum does not match its values", p.display()));
         }
-        Lookup::Hit(e.values)
+        Lookup::Hit(e.values, e.time_points)
     }
 
-    pub fn put(&self, key: &str, values: &ArcValues) -> Result<()> {
-        let e = Entry { key: key.to_string(), values: *values, checksum: checksum(values) };
+    pub fn put(&self, key: &str, values: &ArcValues, time_points: u64) -> Result<()> {
+        let e = Entry { key: key.to_string(), values: *values, time_points, checksum: checksum(values, time_points) };
         let p = self.path(key);
         let tmp = self.dir.join(format!(".{key}.{}.tmp", std::process::id()));
         std::fs::write(&tmp, serde_json::to_string(&e)?).with_context(|| format!("cannot write {}", tmp.display()))?;
@@ -120,8 +126,8 @@ mod tests {
         let c = Cache::open(d.path()).unwrap();
         let k = "ab".repeat(32);
         assert_eq!(c.get(&k), Lookup::Miss);
-        c.put(&k, &v()).unwrap();
-        assert_eq!(c.get(&k), Lookup::Hit(v()));
+        c.put(&k, &v(), 137).unwrap();
+        assert_eq!(c.get(&k), Lookup::Hit(v(), 137));
         // truncated file: a garbled miss
         let p = d.path().join(format!("{k}.json"));
         let text = std::fs::read_to_string(&p).unwrap();
@@ -129,6 +135,12 @@ mod tests {
         assert!(matches!(c.get(&k), Lookup::Garbled(_)));
         // a value changed without its checksum: garbled
         std::fs::write(&p, text.replace("0.3", "0.4")).unwrap();
+        assert!(matches!(c.get(&k), Lookup::Garbled(_)));
+        // time points changed without the checksum: garbled
+        std::fs::write(&p, text.replace("137", "138")).unwrap();
+        assert!(matches!(c.get(&k), Lookup::Garbled(_)));
+        // an entry with no time points: garbled
+        std::fs::write(&p, text.replace("\"time_points\":137,", "")).unwrap();
         assert!(matches!(c.get(&k), Lookup::Garbled(_)));
         // an entry filed under another key: garbled
         let k2 = "cd".repeat(32);
@@ -143,6 +155,7 @@ mod tests {
         let base = KeyParts {
             deck: "d",
             commands: &cmds,
+            rule: &crate::worker::WINDOW_RULE,
             options: "o",
             files_digest: "f",
             ngspice_version: "ngspice-45",
@@ -152,11 +165,13 @@ mod tests {
         };
         let k0 = key(&base);
         let cmds2 = vec!["tran 1e-12 2e-9".to_string()];
+        let rule2 = crate::worker::WindowRule { crossing_order: 3, ..crate::worker::WINDOW_RULE };
         let mut th2 = th.clone();
         th2.slew_lower_threshold_pct_rise = 10.0;
         let variants = [
             KeyParts { deck: "d2", ..base },
             KeyParts { commands: &cmds2, ..base },
+            KeyParts { rule: &rule2, ..base },
             KeyParts { options: "o2", ..base },
             KeyParts { files_digest: "f2", ..base },
             KeyParts { ngspice_version: "ngspice-44", ..base },

@@ -168,24 +168,93 @@ pub fn total(processes: &[ProcessCount], faults: &[FaultBuild]) -> usize {
     processes.iter().map(ProcessCount::total).sum::<usize>() + faults.iter().map(|f| f.points).sum::<usize>()
 }
 
-/// CPU seconds a simulation point, by process, as measured by a named run.
-pub fn read_costs(path: &Path) -> Result<BTreeMap<String, (f64, String)>> {
-    #[derive(serde::Deserialize)]
-    #[serde(deny_unknown_fields)]
-    struct Cost {
-        cpu_s: f64,
-        run: String,
-    }
+/// CPU cost of one process's simulations, as measured by a named run.
+#[derive(Debug, Clone, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cost {
+    /// CPU seconds a simulation point.
+    pub cpu_s: f64,
+    /// CPU seconds a time point of a transient.
+    pub cpu_s_per_time_point: f64,
+    pub run: String,
+}
+
+/// The cost of each process, as measured by a named run (spec/cost.toml).
+pub fn read_costs(path: &Path) -> Result<BTreeMap<String, Cost>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let m: BTreeMap<String, Cost> = toml::from_str(&text).with_context(|| format!("garbled {}", path.display()))?;
-    let mut out = BTreeMap::new();
-    for (p, c) in m {
-        if !(c.cpu_s > 0.0) || c.run.trim().is_empty() {
-            bail!("{}: [{p}] needs a positive cpu_s and the run that measured it", path.display());
-        }
-        out.insert(p, (c.cpu_s, c.run));
+    if m.is_empty() {
+        bail!("{}: no process has a cost", path.display());
     }
-    Ok(out)
+    for (p, c) in &m {
+        if !(c.cpu_s > 0.0 && c.cpu_s_per_time_point > 0.0) || c.run.trim().is_empty() {
+            bail!("{}: [{p}] needs a positive cpu_s and cpu_s_per_time_point and the run that measured them", path.display());
+        }
+    }
+    Ok(m)
+}
+
+/// Most CPU-minutes the time points of the simulations that CI runs may cost (the plan's
+/// Budgets: 33 minutes on 2 cores).
+pub const TIME_POINT_BUDGET_CPU_MIN: f64 = 66.0;
+
+/// The greatest CPU seconds a time point of any process in `costs`, and that process.
+pub fn greatest_time_point_cost(costs: &BTreeMap<String, Cost>) -> Result<(f64, String)> {
+    costs
+        .iter()
+        .map(|(p, c)| (c.cpu_s_per_time_point, p.clone()))
+        .reduce(|a, b| if b.0 > a.0 { b } else { a })
+        .context("no process has a cost a time point")
+}
+
+/// CPU-minutes of `time_points` at `cpu_s_per_time_point`.
+pub fn time_point_minutes(time_points: u64, cpu_s_per_time_point: f64) -> f64 {
+    time_points as f64 * cpu_s_per_time_point / 60.0
+}
+
+/// Whether `time_points` at `cpu_s_per_time_point` stay within TIME_POINT_BUDGET_CPU_MIN.
+pub fn within_time_point_budget(time_points: u64, cpu_s_per_time_point: f64) -> bool {
+    time_point_minutes(time_points, cpu_s_per_time_point) <= TIME_POINT_BUDGET_CPU_MIN
+}
+
+/// Simulations and time points of one process in a cold run, as `vicorner run` counted them.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ColdRun {
+    pub simulations: usize,
+    pub time_points: u64,
+}
+
+/// File in which `vicorner run` leaves the simulations and time points of its cold run.
+pub const COLD_RUN_FILE: &str = "build/cold-run.toml";
+
+/// Writes the cold run's figures by process.
+pub fn write_cold_run(path: &Path, cold: &BTreeMap<String, ColdRun>) -> Result<()> {
+    let text = format!(
+        "# Written by `vicorner run`: simulations and ngspice time points of its cold run, by process\n{}",
+        toml::to_string(cold).context("cold run figures")?
+    );
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// Reads the cold run's figures; a missing, garbled or empty file fails naming it.
+pub fn read_cold_run(path: &Path) -> Result<BTreeMap<String, ColdRun>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (`vicorner run` writes it)", path.display()))?;
+    let m: BTreeMap<String, ColdRun> = toml::from_str(&text).with_context(|| format!("garbled {}", path.display()))?;
+    if m.is_empty() || m.values().any(|c| c.simulations == 0 || c.time_points == 0) {
+        bail!("{}: no process, or a process with no simulation or time point", path.display());
+    }
+    Ok(m)
+}
+
+/// Time points of the simulations that CI runs: those of the cold run, and each direct fault
+/// build's points at the greatest mean time points a point of any process (signoff runs the
+/// fault builds, so the run cannot count them).
+pub fn ci_time_points(cold: &BTreeMap<String, ColdRun>, faults: &[FaultBuild]) -> u64 {
+    let run: u64 = cold.values().map(|c| c.time_points).sum();
+    let per_point = cold.values().map(|c| c.time_points as f64 / c.simulations as f64).fold(0.0, f64::max);
+    let fault_points: usize = faults.iter().map(|f| f.points).sum();
+    run + (fault_points as f64 * per_point).ceil() as u64
 }
 
 #[cfg(test)]
@@ -207,17 +276,61 @@ mod tests {
 
     #[test]
     fn costs_need_a_value_and_its_run() {
-        eprintln!("count: cost file with a value and a run, a zero, a missing run, garbled, missing");
+        eprintln!("count: cost file with values and a run, a zero, a missing run, garbled, missing");
         let d = tempfile::tempdir().unwrap();
         let p = d.path().join("cost.toml");
-        std::fs::write(&p, "[tt]\ncpu_s = 0.118\nrun = \".ci/run on 2 cores\"\n").unwrap();
-        assert_eq!(read_costs(&p).unwrap()["tt"].0, 0.118);
-        std::fs::write(&p, "[tt]\ncpu_s = 0.0\nrun = \"x\"\n").unwrap();
+        std::fs::write(&p, "[tt]\ncpu_s = 0.118\ncpu_s_per_time_point = 2e-4\nrun = \"x\"\n").unwrap();
+        assert_eq!(read_costs(&p).unwrap()["tt"].cpu_s, 0.118);
+        std::fs::write(&p, "[tt]\ncpu_s = 0.118\ncpu_s_per_time_point = 0.0\nrun = \"x\"\n").unwrap();
         assert!(read_costs(&p).is_err());
-        std::fs::write(&p, "[tt]\ncpu_s = 0.1\nrun = \" \"\n").unwrap();
+        std::fs::write(&p, "[tt]\ncpu_s = 0.118\nrun = \"x\"\n").unwrap();
+        assert!(read_costs(&p).is_err());
+        std::fs::write(&p, "[tt]\ncpu_s = 0.118\ncpu_s_per_time_point = 2e-4\nrun = \" \"\n").unwrap();
         assert!(read_costs(&p).is_err());
         std::fs::write(&p, "[tt\n").unwrap();
+        assert!(format!("{:#}", read_costs(&p).unwrap_err()).contains("cost.toml"));
+        std::fs::write(&p, "").unwrap();
         assert!(read_costs(&p).is_err());
-        assert!(read_costs(&d.path().join("none.toml")).is_err());
+        assert!(format!("{:#}", read_costs(&d.path().join("none.toml")).unwrap_err()).contains("none.toml"));
+    }
+
+    #[test]
+    fn time_point_budget_just_inside_and_just_past() {
+        eprintln!("time-point gate: 66 CPU-minutes at 2e-4 CPU-s a time point is 19,800,000 time points");
+        let c = 2e-4;
+        assert!(within_time_point_budget(19_800_000, c));
+        assert!(within_time_point_budget(19_799_000, c));
+        assert!(!within_time_point_budget(19_801_000, c));
+        assert!((time_point_minutes(19_800_000, c) - 66.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn greatest_cost_a_time_point_in_both_orders() {
+        let cost = |x: f64| Cost { cpu_s: 0.05, cpu_s_per_time_point: x, run: "r".into() };
+        let a: BTreeMap<String, Cost> = [("ss".to_string(), cost(3e-4)), ("tt".to_string(), cost(2e-4))].into();
+        assert_eq!(greatest_time_point_cost(&a).unwrap(), (3e-4, "ss".to_string()));
+        let b: BTreeMap<String, Cost> = [("ss".to_string(), cost(2e-4)), ("tt".to_string(), cost(3e-4))].into();
+        assert_eq!(greatest_time_point_cost(&b).unwrap(), (3e-4, "tt".to_string()));
+        assert!(greatest_time_point_cost(&BTreeMap::new()).is_err());
+    }
+
+    #[test]
+    fn cold_run_file_round_trip_and_garbled() {
+        eprintln!("cold-run file: written and read back, missing, garbled, empty");
+        let d = tempfile::tempdir().unwrap();
+        let p = d.path().join("cold-run.toml");
+        let m: BTreeMap<String, ColdRun> = [("tt".to_string(), ColdRun { simulations: 10, time_points: 2000 })].into();
+        write_cold_run(&p, &m).unwrap();
+        assert_eq!(read_cold_run(&p).unwrap(), m);
+        std::fs::write(&p, "[tt]\nsimulations = 10\n").unwrap();
+        assert!(format!("{:#}", read_cold_run(&p).unwrap_err()).contains("cold-run.toml"));
+        std::fs::write(&p, "# nothing\n").unwrap();
+        assert!(read_cold_run(&p).is_err());
+        assert!(format!("{:#}", read_cold_run(&d.path().join("none.toml")).unwrap_err()).contains("vicorner run"));
+        // faults at the greatest mean a point: ss's 300 against tt's 200
+        let two: BTreeMap<String, ColdRun> =
+            [("ss".to_string(), ColdRun { simulations: 10, time_points: 3000 }), ("tt".to_string(), ColdRun { simulations: 10, time_points: 2000 })].into();
+        let f = FaultBuild { name: "f".into(), cells: vec!["c".into()], points: 4 };
+        assert_eq!(ci_time_points(&two, &[f]), 5000 + 1200);
     }
 }

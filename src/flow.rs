@@ -46,11 +46,31 @@ pub struct SimStats {
     pub points: BTreeMap<(String, String), usize>,
     /// CPU seconds of the workers over the points run, retries included.
     pub cpu_s: f64,
-    /// process -> (points run, CPU seconds).
-    pub cost: BTreeMap<String, (usize, f64)>,
+    /// Time points of every point's transients, retries included: those run, and those the
+    /// cache held as their run stored them.
+    pub time_points: u64,
+    /// Time points of the points run only.
+    pub time_points_run: u64,
+    /// process -> cost of the points run.
+    pub cost: BTreeMap<String, ProcessCost>,
+    /// process -> (points, time points) of the cold run, cached points included.
+    pub cold: BTreeMap<String, (usize, u64)>,
+}
+
+/// What the points run of one process cost.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct ProcessCost {
+    pub points: usize,
+    pub cpu_s: f64,
+    pub time_points: u64,
 }
 
 impl SimStats {
+    /// Simulations and time points of each process over every job, cached ones included.
+    pub fn cold_run(&self) -> BTreeMap<String, crate::count::ColdRun> {
+        self.cold.iter().map(|(p, &(simulations, time_points))| (p.clone(), crate::count::ColdRun { simulations, time_points })).collect()
+    }
+
     /// Lists every failed simulation on stderr and fails naming their count and `what` ran.
     pub fn fail_on_failures(&self, what: &str) -> Result<()> {
         for f in &self.failures {
@@ -70,9 +90,10 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     let mut todo_idx = Vec::new();
     for (k, j) in jobs.iter().enumerate() {
         match cache.get(&j.key) {
-            Lookup::Hit(v) => {
+            Lookup::Hit(v, points) => {
                 got[k] = Some(Ok(v));
                 stats.cached += 1;
+                stats.time_points += points;
             }
             Lookup::Miss => todo_idx.push(k),
             Lookup::Garbled(why) => {
@@ -87,10 +108,13 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     let results = pool.run(&todo, what);
     stats.run += todo.len();
     stats.cpu_s += results.iter().map(|r| r.cpu_s).sum::<f64>();
+    let run_points: u64 = results.iter().map(|r| r.time_points).sum();
+    stats.time_points += run_points;
+    stats.time_points_run += run_points;
     for (r, &k) in results.iter().zip(&todo_idx) {
         got[k] = Some(match &r.values {
             Some(v) => {
-                cache.put(&r.key, v)?;
+                cache.put(&r.key, v, r.time_points)?;
                 Ok(*v)
             }
             None => Err(format!(
@@ -112,11 +136,15 @@ fn run_process_jobs(
     what: &str,
     stats: &mut SimStats,
 ) -> Result<Vec<std::result::Result<ArcValues, String>>> {
-    let (run0, cpu0) = (stats.run, stats.cpu_s);
+    let (run0, cpu0, tp0, tpr0) = (stats.run, stats.cpu_s, stats.time_points, stats.time_points_run);
     let got = run_jobs(pool, cache, jobs, what, stats)?;
     let e = stats.cost.entry(process.to_string()).or_default();
-    e.0 += stats.run - run0;
-    e.1 += stats.cpu_s - cpu0;
+    e.points += stats.run - run0;
+    e.cpu_s += stats.cpu_s - cpu0;
+    e.time_points += stats.time_points_run - tpr0;
+    let cold = stats.cold.entry(process.to_string()).or_default();
+    cold.0 += jobs.len();
+    cold.1 += stats.time_points - tp0;
     Ok(got)
 }
 
@@ -361,9 +389,19 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     drop(pool);
     eprintln!("simulate: {} run, {} from the cache ({})", stats.run, stats.cached, tstamp(t_sim));
-    for (process, (n, cpu)) in stats.cost.iter().filter(|(_, (n, _))| *n > 0) {
-        eprintln!("cost: {process}: {:.3} CPU-s a point over the {n} points run", cpu / *n as f64);
+    for (process, c) in stats.cost.iter().filter(|(_, c)| c.points > 0) {
+        eprintln!(
+            "cost: {process}: {:.4} CPU-s a point and {:.3e} CPU-s a time point over the {} points run ({} time points)",
+            c.cpu_s / c.points as f64,
+            c.cpu_s / c.time_points.max(1) as f64,
+            c.points,
+            c.time_points
+        );
     }
+    for (process, (n, tp)) in &stats.cold {
+        eprintln!("time points: {process}: {tp} over the {n} simulations of the cold run (those the cache held as their run stored them)");
+    }
+    eprintln!("time points: in all {} over {} simulations", stats.time_points, stats.run + stats.cached);
     let failures = stats.failures.clone();
     let failed_cells: BTreeSet<String> = failures.iter().map(|f| f.0.clone()).collect();
     complete_anchors(&s, processes, &mut values, &failed_cells)?;
@@ -435,7 +473,9 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
         let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, crate::load::gate_decks(cases), &written, &run_id)?;
+        let cold = stats.cold_run();
+        crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &cold)?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &cold, crate::load::gate_decks(cases), &written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 

@@ -93,8 +93,8 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// The measurement study of spec/measurement-study.toml: candidate window rules against a
-    /// 0.1 ps reference; writes reports/measurement-study.md.
+    /// The measurement study of spec/measurement-study.toml: candidate measurement rules against
+    /// a single-edge reference at a 0.1 ps step; writes reports/measurement-study.md.
     StudyMeasurement {
         #[arg(long)]
         jobs: Option<usize>,

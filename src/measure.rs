@@ -1,14 +1,15 @@
 //! Measurement from simulated vectors: threshold crossings, delay, output transition, charge.
 //!
 //! Times here are in seconds and voltages in volts, as ngspice gives them; the worker converts
-//! to ns and pF at its boundary. Crossings are interpolated linearly between the two time
-//! points that straddle the level.
+//! to ns and pF at its boundary. A crossing is found between the two time points that
+//! straddle the level, on the polynomial of the rule's order through them and their nearest
+//! neighbours.
 
 use crate::liberty::Thresholds;
 use anyhow::{Result, bail};
 
 /// Changes whenever a rule of this module changes; part of every cache key (DR-L5).
-pub const MEASURE_VERSION: u32 = 2;
+pub const MEASURE_VERSION: u32 = 3;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
 pub enum Edge {
@@ -46,9 +47,13 @@ pub fn check_vectors(name: &str, t: &[f64], v: &[f64]) -> Result<()> {
 }
 
 /// First time in [from, to] at which `v` passes `level` in the direction of `edge`: for a
-/// rise, v[i] < level <= v[i+1]; for a fall, v[i] > level >= v[i+1]. No such crossing is an
-/// error.
-pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, from: f64, to: f64) -> Result<f64> {
+/// rise, v[i] < level <= v[i+1]; for a fall, v[i] > level >= v[i+1]. The time is that of the
+/// polynomial of `order` (1 linear, 2 quadratic, 3 cubic) through the straddling pair and its
+/// nearest neighbours. No such crossing is an error.
+pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, from: f64, to: f64, order: usize) -> Result<f64> {
+    if !(1..=3).contains(&order) {
+        bail!("crossing order {order} is not 1, 2 or 3");
+    }
     for i in 0..t.len().saturating_sub(1) {
         if t[i + 1] < from {
             continue;
@@ -62,7 +67,11 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, from: f64, to: f64
             Edge::Fall => a > level && b <= level,
         };
         if hit {
-            let tc = t[i] + (level - a) / (b - a) * (t[i + 1] - t[i]);
+            let tc = if order == 1 || t.len() <= 2 {
+                t[i] + (level - a) / (b - a) * (t[i + 1] - t[i])
+            } else {
+                polynomial_crossing(t, v, i, level, order)
+            };
             if tc >= from && tc <= to {
                 return Ok(tc);
             }
@@ -75,6 +84,57 @@ pub fn crossing(t: &[f64], v: &[f64], level: f64, edge: Edge, from: f64, to: f64
         from,
         to
     )
+}
+
+/// Points of the polynomial through interval i..i+1: the pair, then the nearer neighbour in
+/// time on either side until there are order + 1, held inside the vector.
+fn stencil(t: &[f64], i: usize, order: usize) -> Vec<usize> {
+    let (mut lo, mut hi) = (i, i + 1);
+    while hi - lo < order.min(t.len() - 1) {
+        let left = (lo > 0).then(|| t[lo] - t[lo - 1]);
+        let right = (hi + 1 < t.len()).then(|| t[hi + 1] - t[hi]);
+        match (left, right) {
+            (Some(l), Some(r)) if l <= r => lo -= 1,
+            (Some(_), Some(_)) | (None, Some(_)) => hi += 1,
+            (Some(_), None) => lo -= 1,
+            (None, None) => break,
+        }
+    }
+    (lo..=hi).collect()
+}
+
+/// Crossing of `level` inside [t[i], t[i+1]] on the interpolating polynomial, by bisection in
+/// the interval's own unit time, where the pair's values bracket the level.
+fn polynomial_crossing(t: &[f64], v: &[f64], i: usize, level: f64, order: usize) -> f64 {
+    let idx = stencil(t, i, order);
+    let h = t[i + 1] - t[i];
+    let xs: Vec<f64> = idx.iter().map(|&k| (t[k] - t[i]) / h).collect();
+    let ys: Vec<f64> = idx.iter().map(|&k| v[k] - level).collect();
+    let p = |x: f64| -> f64 {
+        let mut sum = 0.0;
+        for (j, &xj) in xs.iter().enumerate() {
+            let mut l = 1.0;
+            for (m, &xm) in xs.iter().enumerate() {
+                if m != j {
+                    l *= (x - xm) / (xj - xm);
+                }
+            }
+            sum += ys[j] * l;
+        }
+        sum
+    };
+    let (mut lo, mut hi) = (0.0, 1.0);
+    let rising = v[i + 1] > v[i];
+    for _ in 0..60 {
+        let mid = 0.5 * (lo + hi);
+        let below = p(mid) < 0.0;
+        if below == rising {
+            lo = mid;
+        } else {
+            hi = mid;
+        }
+    }
+    t[i] + 0.5 * (lo + hi) * h
 }
 
 /// Value at time `x` by linear interpolation (clamped to the ends).
@@ -126,7 +186,8 @@ pub const SETTLE_TOLERANCE: f64 = 0.002;
 /// `out_edge`. Delay: input at input_threshold_pct to output at output_threshold_pct (it may
 /// be negative, DR-L1). Transition: between the slew thresholds of the output edge, times
 /// slew_derate_from_library. The output must start within 10 % of the supply from its
-/// starting rail at `from`, and end within 0.2 % of the other rail at `to`.
+/// starting rail at `from`, and end within 0.2 % of the other rail at `to`. Output crossings
+/// are of polynomial `order`.
 pub fn measure_edge(
     t: &[f64],
     vin: &[f64],
@@ -137,6 +198,7 @@ pub fn measure_edge(
     out_edge: Edge,
     from: f64,
     to: f64,
+    order: usize,
 ) -> std::result::Result<EdgeTiming, EdgeError> {
     check_vectors("input", t, vin).map_err(|e| EdgeError::Failed(e.to_string()))?;
     check_vectors("output", t, vout).map_err(|e| EdgeError::Failed(e.to_string()))?;
@@ -164,10 +226,12 @@ pub fn measure_edge(
         Edge::Fall => (th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall),
     };
     let f = |e: anyhow::Error| EdgeError::Failed(e.to_string());
-    let t_in = crossing(t, vin, vdd * in_pct / 100.0, in_edge, from, to).map_err(|e| f(e.context("input")))?;
-    let t_out = crossing(t, vout, vdd * out_pct / 100.0, out_edge, from, to).map_err(|e| f(e.context("output")))?;
-    let t_lo = crossing(t, vout, vdd * lo / 100.0, out_edge, from, to).map_err(|e| f(e.context("output slew")))?;
-    let t_hi = crossing(t, vout, vdd * hi / 100.0, out_edge, from, to).map_err(|e| f(e.context("output slew")))?;
+    // The input is the source's straight ramp with its corners on time points, so a line
+    // through the straddling pair is exact there and a wider stencil would bend round a corner.
+    let t_in = crossing(t, vin, vdd * in_pct / 100.0, in_edge, from, to, 1).map_err(|e| f(e.context("input")))?;
+    let t_out = crossing(t, vout, vdd * out_pct / 100.0, out_edge, from, to, order).map_err(|e| f(e.context("output")))?;
+    let t_lo = crossing(t, vout, vdd * lo / 100.0, out_edge, from, to, order).map_err(|e| f(e.context("output slew")))?;
+    let t_hi = crossing(t, vout, vdd * hi / 100.0, out_edge, from, to, order).map_err(|e| f(e.context("output slew")))?;
     let transition = match out_edge {
         Edge::Rise => t_hi - t_lo,
         Edge::Fall => t_lo - t_hi,
@@ -237,11 +301,11 @@ mod tests {
         // peak just past 0.6: crosses; just short: does not.
         let past = [0.0, 0.600001, 0.0];
         let short = [0.0, 0.599999, 0.0];
-        let c = crossing(&t, &past, 0.6, Edge::Rise, 0.0, 2.0).unwrap();
+        let c = crossing(&t, &past, 0.6, Edge::Rise, 0.0, 2.0, 1).unwrap();
         assert!((c - 0.6 / 0.600001).abs() < 1e-9);
-        assert!(crossing(&t, &short, 0.6, Edge::Rise, 0.0, 2.0).is_err());
+        assert!(crossing(&t, &short, 0.6, Edge::Rise, 0.0, 2.0, 1).is_err());
         // falling through it
-        let c = crossing(&t, &past, 0.6, Edge::Fall, 0.0, 2.0).unwrap();
+        let c = crossing(&t, &past, 0.6, Edge::Fall, 0.0, 2.0, 1).unwrap();
         assert!(c > 1.0 && c < 1.0 + 1e-5);
     }
 
@@ -249,10 +313,74 @@ mod tests {
     fn crossing_interpolates_and_respects_window() {
         let t = [0.0, 1.0, 2.0, 3.0, 4.0];
         let v = [0.0, 1.0, 0.0, 1.0, 0.0];
-        assert!((crossing(&t, &v, 0.25, Edge::Rise, 0.0, 4.0).unwrap() - 0.25).abs() < 1e-12);
+        assert!((crossing(&t, &v, 0.25, Edge::Rise, 0.0, 4.0, 1).unwrap() - 0.25).abs() < 1e-12);
         // the second rising crossing when the window starts after the first
-        assert!((crossing(&t, &v, 0.25, Edge::Rise, 1.0, 4.0).unwrap() - 2.25).abs() < 1e-12);
-        assert!(crossing(&t, &v, 0.25, Edge::Rise, 2.3, 2.9).is_err());
+        assert!((crossing(&t, &v, 0.25, Edge::Rise, 1.0, 4.0, 1).unwrap() - 2.25).abs() < 1e-12);
+        assert!(crossing(&t, &v, 0.25, Edge::Rise, 2.3, 2.9, 1).is_err());
+    }
+
+    /// Samples of `f` 10 ps apart on 0..100 ps, in seconds and volts.
+    fn sampled(f: impl Fn(f64) -> f64) -> (Vec<f64>, Vec<f64>) {
+        let t: Vec<f64> = (0..=10).map(|k| k as f64 * 10e-12).collect();
+        let v = t.iter().map(|&x| f(x)).collect();
+        (t, v)
+    }
+
+    #[test]
+    fn crossing_on_a_quadratic_and_a_cubic() {
+        println!("crossing orders on known curves sampled 10 ps apart");
+        let ps = 1e-12;
+        // quadratic v = (t / 100 ps)^2 x 1.2 V crosses 0.6 V at 70.7107 ps
+        let quad = |x: f64| (x / 100e-12).powi(2) * 1.2;
+        let exact = 100e-12 * 0.5f64.sqrt();
+        let (t, v) = sampled(quad);
+        // a line through 70 and 80 ps, by hand: 70 + 10 x (0.6 - 0.588) / (0.768 - 0.588) ps
+        let by_hand = 70e-12 + 10e-12 * (0.6 - 0.588) / (0.768 - 0.588);
+        let linear = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 1).unwrap();
+        assert!((linear - by_hand).abs() < 1e-6 * ps, "linear {linear:e} against {by_hand:e}");
+        assert!((linear - exact).abs() > 0.04 * ps);
+        for order in [2, 3] {
+            let c = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, order).unwrap();
+            assert!((c - exact).abs() < 1e-4 * ps, "order {order}: {c:e} against {exact:e}");
+        }
+        // cubic v = 1.2 - (1 - t / 100 ps)^3 x 1.2 V rises through 0.6 V at 20.63 ps
+        let cubic = |x: f64| 1.2 - (1.0 - x / 100e-12).powi(3) * 1.2;
+        let exact = 100e-12 * (1.0 - 0.5f64.cbrt());
+        let (t, v) = sampled(cubic);
+        let c3 = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 3).unwrap();
+        assert!((c3 - exact).abs() < 1e-4 * ps, "cubic by order 3: {c3:e} against {exact:e}");
+        let c2 = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 2).unwrap();
+        let c1 = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 1).unwrap();
+        assert!((c2 - exact).abs() < (c1 - exact).abs(), "order 2 {c2:e} is no nearer than order 1 {c1:e}");
+        // a falling edge through the mirror image gives the same times
+        let (t, v) = sampled(|x| 1.2 - quad(x));
+        let c = crossing(&t, &v, 0.6, Edge::Fall, 0.0, 1e-10, 3).unwrap();
+        assert!((c - 100e-12 * 0.5f64.sqrt()).abs() < 1e-4 * ps);
+        // a vector that never reaches the level fails at every order
+        let (t, v) = sampled(|x| quad(x) * 0.49);
+        for order in 1..=3 {
+            assert!(crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, order).is_err());
+        }
+        assert!(crossing(&t, &v, 0.3, Edge::Rise, 0.0, 1e-10, 4).is_err());
+    }
+
+    #[test]
+    fn linear_crossing_error_just_inside_and_just_past_the_budget() {
+        println!("a line through samples of a parabola: 0.2 ps of error at the sample spacing found by hand");
+        // On v = a t^2 the chord between samples at tc - h/2 and tc + h/2 lies above the curve
+        // and crosses v(tc) earlier, at (tc^2 + t1 t2) / (t1 + t2) = tc - h^2 / (8 tc). For
+        // tc = 70.71 ps, 0.2 ps needs h = 10.636 ps.
+        let tc = 100e-12 * 0.5f64.sqrt();
+        let error_at = |h: f64| {
+            let t = vec![0.0, tc - h / 2.0, tc + h / 2.0, 100e-12];
+            let v: Vec<f64> = t.iter().map(|&x| (x / 100e-12).powi(2) * 1.2).collect();
+            tc - crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 1).unwrap()
+        };
+        let h = (0.2e-12 * 8.0 * tc).sqrt();
+        let inside = error_at(h * 0.995);
+        let past = error_at(h * 1.005);
+        assert!(inside > 0.0 && inside < 0.2e-12, "{inside:e}");
+        assert!(past > 0.2e-12, "{past:e}");
     }
 
     #[test]
@@ -261,7 +389,7 @@ mod tests {
         assert!(check_vectors("y", &[0.0, 1.0], &[0.0, f64::NAN]).is_err());
         assert!(check_vectors("y", &[0.0, 0.0], &[0.0, 1.0]).is_err());
         assert!(check_vectors("y", &[0.0], &[0.0]).is_err());
-        let r = measure_edge(&[0.0, 1.0], &[0.0, 1.2], &[0.0], 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 1.0);
+        let r = measure_edge(&[0.0, 1.0], &[0.0, 1.2], &[0.0], 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 1.0, 1);
         assert!(matches!(r, Err(EdgeError::Failed(_))));
     }
 
@@ -273,14 +401,14 @@ mod tests {
         let t: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-12).collect();
         let vin: Vec<f64> = t.iter().map(|&x| (x / 10e-12).clamp(0.0, 1.0) * 1.2).collect();
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 1.0) * 1.2).collect();
-        let e = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12).unwrap();
+        let e = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).unwrap();
         assert!((e.delay - 30e-12).abs() < 1e-16, "{:?}", e);
         assert!((e.transition - 18e-12).abs() < 1e-16, "{:?}", e);
         // the same output read as a falling edge is refused (it starts at the wrong rail)
-        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Fall, 0.0, 100e-12).is_err());
+        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Fall, 0.0, 100e-12, 1).is_err());
         // a negative delay is a measurement, not an error (DR-L1)
         let vout2: Vec<f64> = t.iter().map(|&x| ((x - 1e-12) / 3e-12).clamp(0.0, 1.0) * 1.2).collect();
-        let e2 = measure_edge(&t, &vin, &vout2, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12).unwrap();
+        let e2 = measure_edge(&t, &vin, &vout2, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).unwrap();
         assert!(e2.delay < 0.0 && (e2.delay - (-2.5e-12)).abs() < 1e-16, "{:?}", e2);
     }
 
@@ -290,11 +418,11 @@ mod tests {
         let vin: Vec<f64> = t.iter().map(|&x| (x / 10e-12).clamp(0.0, 1.0) * 1.2).collect();
         // reaches 99.7 % of 1.2 V by the end: short of the 0.2 % settle tolerance
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.997) * 1.2).collect();
-        let r = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12);
+        let r = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1);
         assert!(matches!(r, Err(EdgeError::NotSettled(_))), "{r:?}");
         // 99.9 % is settled
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.999) * 1.2).collect();
-        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12).is_ok());
+        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).is_ok());
     }
 
     #[test]

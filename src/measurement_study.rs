@@ -5,7 +5,7 @@ use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
 use crate::plan;
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
-use crate::spec::anchor_name;
+use crate::spec::{ProcessAnchors, anchor_name};
 use crate::worker::{self, ArcValues, Job, JobResult, SimPoint, WindowRule};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -16,9 +16,8 @@ use std::path::Path;
 pub const MEASURE_PCT: f64 = 0.5;
 pub const MEASURE_PS: f64 = 0.2;
 
-/// The process and anchors (V, degrees Celsius) the study runs at: the slowest and the fastest.
-pub const PROCESS: &str = "tt";
-pub const CORNERS: [(f64, f64); 2] = [(1.20, 150.0), (1.50, -40.0)];
+/// Processes the study runs at, each at its fastest and slowest anchor.
+pub const PROCESSES: [&str; 2] = ["tt", "ss"];
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -27,11 +26,32 @@ pub struct NamedRule {
     pub rule: WindowRule,
 }
 
+/// A point kept in the study because a rule is weakest there: an arc by its label (as the
+/// report names it), a process and an operating point.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FixedCase {
+    pub cell: String,
+    pub arc: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    /// Why the case is kept.
+    pub reason: String,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct StudySpec {
     pub reference: NamedRule,
+    /// The rule whose delays and transitions set the settle time of the reference at each
+    /// point (reference_settle_ns).
+    pub scout: NamedRule,
     pub candidate: Vec<NamedRule>,
+    #[serde(default)]
+    pub fixed: Vec<FixedCase>,
 }
 
 /// Reads and checks spec/measurement-study.toml; a missing or garbled file fails naming it.
@@ -41,15 +61,47 @@ pub fn read_spec(path: &Path) -> Result<StudySpec> {
     if spec.candidate.is_empty() {
         bail!("{}: no candidate rule", path.display());
     }
-    for r in std::iter::once(&spec.reference).chain(&spec.candidate) {
+    for r in [&spec.reference, &spec.scout].into_iter().chain(&spec.candidate) {
         r.rule.check().with_context(|| format!("{}: rule {}", path.display(), r.name))?;
     }
     for (k, r) in spec.candidate.iter().enumerate() {
-        if spec.candidate[..k].iter().any(|q| q.name == r.name) || r.name == spec.reference.name {
+        if spec.candidate[..k].iter().any(|q| q.name == r.name) || r.name == spec.reference.name || r.name == spec.scout.name {
             bail!("{}: rule name {} is given twice", path.display(), r.name);
         }
     }
+    for f in &spec.fixed {
+        let finite = [f.vdd, f.temp, f.slew_ns, f.load_pf].iter().all(|x| x.is_finite());
+        if !finite || f.vdd <= 0.0 || f.slew_ns <= 0.0 || f.load_pf <= 0.0 {
+            bail!("{}: fixed case {} {} has a bad operating point", path.display(), f.cell, f.arc);
+        }
+    }
     Ok(spec)
+}
+
+/// The fastest and the slowest anchor of a process (V, degrees Celsius): the greatest supply
+/// at the least temperature, and the least supply at the greatest temperature.
+pub fn fastest_and_slowest(p: &ProcessAnchors) -> Result<[(f64, f64); 2]> {
+    let pick = |fast: bool| -> Option<(f64, f64)> {
+        p.anchors.iter().map(|a| (a.vdd, a.temp)).reduce(|best, x| {
+            let better = if fast { (x.0, -x.1) > (best.0, -best.1) } else { (-x.0, x.1) > (-best.0, best.1) };
+            if better { x } else { best }
+        })
+    };
+    match (pick(true), pick(false)) {
+        (Some(f), Some(s)) => Ok([f, s]),
+        _ => bail!("process {} has no anchor", p.process),
+    }
+}
+
+/// Settle time (ns) that the reference gives a point after its input ramp of `ramp_ns`, from
+/// the scout's values there: the later output edge's 50 % crossing after the ramp's end, then
+/// six of its 20-80 % transitions (an RC edge is within 0.2 % of its rail four transitions
+/// after 50 %), and never less than 0.05 ns. No scout value gives `fallback_ns`.
+pub fn reference_settle_ns(scout: Option<&ArcValues>, ramp_ns: f64, fallback_ns: f64) -> f64 {
+    let Some(v) = scout else { return fallback_ns };
+    let after = |delay: f64, transition: f64| delay - ramp_ns / 2.0 + 6.0 * transition;
+    let (rise, fall) = (after(v.cell_rise, v.rise_transition), after(v.cell_fall, v.fall_transition));
+    if rise.is_finite() && fall.is_finite() { rise.max(fall).max(0.05) } else { fallback_ns }
 }
 
 /// One studied point and where it sits.
@@ -93,6 +145,8 @@ pub fn compare(points: &[StudyPoint], reference: &[Option<ArcValues>], candidate
         }
         rows.push(entry("rise_capacitance", c.map_or(f64::NAN, |c| c.rise_capacitance), r.rise_capacitance));
         rows.push(entry("fall_capacitance", c.map_or(f64::NAN, |c| c.fall_capacitance), r.fall_capacitance));
+        rows.push(entry("rise_capacitance_to_threshold", c.map_or(f64::NAN, |c| c.rise_capacitance_to_threshold), r.rise_capacitance_to_threshold));
+        rows.push(entry("fall_capacitance_to_threshold", c.map_or(f64::NAN, |c| c.fall_capacitance_to_threshold), r.fall_capacitance_to_threshold));
     }
     Ok(rows)
 }
@@ -130,7 +184,10 @@ pub struct Summary {
     pub cpu_max: f64,
     /// Time points of the transients a point, retries included (mean).
     pub steps_mean: f64,
+    /// Points with an edge run again, to settle or with a finer step.
     pub retries: usize,
+    /// Transients run again with a doubled window because the output had not settled.
+    pub reruns_to_settle: u32,
     pub failed: usize,
 }
 
@@ -158,6 +215,51 @@ fn describe(e: &HeldOutEntry) -> String {
     )
 }
 
+/// The study's points: the grid corners and centre of every arc of every cell at the fastest
+/// and slowest anchor of each of PROCESSES, then the fixed cases; and for each point its bench
+/// (index into the list of rendered benches).
+fn plan_points(s: &plan::Setup, spec: &StudySpec) -> Result<(Vec<StudyPoint>, Vec<(String, worker::ArcBench)>, Vec<usize>)> {
+    let mut points: Vec<StudyPoint> = Vec::new();
+    let mut benches: Vec<(String, worker::ArcBench)> = Vec::new();
+    let mut bench_of: Vec<usize> = Vec::new();
+    for process in PROCESSES {
+        let pa = s.processes.iter().find(|p| p.process == process).with_context(|| format!("spec/anchors.toml has no process {process}"))?;
+        let corners = fastest_and_slowest(pa)?;
+        for cp in &s.cells {
+            for a in &cp.arcs {
+                benches.push(plan::arc_bench(s, process, cp, a)?);
+                for &(vdd, temp) in &corners {
+                    for (i, j) in corner_and_centre(cp.index_1.len(), cp.index_2.len()) {
+                        points.push(StudyPoint {
+                            corner: anchor_name(process, vdd, temp),
+                            cell: cp.kit.name.clone(),
+                            arc: a.label(),
+                            point: SimPoint { temp_c: temp, vdd, slew_ns: cp.index_1[i], load_pf: cp.index_2[j] },
+                        });
+                        bench_of.push(benches.len() - 1);
+                    }
+                }
+            }
+        }
+    }
+    for f in &spec.fixed {
+        let cp = s.cells.iter().find(|c| c.kit.name == f.cell).with_context(|| format!("fixed case: no cell {} in scope", f.cell))?;
+        let a = cp.arcs.iter().find(|a| a.label() == f.arc).with_context(|| {
+            let labels: Vec<String> = cp.arcs.iter().map(|a| a.label()).collect();
+            format!("fixed case: {} has no arc {} (its arcs: {})", f.cell, f.arc, labels.join(", "))
+        })?;
+        benches.push(plan::arc_bench(s, &f.process, cp, a)?);
+        points.push(StudyPoint {
+            corner: format!("fixed_{}", anchor_name(&f.process, f.vdd, f.temp).trim_start_matches("anchor_")),
+            cell: f.cell.clone(),
+            arc: f.arc.clone(),
+            point: SimPoint { temp_c: f.temp, vdd: f.vdd, slew_ns: f.slew_ns, load_pf: f.load_pf },
+        });
+        bench_of.push(benches.len() - 1);
+    }
+    Ok((points, benches, bench_of))
+}
+
 /// `vicorner study-measurement`: every candidate rule of spec/measurement-study.toml against
 /// the reference rule at the study's points; writes reports/measurement-study.md.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
@@ -167,28 +269,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let cache = Cache::open(&root.join("build/cache"))?;
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
-
-    // plan the points and their jobs
-    let mut points: Vec<StudyPoint> = Vec::new();
-    let mut benches: Vec<(String, worker::ArcBench)> = Vec::new();
-    let mut bench_of: Vec<usize> = Vec::new();
-    for cp in &s.cells {
-        for a in &cp.arcs {
-            let (deck_text, bench) = plan::arc_bench(&s, PROCESS, cp, a)?;
-            benches.push((deck_text, bench));
-            for &(vdd, temp) in &CORNERS {
-                for (i, j) in corner_and_centre(cp.index_1.len(), cp.index_2.len()) {
-                    points.push(StudyPoint {
-                        corner: anchor_name(PROCESS, vdd, temp),
-                        cell: cp.kit.name.clone(),
-                        arc: a.label(),
-                        point: SimPoint { temp_c: temp, vdd, slew_ns: cp.index_1[i], load_pf: cp.index_2[j] },
-                    });
-                    bench_of.push(benches.len() - 1);
-                }
-            }
-        }
-    }
+    let (points, benches, bench_of) = plan_points(&s, &spec)?;
     let jobs_of = |rule: &WindowRule, name: &str| -> Vec<Job> {
         points
             .iter()
@@ -200,9 +281,21 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             .collect()
     };
 
-    // reference, from the cache where it holds the point
+    // scout, then the reference with the settle time the scout's values give each point
     let mut stats = SimStats::default();
-    let reference_jobs = jobs_of(&spec.reference.rule, &spec.reference.name);
+    let scout = flow::run_jobs(&pool, &cache, &jobs_of(&spec.scout.rule, &spec.scout.name), "scout", &mut stats)?;
+    let reference_jobs: Vec<Job> = points
+        .iter()
+        .zip(&bench_of)
+        .zip(&scout)
+        .map(|((p, &b), sv)| {
+            let w = worker::Window::of(&p.point, &s.th, &spec.reference.rule, 0);
+            let settle = reference_settle_ns(sv.as_ref().ok(), w.ramp, w.settle);
+            let rule = WindowRule { settle_base_ns: settle, settle_ramps: 0.0, settle_ns_per_pf: 0.0, ..spec.reference.rule };
+            let label = format!("{} {} {} {} {} ns {} pF", spec.reference.name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
+            plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, &rule)
+        })
+        .collect();
     let got = flow::run_jobs(&pool, &cache, &reference_jobs, "reference", &mut stats)?;
     let mut reference = Vec::new();
     for g in got {
@@ -225,7 +318,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             eprintln!("{} failed: {}", c.name, r.error.as_deref().unwrap_or("no message"));
         }
         let rows = compare(&points, &reference, &values)?;
-        for e in rows.iter().filter(|e| !within_budget(e)) {
+        for e in rows.iter().filter(|e| !within_budget(e)).take(20) {
             eprintln!("{}: outside the budget: {} ({:.3} %, {:.3} ps)", c.name, describe(e), e.error_pct(), e.error_ps());
         }
         let cpu: Vec<f64> = results.iter().map(|r| r.cpu_s).collect();
@@ -236,10 +329,14 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             cpu_mean: cpu.iter().sum::<f64>() / cpu.len() as f64,
             cpu_max: cpu.iter().cloned().fold(0.0, f64::max),
             steps_mean: results.iter().map(|r| r.time_points as f64).sum::<f64>() / results.len() as f64,
-            retries: results.iter().filter(|r| r.settle_doublings > 0 || r.finer_step).count(),
+            retries: results.iter().filter(|r| r.retried()).count(),
+            reruns_to_settle: results.iter().map(|r| r.reruns_to_settle()).sum(),
             failed: results.iter().filter(|r| r.values.is_none()).count(),
         };
-        eprintln!("{}: {} of {} entries outside the budget, {:.4} CPU-s a point", c.name, summary.misses, summary.entries, summary.cpu_mean);
+        eprintln!(
+            "{}: {} of {} entries outside the budget, {:.0} time points and {:.4} CPU-s a point, {} reruns to settle",
+            c.name, summary.misses, summary.entries, summary.steps_mean, summary.cpu_mean, summary.reruns_to_settle
+        );
         let _ = write!(sections, "{}", candidate_row(&summary, &rows));
         summaries.push(summary);
     }
@@ -254,29 +351,41 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         version.trim_start_matches("** "),
         &s.digest[..12]
     );
+    let corners: Vec<String> = PROCESSES
+        .iter()
+        .filter_map(|p| s.processes.iter().find(|a| a.process == *p))
+        .map(|pa| {
+            let [f, w] = fastest_and_slowest(pa).expect("planned above");
+            format!("{} at {:.3} V {} C (fastest) and {:.3} V {} C (slowest)", pa.process, f.0, f.1, w.0, w.1)
+        })
+        .collect();
     let _ = writeln!(
         md,
-        "Each candidate window rule was run at {} points: the four grid corners and the centre of every arc of {} at process {PROCESS}, {}. Each point is compared with the reference rule `{}` ({}) at the same point. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for pin capacitance. CPU seconds are the worker's own (user and system) for the point, retries included. The candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its six entries outside the budget.\n",
+        "Every point runs each input edge as a transient of its own from the DC operating point of its starting input level. Each candidate rule was run at {} points: the four grid corners and the centre of every arc of {} at {}, and {} fixed cases (listed below). Each point is compared with the reference rule `{}` ({}) at the same point, whose settle time at each point comes from the scout rule `{}` ({}): the later output edge's 50 % crossing after the end of the input ramp, plus six of its 20-80 % transitions, at least 0.05 ns, doubled on a rerun if the output has not settled; a point the scout could not measure keeps the reference rule's own settle time. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for each charge of pin capacitance (the full swing and to the delay threshold). CPU seconds are the worker's own (user and system) for the point, retries included. The candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its eight entries outside the budget. A rerun to settle runs one edge again with its settle time doubled.\n",
         points.len(),
-        s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
-        CORNERS.iter().map(|(v, t)| format!("{v:.2} V {t} C")).collect::<Vec<_>>().join(" and "),
+        s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(", "),
+        corners.join(", and "),
+        spec.fixed.len(),
         spec.reference.name,
-        format!("{}", spec.reference.rule)
+        spec.reference.rule,
+        spec.scout.name,
+        spec.scout.rule
     );
-    let _ = writeln!(md, "| candidate | settle and step | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | points failed | meets the budget |");
-    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(md, "| candidate | rule | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | reruns to settle | points failed | meets the budget |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|");
     for (c, sm) in spec.candidate.iter().zip(&summaries) {
         let _ = writeln!(
             md,
-            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} |",
+            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} | {} |",
             c.name,
-            format!("{}", c.rule),
+            c.rule,
             sm.misses,
             sm.entries,
             sm.steps_mean,
             sm.cpu_mean,
             sm.cpu_max,
             sm.retries,
+            sm.reruns_to_settle,
             sm.failed,
             if sm.misses == 0 { "yes" } else { "no" }
         );
@@ -286,16 +395,26 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
     md.push_str(&sections);
     let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps, and each gives the candidate's value against the reference's (ns or pF). The worst % is over every entry of the kind, including those within {MEASURE_PS} ps.\n");
+    if !spec.fixed.is_empty() {
+        let _ = writeln!(md, "## Fixed cases\n");
+        let _ = writeln!(md, "| cell | arc | process | supply (V) | temperature (C) | input transition (ns) | load (pF) | why it is kept |");
+        let _ = writeln!(md, "|---|---|---|---|---|---|---|---|");
+        for f in &spec.fixed {
+            let _ = writeln!(md, "| {} | {} | {} | {} | {} | {} | {} | {} |", f.cell, f.arc, f.process, f.vdd, f.temp, f.slew_ns, f.load_pf, f.reason);
+        }
+        let _ = writeln!(md);
+    }
     let _ = writeln!(md, "## Choice\n");
     match chosen {
         Some(k) => {
             let c = &spec.candidate[k];
             let _ = writeln!(
                 md,
-                "The cheapest candidate with every entry within the budget is `{}`, with {:.0} time points and {:.4} CPU-s a point on average. Candidates are ranked by time points, which follow CPU time but do not vary with the load of the machine from run to run. worker::WINDOW_RULE of the build that wrote this report {} this rule.",
+                "The cheapest candidate with every entry within the budget is `{}`, with {:.0} time points, {:.4} CPU-s a point on average and {} reruns to settle. Candidates are ranked by time points, which follow CPU time but do not vary with the load of the machine from run to run. worker::WINDOW_RULE of the build that wrote this report {} this rule.",
                 c.name,
                 summaries[k].steps_mean,
                 summaries[k].cpu_mean,
+                summaries[k].reruns_to_settle,
                 if c.rule == worker::WINDOW_RULE { "is" } else { "is not" }
             );
         }
@@ -390,7 +509,7 @@ mod tests {
     }
 
     fn summary(name: &str, misses: usize, steps: f64) -> Summary {
-        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, failed: 0 }
+        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, reruns_to_settle: 0, failed: 0 }
     }
 
     #[test]
@@ -423,7 +542,7 @@ mod tests {
         let e = compare(&[point()], &[None], &[Some(values(0.1))]).unwrap_err();
         assert!(format!("{e:#}").contains("no reference result"), "{e:#}");
         let rows = compare(&[point()], &[Some(values(0.1))], &[None]).unwrap();
-        assert_eq!(rows.len(), 6);
+        assert_eq!(rows.len(), 8);
         assert!(rows.iter().all(|r| !within_budget(r)));
         let rows = compare(&[point()], &[Some(values(0.1))], &[Some(values(0.1001))]).unwrap();
         assert!(rows.iter().all(within_budget));
@@ -458,6 +577,36 @@ mod tests {
             let w = crate::worker::Window::of(&p, &th, &spec.reference.rule, 0);
             assert!((w.tmax - 0.0001).abs() < 1e-15, "reference step {} ns", w.tmax);
         }
+    }
+
+    #[test]
+    fn reference_settle_from_the_later_edge() {
+        println!("reference settle: the later edge in both orders, the floor and the fallback");
+        let mut v = values(0.01);
+        // rise: 0.10 ns delay, 0.05 ns transition; fall: 0.02 ns, 0.01 ns; ramp 0.1 ns
+        (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.10, 0.05, 0.02, 0.01);
+        let by_hand = 0.10 - 0.05 + 6.0 * 0.05;
+        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - by_hand).abs() < 1e-12);
+        (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.02, 0.01, 0.10, 0.05);
+        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - by_hand).abs() < 1e-12);
+        // an edge done long before a slow ramp ends gets the floor
+        assert_eq!(reference_settle_ns(Some(&v), 4.0, 9.0), 0.05);
+        assert_eq!(reference_settle_ns(None, 0.1, 9.0), 9.0);
+        v.cell_fall = f64::NAN;
+        assert_eq!(reference_settle_ns(Some(&v), 0.1, 9.0), 9.0);
+    }
+
+    #[test]
+    fn fastest_and_slowest_anchor_in_any_order() {
+        let corner = |vdd: f64, temp: f64| crate::spec::SpecCorner { name: String::new(), process: "tt".into(), vdd, temp };
+        let mut anchors = vec![corner(1.35, 55.0), corner(1.2, 150.0), corner(1.5, -40.0), corner(1.5, 150.0), corner(1.2, -40.0)];
+        for _ in 0..2 {
+            let p = ProcessAnchors { process: "tt".into(), delay_form: crate::fit::Form::Bilinear, transition_form: crate::fit::Form::Bilinear, anchors: anchors.clone(), coverage: vec![] };
+            assert_eq!(fastest_and_slowest(&p).unwrap(), [(1.5, -40.0), (1.2, 150.0)]);
+            anchors.reverse();
+        }
+        let empty = ProcessAnchors { process: "tt".into(), delay_form: crate::fit::Form::Bilinear, transition_form: crate::fit::Form::Bilinear, anchors: vec![], coverage: vec![] };
+        assert!(fastest_and_slowest(&empty).is_err());
     }
 
     #[test]

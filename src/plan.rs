@@ -16,7 +16,7 @@ use std::path::Path;
 
 /// Version of the bench driving and window rule (worker::Window, sweep_commands); part of
 /// every cache key.
-pub const BENCH_VERSION: u32 = 2;
+pub const BENCH_VERSION: u32 = 3;
 /// Simulator options every run sets, part of every cache key.
 pub const OPTIONS: &str = "num_threads=1";
 /// The shipped corner whose Liberty header, pins, functions, areas and grids are read.
@@ -250,8 +250,8 @@ pub fn point_job(s: &Setup, ngspice_version: &str, deck_text: &str, bench: &work
     rule_job(s, ngspice_version, deck_text, bench, label, point, &worker::WINDOW_RULE)
 }
 
-/// One point of a rendered bench as a job under `rule`. The rule enters the key through the
-/// point's sweep commands.
+/// One point of a rendered bench as a job under `rule`. The rule enters the key whole, and
+/// through the point's sweep commands.
 pub fn rule_job(
     s: &Setup,
     ngspice_version: &str,
@@ -261,10 +261,12 @@ pub fn rule_job(
     point: SimPoint,
     rule: &worker::WindowRule,
 ) -> Job {
-    let cmds = worker::sweep_commands(bench, &point, &worker::Window::of(&point, &s.th, rule, 0));
+    let w = worker::Window::of(&point, &s.th, rule, 0);
+    let cmds: Vec<String> = worker::INPUT_EDGES.iter().flat_map(|&e| worker::sweep_commands(bench, &point, &w, rule, e)).collect();
     let key = cache::key(&cache::KeyParts {
         deck: deck_text,
         commands: &cmds,
+        rule,
         options: OPTIONS,
         files_digest: &s.digest,
         ngspice_version,

@@ -216,8 +216,8 @@ fn failed(job: &Job, msg: String) -> JobResult {
         kept: None,
         cpu_s: 0.0,
         time_points: 0,
-        settle_doublings: 0,
-        finer_step: false,
+        settle_doublings: [0, 0],
+        finer_step: [false, false],
     }
 }
 

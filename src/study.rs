@@ -135,7 +135,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     drop(pool);
     stats.fail_on_failures("the study")?;
     let cost: Vec<String> =
-        stats.cost.iter().filter(|(_, (n, _))| *n > 0).map(|(p, (n, c))| format!("{p} {:.3} CPU-s a point over {n} points run", c / *n as f64)).collect();
+        stats.cost.iter().filter(|(_, c)| c.points > 0).map(|(p, c)| format!("{p} {:.3} CPU-s a point over {} points run", c.cpu_s / c.points as f64, c.points)).collect();
     eprintln!("study: simulated {}, {} from the cache; {}", stats.run, stats.cached, if cost.is_empty() { "no point run".to_string() } else { cost.join(", ") });
 
     let grid = crate::count::corner_grid(&s);

@@ -4,7 +4,9 @@
 //! folder before loading libngspice (which reads `.spiceinit` from there), then sets
 //! `num_threads=1`. The parent writes one job a line (JSON) on stdin; the worker answers one
 //! result a line on stdout. It keeps the circuit loaded while consecutive jobs bring the same
-//! deck, and sets each point with `option temp` and `alter` (supply, side levels, ramp, load).
+//! deck, and sets each point with `option` and `alter` (temperature, error control, supply,
+//! side levels, ramp, load). Each input edge is a transient of its own, which starts from the
+//! DC operating point of its initial input state.
 
 use crate::kit::Kit;
 use crate::liberty::Thresholds;
@@ -49,7 +51,7 @@ pub struct Job {
     pub bench: ArcBench,
     pub point: SimPoint,
     pub thresholds: Thresholds,
-    /// Window rule of the transient (flow::point_job gives WINDOW_RULE).
+    /// Window rule of the transient (plan::point_job gives WINDOW_RULE).
     pub rule: WindowRule,
 }
 
@@ -85,12 +87,27 @@ pub struct JobResult {
     /// Time points of the job's transients, retries included.
     #[serde(default)]
     pub time_points: u64,
-    /// Settle doublings of the try that gave the result.
+    /// Settle doublings of the try that gave each edge's result, input rising then falling.
     #[serde(default)]
-    pub settle_doublings: u32,
-    /// Whether that try took a quarter of the step.
+    pub settle_doublings: [u32; 2],
+    /// Whether the try that gave each edge's result took a quarter of the step.
     #[serde(default)]
-    pub finer_step: bool,
+    pub finer_step: [bool; 2],
+}
+
+impl JobResult {
+    /// Transients run again with a doubled window because the output had not settled.
+    pub fn reruns_to_settle(&self) -> u32 {
+        self.settle_doublings.iter().sum()
+    }
+    /// Whether any edge was run again, to settle or with a finer step.
+    pub fn retried(&self) -> bool {
+        self.reruns_to_settle() > 0 || self.finer_step.iter().any(|&f| f)
+    }
+    /// The windows of the tries that gave each edge's result.
+    pub fn windows(&self, job: &Job) -> [Window; 2] {
+        [0, 1].map(|k| Window::of_try(job, self.settle_doublings[k], self.finer_step[k]))
+    }
 }
 
 /// The first line a worker prints: who it is.
@@ -99,24 +116,44 @@ pub struct Hello {
     pub ngspice_version: String,
 }
 
-/// Transient window and step of a point (times in ns).
+/// Transient window and step of one edge of a point (times in ns).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Window {
-    /// Start of the rising input ramp.
+    /// Start of the input ramp.
     pub t0: f64,
     /// Full ramp time, rail to rail: transition / (slew_upper - slew_lower).
     pub ramp: f64,
-    /// Time allowed after each ramp for the output to settle.
+    /// Time allowed after the ramp for the output to settle.
     pub settle: f64,
     /// Largest time step.
     pub tmax: f64,
 }
 
-/// How a point's window and largest step follow from its input transition and load.
+/// Integration method of the transient (ngspice option `method`).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Method {
+    Trap,
+    Gear,
+}
+
+impl std::fmt::Display for Method {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(match self {
+            Method::Trap => "trap",
+            Method::Gear => "gear",
+        })
+    }
+}
+
+/// How an edge's window, largest step, error control and crossings follow from its input
+/// transition and load.
 ///
 /// settle = settle_base_ns + settle_ramps x ramp + settle_ns_per_pf x load, doubled on each
-/// retry; the expected output edge is edge_transitions x transition + edge_ns_per_pf x load, and the largest step
-/// is that edge over step_divisor, held within step_least_ps and step_greatest_ps.
+/// retry; the expected output edge is edge_transitions x transition + edge_ns_per_pf x load,
+/// and the largest step is that edge over step_divisor, held within step_least_ps and
+/// step_greatest_ps. reltol, trtol and method are ngspice's options of those names, and
+/// crossing_order is the order of the polynomial that finds an output crossing.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct WindowRule {
@@ -128,6 +165,10 @@ pub struct WindowRule {
     pub step_divisor: f64,
     pub step_least_ps: f64,
     pub step_greatest_ps: f64,
+    pub reltol: f64,
+    pub trtol: f64,
+    pub method: Method,
+    pub crossing_order: usize,
 }
 
 impl std::fmt::Display for WindowRule {
@@ -135,8 +176,8 @@ impl std::fmt::Display for WindowRule {
         let t = self.terms();
         write!(
             f,
-            "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps",
-            t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7]
+            "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps, reltol {} trtol {} {}, crossings of order {}",
+            t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7], t[8], t[9], self.method, self.crossing_order
         )
     }
 }
@@ -144,21 +185,25 @@ impl std::fmt::Display for WindowRule {
 /// The rule every run uses, chosen by `vicorner study-measurement` (report "Measurement study").
 pub const WINDOW_RULE: WindowRule = WindowRule {
     settle_base_ns: 0.3,
-    settle_ramps: 1.0,
-    settle_ns_per_pf: 10.0,
-    edge_transitions: 0.1,
+    settle_ramps: 0.0,
+    settle_ns_per_pf: 60.0,
+    edge_transitions: 0.02,
     edge_ns_per_pf: 4.0,
-    step_divisor: 50.0,
-    step_least_ps: 2.0,
-    step_greatest_ps: 10.0,
+    step_divisor: 5.0,
+    step_least_ps: 1.0,
+    step_greatest_ps: 1000.0,
+    reltol: 1e-5,
+    trtol: 1.0,
+    method: Method::Trap,
+    crossing_order: 2,
 };
 
 /// Retries with a doubled settle time before a point fails as not settled.
 pub const SETTLE_RETRIES: u32 = 3;
 
 impl WindowRule {
-    /// Every term, in the order the struct declares them.
-    fn terms(&self) -> [f64; 8] {
+    /// Every number, in the order the struct declares them.
+    fn terms(&self) -> [f64; 10] {
         [
             self.settle_base_ns,
             self.settle_ramps,
@@ -168,6 +213,8 @@ impl WindowRule {
             self.step_divisor,
             self.step_least_ps,
             self.step_greatest_ps,
+            self.reltol,
+            self.trtol,
         ]
     }
 
@@ -186,6 +233,12 @@ impl WindowRule {
         if !(self.step_divisor > 0.0 && self.step_least_ps > 0.0 && self.step_least_ps <= self.step_greatest_ps) {
             bail!("window rule needs a positive divisor and 0 < least step <= greatest step: {self:?}");
         }
+        if !(self.reltol > 0.0 && self.reltol <= 0.01 && self.trtol >= 1.0) {
+            bail!("window rule needs 0 < reltol <= 0.01 and trtol >= 1: {self:?}");
+        }
+        if !(1..=3).contains(&self.crossing_order) {
+            bail!("window rule's crossing order must be 1, 2 or 3: {self:?}");
+        }
         Ok(())
     }
 }
@@ -201,8 +254,8 @@ impl Window {
         let tmax = (edge / rule.step_divisor).clamp(rule.step_least_ps * 1e-3, rule.step_greatest_ps * 1e-3);
         Window { t0: 0.05, ramp, settle, tmax }
     }
-    /// The window of a job's try: `attempt` doublings of the settle time, and a quarter of the
-    /// step when `finer`.
+    /// The window of one edge's try: `attempt` doublings of the settle time, and a quarter of
+    /// the step when `finer`.
     pub fn of_try(job: &Job, attempt: u32, finer: bool) -> Window {
         let mut w = Window::of(&job.point, &job.thresholds, &job.rule, attempt);
         if finer {
@@ -210,12 +263,9 @@ impl Window {
         }
         w
     }
-    /// End of the rising edge's window and start of the falling ramp.
-    pub fn t1(&self) -> f64 {
-        self.t0 + self.ramp + self.settle
-    }
+    /// End of the transient.
     pub fn stop(&self) -> f64 {
-        self.t1() + self.ramp + self.settle
+        self.t0 + self.ramp + self.settle
     }
 }
 
@@ -224,48 +274,52 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-/// The commands that set a point and run its transient.
-pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window) -> Vec<String> {
-    let mut c = vec![format!("option temp={}", g(p.temp_c)), format!("alter vdd dc={}", g(p.vdd))];
+/// The commands that set a point and run the transient of its input edge `in_edge`, which
+/// starts at the DC operating point of the input's starting rail.
+pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window, rule: &WindowRule, in_edge: Edge) -> Vec<String> {
+    let mut c = vec![
+        format!("option temp={}", g(p.temp_c)),
+        format!("option reltol={} trtol={} method={}", g(rule.reltol), g(rule.trtol), rule.method),
+        format!("alter vdd dc={}", g(p.vdd)),
+    ];
     for (name, high) in &b.side {
         c.push(format!("alter {} dc={}", name, if *high { g(p.vdd) } else { "0".into() }));
     }
     // Numbers in SI units with no scale suffix: ngspice reads "1.0e-3p" as 1e-3.
     let ns = 1e-9;
-    let (t0, t1) = (w.t0 * ns, w.t1() * ns);
-    let r = w.ramp * ns;
-    c.push(format!(
-        "alter @vin[pwl] = [ 0 0 {} 0 {} {} {} {} {} 0 ]",
-        g(t0),
-        g(t0 + r),
-        g(p.vdd),
-        g(t1),
-        g(p.vdd),
-        g(t1 + r)
-    ));
+    let (from, to) = match in_edge {
+        Edge::Rise => ("0".to_string(), g(p.vdd)),
+        Edge::Fall => (g(p.vdd), "0".to_string()),
+    };
+    c.push(format!("alter @vin[pwl] = [ 0 {from} {} {from} {} {to} ]", g(w.t0 * ns), g((w.t0 + w.ramp) * ns)));
     c.push(format!("alter cload c={}", g(p.load_pf * 1e-12)));
     c.push(format!("tran {} {} 0 {}", g(w.tmax * ns), g(w.stop() * ns), g(w.tmax * ns)));
     c
 }
 
-/// File the standalone deck writes the related pin's current into (ASCII rawfile).
-pub const STANDALONE_RAW: &str = "current.raw";
+/// Files the standalone deck writes the related pin's current into (ASCII rawfiles), input
+/// rising then falling.
+pub const STANDALONE_RAW: [&str; 2] = ["current_rise.raw", "current_fall.raw"];
+
+/// Input edges in the order a point runs them.
+pub const INPUT_EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
 /// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
-/// `.control` block with one thread, the sweep commands of window `w`, `meas` lines for both
-/// edges' delay and transition, and the current of VIN written to STANDALONE_RAW for the
-/// charge.
-pub fn standalone_deck(job: &Job, w: &Window) -> String {
+/// `.control` block with one thread and, for each input edge, the sweep commands of its
+/// window, `meas` lines for the output edge's delay and transition, and the current of VIN
+/// written to its STANDALONE_RAW for the charge.
+pub fn standalone_deck(job: &Job, windows: &[Window; 2]) -> String {
     let b = &job.bench;
     let (p, th) = (&job.point, &job.thresholds);
     let mut d: Vec<String> = job.deck.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).map(String::from).collect();
     d.push(".control".into());
     d.push("set num_threads=1".into());
-    d.extend(sweep_commands(b, p, w));
+    d.push("set filetype=ascii".into());
     let (vin, vout) = (format!("v({})", b.input_node), format!("v({})", b.output_node));
     let word = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
-    for out in [Edge::Rise, Edge::Fall] {
-        let inp = if out == b.out_edge_on_rise { Edge::Rise } else { Edge::Fall };
+    for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
+        d.extend(sweep_commands(b, p, &windows[k], &job.rule, inp));
+        let out = if inp == Edge::Rise { b.out_edge_on_rise } else { b.out_edge_on_rise.other() };
         let in_pct = if inp == Edge::Rise { th.input_threshold_pct_rise } else { th.input_threshold_pct_fall };
         let (out_pct, lo, hi) = match out {
             Edge::Rise => (th.output_threshold_pct_rise, th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
@@ -281,11 +335,10 @@ pub fn standalone_deck(job: &Job, w: &Window) -> String {
         ));
         let (first, last) = if out == Edge::Rise { (lo, hi) } else { (hi, lo) };
         d.push(format!("meas tran sa_{o}_transition trig {vout} val={} {o}=1 targ {vout} val={} {o}=1", v(first), v(last), o = word(out)));
+        // Take the charge from the rawfile: meas integ missed 1.1 % of a 31 ps ramp's charge
+        // that the trapezoid over the same time points keeps.
+        d.push(format!("write {} i(vin)", STANDALONE_RAW[k]));
     }
-    // Take the charge from the rawfile: meas integ missed 1.1 % of a 31 ps ramp's charge
-    // that the trapezoid over the same time points keeps.
-    d.push("set filetype=ascii".into());
-    d.push(format!("write {STANDALONE_RAW} i(vin)"));
     d.push(".endc".into());
     d.push(".end".into());
     d.join("\n") + "\n"
@@ -326,9 +379,9 @@ pub fn read_ascii_raw(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
 }
 
 /// Values of a standalone run (standalone_deck): delays and transitions from the `meas` lines
-/// ngspice printed, charges from the current in its rawfile, over the windows of `w`. A
-/// missing or unparsed line is an error.
-pub fn read_standalone(text: &str, raw: &str, job: &Job, w: &Window) -> Result<ArcValues> {
+/// ngspice printed, charges from the current in its two rawfiles, over the windows of each
+/// edge. A missing or unparsed line is an error.
+pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Window; 2]) -> Result<ArcValues> {
     let get = |name: &str| -> Result<f64> {
         let line = text
             .lines()
@@ -337,72 +390,83 @@ pub fn read_standalone(text: &str, raw: &str, job: &Job, w: &Window) -> Result<A
         let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
         value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
     };
-    let (names, cols) = read_ascii_raw(raw).context("standalone rawfile")?;
-    if names.len() != 2 || names[0] != "time" || !names[1].eq_ignore_ascii_case("i(vin)") {
-        bail!("standalone rawfile holds {names:?}, not time and i(vin)");
+    let mut caps = [[0.0; 2]; 2];
+    for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
+        let (names, cols) = read_ascii_raw(&raws[k]).with_context(|| format!("standalone rawfile {}", STANDALONE_RAW[k]))?;
+        if names.len() != 2 || names[0] != "time" || !names[1].eq_ignore_ascii_case("i(vin)") {
+            bail!("standalone rawfile {} holds {names:?}, not time and i(vin)", STANDALONE_RAW[k]);
+        }
+        caps[k] = input_charges(&cols[0], &cols[1], job.point.vdd, &windows[k], &job.thresholds, inp)?;
     }
-    let (ns, derate, vdd) = (1e-9, job.thresholds.slew_derate_from_library, job.point.vdd);
-    let caps = input_charges(&cols[0], &cols[1], vdd, w, &job.thresholds)?;
+    let (ns, derate) = (1e-9, job.thresholds.slew_derate_from_library);
     Ok(ArcValues {
         cell_rise: get("sa_cell_rise")? / ns,
         rise_transition: get("sa_rise_transition")? * derate / ns,
         cell_fall: get("sa_cell_fall")? / ns,
         fall_transition: get("sa_fall_transition")? * derate / ns,
-        rise_capacitance: caps[0],
-        fall_capacitance: caps[1],
-        rise_capacitance_to_threshold: caps[2],
-        fall_capacitance_to_threshold: caps[3],
+        rise_capacitance: caps[0][0],
+        fall_capacitance: caps[1][0],
+        rise_capacitance_to_threshold: caps[0][1],
+        fall_capacitance_to_threshold: caps[1][1],
     })
 }
 
-/// Reads both edges of a finished transient.
-pub fn measure_point(
+/// Reads the output edge that follows input edge `in_edge` in its own transient of window
+/// `w`: delay and transition (s), with output crossings of polynomial `order`.
+pub fn measure_single_edge(
     t: &[f64],
     vin: &[f64],
     vout: &[f64],
-    iin: &[f64],
     b: &ArcBench,
-    p: &SimPoint,
+    vdd: f64,
     w: &Window,
     th: &Thresholds,
-) -> std::result::Result<ArcValues, EdgeError> {
+    in_edge: Edge,
+    order: usize,
+) -> std::result::Result<measure::EdgeTiming, EdgeError> {
+    let out = if in_edge == Edge::Rise { b.out_edge_on_rise } else { b.out_edge_on_rise.other() };
     let ns = 1e-9;
-    let (t0, t1, stop) = (w.t0 * ns, w.t1() * ns, w.stop() * ns);
-    let first = measure::measure_edge(t, vin, vout, p.vdd, th, Edge::Rise, b.out_edge_on_rise, t0, t1)?;
-    let second = measure::measure_edge(t, vin, vout, p.vdd, th, Edge::Fall, b.out_edge_on_rise.other(), t1, stop)?;
+    measure::measure_edge(t, vin, vout, vdd, th, in_edge, out, 0.0, w.stop() * ns, order)
+}
+
+/// The values of a point from its two edges, input rising then falling: each edge's timing
+/// and its charges (full swing, then to the threshold).
+pub fn arc_values(b: &ArcBench, edges: [(measure::EdgeTiming, [f64; 2]); 2]) -> ArcValues {
+    let ns = 1e-9;
+    let [(on_rise, caps_rise), (on_fall, caps_fall)] = edges;
     let (rise, fall) = match b.out_edge_on_rise {
-        Edge::Rise => (first, second),
-        Edge::Fall => (second, first),
+        Edge::Rise => (on_rise, on_fall),
+        Edge::Fall => (on_fall, on_rise),
     };
-    let caps = input_charges(t, iin, p.vdd, w, th).map_err(|e| EdgeError::Failed(e.to_string()))?;
-    Ok(ArcValues {
+    ArcValues {
         cell_rise: rise.delay / ns,
         rise_transition: rise.transition / ns,
         cell_fall: fall.delay / ns,
         fall_transition: fall.transition / ns,
-        rise_capacitance: caps[0],
-        fall_capacitance: caps[1],
-        rise_capacitance_to_threshold: caps[2],
-        fall_capacitance_to_threshold: caps[3],
-    })
+        rise_capacitance: caps_rise[0],
+        fall_capacitance: caps_fall[0],
+        rise_capacitance_to_threshold: caps_rise[1],
+        fall_capacitance_to_threshold: caps_fall[1],
+    }
 }
 
-/// Charges into the related pin over its two ramps of window `w`, each over the voltage swung
-/// (pF): the full swing of the rising and the falling edge, then each edge from the start of
-/// its ramp to the input delay threshold.
-pub fn input_charges(t: &[f64], iin: &[f64], vdd: f64, w: &Window, th: &Thresholds) -> Result<[f64; 4]> {
+/// Charge into the related pin over the input edge `in_edge` of window `w`, each over the
+/// voltage swung (pF): the full swing from the start of the ramp to the end of the window,
+/// then from the start of the ramp to the input delay threshold.
+pub fn input_charges(t: &[f64], iin: &[f64], vdd: f64, w: &Window, th: &Thresholds, in_edge: Edge) -> Result<[f64; 2]> {
     let ns = 1e-9;
-    let (t0, t1, stop) = (w.t0 * ns, w.t1() * ns, w.stop() * ns);
-    let up = th.input_threshold_pct_rise / 100.0;
-    let down = 1.0 - th.input_threshold_pct_fall / 100.0;
+    let (t0, stop) = (w.t0 * ns, w.stop() * ns);
+    let share = match in_edge {
+        Edge::Rise => th.input_threshold_pct_rise / 100.0,
+        Edge::Fall => 1.0 - th.input_threshold_pct_fall / 100.0,
+    };
     // The source's branch current flows into its + terminal: charging the pin draws it
     // negative on the rising ramp.
-    let q_rise = -measure::charge(t, iin, t0, t1)?;
-    let q_fall = measure::charge(t, iin, t1, stop)?;
-    let q_rise_thr = -measure::charge(t, iin, t0, t0 + up * w.ramp * ns)?;
-    let q_fall_thr = measure::charge(t, iin, t1, t1 + down * w.ramp * ns)?;
+    let sign = if in_edge == Edge::Rise { -1.0 } else { 1.0 };
+    let q = sign * measure::charge(t, iin, t0, stop)?;
+    let q_thr = sign * measure::charge(t, iin, t0, t0 + share * w.ramp * ns)?;
     let pf = |q: f64, v: f64| q / v * 1e12;
-    Ok([pf(q_rise, vdd), pf(q_fall, vdd), pf(q_rise_thr, up * vdd), pf(q_fall_thr, down * vdd)])
+    Ok([pf(q, vdd), pf(q_thr, share * vdd)])
 }
 
 /// The worker's state across jobs.
@@ -458,7 +522,7 @@ impl Worker {
         Ok(())
     }
 
-    fn run_once(&mut self, job: &Job, w: &Window, cmds: &[String]) -> Result<std::result::Result<ArcValues, EdgeError>> {
+    fn run_once(&mut self, job: &Job, w: &Window, cmds: &[String], in_edge: Edge) -> Result<std::result::Result<(measure::EdgeTiming, [f64; 2]), EdgeError>> {
         self.load(&job.deck)?;
         for c in cmds {
             self.ng.command(c)?;
@@ -468,73 +532,88 @@ impl Worker {
         let vin = self.ng.vector(&job.bench.input_node)?;
         let vout = self.ng.vector(&job.bench.output_node)?;
         let iin = self.ng.vector("vin#branch")?;
-        let r = measure_point(&t, &vin, &vout, &iin, &job.bench, &job.point, w, &job.thresholds);
+        let (vdd, th) = (job.point.vdd, &job.thresholds);
+        let r = measure_single_edge(&t, &vin, &vout, &job.bench, vdd, w, th, in_edge, job.rule.crossing_order).and_then(|timing| {
+            let caps = input_charges(&t, &iin, vdd, w, th, in_edge).map_err(|e| EdgeError::Failed(e.to_string()))?;
+            Ok((timing, caps))
+        });
         self.ng.command("destroy all")?;
         Ok(r)
     }
 
-    /// Runs one job: up to SETTLE_RETRIES longer windows when the output has not settled, then
-    /// one retry with a quarter of the step for any other failure. A final failure keeps the
-    /// deck, commands and log in the run folder and gives no value.
+    /// Runs one job, one transient an input edge: up to SETTLE_RETRIES longer windows when the
+    /// output has not settled, then one retry with a quarter of the step for any other
+    /// failure. A final failure keeps the deck, commands and log in the run folder and gives
+    /// no value.
     pub fn run(&mut self, job: &Job) -> JobResult {
         let mut log_all: Vec<String> = Vec::new();
         self.time_points = 0;
-        let mut attempt = 0;
-        let mut finer = false;
-        let mut last_cmds;
-        let err;
-        loop {
-            let w = Window::of_try(job, attempt, finer);
-            last_cmds = sweep_commands(&job.bench, &job.point, &w);
-            let r = self.run_once(job, &w, &last_cmds);
-            log_all.extend(self.ng.take_log());
-            match r {
-                Ok(Ok(v)) => {
+        let mut doublings = [0u32; 2];
+        let mut finer = [false; 2];
+        let mut edges = Vec::new();
+        for (k, in_edge) in INPUT_EDGES.into_iter().enumerate() {
+            match self.run_edge(job, in_edge, &mut doublings[k], &mut finer[k], &mut log_all) {
+                Ok(e) => edges.push(e),
+                Err((err, cmds)) => {
+                    self.loaded_deck = None;
+                    let kept = self.keep_failure(job, &cmds, &log_all, &err);
                     return JobResult {
                         key: job.key.clone(),
-                        values: Some(v),
-                        error: None,
-                        kept: None,
+                        values: None,
+                        error: Some(format!("{}: {err}", job.label)),
+                        kept,
                         cpu_s: 0.0,
                         time_points: self.time_points,
-                        settle_doublings: attempt,
+                        settle_doublings: doublings,
                         finer_step: finer,
                     };
                 }
-                Ok(Err(EdgeError::NotSettled(m))) if attempt < SETTLE_RETRIES => {
-                    log_all.push(format!("vicorner: {m}; retrying with a doubled settle time"));
-                    attempt += 1;
-                }
-                Ok(Err(e)) if !finer => {
-                    log_all.push(format!("vicorner: {e}; retrying with a quarter of the step"));
-                    finer = true;
-                }
-                Err(e) if !finer && !self.ng.exit_requested() => {
-                    log_all.push(format!("vicorner: {e:#}; retrying with a quarter of the step"));
-                    self.loaded_deck = None;
-                    finer = true;
-                }
-                Ok(Err(e)) => {
-                    err = e.to_string();
-                    break;
-                }
-                Err(e) => {
-                    err = format!("{e:#}");
-                    break;
-                }
             }
         }
-        self.loaded_deck = None;
-        let kept = self.keep_failure(job, &last_cmds, &log_all, &err);
         JobResult {
             key: job.key.clone(),
-            values: None,
-            error: Some(format!("{}: {err}", job.label)),
-            kept,
+            values: Some(arc_values(&job.bench, [edges[0], edges[1]])),
+            error: None,
+            kept: None,
             cpu_s: 0.0,
             time_points: self.time_points,
-            settle_doublings: attempt,
+            settle_doublings: doublings,
             finer_step: finer,
+        }
+    }
+
+    /// One input edge with its retries; on failure the reason and the last try's commands.
+    fn run_edge(
+        &mut self,
+        job: &Job,
+        in_edge: Edge,
+        attempt: &mut u32,
+        finer: &mut bool,
+        log_all: &mut Vec<String>,
+    ) -> std::result::Result<(measure::EdgeTiming, [f64; 2]), (String, Vec<String>)> {
+        loop {
+            let w = Window::of_try(job, *attempt, *finer);
+            let cmds = sweep_commands(&job.bench, &job.point, &w, &job.rule, in_edge);
+            let r = self.run_once(job, &w, &cmds, in_edge);
+            log_all.extend(self.ng.take_log());
+            match r {
+                Ok(Ok(v)) => return Ok(v),
+                Ok(Err(EdgeError::NotSettled(m))) if *attempt < SETTLE_RETRIES => {
+                    log_all.push(format!("vicorner: {m}; retrying with a doubled settle time"));
+                    *attempt += 1;
+                }
+                Ok(Err(e)) if !*finer => {
+                    log_all.push(format!("vicorner: {e}; retrying with a quarter of the step"));
+                    *finer = true;
+                }
+                Err(e) if !*finer && !self.ng.exit_requested() => {
+                    log_all.push(format!("vicorner: {e:#}; retrying with a quarter of the step"));
+                    self.loaded_deck = None;
+                    *finer = true;
+                }
+                Ok(Err(e)) => return Err((e.to_string(), cmds)),
+                Err(e) => return Err((format!("{e:#}"), cmds)),
+            }
         }
     }
 
@@ -607,27 +686,21 @@ mod tests {
         crate::measure::tests_thresholds()
     }
 
-    /// Source current, 0.1 ps apart, of an input whose capacitance (pF) is the first of `rise`
-    /// on the rising ramp until it passes `split` of its swing and the second from there, and
-    /// likewise `fall` on the falling ramp of window `w`.
-    fn input_current(w: &Window, vdd: f64, rise: (f64, f64), fall: (f64, f64), split: f64) -> (Vec<f64>, Vec<f64>) {
+    /// Source current, 0.1 ps apart, of an input whose capacitance (pF) is the first of `cap`
+    /// on its ramp of window `w` until the ramp passes `split` of its swing and the second from
+    /// there, for input edge `in_edge`.
+    fn input_current(w: &Window, vdd: f64, cap: (f64, f64), split: f64, in_edge: Edge) -> (Vec<f64>, Vec<f64>) {
         let ns = 1e-9;
         let slope = vdd / (w.ramp * ns);
+        let sign = if in_edge == Edge::Rise { -1.0 } else { 1.0 };
         let (mut t, mut i) = (Vec::new(), Vec::new());
         let n = (w.stop() * 10000.0).round() as usize;
         for k in 0..=n {
             let x = k as f64 * 1e-13;
-            let on_rise = (x - w.t0 * ns) / (w.ramp * ns);
-            let on_fall = (x - w.t1() * ns) / (w.ramp * ns);
-            let c = if (0.0..1.0).contains(&on_rise) {
-                -(if on_rise < split { rise.0 } else { rise.1 })
-            } else if (0.0..1.0).contains(&on_fall) {
-                if on_fall < 1.0 - split { fall.0 } else { fall.1 }
-            } else {
-                0.0
-            };
+            let on_ramp = (x - w.t0 * ns) / (w.ramp * ns);
+            let c = if (0.0..1.0).contains(&on_ramp) { if on_ramp < split { cap.0 } else { cap.1 } } else { 0.0 };
             t.push(x);
-            i.push(c * 1e-12 * slope);
+            i.push(sign * c * 1e-12 * slope);
         }
         (t, i)
     }
@@ -638,20 +711,26 @@ mod tests {
         let w = Window { t0: 0.05, ramp: 0.2, settle: 0.3, tmax: 0.001 };
         let vdd = 1.2;
         // 2 fF rising and 3 fF falling until the threshold, twice that beyond it
-        let (t, i) = input_current(&w, vdd, (0.002, 0.004), (0.003, 0.006), 0.5);
-        let c = input_charges(&t, &i, vdd, &w, &th()).unwrap();
-        let want = [0.003, 0.0045, 0.002, 0.003];
-        for (k, (got, want)) in c.iter().zip(want).enumerate() {
-            assert!((got - want).abs() < 1e-3 * want, "charge {k}: {got} pF against {want} pF");
+        for (edge, cap, want) in [(Edge::Rise, (0.002, 0.004), [0.003, 0.002]), (Edge::Fall, (0.003, 0.006), [0.0045, 0.003])] {
+            let (t, i) = input_current(&w, vdd, cap, 0.5, edge);
+            let c = input_charges(&t, &i, vdd, &w, &th(), edge).unwrap();
+            for (k, (got, want)) in c.iter().zip(want).enumerate() {
+                assert!((got - want).abs() < 1e-3 * want, "{edge:?} charge {k}: {got} pF against {want} pF");
+            }
         }
         // thresholds at 30 % rising and 70 % falling: each window ends where its ramp does
         let mut th = th();
         th.input_threshold_pct_rise = 30.0;
         th.input_threshold_pct_fall = 70.0;
-        let (t, i) = input_current(&w, vdd, (0.002, 0.004), (0.003, 0.006), 0.3);
-        let c = input_charges(&t, &i, vdd, &w, &th).unwrap();
-        assert!((c[2] - 0.002).abs() < 1e-3 * 0.002 && (c[3] - 0.003).abs() < 1e-3 * 0.003, "{c:?}");
-        assert!(input_charges(&t[..10], &i[..10], vdd, &w, &th).is_err());
+        for (edge, cap) in [(Edge::Rise, (0.002, 0.004)), (Edge::Fall, (0.003, 0.006))] {
+            let (t, i) = input_current(&w, vdd, cap, 0.3, edge);
+            let c = input_charges(&t, &i, vdd, &w, &th, edge).unwrap();
+            assert!((c[1] - cap.0).abs() < 1e-3 * cap.0, "{edge:?} {c:?}");
+        }
+        // a current read with the other edge's sign comes out negative
+        let (t, i) = input_current(&w, vdd, (0.002, 0.004), 0.5, Edge::Rise);
+        assert!(input_charges(&t, &i, vdd, &w, &th, Edge::Fall).unwrap()[0] < 0.0);
+        assert!(input_charges(&t[..10], &i[..10], vdd, &w, &th, Edge::Rise).is_err());
     }
 
     #[test]
@@ -666,6 +745,7 @@ mod tests {
             step_divisor: 50.0,
             step_least_ps: 0.5,
             step_greatest_ps: 10.0,
+            ..WINDOW_RULE
         };
         let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.6, load_pf: 0.0 };
         let w = Window::of(&p, &th(), &r, 0);
@@ -753,10 +833,14 @@ mod tests {
     #[test]
     fn rule_check_refuses_bad_rules() {
         assert!(WINDOW_RULE.check().is_ok());
-        assert!(WindowRule { step_least_ps: 20.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { step_least_ps: WINDOW_RULE.step_greatest_ps * 2.0, ..WINDOW_RULE }.check().is_err());
         assert!(WindowRule { step_divisor: 0.0, ..WINDOW_RULE }.check().is_err());
         assert!(WindowRule { settle_ns_per_pf: -1.0, ..WINDOW_RULE }.check().is_err());
         assert!(WindowRule { step_greatest_ps: f64::NAN, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { reltol: 0.0, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { trtol: 0.5, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { crossing_order: 4, ..WINDOW_RULE }.check().is_err());
+        assert!(WindowRule { crossing_order: 0, ..WINDOW_RULE }.check().is_err());
     }
 
     #[test]
@@ -768,10 +852,19 @@ mod tests {
             out_edge_on_rise: Edge::Rise,
         };
         let p = SimPoint { temp_c: -40.0, vdd: 1.35, slew_ns: 0.0186, load_pf: 0.001 };
-        let c = sweep_commands(&b, &p, &Window::of(&p, &th(), &WINDOW_RULE, 0));
+        let w = Window::of(&p, &th(), &WINDOW_RULE, 0);
+        let c = sweep_commands(&b, &p, &w, &WINDOW_RULE, Edge::Rise);
         assert_eq!(c[0], "option temp=-4.000000000e1");
-        assert!(c[2].starts_with("alter vs_b dc=1.35"));
-        assert_eq!(c[3], "alter vs_c dc=0");
+        assert!(c[1].starts_with("option reltol=") && c[1].contains(" trtol=") && c[1].contains(" method="), "{}", c[1]);
+        assert!(c[3].starts_with("alter vs_b dc=1.35"));
+        assert_eq!(c[4], "alter vs_c dc=0");
         assert!(c.last().unwrap().starts_with("tran "));
+        // the rising edge starts at 0 V and the falling edge at the supply
+        let pwl = |c: &[String]| c.iter().find(|l| l.starts_with("alter @vin[pwl]")).unwrap().clone();
+        assert!(pwl(&c).starts_with("alter @vin[pwl] = [ 0 0 5.000000000e-11 0 "), "{}", pwl(&c));
+        assert!(pwl(&c).ends_with(" 1.350000000e0 ]"), "{}", pwl(&c));
+        let f = sweep_commands(&b, &p, &w, &WINDOW_RULE, Edge::Fall);
+        assert!(pwl(&f).starts_with("alter @vin[pwl] = [ 0 1.350000000e0 5.000000000e-11 1.350000000e0 "), "{}", pwl(&f));
+        assert!(pwl(&f).ends_with(" 0 ]"), "{}", pwl(&f));
     }
 }

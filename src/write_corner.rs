@@ -178,7 +178,7 @@ fn process_values(s: &Setup, cache: &Cache, process: &str, planned: &plan::Plann
     let (mut missing, mut garbled) = (0usize, 0usize);
     for (job, (ci, ai, corner, i, j)) in planned.jobs.iter().zip(&planned.place) {
         let v = match cache.get(&job.key) {
-            Lookup::Hit(v) => v,
+            Lookup::Hit(v, _) => v,
             Lookup::Miss => {
                 missing += 1;
                 continue;

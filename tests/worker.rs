@@ -6,7 +6,7 @@ use std::process::{Command, Stdio};
 use vicorner::deck::{self, ArcDeckSpec};
 use vicorner::kit::Kit;
 use vicorner::measure::Edge;
-use vicorner::worker::{Job, JobResult, SimPoint, WINDOW_RULE, Window, read_standalone, standalone_deck};
+use vicorner::worker::{Job, JobResult, SimPoint, WINDOW_RULE, Window, WindowRule, read_standalone, standalone_deck};
 
 fn thresholds() -> vicorner::liberty::Thresholds {
     let kit = Kit::locate().expect("PDK_ROOT must name the kit");
@@ -67,11 +67,13 @@ fn run_worker(dir: &Path, jobs: &[Job]) -> Vec<JobResult> {
 /// One table entry (nand3b_1 B to Y, 0.174 ns, 0.039 pF, tt 1.35 V 60 C) against the ngspice
 /// command line on the same deck and commands (worker::standalone_deck), measured there by
 /// `meas` at 50 % and 20/80 %: within 0.2 ps, which a swapped edge (cell_rise for cell_fall)
-/// would miss by far.
+/// would miss by far. `meas` finds a crossing on a line, so the worker's crossings are linear
+/// here too.
 #[test]
 fn one_entry_against_the_ngspice_command_line() {
     let point = SimPoint { temp_c: 60.0, vdd: 1.35, slew_ns: 0.174, load_pf: 0.039 };
-    let job = nand3b_b_job(point);
+    let mut job = nand3b_b_job(point);
+    job.rule = WindowRule { crossing_order: 1, ..WINDOW_RULE };
     let d = tempfile::tempdir().unwrap();
     println!("worker run");
     let r = run_worker(&d.path().join("w0"), &[job.clone()]);
@@ -83,7 +85,7 @@ fn one_entry_against_the_ngspice_command_line() {
     let cli = d.path().join("cli");
     std::fs::create_dir_all(&cli).unwrap();
     std::fs::copy(kit.spiceinit(), cli.join(".spiceinit")).unwrap();
-    let w = Window::of_try(&job, r[0].settle_doublings, r[0].finer_step);
+    let w = r[0].windows(&job);
     std::fs::write(cli.join("deck.sp"), standalone_deck(&job, &w)).unwrap();
     let out = Command::new("ngspice")
         .args(["-b", "deck.sp"])
@@ -92,7 +94,7 @@ fn one_entry_against_the_ngspice_command_line() {
         .output()
         .expect("the ngspice command line must be on PATH");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    let raw = std::fs::read_to_string(cli.join(vicorner::worker::STANDALONE_RAW)).expect("ngspice wrote the rawfile");
+    let raw = vicorner::worker::STANDALONE_RAW.map(|f| std::fs::read_to_string(cli.join(f)).expect("ngspice wrote the rawfile"));
     let theirs = read_standalone(&text, &raw, &job, &w).unwrap_or_else(|e| panic!("{e:#}\n{text}"));
     let pairs = [
         ("cell_fall", v.cell_fall, theirs.cell_fall),
@@ -139,25 +141,30 @@ fn o21ai_a2_falls_before_its_input() {
 fn standalone_output_missing_or_garbled_fails() {
     println!("standalone output: good, missing and garbled meas lines and rawfiles");
     let job = nand3b_b_job(SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 });
-    let w = Window::of(&job.point, &job.thresholds, &job.rule, 0);
+    let w = [Window::of(&job.point, &job.thresholds, &job.rule, 0); 2];
     let good = "sa_cell_rise = 1.0e-11\nsa_rise_transition = 2e-11\nsa_cell_fall = 1.5e-11\nsa_fall_transition = 2e-11\n";
-    // a current of -1 uA over the rising window and +1 uA over the falling one
-    let (t0, t1, t2) = (w.t0 * 1e-9, w.t1() * 1e-9, w.stop() * 1e-9);
-    let mut raw = String::from("Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\n\t1\ti(vin)\tcurrent\nValues:\n");
-    for (k, (t, i)) in [(0.0, -1e-6), (t1, -1e-6), (t1 * (1.0 + 1e-9), 1e-6), (t2, 1e-6)].iter().enumerate() {
-        raw.push_str(&format!(" {k}\t{t:e}\n\t{i:e}\n"));
-    }
-    let v = read_standalone(good, &raw, &job, &w).unwrap();
+    // a current of -1 uA over the rising edge's window and +1 uA over the falling one's
+    let (t0, t1) = (w[0].t0 * 1e-9, w[0].stop() * 1e-9);
+    let raw_of = |i: f64| {
+        let mut raw = String::from("Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ti(vin)\tcurrent\nValues:\n");
+        for (k, t) in [0.0, t1].iter().enumerate() {
+            raw.push_str(&format!(" {k}\t{t:e}\n\t{i:e}\n"));
+        }
+        raw
+    };
+    let raws = [raw_of(-1e-6), raw_of(1e-6)];
+    let v = read_standalone(good, &raws, &job, &w).unwrap();
     assert!((v.cell_rise - 0.01).abs() < 1e-12);
     let expected = 1e-6 * (t1 - t0) / 1.2 * 1e12;
     assert!((v.rise_capacitance - expected).abs() < 1e-6 * expected, "{} against {expected}", v.rise_capacitance);
+    assert!((v.fall_capacitance - expected).abs() < 1e-6 * expected, "{} against {expected}", v.fall_capacitance);
     let missing = good.replace("sa_cell_fall = 1.5e-11\n", "");
-    assert!(format!("{:#}", read_standalone(&missing, &raw, &job, &w).unwrap_err()).contains("sa_cell_fall"));
+    assert!(format!("{:#}", read_standalone(&missing, &raws, &job, &w).unwrap_err()).contains("sa_cell_fall"));
     let garbled = good.replace("1.5e-11", "failed");
-    assert!(format!("{:#}", read_standalone(&garbled, &raw, &job, &w).unwrap_err()).contains("unparsed"));
-    assert!(read_standalone(good, "", &job, &w).is_err());
-    let cut = raw.rsplit_once("\n\t").unwrap().0.to_string() + "\n";
-    assert!(format!("{:#}", read_standalone(good, &cut, &job, &w).unwrap_err()).contains("whole number"));
+    assert!(format!("{:#}", read_standalone(&garbled, &raws, &job, &w).unwrap_err()).contains("unparsed"));
+    assert!(read_standalone(good, &[raws[0].clone(), String::new()], &job, &w).is_err());
+    let cut = raws[1].rsplit_once("\n\t").unwrap().0.to_string() + "\n";
+    assert!(format!("{:#}", read_standalone(good, &[raws[0].clone(), cut], &job, &w).unwrap_err()).contains("whole number"));
 }
 
 /// A deck made to fail (a subcircuit the netlist lacks): one retry with a quarter of the step,

@@ -270,7 +270,7 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
     let n = planned.jobs.len();
     for (k, job) in planned.jobs.iter().enumerate() {
         let file = format!("{}.json", job.key);
-        assert!(matches!(project.get(&job.key), Lookup::Hit(_)), "the project's cache lacks {}: vicorner run makes it", job.label);
+        assert!(matches!(project.get(&job.key), Lookup::Hit(..)), "the project's cache lacks {}: vicorner run makes it", job.label);
         match k {
             0 | 100 => {}
             200 => std::fs::write(cache.join(&file), "{\"key\": ").unwrap(),
