@@ -178,25 +178,44 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
      - The refined grids hold 5,450 simulations a corner-grid, so the count gate cannot hold by
        fewer anchors alone.
      - In part, and missed as counted: the count of the cold run against the plan's
-       (``tests/simulation_count.rs``, a listed miss) and ``plan:budget:anchors``. The levers (a
-       cheaper point, one parent grid, a grid per arc) are not built yet (Order of work, steps
-       5b and 5).
+       (``tests/simulation_count.rs`` ``the_cold_run_stays_within_the_plans_count``, a listed
+       miss) and ``plan:budget:anchors``. Of the levers, the cheaper point is built (DR-B9);
+       one parent grid for every process and a grid per arc are not built yet (Order of work,
+       step 5).
    * - DR-B9
      - not ranked
      - The measurement study varied only step caps and settle windows, and 24 % of points ran
        again to settle.
-     - Not built yet (Order of work, step 5b).
+     - ``vicorner study-measurement`` (report "Measurement study") varies the window, a step
+       cap scaled to the expected output edge, ``reltol``, ``trtol``, the method and the order
+       of the crossing interpolation, against a single-edge reference at a 0.1 ps step, and
+       ranks the candidates by time points. The chosen rule (``worker::WINDOW_RULE``) keeps
+       every entry of the study within 0.5 % or 0.2 ps and every charge within 0.5 % at 569
+       time points a point, where the rule before it took 2,216 and missed 103 entries on
+       single edges; 10 of 1,248 transients ran again to settle. Crossing interpolation is
+       tested on known curves (``measure`` tests ``crossing_on_a_quadratic_and_a_cubic``,
+       ``linear_crossing_error_just_inside_and_just_past_the_budget``). The CPU time a point
+       is in the report "Benchmark".
    * - DR-O11
      - not ranked
      - The second edge of the two-edge bench starts after a window in which inner nodes have not
        settled (up to 7.37 % apart from a run from the DC operating point).
-     - Not built yet for the arc bench (Order of work, step 5b). The load bench of this change
-       (decks/load.sp) runs each edge as a transient of its own from the DC operating point.
+     - Every input edge is a transient of its own from the DC operating point of its starting
+       level (``worker::sweep_commands``, ``tests/worker.rs``). The two entries of the finding
+       and two entries of the same arcs with the input rising are fixed cases
+       (tests/cases/measurement/entries.toml), each checked against a single-edge deck of the
+       test's own at a 0.1 ps step within 0.5 % or 0.2 ps
+       (``tests/single_edge_entries.rs``). The measurement study's reference is the same
+       single-edge bench at a 0.1 ps step.
    * - DR-B10
      - not ranked
      - The anchor row lost its count and fit budget, and no gate counts the time points.
-     - In part: the anchor row and the fit budget stand in ``plan:budget:anchors``. The gate on
-       the time points is not built yet (Order of work, step 5b).
+     - The anchor row and the fit budget stand in ``plan:budget:anchors``. ``vicorner run``
+       counts the time points of every simulation (kept with each cached point), prints them
+       and gives them in the report "Simulations used"; the second budget gate
+       (``tests/simulation_count.rs`` ``the_time_points_of_ci_stay_within_the_budget``, with
+       ``count`` tests of its bound, the greatest cost and the files it reads) prices them at
+       the greatest CPU-s a time point of spec/cost.toml.
    * - DR-B11
      - not ranked
      - A process could join CI with five minutes left for steps 6 to 9.
@@ -205,15 +224,18 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
    * - DR-O9
      - not ranked
      - The measurement study's points missed the rule's known weak edges.
-     - Not built yet (Order of work, step 5b).
+     - The study samples the grid corners and the centre of every arc of the six cells at the
+       fastest and the slowest anchor of tt and ss (620 points), and keeps four fixed cases:
+       the two sg13g2_a22oi_1 entries of DR-O11, sg13g2_nand3b_1 B to Y at ss 1.08 V -40 C
+       (0.031 ns ramp, 1 fF) and the sg13g2_o21ai_1 A2 to Y negative delay at ff 1.65 V -40 C.
+       A rerun to settle doubles the window and is counted in the report. It has not been run
+       at process ff's anchors, which do not exist yet (Order of work, step 5).
    * - DR-O10
      - not ranked
      - The measurement budget left out the charge of pin capacitance.
-     - In part. The report "Pin capacitance study" gives each measure's margin to signoff's
-       factor; the written measure is held at 0.78 of the full-swing charge, 5.3 % above the
-       factor against this project's charge, and the least margin in ``signoff run`` is +1.80 %,
-       above the 0.5 % budget on the charge (DR-O8). The measurement study's rule with 0.5 % on
-       the charge is step 5b.
+     - The measurement study's budget holds 0.5 % on both charges of every point (the full
+       swing and to the delay threshold). The report "Pin capacitance study" gives each
+       measure's margin to signoff's factor.
    * - DR-B12
      - not ranked
      - The chosen anchors miss the fit budget at 13 (tt) and 14 (ss) study-corner entries.
