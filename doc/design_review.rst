@@ -194,8 +194,10 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        time points a point, where the rule before it took 2,216 and missed 103 entries on
        single edges; 10 of 1,248 transients ran again to settle. Crossing interpolation is
        tested on known curves (``measure`` tests ``crossing_on_a_quadratic_and_a_cubic``,
-       ``linear_crossing_error_just_inside_and_just_past_the_budget``). The CPU time a point
-       is in the report "Benchmark".
+       ``linear_crossing_error_just_inside_and_just_past_the_budget``). The report "Benchmark"
+       (``vicorner bench --jobs 5``, every grid point of the six cells at typ_1p20V_25C) gives
+       0.119 CPU-s a point at 445 time points: within the plan's 0.15 CPU-s, short of its goal
+       of 0.05, which stays unmet. The time points of CI against their budget are DR-B10.
    * - DR-O11
      - not ranked
      - The second edge of the two-edge bench starts after a window in which inner nodes have not
@@ -240,8 +242,10 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
      - not ranked
      - The chosen anchors miss the fit budget at 13 (tt) and 14 (ss) study-corner entries.
      - Listed in ``plan:budget:anchors``; the report "Held-out study" (``vicorner
-       study-heldout``, every held-out corner of tt and ss at every grid point and cell centre)
-       is the evidence until it is met.
+       study-heldout``, every held-out corner of tt and ss at every grid point and cell centre,
+       run again on the single-edge measurement: 161,808 entries, none past 5 % or 2 ps) is the
+       evidence until it is met. The fit study itself has not been run again on the single-edge
+       measurement, so its miss counts are those of the two-edge bench.
 
 Second review of the plan
 -------------------------

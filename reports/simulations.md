@@ -20,23 +20,23 @@ The load-by-cell-input gate of `cargo test` runs 387 ngspice decks besides, each
 
 | process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |
 |---|---|---|---|---|---|
-| ff | 12830 | 0.162 | process ss: `vicorner run --jobs 8` from an empty cache on all 8 cores of the development machine, not pinned, on the tree that first measured each edge from its DC operating point (measurement version 3), where it simulated 17,582 points of ss (its stderr line `cost:`) | 34.6 | 17.3 |
-| ss | 18606 | 0.162 | `vicorner run --jobs 8` from an empty cache on all 8 cores of the development machine, not pinned, on the tree that first measured each edge from its DC operating point (measurement version 3), where it simulated 17,582 points of ss (its stderr line `cost:`) | 50.1 | 25.1 |
-| tt | 12830 | 0.169 | `vicorner run --jobs 8` from an empty cache on all 8 cores of the development machine, not pinned, on the tree that first measured each edge from its DC operating point (measurement version 3), where it simulated 11,806 points of tt (its stderr line `cost:`) | 36.2 | 18.1 |
-| planted faults | 260 | 0.169 | process tt: `vicorner run --jobs 8` from an empty cache on all 8 cores of the development machine, not pinned, on the tree that first measured each edge from its DC operating point (measurement version 3), where it simulated 11,806 points of tt (its stderr line `cost:`) | 0.7 | 0.4 |
-| whole specification | 44526 | | | 121.7 | 60.8 |
+| ff | 12830 | 0.148 | process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 31.6 | 15.8 |
+| ss | 18606 | 0.148 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 45.8 | 22.9 |
+| tt | 12830 | 0.135 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 28.8 | 14.4 |
+| planted faults | 260 | 0.135 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 0.6 | 0.3 |
+| whole specification | 44526 | | | 106.7 | 53.3 |
 
 ## Time points
 
-Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.570e-4 (process tt: `vicorner run --jobs 8` from an empty cache on all 8 cores of the development machine, not pinned, on the tree that first measured each edge from its DC operating point (measurement version 3), where it simulated 11,806 points of tt (its stderr line `cost:`)).
+Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.188e-4 (process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage).
 
 | part | simulations | time points | time points a simulation | CPU-minutes |
 |---|---|---|---|---|
-| ss (this run) | 18606 | 8612976 | 463 | 51.2 |
-| tt (this run) | 12830 | 6138693 | 478 | 36.5 |
+| ss (this run) | 18606 | 8612976 | 463 | 45.8 |
+| tt (this run) | 12830 | 6138693 | 478 | 32.6 |
 | planted faults (signoff's builds, at the greatest mean a simulation above) | 260 | 124401 | | 0.7 |
-| simulations in CI | | 14876070 | | 88.5 |
+| simulations in CI | | 14876070 | | 79.0 |
 
-The plan's section Budgets allows the time points of the simulations in CI at most 66 CPU-minutes; these take 88.5, over it. The load-by-cell-input decks are not counted here either.
+The plan's section Budgets allows the time points of the simulations in CI at most 66 CPU-minutes; these take 79.0, over it. The load-by-cell-input decks are not counted here either.
 
 Corners written in this run: slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
