@@ -218,7 +218,7 @@ pub fn within_time_point_budget(time_points: u64, cpu_s_per_time_point: f64) -> 
 }
 
 /// Simulations and time points of one process in a cold run, as `vicorner run` counted them.
-#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
+#[derive(Debug, Clone, Copy, Default, PartialEq, serde::Serialize, serde::Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ColdRun {
     pub simulations: usize,

@@ -53,8 +53,8 @@ pub struct SimStats {
     pub time_points_run: u64,
     /// process -> cost of the points run.
     pub cost: BTreeMap<String, ProcessCost>,
-    /// process -> (points, time points) of the cold run, cached points included.
-    pub cold: BTreeMap<String, (usize, u64)>,
+    /// process -> simulations and time points of the cold run, cached points included.
+    pub cold: BTreeMap<String, crate::count::ColdRun>,
 }
 
 /// What the points run of one process cost.
@@ -66,11 +66,6 @@ pub struct ProcessCost {
 }
 
 impl SimStats {
-    /// Simulations and time points of each process over every job, cached ones included.
-    pub fn cold_run(&self) -> BTreeMap<String, crate::count::ColdRun> {
-        self.cold.iter().map(|(p, &(simulations, time_points))| (p.clone(), crate::count::ColdRun { simulations, time_points })).collect()
-    }
-
     /// Lists every failed simulation on stderr and fails naming their count and `what` ran.
     pub fn fail_on_failures(&self, what: &str) -> Result<()> {
         for f in &self.failures {
@@ -143,8 +138,8 @@ fn run_process_jobs(
     e.cpu_s += stats.cpu_s - cpu0;
     e.time_points += stats.time_points_run - tpr0;
     let cold = stats.cold.entry(process.to_string()).or_default();
-    cold.0 += jobs.len();
-    cold.1 += stats.time_points - tp0;
+    cold.simulations += jobs.len();
+    cold.time_points += stats.time_points - tp0;
     Ok(got)
 }
 
@@ -398,7 +393,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             c.time_points
         );
     }
-    for (process, (n, tp)) in &stats.cold {
+    for (process, c) in &stats.cold {
+        let (n, tp) = (c.simulations, c.time_points);
         eprintln!("time points: {process}: {tp} over the {n} simulations of the cold run (those the cache held as their run stored them)");
     }
     eprintln!("time points: in all {} over {} simulations", stats.time_points, stats.run + stats.cached);
@@ -473,9 +469,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
         let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
-        let cold = stats.cold_run();
-        crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &cold)?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &cold, crate::load::gate_decks(cases), &written, &run_id)?;
+        crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &stats.cold)?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 

@@ -334,10 +334,10 @@ mod tests {
         let quad = |x: f64| (x / 100e-12).powi(2) * 1.2;
         let exact = 100e-12 * 0.5f64.sqrt();
         let (t, v) = sampled(quad);
-        // a line through 70 and 80 ps, by hand: 70 + 10 x (0.6 - 0.588) / (0.768 - 0.588) ps
-        let by_hand = 70e-12 + 10e-12 * (0.6 - 0.588) / (0.768 - 0.588);
+        // the line through the samples at 70 and 80 ps: 70 + 10 x (0.6 - 0.588) / (0.768 - 0.588) ps
+        let chord = 70e-12 + 10e-12 * (0.6 - 0.588) / (0.768 - 0.588);
         let linear = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, 1).unwrap();
-        assert!((linear - by_hand).abs() < 1e-6 * ps, "linear {linear:e} against {by_hand:e}");
+        assert!((linear - chord).abs() < 1e-6 * ps, "linear {linear:e} against {chord:e}");
         assert!((linear - exact).abs() > 0.04 * ps);
         for order in [2, 3] {
             let c = crossing(&t, &v, 0.6, Edge::Rise, 0.0, 1e-10, order).unwrap();
@@ -366,7 +366,7 @@ mod tests {
 
     #[test]
     fn linear_crossing_error_just_inside_and_just_past_the_budget() {
-        println!("a line through samples of a parabola: 0.2 ps of error at the sample spacing found by hand");
+        println!("a line through samples of a parabola: 0.2 ps of error at the spacing of the closed form");
         // On v = a t^2 the chord between samples at tc - h/2 and tc + h/2 lies above the curve
         // and crosses v(tc) earlier, at (tc^2 + t1 t2) / (t1 + t2) = tc - h^2 / (8 tc). For
         // tc = 70.71 ps, 0.2 ps needs h = 10.636 ps.

@@ -270,30 +270,22 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
     let (points, benches, bench_of) = plan_points(&s, &spec)?;
-    let jobs_of = |rule: &WindowRule, name: &str| -> Vec<Job> {
-        points
-            .iter()
-            .zip(&bench_of)
-            .map(|(p, &b)| {
-                let label = format!("{} {} {} {} {} ns {} pF", name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
-                plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
-            })
-            .collect()
+    let job_at = |k: usize, rule: &WindowRule, name: &str| -> Job {
+        let (p, b) = (&points[k], bench_of[k]);
+        let label = format!("{} {} {} {} {} ns {} pF", name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
+        plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
     };
+    let jobs_of = |rule: &WindowRule, name: &str| -> Vec<Job> { (0..points.len()).map(|k| job_at(k, rule, name)).collect() };
 
     // scout, then the reference with the settle time the scout's values give each point
     let mut stats = SimStats::default();
     let scout = flow::run_jobs(&pool, &cache, &jobs_of(&spec.scout.rule, &spec.scout.name), "scout", &mut stats)?;
-    let reference_jobs: Vec<Job> = points
-        .iter()
-        .zip(&bench_of)
-        .zip(&scout)
-        .map(|((p, &b), sv)| {
-            let w = worker::Window::of(&p.point, &s.th, &spec.reference.rule, 0);
-            let settle = reference_settle_ns(sv.as_ref().ok(), w.ramp, w.settle);
+    let reference_jobs: Vec<Job> = (0..points.len())
+        .map(|k| {
+            let w = worker::Window::of(&points[k].point, &s.th, &spec.reference.rule, 0);
+            let settle = reference_settle_ns(scout[k].as_ref().ok(), w.ramp, w.settle);
             let rule = WindowRule { settle_base_ns: settle, settle_ramps: 0.0, settle_ns_per_pf: 0.0, ..spec.reference.rule };
-            let label = format!("{} {} {} {} {} ns {} pF", spec.reference.name, p.cell, p.arc, p.corner, p.point.slew_ns, p.point.load_pf);
-            plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, &rule)
+            job_at(k, &rule, &spec.reference.name)
         })
         .collect();
     let got = flow::run_jobs(&pool, &cache, &reference_jobs, "reference", &mut stats)?;
@@ -585,10 +577,10 @@ mod tests {
         let mut v = values(0.01);
         // rise: 0.10 ns delay, 0.05 ns transition; fall: 0.02 ns, 0.01 ns; ramp 0.1 ns
         (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.10, 0.05, 0.02, 0.01);
-        let by_hand = 0.10 - 0.05 + 6.0 * 0.05;
-        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - by_hand).abs() < 1e-12);
+        let expected = 0.10 - 0.05 + 6.0 * 0.05;
+        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - expected).abs() < 1e-12);
         (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.02, 0.01, 0.10, 0.05);
-        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - by_hand).abs() < 1e-12);
+        assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - expected).abs() < 1e-12);
         // an edge done long before a slow ramp ends gets the floor
         assert_eq!(reference_settle_ns(Some(&v), 4.0, 9.0), 0.05);
         assert_eq!(reference_settle_ns(None, 0.1, 9.0), 9.0);

@@ -37,8 +37,15 @@ pub struct ArcBench {
     pub output_node: String,
     /// Side sources: name and whether the pin sits at the supply (true) or at 0 V.
     pub side: Vec<(String, bool)>,
-    /// Output edge that follows the input's rise (the input rises first, then falls).
+    /// Output edge that follows the input's rise.
     pub out_edge_on_rise: Edge,
+}
+
+impl ArcBench {
+    /// Output edge that follows input edge `in_edge`.
+    pub fn out_edge(&self, in_edge: Edge) -> Edge {
+        if in_edge == Edge::Rise { self.out_edge_on_rise } else { self.out_edge_on_rise.other() }
+    }
 }
 
 /// A job: one point of one arc bench.
@@ -319,7 +326,7 @@ pub fn standalone_deck(job: &Job, windows: &[Window; 2]) -> String {
     let word = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
         d.extend(sweep_commands(b, p, &windows[k], &job.rule, inp));
-        let out = if inp == Edge::Rise { b.out_edge_on_rise } else { b.out_edge_on_rise.other() };
+        let out = b.out_edge(inp);
         let in_pct = if inp == Edge::Rise { th.input_threshold_pct_rise } else { th.input_threshold_pct_fall };
         let (out_pct, lo, hi) = match out {
             Edge::Rise => (th.output_threshold_pct_rise, th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
@@ -382,14 +389,7 @@ pub fn read_ascii_raw(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
 /// ngspice printed, charges from the current in its two rawfiles, over the windows of each
 /// edge. A missing or unparsed line is an error.
 pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Window; 2]) -> Result<ArcValues> {
-    let get = |name: &str| -> Result<f64> {
-        let line = text
-            .lines()
-            .find(|l| l.split_whitespace().next() == Some(name) && l.contains('='))
-            .with_context(|| format!("ngspice printed no {name} for {}", job.label))?;
-        let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
-        value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
-    };
+    let get = |name: &str| meas_value(text, name).with_context(|| format!("for {}", job.label));
     let mut caps = [[0.0; 2]; 2];
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
         let (names, cols) = read_ascii_raw(&raws[k]).with_context(|| format!("standalone rawfile {}", STANDALONE_RAW[k]))?;
@@ -411,6 +411,17 @@ pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Win
     })
 }
 
+/// The value of `meas` result `name` in ngspice's output (the number after `name =`); a missing
+/// or unparsed line is an error.
+pub fn meas_value(text: &str, name: &str) -> Result<f64> {
+    let line = text
+        .lines()
+        .find(|l| l.split_whitespace().next() == Some(name) && l.contains('='))
+        .with_context(|| format!("ngspice printed no {name}"))?;
+    let value = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
+    value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
+}
+
 /// Reads the output edge that follows input edge `in_edge` in its own transient of window
 /// `w`: delay and transition (s), with output crossings of polynomial `order`.
 pub fn measure_single_edge(
@@ -424,9 +435,8 @@ pub fn measure_single_edge(
     in_edge: Edge,
     order: usize,
 ) -> std::result::Result<measure::EdgeTiming, EdgeError> {
-    let out = if in_edge == Edge::Rise { b.out_edge_on_rise } else { b.out_edge_on_rise.other() };
     let ns = 1e-9;
-    measure::measure_edge(t, vin, vout, vdd, th, in_edge, out, 0.0, w.stop() * ns, order)
+    measure::measure_edge(t, vin, vout, vdd, th, in_edge, b.out_edge(in_edge), 0.0, w.stop() * ns, order)
 }
 
 /// The values of a point from its two edges, input rising then falling: each edge's timing

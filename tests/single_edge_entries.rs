@@ -1,13 +1,15 @@
 //! Single-edge entries against a second simulation
 
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use vicorner::kit::Kit;
 use vicorner::measure::Edge;
 use vicorner::pool::Pool;
-use vicorner::worker::SimPoint;
-use vicorner::{measurement_study, plan};
+use vicorner::deck;
+use vicorner::worker::{SimPoint, meas_value};
+use vicorner::{flow, measurement_study, plan};
 
 const CELL: &str = "sg13g2_a22oi_1";
 const CASES: &str = "tests/cases/measurement";
@@ -31,40 +33,15 @@ fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// The value named `kind` of an ArcValues.
+/// The value named `kind` (a table kind of flow::TABLE_KINDS) of an ArcValues.
 fn value(v: &vicorner::worker::ArcValues, kind: &str) -> f64 {
-    match kind {
-        "cell_rise" => v.cell_rise,
-        "rise_transition" => v.rise_transition,
-        "cell_fall" => v.cell_fall,
-        "fall_transition" => v.fall_transition,
-        other => panic!("unknown entry kind {other}"),
-    }
+    let k = flow::TABLE_KINDS.iter().position(|t| *t == kind).unwrap_or_else(|| panic!("unknown entry kind {kind}"));
+    flow::table_value(v, k)
 }
 
 /// The same kind on the other output edge.
 fn other_edge(kind: &str) -> String {
     if kind.contains("rise") { kind.replace("rise", "fall") } else { kind.replace("fall", "rise") }
-}
-
-/// The number after `name =` in ngspice's output; a missing or unparsed line panics.
-fn meas(text: &str, name: &str) -> f64 {
-    let line = text
-        .lines()
-        .find(|l| l.split_whitespace().next() == Some(name) && l.contains('='))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{text}"));
-    let x = line.split('=').nth(1).and_then(|x| x.split_whitespace().next()).unwrap_or("");
-    x.parse().unwrap_or_else(|_| panic!("unparsed {name} line: {line}"))
-}
-
-/// Renders tests/cases/measurement/single_edge.sp; every placeholder must be given.
-fn render(template: &str, values: &[(&str, String)]) -> String {
-    let mut text = template.to_string();
-    for (k, v) in values {
-        text = text.replace(&format!("{{{k}}}"), v);
-    }
-    assert!(!text.contains('{'), "a placeholder of single_edge.sp has no value:\n{text}");
-    text
 }
 
 /// The project's own measurement of each entry of tests/cases/measurement/entries.toml (the
@@ -120,9 +97,7 @@ fn single_edge_entries_against_a_second_simulation() {
         let ports: Vec<String> = cp.ports.iter().map(|p| p.to_ascii_lowercase()).collect();
         let side: Vec<String> =
             a.state.values.iter().map(|(p, high)| format!("VS_{p} {} 0 {}", p.to_ascii_lowercase(), if *high { vdd } else { 0.0 })).collect();
-        let deck = render(
-            &template,
-            &[
+        let values: BTreeMap<&str, String> = [
                 ("cell", CELL.to_string()),
                 ("related_pin", a.related_pin.clone()),
                 ("output_pin", a.output.clone()),
@@ -147,8 +122,10 @@ fn single_edge_entries_against_a_second_simulation() {
                 ("out_edge", word(out_edge).to_string()),
                 ("v_first", format!("{}", vdd * first / 100.0)),
                 ("v_last", format!("{}", vdd * last / 100.0)),
-            ],
-        );
+            ]
+            .into_iter()
+            .collect();
+        let deck = deck::render(&template, &values).unwrap();
         let dir: PathBuf = d.path().join(format!("entry{k}"));
         std::fs::create_dir_all(&dir).unwrap();
         std::fs::copy(kit.spiceinit(), dir.join(".spiceinit")).unwrap();
@@ -162,7 +139,8 @@ fn single_edge_entries_against_a_second_simulation() {
             .output()
             .expect("the ngspice command line must be on PATH");
         let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-        let theirs = if e.kind.starts_with("cell_") { meas(&text, "delay") } else { meas(&text, "transition") * th.slew_derate_from_library } / 1e-9;
+        let meas = |name: &str| meas_value(&text, name).unwrap_or_else(|e| panic!("{e:#}\n{text}"));
+        let theirs = if e.kind.starts_with("cell_") { meas("delay") } else { meas("transition") * th.slew_derate_from_library } / 1e-9;
         let mine = value(&ours, &e.kind);
         let row = vicorner::report::HeldOutEntry {
             corner: "typ_1p20V_25C".into(),

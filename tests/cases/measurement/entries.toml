@@ -1,10 +1,6 @@
-# Single-edge entries of sg13g2_a22oi_1 at typ_1p20V_25C (tt, 1.20 V, 25 C)
-#
-# The first two are the entries that the two-edge bench put 6.7 % and 7.3 % away from a single
-# edge started at the DC operating point; the others are entries of the same arcs with the
-# input rising. tests/single_edge_entries.rs compares the project's measurement of each with a
-# second simulation of its own deck.
+# Single-edge entries of sg13g2_a22oi_1 at typ_1p20V_25C
 
+# the two entries the two-edge bench put 6.7 % and 7.3 % off, input falling
 [[entry]]
 arc = "A2->Y when A1&B1&!B2"
 kind = "rise_transition"
@@ -17,6 +13,7 @@ kind = "cell_rise"
 slew_ns = 0.0381
 load_pf = 0.001
 
+# the same arcs with the input rising
 [[entry]]
 arc = "A2->Y when A1&B1&!B2"
 kind = "fall_transition"

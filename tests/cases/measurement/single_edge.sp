@@ -1,7 +1,4 @@
 * single edge from the DC operating point: {cell} {related_pin} to {output_pin} when {state}
-* The test that renders this deck gives every placeholder its value. The related pin ramps once from
-* {v_start} V to {v_end} V, every other input sits at its side level, and the transient starts
-* at the DC operating point of that state. Delay and transition are ngspice's own `meas`.
 .lib cornerMOSlv.lib {section}
 .include {netlist}
 .option temp={temp}

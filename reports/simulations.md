@@ -20,15 +20,15 @@ The load-by-cell-input gate of `cargo test` runs 387 ngspice decks besides, each
 
 | process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |
 |---|---|---|---|---|---|
-| ff | 12830 | 0.148 | process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 31.6 | 15.8 |
-| ss | 18606 | 0.148 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 45.8 | 22.9 |
-| tt | 12830 | 0.135 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 28.8 | 14.4 |
-| planted faults | 260 | 0.135 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage | 0.6 | 0.3 |
+| ff | 12830 | 0.148 | process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 31.6 | 15.8 |
+| ss | 18606 | 0.148 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 45.8 | 22.9 |
+| tt | 12830 | 0.135 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 28.8 | 14.4 |
+| planted faults | 260 | 0.135 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 0.6 | 0.3 |
 | whole specification | 44526 | | | 106.7 | 53.3 |
 
 ## Time points
 
-Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.188e-4 (process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier run, stopped by hand, shared the two cores for the first minutes of that stage).
+Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.188e-4 (process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage).
 
 | part | simulations | time points | time points a simulation | CPU-minutes |
 |---|---|---|---|---|
