@@ -240,12 +240,18 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        measure's margin to signoff's factor.
    * - DR-B12
      - not ranked
-     - The chosen anchors miss the fit budget at 13 (tt) and 14 (ss) study-corner entries.
-     - Listed in ``plan:budget:anchors``; the report "Held-out study" (``vicorner
+     - The chosen anchors miss the fit budget at study-corner entries.
+     - Listed in ``plan:budget:anchors``. The fit study, run again on the single-edge
+       measurement (``vicorner study``), counts 66 (tt) and 36 (ss) of 109,160 entries of each
+       process past 2.5 % or 1 ps, where the two-edge bench gave 13 and 14. Two entries of tt miss
+       5 % or 2 ps as well: sg13g2_a22oi_1 A1 to Y cell_rise at 1.23 V 140 C, 1.263 ns and
+       0.001 pF, 5.20 % and 5.04 % (6.5 ps), at a temperature flagged extrapolated. The report
+       lists them. The layout with 5 by 5 temperature subgrids (v8_t5, 14,124 simulations a
+       process) misses no entry by 5 % or 2 ps and the fit budget at 15 (tt) and 6 (ss); it is a
+       candidate when ff's layout is chosen. The report "Held-out study" (``vicorner
        study-heldout``, every held-out corner of tt and ss at every grid point and cell centre,
-       run again on the single-edge measurement: 161,808 entries, none past 5 % or 2 ps) is the
-       evidence until it is met. The fit study itself has not been run again on the single-edge
-       measurement, so its miss counts are those of the two-edge bench.
+       on the single-edge measurement: 161,808 entries, none past 5 % or 2 ps) is the evidence
+       at the specification's corners.
 
 Second review of the plan
 -------------------------
@@ -352,9 +358,10 @@ Now: most anchors are simulated on a subgrid and completed from a parent anchor'
 ratio of the two (src/reconstruct.rs). The study (report "Fit study") judged per-entry forms on
 nine grids, a shared shape of three functions, the alpha-power law and four subgrid layouts at
 five study corners of tt and of ss. The chosen layout (one grid, 8 by 8 subgrids at the other
-two supplies, 4 by 4 at the other two temperatures) takes 12,504 simulations a process and
-keeps every study-corner entry within 5 % or 2 ps. It misses the plan's fit budget of 2.5 % or
-1 ps at 13 (tt) and 14 (ss) entries, and the layout that meets it at ss takes 3.23 grids. The
+two supplies, 4 by 4 at the other two temperatures) takes 12,504 simulations a process. On the
+single-edge measurement it misses 5 % or 2 ps at 2 study-corner entries of tt, both at 140 C,
+and the plan's fit budget of 2.5 % or 1 ps at 66 (tt) and 36 (ss) entries. Of the subgrid
+layouts, none meets the fit budget at both processes; nine whole grids do. The
 cold run of tt and ss is 31,436 simulations, and of the whole specification 44,526 (report
 "Simulations used"). It stays open and listed in signoff/pending under
 ``plan:budget:anchors``.

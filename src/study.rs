@@ -159,6 +159,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         );
         let _ = writeln!(md, "| trial | anchors, whole / subgrid | simulations | grids | method and form | cell_rise % / ps | cell_fall % / ps | rise_transition % / ps | fall_transition % / ps | capacitance % | misses of 5 % or 2 ps | misses of 2.5 % or 1 ps | entries |");
         let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+        let mut chosen_misses: Vec<HeldOutEntry> = Vec::new();
         for t in &st.trial {
             let method = match (t.method.as_deref(), t.rank) {
                 (None | Some("per_entry"), None) => Method::PerEntry,
@@ -211,9 +212,36 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                     rows.len()
                 );
                 eprintln!("study {process} {} {} {}: {gate} misses of the gate, {budget} of the fit budget", t.name, method.name(), form.name());
+                if chosen {
+                    chosen_misses.extend(rows.iter().filter(|r| !r.pass()).cloned());
+                }
             }
         }
         let _ = writeln!(md, "\nWorst % is over every entry of the table kind, including those within the bound in ps; the miss counts apply the either-or bound. Simulations count the trial's own anchors; a parent of another process is counted with that process.\n");
+        if chosen_misses.is_empty() {
+            let _ = writeln!(md, "The chosen trial keeps every study-corner entry of process {process} within 5 % or 2 ps.\n");
+        } else {
+            let _ = writeln!(md, "Entries of process {process} where the chosen trial misses 5 % or 2 ps:\n");
+            let _ = writeln!(md, "| study corner | cell | arc | table | input transition (ns) | load (pF) | predicted | simulated | error % | error ps |");
+            let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|");
+            for r in &chosen_misses {
+                let _ = writeln!(
+                    md,
+                    "| {} | {} | {} | {} | {} | {} | {:.5} | {:.5} | {:.2} | {:.2} |",
+                    r.corner,
+                    r.cell,
+                    r.arc,
+                    r.kind,
+                    r.slew_ns,
+                    r.load_pf,
+                    r.predicted,
+                    r.simulated,
+                    r.error_pct(),
+                    r.error_ps()
+                );
+            }
+            let _ = writeln!(md);
+        }
     }
     let out = root.join("reports/fit-study.md");
     std::fs::create_dir_all(root.join("reports"))?;
