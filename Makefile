@@ -23,7 +23,7 @@ SIGNOFF_RUN = mkdir -p build; s=0; \
 	elif [[ $$last != "SIGNOFF PASS "* && $$last != "SIGNOFF OPEN "* ]]; then \
 	echo "signoff: last line '$$last' is neither SIGNOFF PASS nor SIGNOFF OPEN" >&2; false; fi
 
-.PHONY: run test clean
+.PHONY: run test clean mapped
 
 run:
 	$(CARGO) build --release
@@ -33,11 +33,16 @@ test:
 	$(call stage,check-pending self-test,bash tools/check-pending.sh --self-test)
 	$(call stage,cargo build --release,$(CARGO) build --release)
 	$(call stage,vicorner run,$(VICORNER) run)
-	$(call stage,check-conditions,$(VICORNER) check-conditions build/lib/*.lib)
+	$(call stage,check-conditions,$(VICORNER) check-conditions --verilog build/verilog build/lib/*.lib)
+	$(call stage,gate-level,$(VICORNER) gate-level)
 	$(call stage,cargo test --release,$(CARGO) test --release)
 	$(call stage,signoff run signoff/vicorner.toml,$(SIGNOFF_RUN))
 	$(call stage,check-pending,bash tools/check-pending.sh)
 	@echo "== Unmet figures (signoff/pending)"; cat signoff/pending
+
+# The committed mapped design, made again from the typical library that `run` writes.
+mapped:
+	LIB=build/lib/vicorner_sg13g2_typ_1p20V_25C.lib OUT=synth/corner_block_mapped.v yosys -q -c synth/map.tcl
 
 clean:
 	rm -rf build target

@@ -25,15 +25,26 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
    * - DR-O1
      - serious
      - OpenSTA's default ``write_sdf`` leaves typ empty and Icarus annotates nothing.
-     - Not built yet (Order of work, step 6).
+     - ``sta/write_sdf.tcl`` runs ``write_sdf -include_typ``. OpenSTA still leaves the typ of
+       the header's VOLTAGE and TEMPERATURE empty, which Icarus refuses, so ``vicorner sdf``
+       fills it where min equals max. The SDF reader refuses a delay with an empty typ
+       (``sdf::read`` tests). ``vicorner gate-level`` (a stage of ``make test``) checks that the
+       models' own specparams differ from every SDF value that Icarus annotates by more than
+       1 ps, and ``tests/gate_level.rs`` shows that a run without ``$sdf_annotate`` fails and that
+       instances left out of the SDF fail at their models' delays.
    * - DR-O2 / DR-L2
      - serious
      - Single-state arcs written with ``when`` give COND-only IOPATHs, which Icarus ignores.
      - Single-state pins get plain arcs (``arcs`` tests ``check_when_sdf_cond_kit_and_plan_spellings``
        and ``kit_strings_match``). ``vicorner check-conditions`` refuses a conditional arc on a
        pin with one state, and ``make test`` runs it on every written library
-       (``conditions::tests::single_state_pin_must_be_plain``). The COND stand-in in the
-       timed-path gate is step 6.
+       (``conditions::tests::single_state_pin_must_be_plain``). The COND stand-in is built
+       (``vicorner gate-level``): each instance with COND IOPATHs runs on a copy of its cell
+       model whose ``if`` and ``ifnone`` specparams hold the instance's values. Icarus 13 was
+       found to apply a plain IOPATH to every path of its pins, ``if`` paths included (a run of
+       one sg13g2_xor2_1 model with a plain and two COND IOPATHs took the plain value in both
+       states), so the SDF given to Icarus leaves out those pins' IOPATHs.
+       ``plan:view:icarus_cond`` lists the simulator's gap.
    * - DR-B1
      - serious
      - Transient count and cost a point over budget.
@@ -333,15 +344,16 @@ more than across supply.
 3. A default arc's plain IOPATH can overwrite conditional delays in SDF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not built yet: SDF is written from step 6 on. One part is in place. OpenSTA 3.1.0 writes the
-IOPATHs of a pin in the reverse order of the pin's timing groups (seen by running
-``write_sdf -include_typ`` on a library with the default arc first, where the default IOPATH came
-last). The Liberty writer therefore puts each default arc after its state arcs, and
-``tests/sdf_order.rs`` runs ``sta/write_sdf.tcl`` on the committed library with one
-sg13g2_mux2_1 and checks that the default IOPATH of each pin comes first. The rule for the rest: in single-corner and
-merged SDF, each default (plain) IOPATH is written before the COND IOPATHs of the same path, and
-a test applies the entries in file order and checks the final delay of every conditional path.
-The case stands in signoff/pending under ``plan:view:sdf``.
+Held. OpenSTA 3.1.0 writes the IOPATHs of a pin in the reverse order of the pin's timing groups
+(seen by running ``write_sdf -include_typ`` on a library with the default arc first, where the
+default IOPATH came last). The Liberty writer therefore puts each default arc after its state
+arcs, and ``tests/sdf_order.rs`` runs ``sta/write_sdf.tcl`` on the committed library with one
+sg13g2_mux2_1 and checks that the default IOPATH of each pin comes first. The project's SDF
+writer moves a default IOPATH before the COND IOPATHs of the same pins whatever the order it is
+given (``sdf::write`` tests), and ``vicorner sdf`` checks every file it writes twice: no default
+IOPATH stands after a COND IOPATH of its pins, and the entries applied in file order, a plain
+IOPATH to every path of its pins as Icarus does, leave each conditional path at its own COND
+value (``sdf_view`` tests, both orders).
 
 4. The anchor budget
 ~~~~~~~~~~~~~~~~~~~~

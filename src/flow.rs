@@ -457,6 +457,15 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
 
+    // write the Verilog models from the typical library
+    if written.iter().any(|w| w == crate::verilog::TYPICAL_CORNER) {
+        let typical = lib_dir.join(format!("vicorner_sg13g2_{}.lib", crate::verilog::TYPICAL_CORNER));
+        let models = crate::verilog::write_models(&typical, &root.join("build/verilog"))?;
+        eprintln!("verilog: {} models under build/verilog from {}", models.len(), typical.display());
+    } else {
+        eprintln!("verilog: not written, as {} was not written", crate::verilog::TYPICAL_CORNER);
+    }
+
     if opts.cells.is_some() {
         eprintln!("reports: not written, as --cells narrows the run");
     } else {

@@ -60,6 +60,38 @@ impl Expr {
         set
     }
 
+    /// The expression in Verilog syntax (`~`, `&`, `^`, `|`, `1'b0`, `1'b1`), as the `assign`
+    /// of a cell model writes it. An operand of another operator is put in parentheses, so the
+    /// text reads the same under Verilog's precedence and under Liberty's.
+    pub fn verilog(&self) -> String {
+        match self {
+            Expr::Const(b) => format!("1'b{}", *b as u8),
+            Expr::Var(name) => name.clone(),
+            Expr::Not(a) => match **a {
+                Expr::Const(_) | Expr::Var(_) | Expr::Not(_) => format!("~{}", a.verilog()),
+                _ => format!("~({})", a.verilog()),
+            },
+            Expr::And(a, b) => self.verilog_operands("&", a, b),
+            Expr::Or(a, b) => self.verilog_operands("|", a, b),
+            Expr::Xor(a, b) => self.verilog_operands("^", a, b),
+        }
+    }
+
+    fn verilog_operands(&self, op: &str, a: &Expr, b: &Expr) -> String {
+        // keep a left operand of the same operator bare, as the parsers group from the left
+        let left = if std::mem::discriminant(a) == std::mem::discriminant(self) || !a.is_binary() {
+            a.verilog()
+        } else {
+            format!("({})", a.verilog())
+        };
+        let right = if b.is_binary() { format!("({})", b.verilog()) } else { b.verilog() };
+        format!("{left} {op} {right}")
+    }
+
+    fn is_binary(&self) -> bool {
+        matches!(self, Expr::And(..) | Expr::Or(..) | Expr::Xor(..))
+    }
+
     fn collect_vars(&self, set: &mut BTreeSet<String>) {
         match self {
             Expr::Const(_) => {}
@@ -622,6 +654,42 @@ mod tests {
             }
         }
         assert!(counts[0] > 100 && counts[1] > 10, "{counts:?}");
+    }
+
+    #[test]
+    fn verilog_printer_parses_back_to_the_same_table() {
+        let cases = [
+            "(A^B)",
+            "(!S*A0)+(S*A1)",
+            "!((A1*A2)+(B1*B2))",
+            "!((A1+A2)*B1)",
+            "!(!A_N*B*C)",
+            "A",
+            "A&B^C",
+            "A^B&C",
+            "A+B^C",
+            "A&(B&C)",
+            "A|(B|C)",
+            "(A^B)^C",
+            "A^(B^C)",
+            "!!A",
+            "(A&B)'",
+            "A&1",
+            "!0|A",
+        ];
+        for f in cases {
+            let e = parse_liberty(f).unwrap();
+            let text = e.verilog();
+            let back = parse_verilog(&text).unwrap_or_else(|err| panic!("{f} printed as {text}: {err}"));
+            let names: Vec<String> = e.vars().into_iter().collect();
+            let names: Vec<&str> = names.iter().map(String::as_str).collect();
+            println!("verilog printer: {f} -> {text}");
+            assert_eq!(table(&back, &names), table(&e, &names), "{f} printed as {text}");
+        }
+        assert_eq!(parse_liberty("(!S*A0)+(S*A1)").unwrap().verilog(), "(~S & A0) | (S & A1)");
+        assert_eq!(parse_liberty("A&B^C").unwrap().verilog(), "A & (B ^ C)");
+        assert_eq!(parse_liberty("!(!A_N*B*C)").unwrap().verilog(), "~(~A_N & B & C)");
+        assert_eq!(parse_liberty("1").unwrap().verilog(), "1'b1");
     }
 
     #[test]

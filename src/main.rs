@@ -54,7 +54,12 @@ enum Cmd {
     /// Checks the state conditions of written libraries: `when` and `sdf_cond` of every arc
     /// agree over the whole truth table and name one state where the related pin controls the
     /// output, and each pin has its plain arc, or a default arc and an arc for every state.
+    /// With --verilog, each cell's model must have the specify path of every arc: an `if`
+    /// that agrees with `when` and `sdf_cond`, an `ifnone` or a plain path.
     CheckConditions {
+        /// Folder of the Verilog models, one <cell>.v for every cell of every library.
+        #[arg(long, value_name = "DIR")]
+        verilog: Option<PathBuf>,
         /// Liberty files.
         #[arg(required = true)]
         libs: Vec<PathBuf>,
@@ -125,6 +130,28 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// SDF of a netlist at one corner: OpenSTA's `write_sdf -include_typ` on the corner's written
+    /// library, read and written again; every IOPATH is checked against OpenSTA's arc delays and
+    /// read back by OpenSTA.
+    Sdf {
+        /// Structural Verilog of one module, e.g. synth/corner_block_mapped.v.
+        #[arg(long)]
+        netlist: PathBuf,
+        /// A corner of signoff/vicorner.limits.toml whose library is in build/lib.
+        #[arg(long)]
+        corner: String,
+        /// The SDF written.
+        #[arg(short = 'o', long = "out")]
+        out: PathBuf,
+    },
+    /// Gate-level timing: Yosys maps synth/design.v onto every written library; Icarus runs the
+    /// mapped design and the one-instance bench with the cell models and each corner's SDF, and
+    /// every output edge must land at OpenSTA's arc delay within 1 ps.
+    GateLevel {
+        /// Corners, comma-separated (default: typ_1p20V_25C, hot_lowsupply, cold_lowsupply).
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -133,7 +160,7 @@ enum Cmd {
     },
 }
 
-fn check_conditions(libs: &[PathBuf]) -> anyhow::Result<()> {
+fn check_conditions(libs: &[PathBuf], verilog: Option<&std::path::Path>) -> anyhow::Result<()> {
     let mut failed = 0;
     for lib in libs {
         match vicorner::conditions::check_library(lib) {
@@ -144,6 +171,23 @@ fn check_conditions(libs: &[PathBuf]) -> anyhow::Result<()> {
                 c.plain_arcs,
                 c.state_arcs,
                 c.default_arcs
+            ),
+            Err(e) => {
+                println!("conditions: FAIL {e:#}");
+                failed += 1;
+                continue;
+            }
+        }
+        let Some(dir) = verilog else { continue };
+        match vicorner::conditions::check_models(lib, dir) {
+            Ok(c) => println!(
+                "conditions: {}: {} models under {}: {} if paths agree with when and sdf_cond, {} ifnone and {} plain paths match their arcs",
+                lib.display(),
+                c.models,
+                dir.display(),
+                c.if_paths,
+                c.ifnone_paths,
+                c.plain_paths
             ),
             Err(e) => {
                 println!("conditions: FAIL {e:#}");
@@ -187,7 +231,23 @@ fn main() {
         Cmd::Run { jobs, cells, direct: None } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
         }),
-        Cmd::CheckConditions { libs } => check_conditions(&libs),
+        Cmd::Sdf { netlist, corner, out } => vicorner::flow::project_root().and_then(|root| {
+            let top = vicorner::netlist::read(&netlist)?.module;
+            let s = vicorner::sdf_view::write(&root, &netlist, &top, &corner, &out)?;
+            println!(
+                "sdf: wrote {} ({} IOPATHs; {} values equal OpenSTA's arc delays within {} ps; read back by OpenSTA)",
+                s.path.display(),
+                s.paths.len(),
+                s.values_compared,
+                vicorner::sdf_view::VALUE_TOLERANCE_PS
+            );
+            Ok(())
+        }),
+        Cmd::GateLevel { corners } => vicorner::flow::project_root().and_then(|root| {
+            let corners = corners.unwrap_or_else(|| vicorner::gate_level::CORNERS.iter().map(|c| c.to_string()).collect());
+            vicorner::gate_level::run(&root, &corners)
+        }),
+        Cmd::CheckConditions { libs, verilog } => check_conditions(&libs, verilog.as_deref()),
         Cmd::CheckLoad { corner, lib, jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::load::check(&root, &corner, lib.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Write { corner, process, vdd, temp, name, extrapolate } => {

@@ -36,6 +36,8 @@ fn default_iopath_comes_before_its_cond_iopaths() {
         .env("NETLIST", root.join("tests/cases/sdf/mux2_1.v"))
         .env("TOP", "top")
         .env("SDF", &sdf)
+        .env("INPUT_TRANSITION", "0.1")
+        .env("LOAD", "0.005")
         .output()
         .expect("sta must be on PATH");
     let log = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);

@@ -47,7 +47,9 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
 | `vicorner write --process P --vdd V --temp T [--name N] [--extrapolate]` | the same at any point of a process (supply in V, temperature in degrees Celsius); see Flags below |
 | `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
-| `vicorner check-conditions LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state |
+| `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
+| `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
+| `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named); every output edge must land at OpenSTA's arc delay within 1 ps |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
@@ -72,6 +74,39 @@ non-zero naming the failed runs. `vicorner grid` then keeps the cell's earlier g
 spec/grids.toml. A worker that dies is reported with its last words and replaced, and only the
 job it held fails.
 
+## Gate-level simulation
+
+`vicorner run` writes a Verilog model of every cell to build/verilog/ from the typical corner's
+library. Each model holds the cell's function as an `assign` and a `specify` block with a rise
+and a fall `specparam` for every arc: a state arc as `if (<sdf_cond>) (A => X)`, a default arc as
+`ifnone`, and a plain arc without a condition. The specparams hold the typical corner's delay at
+the middle point of each table, so a path that no SDF annotates keeps a delay that differs from
+any SDF value.
+
+To time a netlist of these cells at a corner, write its SDF and annotate it in Icarus:
+
+```
+vicorner sdf --netlist synth/corner_block_mapped.v --corner hot_lowsupply -o build/block.sdf
+iverilog -gspecify -o sim.vvp build/verilog/*.v synth/corner_block_mapped.v tb.v
+vvp sim.vvp -sdf-verbose
+```
+
+The testbench calls `$sdf_annotate("build/block.sdf", dut)`. Note that Icarus 13 does not apply
+COND IOPATHs and applies a plain IOPATH to every path of its pins, so in such a run each pin
+with states takes its default (worst) delay in every state. `vicorner gate-level` shows the
+conditional delays as well, by giving each instance with COND IOPATHs a copy of its cell model
+whose specparams hold that instance's values. Icarus also turns the inputs behind an annotated
+INTERCONNECT into x (with `-ginterconnect`) or refuses it (without), so the gate leaves out the
+INTERCONNECT entries, which are zero because no parasitics are read. Where an input net's slew
+depends on which arc of its driver fired, OpenSTA gives a least and a greatest delay for the
+arc, and the SDF's typ field (the one Icarus reads) holds their mean. The gate compares each
+edge with that mean.
+
+The design in synth/ is mapped by `make mapped` (Yosys `abc -liberty`, synth/map.tcl) onto the
+typical library. ABC refuses a library without an inverter and a two-input NAND, so
+synth/mapping_only.lib offers both, and synth/tied_cells.v turns them into sg13g2_xor2_1 with B
+tied high and sg13g2_nand3b_1 with A_N tied low. The committed netlist uses neither.
+
 ## Flags
 
 A library predicted at a temperature outside -40..125 C is flagged `extrapolated`: in its
@@ -83,6 +118,8 @@ Liberty comment, on stderr and in the reports. A point outside the span of its p
 
 ```
 build/lib/vicorner_sg13g2_<corner>.lib   Liberty, one file per corner
+build/verilog/<cell>.v                   Verilog model of each cell with its specify block
+build/gate-level/<corner>/<top>/         SDF, stand-in copies, testbench and logs of `vicorner gate-level`
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)
 build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
 build/bench/                             run folders of `vicorner bench`
@@ -97,10 +134,10 @@ What exists now (the plan's section Layout names the parts still to come):
 
 ```
 Cargo.toml            one crate, binary vicorner
-Makefile              make run, make test, make clean
+Makefile              make run, make test, make mapped, make clean
 .ci/run               CI entry: checks tools and kit, then make test
 src/main.rs           clap commands: run, write, simulate, grid, study, study-heldout,
-                      study-measurement, bench, check-conditions, worker
+                      study-measurement, bench, check-conditions, sdf, gate-level, worker
 src/plan.rs           the plan: cells, arcs and states on their grids, the job list and its
                       coverage points
 src/flow.rs           vicorner run: simulate, complete subgrid anchors, fit, write, held-out
@@ -133,10 +170,18 @@ src/pin_capacitance_study.rs  vicorner study-pin-capacitance: candidate measures
 src/load.rs           load by cell inputs: driver delays into real cell inputs, ngspice against OpenSTA
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
+src/verilog.rs        cell models with specify blocks, and their specify paths
+src/netlist.rs        flat structural Verilog netlists (Yosys write_verilog)
+src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default before COND
+src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked
+src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
-sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF), load_by_cell_input.tcl
+sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
+                      read_sdf.tcl, load_by_cell_input.tcl
+synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
+                      netlist corner_block_mapped.v (generated) and one_instance.v
 spec/                 anchors.toml, heldout.toml, cost.toml, grids.toml (generated), scope.toml,
                       study.toml, measurement-study.toml, left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
