@@ -406,8 +406,14 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let t_fit = Instant::now();
     let lib_dir = root.join("build/lib");
     std::fs::create_dir_all(&lib_dir)?;
+    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), limits)?;
+    let matrix_dir = root.join(crate::matrix::LIB_DIR);
+    crate::matrix::clear_libraries(&matrix_dir)?;
+    std::fs::create_dir_all(&matrix_dir).with_context(|| format!("cannot make {}", matrix_dir.display()))?;
+    let mut matrix_written: Vec<crate::matrix::Written> = Vec::new();
     let mut heldout_rows: Vec<report::HeldOutEntry> = Vec::new();
     let mut written: Vec<String> = Vec::new();
+    let mut written_corners: Vec<SpecCorner> = Vec::new();
     let mut excluded: Vec<(String, String)> = Vec::new();
     for p in processes {
         let targets: Vec<&SpecCorner> = limits.corners.iter().filter(|c| c.process == p.process).collect();
@@ -438,6 +444,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
             liberty::write::write_library_file(&lib, &path)?;
             written.push(if fl.extrapolated { format!("{} (flagged {})", target.name, flags_text(&fl)) } else { target.name.clone() });
+            written_corners.push((*target).clone());
             // held-out gate: predicted against direct ngspice at every grid point, or at the
             // sample points
             if target.is_held_out() {
@@ -454,8 +461,31 @@ pub fn run(opts: &RunOptions) -> Result<()> {
                 }
             }
         }
+
+        // write the matrix from the same fits, simulating nothing
+        if let Some(pm) = matrix.iter().find(|m| m.process == p.process) {
+            let mut done = crate::matrix::Written { process: p.process.clone(), corners: Vec::new() };
+            for corner in &pm.corners {
+                let fl = fit::flags(&p.points(), corner.point());
+                if !fl.outside_anchors.is_empty() {
+                    bail!("matrix corner {} lies outside the anchors of {}: {}", corner.name, p.process, fl.outside_anchors.join("; "));
+                }
+                if fl.extrapolated {
+                    eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", corner.name, corner.temp);
+                }
+                let (lib, dropped) = corner_library(&s, p, &fitted_cells, corner, &fl)?;
+                excluded.extend(dropped);
+                liberty::write::write_library_file(&lib, &crate::matrix::library_path(&matrix_dir, &corner.name))?;
+                done.corners.push((corner.name.clone(), flags_text(&fl)));
+            }
+            matrix_written.push(done);
+        }
     }
     eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
+    let anchored: Vec<&str> = processes.iter().map(|p| p.process.as_str()).collect();
+    for line in crate::matrix::run_lines(&matrix, &anchored, &matrix_written) {
+        eprintln!("{line}");
+    }
 
     // write the Verilog models from the typical library
     if written.iter().any(|w| w == crate::verilog::TYPICAL_CORNER) {
@@ -479,7 +509,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
         let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
         crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &stats.cold)?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &run_id)?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 

@@ -17,6 +17,7 @@ pub mod kit;
 pub mod liberty;
 pub mod load;
 pub mod logic;
+pub mod matrix;
 pub mod measurement_study;
 pub mod measure;
 pub mod pin_capacitance;

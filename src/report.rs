@@ -127,8 +127,9 @@ pub fn heldout_table(rows: &[HeldOutEntry]) -> String {
 }
 
 /// reports/simulations.md: the planned simulations of the whole specification's cold run next
-/// to a full grid at every written corner, the count against the plan's, and the CPU time at
-/// the cost a point of each process.
+/// to a full grid at each of its corners, the count against the plan's, this run's simulations
+/// next to a full grid at every written corner (the matrix included), and the CPU time at the
+/// cost a point of each process.
 #[allow(clippy::too_many_arguments)]
 pub fn simulations_markdown(
     s: &Setup,
@@ -138,6 +139,8 @@ pub fn simulations_markdown(
     cold: &BTreeMap<String, count::ColdRun>,
     load_decks: usize,
     written: &[String],
+    written_corners: &[crate::spec::SpecCorner],
+    matrix: &[crate::matrix::Written],
     run_id: &str,
 ) -> Result<String> {
     let mut m = String::new();
@@ -194,6 +197,38 @@ pub fn simulations_markdown(
         m,
         "The load-by-cell-input gate of `cargo test` runs {load_decks} ngspice decks besides, each a driver into its receiving cells or into an ideal capacitor, both edges (tests/load_by_cell_input.rs). They are not in the count above, and spec/cost.toml gives no cost for them.\n"
     );
+    let _ = writeln!(m, "## A full grid at every written corner\n");
+    let _ = writeln!(
+        m,
+        "A full grid simulates every grid point of every arc at a corner, {grid} simulations. The matrix corners of spec/matrix.toml are written from the fits of their process, like the specification's corners, and none of them is simulated.\n"
+    );
+    let _ = writeln!(m, "| process | simulations used in this run | specification corners written | matrix corners written | of them flagged | a full grid at each written corner |");
+    let _ = writeln!(m, "|---|---|---|---|---|---|");
+    let mut processes: Vec<&str> = counts.iter().map(|c| c.process.as_str()).chain(matrix.iter().map(|w| w.process.as_str())).collect();
+    processes.sort();
+    processes.dedup();
+    let (mut used_all, mut spec_all, mut matrix_all, mut flagged_all) = (0, 0, 0, 0);
+    for process in processes {
+        let used = cold.get(process).map_or(0, |c| c.simulations);
+        let spec = written_corners.iter().filter(|c| c.process == process).count();
+        let (corners, flagged) = matrix.iter().filter(|w| w.process == process).fold((0, 0), |(n, f), w| (n + w.corners.len(), f + w.flagged()));
+        used_all += used;
+        spec_all += spec;
+        matrix_all += corners;
+        flagged_all += flagged;
+        let name = if counts.iter().any(|c| c.process == process && c.projected_from.is_some()) { format!("{process} (not built)") } else { process.to_string() };
+        let _ = writeln!(m, "| {name} | {used} | {spec} | {corners} | {flagged} | {} |", (spec + corners) * grid);
+    }
+    let full_all = (spec_all + matrix_all) * grid;
+    let _ = writeln!(m, "| every written corner, the matrix included | {used_all} | {spec_all} | {matrix_all} | {flagged_all} | {full_all} |\n");
+    if full_all > 0 {
+        let _ = writeln!(
+            m,
+            "This run used {used_all} simulations for {} written corners, {:.1} % of a full grid at each.\n",
+            spec_all + matrix_all,
+            100.0 * used_all as f64 / full_all as f64
+        );
+    }
     let _ = writeln!(m, "## CPU time\n");
     let _ = writeln!(m, "| process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |");
     let _ = writeln!(m, "|---|---|---|---|---|---|");
@@ -216,6 +251,14 @@ pub fn simulations_markdown(
     let _ = writeln!(m, "| whole specification | {whole} | | | {cpu_all:.1} | {:.1} |\n", cpu_all / 2.0);
     time_points_section(&mut m, costs, cold, faults)?;
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
+    let names: Vec<String> = matrix
+        .iter()
+        .flat_map(|w| &w.corners)
+        .map(|(name, flags)| if flags == "none" { name.clone() } else { format!("{name} (flagged {flags})") })
+        .collect();
+    if !names.is_empty() {
+        let _ = writeln!(m, "\nMatrix corners written in this run, under {}: {}.", crate::matrix::LIB_DIR, names.join(", "));
+    }
     Ok(m)
 }
 

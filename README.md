@@ -114,10 +114,24 @@ Liberty comment, on stderr and in the reports. A point outside the span of its p
 (temperature or supply) is flagged `outside_anchors`. `vicorner write` refuses it unless
 `--extrapolate` is given, and the message names the axis, the value and the anchors' span.
 
+## Corner matrix
+
+`vicorner run` also writes a library for every corner of spec/matrix.toml, each temperature by
+the least, middle and greatest supply of a process's corners in the specification. The libraries
+are predicted from the same fits as the specification's corners, and no matrix corner is
+simulated. Each is named like an anchor with the prefix `matrix_` (for example
+matrix_ss_1p08V_m40C) and carries its flags like any other library, so the 150 C libraries are
+flagged `extrapolated`. A process without anchors (ff today) gets no matrix. The run refuses a
+matrix whose supplies differ from the specification's range or that repeats a held-out corner.
+Note that signoff judges only the specification's corners, and tests/matrix.rs reads every
+matrix library with OpenSTA and Yosys.
+
 ## Outputs
 
 ```
 build/lib/vicorner_sg13g2_<corner>.lib   Liberty, one file per corner
+build/lib/matrix/vicorner_sg13g2_matrix_<process>_<V>V_<T>C.lib
+                                         Liberty, one file per corner of the matrix
 build/verilog/<cell>.v                   Verilog model of each cell with its specify block
 build/gate-level/<corner>/<top>/         SDF, stand-in copies, testbench and logs of `vicorner gate-level`
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)

@@ -16,6 +16,19 @@ The plan's section Budgets allows at most 26400 simulations in the cold run; thi
 
 The load-by-cell-input gate of `cargo test` runs 387 ngspice decks besides, each a driver into its receiving cells or into an ideal capacitor, both edges (tests/load_by_cell_input.rs). They are not in the count above, and spec/cost.toml gives no cost for them.
 
+## A full grid at every written corner
+
+A full grid simulates every grid point of every arc at a corner, 5450 simulations. The matrix corners of spec/matrix.toml are written from the fits of their process, like the specification's corners, and none of them is simulated.
+
+| process | simulations used in this run | specification corners written | matrix corners written | of them flagged | a full grid at each written corner |
+|---|---|---|---|---|---|
+| ff (not built) | 0 | 0 | 0 | 0 | 0 |
+| ss | 18606 | 7 | 18 | 3 | 136250 |
+| tt | 12830 | 3 | 0 | 0 | 16350 |
+| every written corner, the matrix included | 31436 | 10 | 18 | 3 | 152600 |
+
+This run used 31436 simulations for 28 written corners, 20.6 % of a full grid at each.
+
 ## CPU time
 
 | process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |
@@ -40,3 +53,5 @@ Time points are those of ngspice's transients, retries included, as the run coun
 The plan's section Budgets allows the time points of the simulations in CI at most 66 CPU-minutes; these take 79.0, over it. The load-by-cell-input decks are not counted here either.
 
 Corners written in this run: slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
+
+Matrix corners written in this run, under build/lib/matrix: matrix_ss_1p08V_m40C, matrix_ss_1p08V_0C, matrix_ss_1p08V_25C, matrix_ss_1p08V_85C, matrix_ss_1p08V_125C, matrix_ss_1p08V_150C (flagged extrapolated), matrix_ss_1p215V_m40C, matrix_ss_1p215V_0C, matrix_ss_1p215V_25C, matrix_ss_1p215V_85C, matrix_ss_1p215V_125C, matrix_ss_1p215V_150C (flagged extrapolated), matrix_ss_1p35V_m40C, matrix_ss_1p35V_0C, matrix_ss_1p35V_25C, matrix_ss_1p35V_85C, matrix_ss_1p35V_125C, matrix_ss_1p35V_150C (flagged extrapolated).
