@@ -6,6 +6,10 @@ CARGO ?= cargo
 TARGET_DIR := $(or $(CARGO_TARGET_DIR),target)
 VICORNER := $(TARGET_DIR)/release/vicorner
 
+# Processes that CI characterises. Process ff does not fit the 60 minutes of CI on 2 cores
+# (signoff/pending lists its corners with the figures); `make run` builds every process.
+CI_PROCESSES := tt,ss
+
 # $(call stage,NAME,COMMAND): prints the stage's name, runs it, prints the seconds it took
 # (also when it fails) and keeps its exit status.
 define stage
@@ -32,7 +36,7 @@ run:
 test:
 	$(call stage,check-pending self-test,bash tools/check-pending.sh --self-test)
 	$(call stage,cargo build --release,$(CARGO) build --release)
-	$(call stage,vicorner run,$(VICORNER) run)
+	$(call stage,vicorner run,$(VICORNER) run --processes $(CI_PROCESSES))
 	$(call stage,check-conditions,$(VICORNER) check-conditions --verilog build/verilog build/lib/*.lib)
 	$(call stage,gate-level,$(VICORNER) gate-level)
 	$(call stage,cargo test --release,$(CARGO) test --release)

@@ -54,11 +54,15 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
      - serious
      - Faults re-run everything on a cold key, and a 1000 times larger load crashes.
      - In part. The two faults of step 3 (``sdf_cond`` negated on a mux2_1 arc, o21ai_1 sense
-       made positive) are ``[[fault]]`` entries whose build is ``vicorner run --cells`` of one
-       cell at process tt on the copied cache. The temperature in kelvin and the load read as
+       made positive) are ``[[fault]]`` entries that run ``vicorner run --cells`` of one cell at
+       process tt on the copied cache; for the ``sdf_cond`` fault that run is the command, as it
+       refuses the negated condition itself when it writes the cell models. The temperature in kelvin and the load read as
        fF (``temperature_kelvin``, ``load_milli``) are built by ``vicorner run --cells
        sg13g2_buf_8 --direct typ_1p20V_25C``, which simulates 130 points of one cell at one
-       corner with no fit (``tests/direct.rs``). The doubled channel length is step 5.
+       corner with no fit (``tests/direct.rs``). The doubled channel length of XN2 in
+       sg13g2_a22oi_1 (``a22oi_long_channel``) is built by ``vicorner run --cells
+       sg13g2_a22oi_1 --direct typ_1p20V_25C`` and caught by signoff's arcs check of A1 to Y
+       under A2 and not B1 or B2, where Y falls through XN2 alone.
    * - DR-B3
      - serious
      - Grid refinement used the whole 5 % or 2 ps, so fit and measurement error come on top.
@@ -88,7 +92,11 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        specification still plans 44,526 simulations against the plan's 26,400
        (``tests/simulation_count.rs``, a listed miss, and ``plan:budget:anchors``). The shared
        shape of three functions and the alpha-power law were measured and missed the gate at
-       the study corners. The automotive corner matrix is step 5.
+       the study corners. The automotive corner matrix (spec/matrix.toml, six temperatures by
+       three supplies of ss and of ff) is written by ``vicorner run`` from the same fits, with
+       no simulation (``matrix`` tests, ``tests/matrix.rs`` reads each library with OpenSTA and
+       Yosys), and the report "Simulations used" counts a full grid at every written corner, the
+       matrix included.
    * - DR-L1
      - serious
      - The o21ai_1 A2 to Y delay is negative (-86 ps), and a log fit dropped it.
@@ -126,10 +134,11 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
      - The plan bounded CI at 100 minutes where the specification allows 60.
      - The plan's Budgets now use 60 minutes on 2 cores. The report "Simulations used" gives
        the whole specification's cold run (processes not built projected) and its CPU time at
-       the costs of spec/cost.toml, each with the run that measured it: 50.0 minutes of
-       simulation on 2 cores for all three processes, ff at ss's cost. ``.ci/run`` on a fresh
-       clone pinned to 2 cores (``taskset -c 0,1``) took 39 min 39 s with tt and ss at commit
-       c2f1bca, of which ``vicorner run`` took 2,108 s. The count stands in signoff/pending.
+       the costs of spec/cost.toml, each with the run that measured it: 57.7 minutes of
+       simulation on 2 cores for all three processes (``vicorner run``, ff at ss's cost), of
+       which tt and ss, the processes of CI, take 37.3. The report also gives the stage times
+       of a ``.ci/run`` pinned to 2 cores (spec/ci-stages.toml). The count stands in
+       signoff/pending.
    * - DR-O7
      - not ranked
      - The full-swing charge overstates a real input's load on its driver (buf_8 A, 22.1 %).
@@ -200,10 +209,13 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
      - ``vicorner study-measurement`` (report "Measurement study") varies the window, a step
        cap scaled to the expected output edge, ``reltol``, ``trtol``, the method and the order
        of the crossing interpolation, against a single-edge reference at a 0.1 ps step, and
-       ranks the candidates by time points. The chosen rule (``worker::WINDOW_RULE``) keeps
-       every entry of the study within 0.5 % or 0.2 ps and every charge within 0.5 % at 569
+       ranks the candidates by time points. The chosen rule (``worker::WINDOW_RULE``) kept
+       every entry of tt and ss within 0.5 % or 0.2 ps and every charge within 0.5 % at 569
        time points a point, where the rule before it took 2,216 and missed 103 entries on
-       single edges; 10 of 1,248 transients ran again to settle. Crossing interpolation is
+       single edges; 10 of 1,248 transients ran again to settle. With ff's fastest and slowest
+       corners added (934 points) it misses 4 charges, those of sg13g2_buf_8 A at 2.4 pF at
+       both ff corners, by 0.90 to 1.03 %, and no candidate meets the budget everywhere;
+       ``plan:measure:ff_charge_largest_load`` lists it. Crossing interpolation is
        tested on known curves (``measure`` tests ``crossing_on_a_quadratic_and_a_cubic``,
        ``linear_crossing_error_just_inside_and_just_past_the_budget``). The report "Benchmark"
        (``vicorner bench --jobs 5``, every grid point of the six cells at typ_1p20V_25C) gives
@@ -232,8 +244,10 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
    * - DR-B11
      - not ranked
      - A process could join CI with five minutes left for steps 6 to 9.
-     - The plan's rule (33 minutes of simulation on 2 cores) applies when process ff joins
-       (Order of work, step 5); not checked yet.
+     - Applied: tt and ss alone take more than 33 minutes of simulation on 2 cores (report
+       "Simulations used"), so process ff stays out of CI. ``make test`` characterises the
+       Makefile's ``CI_PROCESSES`` (tt and ss), ``make run`` every process, and ff's four corners
+       stay in signoff/pending with the figures.
    * - DR-O9
      - not ranked
      - The measurement study's points missed the rule's known weak edges.
@@ -241,8 +255,8 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        fastest and the slowest anchor of tt and ss (620 points), and keeps four fixed cases:
        the two sg13g2_a22oi_1 entries of DR-O11, sg13g2_nand3b_1 B to Y at ss 1.08 V -40 C
        (0.031 ns ramp, 1 fF) and the sg13g2_o21ai_1 A2 to Y negative delay at ff 1.65 V -40 C.
-       A rerun to settle doubles the window and is counted in the report. It has not been run
-       at process ff's anchors, which do not exist yet (Order of work, step 5).
+       A rerun to settle doubles the window and is counted in the report. It was run again
+       with ff's fastest and slowest box corners before any ff anchor was simulated (DR-B9).
    * - DR-O10
      - not ranked
      - The measurement budget left out the charge of pin capacitance.

@@ -194,6 +194,42 @@ pub fn read_costs(path: &Path) -> Result<BTreeMap<String, Cost>> {
     Ok(m)
 }
 
+/// The stage times of one `.ci/run` pinned to 2 cores (spec/ci-stages.toml).
+#[derive(Debug, Clone, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CiStages {
+    /// The run: commit, machine, cores.
+    pub run: String,
+    pub stage: Vec<CiStage>,
+}
+
+#[derive(Debug, Clone, PartialEq, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CiStage {
+    pub name: String,
+    pub seconds: u64,
+}
+
+/// The file of the 2-core stage times.
+pub const CI_STAGES_FILE: &str = "spec/ci-stages.toml";
+
+/// Minutes of CI on 2 cores that the specification allows.
+pub const CI_MINUTES: f64 = 60.0;
+
+/// Minutes of simulation on 2 cores within which every process in CI must stay for another
+/// process to join (the plan's Budgets).
+pub const CI_SIMULATION_MINUTES: f64 = 33.0;
+
+/// Reads spec/ci-stages.toml: a missing or garbled file, no stage, or an empty run fails.
+pub fn read_ci_stages(path: &Path) -> Result<CiStages> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let s: CiStages = toml::from_str(&text).with_context(|| format!("garbled {}", path.display()))?;
+    if s.stage.is_empty() || s.run.trim().is_empty() {
+        bail!("{}: needs the run that measured it and at least one stage", path.display());
+    }
+    Ok(s)
+}
+
 /// Most CPU-minutes the time points of the simulations that CI runs may cost (the plan's
 /// Budgets: 33 minutes on 2 cores).
 pub const TIME_POINT_BUDGET_CPU_MIN: f64 = 66.0;
@@ -260,6 +296,29 @@ pub fn ci_time_points(cold: &BTreeMap<String, ColdRun>, faults: &[FaultBuild]) -
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_ci_stage_file_reads_and_a_missing_garbled_or_empty_one_fails() {
+        let d = tempfile::tempdir().unwrap();
+        let f = d.path().join("ci-stages.toml");
+        println!("ci stages: a file of two stages reads");
+        std::fs::write(&f, "run = \"a run\"\n[[stage]]\nname = \"build\"\nseconds = 60\n[[stage]]\nname = \"run\"\nseconds = 600\n").unwrap();
+        let s = read_ci_stages(&f).unwrap();
+        assert_eq!(s.stage.iter().map(|x| x.seconds).collect::<Vec<_>>(), [60, 600]);
+        for (text, says) in [
+            ("run = \"a run\"\n", "missing field `stage`"),
+            ("run = \" \"\n[[stage]]\nname = \"build\"\nseconds = 60\n", "at least one stage"),
+            ("run = \"a run\"\n[[stage]]\nname = \"build\"\nseconds = -1\n", "garbled"),
+            ("run = \"a run\"\n[[stage]]\nname = \"build\"\nminutes = 1\n", "garbled"),
+        ] {
+            println!("ci stages: fails with {says}");
+            std::fs::write(&f, text).unwrap();
+            let e = format!("{:#}", read_ci_stages(&f).unwrap_err());
+            assert!(e.contains(says) && e.contains("ci-stages.toml"), "{e}");
+        }
+        let e = format!("{:#}", read_ci_stages(&d.path().join("none.toml")).unwrap_err());
+        assert!(e.contains("cannot read") && e.contains("none.toml"), "{e}");
+    }
 
     fn count(full: usize, sub: usize, hf: usize, hs: usize) -> ProcessCount {
         ProcessCount { full_points: full, subgrid_points: sub, heldout_full_points: hf, heldout_sample_points: hs, ..Default::default() }

@@ -23,6 +23,20 @@ pub struct RunOptions {
     pub root: PathBuf,
     /// Only these cells; the reports are then not written.
     pub cells: Option<Vec<String>>,
+    /// Only these processes of spec/anchors.toml (default: every one).
+    pub processes: Option<Vec<String>>,
+}
+
+/// The processes of `all` that `only` names, in the order of `all`; every name must be one.
+pub fn select_processes(all: &[ProcessAnchors], only: Option<&[String]>) -> Result<Vec<ProcessAnchors>> {
+    let Some(only) = only else { return Ok(all.to_vec()) };
+    for name in only {
+        if !all.iter().any(|p| &p.process == name) {
+            let have: Vec<&str> = all.iter().map(|p| p.process.as_str()).collect();
+            bail!("--processes {name}: spec/anchors.toml has no process {name} (it has {})", have.join(", "));
+        }
+    }
+    Ok(all.iter().filter(|p| only.contains(&p.process)).cloned().collect())
 }
 
 /// Everything simulated for one process: values[cell][arc][corner] = grid of ArcValues.
@@ -100,7 +114,18 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     }
     let todo: Vec<Job> = todo_idx.iter().map(|&k| jobs[k].clone()).collect();
     eprintln!("{what}: {} points, {} from the cache, {} to run", jobs.len(), jobs.len() - todo.len(), todo.len());
-    let results = pool.run(&todo, what);
+    // keep each result as it comes, so a stopped run loses none
+    let put_error: std::sync::Mutex<Option<anyhow::Error>> = std::sync::Mutex::new(None);
+    let results = pool.run_each(&todo, what, &|_, r| {
+        if let Some(v) = &r.values
+            && let Err(e) = cache.put(&r.key, v, r.time_points)
+        {
+            put_error.lock().unwrap().get_or_insert(e);
+        }
+    });
+    if let Some(e) = put_error.into_inner().unwrap() {
+        return Err(e.context("cannot keep a result in build/cache"));
+    }
     stats.run += todo.len();
     stats.cpu_s += results.iter().map(|r| r.cpu_s).sum::<f64>();
     let run_points: u64 = results.iter().map(|r| r.time_points).sum();
@@ -108,10 +133,7 @@ pub fn run_jobs(pool: &Pool, cache: &Cache, jobs: &[Job], what: &str, stats: &mu
     stats.time_points_run += run_points;
     for (r, &k) in results.iter().zip(&todo_idx) {
         got[k] = Some(match &r.values {
-            Some(v) => {
-                cache.put(&r.key, v, r.time_points)?;
-                Ok(*v)
-            }
+            Some(v) => Ok(*v),
             None => Err(format!(
                 "{}{}",
                 r.error.clone().unwrap_or_default(),
@@ -361,7 +383,10 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let t_all = Instant::now();
     let root = &opts.root;
     let s = plan::setup_with(root, opts.cells.as_deref(), true)?;
-    let (limits, processes, cells) = (&s.limits, &s.processes, &s.cells);
+    let selected = select_processes(&s.processes, opts.processes.as_deref())?;
+    let (limits, processes, cells) = (&s.limits, &selected, &s.cells);
+    // read before any simulation, so a bad file fails at once
+    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), limits)?;
     let digest = &s.digest;
     eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
     for p in processes {
@@ -406,7 +431,6 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let t_fit = Instant::now();
     let lib_dir = root.join("build/lib");
     std::fs::create_dir_all(&lib_dir)?;
-    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), limits)?;
     let matrix_dir = root.join(crate::matrix::LIB_DIR);
     crate::matrix::clear_libraries(&matrix_dir)?;
     std::fs::create_dir_all(&matrix_dir).with_context(|| format!("cannot make {}", matrix_dir.display()))?;
@@ -501,7 +525,11 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     } else {
         let reports = root.join("reports");
         std::fs::create_dir_all(&reports)?;
-        let run_id = format!("`vicorner run` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
+        let command = match &opts.processes {
+            Some(p) => format!("vicorner run --processes {}", p.join(",")),
+            None => "vicorner run".to_string(),
+        };
+        let run_id = format!("`{command}` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
         let held = report::heldout_markdown(&heldout_rows, &s.heldout_full, &run_id);
         std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
         let counts = crate::count::cold_run(&s)?;
@@ -509,7 +537,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
         let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
         crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &stats.cold)?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &run_id)?;
+        let stages = crate::count::read_ci_stages(&root.join(crate::count::CI_STAGES_FILE))?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &stages, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
     }
 
@@ -981,6 +1010,20 @@ pub fn default_jobs() -> usize {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn processes_are_selected_by_name_in_the_order_of_the_anchors() {
+        let p = |name: &str| ProcessAnchors { process: name.into(), delay_form: fit::Form::Bilinear, transition_form: fit::Form::Bilinear, anchors: vec![], coverage: vec![] };
+        let all = vec![p("tt"), p("ss"), p("ff")];
+        let names = |v: Vec<ProcessAnchors>| v.into_iter().map(|p| p.process).collect::<Vec<_>>();
+        println!("processes: every one by default, a subset in the anchors' order whatever order it is named in");
+        assert_eq!(names(select_processes(&all, None).unwrap()), ["tt", "ss", "ff"]);
+        assert_eq!(names(select_processes(&all, Some(&["ss".into(), "tt".into()])).unwrap()), ["tt", "ss"]);
+        assert_eq!(names(select_processes(&all, Some(&["tt".into(), "ss".into()])).unwrap()), ["tt", "ss"]);
+        println!("processes: a name that is no process fails naming it");
+        let e = format!("{:#}", select_processes(&all, Some(&["nokit".into()])).unwrap_err());
+        assert!(e.contains("no process nokit") && e.contains("tt, ss, ff"), "{e}");
+    }
 
     fn table(values: Vec<Vec<f64>>) -> Table {
         Table { index_1: vec![0.1, 0.5], index_2: vec![0.001, 0.01], values }

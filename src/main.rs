@@ -27,6 +27,9 @@ enum Cmd {
         /// point, with no anchor and no fit, and write its library alone.
         #[arg(long, value_name = "CORNER")]
         direct: Option<String>,
+        /// Only these processes of spec/anchors.toml, comma-separated (default: every one).
+        #[arg(long, value_delimiter = ',')]
+        processes: Option<Vec<String>>,
     },
     /// The Liberty of one target corner from the anchors in build/cache, with no simulation: a
     /// corner of the specification by name, or any point of a process that has anchors.
@@ -225,11 +228,12 @@ fn main() {
         Cmd::StudyPinCapacitance { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::pin_capacitance_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
-        Cmd::Run { jobs, cells, direct: Some(corner) } => vicorner::flow::project_root().and_then(|root| {
+        Cmd::Run { processes: Some(_), direct: Some(_), .. } => Err(anyhow::anyhow!("--processes and --direct are exclusive: --direct names its corner")),
+        Cmd::Run { jobs, cells, direct: Some(corner), .. } => vicorner::flow::project_root().and_then(|root| {
             vicorner::direct::run(&vicorner::direct::DirectOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, corner })
         }),
-        Cmd::Run { jobs, cells, direct: None } => vicorner::flow::project_root().and_then(|root| {
-            vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells })
+        Cmd::Run { jobs, cells, direct: None, processes } => vicorner::flow::project_root().and_then(|root| {
+            vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, processes })
         }),
         Cmd::Sdf { netlist, corner, out } => vicorner::flow::project_root().and_then(|root| {
             let top = vicorner::netlist::read(&netlist)?.module;

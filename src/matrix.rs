@@ -187,7 +187,7 @@ pub fn run_lines(matrix: &[ProcessMatrix], anchored: &[&str], written: &[Written
         let line = match written.iter().find(|w| w.process == process) {
             Some(w) => format!("matrix: {process}: {} libraries written under {LIB_DIR}, {} of them flagged", w.corners.len(), w.flagged()),
             None if !anchored.contains(&process) => {
-                format!("matrix: {process}: no library written, as spec/anchors.toml gives {process} no anchors")
+                format!("matrix: {process}: no library written, as this run fits no anchors of {process} (spec/anchors.toml, --processes)")
             }
             None => format!("matrix: {process}: no library written, as {MATRIX_FILE} has no [{process}] section"),
         };
@@ -355,7 +355,7 @@ mod tests {
         assert_eq!(
             lines,
             [
-                "matrix: ff: no library written, as spec/anchors.toml gives ff no anchors",
+                "matrix: ff: no library written, as this run fits no anchors of ff (spec/anchors.toml, --processes)",
                 "matrix: ss: 2 libraries written under build/lib/matrix, 1 of them flagged",
                 "matrix: tt: no library written, as spec/matrix.toml has no [tt] section",
             ]

@@ -5,7 +5,7 @@ use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
 use crate::plan;
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
-use crate::spec::{ProcessAnchors, anchor_name};
+use crate::spec::{Limits, anchor_name};
 use crate::worker::{self, ArcValues, Job, JobResult, SimPoint, WindowRule};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -16,8 +16,8 @@ use std::path::Path;
 pub const MEASURE_PCT: f64 = 0.5;
 pub const MEASURE_PS: f64 = 0.2;
 
-/// Processes the study runs at, each at its fastest and slowest anchor.
-pub const PROCESSES: [&str; 2] = ["tt", "ss"];
+/// Processes the study runs at, each at the fastest and slowest corner of its box.
+pub const PROCESSES: [&str; 3] = ["tt", "ss", "ff"];
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -78,18 +78,21 @@ pub fn read_spec(path: &Path) -> Result<StudySpec> {
     Ok(spec)
 }
 
-/// The fastest and the slowest anchor of a process (V, degrees Celsius): the greatest supply
-/// at the least temperature, and the least supply at the greatest temperature.
-pub fn fastest_and_slowest(p: &ProcessAnchors) -> Result<[(f64, f64); 2]> {
+/// The fastest and the slowest corner of a process's box (V, degrees Celsius): the greatest
+/// supply of its specification corners at -40 C, and the least at 150 C. A process's anchors
+/// span its box, so these are its fastest and slowest anchors; a process with no anchors yet
+/// has them too, so its measurement can be judged before any anchor is simulated.
+pub fn fastest_and_slowest(limits: &Limits, process: &str) -> Result<[(f64, f64); 2]> {
+    let corners = crate::grid_sweep::box_corners(limits, process)?;
     let pick = |fast: bool| -> Option<(f64, f64)> {
-        p.anchors.iter().map(|a| (a.vdd, a.temp)).reduce(|best, x| {
+        corners.iter().map(|c| (c.vdd, c.temp)).reduce(|best, x| {
             let better = if fast { (x.0, -x.1) > (best.0, -best.1) } else { (-x.0, x.1) > (-best.0, best.1) };
             if better { x } else { best }
         })
     };
     match (pick(true), pick(false)) {
         (Some(f), Some(s)) => Ok([f, s]),
-        _ => bail!("process {} has no anchor", p.process),
+        _ => bail!("process {process} has no box"),
     }
 }
 
@@ -223,8 +226,7 @@ fn plan_points(s: &plan::Setup, spec: &StudySpec) -> Result<(Vec<StudyPoint>, Ve
     let mut benches: Vec<(String, worker::ArcBench)> = Vec::new();
     let mut bench_of: Vec<usize> = Vec::new();
     for process in PROCESSES {
-        let pa = s.processes.iter().find(|p| p.process == process).with_context(|| format!("spec/anchors.toml has no process {process}"))?;
-        let corners = fastest_and_slowest(pa)?;
+        let corners = fastest_and_slowest(&s.limits, process)?;
         for cp in &s.cells {
             for a in &cp.arcs {
                 benches.push(plan::arc_bench(s, process, cp, a)?);
@@ -345,10 +347,9 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let corners: Vec<String> = PROCESSES
         .iter()
-        .filter_map(|p| s.processes.iter().find(|a| a.process == *p))
-        .map(|pa| {
-            let [f, w] = fastest_and_slowest(pa).expect("planned above");
-            format!("{} at {:.3} V {} C (fastest) and {:.3} V {} C (slowest)", pa.process, f.0, f.1, w.0, w.1)
+        .map(|p| {
+            let [f, w] = fastest_and_slowest(&s.limits, p).expect("planned above");
+            format!("{p} at {:.3} V {} C (fastest) and {:.3} V {} C (slowest)", f.0, f.1, w.0, w.1)
         })
         .collect();
     let _ = writeln!(
@@ -589,16 +590,17 @@ mod tests {
     }
 
     #[test]
-    fn fastest_and_slowest_anchor_in_any_order() {
+    fn fastest_and_slowest_box_corner_in_any_order() {
         let corner = |vdd: f64, temp: f64| crate::spec::SpecCorner { name: String::new(), process: "tt".into(), vdd, temp };
-        let mut anchors = vec![corner(1.35, 55.0), corner(1.2, 150.0), corner(1.5, -40.0), corner(1.5, 150.0), corner(1.2, -40.0)];
+        let mut corners = vec![corner(1.35, 60.0), corner(1.2, 25.0), corner(1.5, 25.0)];
         for _ in 0..2 {
-            let p = ProcessAnchors { process: "tt".into(), delay_form: crate::fit::Form::Bilinear, transition_form: crate::fit::Form::Bilinear, anchors: anchors.clone(), coverage: vec![] };
-            assert_eq!(fastest_and_slowest(&p).unwrap(), [(1.5, -40.0), (1.2, 150.0)]);
-            anchors.reverse();
+            println!("box: corners in order {:?}", corners.iter().map(|c| c.vdd).collect::<Vec<_>>());
+            let limits = Limits { cells: vec![], corners: corners.clone() };
+            assert_eq!(fastest_and_slowest(&limits, "tt").unwrap(), [(1.5, -40.0), (1.2, 150.0)]);
+            corners.reverse();
         }
-        let empty = ProcessAnchors { process: "tt".into(), delay_form: crate::fit::Form::Bilinear, transition_form: crate::fit::Form::Bilinear, anchors: vec![], coverage: vec![] };
-        assert!(fastest_and_slowest(&empty).is_err());
+        let limits = Limits { cells: vec![], corners };
+        assert!(fastest_and_slowest(&limits, "nokit").is_err());
     }
 
     #[test]

@@ -107,6 +107,12 @@ impl Pool {
     /// share a deck go to one worker as a chunk, so it loads the bench once. Progress goes to
     /// stderr at every 5 % of the jobs.
     pub fn run(&self, jobs: &[Job], what: &str) -> Vec<JobResult> {
+        self.run_each(jobs, what, &|_, _| {})
+    }
+
+    /// As `run`, and hands each result to `done` (with the job's index) as soon as it comes, so
+    /// a caller can keep it before the batch ends.
+    pub fn run_each(&self, jobs: &[Job], what: &str, done_one: &(dyn Fn(usize, &JobResult) + Sync)) -> Vec<JobResult> {
         let total = jobs.len();
         if total == 0 {
             return Vec::new();
@@ -133,6 +139,7 @@ impl Pool {
                         let Some((s, e)) = queue.lock().unwrap().pop_front() else { break };
                         for i in s..e {
                             let r = self.run_one(k, slot, &jobs[i]);
+                            done_one(i, &r);
                             results.lock().unwrap()[i] = Some(r);
                             let mut d = done.lock().unwrap();
                             *d += 1;

@@ -141,6 +141,7 @@ pub fn simulations_markdown(
     written: &[String],
     written_corners: &[crate::spec::SpecCorner],
     matrix: &[crate::matrix::Written],
+    stages: &count::CiStages,
     run_id: &str,
 ) -> Result<String> {
     let mut m = String::new();
@@ -233,13 +234,25 @@ pub fn simulations_markdown(
     let _ = writeln!(m, "| process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |");
     let _ = writeln!(m, "|---|---|---|---|---|---|");
     let mut cpu_all = 0.0;
+    let dearest = costs.iter().map(|(p, c)| (c.cpu_s, p.clone())).reduce(|a, b| if b.0 > a.0 { b } else { a }).context("spec/cost.toml has no cost")?.1;
+    let (mut in_run, mut others) = (0.0, Vec::new());
     for c in counts {
-        let cost_of = c.projected_from.as_deref().unwrap_or(&c.process);
-        let cost = costs.get(cost_of).with_context(|| format!("spec/cost.toml has no cost a point for process {cost_of}"))?;
+        let mut cost_of = c.projected_from.clone().unwrap_or_else(|| c.process.clone());
+        let mut note = String::new();
+        if !costs.contains_key(&cost_of) {
+            note = format!("no 2-core run has measured {cost_of}, so the dearest process's cost, ");
+            cost_of = dearest.clone();
+        }
+        let cost = &costs[&cost_of];
         let (cpu, run) = (cost.cpu_s, &cost.run);
         let minutes = c.total() as f64 * cpu / 60.0;
         cpu_all += minutes;
-        let _ = writeln!(m, "| {} | {} | {cpu:.3} | {}{run} | {minutes:.1} | {:.1} |", c.process, c.total(), if cost_of != c.process { format!("process {cost_of}: ") } else { String::new() }, minutes / 2.0);
+        if cold.contains_key(&c.process) {
+            in_run += minutes / 2.0;
+        } else {
+            others.push((c.process.clone(), minutes / 2.0));
+        }
+        let _ = writeln!(m, "| {} | {} | {cpu:.3} | {note}{}{run} | {minutes:.1} | {:.1} |", c.process, c.total(), if cost_of != c.process { format!("process {cost_of}: ") } else { String::new() }, minutes / 2.0);
     }
     if fault_points > 0 {
         let cost = costs.get("tt").context("spec/cost.toml has no cost a point for process tt")?;
@@ -249,6 +262,15 @@ pub fn simulations_markdown(
         let _ = writeln!(m, "| planted faults | {fault_points} | {cpu:.3} | process tt: {run} | {minutes:.1} | {:.1} |", minutes / 2.0);
     }
     let _ = writeln!(m, "| whole specification | {whole} | | | {cpu_all:.1} | {:.1} |\n", cpu_all / 2.0);
+    let built: Vec<&str> = cold.keys().map(String::as_str).collect();
+    let _ = writeln!(
+        m,
+        "The processes this run built ({}) take {in_run:.1} minutes of simulation on 2 cores at these costs. The plan lets a process join CI only while the simulation of every process in CI stays within {} minutes on 2 cores{}.\n",
+        built.join(", "),
+        count::CI_SIMULATION_MINUTES,
+        others.iter().map(|(p, x)| format!("; {p} would add {x:.1} minutes")).collect::<String>()
+    );
+    ci_stages_section(&mut m, stages);
     time_points_section(&mut m, costs, cold, faults)?;
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
     let names: Vec<String> = matrix
@@ -260,6 +282,25 @@ pub fn simulations_markdown(
         let _ = writeln!(m, "\nMatrix corners written in this run, under {}: {}.", crate::matrix::LIB_DIR, names.join(", "));
     }
     Ok(m)
+}
+
+/// The stage times of the last `.ci/run` pinned to 2 cores.
+fn ci_stages_section(m: &mut String, stages: &count::CiStages) {
+    let _ = writeln!(m, "## CI on 2 cores\n");
+    let _ = writeln!(m, "Stage times of {} ({}).\n", stages.run, count::CI_STAGES_FILE);
+    let _ = writeln!(m, "| stage | seconds |");
+    let _ = writeln!(m, "|---|---|");
+    for s in &stages.stage {
+        let _ = writeln!(m, "| {} | {} |", s.name, s.seconds);
+    }
+    let all: u64 = stages.stage.iter().map(|s| s.seconds).sum();
+    let _ = writeln!(m, "| in all | {all} |\n");
+    let _ = writeln!(
+        m,
+        "The specification allows {} minutes; this run took {:.1}.\n",
+        count::CI_MINUTES,
+        all as f64 / 60.0
+    );
 }
 
 /// The time points of the simulations that CI runs against the plan's second budget gate.
@@ -295,12 +336,13 @@ fn time_points_section(m: &mut String, costs: &BTreeMap<String, count::Cost>, co
         );
     }
     let minutes = count::time_point_minutes(all, per_tp);
-    let _ = writeln!(m, "| simulations in CI | | {all} | | {minutes:.1} |\n");
+    let _ = writeln!(m, "| this run's simulations and signoff's fault builds | | {all} | | {minutes:.1} |\n");
     let verdict = if count::within_time_point_budget(all, per_tp) { "within it" } else { "over it" };
     let _ = writeln!(
         m,
-        "The plan's section Budgets allows the time points of the simulations in CI at most {} CPU-minutes; these take {minutes:.1}, {verdict}. The load-by-cell-input decks are not counted here either.\n",
-        count::TIME_POINT_BUDGET_CPU_MIN
+        "The plan's section Budgets allows the time points of the simulations in CI at most {} CPU-minutes; this run's simulations ({}) and signoff's fault builds take {minutes:.1}, {verdict}. CI builds the processes of the Makefile's CI_PROCESSES. The load-by-cell-input decks are not counted here either.\n",
+        count::TIME_POINT_BUDGET_CPU_MIN,
+        cold.keys().map(String::as_str).collect::<Vec<_>>().join(", ")
     );
     Ok(())
 }

@@ -160,6 +160,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         let _ = writeln!(md, "| trial | anchors, whole / subgrid | simulations | grids | method and form | cell_rise % / ps | cell_fall % / ps | rise_transition % / ps | fall_transition % / ps | capacitance % | misses of 5 % or 2 ps | misses of 2.5 % or 1 ps | entries |");
         let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         let mut chosen_misses: Vec<HeldOutEntry> = Vec::new();
+        let mut any_chosen = false;
         for t in &st.trial {
             let method = match (t.method.as_deref(), t.rank) {
                 (None | Some("per_entry"), None) => Method::PerEntry,
@@ -213,12 +214,15 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                 );
                 eprintln!("study {process} {} {} {}: {gate} misses of the gate, {budget} of the fit budget", t.name, method.name(), form.name());
                 if chosen {
+                    any_chosen = true;
                     chosen_misses.extend(rows.iter().filter(|r| !r.pass()).cloned());
                 }
             }
         }
         let _ = writeln!(md, "\nWorst % is over every entry of the table kind, including those within the bound in ps; the miss counts apply the either-or bound. Simulations count the trial's own anchors; a parent of another process is counted with that process.\n");
-        if chosen_misses.is_empty() {
+        if !any_chosen {
+            let _ = writeln!(md, "spec/anchors.toml gives process {process} none of these trials.\n");
+        } else if chosen_misses.is_empty() {
             let _ = writeln!(md, "The chosen trial keeps every study-corner entry of process {process} within 5 % or 2 ps.\n");
         } else {
             let _ = writeln!(md, "Entries of process {process} where the chosen trial misses 5 % or 2 ps:\n");

@@ -9,8 +9,20 @@ fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Every matrix corner of spec/matrix.toml of each process that spec/anchors.toml has, with its
-/// library in build/lib/matrix. A missing folder, a missing library or one more fails.
+/// Every matrix corner of spec/matrix.toml of each process that the last `vicorner run` built
+/// (one whose specification corners have their libraries in build/lib), with its library in
+/// build/lib/matrix. A missing folder, a missing library or one more fails.
+fn built(limits: &spec::Limits, process: &str) -> bool {
+    let libs: Vec<bool> = limits
+        .corners
+        .iter()
+        .filter(|c| c.process == process)
+        .map(|c| project().join(format!("build/lib/vicorner_sg13g2_{}.lib", c.name)).is_file())
+        .collect();
+    assert!(libs.iter().all(|b| *b) || libs.iter().all(|b| !*b), "build/lib holds some corners of {process} but not all");
+    libs.iter().all(|b| *b)
+}
+
 fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
     let root = project();
     let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml")).unwrap();
@@ -21,7 +33,7 @@ fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
 
     let want: Vec<(SpecCorner, PathBuf)> = m
         .iter()
-        .filter(|p| anchors.iter().any(|a| a.process == p.process))
+        .filter(|p| anchors.iter().any(|a| a.process == p.process) && built(&limits, &p.process))
         .flat_map(|p| p.corners.iter())
         .map(|c| (c.clone(), matrix::library_path(&dir, &c.name)))
         .collect();

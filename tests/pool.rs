@@ -162,6 +162,26 @@ fn deaths_across_workers_fail_exactly_the_jobs_held() {
     assert_eq!(pool.reports().len(), 3);
 }
 
+/// Each result reaches the caller as it comes, once, with its job's index, failed ones too.
+#[test]
+fn each_result_is_handed_over_once_as_it_comes() {
+    let _serial = one_at_a_time();
+    let d = tempfile::tempdir().unwrap();
+    let exe = fake_worker(d.path());
+    let jobs: Vec<Job> = (0..12).map(|i| job(&if i == 5 { format!("job {i} die") } else { format!("job {i}") }, "* deck one")).collect();
+    eprintln!("run {} jobs on two fake workers, each result handed over", jobs.len());
+    let pool = Pool::start_with(&exe, 2, &d.path().join("runs")).unwrap();
+    let seen = std::sync::Mutex::new(Vec::new());
+    let r = pool.run_each(&jobs, "fake", &|i, res| seen.lock().unwrap().push((i, res.key.clone(), res.values.is_some())));
+    let mut seen = seen.into_inner().unwrap();
+    seen.sort();
+    assert_eq!(seen.len(), jobs.len());
+    for (k, (i, label, ok)) in seen.iter().enumerate() {
+        assert_eq!((*i, label.as_str(), *ok), (k, jobs[k].key.as_str(), r[k].values.is_some()));
+    }
+    assert!(!seen[5].2 && seen[4].2);
+}
+
 /// A worker that dies before its hello line stops the pool from starting.
 #[test]
 fn a_worker_that_never_starts_is_an_error() {

@@ -56,9 +56,14 @@ fn direct_fault_builds_are_counted() {
     let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
     let names: Vec<&str> = faults.iter().map(|f| f.name.as_str()).collect();
     eprintln!("direct fault builds: {names:?}, {} simulations", faults.iter().map(|f| f.points).sum::<usize>());
-    assert!(names.contains(&"temperature_kelvin") && names.contains(&"load_milli"), "{names:?}");
+    assert!(names.contains(&"temperature_kelvin") && names.contains(&"load_milli") && names.contains(&"a22oi_long_channel"), "{names:?}");
+    for f in &faults {
+        let want: usize = f.cells.iter().map(|c| s.cells.iter().find(|p| &p.kit.name == c).map(|p| p.arcs.len() * p.index_1.len() * p.index_2.len()).unwrap()).sum();
+        eprintln!("fault {}: {} simulations, every grid point of every arc of {}", f.name, f.points, f.cells.join(", "));
+        assert_eq!(f.points, want, "{}", f.name);
+    }
     let buf = s.cells.iter().find(|c| c.kit.name == "sg13g2_buf_8").unwrap();
-    assert!(faults.iter().all(|f| f.points == buf.index_1.len() * buf.index_2.len()));
+    assert_eq!(faults.iter().find(|f| f.name == "load_milli").unwrap().points, buf.index_1.len() * buf.index_2.len());
 
     let d = tempfile::tempdir().unwrap();
     let bad = d.path().join("vicorner.toml");

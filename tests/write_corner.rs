@@ -296,9 +296,9 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
     eprintln!("step 3: refused targets write nothing");
     let cases: [(&[&str], &str); 10] = [
         (&["--corner", "typ_1p20V_26C"], "corner typ_1p20V_26C is not in the specification"),
-        (&["--corner", "hot_highsupply"], "process ff has no anchors in spec/anchors.toml"),
+        (&["--corner", "hot_highsupply"], "anchor points of ff are missing from build/cache"),
         (&["--process", "nokit", "--vdd", "1.2", "--temp", "25"], "--process nokit is not a process (tt, ss or ff)"),
-        (&["--process", "ff", "--vdd", "1.2", "--temp", "25"], "process ff has no anchors in spec/anchors.toml"),
+        (&["--process", "ff", "--vdd", "1.2", "--temp", "25"], "supply 1.2 V outside the anchors' 1.32..1.65 V"),
         (&["--corner", "typ_1p20V_25C", "--process", "tt", "--vdd", "1.2", "--temp", "25"], "are exclusive"),
         (&["--process", "tt", "--vdd", "1.2"], "--temp missing"),
         (&["--process", "tt", "--vdd", "1.2V", "--temp", "25"], "invalid value '1.2V' for '--vdd <V>'"),
@@ -312,4 +312,34 @@ fn a_missing_cache_entry_and_refused_targets_fail() {
         assert!(d.stderr.contains(message), "write {args:?}: {}", d.summary());
     }
     assert!(common::files(&root.join("build/lib")).is_empty(), "a refused write left a library");
+}
+
+#[test]
+fn ff_flags_at_the_temperature_limits_and_a_supply_just_outside_its_anchors() {
+    let root = project();
+    let s = plan::setup(root).unwrap();
+    let resolve = |vdd: f64, temp: f64, extrapolate: bool| write_corner::resolve(&s, &write_corner::Target::Point { process: "ff".into(), vdd, temp, name: None }, extrapolate);
+
+    eprintln!("step 1: ff at -40 C and 125 C is not flagged, at -40.1 C and 125.1 C it is extrapolated");
+    for temp in [-40.0, 125.0] {
+        let r = resolve(1.485, temp, false).unwrap();
+        assert!(!r.flags.extrapolated && r.flags.outside_anchors.is_empty(), "{temp} C: {:?}", r.flags);
+    }
+    let r = resolve(1.485, 125.1, false).unwrap();
+    assert!(r.flags.extrapolated && r.flags.outside_anchors.is_empty(), "{:?}", r.flags);
+    let e = format!("{:#}", resolve(1.485, -40.1, false).unwrap_err());
+    assert!(e.contains("temperature -40.1 C outside the anchors' -40..150 C"), "{e}");
+    let r = resolve(1.485, -40.1, true).unwrap();
+    assert!(r.flags.extrapolated, "{:?}", r.flags);
+
+    eprintln!("step 2: a supply just outside ff's anchors is refused naming the axis and the span, and written flagged with --extrapolate");
+    for vdd in [1.3199, 1.6501] {
+        let e = format!("{:#}", resolve(vdd, 25.0, false).unwrap_err());
+        assert!(e.contains(&format!("supply {vdd} V outside the anchors' 1.32..1.65 V")) && e.contains("--extrapolate"), "{e}");
+        let r = resolve(vdd, 25.0, true).unwrap();
+        assert_eq!(r.flags.outside_anchors.len(), 1, "{:?}", r.flags);
+    }
+    for vdd in [1.32, 1.65] {
+        assert!(resolve(vdd, 25.0, false).unwrap().flags.outside_anchors.is_empty());
+    }
 }

@@ -27,10 +27,14 @@ See signoff/pending for what is not built yet.
 ## Commands
 
 ```
-make run     # the main job on its default: every cell and corner built so far,
+make run     # the main job on its default: every cell, process and corner built so far,
              # Liberty under build/lib/, reports under reports/
 make test    # the tests, the main job and the sign-off, as CI runs them via .ci/run
 ```
+
+`make test` characterises the processes of the Makefile's `CI_PROCESSES` (tt and ss). Process ff
+is built by `make run` only, because its simulations do not fit the 60 minutes that CI may take
+on 2 cores (reports/simulations.md gives the figures, and signoff/pending lists ff's corners).
 
 `make test` prints each stage with the seconds it took, saves signoff's output to
 `build/signoff.out`, fails on SIGNOFF FAIL or SIGNOFF ERROR, runs `tools/check-pending.sh`
@@ -42,6 +46,7 @@ The binary's own commands are run from the project's root. Every command that si
 | command | what it does |
 |---|---|
 | `vicorner run` | simulates the anchors and held-out corners of every process in spec/anchors.toml (points already in build/cache are not run again), fits, writes the Liberty files and the reports, and applies the held-out gate |
+| `vicorner run --processes tt,ss` | the same for the processes named (the Makefile's `make test` runs tt and ss) |
 | `vicorner run --cells a,b` | the same for the cells named; the libraries hold those cells only and the reports are not written (the narrow build of a planted fault) |
 | `vicorner run --cells a,b --direct CORNER` | simulates the cells named at every grid point of one corner of the specification and writes that corner's library from the simulated tables, with no anchor and no fit (the narrow build of a fault in the simulation) |
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
@@ -121,10 +126,11 @@ the least, middle and greatest supply of a process's corners in the specificatio
 are predicted from the same fits as the specification's corners, and no matrix corner is
 simulated. Each is named like an anchor with the prefix `matrix_` (for example
 matrix_ss_1p08V_m40C) and carries its flags like any other library, so the 150 C libraries are
-flagged `extrapolated`. A process without anchors (ff today) gets no matrix. The run refuses a
-matrix whose supplies differ from the specification's range or that repeats a held-out corner.
-Note that signoff judges only the specification's corners, and tests/matrix.rs reads every
-matrix library with OpenSTA and Yosys.
+flagged `extrapolated`. A process that the run does not build gets no matrix, so CI writes the
+matrix of ss and `make run` that of ff as well. The run refuses a matrix whose supplies differ
+from the specification's range or that repeats a held-out corner. Note that signoff judges only
+the specification's corners, and tests/matrix.rs reads every matrix library with OpenSTA and
+Yosys.
 
 ## Outputs
 
@@ -190,14 +196,16 @@ src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default be
 src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked
 src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
 src/report.rs         held-out errors, simulations used
+src/matrix.rs         the corner matrix of spec/matrix.toml, written from the same fits
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
 sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl, load_by_cell_input.tcl
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
                       netlist corner_block_mapped.v (generated) and one_instance.v
-spec/                 anchors.toml, heldout.toml, cost.toml, grids.toml (generated), scope.toml,
-                      study.toml, measurement-study.toml, left_out.toml
+spec/                 anchors.toml, heldout.toml, cost.toml, ci-stages.toml, grids.toml
+                      (generated), scope.toml, study.toml, measurement-study.toml, matrix.toml,
+                      left_out.toml
 signoff/              vicorner.toml, vicorner.limits.toml (locked copy), pending
 tests/                integration tests, their inputs (tests/cases/, tests/fixtures/) and the
                       planted faults (tests/faults/)
