@@ -239,8 +239,8 @@ fn write_of_a_specification_corner_is_the_run_library() {
         std::fs::remove_file(library(&root, c)).unwrap();
     }
 
-    eprintln!("step 2: vicorner run on the same cache");
-    let d = vicorner(&root, &["run", "--jobs", "3"]);
+    eprintln!("step 2: vicorner run of tt on the same cache");
+    let d = vicorner(&root, &["run", "--jobs", "3", "--processes", "tt"]);
     assert!(d.ok, "{}", d.summary());
     assert!(d.stderr.contains("simulate tt: ") && d.stderr.contains(", 0 to run"), "run simulated:\n{}", d.summary());
 
