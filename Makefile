@@ -35,6 +35,7 @@ test:
 	$(call stage,vicorner run,$(VICORNER) run)
 	$(call stage,check-conditions,$(VICORNER) check-conditions --verilog build/verilog build/lib/*.lib)
 	$(call stage,gate-level,$(VICORNER) gate-level)
+	$(call stage,timed paths,$(VICORNER) check-paths)
 	$(call stage,cargo test --release,$(CARGO) test --release)
 	$(call stage,signoff run signoff/vicorner.toml,$(SIGNOFF_RUN))
 	$(call stage,check-pending,bash tools/check-pending.sh)

@@ -34,6 +34,7 @@ pub mod sdf;
 pub mod shard;
 pub mod spec;
 pub mod study;
+pub mod timed_paths;
 pub mod verilog;
 pub mod worker;
 pub mod write_corner;

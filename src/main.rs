@@ -152,6 +152,18 @@ enum Cmd {
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
     },
+    /// Whole timed paths: the fixed paths of tests/cases/paths/paths.toml, OpenSTA on each
+    /// corner's written library against ngspice on the kit's transistor netlists; each path's
+    /// delay within 10 % for both input edges. Writes reports/timed-paths.md.
+    CheckPaths {
+        /// Corners, comma-separated (default: typ_1p20V_25C and the held-out corner of each
+        /// process built, heldout_tt_1p35V_60C and heldout_ss_1p26V_85C).
+        #[arg(long, value_delimiter = ',')]
+        corners: Option<Vec<String>>,
+        /// ngspice processes at a time (default: the cores).
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -250,6 +262,8 @@ fn main() {
         Cmd::CheckConditions { libs, verilog } => check_conditions(&libs, verilog.as_deref()),
         Cmd::CheckLoad { corner, lib, jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::load::check(&root, &corner, lib.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::CheckPaths { corners, jobs } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::timed_paths::check(&root, corners.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Write { corner, process, vdd, temp, name, extrapolate } => {
             vicorner::write_corner::Target::from_args(corner, process, vdd, temp, name).and_then(|target| {
                 let root = vicorner::flow::project_root()?;

@@ -1,0 +1,97 @@
+# Timed paths
+
+# Every path's input ramps with this transition (ns, 20-80 %), in OpenSTA and in ngspice, and
+# every output port of its netlist carries this capacitor (pF). Each path gives a level to every
+# other input of its netlist; those levels choose the state of each stage.
+input_transition_ns = 0.1
+output_load_pf = 0.01
+
+# three stages: xor2 A under !B, xor2 B under !A, o21ai B1 under A1&!A2
+[[path]]
+name = "b0-y1"
+netlist = "synth/corner_block_mapped.v"
+input = "b0"
+output = "y1"
+stages = ["u2", "u3", "u5"]
+side = { a0 = 0, a1 = 0, a2 = 1, a3 = 0, b1 = 0, b2 = 0, b3 = 0, c = 0, s = 0 }
+
+# xor2 B under A, twice; y0 also drives u5
+[[path]]
+name = "c-y0"
+netlist = "synth/corner_block_mapped.v"
+input = "c"
+output = "y0"
+stages = ["u2", "u3"]
+side = { a0 = 1, a1 = 0, a2 = 0, a3 = 0, b0 = 1, b1 = 0, b2 = 0, b3 = 0, s = 0 }
+
+# xor2 A under B, o21ai B1 under !A1&A2
+[[path]]
+name = "a0-y1"
+netlist = "synth/corner_block_mapped.v"
+input = "a0"
+output = "y1"
+stages = ["u3", "u5"]
+side = { a1 = 1, a2 = 0, a3 = 0, b0 = 1, b1 = 0, b2 = 0, b3 = 0, c = 0, s = 1 }
+
+# mux2 S under A0&!A1, o21ai A2
+[[path]]
+name = "s-y1"
+netlist = "synth/corner_block_mapped.v"
+input = "s"
+output = "y1"
+stages = ["u4", "u5"]
+side = { a0 = 1, a1 = 0, a2 = 0, a3 = 0, b0 = 0, b1 = 1, b2 = 0, b3 = 0, c = 0 }
+
+# mux2 A0 under A1&!S, o21ai A2
+[[path]]
+name = "b1-y1"
+netlist = "synth/corner_block_mapped.v"
+input = "b1"
+output = "y1"
+stages = ["u4", "u5"]
+side = { a0 = 1, a1 = 1, a2 = 0, a3 = 0, b0 = 0, b2 = 0, b3 = 0, c = 0, s = 0 }
+
+# a22oi A1 under A2&B1&!B2
+[[path]]
+name = "a2-y2"
+netlist = "synth/corner_block_mapped.v"
+input = "a2"
+output = "y2"
+stages = ["u1"]
+side = { a0 = 0, a1 = 0, a3 = 1, b0 = 0, b1 = 0, b2 = 1, b3 = 0, c = 0, s = 0 }
+
+# o21ai A1
+[[path]]
+name = "a2-y1"
+netlist = "synth/corner_block_mapped.v"
+input = "a2"
+output = "y1"
+stages = ["u5"]
+side = { a0 = 1, a1 = 0, a3 = 0, b0 = 0, b1 = 0, b2 = 0, b3 = 0, c = 0, s = 0 }
+
+# nand3b B
+[[path]]
+name = "b3-y3"
+netlist = "synth/corner_block_mapped.v"
+input = "b3"
+output = "y3"
+stages = ["u0"]
+side = { a0 = 0, a1 = 0, a2 = 0, a3 = 0, b0 = 0, b1 = 1, b2 = 0, c = 0, s = 0 }
+
+# nand3b A_N; s also drives u4, whose output stays high
+[[path]]
+name = "s-y3"
+netlist = "synth/corner_block_mapped.v"
+input = "s"
+output = "y3"
+stages = ["u0"]
+side = { a0 = 0, a1 = 1, a2 = 0, a3 = 0, b0 = 0, b1 = 1, b2 = 0, b3 = 1, c = 0 }
+
+# buf_8 A, which only the one-instance bench holds
+[[path]]
+name = "buf_a-buf_x"
+netlist = "synth/one_instance.v"
+input = "buf_a"
+output = "buf_x"
+stages = ["buffer"]
+side = { nand3b_a_n = 0, nand3b_b = 0, nand3b_c = 0, xor_a = 0, xor_b = 0, mux_a0 = 0, mux_a1 = 0, mux_s = 0, a22oi_a1 = 0, a22oi_a2 = 0, a22oi_b1 = 0, a22oi_b2 = 0, o21ai_a1 = 0, o21ai_a2 = 0, o21ai_b1 = 0 }

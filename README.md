@@ -50,6 +50,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
 | `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
 | `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named); every output edge must land at OpenSTA's arc delay within 1 ps |
+| `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at typ_1p20V_25C and at the held-out corner of each process built (heldout_tt_1p35V_60C, heldout_ss_1p26V_85C), or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
@@ -106,6 +107,25 @@ The design in synth/ is mapped by `make mapped` (Yosys `abc -liberty`, synth/map
 typical library. ABC refuses a library without an inverter and a two-input NAND, so
 synth/mapping_only.lib offers both, and synth/tied_cells.v turns them into sg13g2_xor2_1 with B
 tied high and sg13g2_nand3b_1 with A_N tied low. The committed netlist uses neither.
+
+## Timed paths
+
+`vicorner check-paths` times whole paths of the mapped design and of the one-instance bench
+against the transistors. Each path in tests/cases/paths/paths.toml names its netlist, the input
+that toggles, the output, the instances it passes through and a level for every other input.
+These levels choose the state of each stage, so the paths pass through state arcs of
+sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_a22oi_1 and sg13g2_o21ai_1, and every cell lies on at least
+one path. The file also gives the input transition and the capacitor on every output port, which
+both tools use.
+
+OpenSTA (sta/timed_paths.tcl) reads the corner's written library and holds the other inputs with
+`set_case_analysis`, so it takes the arcs whose `when` holds. It reports the path's delay for the
+input rising and for it falling, with the slew and load of every stage. ngspice runs every
+instance of the netlist on the kit's transistor netlists (decks/path.sp), so each internal net
+carries its real receivers, and each input edge starts from the DC operating point. A stage
+whose output does not switch in ngspice fails the path, and the message names the stage. Every
+delay must lie within 10 % of ngspice's. The run folders are kept under build/paths/, and the
+report "Timed paths" lists each path with its stages, both delays and the error at every corner.
 
 ## Flags
 
@@ -189,9 +209,11 @@ src/netlist.rs        flat structural Verilog netlists (Yosys write_verilog)
 src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default before COND
 src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked
 src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
+src/timed_paths.rs    vicorner check-paths: whole paths in OpenSTA against ngspice on the transistors
 src/report.rs         held-out errors, simulations used
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
+decks/path.sp         the path bench template: every instance of a netlist, one input ramped
 sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl, load_by_cell_input.tcl
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
