@@ -24,8 +24,8 @@ pub const STA_SCRIPT: &str = "sta/timed_paths.tcl";
 pub const REPORT: &str = "reports/timed-paths.md";
 
 /// The corners of the gate: the kit's typical corner and a held-out corner of each process.
-/// A corner whose process has no anchors in spec/anchors.toml is not built and not gated.
-pub const GATE_CORNERS: [&str; 3] = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p26V_85C"];
+/// A corner whose process the last `vicorner run` did not build is not gated.
+pub const GATE_CORNERS: [&str; 4] = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p26V_85C", "heldout_ff_1p44V_100C"];
 
 /// Settle time after the input ramp (ns) and the limits of the largest time step (ps).
 const SETTLE_NS: f64 = 2.5;
@@ -733,8 +733,14 @@ pub fn compare(p: &TimedPath, stages: &str, sim: &SimPath, sta: &StaPath) -> Res
     Ok(rows)
 }
 
-/// The corners to judge: those named, or each gate corner whose process has anchors. Every one
-/// must be a corner of the specification with its library in build/lib.
+/// Whether build/lib holds the library of every specification corner of `process`.
+pub fn built(s: &Setup, root: &Path, process: &str) -> bool {
+    s.limits.corners.iter().filter(|c| c.process == process).all(|c| crate::write_corner::library_path(root, &c.name).is_file())
+}
+
+/// The corners to judge: those named, or each gate corner of a process with anchors whose
+/// libraries build/lib holds (the processes the last `vicorner run` built). Every one must be
+/// a corner of the specification with its library in build/lib.
 pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(SpecCorner, PathBuf)>> {
     let names: Vec<String> = match named {
         Some(n) => n.to_vec(),
@@ -742,11 +748,12 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
             let mut out = Vec::new();
             for name in GATE_CORNERS {
                 let c = crate::direct::spec_corner(&s.limits, name)?;
-                if s.processes.iter().any(|p| p.process == c.process) {
+                if s.processes.iter().any(|p| p.process == c.process) && built(s, root, &c.process) {
                     out.push(name.to_string());
                 }
             }
-            for p in &s.processes {
+            ensure!(!out.is_empty(), "build/lib holds the libraries of no process with anchors (vicorner run writes them)");
+            for p in s.processes.iter().filter(|p| built(s, root, &p.process)) {
                 let gated = out.iter().any(|n| s.limits.corners.iter().any(|c| c.name == *n && c.process == p.process && c.is_held_out()));
                 ensure!(gated, "process {} is built but no held-out corner of it is gated", p.process);
             }
