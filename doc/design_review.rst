@@ -341,6 +341,19 @@ while the capacitance was the full-swing charge. The charge up to the delay thre
 a gate in CI (``tests/load_by_cell_input.rs``, 128 cases at three corners, each delay within
 10 %).
 
+Whole timed paths are a gate in CI as well. ``vicorner check-paths`` (a stage of ``make test``)
+times ten fixed paths of the mapped design and the one-instance bench
+(tests/cases/paths/paths.toml), with every cell on a path and state arcs of sg13g2_xor2_1,
+sg13g2_mux2_1, sg13g2_a22oi_1 and sg13g2_o21ai_1. Each path runs in OpenSTA with
+``set_case_analysis`` on the corner's written library, and in ngspice with every instance of the
+netlist on the kit's transistor netlists (decks/path.sp), each edge from the DC operating point.
+It runs at typ_1p20V_25C and at the held-out corner of each process that the run built, and each
+delay must be within 10 % of ngspice. In the report "Timed paths" the worst errors are +4.93 %
+(typ_1p20V_25C), +5.03 % (heldout_tt_1p35V_60C), -4.53 % (heldout_ss_1p26V_85C) and +6.96 %
+(heldout_ff_1p44V_100C, after ``vicorner run`` of every process, outside CI).
+``tests/timed_paths.rs`` checks a two-stage path against a hand sum of the written tables within
+1 ps, and a blocked path that fails naming its stage.
+
 2. Held-out corners chose the fit form, then served as its gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

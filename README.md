@@ -55,7 +55,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
 | `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
 | `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named); every output edge must land at OpenSTA's arc delay within 1 ps |
-| `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at typ_1p20V_25C and at the held-out corner of each process built (heldout_tt_1p35V_60C, heldout_ss_1p26V_85C), or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
+| `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at typ_1p20V_25C and at the held-out corner of each process whose libraries build/lib holds (heldout_tt_1p35V_60C, heldout_ss_1p26V_85C, heldout_ff_1p44V_100C), or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |

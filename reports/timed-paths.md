@@ -82,3 +82,30 @@ Worst +5.03 % (b0-y1, input fall). Misses: 0 of 20 delays.
 | buf_a-buf_x | buffer buf_8 A->X | fall | 0.0959 | 0.0973 | -1.41 |
 
 Worst -4.53 % (a0-y1, input rise). Misses: 0 of 20 delays.
+
+## heldout_ff_1p44V_100C (ff, 1.44 V, 100 C)
+
+| path | stages | input edge | OpenSTA ns | ngspice ns | error % |
+|---|---|---|---|---|---|
+| b0-y1 | u2 xor2_1 A->X when !B, u3 xor2_1 B->X when !A, u5 o21ai_1 B1->Y when A1&!A2 | rise | 0.2697 | 0.2726 | -1.05 |
+| b0-y1 | u2 xor2_1 A->X when !B, u3 xor2_1 B->X when !A, u5 o21ai_1 B1->Y when A1&!A2 | fall | 0.2180 | 0.2039 | +6.96 |
+| c-y0 | u2 xor2_1 B->X when A, u3 xor2_1 B->X when A | rise | 0.1457 | 0.1454 | +0.23 |
+| c-y0 | u2 xor2_1 B->X when A, u3 xor2_1 B->X when A | fall | 0.1383 | 0.1344 | +2.89 |
+| a0-y1 | u3 xor2_1 A->X when B, u5 o21ai_1 B1->Y when !A1&A2 | rise | 0.1471 | 0.1499 | -1.87 |
+| a0-y1 | u3 xor2_1 A->X when B, u5 o21ai_1 B1->Y when !A1&A2 | fall | 0.1709 | 0.1724 | -0.89 |
+| s-y1 | u4 mux2_1 S->X when A0&!A1, u5 o21ai_1 A2->Y | rise | 0.1914 | 0.1908 | +0.32 |
+| s-y1 | u4 mux2_1 S->X when A0&!A1, u5 o21ai_1 A2->Y | fall | 0.1576 | 0.1588 | -0.73 |
+| b1-y1 | u4 mux2_1 A0->X when A1&!S, u5 o21ai_1 A2->Y | rise | 0.1365 | 0.1373 | -0.56 |
+| b1-y1 | u4 mux2_1 A0->X when A1&!S, u5 o21ai_1 A2->Y | fall | 0.1746 | 0.1735 | +0.61 |
+| a2-y2 | u1 a22oi_1 A1->Y when A2&B1&!B2 | rise | 0.0839 | 0.0843 | -0.46 |
+| a2-y2 | u1 a22oi_1 A1->Y when A2&B1&!B2 | fall | 0.0842 | 0.0845 | -0.38 |
+| a2-y1 | u5 o21ai_1 A1->Y | rise | 0.0798 | 0.0810 | -1.41 |
+| a2-y1 | u5 o21ai_1 A1->Y | fall | 0.1051 | 0.1053 | -0.19 |
+| b3-y3 | u0 nand3b_1 B->Y | rise | 0.0937 | 0.0940 | -0.35 |
+| b3-y3 | u0 nand3b_1 B->Y | fall | 0.0605 | 0.0609 | -0.65 |
+| s-y3 | u0 nand3b_1 A_N->Y | rise | 0.0722 | 0.0725 | -0.41 |
+| s-y3 | u0 nand3b_1 A_N->Y | fall | 0.1066 | 0.1068 | -0.24 |
+| buf_a-buf_x | buffer buf_8 A->X | rise | 0.0563 | 0.0570 | -1.22 |
+| buf_a-buf_x | buffer buf_8 A->X | fall | 0.0592 | 0.0599 | -1.04 |
+
+Worst +6.96 % (b0-y1, input fall). Misses: 0 of 20 delays.
