@@ -1,16 +1,4 @@
 //! Gate-level timing in Icarus Verilog
-//!
-//! The mapped design of synth/ and its one-instance bench run in Icarus (`-gspecify`,
-//! `$sdf_annotate`, `-sdf-verbose`) with the cell models of build/verilog/ and the SDF that
-//! `vicorner sdf` writes at a corner. Every output edge of every instance must land at
-//! OpenSTA's delay of the arc that fired, within the timescale (1 ps).
-//!
-//! Icarus 13 does not apply COND IOPATHs, and it applies a plain IOPATH to every path of its
-//! pins, the model's `if` paths included. So for each instance with COND IOPATHs the gate runs a
-//! copy of the cell model (`<cell>__<instance>`) whose `if` and `ifnone` specparams hold that
-//! instance's COND and default values, and the SDF given to Icarus leaves out the IOPATHs of
-//! those pins. Every other IOPATH is annotated by Icarus, and the model's own specparams must
-//! differ from its SDF values, so that a path left unannotated fails.
 
 use crate::liberty::{Direction, KitCell};
 use crate::logic::{Expr, parse_liberty, parse_verilog};
@@ -354,8 +342,11 @@ pub fn judge(n: &Netlist, cells: &BTreeMap<String, KitCell>, arcs: &[ArcDelay], 
 
 // stand-in copies
 
-/// The copy of a cell model for one instance: each `if` and `ifnone` path takes the instance's
-/// COND or default IOPATH, each plain path keeps the model's own value.
+/// The copy of a cell model for one instance (`<cell>__<instance>`): each `if` and `ifnone`
+/// path takes the instance's COND or default IOPATH, each plain path keeps the model's own
+/// value. Icarus 13 does not apply COND IOPATHs, and it applies a plain IOPATH to every path of
+/// its pins, the `if` paths included, so the copy carries the instance's values instead and the
+/// SDF given to Icarus leaves those pins out (`icarus_sdf`).
 pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], source: &str) -> Result<Option<(String, String, BTreeSet<String>)>> {
     let mine: Vec<&IoPath> = paths.iter().filter(|p| p.instance == instance).collect();
     let cond_pins: BTreeSet<String> = mine.iter().filter(|p| p.cond.is_some()).map(|p| p.from.clone()).collect();

@@ -1,9 +1,4 @@
 //! Structural Verilog netlists
-//!
-//! Reads the flat gate-level netlists that Yosys `write_verilog -noattr -noexpr` writes and that
-//! synth/ keeps: one module of scalar ports and wires, cell instances with named connections,
-//! and `assign` of one net or constant to another. Buses, bit selects, expressions and
-//! parameters are refused with the line they stand on.
 
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeMap;
@@ -182,7 +177,10 @@ impl Parser {
     }
 }
 
-/// Parses the one module of `text`.
+/// Parses the one module of `text`: scalar ports and wires, cell instances with named
+/// connections, and `assign` of one net or constant to another, as Yosys `write_verilog
+/// -noattr -noexpr` writes them. Buses, bit selects, expressions and parameters fail naming
+/// their line.
 pub fn parse(text: &str) -> Result<Netlist> {
     let mut p = Parser { toks: tokens(text)?, at: 0 };
     let kw = p.ident()?;

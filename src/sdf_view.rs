@@ -1,11 +1,4 @@
 //! SDF of a netlist at one corner
-//!
-//! OpenSTA (sta/write_sdf.tcl) links the netlist with the corner's written library, writes its
-//! SDF with the typ field filled and prints every instance arc's delay (`report_edges` in ps,
-//! which also names each arc's `when` condition). The project's reader reads that file and its
-//! writer writes the SDF that users get. Checks on the written file: every IOPATH value, with
-//! its COND, equals OpenSTA's arc delay within 1 ps, rise and fall by edge; each default IOPATH
-//! stands before the COND IOPATHs of its pins; OpenSTA reads the file back with no warning.
 
 use crate::logic::{parse_liberty, parse_verilog};
 use crate::sdf::{self, DelayFile};
