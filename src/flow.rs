@@ -15,7 +15,7 @@ use crate::spec::{self, Coverage, ProcessAnchors, SpecCorner};
 use crate::worker::{ArcValues, Job};
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 pub struct RunOptions {
@@ -456,17 +456,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             }
         }
         for target in &targets {
-            let fl = fit::flags(&p.points(), target.point());
-            if !fl.outside_anchors.is_empty() {
-                bail!("corner {} lies outside the anchors of {}: {}", target.name, p.process, fl.outside_anchors.join("; "));
-            }
-            if fl.extrapolated {
-                eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", target.name, target.temp);
-            }
-            let (lib, dropped) = corner_library(&s, p, &fitted_cells, target, &fl)?;
-            excluded.extend(dropped);
             let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
-            liberty::write::write_library_file(&lib, &path)?;
+            let (lib, fl) = write_fitted_corner(&s, p, &fitted_cells, target, &path, "corner", &mut excluded)?;
             written.push(if fl.extrapolated { format!("{} (flagged {})", target.name, flags_text(&fl)) } else { target.name.clone() });
             written_corners.push((*target).clone());
             // held-out gate: predicted against direct ngspice at every grid point, or at the
@@ -490,16 +481,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         if let Some(pm) = matrix.iter().find(|m| m.process == p.process) {
             let mut done = crate::matrix::Written { process: p.process.clone(), corners: Vec::new() };
             for corner in &pm.corners {
-                let fl = fit::flags(&p.points(), corner.point());
-                if !fl.outside_anchors.is_empty() {
-                    bail!("matrix corner {} lies outside the anchors of {}: {}", corner.name, p.process, fl.outside_anchors.join("; "));
-                }
-                if fl.extrapolated {
-                    eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", corner.name, corner.temp);
-                }
-                let (lib, dropped) = corner_library(&s, p, &fitted_cells, corner, &fl)?;
-                excluded.extend(dropped);
-                liberty::write::write_library_file(&lib, &crate::matrix::library_path(&matrix_dir, &corner.name))?;
+                let path = crate::matrix::library_path(&matrix_dir, &corner.name);
+                let (_, fl) = write_fitted_corner(&s, p, &fitted_cells, corner, &path, "matrix corner", &mut excluded)?;
                 done.corners.push((corner.name.clone(), flags_text(&fl)));
             }
             matrix_written.push(done);
@@ -567,6 +550,31 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         bail!("held-out gate: no held-out entry was compared");
     }
     Ok(())
+}
+
+/// Writes the library of `target` to `path` from the fitted cells of `p`, with its flags; a
+/// target outside the anchors' span fails, naming it as `what`. Cells the prediction drops go
+/// to `excluded`.
+fn write_fitted_corner(
+    s: &Setup,
+    p: &ProcessAnchors,
+    fitted_cells: &[Option<FittedCell>],
+    target: &SpecCorner,
+    path: &Path,
+    what: &str,
+    excluded: &mut Vec<(String, String)>,
+) -> Result<(LibraryModel, fit::Flags)> {
+    let fl = fit::flags(&p.points(), target.point());
+    if !fl.outside_anchors.is_empty() {
+        bail!("{what} {} lies outside the anchors of {}: {}", target.name, p.process, fl.outside_anchors.join("; "));
+    }
+    if fl.extrapolated {
+        eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", target.name, target.temp);
+    }
+    let (lib, dropped) = corner_library(s, p, fitted_cells, target, &fl)?;
+    excluded.extend(dropped);
+    liberty::write::write_library_file(&lib, path)?;
+    Ok((lib, fl))
 }
 
 /// The library of one corner: each fitted cell predicted at `target`, except the cells that

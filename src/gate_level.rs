@@ -376,15 +376,7 @@ pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], source: &str) 
 }
 
 fn same_verilog(a: &str, b: &str) -> Result<bool> {
-    let (x, y) = (parse_verilog(a)?, parse_verilog(b)?);
-    let names: Vec<String> = x.vars().union(&y.vars()).cloned().collect();
-    for k in 0..1usize << names.len() {
-        let v = |name: &str| names.iter().position(|n| n == name).map(|i| k >> i & 1 == 1);
-        if x.eval(&v)? != y.eval(&v)? {
-            return Ok(false);
-        }
-    }
-    Ok(true)
+    parse_verilog(a)?.same_function(&parse_verilog(b)?)
 }
 
 /// Icarus runs on a file whose values differ from the model's own by more than the tolerance;

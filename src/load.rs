@@ -205,7 +205,7 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-fn word(e: Edge) -> &'static str {
+pub fn word(e: Edge) -> &'static str {
     match e {
         Edge::Rise => "rise",
         Edge::Fall => "fall",

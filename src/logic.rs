@@ -53,6 +53,22 @@ impl Expr {
         })
     }
 
+    /// Whether `self` and `other` have the same value at every assignment of the variables
+    /// either reads (at most `crate::arcs::MAX_INPUTS` of them).
+    pub fn same_function(&self, other: &Expr) -> Result<bool> {
+        let names: Vec<String> = self.vars().union(&other.vars()).cloned().collect();
+        if names.len() > crate::arcs::MAX_INPUTS {
+            bail!("{} variables, more than the {} a truth table enumerates", names.len(), crate::arcs::MAX_INPUTS);
+        }
+        for k in 0..1usize << names.len() {
+            let value = |name: &str| names.iter().position(|n| n == name).map(|i| k >> i & 1 == 1);
+            if self.eval(&value)? != other.eval(&value)? {
+                return Ok(false);
+            }
+        }
+        Ok(true)
+    }
+
     /// Names of the variables the expression reads, sorted.
     pub fn vars(&self) -> BTreeSet<String> {
         let mut set = BTreeSet::new();
@@ -440,6 +456,21 @@ pub fn parse_verilog(s: &str) -> Result<Expr> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn same_function_over_the_union_of_variables_and_past_the_limit() {
+        println!("same function: a Verilog and a Liberty text of one function, either order");
+        let (v, l) = (parse_verilog("A2==1'b1 && B1==1'b0").unwrap(), parse_liberty("A2*!B1").unwrap());
+        assert!(v.same_function(&l).unwrap() && l.same_function(&v).unwrap());
+        println!("same function: unequal functions, either order, also over different variables");
+        let other = parse_liberty("A2*!B2").unwrap();
+        assert!(!v.same_function(&other).unwrap() && !other.same_function(&v).unwrap());
+        println!("same function: more variables than a truth table enumerates fails");
+        let wide = parse_liberty("A0*A1*A2*A3*A4*A5*A6*A7*A8*A9*A10").unwrap();
+        assert!(wide.same_function(&wide).is_err());
+        let ten = parse_liberty("A0*A1*A2*A3*A4*A5*A6*A7*A8*A9").unwrap();
+        assert!(ten.same_function(&ten).unwrap());
+    }
 
     fn var(s: &str) -> Expr {
         Expr::Var(s.into())

@@ -143,16 +143,7 @@ pub fn parse_arcs(text: &str) -> Result<Vec<ArcDelay>> {
 
 /// Whether a COND (Verilog) and a `when` (Liberty) are the same function.
 pub fn same_condition(cond: &str, when: &str) -> Result<bool> {
-    let (a, b) = (parse_verilog(cond)?, parse_liberty(when)?);
-    let names: Vec<String> = a.vars().union(&b.vars()).cloned().collect::<BTreeSet<_>>().into_iter().collect();
-    ensure!(names.len() <= crate::arcs::MAX_INPUTS, "condition over {} names", names.len());
-    for k in 0..1usize << names.len() {
-        let value = |name: &str| names.iter().position(|n| n == name).map(|i| k >> (names.len() - 1 - i) & 1 == 1);
-        if a.eval(&value)? != b.eval(&value)? {
-            return Ok(false);
-        }
-    }
-    Ok(true)
+    parse_verilog(cond)?.same_function(&parse_liberty(when)?)
 }
 
 /// The IOPATHs of a read SDF file, in file order, with their typ values.

@@ -308,12 +308,7 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-pub fn word(e: Edge) -> &'static str {
-    match e {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
+pub use crate::load::word;
 
 /// The ngspice deck of a path at a corner from the template decks/path.sp: every instance of
 /// the path's netlist on the kit's subcircuits, the side inputs on the supply or ground, the
