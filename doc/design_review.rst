@@ -199,9 +199,11 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        fewer anchors alone.
      - In part, and missed as counted: the count of the cold run against the plan's
        (``tests/simulation_count.rs`` ``the_cold_run_stays_within_the_plans_count``, a listed
-       miss) and ``plan:budget:anchors``. Of the levers, the cheaper point is built (DR-B9);
-       one parent grid for every process and a grid per arc are not built yet (Order of work,
-       step 5).
+       miss) and ``plan:budget:anchors``. Of the levers, the cheaper point is built (DR-B9).
+       One parent grid for every process was tried at ff (trials tt_p5_v8_t4 and tt_p8_v8_t4 of
+       the report "Fit study", ff's subgrids scaled from tt's parent grid): the first missed the
+       gate at 72 study-corner entries, the second the fit budget at 95, so ff keeps a parent
+       grid of its own. A grid per arc is not built.
    * - DR-B9
      - not ranked
      - The measurement study varied only step caps and settle windows, and 24 % of points ran
@@ -213,7 +215,7 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        every entry of tt and ss within 0.5 % or 0.2 ps and every charge within 0.5 % at 569
        time points a point, where the rule before it took 2,216 and missed 103 entries on
        single edges; 10 of 1,248 transients ran again to settle. With ff's fastest and slowest
-       corners added (934 points) it misses 4 charges, those of sg13g2_buf_8 A at 2.4 pF at
+       corners added (``vicorner study-measurement --jobs 5``, 934 points) it misses 4 charges, those of sg13g2_buf_8 A at 2.4 pF at
        both ff corners, by 0.90 to 1.03 %, and no candidate meets the budget everywhere;
        ``plan:measure:ff_charge_largest_load`` lists it. Crossing interpolation is
        tested on known curves (``measure`` tests ``crossing_on_a_quadratic_and_a_cubic``,
@@ -299,11 +301,13 @@ Second review of the plan
        of a four-anchor first run was read before the study existed.
    * - 3
      - A default IOPATH can overwrite conditional delays in SDF.
-     - In part. OpenSTA 3.1.0 writes a pin's IOPATHs in the reverse order of its timing groups,
+     - Held. OpenSTA 3.1.0 writes a pin's IOPATHs in the reverse order of its timing groups,
        so the Liberty writer puts each default arc after its state arcs, and
        ``tests/sdf_order.rs`` checks on the committed library that ``write_sdf`` gives the
-       default IOPATH of every sg13g2_mux2_1 pin first. The SDF view itself is step 6, and the
-       rule stands with the SDF row of signoff/pending.
+       default IOPATH of every sg13g2_mux2_1 pin first. The project's SDF writer moves a
+       default IOPATH before its COND IOPATHs (``sdf::write`` tests), and ``vicorner sdf``
+       checks each file it writes in file order (``sdf_view`` tests); case 3 below gives the
+       detail.
    * - 4
      - The anchor budget.
      - In part, and still listed. tt and ss take one grid and 8 subgrid anchors each (12,504
