@@ -38,6 +38,7 @@ test:
 	$(call stage,cargo build --release,$(CARGO) build --release)
 	$(call stage,vicorner run,$(VICORNER) run --processes $(CI_PROCESSES))
 	$(call stage,check-conditions,$(VICORNER) check-conditions --verilog build/verilog build/lib/*.lib)
+	$(call stage,sdf triples,$(VICORNER) sdf --netlist synth/corner_block_mapped.v --corners cold_lowsupply,typ_1p20V_25C,hot_lowsupply --typ typ_1p20V_25C -o build/sdf/corner_block_triples.sdf --report reports/sdf-triples.md)
 	$(call stage,gate-level,$(VICORNER) gate-level)
 	$(call stage,timed paths,$(VICORNER) check-paths)
 	$(call stage,cargo test --release,$(CARGO) test --release)

@@ -12,7 +12,8 @@ Findings of the design review
 The review ranked its findings in its first table as serious faults, except DR-O5 and DR-O6,
 which it left unranked. It gave no rank to the corrections made after the first landing (DR-B6,
 DR-O7), to the findings of the later review (DR-B7, DR-O8, DR-L6), or to the corrections after
-step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
+step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11), after step 6 (DR-B13, DR-O12
+to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO pad plans.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +280,44 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
        study-heldout``, every held-out corner of tt and ss at every grid point and cell centre,
        on the single-edge measurement: 161,808 entries, none past 5 % or 2 ps) is the evidence
        at the specification's corners.
+   * - DR-B13
+     - not ranked
+     - Every transient walks its settled tail to the end of the window in capped steps.
+     - Not built yet (step 7b). ``plan:budget:time_points`` and ``plan:budget:ci_minutes`` list
+       the cost.
+   * - DR-O12
+     - not ranked
+     - Leakage taken from VDD alone misses the gate leakage through the inputs.
+     - Not built yet (step 9, ``plan:power:tables``).
+   * - DR-B14
+     - not ranked
+     - A settled end has no energy budget.
+     - Not built yet (steps 7b and 9).
+   * - DR-O13
+     - not ranked
+     - The sg13g2_buf_8 energy hand calculation could not fail.
+     - Not built yet (step 9).
+   * - DR-L7
+     - not ranked
+     - A negative min taken by value is set to zero by Icarus under ``-T min``.
+     - ``vicorner sdf`` lists every negative value of a merge on stderr and in the report "SDF
+       triples" (``sdf::merge::tests::every_order_of_the_files_gives_the_same_triples`` merges a
+       negative value by value). ``vicorner gate-level`` runs the SDF triples of
+       cold_lowsupply, typ_1p20V_25C and hot_lowsupply with ``iverilog -T min`` and ``-T max``
+       and expects zero where a value is negative. ``tests/gate_level.rs``
+       ``a_negative_value_lands_at_zero`` plants -12.3 ps on one IOPATH, and the edge lands with
+       its input, while expecting the written value fails. ``plan:view:icarus_negative_delay``
+       lists the simulator's clamp with what was seen.
+   * - DR-L8
+     - not ranked
+     - Interpolation between bracketing anchors is undefined outside the subgrids.
+     - Not built yet (step 8, the scaling study).
+   * - DR-O14 to DR-B16, DR-O17 to DR-L10
+     - not ranked
+     - The findings of the reviews of the sequential-cell and IO pad plans.
+     - Not built yet. The cells stand on signoff/pending as
+       ``vicorner:liberty:sg13g2_dfrbpq_1/*/present`` and
+       ``vicorner:liberty:sg13g2_dlhq_1/*/present``, the pads as ``plan:later:io_pads``.
 
 Second review of the plan
 -------------------------

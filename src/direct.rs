@@ -135,8 +135,9 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
     let lib = flow::library_model(&s, &corner, comment, models);
     let path = library_path(root, &corner.name);
     std::fs::create_dir_all(path.parent().expect("build/lib"))?;
-    liberty::write::write_library_file(&lib, &path)?;
-    eprintln!("write: {} with {} of {} cells", path.display(), lib.cells.len(), s.cells.len());
+    if liberty::write::write_library_or_none(&lib, &path)? {
+        eprintln!("write: {} with {} of {} cells", path.display(), lib.cells.len(), s.cells.len());
+    }
     eprintln!("reports: not written, as --direct builds one corner");
 
     for (cell, message) in &stats.failures {

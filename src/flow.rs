@@ -573,7 +573,7 @@ fn write_fitted_corner(
     }
     let (lib, dropped) = corner_library(s, p, fitted_cells, target, &fl)?;
     excluded.extend(dropped);
-    liberty::write::write_library_file(&lib, path)?;
+    liberty::write::write_library_or_none(&lib, path)?;
     Ok((lib, fl))
 }
 

@@ -22,6 +22,68 @@ pub const EDGE_TOLERANCE_PS: f64 = 1.0;
 /// Largest number of inputs walked through a Gray code.
 pub const MAX_GRAY_INPUTS: usize = 12;
 
+/// The field of an SDF triple that Icarus annotates (`iverilog -T`).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Field {
+    Min,
+    Typ,
+    Max,
+}
+
+impl Field {
+    pub fn index(self) -> usize {
+        match self {
+            Field::Min => 0,
+            Field::Typ => 1,
+            Field::Max => 2,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Field::Min => "min",
+            Field::Typ => "typ",
+            Field::Max => "max",
+        }
+    }
+}
+
+/// The value Icarus annotates from an SDF value (ns): a negative path delay becomes zero,
+/// because Verilog path delays cannot be negative.
+pub fn annotated_ns(value: f64) -> f64 {
+    value.max(0.0)
+}
+
+/// OpenSTA's arcs with the delay that Icarus takes from `field` of the file's matching IOPATH
+/// (its COND the same function as the arc's `when`), in ps, least and greatest alike. Returns
+/// the arcs and how many values are negative in the file and so expected at zero.
+pub fn field_arcs(arcs: &[ArcDelay], paths: &[IoPath], field: Field) -> Result<(Vec<ArcDelay>, usize)> {
+    let mut out = Vec::new();
+    let mut negative = 0;
+    for a in arcs {
+        let mut found = None;
+        for p in paths.iter().filter(|p| p.instance == a.instance && p.from == a.from && p.to == a.to) {
+            let same = match (&p.cond, &a.condition) {
+                (None, None) => true,
+                (Some(c), Some(w)) => sdf_view::same_condition(c, w)?,
+                _ => false,
+            };
+            if same {
+                ensure!(found.is_none(), "{} {}: two IOPATHs {} {} match one arc", a.cell, a.instance, a.from, a.to);
+                found = Some(p);
+            }
+        }
+        let p = found.ok_or_else(|| anyhow!("{} {}: arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))?;
+        let value = if a.output_rises { p.rise_ns } else { p.fall_ns }[field.index()];
+        if value < 0.0 {
+            negative += 1;
+        }
+        let ps = annotated_ns(value) * 1000.0;
+        out.push(ArcDelay { min_ps: ps, max_ps: ps, ..a.clone() });
+    }
+    Ok((out, negative))
+}
+
 // stimulus
 
 /// Vectors of `n` inputs from all-low, each one flip from the last, in which every input
@@ -343,11 +405,11 @@ pub fn judge(n: &Netlist, cells: &BTreeMap<String, KitCell>, arcs: &[ArcDelay], 
 // stand-in copies
 
 /// The copy of a cell model for one instance (`<cell>__<instance>`): each `if` and `ifnone`
-/// path takes the instance's COND or default IOPATH, each plain path keeps the model's own
-/// value. Icarus 13 does not apply COND IOPATHs, and it applies a plain IOPATH to every path of
+/// path takes `field` of the instance's COND or default IOPATH (a negative value as zero, as
+/// Icarus annotates it), each plain path keeps the model's own value. Icarus 13 does not apply COND IOPATHs, and it applies a plain IOPATH to every path of
 /// its pins, the `if` paths included, so the copy carries the instance's values instead and the
 /// SDF given to Icarus leaves those pins out (`icarus_sdf`).
-pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], source: &str) -> Result<Option<(String, String, BTreeSet<String>)>> {
+pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], field: Field, source: &str) -> Result<Option<(String, String, BTreeSet<String>)>> {
     let mine: Vec<&IoPath> = paths.iter().filter(|p| p.instance == instance).collect();
     let cond_pins: BTreeSet<String> = mine.iter().filter(|p| p.cond.is_some()).map(|p| p.from.clone()).collect();
     if cond_pins.is_empty() {
@@ -368,8 +430,8 @@ pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], source: &str) 
                 }
         });
         let p = found.ok_or_else(|| anyhow!("{instance}: no IOPATH for the model's path {} -> {} {:?}", m.related_pin, m.output, m.condition))?;
-        m.rise_ns = p.rise_ns[1];
-        m.fall_ns = p.fall_ns[1];
+        m.rise_ns = annotated_ns(p.rise_ns[field.index()]);
+        m.fall_ns = annotated_ns(p.fall_ns[field.index()]);
     }
     let module = format!("{}__{instance}", cell.name);
     Ok(Some((module.clone(), verilog::module_text(cell, &module, &model, source)?, cond_pins)))
@@ -381,11 +443,12 @@ fn same_verilog(a: &str, b: &str) -> Result<bool> {
 
 /// Icarus runs on a file whose values differ from the model's own by more than the tolerance;
 /// a path whose SDF value equals its specparam would pass unannotated.
-pub fn check_specparams_differ(cell: &KitCell, instance: &str, paths: &[IoPath], skip: &BTreeSet<String>) -> Result<()> {
+pub fn check_specparams_differ(cell: &KitCell, instance: &str, paths: &[IoPath], field: Field, skip: &BTreeSet<String>) -> Result<()> {
     let model = verilog::specify_paths(cell)?;
     for p in paths.iter().filter(|p| p.instance == instance && !skip.contains(&p.from) && p.cond.is_none()) {
         for m in model.iter().filter(|m| m.related_pin == p.from && m.output == p.to && m.condition.is_none()) {
-            for (sdf, own, what) in [(p.rise_ns[1], m.rise_ns, "rise"), (p.fall_ns[1], m.fall_ns, "fall")] {
+            let (rise, fall) = (annotated_ns(p.rise_ns[field.index()]), annotated_ns(p.fall_ns[field.index()]));
+            for (sdf, own, what) in [(rise, m.rise_ns, "rise"), (fall, m.fall_ns, "fall")] {
                 ensure!(
                     ((sdf - own) * 1000.0).abs() > EDGE_TOLERANCE_PS,
                     "{} {instance} IOPATH {} {} {what}: SDF {sdf:.4} ns is within {EDGE_TOLERANCE_PS} ps of the model's own {own:.4} ns, so an unannotated path would pass",
@@ -404,6 +467,7 @@ pub fn check_specparams_differ(cell: &KitCell, instance: &str, paths: &[IoPath],
 /// One netlist at one corner, its files in `dir`.
 pub struct Run {
     pub corner: String,
+    pub field: Field,
     pub top: String,
     pub judgement: Judgement,
     pub stand_ins: usize,
@@ -416,6 +480,9 @@ pub struct Run {
 pub struct Prepared {
     pub dir: PathBuf,
     pub corner: String,
+    pub field: Field,
+    /// Values of the annotated field that are negative and expected at zero.
+    pub negative: usize,
     pub top: String,
     pub netlist: Netlist,
     pub cells: BTreeMap<String, KitCell>,
@@ -425,9 +492,18 @@ pub struct Prepared {
     pub annotated_iopaths: usize,
 }
 
-fn run_icarus(dir: &Path, files: &[PathBuf]) -> Result<String> {
+fn run_icarus(dir: &Path, files: &[PathBuf], field: Field) -> Result<String> {
     let vvp = dir.join("sim.vvp");
-    let out = Command::new("iverilog").arg("-gspecify").arg("-s").arg("tb").arg("-o").arg(&vvp).args(files).output().context("cannot run iverilog (is Icarus Verilog on PATH?)")?;
+    let out = Command::new("iverilog")
+        .arg("-gspecify")
+        .args(["-T", field.name()])
+        .arg("-s")
+        .arg("tb")
+        .arg("-o")
+        .arg(&vvp)
+        .args(files)
+        .output()
+        .context("cannot run iverilog (is Icarus Verilog on PATH?)")?;
     let log = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     std::fs::write(dir.join("iverilog.log"), &log)?;
     ensure!(out.status.success() && log.trim().is_empty(), "iverilog failed or warned (log {}):\n{log}", dir.join("iverilog.log").display());
@@ -467,15 +543,59 @@ pub fn icarus_sdf(file: &DelayFile, copies: &BTreeMap<String, (String, BTreeSet<
     Ok(f)
 }
 
-/// Writes the SDF of one netlist at one corner and every file Icarus reads.
+/// Writes the SDF of one netlist at one corner and every file Icarus reads; Icarus takes the
+/// typ field, and each edge is expected at OpenSTA's delay of its arc (zero where that is
+/// negative).
 pub fn prepare(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &Path) -> Result<Prepared> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+    let CornerSdf { file, paths, arcs, .. } = sdf_view::write(root, netlist_path, top, corner, &dir.join(format!("{top}.sdf")))?;
+    let mut negative = 0;
+    let arcs = arcs
+        .into_iter()
+        .map(|a| {
+            if a.typ_ps() < 0.0 {
+                negative += 1;
+                ArcDelay { min_ps: 0.0, max_ps: 0.0, ..a }
+            } else {
+                a
+            }
+        })
+        .collect();
+    let lib = sdf_view::library_of(root, corner);
+    prepare_with(root, &lib, corner, netlist_path, top, dir, Annotation { file, paths, arcs, field: Field::Typ, negative })
+}
+
+/// Writes the SDF triples of one netlist at the three corners of `corners` (typ named by
+/// `typ`) and every file Icarus reads to annotate `field`; each edge is expected at that
+/// field of the merged file's IOPATH (zero where it is negative).
+pub fn prepare_triples(root: &Path, corners: &[String], typ: &str, field: Field, netlist_path: &Path, top: &str, dir: &Path) -> Result<Prepared> {
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+    let t = sdf_view::write_triples(root, netlist_path, top, corners, typ, &dir.join(format!("{top}.sdf")))?;
+    let file = sdf::read::read_file(&t.path)?;
+    let paths = sdf_view::iopaths(&file)?;
+    let (arcs, negative) = field_arcs(&t.typ_arcs, &paths, field)?;
+    let lib = sdf_view::library_of(root, typ);
+    let name = format!("triples {} at {}", corners.join(","), field.name());
+    prepare_with(root, &lib, &name, netlist_path, top, dir, Annotation { file, paths, arcs, field, negative })
+}
+
+/// The SDF a run annotates, its IOPATHs, the expected delay of every arc (ps) and the field.
+pub struct Annotation {
+    pub file: DelayFile,
+    pub paths: Vec<IoPath>,
+    pub arcs: Vec<ArcDelay>,
+    pub field: Field,
+    pub negative: usize,
+}
+
+/// Writes the models, the stand-in copies, the SDF that Icarus reads, the netlist and the
+/// testbench of one run into `dir`.
+pub fn prepare_with(root: &Path, lib: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &Path, a: Annotation) -> Result<Prepared> {
+    let Annotation { file, paths, arcs, field, negative } = a;
     let netlist = crate::netlist::read(netlist_path)?;
     ensure!(netlist.module == top, "{}: module {} is not {top}", netlist_path.display(), netlist.module);
-    let lib = sdf_view::library_of(root, corner);
-    let library = crate::liberty::read::read_every_cell(&lib)?;
+    let library = crate::liberty::read::read_every_cell(lib)?;
     let cells: BTreeMap<String, KitCell> = library.cells.iter().map(|c| (c.name.clone(), c.clone())).collect();
-    let CornerSdf { file, paths, arcs, .. } = sdf_view::write(root, netlist_path, top, corner, &dir.join(format!("{top}.sdf")))?;
 
     // models, stand-in copies and the SDF that Icarus reads
     let mut files = Vec::new();
@@ -489,9 +609,9 @@ pub fn prepare(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &
     }
     let mut annotated = 0;
     for inst in &netlist.instances {
-        let cell = &cells[&inst.cell];
+        let cell = cells.get(&inst.cell).ok_or_else(|| anyhow!("{}: cell {} is not in {}", inst.name, inst.cell, lib.display()))?;
         let source = format!("the SDF of {top} at {corner}, instance {}", inst.name);
-        let skip = match stand_in(cell, &inst.name, &paths, &source)? {
+        let skip = match stand_in(cell, &inst.name, &paths, field, &source)? {
             Some((module, text, pins)) => {
                 let f = dir.join(format!("{module}.v"));
                 std::fs::write(&f, text)?;
@@ -502,7 +622,7 @@ pub fn prepare(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &
             }
             None => BTreeSet::new(),
         };
-        check_specparams_differ(cell, &inst.name, &paths, &skip)?;
+        check_specparams_differ(cell, &inst.name, &paths, field, &skip)?;
         annotated += paths.iter().filter(|p| p.instance == inst.name && !skip.contains(&p.from)).count();
     }
     let sdf_file = dir.join("icarus.sdf");
@@ -514,16 +634,16 @@ pub fn prepare(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &
     std::fs::write(&tb_file, testbench(&netlist, &steps, Some("icarus.sdf"), &format!("Gate-level testbench of {top} at {corner}")))?;
     files.push(net_file);
     files.push(tb_file);
-    Ok(Prepared { dir: dir.to_path_buf(), corner: corner.into(), top: top.into(), netlist, cells, arcs, files, stand_ins: copies.len(), annotated_iopaths: annotated })
+    Ok(Prepared { dir: dir.to_path_buf(), corner: corner.into(), field, negative, top: top.into(), netlist, cells, arcs, files, stand_ins: copies.len(), annotated_iopaths: annotated })
 }
 
 /// Runs Icarus on a prepared folder and judges every output edge.
 pub fn simulate(p: &Prepared) -> Result<Run> {
-    let text = run_icarus(&p.dir, &p.files)?;
+    let text = run_icarus(&p.dir, &p.files, p.field)?;
     let trace = parse_trace(&text, &p.netlist.nets(), true)?;
     let judgement = judge(&p.netlist, &p.cells, &p.arcs, &trace, 1000 + STEP_PS)?;
     let arc_sets = p.arcs.iter().map(|a| (a.instance.clone(), a.from.clone(), a.condition.clone(), a.output_rises)).collect();
-    Ok(Run { corner: p.corner.clone(), top: p.top.clone(), judgement, stand_ins: p.stand_ins, annotated_iopaths: p.annotated_iopaths, arc_sets })
+    Ok(Run { corner: p.corner.clone(), field: p.field, top: p.top.clone(), judgement, stand_ins: p.stand_ins, annotated_iopaths: p.annotated_iopaths, arc_sets })
 }
 
 /// Prepares and runs one netlist at one corner.
@@ -592,41 +712,55 @@ pub fn run(root: &Path, corners: &[String]) -> Result<()> {
     }
 
     let mut failed = Vec::new();
+    let mut judge_run = |run: Run, what: &str, negative: usize| {
+        let j = &run.judgement;
+        let worst = j.edges.iter().map(|e| e.error_ps().abs()).fold(0.0f64, f64::max);
+        println!(
+            "gate-level: {what}: {} output edges at the expected delay within {EDGE_TOLERANCE_PS} ps (worst {worst:.2} ps), {} faults, {} changes superseded before the output moved; {} instances on stand-in copies, {} IOPATHs annotated by Icarus, {negative} negative values expected at zero",
+            j.edges.len(),
+            j.faults.len(),
+            j.superseded,
+            run.stand_ins,
+            run.annotated_iopaths
+        );
+        for f in &j.faults {
+            println!("gate-level: FAIL {what}: {f}");
+        }
+        if !j.faults.is_empty() || j.edges.is_empty() {
+            failed.push(what.to_string());
+        }
+        if run.top == NETLISTS[1].1 {
+            let missing = unreached(&run, &run.arc_sets);
+            for m in &missing {
+                println!("gate-level: FAIL {what}: arc never driven: {m}");
+            }
+            if !missing.is_empty() {
+                failed.push(format!("{what}: {} arcs never driven", missing.len()));
+            }
+        }
+    };
     for corner in corners {
         for (path, top) in NETLISTS {
-            let run = run_one(root, corner, &root.join(path), top, &dir.join(format!("{corner}/{top}")))
-                .with_context(|| format!("{top} at {corner}"))?;
-            let j = &run.judgement;
-            let worst = j.edges.iter().map(|e| e.error_ps().abs()).fold(0.0f64, f64::max);
-            println!(
-                "gate-level: {corner} {top}: {} output edges at OpenSTA's arc delay within {EDGE_TOLERANCE_PS} ps (worst {worst:.2} ps), {} faults, {} changes superseded before the output moved; {} instances on stand-in copies, {} IOPATHs annotated by Icarus",
-                j.edges.len(),
-                j.faults.len(),
-                j.superseded,
-                run.stand_ins,
-                run.annotated_iopaths
-            );
-            for f in &j.faults {
-                println!("gate-level: FAIL {corner} {top}: {f}");
-            }
-            if !j.faults.is_empty() || j.edges.is_empty() {
-                failed.push(format!("{top} at {corner}"));
-            }
-            if top == NETLISTS[1].1 {
-                let missing = unreached(&run, &run.arc_sets);
-                for m in &missing {
-                    println!("gate-level: FAIL {corner} {top}: arc never driven: {m}");
-                }
-                if !missing.is_empty() {
-                    failed.push(format!("{top} at {corner}: {} arcs never driven", missing.len()));
-                }
-            }
+            let p = prepare(root, corner, &root.join(path), top, &dir.join(format!("{corner}/{top}"))).with_context(|| format!("{top} at {corner}"))?;
+            let negative = p.negative;
+            judge_run(simulate(&p).with_context(|| format!("{top} at {corner}"))?, &format!("{corner} {top}"), negative);
+        }
+    }
+
+    // the triples of the three corners, once at min and once at max
+    let triple_corners: Vec<String> = CORNERS.iter().map(|c| c.to_string()).collect();
+    for field in [Field::Min, Field::Max] {
+        for (path, top) in NETLISTS {
+            let what = format!("triples {} at {} {top}", triple_corners.join(","), field.name());
+            let p = prepare_triples(root, &triple_corners, CORNERS[0], field, &root.join(path), top, &dir.join(format!("triples_{}/{top}", field.name()))).with_context(|| what.clone())?;
+            let negative = p.negative;
+            judge_run(simulate(&p).with_context(|| what.clone())?, &what, negative);
         }
     }
     if !failed.is_empty() {
         bail!("the gate-level timing fails: {}", failed.join(", "));
     }
-    println!("gate-level: every output edge at every corner lands at OpenSTA's arc delay within {EDGE_TOLERANCE_PS} ps");
+    println!("gate-level: every output edge at every corner, and of the triples at min and at max, lands at its expected delay within {EDGE_TOLERANCE_PS} ps");
     Ok(())
 }
 

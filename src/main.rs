@@ -133,19 +133,32 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// SDF of a netlist at one corner: OpenSTA's `write_sdf -include_typ` on the corner's written
-    /// library, read and written again; every IOPATH is checked against OpenSTA's arc delays and
-    /// read back by OpenSTA.
+    /// SDF of a netlist: at one corner (--corner), OpenSTA's `write_sdf -include_typ` on the
+    /// corner's written library, read and written again, every IOPATH checked against OpenSTA's
+    /// arc delays and read back by OpenSTA; at three corners (--corners with --typ), each
+    /// corner's file under build/sdf/<top>/ merged into one file of (min:typ:max) triples.
+    #[command(args_conflicts_with_subcommands = true)]
     Sdf {
+        #[command(subcommand)]
+        merge: Option<SdfCmd>,
         /// Structural Verilog of one module, e.g. synth/corner_block_mapped.v.
         #[arg(long)]
-        netlist: PathBuf,
-        /// A corner of signoff/vicorner.limits.toml whose library is in build/lib.
-        #[arg(long)]
-        corner: String,
+        netlist: Option<PathBuf>,
+        /// A corner whose library is in build/lib.
+        #[arg(long, conflicts_with_all = ["corners", "typ"])]
+        corner: Option<String>,
+        /// Three corners whose libraries are in build/lib, comma-separated, merged by value.
+        #[arg(long, value_delimiter = ',', requires = "typ")]
+        corners: Option<Vec<String>>,
+        /// The corner of --corners whose values fill the typ field.
+        #[arg(long, requires = "corners")]
+        typ: Option<String>,
         /// The SDF written.
         #[arg(short = 'o', long = "out")]
-        out: PathBuf,
+        out: Option<PathBuf>,
+        /// With --corners: the report of the merge, e.g. reports/sdf-triples.md.
+        #[arg(long, requires = "corners")]
+        report: Option<PathBuf>,
     },
     /// Gate-level timing: Yosys maps synth/design.v onto every written library; Icarus runs the
     /// mapped design and the one-instance bench with the cell models and each corner's SDF, and
@@ -173,6 +186,74 @@ enum Cmd {
         #[arg(long)]
         dir: PathBuf,
     },
+}
+
+#[derive(Subcommand)]
+enum SdfCmd {
+    /// Merges three single-corner SDF files of one netlist that `vicorner sdf --corner` wrote
+    /// into one of (min:typ:max) triples: min and max the least and greatest of the corners'
+    /// values, typ the typical corner's. Refuses files that differ in instances, cells,
+    /// IOPATHs, design or time scale, two files of one corner, and a corner with no library.
+    Merge {
+        /// The corner whose values fill the typ field.
+        #[arg(long)]
+        typ: String,
+        /// The SDF written.
+        #[arg(short = 'o', long = "out")]
+        out: PathBuf,
+        /// The three single-corner files.
+        #[arg(num_args = 3, required = true)]
+        files: Vec<PathBuf>,
+    },
+}
+
+/// `vicorner sdf` in its three forms.
+fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, corners: Option<Vec<String>>, typ: Option<String>, out: Option<PathBuf>, report: Option<PathBuf>) -> anyhow::Result<()> {
+    use vicorner::sdf_view;
+    let root = vicorner::flow::project_root()?;
+    if let Some(SdfCmd::Merge { typ, out, files }) = merge {
+        let corner_files = sdf_view::read_corner_files(&root, &files)?;
+        let t = sdf_view::merge_files(&root, corner_files, &typ, &out, None)?;
+        for line in sdf_view::triples_lines(&root, &t) {
+            println!("{line}");
+        }
+        return Ok(());
+    }
+    let (Some(netlist), Some(out)) = (netlist, out) else {
+        anyhow::bail!("vicorner sdf needs --netlist and -o, with --corner or with --corners and --typ (or the form `vicorner sdf merge`)");
+    };
+    let top = vicorner::netlist::read(&netlist)?.module;
+    match (corner, corners, typ) {
+        (Some(corner), None, None) => {
+            let s = sdf_view::write(&root, &netlist, &top, &corner, &out)?;
+            println!(
+                "sdf: wrote {} ({} IOPATHs; {} values equal OpenSTA's arc delays within {} ps; read back by OpenSTA)",
+                s.path.display(),
+                s.paths.len(),
+                s.values_compared,
+                sdf_view::VALUE_TOLERANCE_PS
+            );
+        }
+        (None, Some(corners), Some(typ)) => {
+            let t = sdf_view::write_triples(&root, &netlist, &top, &corners, &typ, &out)?;
+            for line in sdf_view::triples_lines(&root, &t) {
+                println!("{line}");
+            }
+            if let Some(report) = report {
+                let command = format!(
+                    "vicorner sdf --netlist {} --corners {} --typ {typ} -o {} --report {}",
+                    netlist.display(),
+                    corners.join(","),
+                    out.display(),
+                    report.display()
+                );
+                std::fs::write(&report, sdf_view::triples_markdown(&root, &t, &command)?).map_err(|e| anyhow::anyhow!("cannot write {}: {e}", report.display()))?;
+                println!("sdf: report {}", report.display());
+            }
+        }
+        _ => anyhow::bail!("vicorner sdf takes --corner, or --corners with --typ"),
+    }
+    Ok(())
 }
 
 fn check_conditions(libs: &[PathBuf], verilog: Option<&std::path::Path>) -> anyhow::Result<()> {
@@ -247,18 +328,7 @@ fn main() {
         Cmd::Run { jobs, cells, direct: None, processes } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, processes })
         }),
-        Cmd::Sdf { netlist, corner, out } => vicorner::flow::project_root().and_then(|root| {
-            let top = vicorner::netlist::read(&netlist)?.module;
-            let s = vicorner::sdf_view::write(&root, &netlist, &top, &corner, &out)?;
-            println!(
-                "sdf: wrote {} ({} IOPATHs; {} values equal OpenSTA's arc delays within {} ps; read back by OpenSTA)",
-                s.path.display(),
-                s.paths.len(),
-                s.values_compared,
-                vicorner::sdf_view::VALUE_TOLERANCE_PS
-            );
-            Ok(())
-        }),
+        Cmd::Sdf { merge, netlist, corner, corners, typ, out, report } => sdf(merge, netlist, corner, corners, typ, out, report),
         Cmd::GateLevel { corners } => vicorner::flow::project_root().and_then(|root| {
             let corners = corners.unwrap_or_else(|| vicorner::gate_level::CORNERS.iter().map(|c| c.to_string()).collect());
             vicorner::gate_level::run(&root, &corners)

@@ -1,9 +1,10 @@
 //! SDF of a netlist at one corner
 
 use crate::logic::{parse_liberty, parse_verilog};
+use crate::sdf::merge::{self, CORNER_KEY, CornerFile, LIBRARY_KEY, Merged};
 use crate::sdf::{self, DelayFile};
 use anyhow::{Context, Result, bail, ensure};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -70,6 +71,12 @@ fn edge(s: &str) -> Option<bool> {
 /// FROM TO` line, then for each arc set `FROM -> TO combinational`, an optional `Condition:`
 /// line and one line an edge pair (`^ -> v 96.61:96.61`, ps). Any other line fails.
 pub fn parse_arcs(text: &str) -> Result<Vec<ArcDelay>> {
+    parse_listing(text, "sdf written")
+}
+
+/// The arc listing that follows the line starting with `start`; nothing but blank lines may
+/// come before it.
+pub fn parse_listing(text: &str, start: &str) -> Result<Vec<ArcDelay>> {
     let mut out = Vec::new();
     let mut at: Option<(String, String, String, String)> = None;
     let mut condition: Option<String> = None;
@@ -79,11 +86,11 @@ pub fn parse_arcs(text: &str) -> Result<Vec<ArcDelay>> {
         let line = raw.trim();
         let n = k + 1;
         if !in_listing {
-            if line.starts_with("sdf written") {
+            if line.starts_with(start) {
                 in_listing = true;
                 continue;
             }
-            ensure!(line.is_empty(), "line {n}: `{line}` before the SDF was written");
+            ensure!(line.is_empty(), "line {n}: `{line}` before `{start}`");
             continue;
         }
         if line.is_empty() {
@@ -137,6 +144,7 @@ pub fn parse_arcs(text: &str) -> Result<Vec<ArcDelay>> {
         }
         bail!("line {n}: `{line}` is not read");
     }
+    ensure!(in_listing, "no line `{start}`: the arc listing did not begin");
     ensure!(ended, "the arc listing has no end line (`arcs written`)");
     Ok(out)
 }
@@ -321,8 +329,95 @@ pub struct CornerSdf {
     pub values_compared: usize,
 }
 
+/// A path as the project writes it: relative to `root` where it lies inside.
+fn shown(root: &Path, path: &Path) -> String {
+    path.strip_prefix(root).unwrap_or(path).display().to_string()
+}
+
+/// Drops the INTERCONNECT entries, which must all be zero because OpenSTA read no parasitics,
+/// and the CELLs left with no entry. Icarus 13 refuses an INTERCONNECT without
+/// `-ginterconnect` and turns the inputs behind it into x with it.
+pub fn drop_zero_interconnects(file: &mut DelayFile) -> Result<usize> {
+    let mut dropped = 0;
+    for c in &mut file.cells {
+        for d in &c.delays {
+            if let sdf::Delay::Interconnect { from, to, values, line } = d {
+                ensure!(
+                    values.iter().all(|v| [v.min, v.typ, v.max].iter().all(|x| *x == Some(0.0))),
+                    "line {line}: INTERCONNECT {from} {to} is not zero, but no parasitics were read"
+                );
+                dropped += 1;
+            }
+        }
+        c.delays.retain(|d| matches!(d, sdf::Delay::IoPath { .. }));
+    }
+    file.cells.retain(|c| !c.delays.is_empty());
+    Ok(dropped)
+}
+
+/// Every IOPATH and edge of a file read back by OpenSTA: each of OpenSTA's arcs of the same
+/// pins, condition and output edge gives the file's min field in min analysis and its max
+/// field in max analysis, within `VALUE_TOLERANCE_PS`, and every arc has its IOPATH. Returns
+/// the number of values compared.
+pub fn check_read_back(paths: &[IoPath], arcs: &[ArcDelay]) -> Result<usize> {
+    let mut faults = Vec::new();
+    let mut matched = vec![false; arcs.len()];
+    let mut compared = 0;
+    for p in paths {
+        let what = format!("line {}: {} {} IOPATH {} {}{}", p.line, p.cell, p.instance, p.from, p.to, p.cond.as_ref().map_or(String::new(), |c| format!(" COND {c}")));
+        for (output_rises, value, name) in [(true, p.rise_ns, "rise"), (false, p.fall_ns, "fall")] {
+            let mut found = 0;
+            for (k, a) in arcs.iter().enumerate() {
+                if a.instance != p.instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
+                    continue;
+                }
+                let same = match (&p.cond, &a.condition) {
+                    (None, None) => true,
+                    (Some(c), Some(w)) => same_condition(c, w)?,
+                    _ => false,
+                };
+                if !same {
+                    continue;
+                }
+                matched[k] = true;
+                found += 1;
+                if (value[0] * 1000.0 - a.min_ps).abs() > VALUE_TOLERANCE_PS || (value[2] * 1000.0 - a.max_ps).abs() > VALUE_TOLERANCE_PS {
+                    faults.push(format!(
+                        "{what} {name}: file {:.4}:{:.4} ns (min:max), OpenSTA {:.2}:{:.2} ps after read_sdf",
+                        value[0], value[2], a.min_ps, a.max_ps
+                    ));
+                }
+            }
+            if found == 0 {
+                faults.push(format!("{what} {name} has no arc in OpenSTA"));
+            }
+            compared += 1;
+        }
+    }
+    for (a, m) in arcs.iter().zip(&matched) {
+        if !m {
+            faults.push(format!("{} {} arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))));
+        }
+    }
+    if !faults.is_empty() {
+        bail!("{} values differ between the file and OpenSTA's delays after read_sdf:\n{}", faults.len(), faults.join("\n"));
+    }
+    Ok(compared)
+}
+
+/// OpenSTA reads `sdf` onto `netlist` linked with `lib`, with no warning, and every annotated
+/// delay equals the file's min and max fields. Returns the number of values compared.
+pub fn read_back(root: &Path, lib: &Path, netlist: &Path, top: &str, sdf_path: &Path, log: &Path) -> Result<usize> {
+    let top_path = PathBuf::from(top);
+    let text = sta(root, "sta/read_sdf.tcl", &[("LIB", lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDF", sdf_path)], log)?;
+    let arcs = parse_listing(&text, "sdf read").with_context(|| format!("the arc listing of {}", log.display()))?;
+    let file = sdf::read::read_file(sdf_path)?;
+    check_read_back(&iopaths(&file)?, &arcs).with_context(|| format!("{} read back by OpenSTA (log {})", sdf_path.display(), log.display()))
+}
+
 /// `vicorner sdf`: OpenSTA's SDF of `netlist` (module `top`) at `corner`, read and written to
-/// `out`, with its checks. OpenSTA's own file and logs go beside `out`.
+/// `out`, with its checks. The header comment names the corner, its library and the timing
+/// conditions. OpenSTA's own file and logs go beside `out`.
 pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -> Result<CornerSdf> {
     let lib = library_of(root, corner);
     ensure!(lib.is_file(), "no library {} (vicorner run writes it)", lib.display());
@@ -346,6 +441,14 @@ pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -
     // read OpenSTA's file and write ours
     let mut read = sdf::read::read_file(&raw)?;
     fill_header_typ(&mut read);
+    let dropped = drop_zero_interconnects(&mut read).with_context(|| format!("{}", raw.display()))?;
+    read.comments = vec![
+        format!("SDF of {top} from {} written by vicorner sdf (OpenSTA write_sdf -include_typ)", shown(root, netlist)),
+        format!("{CORNER_KEY}{corner}"),
+        format!("{LIBRARY_KEY}{}", shown(root, &lib)),
+        format!("every input port has a {INPUT_TRANSITION_NS} ns transition and every output port a {OUTPUT_LOAD_PF} pF load"),
+        format!("{dropped} INTERCONNECT entries left out: no parasitics are read, so every wire delay is zero"),
+    ];
     std::fs::write(out, sdf::write::write(&read)).with_context(|| format!("cannot write {}", out.display()))?;
     let file = sdf::read::read_file(out)?;
     let paths = iopaths(&file)?;
@@ -354,14 +457,236 @@ pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -
     check_file_order(&paths).with_context(|| format!("{}", out.display()))?;
 
     // OpenSTA reads the written file back
-    let back = sta(
-        root,
-        "sta/read_sdf.tcl",
-        &[("LIB", &lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDF", out)],
-        &dir.join("read_sdf.log"),
-    )?;
-    ensure!(back.contains("sdf read"), "sta/read_sdf.tcl did not finish (log {})", dir.join("read_sdf.log").display());
+    read_back(root, &lib, netlist, top, out, &dir.join("read_sdf.log"))?;
     Ok(CornerSdf { path: out.to_path_buf(), file, paths, arcs, values_compared })
+}
+
+/// The three corners of a merge, checked before anything is written: three names, each once,
+/// the typical one among them, each with its written library.
+pub fn check_corners(root: &Path, corners: &[String], typ: &str) -> Result<()> {
+    ensure!(corners.len() == 3, "--corners takes three corners, not {} ({})", corners.len(), corners.join(","));
+    for (k, c) in corners.iter().enumerate() {
+        ensure!(!corners[..k].contains(c), "--corners names {c} twice; a merge needs three corners");
+    }
+    ensure!(corners.iter().any(|c| c == typ), "--typ {typ} is none of --corners {}", corners.join(","));
+    for c in corners {
+        let lib = library_of(root, c);
+        ensure!(lib.is_file(), "corner {c} has no written library {} (vicorner run writes it)", shown(root, &lib));
+    }
+    Ok(())
+}
+
+/// What a merge wrote and found.
+#[derive(Debug)]
+pub struct Triples {
+    pub path: PathBuf,
+    pub merged: Merged,
+    /// Values compared by the triple check and by OpenSTA's read-back (0 when not run).
+    pub checked: usize,
+    pub read_back: usize,
+    /// The single-corner files merged, with their libraries.
+    pub sources: Vec<(String, String, PathBuf)>,
+    /// OpenSTA's arcs at the typical corner (empty when no netlist was linked).
+    pub typ_arcs: Vec<ArcDelay>,
+}
+
+/// Reads three single-corner files that `vicorner sdf` wrote and checks their libraries.
+pub fn read_corner_files(root: &Path, files: &[PathBuf]) -> Result<Vec<CornerFile>> {
+    ensure!(files.len() == 3, "a merge takes three single-corner files, not {}", files.len());
+    let mut out = Vec::new();
+    for f in files {
+        let c = CornerFile::new(f, sdf::read::read_file(f)?)?;
+        ensure!(root.join(&c.library).is_file(), "{}: corner {} has no written library {} (vicorner run writes it)", f.display(), c.corner, c.library);
+        out.push(c);
+    }
+    Ok(out)
+}
+
+/// Merges the corner files, checks the result against them as read back from disk, and only
+/// then writes `out`. With `read_back` = (netlist, top), OpenSTA reads the merged file onto the
+/// netlist linked with the typical corner's library before `out` is written.
+pub fn merge_files(root: &Path, corner_files: Vec<CornerFile>, typ: &str, out: &Path, read_back_on: Option<(&Path, &str)>) -> Result<Triples> {
+    let merged = merge::merge(&corner_files, typ)?;
+    for v in merged.negatives() {
+        eprintln!(
+            "negative: {} {} {} {}: ({:.4}:{:.4}:{:.4}) ns; a Verilog simulator sets a negative path delay to zero",
+            v.celltype,
+            v.instance,
+            v.entry,
+            if v.rise { "rise" } else { "fall" },
+            v.merged[0],
+            v.merged[1],
+            v.merged[2]
+        );
+    }
+    if let Some(parent) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    let part = out.with_extension("sdf.part");
+    std::fs::write(&part, sdf::write::write(&merged.file)).with_context(|| format!("cannot write {}", part.display()))?;
+    let checked = (|| -> Result<(usize, usize)> {
+        let back = sdf::read::read_file(&part)?;
+        let singles: Vec<(String, DelayFile)> = corner_files.iter().map(|c| Ok((c.corner.clone(), sdf::read::read_file(&c.path)?))).collect::<Result<_>>()?;
+        let refs: Vec<(&str, &DelayFile)> = singles.iter().map(|(c, f)| (c.as_str(), f)).collect();
+        let checked = sdf::check_triples::check(&back, &refs, typ).context("the triple check")?;
+        let read = match read_back_on {
+            Some((netlist, top)) => {
+                let dir = out.with_extension("sta");
+                std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
+                read_back(root, &library_of(root, typ), netlist, top, &part, &dir.join("read_sdf.log"))?
+            }
+            None => 0,
+        };
+        Ok((checked, read))
+    })();
+    let (checked, read_back) = match checked {
+        Ok(x) => x,
+        Err(e) => {
+            let _ = std::fs::remove_file(&part);
+            return Err(e.context(format!("{} not written", out.display())));
+        }
+    };
+    std::fs::rename(&part, out).with_context(|| format!("cannot move {} to {}", part.display(), out.display()))?;
+    let sources = corner_files.into_iter().map(|c| (c.corner, c.library, c.path)).collect();
+    Ok(Triples { path: out.to_path_buf(), merged, checked, read_back, sources, typ_arcs: Vec::new() })
+}
+
+/// `vicorner sdf --corners`: the single-corner SDF of `netlist` at each of three corners under
+/// build/sdf/<top>/, merged into `out`.
+pub fn write_triples(root: &Path, netlist: &Path, top: &str, corners: &[String], typ: &str, out: &Path) -> Result<Triples> {
+    check_corners(root, corners, typ)?;
+    ensure!(netlist.is_file(), "no netlist {}", netlist.display());
+    let dir = root.join("build/sdf").join(top);
+    let mut files = Vec::new();
+    let mut typ_arcs = Vec::new();
+    for c in corners {
+        let path = dir.join(format!("{c}.sdf"));
+        let s = write(root, netlist, top, c, &path)?;
+        eprintln!("sdf: {c}: {} ({} IOPATHs, equal to OpenSTA's arc delays and read back)", shown(root, &s.path), s.paths.len());
+        if c == typ {
+            typ_arcs = s.arcs;
+        }
+        files.push(path);
+    }
+    let corner_files = read_corner_files(root, &files)?;
+    let mut t = merge_files(root, corner_files, typ, out, Some((netlist, top)))?;
+    t.typ_arcs = typ_arcs;
+    Ok(t)
+}
+
+/// An arc as the report groups values: cell type, entry and edge.
+type ArcKey = (String, String, bool);
+
+/// Per corner, how many values take their max from it; a value equal at two corners counts
+/// for each. Then the arcs whose max is the coldest corner's at some instance, with the
+/// number of such instances and of all instances of the arc.
+pub fn max_counts(t: &Triples) -> (Vec<usize>, Option<usize>, BTreeMap<ArcKey, (usize, usize)>) {
+    let m = &t.merged;
+    let mut counts = vec![0; m.corners.len()];
+    for v in &m.values {
+        for &k in &v.max_from {
+            counts[k] += 1;
+        }
+    }
+    let temps: Vec<Option<f64>> = t.sources.iter().map(|(_, _, path)| sdf::read::read_file(path).ok().and_then(|f| f.temperature).and_then(|x| x.typ.or(x.max))).collect();
+    let coldest = temps.iter().enumerate().filter_map(|(k, t)| t.map(|t| (k, t))).min_by(|a, b| a.1.total_cmp(&b.1));
+    let coldest = coldest.filter(|(k, t)| temps.iter().enumerate().all(|(j, u)| j == *k || u.is_some_and(|u| u > *t))).map(|(k, _)| k);
+    let mut arcs: BTreeMap<ArcKey, (usize, usize)> = BTreeMap::new();
+    if let Some(c) = coldest {
+        for v in &m.values {
+            let e = arcs.entry((v.celltype.clone(), v.entry.clone(), v.rise)).or_default();
+            e.1 += 1;
+            if v.max_from.contains(&c) {
+                e.0 += 1;
+            }
+        }
+        arcs.retain(|_, (cold, _)| *cold > 0);
+    }
+    (counts, coldest, arcs)
+}
+
+/// The lines `vicorner sdf` prints after a merge.
+pub fn triples_lines(root: &Path, t: &Triples) -> Vec<String> {
+    let m = &t.merged;
+    let (counts, coldest, arcs) = max_counts(t);
+    let mut out = vec![format!(
+        "sdf: wrote {} ({} values of {} entries; min and max by value, typ from {}; {} values equal the single-corner files; {} read back by OpenSTA within {VALUE_TOLERANCE_PS} ps)",
+        shown(root, &t.path),
+        m.values.len(),
+        m.values.len() / 2,
+        m.corners[m.typ],
+        t.checked,
+        t.read_back
+    )];
+    for (k, c) in m.corners.iter().enumerate() {
+        out.push(format!("sdf: max from {c}: {} of {} values", counts[k], m.values.len()));
+    }
+    match coldest {
+        Some(c) => {
+            out.push(format!("sdf: {} arcs and edges take their max from the coldest corner, {}, at some instance:", arcs.len(), m.corners[c]));
+            for ((cell, entry, rise), (cold, all)) in &arcs {
+                out.push(format!("sdf:   {cell} {entry} {}: {cold} of {all} instances", if *rise { "rise" } else { "fall" }));
+            }
+        }
+        None => out.push("sdf: no one corner is the coldest, so no arc is named for it".to_string()),
+    }
+    match m.negatives().len() {
+        0 => out.push("sdf: no negative value".to_string()),
+        n => out.push(format!("sdf: {n} negative values, each listed above, which a Verilog simulator sets to zero")),
+    }
+    out
+}
+
+/// The report "SDF triples" of a merge made by `command`.
+pub fn triples_markdown(root: &Path, t: &Triples, command: &str) -> Result<String> {
+    let m = &t.merged;
+    let (counts, coldest, arcs) = max_counts(t);
+    let mut s = String::from("# SDF triples\n\n");
+    s += &format!("Made by `{command}`. ");
+    s += &format!(
+        "Every value of the merged file is `(min:typ:max)`, where min is the least and max the greatest of the three corners' values of that entry and edge, and typ is the value of {}. No corner name decides min or max.\n\n",
+        m.corners[m.typ]
+    );
+    s += "| corner | single-corner file | library | library comment |\n|---|---|---|---|\n";
+    for (corner, library, path) in &t.sources {
+        let text = std::fs::read_to_string(root.join(library)).with_context(|| format!("cannot read {library}"))?;
+        let comment = text.lines().find_map(|l| l.trim().strip_prefix("comment : \"")).map(|c| c.trim_end_matches("\";").to_string()).unwrap_or_default();
+        s += &format!("| {corner} | {} | {library} | {} |\n", shown(root, path), comment.split(';').next().unwrap_or(""));
+    }
+    s += &format!(
+        "\nThe merged file holds {} values (rise and fall of {} entries). Each agrees with the three single-corner files as read back from disk ({} values, `sdf::check_triples`), and OpenSTA's `read_sdf` of the merged file gives its min fields in min analysis and its max fields in max analysis within {VALUE_TOLERANCE_PS} ps ({} values).\n\n",
+        m.values.len(),
+        m.values.len() / 2,
+        t.checked,
+        t.read_back
+    );
+    s += "## Where the maxima come from\n\nA value equal at two corners counts for each.\n\n| corner | values whose max is this corner's |\n|---|---|\n";
+    for (k, c) in m.corners.iter().enumerate() {
+        s += &format!("| {c} | {} of {} |\n", counts[k], m.values.len());
+    }
+    match coldest {
+        Some(c) => {
+            s += &format!(
+                "\nThese arcs and edges take their max from the coldest corner, {}, at the instances counted. A timing engineer who takes the cold corner as the fast one misses them.\n\n| cell | entry | edge | instances with the max at {} | instances |\n|---|---|---|---|---|\n",
+                m.corners[c], m.corners[c]
+            );
+            for ((cell, entry, rise), (cold, all)) in &arcs {
+                s += &format!("| {cell} | `{entry}` | {} | {cold} | {all} |\n", if *rise { "rise" } else { "fall" });
+            }
+        }
+        None => s += "\nNo one corner is the coldest, so no arc is named for it.\n",
+    }
+    s += "\n## Negative values\n\n";
+    let neg = m.negatives();
+    if neg.is_empty() {
+        s += "No value of the merged file is negative.\n";
+    } else {
+        s += "Icarus sets a negative path delay to zero, so a gate-level run at min (`iverilog -T min`) takes these edges as zero and is later than OpenSTA's min analysis.\n\n| instance | cell | entry | edge | (min:typ:max) ns |\n|---|---|---|---|---|\n";
+        for v in neg {
+            s += &format!("| {} | {} | `{}` | {} | ({:.4}:{:.4}:{:.4}) |\n", v.instance, v.celltype, v.entry, if v.rise { "rise" } else { "fall" }, v.merged[0], v.merged[1], v.merged[2]);
+        }
+    }
+    Ok(s)
 }
 
 #[cfg(test)]

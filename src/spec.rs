@@ -312,7 +312,8 @@ mod tests {
     #[test]
     fn the_locked_specification_reads() {
         let l = limits();
-        assert_eq!(l.cells.len(), 6);
+        assert_eq!(l.cells.len(), 8);
+        assert!(l.cells.iter().any(|c| c == "sg13g2_dfrbpq_1") && l.cells.iter().any(|c| c == "sg13g2_dlhq_1"));
         assert_eq!(l.corners.len(), 14);
         assert_eq!(l.corners.iter().filter(|c| c.is_held_out()).count(), 5);
     }

@@ -258,9 +258,11 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
     let (lib, excluded) = corner_model(&s, &r, &values)?;
     let path = library_path(root, &c.name);
     std::fs::create_dir_all(path.parent().context("library folder")?)?;
-    liberty::write::write_library_file(&lib, &path)?;
     for (cell, why) in &excluded {
         eprintln!("left out: {cell}: {why}");
+    }
+    if !liberty::write::write_library_or_none(&lib, &path)? {
+        bail!("no library of {} written: every cell is left out (listed above)", c.name);
     }
     eprintln!(
         "write: {} ({}, {} V, {} C): {} cells, flags: {} -> {}",

@@ -13,3 +13,6 @@ read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 read_sdf $::env(SDF)
 puts "sdf read: $::env(SDF)"
+
+# the annotated delays, min analysis before max
+source [file join [file dirname [info script]] arc_listing.tcl]

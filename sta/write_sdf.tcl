@@ -20,15 +20,4 @@ set_load $::env(LOAD) [all_outputs]
 write_sdf -include_typ -digits 4 -no_timestamp $::env(SDF)
 puts "sdf written: $::env(SDF)"
 
-# every arc of every instance, in ps with two decimals
-set_cmd_units -time ps
-foreach inst [get_cells *] {
-  set name [get_full_name $inst]
-  foreach from [get_pins -of_objects $inst -filter "direction == input"] {
-    foreach to [get_pins -of_objects $inst -filter "direction == output"] {
-      puts "instance $name [get_property $inst ref_name] [get_property $from lib_pin_name] [get_property $to lib_pin_name]"
-      report_edges -from $from -to $to
-    }
-  }
-}
-puts "arcs written"
+source [file join [file dirname [info script]] arc_listing.tcl]

@@ -74,3 +74,42 @@ fn every_edge_lands_at_opensta_and_a_wrong_or_missing_annotation_fails() {
     let run = gate_level::simulate(&p).unwrap();
     assert!(run.judgement.faults.iter().any(|f| f.starts_with("sg13g2_xor2_1 xor2: A")), "{:#?}", run.judgement.faults);
 }
+
+#[test]
+fn a_negative_value_lands_at_zero() {
+    let repo = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = root_with_sample(repo);
+    let root = root.path();
+    let p = prepare(root, repo, "synth/one_instance.v", "one_instance");
+
+    println!("negative: plant -12.3 ps on the rise of sg13g2_buf_8 buffer IOPATH A X");
+    let plant = |file: &mut vicorner::sdf::DelayFile| {
+        let cell = file.cells.iter_mut().find(|c| c.instance == "buffer").expect("the buffer's CELL");
+        let vicorner::sdf::Delay::IoPath { values, .. } = &mut cell.delays[0] else { panic!("no IOPATH") };
+        values[0] = vicorner::sdf::Triple::all(-0.0123);
+    };
+    let icarus = p.dir.join("icarus.sdf");
+    let mut file = vicorner::sdf::read::read_file(&icarus).unwrap();
+    plant(&mut file);
+    std::fs::write(&icarus, vicorner::sdf::write::write(&file)).unwrap();
+    let mut full = vicorner::sdf::read::read_file(&p.dir.join("one_instance.sdf")).unwrap();
+    plant(&mut full);
+    let paths = vicorner::sdf_view::iopaths(&full).unwrap();
+
+    println!("negative: the arc is expected at zero, and Icarus moves the output with the input");
+    let (arcs, negative) = gate_level::field_arcs(&p.arcs, &paths, gate_level::Field::Typ).unwrap();
+    assert_eq!(negative, 1);
+    let zero = arcs.iter().find(|a| a.instance == "buffer" && a.output_rises).unwrap();
+    assert_eq!((zero.min_ps, zero.max_ps), (0.0, 0.0));
+    let as_written: Vec<_> = arcs.iter().map(|a| if a.instance == "buffer" && a.output_rises { vicorner::sdf_view::ArcDelay { min_ps: -12.3, max_ps: -12.3, ..a.clone() } } else { a.clone() }).collect();
+    let p = Prepared { arcs, ..p };
+    let run = gate_level::simulate(&p).unwrap();
+    assert!(run.judgement.faults.is_empty(), "{:#?}", run.judgement.faults);
+    let rises: Vec<_> = run.judgement.edges.iter().filter(|e| e.instance == "buffer" && e.output_rises).collect();
+    assert!(!rises.is_empty() && rises.iter().all(|e| e.output_ps == e.input_ps), "{rises:#?}");
+
+    println!("negative: expecting the written -12.3 ps instead fails, as Icarus clamps it");
+    let p = Prepared { arcs: as_written, ..p };
+    let run = gate_level::simulate(&p).unwrap();
+    assert!(run.judgement.faults.iter().any(|f| f.starts_with("sg13g2_buf_8 buffer")), "{:#?}", run.judgement.faults);
+}

@@ -134,6 +134,14 @@ fn flags_at_the_temperature_limits_and_outside_the_anchors() {
         let d = write(&root, &["--process", "tt", "--vdd", vdd, "--temp", "25", "--name", &format!("edge_{}", vdd.replace('.', "p"))]);
         assert!(d.ok && d.last_line().contains("flags: none"), "{}", d.summary());
     }
+
+    eprintln!("step 7: 500 C leaves out every cell: exit 1, and no library of no cell is left, nor an earlier one of that name");
+    std::fs::write(library(&root, "far"), "library (stale) { }\n").unwrap();
+    let d = write(&root, &["--process", "tt", "--vdd", "1.2", "--temp", "500", "--extrapolate", "--name", "far"]);
+    assert!(!d.ok, "{}", d.summary());
+    assert!(d.stderr.contains("left out: sg13g2_"), "{}", d.summary());
+    assert!(d.last_line().contains("no library of far written: every cell is left out"), "{}", d.last_line());
+    assert!(!library(&root, "far").exists(), "a library of no cell was left");
 }
 
 /// The arc of `timings` with `when`.

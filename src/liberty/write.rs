@@ -283,6 +283,9 @@ fn cell(out: &mut String, lib: &LibraryModel, c: &CellModel, whose: &str) -> Res
 /// The Liberty text of `lib`, or the first reason it cannot be written (see module doc).
 pub fn write_library(lib: &LibraryModel) -> Result<String> {
     let w = format!("library {}", lib.name);
+    if lib.cells.is_empty() {
+        bail!("{w}: no cell; a library with no cell is not written");
+    }
     let h = &lib.header;
     let th = &h.thresholds;
     let c = &lib.corner;
@@ -413,6 +416,23 @@ pub fn write_library_file(lib: &LibraryModel, path: &Path) -> Result<()> {
         let _ = std::fs::remove_file(&tmp);
     }
     res
+}
+
+/// Writes `lib` to `path`, or, when it holds no cell, writes nothing and removes an earlier
+/// file at `path`, so that a flow reading the folder finds no library of that corner. Returns
+/// whether the library was written.
+pub fn write_library_or_none(lib: &LibraryModel, path: &Path) -> Result<bool> {
+    if !lib.cells.is_empty() {
+        write_library_file(lib, path)?;
+        return Ok(true);
+    }
+    if path.exists() {
+        std::fs::remove_file(path).map_err(|e| anyhow!("{}: cannot remove the earlier library: {e}", path.display()))?;
+        eprintln!("not written: {} holds no cell; the earlier file there was removed", path.display());
+    } else {
+        eprintln!("not written: {} holds no cell", path.display());
+    }
+    Ok(false)
 }
 
 #[cfg(test)]
@@ -764,6 +784,24 @@ mod tests {
             0,
             "a file was left"
         );
+    }
+
+    #[test]
+    fn a_library_with_no_cell_is_not_written_and_an_earlier_one_goes() {
+        let mut m = model();
+        m.cells.clear();
+        println!("liberty: a library with no cell is refused by the writer");
+        refused(&m, "no cell");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("none.lib");
+        println!("liberty: write_library_or_none writes nothing and removes an earlier file");
+        write_library_file(&model(), &path).unwrap();
+        assert!(!write_library_or_none(&m, &path).unwrap());
+        assert!(!path.exists());
+        assert!(!write_library_or_none(&m, &path).unwrap());
+        println!("liberty: a library with a cell is written");
+        assert!(write_library_or_none(&model(), &path).unwrap());
+        assert!(path.is_file());
     }
 
     fn inv_arc(m: &mut LibraryModel) -> &mut ArcModel {

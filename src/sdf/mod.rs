@@ -1,5 +1,7 @@
 //! SDF delay files
 
+pub mod check_triples;
+pub mod merge;
 pub mod read;
 pub mod write;
 
@@ -88,6 +90,8 @@ pub struct SdfCell {
 /// without the quotes.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DelayFile {
+    /// The `//` comment lines before `(DELAYFILE`, without the slashes.
+    pub comments: Vec<String>,
     pub sdfversion: String,
     pub design: Option<String>,
     pub date: Option<String>,
@@ -101,6 +105,8 @@ pub struct DelayFile {
     pub process: Option<String>,
     /// Temperature in degrees Celsius, as the header gives it (fields may be empty).
     pub temperature: Option<Triple>,
+    /// The TIMESCALE of the file read, such as `1ns` or `100ps`; the values are in ns.
+    pub timescale: String,
     pub cells: Vec<SdfCell>,
 }
 

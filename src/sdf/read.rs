@@ -118,8 +118,58 @@ fn found(at: &str) -> String {
     format!("'{}'", token.trim_end())
 }
 
-fn ws(i: &str) -> &str {
-    i.trim_start_matches([' ', '\t', '\r', '\n'])
+/// Skips white space and comments, `// ...` to the end of the line and `/* ... */`. An
+/// unclosed `/*` is left in place, so the next token names it.
+fn ws(mut i: &str) -> &str {
+    loop {
+        i = i.trim_start_matches([' ', '\t', '\r', '\n']);
+        if let Some(r) = i.strip_prefix("//") {
+            i = r.find('\n').map_or("", |k| &r[k..]);
+        } else if let Some(r) = i.strip_prefix("/*")
+            && let Some(k) = r.find("*/")
+        {
+            i = &r[k + 2..];
+        } else {
+            return i;
+        }
+    }
+}
+
+/// The text with each comment replaced by a space.
+fn without_comments(text: &str) -> String {
+    let mut out = String::new();
+    let mut rest = text;
+    while let Some(k) = rest.find('/') {
+        out.push_str(&rest[..k]);
+        let tail = &rest[k..];
+        if let Some(t) = tail.strip_prefix("//") {
+            out.push(' ');
+            rest = t.find('\n').map_or("", |n| &t[n..]);
+        } else if let Some(t) = tail.strip_prefix("/*") {
+            out.push(' ');
+            rest = t.find("*/").map_or("", |n| &t[n + 2..]);
+        } else {
+            out.push('/');
+            rest = &tail[1..];
+        }
+    }
+    out.push_str(rest);
+    out
+}
+
+/// The `//` comment lines before `(DELAYFILE`, each without its slashes and one space after
+/// them; blank lines between them are passed over.
+fn leading_comments(text: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    for line in text.lines() {
+        let t = line.trim();
+        if t.is_empty() {
+            continue;
+        }
+        let Some(c) = t.strip_prefix("//") else { break };
+        out.push(c.strip_prefix(' ').unwrap_or(c).trim_end().to_string());
+    }
+    out
 }
 
 fn keyword(i: &str) -> Res<'_, &str> {
@@ -276,6 +326,7 @@ impl<'t> Reader<'t> {
         let mut voltage = None;
         let mut process = None;
         let mut temperature = None;
+        let mut timescale_text = None;
         let mut cells: Vec<SdfCell> = Vec::new();
         loop {
             let (r, item) = self.item(i, &whose)?;
@@ -357,8 +408,9 @@ impl<'t> Reader<'t> {
                         if self.shift.is_some() {
                             return twice();
                         }
-                        let (r, shift) = timescale(r)?;
+                        let (r, (shift, text)) = timescale(r)?;
                         self.shift = Some(shift);
+                        timescale_text = Some(text);
                         r
                     }
                 }
@@ -385,6 +437,7 @@ impl<'t> Reader<'t> {
         Ok((
             rest,
             DelayFile {
+                comments: leading_comments(self.text),
                 sdfversion,
                 design,
                 date,
@@ -395,6 +448,7 @@ impl<'t> Reader<'t> {
                 voltage: voltage.flatten(),
                 process,
                 temperature: temperature.flatten(),
+                timescale: timescale_text.unwrap_or_default(),
                 cells,
             },
         ))
@@ -560,7 +614,7 @@ impl<'t> Reader<'t> {
             return fail(i, "a COND name is not read".to_string());
         }
         let (rest, text) = condition_text(i)?;
-        let expression = text.split_whitespace().collect::<Vec<_>>().join(" ");
+        let expression = without_comments(text).split_whitespace().collect::<Vec<_>>().join(" ");
         if expression.is_empty() {
             return fail(at, "COND without an expression".to_string());
         }
@@ -719,8 +773,8 @@ fn optional_number(i: &str, shift: i32) -> Res<'_, Option<f64>> {
     }
 }
 
-/// `1ns`, `100 ps`: the power of ten that takes the unit to ns.
-fn timescale(i: &str) -> Res<'_, i32> {
+/// `1ns`, `100 ps`: the power of ten that takes the unit to ns, and the scale as `100ps`.
+fn timescale(i: &str) -> Res<'_, (i32, String)> {
     let Ok((r, text)) = number_text(i) else {
         return expected(i, "a TIMESCALE such as 1ns");
     };
@@ -751,7 +805,7 @@ fn timescale(i: &str) -> Res<'_, i32> {
             );
         }
     };
-    Ok((&r[unit_end..], factor + power))
+    Ok((&r[unit_end..], (factor + power, format!("{}{unit}", 10i32.pow(factor as u32)))))
 }
 
 /// The COND expression up to the parenthesis that opens the construct it wraps, or up to
@@ -907,6 +961,34 @@ mod tests {
         println!("COND A0==1'b0 && A1==1'b1 IOPATH S X: rise 0.0677 ns, fall 0.0964 ns");
         assert_eq!(p.cond, Some("A0==1'b0 && A1==1'b1"));
         assert_eq!((p.rise, p.fall), (Triple::all(0.0677), Triple::all(0.0964)));
+    }
+
+    #[test]
+    fn comments_are_passed_over_and_the_leading_ones_kept() {
+        println!("comments: two leading lines kept, a line comment and a block comment inside passed over");
+        let inside = with_line(MUX2_THREE_DIGITS, 40, "    /* default\n first */ (IOPATH S X (0.099:0.099:0.099) (0.121:0.121:0.121))");
+        let inside = with_line(&inside, 42, "    (COND A0==1'b1 && /* A1 low */ A1==1'b0 // S high");
+        let text = format!("// corner: hot_lowsupply\n\n//library: x.lib  \n{}", inside.replace(" (DESIGN \"top\")", " (DESIGN \"top\") // the top module"));
+        let f = read(&text).unwrap();
+        assert_eq!(f.comments, ["corner: hot_lowsupply", "library: x.lib"]);
+        let plain = read(MUX2_THREE_DIGITS).unwrap();
+        assert!(plain.comments.is_empty());
+        let values = |x: &DelayFile| x.iopaths().map(|p| (p.cond.map(str::to_string), p.from.clone(), p.rise, p.fall)).collect::<Vec<_>>();
+        assert_eq!(values(&f), values(&plain));
+        println!("comments: the IOPATH after a block comment keeps its own line");
+        assert_eq!(f.iopaths().nth(6).unwrap().line, 44);
+        assert_eq!(f.iopaths().nth(7).unwrap().cond, Some("A0==1'b1 && A1==1'b0"));
+        println!("comments: an unclosed block comment is refused at its line");
+        let open = with_line(MUX2_THREE_DIGITS, 40, "    /* never closed (IOPATH S X (0.099:0.099:0.099) (0.121:0.121:0.121))");
+        refused("unclosed comment", &open, 40, &["found '/* never closed"]);
+    }
+
+    #[test]
+    fn the_timescale_is_kept_as_read() {
+        for (timescale, kept) in [("1ns", "1ns"), ("100 ps", "100ps"), ("10ns", "10ns"), ("1.0ns", "1ns")] {
+            println!("TIMESCALE {timescale} kept as {kept}");
+            assert_eq!(read(&one_iopath(timescale, "(IOPATH A X (1) (2))")).unwrap().timescale, kept);
+        }
     }
 
     #[test]

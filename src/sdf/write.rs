@@ -10,6 +10,9 @@ pub fn write(f: &DelayFile) -> String {
     let mut out = String::new();
 
     // header
+    for line in &f.comments {
+        let _ = writeln!(out, "// {line}");
+    }
     out.push_str("(DELAYFILE\n");
     let _ = writeln!(out, " (SDFVERSION \"{}\")", f.sdfversion);
     let quoted = [
@@ -211,6 +214,7 @@ mod tests {
 
     fn file(cells: Vec<Vec<Delay>>) -> DelayFile {
         DelayFile {
+            comments: vec![],
             sdfversion: "3.0".into(),
             design: Some("top".into()),
             date: None,
@@ -221,6 +225,7 @@ mod tests {
             voltage: None,
             process: None,
             temperature: None,
+            timescale: "1ns".into(),
             cells: cells
                 .into_iter()
                 .map(|delays| SdfCell {

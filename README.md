@@ -54,7 +54,9 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
 | `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
-| `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named); every output edge must land at OpenSTA's arc delay within 1 ps |
+| `vicorner sdf --netlist N --corners A,B,C --typ B -o F [--report R]` | the SDF of each of three corners under build/sdf/<top>/, merged into F as `(min:typ:max)` by value (see SDF triples); R is the report of the merge |
+| `vicorner sdf merge --typ B -o F A.sdf B.sdf C.sdf` | the merge of three single-corner files that `vicorner sdf --corner` wrote |
+| `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named), and on the SDF triples of those three corners at min and at max; every output edge must land at OpenSTA's arc delay, or at the triple's selected field, within 1 ps (zero where the value is negative) |
 | `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at typ_1p20V_25C and at the held-out corner of each process whose libraries build/lib holds (heldout_tt_1p35V_60C, heldout_ss_1p26V_85C, heldout_ff_1p44V_100C), or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
@@ -89,24 +91,71 @@ and a fall `specparam` for every arc: a state arc as `if (<sdf_cond>) (A => X)`,
 the middle point of each table, so a path that no SDF annotates keeps a delay that differs from
 any SDF value.
 
-To time a netlist of these cells at a corner, write its SDF and annotate it in Icarus:
+To time a netlist of these cells at a corner, write its SDF and annotate it in Icarus. The
+testbench synth/corner_block_tb.v calls `$sdf_annotate` on the file given as `+sdf=FILE`
+(build/block.sdf when none is given):
 
 ```
 vicorner sdf --netlist synth/corner_block_mapped.v --corner hot_lowsupply -o build/block.sdf
-iverilog -gspecify -o sim.vvp build/verilog/*.v synth/corner_block_mapped.v tb.v
-vvp sim.vvp -sdf-verbose
+iverilog -gspecify -o build/block.vvp build/verilog/*.v synth/corner_block_mapped.v synth/corner_block_tb.v
+vvp build/block.vvp -sdf-verbose
 ```
 
-The testbench calls `$sdf_annotate("build/block.sdf", dut)`. Note that Icarus 13 does not apply
-COND IOPATHs and applies a plain IOPATH to every path of its pins, so in such a run each pin
-with states takes its default (worst) delay in every state. `vicorner gate-level` shows the
-conditional delays as well, by giving each instance with COND IOPATHs a copy of its cell model
-whose specparams hold that instance's values. Icarus also turns the inputs behind an annotated
-INTERCONNECT into x (with `-ginterconnect`) or refuses it (without), so the gate leaves out the
-INTERCONNECT entries, which are zero because no parasitics are read. Where an input net's slew
-depends on which arc of its driver fired, OpenSTA gives a least and a greatest delay for the
-arc, and the SDF's typ field (the one Icarus reads) holds their mean. The gate compares each
-edge with that mean.
+`vicorner` is target/release/vicorner after `cargo build --release`. The file's header comment
+names the corner, its library and the timing conditions: every input port has a 0.1 ns
+transition and every output port a 0.005 pF load. The INTERCONNECT entries that OpenSTA writes
+are left out, because no parasitics are read and every one is zero, and Icarus refuses them
+without `-ginterconnect` and turns the inputs behind them into x with it.
+
+Note that Icarus 13 does not apply COND IOPATHs (with `-sdf-verbose` it prints "COND not
+supported" for each) and applies a plain IOPATH to every path of its pins, so in such a run
+each pin with states takes its default (worst) delay in every state. `vicorner gate-level` shows
+the conditional delays as well, by giving each instance with COND IOPATHs a copy of its cell
+model whose specparams hold that instance's values. Where an input net's slew depends on which
+arc of its driver fired, OpenSTA gives a least and a greatest delay for the arc, and the SDF's
+typ field (the one Icarus reads by default) holds their mean. The gate compares each edge with
+that mean.
+
+## SDF triples
+
+An automotive team signs a netlist off with one SDF whose min and max span its corners. Give
+`vicorner sdf` three corners and name the typical one:
+
+```
+vicorner sdf --netlist synth/corner_block_mapped.v --corners cold_lowsupply,typ_1p20V_25C,hot_lowsupply --typ typ_1p20V_25C -o build/block_triples.sdf
+iverilog -gspecify -T max -o build/block_max.vvp build/verilog/*.v synth/corner_block_mapped.v synth/corner_block_tb.v
+vvp build/block_max.vvp -sdf-verbose +sdf=build/block_triples.sdf
+```
+
+It writes the single-corner file of each corner under build/sdf/<top>/ and merges them into
+one file whose every value is `(min:typ:max)`. For each IOPATH (with its COND) and each of rise
+and fall, min is the least of the three corners' values, max the greatest, and typ the value of
+the typical corner. The names of the corners decide nothing else, so under temperature
+inversion the cold corner's value lands in max. The header's VOLTAGE, PROCESS and TEMPERATURE
+give the two other corners (the colder first) in their min and max fields and the typical
+corner in typ, and the header comment names the three libraries. Icarus takes one field a run,
+chosen with `iverilog -T min|typ|max` (it ignores the last argument of `$sdf_annotate`), while
+OpenSTA's `read_sdf` gives the min fields to min analysis and the max fields to max analysis.
+
+`vicorner sdf merge --typ C -o F A.sdf B.sdf C.sdf` merges three files that `vicorner sdf
+--corner` wrote, without a netlist. Both forms refuse, in one line that names the file and the
+entry, files that differ in instances, cells, IOPATHs (COND included), design or time scale,
+two files of one corner, a corner with no written library and a garbled file (with the line of
+the fault). The merged file is written only after every value has been compared with the three
+single-corner files as read back from disk, and, in the short form, after OpenSTA has read it
+onto the netlist with no warning and given every min and max within 1 ps. Nothing is written
+when a refusal happens.
+
+A min taken by value can be negative (sg13g2_o21ai_1 A2 to Y falling at ff, 1.65 V, -40 C with
+a 2.507 ns ramp and 1 fF: -86 ps). Verilog path delays cannot be negative, so Icarus sets such a
+value to zero and a run at min is then later than OpenSTA's min analysis. The merge lists every
+negative value on stderr and in its report, and `vicorner gate-level` expects zero there.
+
+`make test` merges the mapped design at cold_lowsupply, typ_1p20V_25C and hot_lowsupply and
+writes the report "SDF triples" (reports/sdf-triples.md): how many values take their max from
+each corner, the arcs and edges whose max is the cold corner's, and the negative values.
+`vicorner gate-level` runs the mapped design and the one-instance bench on the same triples once
+at min and once at max, and every output edge must land on the selected value within 1 ps.
 
 The design in synth/ is mapped by `make mapped` (Yosys `abc -liberty`, synth/map.tcl) onto the
 typical library. ABC refuses a library without an inverter and a two-input NAND, so
@@ -138,6 +187,10 @@ A library predicted at a temperature outside -40..125 C is flagged `extrapolated
 Liberty comment, on stderr and in the reports. A point outside the span of its process's anchors
 (temperature or supply) is flagged `outside_anchors`. `vicorner write` refuses it unless
 `--extrapolate` is given, and the message names the axis, the value and the anchors' span.
+A cell whose predicted tables fail a check (a transition that is not positive, a table not
+monotonic in load) is left out and named on stderr. A library from which every cell is left out
+is not written, and an earlier file of that corner is removed, so that a flow reading build/lib
+never finds a library of no cell.
 
 ## Corner matrix
 
@@ -160,6 +213,8 @@ build/lib/matrix/vicorner_sg13g2_matrix_<process>_<V>V_<T>C.lib
                                          Liberty, one file per corner of the matrix
 build/verilog/<cell>.v                   Verilog model of each cell with its specify block
 build/gate-level/<corner>/<top>/         SDF, stand-in copies, testbench and logs of `vicorner gate-level`
+build/gate-level/triples_<min|max>/<top>/  the same for the SDF triples at min and at max
+build/sdf/<top>/<corner>.sdf             single-corner SDF files of `vicorner sdf --corners`
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)
 build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
 build/bench/                             run folders of `vicorner bench`
@@ -212,8 +267,11 @@ src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/verilog.rs        cell models with specify blocks, and their specify paths
 src/netlist.rs        flat structural Verilog netlists (Yosys write_verilog)
-src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default before COND
-src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked
+src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default before COND;
+                      merge.rs: triples from three corners; check_triples.rs: a merged file
+                      against its single-corner files
+src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked;
+                      the triples of three corners and their report
 src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
 src/timed_paths.rs    vicorner check-paths: whole paths in OpenSTA against ngspice on the transistors
 src/report.rs         held-out errors, simulations used
@@ -222,9 +280,11 @@ decks/arc.sp          the arc bench template (also gives pin capacitance by char
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
 decks/path.sp         the path bench template: every instance of a netlist, one input ramped
 sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
-                      read_sdf.tcl, load_by_cell_input.tcl
+                      read_sdf.tcl (an SDF read back, with the annotated delays),
+                      arc_listing.tcl, load_by_cell_input.tcl
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
-                      netlist corner_block_mapped.v (generated) and one_instance.v
+                      netlist corner_block_mapped.v (generated), its testbench
+                      corner_block_tb.v and one_instance.v
 spec/                 anchors.toml, heldout.toml, cost.toml, ci-stages.toml, grids.toml
                       (generated), scope.toml, study.toml, measurement-study.toml, matrix.toml,
                       left_out.toml
