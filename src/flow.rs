@@ -439,6 +439,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let mut written: Vec<String> = Vec::new();
     let mut written_corners: Vec<SpecCorner> = Vec::new();
     let mut excluded: Vec<(String, String)> = Vec::new();
+    let mut fitted_by_process: Vec<(String, Vec<Option<FittedCell>>)> = Vec::new();
     for p in processes {
         let targets: Vec<&SpecCorner> = limits.corners.iter().filter(|c| c.process == p.process).collect();
         let mut fitted_cells: Vec<Option<FittedCell>> = Vec::new();
@@ -487,6 +488,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             }
             matrix_written.push(done);
         }
+        fitted_by_process.push((p.process.clone(), fitted_cells));
     }
     eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
     let anchored: Vec<&str> = processes.iter().map(|p| p.process.as_str()).collect();
@@ -523,6 +525,16 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let stages = crate::count::read_ci_stages(&root.join(crate::count::CI_STAGES_FILE))?;
         let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &stages, &run_id)?;
         std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
+        report::write_heldout_entries(&root.join(report::HELDOUT_ENTRIES_FILE), &heldout_rows, &run_id)?;
+        if !failures.is_empty() || !excluded.is_empty() {
+            eprintln!("inversion: not written, as cells failed or were left out (listed below)");
+        } else {
+            let fitted: Vec<(String, Vec<&FittedCell>)> =
+                fitted_by_process.iter().map(|(p, cells)| (p.clone(), cells.iter().flatten().collect())).collect();
+            let processes = crate::inversion::from_run(&s, &fitted, &heldout_rows, &command)?;
+            let generated_by = format!("{run_id}, from the fits and the held-out entries of that run");
+            crate::inversion::write_report(root, &s, &processes, &generated_by)?;
+        }
     }
 
     let misses: Vec<&report::HeldOutEntry> = heldout_rows.iter().filter(|r| !r.pass()).collect();

@@ -13,6 +13,8 @@ pub mod gate_level;
 pub mod grid;
 pub mod grid_sweep;
 pub mod heldout_study;
+pub mod inversion;
+pub mod inversion_plot;
 pub mod kit;
 pub mod liberty;
 pub mod load;

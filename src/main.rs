@@ -167,6 +167,10 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// The temperature of least delay of every arc, edge and supply of each process, from the
+    /// anchors in build/cache and the held-out entries of the last `run`, with no simulation;
+    /// writes reports/inversion.md and reports/inversion.svg.
+    Inversion,
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -262,6 +266,10 @@ fn main() {
         Cmd::GateLevel { corners } => vicorner::flow::project_root().and_then(|root| {
             let corners = corners.unwrap_or_else(|| vicorner::gate_level::CORNERS.iter().map(|c| c.to_string()).collect());
             vicorner::gate_level::run(&root, &corners)
+        }),
+        Cmd::Inversion => vicorner::flow::project_root().and_then(|root| {
+            let exe = std::env::current_exe().map_err(|e| anyhow::anyhow!("cannot find vicorner's own executable: {e}"))?;
+            vicorner::inversion::run(&root, &exe)
         }),
         Cmd::CheckConditions { libs, verilog } => check_conditions(&libs, verilog.as_deref()),
         Cmd::CheckLoad { corner, lib, jobs } => vicorner::flow::project_root()

@@ -64,13 +64,18 @@ impl PathDelay {
     }
 }
 
-/// The entry of `table` at its middle point: index (n - 1) / 2 of index_1 (input transition)
-/// and of index_2 (load).
-pub fn middle_entry(table: &Table) -> Result<f64> {
-    if table.index_1.is_empty() || table.index_2.is_empty() {
-        bail!("table with {} by {} points has no middle point", table.index_1.len(), table.index_2.len());
+/// The middle point of a table of `n1` input transitions by `n2` loads: index (n - 1) / 2 of
+/// each axis.
+pub fn middle_index(n1: usize, n2: usize) -> Result<(usize, usize)> {
+    if n1 == 0 || n2 == 0 {
+        bail!("table with {n1} by {n2} points has no middle point");
     }
-    let (i, j) = ((table.index_1.len() - 1) / 2, (table.index_2.len() - 1) / 2);
+    Ok(((n1 - 1) / 2, (n2 - 1) / 2))
+}
+
+/// The entry of `table` at its middle point (middle_index).
+pub fn middle_entry(table: &Table) -> Result<f64> {
+    let (i, j) = middle_index(table.index_1.len(), table.index_2.len())?;
     table
         .values
         .get(i)
