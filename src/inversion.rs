@@ -233,34 +233,40 @@ pub fn process_rows(s: &Setup, process: &str, fitted: &[&FittedCell], entries: &
     if fitted.len() != s.cells.len() {
         bail!("{process}: {} cells fitted of {}", fitted.len(), s.cells.len());
     }
-    let supplies = supplies(s, process)?;
-    let corners: Vec<String> = s.limits.corners.iter().filter(|c| c.process == process && c.is_held_out()).map(|c| c.name.clone()).collect();
     let mut rows = Vec::new();
     for (cp, fc) in s.cells.iter().zip(fitted) {
-        let (n1, n2) = (cp.index_1.len(), cp.index_2.len());
-        let middle = crate::verilog::middle_index(n1, n2)?;
-        let points = [middle, (0, 0), (n1 - 1, n2 - 1)];
-        for arc in report_arcs(cp) {
-            let labels: Vec<String> = arc.states.iter().map(|&k| cp.arcs[k].label()).collect();
-            let heldout_pct = heldout_error(entries, &corners, &cp.kit.name, &labels)?;
-            for (k, kind) in [(0, "cell_rise"), (2, "cell_fall")] {
-                for &vdd in &supplies {
-                    let sweep_at = |(i, j): (usize, usize)| {
-                        let fits: Vec<&Fitted> = arc.states.iter().map(|&a| &fc.arcs[a][k][i][j]).collect();
-                        Sweep::of(&|t| slowest(&fits, Point { temp_c: t, vdd }))
-                            .with_context(|| format!("{process} {} {} {kind} at {vdd} V, {} ns, {} pF", cp.kit.name, arc.label, cp.index_1[i], cp.index_2[j]))
-                    };
-                    rows.push(Row {
-                        cell: cp.kit.name.clone(),
-                        arc: arc.label.clone(),
-                        kind,
-                        vdd,
-                        middle: sweep_at(points[0])?,
-                        fastest: sweep_at(points[1])?,
-                        slowest: sweep_at(points[2])?,
-                        heldout_pct,
-                    });
-                }
+        rows.extend(cell_rows(s, process, cp, fc, entries)?);
+    }
+    Ok(rows)
+}
+
+/// The rows of one fitted cell: for each arc, output edge and supply, in that order.
+pub fn cell_rows(s: &Setup, process: &str, cp: &CellPlan, fc: &FittedCell, entries: &[HeldOutEntry]) -> Result<Vec<Row>> {
+    let supplies = supplies(s, process)?;
+    let corners = heldout_corners(s, process);
+    let (n1, n2) = (cp.index_1.len(), cp.index_2.len());
+    let points = [crate::verilog::middle_index(n1, n2)?, (0, 0), (n1 - 1, n2 - 1)];
+    let mut rows = Vec::new();
+    for arc in report_arcs(cp) {
+        let labels: Vec<String> = arc.states.iter().map(|&k| cp.arcs[k].label()).collect();
+        let heldout_pct = heldout_error(entries, &corners, &cp.kit.name, &labels)?;
+        for (k, kind) in [(0, "cell_rise"), (2, "cell_fall")] {
+            for &vdd in &supplies {
+                let sweep_at = |(i, j): (usize, usize)| {
+                    let fits: Vec<&Fitted> = arc.states.iter().map(|&a| &fc.arcs[a][k][i][j]).collect();
+                    Sweep::of(&|t| slowest(&fits, Point { temp_c: t, vdd }))
+                        .with_context(|| format!("{process} {} {} {kind} at {vdd} V, {} ns, {} pF", cp.kit.name, arc.label, cp.index_1[i], cp.index_2[j]))
+                };
+                rows.push(Row {
+                    cell: cp.kit.name.clone(),
+                    arc: arc.label.clone(),
+                    kind,
+                    vdd,
+                    middle: sweep_at(points[0])?,
+                    fastest: sweep_at(points[1])?,
+                    slowest: sweep_at(points[2])?,
+                    heldout_pct,
+                });
             }
         }
     }
@@ -274,26 +280,31 @@ pub struct ProcessReport {
     pub rows: std::result::Result<Vec<Row>, String>,
 }
 
-/// The rows of the plot: of every arc whose least at the middle point is not flat and lies
-/// above -40 C, its row of largest spread in %; the PLOTTED largest of those. Equal spreads keep
-/// the earlier row.
+/// How far the delay at T_LOW_C lies above the least, in % of the least.
+pub fn inversion_pct(sweep: &Sweep) -> f64 {
+    100.0 * (sweep.cold_ns - sweep.least_ns) / sweep.least_ns
+}
+
+/// The rows of the plot: of every arc whose least at the middle point is not flat, its row of
+/// largest inversion_pct; the PLOTTED largest of those that exceed zero. Equal figures keep the
+/// earlier row.
 pub fn inverted(processes: &[ProcessReport]) -> Vec<(&str, &Row)> {
     let mut best: Vec<(&str, &Row)> = Vec::new();
     for p in processes {
         let Ok(rows) = &p.rows else { continue };
         for r in rows {
-            if !matches!(r.least(&r.middle), Least::At(t) if t > T_LOW_C) {
+            if r.least(&r.middle) == Least::FlatWithinFitError || inversion_pct(&r.middle) <= 0.0 {
                 continue;
             }
             let same = best.iter().position(|(q, b)| *q == p.process && b.cell == r.cell && b.arc == r.arc);
             match same {
-                Some(k) if r.middle.spread_pct() > best[k].1.middle.spread_pct() => best[k] = (&p.process, r),
+                Some(k) if inversion_pct(&r.middle) > inversion_pct(&best[k].1.middle) => best[k] = (&p.process, r),
                 Some(_) => {}
                 None => best.push((&p.process, r)),
             }
         }
     }
-    best.sort_by(|a, b| b.1.middle.spread_pct().total_cmp(&a.1.middle.spread_pct()));
+    best.sort_by(|a, b| inversion_pct(&b.1.middle).total_cmp(&inversion_pct(&a.1.middle)));
     best.truncate(PLOTTED);
     best
 }
@@ -347,11 +358,11 @@ pub fn markdown(s: &Setup, processes: &[ProcessReport], generated_by: &str) -> R
     }
     let plotted = inverted(processes);
     if plotted.is_empty() {
-        let _ = writeln!(m, "\nNo arc has its least above {T_LOW_C} C at the middle point outside the fit error, so the plot holds no curve.\n");
+        let _ = writeln!(m, "\nNo arc outside the fit error is faster anywhere than at {T_LOW_C} C at the middle point, so the plot holds no curve.\n");
     } else {
         let _ = writeln!(
             m,
-            "\nThe plot shows the delay at the middle point against temperature for the {} arcs of largest spread whose least lies above {T_LOW_C} C outside the fit error (each at its supply and edge of largest spread); the red dot marks the least.\n",
+            "\nThe plot shows the delay at the middle point against temperature for the {} arcs whose delay at {T_LOW_C} C lies furthest above their least, in % of the least, among the rows outside the fit error (each arc at its edge and supply where it lies furthest); the red dot marks the least.\n",
             plotted.len()
         );
     }
@@ -365,8 +376,8 @@ pub fn markdown(s: &Setup, processes: &[ProcessReport], generated_by: &str) -> R
                 continue;
             }
         };
-        let _ = writeln!(m, "| cell | arc | edge | VDD (V) | least delay at (C) | extrapolated | fastest corner: least at (C) | slowest corner: least at (C) | delay at {T_LOW_C} C (ps) | delay at {T_HIGH_C} C (ps) | spread (ps) | spread (%) | held-out error (%) |");
-        let _ = writeln!(m, "|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(m, "| cell | arc | edge | VDD (V) | least delay at (C) | extrapolated | least delay (ps) | fastest corner: least at (C) | slowest corner: least at (C) | delay at {T_LOW_C} C (ps) | delay at {T_HIGH_C} C (ps) | spread (ps) | spread (%) | held-out error (%) |");
+        let _ = writeln!(m, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
         for r in rows {
             let least = r.least(&r.middle);
             let flag = if matches!(least, Least::At(_)) && r.middle.extrapolated() { "yes" } else { "" };
@@ -376,11 +387,12 @@ pub fn markdown(s: &Setup, processes: &[ProcessReport], generated_by: &str) -> R
             };
             let _ = writeln!(
                 m,
-                "| {} | {} | {} | {} | {at_middle} | {flag} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
+                "| {} | {} | {} | {} | {at_middle} | {flag} | {:.2} | {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} |",
                 r.cell,
                 r.arc,
                 r.kind,
                 (r.vdd * 1e6).round() / 1e6,
+                1000.0 * r.middle.least_ns,
                 temperature(&r.fastest, r.least(&r.fastest)),
                 temperature(&r.slowest, r.least(&r.slowest)),
                 1000.0 * r.middle.cold_ns,
@@ -650,21 +662,22 @@ mod tests {
     }
 
     #[test]
-    fn the_plot_takes_the_largest_inverted_spreads_in_both_orders() {
-        println!("plot: inverted rows by spread, one row an arc, flat and normal rows left out");
+    fn the_plot_takes_the_largest_inversions_in_both_orders() {
+        println!("plot: rows by the cold end's height above the least, one row an arc, flat and normal rows left out");
         let rows = vec![
             row("c1", "A->Y", parabola(60.0, 1e-6), 1.0),
             row("c2", "A->Y", parabola(60.0, 2e-6), 1.0),
             row("c3", "A->Y", parabola(-60.0, 9e-6), 1.0),
             row("c4", "A->Y", parabola(60.0, 3e-6), 99.0),
             row("c2", "A->Y", parabola(170.0, 3e-6), 1.0),
+            row("c5", "A->Y", parabola(-39.0, 1e-6), 1e-6),
         ];
         let mut reversed = rows.clone();
         reversed.reverse();
         for r in [rows, reversed] {
             let p = [ProcessReport { process: "ss".into(), rows: Ok(r) }, ProcessReport { process: "ff".into(), rows: Err("not built".into()) }];
             let chosen: Vec<(String, f64)> = inverted(&p).iter().map(|(_, r)| (r.cell.clone(), r.middle.least_c.round())).collect();
-            assert_eq!(chosen, vec![("c2".to_string(), 150.0), ("c1".to_string(), 60.0)]);
+            assert_eq!(chosen, vec![("c2".to_string(), 150.0), ("c1".to_string(), 60.0), ("c5".to_string(), -39.0)]);
         }
     }
 

@@ -29,7 +29,7 @@ pub fn svg(caption: &str, panels: &[Panel], low_c: f64, high_c: f64) -> Result<S
     {
         let root = SVGBackend::with_string(&mut text, size).into_drawing_area();
         root.fill(&WHITE).map_err(drawing)?;
-        let body = root.titled(caption, ("sans-serif", 18)).map_err(drawing)?;
+        let body = root.titled(caption, ("sans-serif", 20)).map_err(drawing)?;
         let areas = body.split_evenly((rows, COLUMNS));
         for (area, panel) in areas.iter().zip(panels) {
             let (low, high) = panel
@@ -41,17 +41,20 @@ pub fn svg(caption: &str, panels: &[Panel], low_c: f64, high_c: f64) -> Result<S
             // pad the axis, and widen a flat curve's
             let pad = ((high - low) * 0.08).max(high.abs() * 0.002).max(1e-3);
             let mut chart = ChartBuilder::on(area)
-                .caption(&panel.title, ("sans-serif", 12))
+                .caption(&panel.title, ("sans-serif", 15))
                 .margin(8)
-                .x_label_area_size(34)
+                .x_label_area_size(44)
                 .y_label_area_size(52)
                 .build_cartesian_2d(low_c..high_c, (low - pad)..(high + pad))
                 .map_err(drawing)?;
             chart
                 .configure_mesh()
                 .x_desc("temperature (C)")
+                .x_label_formatter(&|t| format!("{t:.0}"))
+                .y_label_formatter(&|y| format!("{y:.1}"))
                 .y_desc("delay (ps)")
-                .light_line_style(WHITE)
+                .max_light_lines(0)
+                .bold_line_style(BLACK.mix(0.15))
                 .draw()
                 .map_err(drawing)?;
             chart.draw_series(LineSeries::new(panel.points_ps.iter().copied(), BLUE.stroke_width(2))).map_err(drawing)?;
