@@ -124,7 +124,22 @@ step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11).
    * - DR-O5
      - unranked
      - The inversion search stopped at 125 C and reported fit noise.
-     - Not built yet (step 8).
+     - The report "Temperature inversion" (``vicorner inversion``, and ``vicorner run`` at its
+       end) searches -40 to 150 C by a 1 C scan and a golden-section search, flags a least above
+       125 C as extrapolated, and gives the spread beside the temperature. A row whose spread
+       lies below its arc's held-out error (the largest error in % of the arc's delay entries at
+       the held-out corners of its process) reads "flat within fit error"
+       (``inversion::tests::a_flat_arc_and_a_spread_just_past_the_heldout_error``,
+       ``the_least_inside_the_range_in_both_orders_of_the_axis``,
+       ``the_least_at_either_end_in_both_orders_of_the_axis``). ``tests/inversion.rs``
+       ``the_reported_least_against_a_direct_sweep`` simulates one arc outside the fit error
+       with an interior least (tests/cases/inversion/case.toml, sg13g2_nand3b_1 C to Y falling
+       at tt, 1.35 V) in 5 C steps through the worker pool. On the anchors of
+       ``vicorner run --processes tt,ss`` (ngspice 45, kit inputs digest 9ca0e1f69c08) the delay
+       simulated at the reported 57.52 C lay 0.002 % above the sweep's least at 60 C, within the
+       bound of 0.5 %. In that run the sg13g2_xor2_1 rows at ss, 1.08 V are fastest at 150 C, except A to
+       X falling under B (102.4 C) and as the default arc (121.6 C) and B to X falling as the
+       default arc (92.5 C), and B to X falling under A is flat within fit error.
    * - DR-O6
      - unranked
      - The kit header's nom_voltage and nom_temperature were copied into another corner.

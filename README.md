@@ -51,6 +51,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner run --cells a,b --direct CORNER` | simulates the cells named at every grid point of one corner of the specification and writes that corner's library from the simulated tables, with no anchor and no fit (the narrow build of a fault in the simulation) |
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
 | `vicorner write --process P --vdd V --temp T [--name N] [--extrapolate]` | the same at any point of a process (supply in V, temperature in degrees Celsius); see Flags below |
+| `vicorner inversion` | the temperature of least delay of every arc, edge and supply, from the anchors in build/cache and the held-out entries of the last `vicorner run`, with no simulation; writes the report "Temperature inversion" and its plot (see Temperature inversion below) |
 | `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
 | `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
@@ -152,6 +153,38 @@ from the specification's range or that repeats a held-out corner. Note that sign
 the specification's corners, and tests/matrix.rs reads every matrix library with OpenSTA and
 Yosys.
 
+## Temperature inversion
+
+At a low supply a cell can be faster hot than cold, so the slowest corner of an arc is not
+always the hottest. To see at which temperature each arc is fastest, type:
+
+```
+vicorner inversion
+```
+
+It fits the anchors in build/cache as `vicorner run` does, reads the held-out entries that the
+last `vicorner run` left in build/heldout-entries.csv, simulates nothing, and writes
+reports/inversion.md with the plot reports/inversion.svg. `vicorner run` writes the same report
+at its end, except with `--cells`. For every arc (each state, the default arc of a pin with
+states, and each plain arc), output edge, process and supply (the least, middle and greatest of
+the process's corners in the specification), the report gives the temperature between -40 and
+150 C at which the delay is least. It does so at the middle point of the cell's grid and at its
+fastest and slowest grid corner, with the delays at -40 and 150 C and the spread over the range.
+A default arc takes its slowest state at each temperature, and a least above 125 C is flagged
+extrapolated.
+
+A least is only as good as the fit. The report gives each arc's held-out error, the largest
+error in % of its cell_rise and cell_fall entries at the held-out corners of its process, and where
+the spread lies below it the row reads "flat within fit error". A process whose anchors are not
+in build/cache, or of which the held-out entries hold nothing, is named in the report as not
+built, with the reason. A missing or garbled held-out entries file is an error that names the
+file and its line.
+
+tests/inversion.rs checks one arc of the report (tests/cases/inversion/case.toml) against a
+direct ngspice sweep in 5 C steps through the worker pool: the delay simulated at the reported
+temperature must lie within 0.5 % of the sweep's least, and the sweep's least must lie inside
+the range.
+
 ## Outputs
 
 ```
@@ -164,6 +197,7 @@ build/runs/wN/                           run folder of worker N (decks and logs 
 build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
 build/bench/                             run folders of `vicorner bench`
 build/cache/                             simulation results by key (<sha256>.json)
+build/heldout-entries.csv                the held-out gate's entries of the last `vicorner run`
 build/signoff.out                        output of the last sign-off in make test
 reports/                                 short reports, committed
 ```
@@ -176,8 +210,9 @@ What exists now (the plan's section Layout names the parts still to come):
 Cargo.toml            one crate, binary vicorner
 Makefile              make run, make test, make mapped, make clean
 .ci/run               CI entry: checks tools and kit, then make test
-src/main.rs           clap commands: run, write, simulate, grid, study, study-heldout,
-                      study-measurement, bench, check-conditions, sdf, gate-level, worker
+src/main.rs           clap commands: run, write, inversion, simulate, grid, study,
+                      study-heldout, study-measurement, bench, check-conditions, sdf,
+                      gate-level, worker
 src/plan.rs           the plan: cells, arcs and states on their grids, the job list and its
                       coverage points
 src/flow.rs           vicorner run: simulate, complete subgrid anchors, fit, write, held-out
@@ -216,7 +251,10 @@ src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default be
 src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked
 src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
 src/timed_paths.rs    vicorner check-paths: whole paths in OpenSTA against ngspice on the transistors
-src/report.rs         held-out errors, simulations used
+src/report.rs         held-out errors and the held-out entries file, simulations used
+src/inversion.rs      vicorner inversion: temperature of least delay from the fits, flat within
+                      fit error
+src/inversion_plot.rs the report's plot of delay against temperature (plotters, SVG)
 src/matrix.rs         the corner matrix of spec/matrix.toml, written from the same fits
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
