@@ -107,11 +107,8 @@ fn the_reported_least_against_a_direct_sweep() {
     drop(pool);
     let kind = flow::TABLE_KINDS.iter().position(|k| *k == case.edge).unwrap_or_else(|| panic!("edge {} is no delay table", case.edge));
     let delay_at = |m: usize| -> f64 {
-        report_arc
-            .states
-            .iter()
-            .enumerate()
-            .map(|(state, _)| {
+        (0..report_arc.states.len())
+            .map(|state| {
                 let r = &results[state * temperatures.len() + m];
                 let v = r.values.unwrap_or_else(|| panic!("{}: {:?}", jobs[state * temperatures.len() + m].label, r.error));
                 flow::table_value(&v, kind)
