@@ -58,27 +58,24 @@ pub fn annotated_ns(value: f64) -> f64 {
 /// (its COND the same function as the arc's `when`), in ps, least and greatest alike. Returns
 /// the arcs and how many values are negative in the file and so expected at zero.
 pub fn field_arcs(arcs: &[ArcDelay], paths: &[IoPath], field: Field) -> Result<(Vec<ArcDelay>, usize)> {
-    let mut out = Vec::new();
-    let mut negative = 0;
-    for a in arcs {
-        let mut found = None;
-        for p in paths.iter().filter(|p| p.instance == a.instance && p.from == a.from && p.to == a.to) {
-            let same = match (&p.cond, &a.condition) {
-                (None, None) => true,
-                (Some(c), Some(w)) => sdf_view::same_condition(c, w)?,
-                _ => false,
-            };
-            if same {
-                ensure!(found.is_none(), "{} {}: two IOPATHs {} {} match one arc", a.cell, a.instance, a.from, a.to);
-                found = Some(p);
+    let mut value: Vec<Option<f64>> = vec![None; arcs.len()];
+    for p in paths {
+        for (output_rises, v) in [(true, p.rise_ns), (false, p.fall_ns)] {
+            for k in sdf_view::matching_arcs(p, output_rises, arcs)? {
+                let a = &arcs[k];
+                ensure!(value[k].is_none(), "{} {}: two IOPATHs {} {} match one arc", a.cell, a.instance, a.from, a.to);
+                value[k] = Some(v[field.index()]);
             }
         }
-        let p = found.ok_or_else(|| anyhow!("{} {}: arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))?;
-        let value = if a.output_rises { p.rise_ns } else { p.fall_ns }[field.index()];
-        if value < 0.0 {
+    }
+    let mut out = Vec::new();
+    let mut negative = 0;
+    for (a, v) in arcs.iter().zip(value) {
+        let v = v.ok_or_else(|| anyhow!("{} {}: arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))?;
+        if v < 0.0 {
             negative += 1;
         }
-        let ps = annotated_ns(value) * 1000.0;
+        let ps = annotated_ns(v) * 1000.0;
         out.push(ArcDelay { min_ps: ps, max_ps: ps, ..a.clone() });
     }
     Ok((out, negative))
@@ -882,5 +879,23 @@ mod tests {
         println!("icarus sdf: a wire delay fails");
         let wire = sdf::read::read(&text.replace("(INTERCONNECT a u0/A (0.0000:0.0000:0.0000))", "(INTERCONNECT a u0/A (0.0010:0.0010:0.0010))")).unwrap();
         assert!(icarus_sdf(&wire, &copies).is_err());
+    }
+
+    #[test]
+    fn field_arcs_take_the_field_and_zero_for_a_negative_value() {
+        let arcs = [arc(None, true, true, 50.0), arc(None, false, false, 60.0), arc(Some("B"), true, true, 40.0)];
+        let path = |cond: Option<&str>, rise: [f64; 3], fall: [f64; 3]| IoPath { instance: "u0".into(), cell: "sg13g2_buf_8".into(), cond: cond.map(Into::into), from: "A".into(), to: "X".into(), rise_ns: rise, fall_ns: fall, line: 3 };
+        let paths = [path(None, [-0.010, 0.020, 0.030], [0.040, 0.050, 0.060]), path(Some("B==1'b1"), [0.011, 0.012, 0.013], [0.1, 0.1, 0.1])];
+        for (field, want, negative) in [(Field::Min, [0.0, 40.0, 11.0], 1), (Field::Typ, [20.0, 50.0, 12.0], 0), (Field::Max, [30.0, 60.0, 13.0], 0)] {
+            println!("field arcs: {} gives rise {}, fall {}, COND rise {} ps", field.name(), want[0], want[1], want[2]);
+            let (got, n) = field_arcs(&arcs, &paths, field).unwrap();
+            let ps: Vec<f64> = got.iter().map(|a| (a.min_ps * 1000.0).round() / 1000.0).collect();
+            assert_eq!(ps, want);
+            assert!(got.iter().all(|a| a.min_ps == a.max_ps));
+            assert_eq!(n, negative);
+        }
+        println!("field arcs: an arc with no IOPATH fails");
+        let e = format!("{:#}", field_arcs(&arcs, &paths[..1], Field::Max).unwrap_err());
+        assert!(e.contains("when B has no IOPATH"), "{e}");
     }
 }

@@ -181,6 +181,40 @@ pub fn iopaths(file: &DelayFile) -> Result<Vec<IoPath>> {
         .collect()
 }
 
+/// The arcs of OpenSTA that the value of `p` for one output edge annotates: the same instance,
+/// pins and output edge, and a condition of the same function, or none on both sides.
+pub fn matching_arcs(p: &IoPath, output_rises: bool, arcs: &[ArcDelay]) -> Result<Vec<usize>> {
+    let mut out = Vec::new();
+    for (k, a) in arcs.iter().enumerate() {
+        if a.instance != p.instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
+            continue;
+        }
+        let same = match (&p.cond, &a.condition) {
+            (None, None) => true,
+            (Some(c), Some(w)) => same_condition(c, w)?,
+            _ => false,
+        };
+        if same {
+            out.push(k);
+        }
+    }
+    Ok(out)
+}
+
+/// An IOPATH as the checks name it, with its line.
+fn iopath_name(p: &IoPath) -> String {
+    format!("line {}: {} {} IOPATH {} {}{}", p.line, p.cell, p.instance, p.from, p.to, p.cond.as_ref().map_or(String::new(), |c| format!(" COND {c}")))
+}
+
+/// The arcs that no IOPATH matched, each as a fault.
+fn unmatched(arcs: &[ArcDelay], matched: &[bool]) -> Vec<String> {
+    arcs.iter()
+        .zip(matched)
+        .filter(|(_, m)| !**m)
+        .map(|(a, _)| format!("{} {} arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))
+        .collect()
+}
+
 /// Every IOPATH equals OpenSTA's delay of an arc of the same pins and condition, rise and fall
 /// by output edge: min and max the arc's least and greatest delay, typ their mean, each within
 /// `VALUE_TOLERANCE_PS`; every arc set of OpenSTA has its IOPATH. Returns the number of values
@@ -190,23 +224,13 @@ pub fn check_values(paths: &[IoPath], arcs: &[ArcDelay]) -> Result<usize> {
     let mut faults = Vec::new();
     let mut matched = vec![false; arcs.len()];
     for p in paths {
-        let what = format!("line {}: {} {} IOPATH {} {}{}", p.line, p.cell, p.instance, p.from, p.to, p.cond.as_ref().map_or(String::new(), |c| format!(" COND {c}")));
+        let what = iopath_name(p);
         for (output_rises, value, name) in [(true, p.rise_ns, "rise"), (false, p.fall_ns, "fall")] {
-            let mut of = Vec::new();
-            for (k, a) in arcs.iter().enumerate() {
-                if a.instance != p.instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
-                    continue;
-                }
-                let same = match (&p.cond, &a.condition) {
-                    (None, None) => true,
-                    (Some(c), Some(w)) => same_condition(c, w)?,
-                    _ => false,
-                };
-                if same {
-                    matched[k] = true;
-                    of.push(a);
-                }
+            let ks = matching_arcs(p, output_rises, arcs)?;
+            for &k in &ks {
+                matched[k] = true;
             }
+            let of: Vec<&ArcDelay> = ks.iter().map(|&k| &arcs[k]).collect();
             if of.is_empty() {
                 faults.push(format!("{what} {name} has no arc in OpenSTA"));
                 continue;
@@ -224,11 +248,7 @@ pub fn check_values(paths: &[IoPath], arcs: &[ArcDelay]) -> Result<usize> {
             }
         }
     }
-    for (a, m) in arcs.iter().zip(&matched) {
-        if !m {
-            faults.push(format!("{} {} arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))));
-        }
-    }
+    faults.extend(unmatched(arcs, &matched));
     if !faults.is_empty() {
         bail!("{} SDF values differ from OpenSTA's arc delays by more than {VALUE_TOLERANCE_PS} ps or have no match:\n{}", faults.len(), faults.join("\n"));
     }
@@ -364,41 +384,23 @@ pub fn check_read_back(paths: &[IoPath], arcs: &[ArcDelay]) -> Result<usize> {
     let mut matched = vec![false; arcs.len()];
     let mut compared = 0;
     for p in paths {
-        let what = format!("line {}: {} {} IOPATH {} {}{}", p.line, p.cell, p.instance, p.from, p.to, p.cond.as_ref().map_or(String::new(), |c| format!(" COND {c}")));
+        let what = iopath_name(p);
         for (output_rises, value, name) in [(true, p.rise_ns, "rise"), (false, p.fall_ns, "fall")] {
-            let mut found = 0;
-            for (k, a) in arcs.iter().enumerate() {
-                if a.instance != p.instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
-                    continue;
-                }
-                let same = match (&p.cond, &a.condition) {
-                    (None, None) => true,
-                    (Some(c), Some(w)) => same_condition(c, w)?,
-                    _ => false,
-                };
-                if !same {
-                    continue;
-                }
-                matched[k] = true;
-                found += 1;
-                if (value[0] * 1000.0 - a.min_ps).abs() > VALUE_TOLERANCE_PS || (value[2] * 1000.0 - a.max_ps).abs() > VALUE_TOLERANCE_PS {
-                    faults.push(format!(
-                        "{what} {name}: file {:.4}:{:.4} ns (min:max), OpenSTA {:.2}:{:.2} ps after read_sdf",
-                        value[0], value[2], a.min_ps, a.max_ps
-                    ));
-                }
-            }
-            if found == 0 {
+            let ks = matching_arcs(p, output_rises, arcs)?;
+            if ks.is_empty() {
                 faults.push(format!("{what} {name} has no arc in OpenSTA"));
+            }
+            for k in ks {
+                matched[k] = true;
+                let a = &arcs[k];
+                if (value[0] * 1000.0 - a.min_ps).abs() > VALUE_TOLERANCE_PS || (value[2] * 1000.0 - a.max_ps).abs() > VALUE_TOLERANCE_PS {
+                    faults.push(format!("{what} {name}: file {:.4}:{:.4} ns (min:max), OpenSTA {:.2}:{:.2} ps after read_sdf", value[0], value[2], a.min_ps, a.max_ps));
+                }
             }
             compared += 1;
         }
     }
-    for (a, m) in arcs.iter().zip(&matched) {
-        if !m {
-            faults.push(format!("{} {} arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))));
-        }
-    }
+    faults.extend(unmatched(arcs, &matched));
     if !faults.is_empty() {
         bail!("{} values differ between the file and OpenSTA's delays after read_sdf:\n{}", faults.len(), faults.join("\n"));
     }
@@ -794,5 +796,81 @@ mod tests {
         let mut other = d.clone();
         other.from = "B1".into();
         check_file_order(&[c, e, other]).unwrap();
+    }
+
+    #[test]
+    fn read_back_delays_must_equal_the_min_and_max_fields() {
+        let listing = LISTING.replace("sdf written", "sdf read").replace("  ^ -> v 93.69:93.69", "  ^ -> v 90.00:95.00");
+        let arcs = parse_listing(&listing, "sdf read").unwrap();
+        let mut c = path(Some("A2==1'b1 && B1==1'b1 && B2==1'b0"), 0.10919, 0.0);
+        c.fall_ns = [0.0900, 0.0925, 0.0950];
+        let good = [path(None, 0.11946, 0.09846), c];
+        println!("read back: min and max equal pass, typ is not read back");
+        assert_eq!(check_read_back(&good, &arcs).unwrap(), 4);
+        println!("read back: a min 1.01 ps off fails, 0.99 ps passes, on either field");
+        for field in [0, 2] {
+            let mut near = good.clone();
+            near[1].fall_ns[field] += 0.00099;
+            check_read_back(&near, &arcs).unwrap();
+            near[1].fall_ns[field] += 0.00002;
+            let e = format!("{:#}", check_read_back(&near, &arcs).unwrap_err());
+            assert!(e.contains("line 7") && e.contains("fall: file"), "{e}");
+        }
+        println!("read back: min and max swapped fails");
+        let mut swapped = good.clone();
+        swapped[1].fall_ns = [0.0950, 0.0925, 0.0900];
+        assert!(check_read_back(&swapped, &arcs).is_err());
+        println!("read back: an arc with no IOPATH fails");
+        let e = format!("{:#}", check_read_back(&good[..1], &arcs).unwrap_err());
+        assert!(e.contains("has no IOPATH"), "{e}");
+        println!("read back: a listing without its start line fails");
+        assert!(parse_listing(LISTING, "sdf read").is_err());
+    }
+
+    #[test]
+    fn only_zero_interconnects_are_dropped() {
+        let text = "(DELAYFILE\n (SDFVERSION \"3.0\")\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"t\")\n  (INSTANCE)\n  (DELAY\n   (ABSOLUTE\n    (INTERCONNECT a u0/A (0.0000:0.0000:0.0000))\n   )\n  )\n )\n (CELL\n  (CELLTYPE \"sg13g2_buf_8\")\n  (INSTANCE u0)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.1) (0.2))\n   )\n  )\n )\n)\n";
+        println!("interconnect: a zero entry goes, and the top CELL with it");
+        let mut f = sdf::read::read(text).unwrap();
+        assert_eq!(drop_zero_interconnects(&mut f).unwrap(), 1);
+        assert_eq!(f.cells.len(), 1);
+        assert_eq!(f.cells[0].instance, "u0");
+        println!("interconnect: a wire delay of 0.1 ps fails naming its line");
+        let mut wire = sdf::read::read(&text.replace("(0.0000:0.0000:0.0000)", "(0.0000:0.0001:0.0000)")).unwrap();
+        let e = format!("{:#}", drop_zero_interconnects(&mut wire).unwrap_err());
+        assert!(e.contains("line 9: INTERCONNECT a u0/A is not zero"), "{e}");
+    }
+
+    fn merged_value(max_from: Vec<usize>, rise: bool, entry: &str) -> merge::MergedValue {
+        merge::MergedValue { instance: "u1".into(), celltype: "sg13g2_xor2_1".into(), entry: entry.into(), rise, corners: vec![[0.1; 3]; 3], merged: [0.1, 0.1, 0.1], max_from }
+    }
+
+    #[test]
+    fn max_counts_against_a_count_worked_out_here() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut sources = Vec::new();
+        for (corner, temp) in [("typ", 25.0), ("hot", 150.0), ("cold", -40.0)] {
+            let path = dir.path().join(format!("{corner}.sdf"));
+            std::fs::write(&path, format!("(DELAYFILE\n (SDFVERSION \"3.0\")\n (TEMPERATURE {temp}:{temp}:{temp})\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"sg13g2_xor2_1\")\n  (INSTANCE u1)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.1) (0.2))\n   )\n  )\n )\n)\n")).unwrap();
+            sources.push((corner.to_string(), format!("build/lib/{corner}.lib"), path));
+        }
+        // five values: cold alone twice, hot alone once, cold and typ equal once, all three once;
+        // so typ 2, hot 2, cold 4, and the cold arcs are A X rise (2 of 2 values of its own
+        // instance), A X fall (1 of 1) and B X fall (1 of 2)
+        let values = vec![
+            merged_value(vec![2], true, "IOPATH A X"),
+            merged_value(vec![0, 2], true, "IOPATH A X"),
+            merged_value(vec![0, 1, 2], false, "IOPATH A X"),
+            merged_value(vec![1], false, "IOPATH B X"),
+            merged_value(vec![2], false, "IOPATH B X"),
+        ];
+        let file = sdf::read::read_file(&sources[0].2).unwrap();
+        let t = Triples { path: dir.path().join("m.sdf"), merged: Merged { file, corners: vec!["typ".into(), "hot".into(), "cold".into()], typ: 0, values }, checked: 0, read_back: 0, sources, typ_arcs: vec![] };
+        println!("max counts: typ 2, hot 2, cold 4 of 5 values; cold is the third corner given");
+        let (counts, coldest, arcs) = max_counts(&t);
+        assert_eq!(counts, [2, 2, 4]);
+        assert_eq!(coldest, Some(2));
+        let got: Vec<(String, bool, usize, usize)> = arcs.iter().map(|((_, e, r), (c, a))| (e.clone(), *r, *c, *a)).collect();
+        assert_eq!(got, [("IOPATH A X".to_string(), false, 1, 1), ("IOPATH A X".to_string(), true, 2, 2), ("IOPATH B X".to_string(), false, 1, 2)]);
     }
 }
