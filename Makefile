@@ -10,6 +10,10 @@ VICORNER := $(TARGET_DIR)/release/vicorner
 # (signoff/pending lists its corners with the figures); `make run` builds every process.
 CI_PROCESSES := tt,ss
 
+# The SDF triples of the mapped design: three corners, the typical one named.
+TRIPLE_CORNERS := cold_lowsupply,typ_1p20V_25C,hot_lowsupply
+TRIPLE_TYP := typ_1p20V_25C
+
 # $(call stage,NAME,COMMAND): prints the stage's name, runs it, prints the seconds it took
 # (also when it fails) and keeps its exit status.
 define stage
@@ -38,7 +42,7 @@ test:
 	$(call stage,cargo build --release,$(CARGO) build --release)
 	$(call stage,vicorner run,$(VICORNER) run --processes $(CI_PROCESSES))
 	$(call stage,check-conditions,$(VICORNER) check-conditions --verilog build/verilog build/lib/*.lib)
-	$(call stage,sdf triples,$(VICORNER) sdf --netlist synth/corner_block_mapped.v --corners cold_lowsupply,typ_1p20V_25C,hot_lowsupply --typ typ_1p20V_25C -o build/sdf/corner_block_triples.sdf --report reports/sdf-triples.md)
+	$(call stage,sdf triples,$(VICORNER) sdf --netlist synth/corner_block_mapped.v --corners $(TRIPLE_CORNERS) --typ $(TRIPLE_TYP) -o build/sdf/corner_block_triples.sdf --report reports/sdf-triples.md)
 	$(call stage,gate-level,$(VICORNER) gate-level)
 	$(call stage,timed paths,$(VICORNER) check-paths)
 	$(call stage,cargo test --release,$(CARGO) test --release)
