@@ -71,7 +71,7 @@ pub fn field_arcs(arcs: &[ArcDelay], paths: &[IoPath], field: Field) -> Result<(
     let mut out = Vec::new();
     let mut negative = 0;
     for (a, v) in arcs.iter().zip(value) {
-        let v = v.ok_or_else(|| anyhow!("{} {}: arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))?;
+        let v = v.ok_or_else(|| anyhow!("{} has no IOPATH", sdf_view::arc_name(a)))?;
         if v < 0.0 {
             negative += 1;
         }
@@ -403,7 +403,8 @@ pub fn judge(n: &Netlist, cells: &BTreeMap<String, KitCell>, arcs: &[ArcDelay], 
 
 /// The copy of a cell model for one instance (`<cell>__<instance>`): each `if` and `ifnone`
 /// path takes `field` of the instance's COND or default IOPATH (a negative value as zero, as
-/// Icarus annotates it), each plain path keeps the model's own value. Icarus 13 does not apply COND IOPATHs, and it applies a plain IOPATH to every path of
+/// Icarus annotates it), each plain path keeps the model's own value. Icarus 13 does not apply
+/// COND IOPATHs, and it applies a plain IOPATH to every path of
 /// its pins, the `if` paths included, so the copy carries the instance's values instead and the
 /// SDF given to Icarus leaves those pins out (`icarus_sdf`).
 pub fn stand_in(cell: &KitCell, instance: &str, paths: &[IoPath], field: Field, source: &str) -> Result<Option<(String, String, BTreeSet<String>)>> {
@@ -518,16 +519,8 @@ fn run_icarus(dir: &Path, files: &[PathBuf], field: Field) -> Result<String> {
 /// goes too.
 pub fn icarus_sdf(file: &DelayFile, copies: &BTreeMap<String, (String, BTreeSet<String>)>) -> Result<DelayFile> {
     let mut f = file.clone();
+    sdf_view::drop_zero_interconnects(&mut f)?;
     for c in &mut f.cells {
-        for d in &c.delays {
-            if let sdf::Delay::Interconnect { from, to, values, line } = d {
-                ensure!(
-                    values.iter().all(|v| [v.min, v.typ, v.max].iter().all(|x| *x == Some(0.0))),
-                    "line {line}: INTERCONNECT {from} {to} is not zero; the gate takes no wire delay"
-                );
-            }
-        }
-        c.delays.retain(|d| matches!(d, sdf::Delay::IoPath { .. }));
         if let Some((module, pins)) = copies.get(&c.instance) {
             c.celltype = module.clone();
             c.delays.retain(|d| match d {
@@ -641,11 +634,6 @@ pub fn simulate(p: &Prepared) -> Result<Run> {
     let judgement = judge(&p.netlist, &p.cells, &p.arcs, &trace, 1000 + STEP_PS)?;
     let arc_sets = p.arcs.iter().map(|a| (a.instance.clone(), a.from.clone(), a.condition.clone(), a.output_rises)).collect();
     Ok(Run { corner: p.corner.clone(), field: p.field, top: p.top.clone(), judgement, stand_ins: p.stand_ins, annotated_iopaths: p.annotated_iopaths, arc_sets })
-}
-
-/// Prepares and runs one netlist at one corner.
-pub fn run_one(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &Path) -> Result<Run> {
-    simulate(&prepare(root, corner, netlist_path, top, dir)?)
 }
 
 /// Arc sets the bench must reach: every conditional and every plain one, both output edges.

@@ -206,13 +206,14 @@ fn iopath_name(p: &IoPath) -> String {
     format!("line {}: {} {} IOPATH {} {}{}", p.line, p.cell, p.instance, p.from, p.to, p.cond.as_ref().map_or(String::new(), |c| format!(" COND {c}")))
 }
 
+/// An arc as the checks name it: cell, instance, pins and condition.
+pub fn arc_name(a: &ArcDelay) -> String {
+    format!("{} {} arc {} -> {}{}", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}")))
+}
+
 /// The arcs that no IOPATH matched, each as a fault.
 fn unmatched(arcs: &[ArcDelay], matched: &[bool]) -> Vec<String> {
-    arcs.iter()
-        .zip(matched)
-        .filter(|(_, m)| !**m)
-        .map(|(a, _)| format!("{} {} arc {} -> {}{} has no IOPATH", a.cell, a.instance, a.from, a.to, a.condition.as_ref().map_or(String::new(), |c| format!(" when {c}"))))
-        .collect()
+    arcs.iter().zip(matched).filter(|(_, m)| !**m).map(|(a, _)| format!("{} has no IOPATH", arc_name(a))).collect()
 }
 
 /// Every IOPATH equals OpenSTA's delay of an arc of the same pins and condition, rise and fall
@@ -590,7 +591,7 @@ pub fn max_counts(t: &Triples) -> (Vec<usize>, Option<usize>, BTreeMap<ArcKey, (
             counts[k] += 1;
         }
     }
-    let temps: Vec<Option<f64>> = t.sources.iter().map(|(_, _, path)| sdf::read::read_file(path).ok().and_then(|f| f.temperature).and_then(|x| x.typ.or(x.max))).collect();
+    let temps = &m.temperatures;
     let coldest = temps.iter().enumerate().filter_map(|(k, t)| t.map(|t| (k, t))).min_by(|a, b| a.1.total_cmp(&b.1));
     let coldest = coldest.filter(|(k, t)| temps.iter().enumerate().all(|(j, u)| j == *k || u.is_some_and(|u| u > *t))).map(|(k, _)| k);
     let mut arcs: BTreeMap<ArcKey, (usize, usize)> = BTreeMap::new();
@@ -847,13 +848,8 @@ mod tests {
 
     #[test]
     fn max_counts_against_a_count_worked_out_here() {
-        let dir = tempfile::tempdir().unwrap();
-        let mut sources = Vec::new();
-        for (corner, temp) in [("typ", 25.0), ("hot", 150.0), ("cold", -40.0)] {
-            let path = dir.path().join(format!("{corner}.sdf"));
-            std::fs::write(&path, format!("(DELAYFILE\n (SDFVERSION \"3.0\")\n (TEMPERATURE {temp}:{temp}:{temp})\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"sg13g2_xor2_1\")\n  (INSTANCE u1)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.1) (0.2))\n   )\n  )\n )\n)\n")).unwrap();
-            sources.push((corner.to_string(), format!("build/lib/{corner}.lib"), path));
-        }
+        let sources: Vec<(String, String, PathBuf)> =
+            ["typ", "hot", "cold"].iter().map(|c| (c.to_string(), format!("build/lib/{c}.lib"), PathBuf::from(format!("{c}.sdf")))).collect();
         // five values: cold alone twice, hot alone once, cold and typ equal once, all three once;
         // so typ 2, hot 2, cold 4, and the cold arcs are A X rise (2 of 2 values of its own
         // instance), A X fall (1 of 1) and B X fall (1 of 2)
@@ -864,13 +860,20 @@ mod tests {
             merged_value(vec![1], false, "IOPATH B X"),
             merged_value(vec![2], false, "IOPATH B X"),
         ];
-        let file = sdf::read::read_file(&sources[0].2).unwrap();
-        let t = Triples { path: dir.path().join("m.sdf"), merged: Merged { file, corners: vec!["typ".into(), "hot".into(), "cold".into()], typ: 0, values }, checked: 0, read_back: 0, sources, typ_arcs: vec![] };
+        let file = sdf::read::read("(DELAYFILE\n (SDFVERSION \"3.0\")\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"sg13g2_xor2_1\")\n  (INSTANCE u1)\n )\n)\n").unwrap();
+        let merged = Merged { file, corners: vec!["typ".into(), "hot".into(), "cold".into()], typ: 0, temperatures: vec![Some(25.0), Some(150.0), Some(-40.0)], values };
+        let t = Triples { path: PathBuf::from("m.sdf"), merged, checked: 0, read_back: 0, sources, typ_arcs: vec![] };
         println!("max counts: typ 2, hot 2, cold 4 of 5 values; cold is the third corner given");
         let (counts, coldest, arcs) = max_counts(&t);
         assert_eq!(counts, [2, 2, 4]);
         assert_eq!(coldest, Some(2));
         let got: Vec<(String, bool, usize, usize)> = arcs.iter().map(|((_, e, r), (c, a))| (e.clone(), *r, *c, *a)).collect();
         assert_eq!(got, [("IOPATH A X".to_string(), false, 1, 1), ("IOPATH A X".to_string(), true, 2, 2), ("IOPATH B X".to_string(), false, 1, 2)]);
+        println!("max counts: the coldest corner given first is found too, and two equally cold corners name none");
+        let mut first = Triples { merged: Merged { temperatures: vec![Some(-40.0), Some(150.0), Some(25.0)], ..t.merged.clone() }, sources: t.sources.clone(), typ_arcs: vec![], ..t };
+        assert_eq!(max_counts(&first).1, Some(0));
+        first.merged.temperatures = vec![Some(-40.0), Some(150.0), Some(-40.0)];
+        let (_, coldest, arcs) = max_counts(&first);
+        assert_eq!((coldest, arcs.len()), (None, 0));
     }
 }

@@ -123,6 +123,8 @@ pub struct Merged {
     /// Corner names in the order given.
     pub corners: Vec<String>,
     pub typ: usize,
+    /// Each corner's temperature (C) from its file's header, in the order given.
+    pub temperatures: Vec<Option<f64>>,
     pub values: Vec<MergedValue>,
 }
 
@@ -226,8 +228,9 @@ pub fn merge(files: &[CornerFile], typ: &str) -> Result<Merged> {
 
     // header: typ in the middle, the other two ordered by temperature, then supply
     let mut others: Vec<usize> = (0..3).filter(|&k| k != typ_index).collect();
+    let temperatures: Vec<Option<f64>> = files.iter().map(|f| f.file.temperature.and_then(|t| t.typ.or(t.max))).collect();
     let header_key = |k: usize| {
-        let t = files[k].file.temperature.and_then(|t| t.typ.or(t.max)).unwrap_or(f64::NAN);
+        let t = temperatures[k].unwrap_or(f64::NAN);
         let v = files[k].file.voltage.and_then(|t| t.typ.or(t.max)).unwrap_or(f64::NAN);
         (t, v, files[k].corner.clone())
     };
@@ -265,7 +268,7 @@ pub fn merge(files: &[CornerFile], typ: &str) -> Result<Merged> {
         timescale: "1ns".into(),
         cells,
     };
-    Ok(Merged { file, corners: files.iter().map(|f| f.corner.clone()).collect(), typ: typ_index, values: merged_values })
+    Ok(Merged { file, corners: files.iter().map(|f| f.corner.clone()).collect(), typ: typ_index, temperatures, values: merged_values })
 }
 
 #[cfg(test)]
