@@ -327,9 +327,10 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
      - not ranked
      - Interpolation between bracketing anchors is undefined outside the subgrids.
      - Not built yet (step 8, the scaling study).
-   * - DR-O14 to DR-B16, DR-O17 to DR-L10
+   * - DR-O14, DR-L9, DR-O15, DR-B15, DR-O16; DR-O17, DR-O18, DR-O19, DR-B16, DR-L10
      - not ranked
-     - The findings of the reviews of the sequential-cell and IO pad plans.
+     - The findings of the reviews of the sequential-cell plan (the first five) and of the IO
+       pad plan (the other five).
      - Not built yet. The cells stand on signoff/pending as
        ``vicorner:liberty:sg13g2_dfrbpq_1/*/present`` and
        ``vicorner:liberty:sg13g2_dlhq_1/*/present``, the pads as ``plan:later:io_pads``.

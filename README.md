@@ -147,8 +147,9 @@ single-corner files as read back from disk, and, in the short form, after OpenST
 onto the netlist with no warning and given every min and max within 1 ps. Nothing is written
 when a refusal happens.
 
-A min taken by value can be negative (sg13g2_o21ai_1 A2 to Y falling at ff, 1.65 V, -40 C with
-a 2.507 ns ramp and 1 fF: -86 ps). Verilog path delays cannot be negative, so Icarus sets such a
+A min taken by value can be negative. The design review of the architecture (finding DR-L1)
+measured -86 ps with ngspice for sg13g2_o21ai_1 A2 to Y falling at ff, 1.65 V, -40 C with a
+2.507 ns ramp and 1 fF. Verilog path delays cannot be negative, so Icarus sets such a
 value to zero and a run at min is then later than OpenSTA's min analysis. The merge lists every
 negative value on stderr and in its report, and `vicorner gate-level` expects zero there.
 
