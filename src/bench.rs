@@ -15,19 +15,20 @@ use std::sync::Mutex;
 /// The corner of the benchmark: the kit's typical corner.
 pub const CORNER: &str = "typ_1p20V_25C";
 
-/// One standalone run's values and its CPU seconds.
+/// One standalone run's values, the end of each edge's run (ns) and its CPU seconds.
 pub struct Standalone {
     pub values: ArcValues,
+    pub end_ns: [f64; 2],
     pub cpu_s: f64,
 }
 
 /// Runs `ngspice -b deck.sp` in `dir` (a folder of its own, with the kit's .spiceinit and
 /// PDK=ihp-sg13g2) and reads the job's values from its `meas` lines and rawfile. CPU seconds
 /// come from wait4 on the child.
-pub fn run_standalone(job: &Job, w: &[Window; 2], dir: &Path, spiceinit: &Path, pdk_root: &Path) -> Result<Standalone> {
+pub fn run_standalone(job: &Job, w: &[Window; 2], went_on_to_ns: &[Vec<f64>; 2], dir: &Path, spiceinit: &Path, pdk_root: &Path) -> Result<Standalone> {
     std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     std::fs::copy(spiceinit, dir.join(".spiceinit")).with_context(|| format!("cannot copy {} into {}", spiceinit.display(), dir.display()))?;
-    std::fs::write(dir.join("deck.sp"), worker::standalone_deck(job, w))?;
+    std::fs::write(dir.join("deck.sp"), worker::standalone_deck(job, w, went_on_to_ns))?;
     let out = std::fs::File::create(dir.join("ngspice.out"))?;
     let child = Command::new("ngspice")
         .args(["-b", "deck.sp"])
@@ -59,8 +60,8 @@ pub fn run_standalone(job: &Job, w: &[Window; 2], dir: &Path, spiceinit: &Path, 
     });
     let [rise, fall] = raws;
     let raws = [rise?, fall?];
-    let values = worker::read_standalone(&text, &raws, job, w).with_context(|| format!("in {}", dir.display()))?;
-    Ok(Standalone { values, cpu_s })
+    let (values, end_ns) = worker::read_standalone(&text, &raws, job, w).with_context(|| format!("in {}", dir.display()))?;
+    Ok(Standalone { values, end_ns, cpu_s })
 }
 
 /// Greatest difference between two sets of values: times in ps, capacitances in percent.
@@ -122,7 +123,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                     let (job, r) = (&planned.jobs[k], &results[k]);
                     let w = r.windows(job);
                     let dir: PathBuf = runs.join("cli").join(format!("p{k:03}"));
-                    let got = run_standalone(job, &w, &dir, &spiceinit, &pdk_root);
+                    let got = run_standalone(job, &w, &r.went_on_to_ns, &dir, &spiceinit, &pdk_root);
                     if (k + 1) % 20 == 0 || k + 1 == n {
                         eprintln!("bench ngspice -b: {}/{} ({})", k + 1, n, job.label);
                     }
@@ -134,6 +135,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let mut cli_cpu = Vec::new();
     let mut worst_ps: (f64, usize) = (0.0, 0);
     let mut worst_pct: (f64, usize) = (0.0, 0);
+    let mut worst_end: (f64, usize) = (0.0, 0);
+    let mut worst_energy: (f64, usize) = (0.0, 0);
     for (k, got) in standalone.into_inner().unwrap().into_iter().enumerate() {
         let got = got.expect("every point ran")?;
         let values = results[k].values.expect("no worker failed");
@@ -143,6 +146,14 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         }
         if !(pct <= worst_pct.0) {
             worst_pct = (pct, k);
+        }
+        let end = (0..2).map(|e| (results[k].end_ns[e] - got.end_ns[e]).abs() * 1000.0).fold(0.0, f64::max);
+        if !(end <= worst_end.0) {
+            worst_end = (end, k);
+        }
+        let energy = (values.rise_energy - got.values.rise_energy).abs().max((values.fall_energy - got.values.fall_energy).abs());
+        if !(energy <= worst_energy.0) {
+            worst_energy = (energy, k);
         }
         cli_cpu.push(got.cpu_s);
     }
@@ -184,6 +195,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "| worker within the goal | {} |", if wc / n as f64 <= 0.05 { "yes" } else { "no" });
     let _ = writeln!(md, "| worst difference of a delay or transition | {:.4} ps ({}) |", worst_ps.0, place(worst_ps.1));
     let _ = writeln!(md, "| worst difference of a pin capacitance | {:.4} % ({}) |", worst_pct.0, place(worst_pct.1));
+    let _ = writeln!(md, "| worst difference of an internal energy | {:.4} fJ ({}) |", worst_energy.0, place(worst_energy.1));
+    let _ = writeln!(md, "| worst difference of the end of a run (where `stop when` ended it) | {:.4} ps ({}) |", worst_end.0, place(worst_end.1));
     let retried = results.iter().filter(|r| r.retried()).count();
     let reruns: u32 = results.iter().map(|r| r.reruns_to_settle()).sum();
     let _ = writeln!(md, "| points the worker retried | {retried} |");
@@ -201,7 +214,7 @@ mod tests {
     use super::*;
 
     fn v(x: f64, c: f64) -> ArcValues {
-        ArcValues { cell_rise: x, rise_transition: 0.1, cell_fall: 0.2, fall_transition: 0.1, rise_capacitance: c, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.75 * c, fall_capacitance_to_threshold: 0.0015 }
+        ArcValues { cell_rise: x, rise_transition: 0.1, cell_fall: 0.2, fall_transition: 0.1, rise_capacitance: c, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.75 * c, fall_capacitance_to_threshold: 0.0015, rise_energy: 2.0, fall_energy: 1.0 }
     }
 
     #[test]

@@ -117,6 +117,8 @@ mod tests {
             fall_capacitance: 0.0021,
             rise_capacitance_to_threshold: 0.0015,
             fall_capacitance_to_threshold: 0.0016,
+            rise_energy: 2.0,
+            fall_energy: 1.0,
         }
     }
 

@@ -169,6 +169,8 @@ mod tests {
             fall_capacitance: 0.002,
             rise_capacitance_to_threshold: 0.00075,
             fall_capacitance_to_threshold: 0.0015,
+            rise_energy: 2.0,
+            fall_energy: 1.0,
         }
     }
 

@@ -204,6 +204,8 @@ pub const NAN_VALUES: ArcValues = ArcValues {
     fall_capacitance: f64::NAN,
     rise_capacitance_to_threshold: f64::NAN,
     fall_capacitance_to_threshold: f64::NAN,
+    rise_energy: f64::NAN,
+    fall_energy: f64::NAN,
 };
 
 /// Values at the sample points of held-out corners: (process, cell, arc, corner) -> each
@@ -1054,7 +1056,7 @@ mod tests {
         eprintln!("held-out samples: present, absent, empty");
         let mut samples = SampleValues::new();
         let point = sample::SamplePoint { slew_ns: 0.1, load_pf: 0.01, why: sample::CENTRE };
-        let v = ArcValues { cell_rise: 0.1, rise_transition: 0.05, cell_fall: 0.08, fall_transition: 0.04, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015 };
+        let v = ArcValues { cell_rise: 0.1, rise_transition: 0.05, cell_fall: 0.08, fall_transition: 0.04, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015, rise_energy: 2.0, fall_energy: 1.0 };
         samples.insert(("ss".into(), 0, 1, "heldout_ss_1p14V_0C".into()), vec![(point, v)]);
         samples.insert(("ss".into(), 0, 2, "heldout_ss_1p14V_0C".into()), vec![]);
         assert_eq!(arc_samples(&samples, "ss", 0, 1, "heldout_ss_1p14V_0C").unwrap().len(), 1);

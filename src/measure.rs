@@ -186,8 +186,8 @@ pub const SETTLE_TOLERANCE: f64 = 0.002;
 /// `out_edge`. Delay: input at input_threshold_pct to output at output_threshold_pct (it may
 /// be negative, DR-L1). Transition: between the slew thresholds of the output edge, times
 /// slew_derate_from_library. The output must start within 10 % of the supply from its
-/// starting rail at `from`, and end within 0.2 % of the other rail at `to`. Output crossings
-/// are of polynomial `order`.
+/// starting rail at `from`, and end within `settle_share` of the supply of the other rail at
+/// `to`. Output crossings are of polynomial `order`.
 pub fn measure_edge(
     t: &[f64],
     vin: &[f64],
@@ -198,6 +198,7 @@ pub fn measure_edge(
     out_edge: Edge,
     from: f64,
     to: f64,
+    settle_share: f64,
     order: usize,
 ) -> std::result::Result<EdgeTiming, EdgeError> {
     check_vectors("input", t, vin).map_err(|e| EdgeError::Failed(e.to_string()))?;
@@ -214,7 +215,7 @@ pub fn measure_edge(
         )));
     }
     let v1 = value_at(t, vout, to);
-    if (v1 - end_rail).abs() > SETTLE_TOLERANCE * vdd {
+    if (v1 - end_rail).abs() > settle_share * vdd {
         return Err(EdgeError::NotSettled(format!("output at {v1:.4} V at {to:.4e} s, target {end_rail} V")));
     }
     let in_pct = match in_edge {
@@ -389,7 +390,7 @@ mod tests {
         assert!(check_vectors("y", &[0.0, 1.0], &[0.0, f64::NAN]).is_err());
         assert!(check_vectors("y", &[0.0, 0.0], &[0.0, 1.0]).is_err());
         assert!(check_vectors("y", &[0.0], &[0.0]).is_err());
-        let r = measure_edge(&[0.0, 1.0], &[0.0, 1.2], &[0.0], 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 1.0, 1);
+        let r = measure_edge(&[0.0, 1.0], &[0.0, 1.2], &[0.0], 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 1.0, SETTLE_TOLERANCE, 1);
         assert!(matches!(r, Err(EdgeError::Failed(_))));
     }
 
@@ -401,14 +402,14 @@ mod tests {
         let t: Vec<f64> = (0..=100).map(|k| k as f64 * 1e-12).collect();
         let vin: Vec<f64> = t.iter().map(|&x| (x / 10e-12).clamp(0.0, 1.0) * 1.2).collect();
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 1.0) * 1.2).collect();
-        let e = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).unwrap();
+        let e = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, SETTLE_TOLERANCE, 1).unwrap();
         assert!((e.delay - 30e-12).abs() < 1e-16, "{:?}", e);
         assert!((e.transition - 18e-12).abs() < 1e-16, "{:?}", e);
         // the same output read as a falling edge is refused (it starts at the wrong rail)
-        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Fall, 0.0, 100e-12, 1).is_err());
+        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Fall, 0.0, 100e-12, SETTLE_TOLERANCE, 1).is_err());
         // a negative delay is a measurement, not an error (DR-L1)
         let vout2: Vec<f64> = t.iter().map(|&x| ((x - 1e-12) / 3e-12).clamp(0.0, 1.0) * 1.2).collect();
-        let e2 = measure_edge(&t, &vin, &vout2, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).unwrap();
+        let e2 = measure_edge(&t, &vin, &vout2, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, SETTLE_TOLERANCE, 1).unwrap();
         assert!(e2.delay < 0.0 && (e2.delay - (-2.5e-12)).abs() < 1e-16, "{:?}", e2);
     }
 
@@ -418,11 +419,11 @@ mod tests {
         let vin: Vec<f64> = t.iter().map(|&x| (x / 10e-12).clamp(0.0, 1.0) * 1.2).collect();
         // reaches 99.7 % of 1.2 V by the end: short of the 0.2 % settle tolerance
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.997) * 1.2).collect();
-        let r = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1);
+        let r = measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, SETTLE_TOLERANCE, 1);
         assert!(matches!(r, Err(EdgeError::NotSettled(_))), "{r:?}");
         // 99.9 % is settled
         let vout: Vec<f64> = t.iter().map(|&x| ((x - 20e-12) / 30e-12).clamp(0.0, 0.999) * 1.2).collect();
-        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, 1).is_ok());
+        assert!(measure_edge(&t, &vin, &vout, 1.2, &th(), Edge::Rise, Edge::Rise, 0.0, 100e-12, SETTLE_TOLERANCE, 1).is_ok());
     }
 
     #[test]

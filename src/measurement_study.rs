@@ -12,9 +12,15 @@ use serde::Deserialize;
 use std::fmt::Write;
 use std::path::Path;
 
-/// Measurement budget: 0.5 % or 0.2 ps for times, 0.5 % for capacitance.
+/// Measurement budget: 0.5 % or 0.2 ps for times, 0.5 % for capacitance, 0.5 % or 0.05 fJ
+/// for internal energy.
 pub const MEASURE_PCT: f64 = 0.5;
 pub const MEASURE_PS: f64 = 0.2;
+pub const MEASURE_FJ: f64 = 0.05;
+
+/// Transitions of the later output edge after its 50 % crossing that the reference runs: an
+/// RC tail is then within 5e-7 of its rail, so the load's owed C V^2 is under 0.01 fJ at 2.4 pF.
+pub const REFERENCE_TRANSITIONS: f64 = 10.0;
 
 /// Processes the study runs at, each at the fastest and slowest corner of its box.
 pub const PROCESSES: [&str; 3] = ["tt", "ss", "ff"];
@@ -98,11 +104,11 @@ pub fn fastest_and_slowest(limits: &Limits, process: &str) -> Result<[(f64, f64)
 
 /// Settle time (ns) that the reference gives a point after its input ramp of `ramp_ns`, from
 /// the scout's values there: the later output edge's 50 % crossing after the ramp's end, then
-/// six of its 20-80 % transitions (an RC edge is within 0.2 % of its rail four transitions
-/// after 50 %), and never less than 0.05 ns. No scout value gives `fallback_ns`.
+/// REFERENCE_TRANSITIONS of its 20-80 % transitions, and never less than 0.05 ns. No scout
+/// value gives `fallback_ns`.
 pub fn reference_settle_ns(scout: Option<&ArcValues>, ramp_ns: f64, fallback_ns: f64) -> f64 {
     let Some(v) = scout else { return fallback_ns };
-    let after = |delay: f64, transition: f64| delay - ramp_ns / 2.0 + 6.0 * transition;
+    let after = |delay: f64, transition: f64| delay - ramp_ns / 2.0 + REFERENCE_TRANSITIONS * transition;
     let (rise, fall) = (after(v.cell_rise, v.rise_transition), after(v.cell_fall, v.fall_transition));
     if rise.is_finite() && fall.is_finite() { rise.max(fall).max(0.05) } else { fallback_ns }
 }
@@ -150,8 +156,20 @@ pub fn compare(points: &[StudyPoint], reference: &[Option<ArcValues>], candidate
         rows.push(entry("fall_capacitance", c.map_or(f64::NAN, |c| c.fall_capacitance), r.fall_capacitance));
         rows.push(entry("rise_capacitance_to_threshold", c.map_or(f64::NAN, |c| c.rise_capacitance_to_threshold), r.rise_capacitance_to_threshold));
         rows.push(entry("fall_capacitance_to_threshold", c.map_or(f64::NAN, |c| c.fall_capacitance_to_threshold), r.fall_capacitance_to_threshold));
+        rows.push(entry("rise_energy", c.map_or(f64::NAN, |c| c.rise_energy), r.rise_energy));
+        rows.push(entry("fall_energy", c.map_or(f64::NAN, |c| c.fall_energy), r.fall_energy));
     }
     Ok(rows)
+}
+
+/// Whether an entry is an internal energy (fJ).
+pub fn is_energy(e: &HeldOutEntry) -> bool {
+    e.kind.ends_with("_energy")
+}
+
+/// Error of an energy entry in fJ.
+pub fn error_fj(e: &HeldOutEntry) -> f64 {
+    (e.predicted - e.simulated).abs()
 }
 
 /// Index of the greatest `f` over `rows`; a non-finite value counts as the greatest, and ties
@@ -174,6 +192,10 @@ pub fn worst_by(rows: &[&HeldOutEntry], f: impl Fn(&HeldOutEntry) -> f64) -> Opt
 
 /// Whether an entry is within the measurement budget.
 pub fn within_budget(e: &HeldOutEntry) -> bool {
+    if is_energy(e) {
+        let finite = e.predicted.is_finite() && e.simulated.is_finite();
+        return finite && (e.error_pct() <= MEASURE_PCT || error_fj(e) <= MEASURE_FJ);
+    }
     e.within(MEASURE_PCT, MEASURE_PS)
 }
 
@@ -191,6 +213,8 @@ pub struct Summary {
     pub retries: usize,
     /// Transients run again with a doubled window because the output had not settled.
     pub reruns_to_settle: u32,
+    /// Points with an edge whose run went on after its stop because a current still flowed.
+    pub went_on: usize,
     pub failed: usize,
 }
 
@@ -278,6 +302,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         plan::rule_job(&s, &version, &benches[b].0, &benches[b].1, label, p.point, rule)
     };
     let jobs_of = |rule: &WindowRule, name: &str| -> Vec<Job> { (0..points.len()).map(|k| job_at(k, rule, name)).collect() };
+    let job_at_rule = |rule: &WindowRule, name: &str| -> Vec<Job> { jobs_of(rule, name) };
 
     // scout, then the reference with the settle time the scout's values give each point
     let mut stats = SimStats::default();
@@ -305,6 +330,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     // candidates, run afresh so their CPU is measured
     let mut summaries = Vec::new();
     let mut sections = String::new();
+    let mut command_line = String::new();
     for c in &spec.candidate {
         let results: Vec<JobResult> = pool.run(&jobs_of(&c.rule, &c.name), &c.name);
         let values: Vec<Option<ArcValues>> = results.iter().map(|r| r.values).collect();
@@ -325,8 +351,12 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             steps_mean: results.iter().map(|r| r.time_points as f64).sum::<f64>() / results.len() as f64,
             retries: results.iter().filter(|r| r.retried()).count(),
             reruns_to_settle: results.iter().map(|r| r.reruns_to_settle()).sum(),
+            went_on: results.iter().filter(|r| r.went_on_to_ns.iter().any(|v| !v.is_empty())).count(),
             failed: results.iter().filter(|r| r.values.is_none()).count(),
         };
+        if c.rule.stop_fraction > 0.0 {
+            let _ = write!(command_line, "{}", command_line_row(&s, root, &c.name, &points, &job_at_rule(&c.rule, &c.name), &results, spec.fixed.len())?);
+        }
         eprintln!(
             "{}: {} of {} entries outside the budget, {:.0} time points and {:.4} CPU-s a point, {} reruns to settle",
             c.name, summary.misses, summary.entries, summary.steps_mean, summary.cpu_mean, summary.reruns_to_settle
@@ -354,7 +384,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         .collect();
     let _ = writeln!(
         md,
-        "Every point runs each input edge as a transient of its own from the DC operating point of its starting input level. Each candidate rule was run at {} points: the four grid corners and the centre of every arc of {} at {}, and {} fixed cases (listed below). Each point is compared with the reference rule `{}` ({}) at the same point, whose settle time at each point comes from the scout rule `{}` ({}): the later output edge's 50 % crossing after the end of the input ramp, plus six of its 20-80 % transitions, at least 0.05 ns, doubled on a rerun if the output has not settled; a point the scout could not measure keeps the reference rule's own settle time. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions and {MEASURE_PCT} % for each charge of pin capacitance (the full swing and to the delay threshold). CPU seconds are the worker's own (user and system) for the point, retries included. The candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its eight entries outside the budget. A rerun to settle runs one edge again with its settle time doubled.\n",
+        "Every point runs each input edge as a transient of its own from the DC operating point of its starting input level. Each candidate rule was run at {} points: the four grid corners and the centre of every arc of {} at {}, and {} fixed cases (listed below). Each point is compared with the reference rule `{}` ({}) at the same point, whose settle time at each point comes from the scout rule `{}` ({}): the later output edge's 50 % crossing after the end of the input ramp, plus {REFERENCE_TRANSITIONS} of its 20-80 % transitions, at least 0.05 ns, doubled on a rerun if the output has not settled; a point the scout could not measure keeps the reference rule's own settle time. The reference runs every transient to the end of that fixed window at its 0.1 ps step, so it is the energy reference too. The budget is {MEASURE_PCT} % or {MEASURE_PS} ps for delays and transitions, {MEASURE_PCT} % for each charge of pin capacitance (the full swing and to the delay threshold), and {MEASURE_PCT} % or {MEASURE_FJ} fJ for the internal energy of each output edge (the supply's energy from the start of the input ramp to the end of the run, less the leakage of the start state until the input's 50 % point and of the end state after it, less the supply's charge on the load times the supply where the output rises; each state's leakage is the supply's power at its DC operating point). CPU seconds are the worker's own (user and system) for the point, retries included. The candidates ran on {jobs} workers with no cache, and the reference came from the cache where it held the point. A point that failed under a candidate counts its ten entries outside the budget. A rerun to settle runs one edge again with its settle time doubled.\n",
         points.len(),
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(", "),
         corners.join(", and "),
@@ -364,12 +394,12 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         spec.scout.name,
         spec.scout.rule
     );
-    let _ = writeln!(md, "| candidate | rule | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | reruns to settle | points failed | meets the budget |");
-    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(md, "| candidate | rule | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | reruns to settle | points whose run went on | points failed | meets the budget |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|");
     for (c, sm) in spec.candidate.iter().zip(&summaries) {
         let _ = writeln!(
             md,
-            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} | {} |",
+            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} | {} | {} |",
             c.name,
             c.rule,
             sm.misses,
@@ -379,15 +409,24 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             sm.cpu_max,
             sm.retries,
             sm.reruns_to_settle,
+            sm.went_on,
             sm.failed,
             if sm.misses == 0 { "yes" } else { "no" }
         );
     }
     let _ = writeln!(md, "\n## Worst entries\n");
-    let _ = writeln!(md, "| candidate | delay worst % | delay worst ps | worst delay entry | transition worst % | transition worst ps | worst transition entry | capacitance worst % | worst capacitance entry |");
-    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(md, "| candidate | delay worst % | delay worst ps | worst delay entry | transition worst % | transition worst ps | worst transition entry | capacitance worst % | worst capacitance entry | energy worst fJ | worst energy entry |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|");
     md.push_str(&sections);
-    let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps, and each gives the candidate's value against the reference's (ns or pF). The worst % is over every entry of the kind, including those within {MEASURE_PS} ps.\n");
+    let _ = writeln!(md, "\nThe worst delay and transition entries are those of the greatest error in ps, and each gives the candidate's value against the reference's (ns, pF or fJ). The worst % is over every entry of the kind, including those within {MEASURE_PS} ps. The worst energy entry is that of the greatest error in fJ.\n");
+    if !command_line.is_empty() {
+        let _ = writeln!(md, "## Stop through the command line\n");
+        let _ = writeln!(md, "Each candidate that stops its transients ran its fixed cases a second time as one `ngspice -b` deck a point (worker::standalone_deck): the deck finds its own end state with `op`, sets its own `stop when` line from it through `$&` vectors, and replays with `resume` the later stops at which the worker went on. The table gives the greatest difference between the worker (libngspice, through the shared API) and the command line in the end of a run and in each value. Delays and transitions on the command line come from `meas`, which finds a crossing on a line between time points.\n");
+        let _ = writeln!(md, "| candidate | points | end of a run, worst ps | delay or transition, worst ps | pin capacitance, worst % | internal energy, worst fJ |");
+        let _ = writeln!(md, "|---|---|---|---|---|---|");
+        md.push_str(&command_line);
+        let _ = writeln!(md);
+    }
     if !spec.fixed.is_empty() {
         let _ = writeln!(md, "## Fixed cases\n");
         let _ = writeln!(md, "| cell | arc | process | supply (V) | temperature (C) | input transition (ns) | load (pF) | why it is kept |");
@@ -438,8 +477,10 @@ fn candidate_row(sm: &Summary, rows: &[HeldOutEntry]) -> String {
     let (dps, dentry) = ps(&delays).unwrap_or((f64::NAN, String::new()));
     let (tps, tentry) = ps(&trans).unwrap_or((f64::NAN, String::new()));
     let centry = worst_by(&caps, |r| r.error_pct()).map(|k| describe(caps[k])).unwrap_or_default();
+    let energies = kind(is_energy);
+    let (efj, eentry) = worst_by(&energies, error_fj).map(|k| (error_fj(energies[k]), describe(energies[k]))).unwrap_or((f64::NAN, String::new()));
     format!(
-        "| {} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {} | {:.3} | {} |\n",
+        "| {} | {:.3} | {:.3} | {} | {:.3} | {:.3} | {} | {:.3} | {} | {:.3} | {} |\n",
         sm.name,
         pct(&delays),
         dps,
@@ -448,8 +489,34 @@ fn candidate_row(sm: &Summary, rows: &[HeldOutEntry]) -> String {
         tps,
         tentry,
         pct(&caps),
-        centry
+        centry,
+        efj,
+        eentry
     )
+}
+
+/// The fixed cases of a stopping candidate run again as `ngspice -b` decks: the greatest
+/// difference from the worker in the end of a run (ps), a delay or transition (ps), a pin
+/// capacitance (%) and an internal energy (fJ), as a row of the report.
+fn command_line_row(s: &plan::Setup, root: &Path, name: &str, points: &[StudyPoint], jobs: &[Job], results: &[JobResult], fixed: usize) -> Result<String> {
+    let (mut end, mut times, mut caps, mut energy) = (0.0f64, 0.0f64, 0.0f64, 0.0f64);
+    let mut count = 0;
+    for k in points.len() - fixed..points.len() {
+        let (job, r) = (&jobs[k], &results[k]);
+        let Some(values) = r.values else { continue };
+        let dir = root.join("build/runs/study-cli").join(name).join(format!("p{k:04}"));
+        let got = crate::bench::run_standalone(job, &r.windows(job), &r.went_on_to_ns, &dir, &s.kit.spiceinit(), &s.kit.pdk_root())
+            .with_context(|| format!("{name}: the command line at {} {} {}", points[k].corner, points[k].cell, points[k].arc))?;
+        for e in 0..2 {
+            end = end.max((r.end_ns[e] - got.end_ns[e]).abs() * 1000.0);
+        }
+        let (ps, pct) = crate::bench::worst_difference(&values, &got.values);
+        times = times.max(ps);
+        caps = caps.max(pct);
+        energy = energy.max((values.rise_energy - got.values.rise_energy).abs()).max((values.fall_energy - got.values.fall_energy).abs());
+        count += 1;
+    }
+    Ok(format!("| {name} | {count} | {end:.4} | {times:.4} | {caps:.4} | {energy:.4} |\n"))
 }
 
 #[cfg(test)]
@@ -502,7 +569,7 @@ mod tests {
     }
 
     fn summary(name: &str, misses: usize, steps: f64) -> Summary {
-        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, reruns_to_settle: 0, failed: 0 }
+        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, reruns_to_settle: 0, went_on: 0, failed: 0 }
     }
 
     #[test]
@@ -517,7 +584,7 @@ mod tests {
     }
 
     fn values(x: f64) -> ArcValues {
-        ArcValues { cell_rise: x, rise_transition: x, cell_fall: x, fall_transition: x, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015 }
+        ArcValues { cell_rise: x, rise_transition: x, cell_fall: x, fall_transition: x, rise_capacitance: 0.002, fall_capacitance: 0.002, rise_capacitance_to_threshold: 0.0015, fall_capacitance_to_threshold: 0.0015, rise_energy: 2.0, fall_energy: 1.0 }
     }
 
     fn point() -> StudyPoint {
@@ -535,7 +602,7 @@ mod tests {
         let e = compare(&[point()], &[None], &[Some(values(0.1))]).unwrap_err();
         assert!(format!("{e:#}").contains("no reference result"), "{e:#}");
         let rows = compare(&[point()], &[Some(values(0.1))], &[None]).unwrap();
-        assert_eq!(rows.len(), 8);
+        assert_eq!(rows.len(), 10);
         assert!(rows.iter().all(|r| !within_budget(r)));
         let rows = compare(&[point()], &[Some(values(0.1))], &[Some(values(0.1001))]).unwrap();
         assert!(rows.iter().all(within_budget));
@@ -578,7 +645,7 @@ mod tests {
         let mut v = values(0.01);
         // rise: 0.10 ns delay, 0.05 ns transition; fall: 0.02 ns, 0.01 ns; ramp 0.1 ns
         (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.10, 0.05, 0.02, 0.01);
-        let expected = 0.10 - 0.05 + 6.0 * 0.05;
+        let expected = 0.10 - 0.05 + REFERENCE_TRANSITIONS * 0.05;
         assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - expected).abs() < 1e-12);
         (v.cell_rise, v.rise_transition, v.cell_fall, v.fall_transition) = (0.02, 0.01, 0.10, 0.05);
         assert!((reference_settle_ns(Some(&v), 0.1, 9.0) - expected).abs() < 1e-12);

@@ -73,6 +73,8 @@ mod tests {
             fall_capacitance: 2.0 * swing,
             rise_capacitance_to_threshold: threshold,
             fall_capacitance_to_threshold: 2.0 * threshold,
+            rise_energy: 2.0,
+            fall_energy: 1.0,
         }
     }
 

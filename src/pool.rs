@@ -225,6 +225,8 @@ fn failed(job: &Job, msg: String) -> JobResult {
         time_points: 0,
         settle_doublings: [0, 0],
         finer_step: [false, false],
+        end_ns: [0.0, 0.0],
+        went_on_to_ns: [Vec::new(), Vec::new()],
     }
 }
 

@@ -79,6 +79,12 @@ pub struct ArcValues {
     pub rise_capacitance_to_threshold: f64,
     /// The same over its falling edge (pF).
     pub fall_capacitance_to_threshold: f64,
+    /// Internal energy of the output's rising edge (fJ): the supply's energy over the edge
+    /// less the leakage of the start and end states and less the charge the supply puts on
+    /// the load times the supply.
+    pub rise_energy: f64,
+    /// The same of the output's falling edge (fJ), where the supply charges no load.
+    pub fall_energy: f64,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -100,6 +106,13 @@ pub struct JobResult {
     /// Whether the try that gave each edge's result took a quarter of the step.
     #[serde(default)]
     pub finer_step: [bool; 2],
+    /// End of each edge's transient (ns), input rising then falling.
+    #[serde(default)]
+    pub end_ns: [f64; 2],
+    /// Times (ns) to which each edge's run went on after its first stop because a current had
+    /// not settled; the window's end where no stop was set.
+    #[serde(default)]
+    pub went_on_to_ns: [Vec<f64>; 2],
 }
 
 impl JobResult {
@@ -176,6 +189,18 @@ pub struct WindowRule {
     pub trtol: f64,
     pub method: Method,
     pub crossing_order: usize,
+    /// Share of the supply within which the output must be of its final DC level, after the
+    /// input ramp, for the transient to stop; 0 runs every transient to the window's end.
+    #[serde(default)]
+    pub stop_fraction: f64,
+    /// Energy (fJ) the supply may still owe at the stop: the output's share shrinks to half of
+    /// it over the load's C V^2 where that is smaller; 0 leaves it as stop_fraction.
+    #[serde(default)]
+    pub stop_energy_fj: f64,
+    /// Share of the related pin's charge that may still be owed at the stop; past it, or past
+    /// stop_energy_fj of the supply's energy, the run goes on. 0 checks neither.
+    #[serde(default)]
+    pub stop_charge_share: f64,
 }
 
 impl std::fmt::Display for WindowRule {
@@ -185,7 +210,19 @@ impl std::fmt::Display for WindowRule {
             f,
             "settle {} ns + {} ramps + {} ns/pF, step ({} x transition + {} ns/pF x load) / {} within {}..{} ps, reltol {} trtol {} {}, crossings of order {}",
             t[0], t[1], t[2], t[3], t[4], t[5], t[6], t[7], t[8], t[9], self.method, self.crossing_order
-        )
+        )?;
+        if self.stop_fraction > 0.0 {
+            write!(f, ", stop with the output within {} of the supply", self.stop_fraction)?;
+            if self.stop_energy_fj > 0.0 {
+                write!(f, " or {} fJ of C V^2", self.stop_energy_fj)?;
+            }
+            if self.stop_charge_share > 0.0 {
+                write!(f, ", going on while the pin owes more than {} of its charge or the supply more than {} fJ", self.stop_charge_share, self.stop_energy_fj)?;
+            }
+            Ok(())
+        } else {
+            write!(f, ", to the window's end")
+        }
     }
 }
 
@@ -203,6 +240,9 @@ pub const WINDOW_RULE: WindowRule = WindowRule {
     trtol: 1.0,
     method: Method::Trap,
     crossing_order: 2,
+    stop_fraction: 0.0,
+    stop_energy_fj: 0.0,
+    stop_charge_share: 0.0,
 };
 
 /// Retries with a doubled settle time before a point fails as not settled.
@@ -210,7 +250,7 @@ pub const SETTLE_RETRIES: u32 = 3;
 
 impl WindowRule {
     /// Every number, in the order the struct declares them.
-    fn terms(&self) -> [f64; 10] {
+    fn terms(&self) -> [f64; 13] {
         [
             self.settle_base_ns,
             self.settle_ramps,
@@ -222,6 +262,9 @@ impl WindowRule {
             self.step_greatest_ps,
             self.reltol,
             self.trtol,
+            self.stop_fraction,
+            self.stop_energy_fj,
+            self.stop_charge_share,
         ]
     }
 
@@ -245,6 +288,15 @@ impl WindowRule {
         }
         if !(1..=3).contains(&self.crossing_order) {
             bail!("window rule's crossing order must be 1, 2 or 3: {self:?}");
+        }
+        if !(0.0..=0.1).contains(&self.stop_fraction) || !(0.0..=0.1).contains(&self.stop_charge_share) || self.stop_energy_fj < 0.0 {
+            bail!("window rule needs stop shares within 0..0.1 and no negative stop energy: {self:?}");
+        }
+        if self.stop_fraction == 0.0 && (self.stop_energy_fj > 0.0 || self.stop_charge_share > 0.0) {
+            bail!("window rule sets stop bounds but no stop share: {self:?}");
+        }
+        if self.stop_charge_share > 0.0 && self.stop_energy_fj == 0.0 {
+            bail!("window rule checks the currents at the stop but gives no stop energy: {self:?}");
         }
         Ok(())
     }
@@ -281,9 +333,8 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-/// The commands that set a point and run the transient of its input edge `in_edge`, which
-/// starts at the DC operating point of the input's starting rail.
-pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window, rule: &WindowRule, in_edge: Edge) -> Vec<String> {
+/// The commands that set a point: temperature, error control, supply, side levels and load.
+pub fn point_commands(b: &ArcBench, p: &SimPoint, rule: &WindowRule) -> Vec<String> {
     let mut c = vec![
         format!("option temp={}", g(p.temp_c)),
         format!("option reltol={} trtol={} method={}", g(rule.reltol), g(rule.trtol), rule.method),
@@ -292,40 +343,195 @@ pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window, rule: &WindowRule,
     for (name, high) in &b.side {
         c.push(format!("alter {} dc={}", name, if *high { g(p.vdd) } else { "0".into() }));
     }
-    // Numbers in SI units with no scale suffix: ngspice reads "1.0e-3p" as 1e-3.
-    let ns = 1e-9;
-    let (from, to) = match in_edge {
-        Edge::Rise => ("0".to_string(), g(p.vdd)),
-        Edge::Fall => (g(p.vdd), "0".to_string()),
-    };
-    c.push(format!("alter @vin[pwl] = [ 0 {from} {} {from} {} {to} ]", g(w.t0 * ns), g((w.t0 + w.ramp) * ns)));
     c.push(format!("alter cload c={}", g(p.load_pf * 1e-12)));
-    c.push(format!("tran {} {} 0 {}", g(w.tmax * ns), g(w.stop() * ns), g(w.tmax * ns)));
     c
 }
 
-/// Files the standalone deck writes the related pin's current into (ASCII rawfiles), input
-/// rising then falling.
+/// Levels of the input edge `in_edge`: where the related pin starts and ends (V).
+fn input_levels(p: &SimPoint, in_edge: Edge) -> (String, String) {
+    match in_edge {
+        Edge::Rise => ("0".to_string(), g(p.vdd)),
+        Edge::Fall => (g(p.vdd), "0".to_string()),
+    }
+}
+
+/// The commands that find the DC state an edge settles to: the related pin held at its final
+/// level, then an operating point.
+pub fn end_state_commands(p: &SimPoint, in_edge: Edge) -> Vec<String> {
+    let (_, to) = input_levels(p, in_edge);
+    vec![format!("alter @vin[pwl] = [ 0 {to} 1e-9 {to} ]"), "op".to_string()]
+}
+
+/// The input ramp of edge `in_edge` from the DC operating point of its starting level, and the
+/// transient over window `w`.
+pub fn edge_commands(p: &SimPoint, w: &Window, in_edge: Edge) -> Vec<String> {
+    // Numbers in SI units with no scale suffix: ngspice reads "1.0e-3p" as 1e-3.
+    let ns = 1e-9;
+    let (from, to) = input_levels(p, in_edge);
+    vec![
+        format!("alter @vin[pwl] = [ 0 {from} {} {from} {} {to} ]", g(w.t0 * ns), g((w.t0 + w.ramp) * ns)),
+        format!("tran {} {} 0 {}", g(w.tmax * ns), g(w.stop() * ns), g(w.tmax * ns)),
+    ]
+}
+
+/// Every command of one edge in order, but the stop line that follows the operating point.
+pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window, rule: &WindowRule, in_edge: Edge) -> Vec<String> {
+    let mut c = point_commands(b, p, rule);
+    c.extend(end_state_commands(p, in_edge));
+    c.extend(edge_commands(p, w, in_edge));
+    c
+}
+
+/// The DC state an edge settles to: output (V), supply and related-pin currents (A, into
+/// each source's + terminal).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EndState {
+    pub vout: f64,
+    pub i_vdd: f64,
+    pub i_in: f64,
+}
+
+/// Share of the supply within which the output must be of its end state for the run to stop:
+/// the rule's share, or less where the load's C V^2 times it would pass half the rule's
+/// energy (the other half is left to what the rest of the cell still owes).
+pub fn stop_share(rule: &WindowRule, p: &SimPoint) -> f64 {
+    let cv2_fj = p.load_pf * p.vdd * p.vdd * 1e3;
+    if rule.stop_energy_fj > 0.0 && cv2_fj > 0.0 { rule.stop_fraction.min(0.5 * rule.stop_energy_fj / cv2_fj) } else { rule.stop_fraction }
+}
+
+/// Output level (V) past which edge `in_edge` may stop: `share` of the supply short of the end
+/// state's output, on the side it comes from.
+pub fn stop_level(b: &ArcBench, p: &SimPoint, in_edge: Edge, end_vout: f64, share: f64) -> f64 {
+    match b.out_edge(in_edge) {
+        Edge::Rise => end_vout - share * p.vdd,
+        Edge::Fall => end_vout + share * p.vdd,
+    }
+}
+
+/// The stop line of an edge: after the input ramp, with the output past `level` (a number or
+/// a `$&` vector of a control script).
+pub fn stop_line(b: &ArcBench, w: &Window, in_edge: Edge, level: &str) -> String {
+    let sense = if b.out_edge(in_edge) == Edge::Rise { ">" } else { "<" };
+    format!("stop when time > {} when v({}) {sense} {level}", g((w.t0 + w.ramp) * 1e-9), b.output_node)
+}
+
+/// What a run still owes at its last time point: the share of the related pin's charge and
+/// the supply's energy (fJ) that the currents would carry on the way to the end state.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Owed {
+    pub charge_share: f64,
+    pub energy_fj: f64,
+}
+
+/// Time points of each of the two last stretches of a run whose mean currents tell what it
+/// still owes.
+pub const TAIL_POINTS: usize = 4;
+
+/// What a current owes at the run's last time point, about its end state's value `dc`: its
+/// mean over the last stretch (its trapezoid there, which the trapezoidal rule's alternation
+/// from point to point leaves exact) times its time constant from the means of the last two
+/// stretches; a current that does not decay towards `dc` over them takes the time since the
+/// ramp's end instead.
+pub fn owed_charge(t: &[f64], i: &[f64], dc: f64, ramp_end_s: f64) -> Result<f64> {
+    let n = t.len();
+    let k = TAIL_POINTS;
+    if n < 2 * k + 1 || i.len() != n {
+        bail!("a run of {n} time points is too short, or its current has {} values, to tell what it owes", i.len());
+    }
+    let (a, b, c) = (n - 1 - 2 * k, n - 1 - k, n - 1);
+    let mean = |from: usize, to: usize| -> Result<f64> { Ok(measure::charge(t, i, t[from], t[to])? / (t[to] - t[from]) - dc) };
+    let (first, last) = (mean(a, b)?, mean(b, c)?);
+    let since_ramp = (t[c] - ramp_end_s).max(0.0);
+    let ratio = first / last;
+    let tau = if ratio.is_finite() && ratio > 1.0 { 0.5 * (t[c] - t[a]) / ratio.ln() } else { since_ramp };
+    Ok(last.abs() * tau)
+}
+
+/// What a run owes at its last time point: the share of the related pin's charge so far, and
+/// the supply's energy (fJ), that its currents would still carry to the end state.
+pub fn owed(t: &[f64], i_in: &[f64], i_vdd: &[f64], end: &EndState, vdd: f64, w: &Window) -> Result<Owed> {
+    let ramp_end = (w.t0 + w.ramp) * 1e-9;
+    let charge = measure::charge(t, i_in, w.t0 * 1e-9, t[t.len() - 1])?;
+    let pin = owed_charge(t, i_in, end.i_in, ramp_end)?;
+    let charge_share = if charge != 0.0 { pin / charge.abs() } else { f64::INFINITY };
+    let energy_fj = vdd * owed_charge(t, i_vdd, end.i_vdd, ramp_end)? * 1e15;
+    Ok(Owed { charge_share, energy_fj })
+}
+
+/// Whether a run may end with what it owes under `rule`.
+pub fn settled(o: &Owed, rule: &WindowRule) -> bool {
+    rule.stop_charge_share == 0.0 || (o.charge_share <= rule.stop_charge_share && o.energy_fj <= rule.stop_energy_fj)
+}
+
+/// Time (s) to which a stopped run goes on: twice as long after the ramp's start as it has
+/// run, within the window's end.
+pub fn go_on_to(last_s: f64, w: &Window) -> f64 {
+    let t0 = w.t0 * 1e-9;
+    (last_s + (last_s - t0)).min(w.stop() * 1e-9)
+}
+
+/// Internal energy (fJ) of an edge from its supply current `i_vdd` (A into the source's +
+/// terminal): the supply's energy from the ramp's start to the run's end, less the start
+/// state's leakage until the input's 50 % point and the end state's after it, less the
+/// supply's charge on the load (C x output swing) times the supply where the output rises.
+pub fn internal_energy(t: &[f64], i_vdd: &[f64], vout: &[f64], b: &ArcBench, p: &SimPoint, w: &Window, in_edge: Edge, end: &EndState) -> Result<f64> {
+    let ns = 1e-9;
+    let (t0, t_mid, t_end) = (w.t0 * ns, (w.t0 + 0.5 * w.ramp) * ns, t[t.len() - 1]);
+    let supply = -p.vdd * measure::charge(t, i_vdd, t0, t_end)?;
+    let (p_start, p_end) = (-p.vdd * i_vdd[0], -p.vdd * end.i_vdd);
+    let leakage = p_start * (t_mid - t0) + p_end * (t_end - t_mid);
+    let load = if b.out_edge(in_edge) == Edge::Rise { p.load_pf * 1e-12 * (end.vout - vout[0]) * p.vdd } else { 0.0 };
+    Ok((supply - leakage - load) * 1e15)
+}
+
+/// Files the standalone deck writes the related pin's and the supply's currents into (ASCII
+/// rawfiles), input rising then falling.
 pub const STANDALONE_RAW: [&str; 2] = ["current_rise.raw", "current_fall.raw"];
 
 /// Input edges in the order a point runs them.
 pub const INPUT_EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
+fn word(e: Edge) -> &'static str {
+    if e == Edge::Rise { "rise" } else { "fall" }
+}
+
 /// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
-/// `.control` block with one thread and, for each input edge, the sweep commands of its
-/// window, `meas` lines for the output edge's delay and transition, and the current of VIN
-/// written to its STANDALONE_RAW for the charge.
-pub fn standalone_deck(job: &Job, windows: &[Window; 2]) -> String {
+/// `.control` block with one thread and, for each input edge, the commands of its window with
+/// the stop line on the deck's own operating point, the worker's later stops
+/// (`went_on_to_ns`) replayed with `resume`, `meas` lines for the output edge's delay and
+/// transition, the end state and the run's end printed, and the currents of VIN and VDD
+/// written to its STANDALONE_RAW.
+pub fn standalone_deck(job: &Job, windows: &[Window; 2], went_on_to_ns: &[Vec<f64>; 2]) -> String {
     let b = &job.bench;
-    let (p, th) = (&job.point, &job.thresholds);
+    let (p, th, rule) = (&job.point, &job.thresholds, &job.rule);
     let mut d: Vec<String> = job.deck.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).map(String::from).collect();
     d.push(".control".into());
     d.push("set num_threads=1".into());
     d.push("set filetype=ascii".into());
     let (vin, vout) = (format!("v({})", b.input_node), format!("v({})", b.output_node));
-    let word = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
-        d.extend(sweep_commands(b, p, &windows[k], &job.rule, inp));
+        let (e, w) = (word(inp), &windows[k]);
+        d.extend(point_commands(b, p, rule));
+        d.extend(end_state_commands(p, inp));
+        for (name, vector) in [("vend", vout.clone()), ("ivdd", "vdd#branch".to_string()), ("iin", "vin#branch".to_string())] {
+            d.push(format!("let sa_{e}_{name} = {vector}"));
+            d.push(format!("print sa_{e}_{name}"));
+        }
+        d.push("delete all".into());
+        if rule.stop_fraction > 0.0 {
+            let share = stop_share(rule, p);
+            let offset = stop_level(b, p, inp, 0.0, share);
+            d.push(format!("let sa_{e}_level = sa_{e}_vend + {}", g(offset)));
+            d.push(stop_line(b, w, inp, &format!("$&sa_{e}_level")));
+        }
+        d.extend(edge_commands(p, w, inp));
+        for &t in &went_on_to_ns[k] {
+            d.push("delete all".into());
+            if t < w.stop() * (1.0 - 1e-9) {
+                d.push(format!("stop when time > {}", g(t * 1e-9)));
+            }
+            d.push("resume".into());
+        }
         let out = b.out_edge(inp);
         let in_pct = if inp == Edge::Rise { th.input_threshold_pct_rise } else { th.input_threshold_pct_fall };
         let (out_pct, lo, hi) = match out {
@@ -333,18 +539,15 @@ pub fn standalone_deck(job: &Job, windows: &[Window; 2]) -> String {
             Edge::Fall => (th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall),
         };
         let v = |pct: f64| g(p.vdd * pct / 100.0);
-        d.push(format!(
-            "meas tran sa_cell_{o} trig {vin} val={} {i}=1 targ {vout} val={} {o}=1",
-            v(in_pct),
-            v(out_pct),
-            i = word(inp),
-            o = word(out)
-        ));
+        d.push(format!("meas tran sa_cell_{o} trig {vin} val={} {i}=1 targ {vout} val={} {o}=1", v(in_pct), v(out_pct), i = word(inp), o = word(out)));
         let (first, last) = if out == Edge::Rise { (lo, hi) } else { (hi, lo) };
         d.push(format!("meas tran sa_{o}_transition trig {vout} val={} {o}=1 targ {vout} val={} {o}=1", v(first), v(last), o = word(out)));
+        d.push(format!("let sa_{e}_end = time[length(time) - 1]"));
+        d.push(format!("print sa_{e}_end"));
         // Take the charge from the rawfile: meas integ missed 1.1 % of a 31 ps ramp's charge
         // that the trapezoid over the same time points keeps.
-        d.push(format!("write {} i(vin)", STANDALONE_RAW[k]));
+        d.push(format!("write {} {vout} i(vin) i(vdd)", STANDALONE_RAW[k]));
+        d.push("delete all".into());
     }
     d.push(".endc".into());
     d.push(".end".into());
@@ -385,21 +588,32 @@ pub fn read_ascii_raw(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
     Ok((names, cols))
 }
 
-/// Values of a standalone run (standalone_deck): delays and transitions from the `meas` lines
-/// ngspice printed, charges from the current in its two rawfiles, over the windows of each
-/// edge. A missing or unparsed line is an error.
-pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Window; 2]) -> Result<ArcValues> {
+/// Values of a standalone run (standalone_deck) and the end of each edge's run (ns):
+/// delays and transitions from the `meas` lines ngspice printed, the end states from its
+/// printed vectors, charges and energies from the currents in its two rawfiles. A missing or
+/// unparsed line is an error.
+pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Window; 2]) -> Result<(ArcValues, [f64; 2])> {
     let get = |name: &str| meas_value(text, name).with_context(|| format!("for {}", job.label));
+    let (b, p) = (&job.bench, &job.point);
     let mut caps = [[0.0; 2]; 2];
+    let mut energy = [0.0; 2];
+    let mut end_ns = [0.0; 2];
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
         let (names, cols) = read_ascii_raw(&raws[k]).with_context(|| format!("standalone rawfile {}", STANDALONE_RAW[k]))?;
-        if names.len() != 2 || names[0] != "time" || !names[1].eq_ignore_ascii_case("i(vin)") {
-            bail!("standalone rawfile {} holds {names:?}, not time and i(vin)", STANDALONE_RAW[k]);
+        let want = [format!("v({})", b.output_node), "i(vin)".to_string(), "i(vdd)".to_string()];
+        let named = names.len() == 4 && names[0] == "time" && names[1..].iter().zip(&want).all(|(n, w)| n.eq_ignore_ascii_case(w) || n.eq_ignore_ascii_case(&w.replace("v(", "").replace(')', "")));
+        if !named {
+            bail!("standalone rawfile {} holds {names:?}, not time, {}", STANDALONE_RAW[k], want.join(", "));
         }
-        caps[k] = input_charges(&cols[0], &cols[1], job.point.vdd, &windows[k], &job.thresholds, inp)?;
+        let e = word(inp);
+        let end = EndState { vout: get(&format!("sa_{e}_vend"))?, i_vdd: get(&format!("sa_{e}_ivdd"))?, i_in: get(&format!("sa_{e}_iin"))? };
+        caps[k] = input_charges(&cols[0], &cols[2], p.vdd, &windows[k], &job.thresholds, inp)?;
+        energy[k] = internal_energy(&cols[0], &cols[3], &cols[1], b, p, &windows[k], inp, &end)?;
+        end_ns[k] = get(&format!("sa_{e}_end"))? / 1e-9;
     }
     let (ns, derate) = (1e-9, job.thresholds.slew_derate_from_library);
-    Ok(ArcValues {
+    let (rise_energy, fall_energy) = if b.out_edge_on_rise == Edge::Rise { (energy[0], energy[1]) } else { (energy[1], energy[0]) };
+    let values = ArcValues {
         cell_rise: get("sa_cell_rise")? / ns,
         rise_transition: get("sa_rise_transition")? * derate / ns,
         cell_fall: get("sa_cell_fall")? / ns,
@@ -408,7 +622,10 @@ pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Win
         fall_capacitance: caps[1][0],
         rise_capacitance_to_threshold: caps[0][1],
         fall_capacitance_to_threshold: caps[1][1],
-    })
+        rise_energy,
+        fall_energy,
+    };
+    Ok((values, end_ns))
 }
 
 /// The value of `meas` result `name` in ngspice's output (the number after `name =`); a missing
@@ -422,50 +639,61 @@ pub fn meas_value(text: &str, name: &str) -> Result<f64> {
     value.parse::<f64>().with_context(|| format!("unparsed {name} line from ngspice: {line}"))
 }
 
-/// Reads the output edge that follows input edge `in_edge` in its own transient of window
-/// `w`: delay and transition (s), with output crossings of polynomial `order`.
+/// Reads the output edge that follows input edge `in_edge` in its own transient, which ran
+/// to its last time point: delay and transition (s), with output crossings of polynomial
+/// `order`. The output must end within `settle_share` of the supply of its rail.
 pub fn measure_single_edge(
     t: &[f64],
     vin: &[f64],
     vout: &[f64],
     b: &ArcBench,
     vdd: f64,
-    w: &Window,
     th: &Thresholds,
     in_edge: Edge,
+    settle_share: f64,
     order: usize,
 ) -> std::result::Result<measure::EdgeTiming, EdgeError> {
-    let ns = 1e-9;
-    measure::measure_edge(t, vin, vout, vdd, th, in_edge, b.out_edge(in_edge), 0.0, w.stop() * ns, order)
+    let end = t.last().copied().unwrap_or(0.0);
+    measure::measure_edge(t, vin, vout, vdd, th, in_edge, b.out_edge(in_edge), 0.0, end, settle_share, order)
 }
 
-/// The values of a point from its two edges, input rising then falling: each edge's timing
-/// and its charges (full swing, then to the threshold).
-pub fn arc_values(b: &ArcBench, edges: [(measure::EdgeTiming, [f64; 2]); 2]) -> ArcValues {
+/// What one edge gives: its timing, its charges (full swing, then to the threshold) and its
+/// internal energy (fJ).
+#[derive(Debug, Clone, Copy)]
+pub struct EdgeValues {
+    pub timing: measure::EdgeTiming,
+    pub charges: [f64; 2],
+    pub energy_fj: f64,
+}
+
+/// The values of a point from its two edges, input rising then falling.
+pub fn arc_values(b: &ArcBench, edges: [EdgeValues; 2]) -> ArcValues {
     let ns = 1e-9;
-    let [(on_rise, caps_rise), (on_fall, caps_fall)] = edges;
+    let [on_rise, on_fall] = edges;
     let (rise, fall) = match b.out_edge_on_rise {
         Edge::Rise => (on_rise, on_fall),
         Edge::Fall => (on_fall, on_rise),
     };
     ArcValues {
-        cell_rise: rise.delay / ns,
-        rise_transition: rise.transition / ns,
-        cell_fall: fall.delay / ns,
-        fall_transition: fall.transition / ns,
-        rise_capacitance: caps_rise[0],
-        fall_capacitance: caps_fall[0],
-        rise_capacitance_to_threshold: caps_rise[1],
-        fall_capacitance_to_threshold: caps_fall[1],
+        cell_rise: rise.timing.delay / ns,
+        rise_transition: rise.timing.transition / ns,
+        cell_fall: fall.timing.delay / ns,
+        fall_transition: fall.timing.transition / ns,
+        rise_capacitance: on_rise.charges[0],
+        fall_capacitance: on_fall.charges[0],
+        rise_capacitance_to_threshold: on_rise.charges[1],
+        fall_capacitance_to_threshold: on_fall.charges[1],
+        rise_energy: rise.energy_fj,
+        fall_energy: fall.energy_fj,
     }
 }
 
 /// Charge into the related pin over the input edge `in_edge` of window `w`, each over the
-/// voltage swung (pF): the full swing from the start of the ramp to the end of the window,
+/// voltage swung (pF): the full swing from the start of the ramp to the run's last time point,
 /// then from the start of the ramp to the input delay threshold.
 pub fn input_charges(t: &[f64], iin: &[f64], vdd: f64, w: &Window, th: &Thresholds, in_edge: Edge) -> Result<[f64; 2]> {
     let ns = 1e-9;
-    let (t0, stop) = (w.t0 * ns, w.stop() * ns);
+    let (t0, stop) = (w.t0 * ns, t.last().copied().unwrap_or(0.0));
     let share = match in_edge {
         Edge::Rise => th.input_threshold_pct_rise / 100.0,
         Edge::Fall => 1.0 - th.input_threshold_pct_fall / 100.0,
@@ -532,22 +760,69 @@ impl Worker {
         Ok(())
     }
 
-    fn run_once(&mut self, job: &Job, w: &Window, cmds: &[String], in_edge: Edge) -> Result<std::result::Result<(measure::EdgeTiming, [f64; 2]), EdgeError>> {
+    /// One try of one edge: the point, its end state's operating point, the stop line, the
+    /// transient, and on a stop whose currents have not settled the run goes on (`resume`) to
+    /// twice its length until they have or the window ends. `cmds` collects what was sent.
+    fn run_once(&mut self, job: &Job, w: &Window, in_edge: Edge, cmds: &mut Vec<String>) -> Result<std::result::Result<(EdgeValues, f64, Vec<f64>), EdgeError>> {
+        let (b, p, rule) = (&job.bench, &job.point, &job.rule);
         self.load(&job.deck)?;
-        for c in cmds {
-            self.ng.command(c)?;
+        let mut send = |ng: &NgSpice, c: &str| -> Result<()> {
+            cmds.push(c.to_string());
+            ng.command(c)
+        };
+        for c in point_commands(b, p, rule).iter().chain(&end_state_commands(p, in_edge)) {
+            send(&self.ng, c)?;
         }
+        let first = |name: &str| -> Result<f64> { Ok(self.ng.vector(name)?[0]) };
+        let end = EndState { vout: first(&b.output_node)?, i_vdd: first("vdd#branch")?, i_in: first("vin#branch")? };
+        send(&self.ng, "delete all")?;
+        let stopping = rule.stop_fraction > 0.0;
+        let share = stop_share(rule, p);
+        if stopping {
+            send(&self.ng, &stop_line(b, w, in_edge, &g(stop_level(b, p, in_edge, end.vout, share))))?;
+        }
+        for c in edge_commands(p, w, in_edge) {
+            send(&self.ng, &c)?;
+        }
+
+        // go on while a current is still flowing
+        let window_end = w.stop() * 1e-9;
+        let mut went_on = Vec::new();
+        loop {
+            let t = self.ng.vector("time")?;
+            let last = t.last().copied().unwrap_or(0.0);
+            if !stopping || last >= window_end * (1.0 - 1e-9) {
+                break;
+            }
+            let o = owed(&t, &self.ng.vector("vin#branch")?, &self.ng.vector("vdd#branch")?, &end, p.vdd, w)?;
+            if settled(&o, rule) {
+                break;
+            }
+            let target = go_on_to(last, w);
+            send(&self.ng, "delete all")?;
+            if target < window_end * (1.0 - 1e-9) {
+                send(&self.ng, &format!("stop when time > {}", g(target)))?;
+            }
+            send(&self.ng, "resume")?;
+            went_on.push(target / 1e-9);
+        }
+
         let t = self.ng.vector("time")?;
         self.time_points += t.len() as u64;
-        let vin = self.ng.vector(&job.bench.input_node)?;
-        let vout = self.ng.vector(&job.bench.output_node)?;
+        let vin = self.ng.vector(&b.input_node)?;
+        let vout = self.ng.vector(&b.output_node)?;
         let iin = self.ng.vector("vin#branch")?;
-        let (vdd, th) = (job.point.vdd, &job.thresholds);
-        let r = measure_single_edge(&t, &vin, &vout, &job.bench, vdd, w, th, in_edge, job.rule.crossing_order).and_then(|timing| {
-            let caps = input_charges(&t, &iin, vdd, w, th, in_edge).map_err(|e| EdgeError::Failed(e.to_string()))?;
-            Ok((timing, caps))
+        let ivdd = self.ng.vector("vdd#branch")?;
+        let (vdd, th) = (p.vdd, &job.thresholds);
+        let settle_share = if stopping { measure::SETTLE_TOLERANCE.max(share * 1.01) } else { measure::SETTLE_TOLERANCE };
+        let r = measure_single_edge(&t, &vin, &vout, b, vdd, th, in_edge, settle_share, rule.crossing_order).and_then(|timing| {
+            let failed = |e: anyhow::Error| EdgeError::Failed(e.to_string());
+            let charges = input_charges(&t, &iin, vdd, w, th, in_edge).map_err(failed)?;
+            let energy_fj = internal_energy(&t, &ivdd, &vout, b, p, w, in_edge, &end).map_err(failed)?;
+            Ok((EdgeValues { timing, charges, energy_fj }, t.last().copied().unwrap_or(0.0) / 1e-9, went_on))
         });
-        self.ng.command("destroy all")?;
+        send(&self.ng, "delete all")?;
+        send(&self.ng, "destroy all")?;
         Ok(r)
     }
 
@@ -561,9 +836,15 @@ impl Worker {
         let mut doublings = [0u32; 2];
         let mut finer = [false; 2];
         let mut edges = Vec::new();
+        let mut end_ns = [0.0; 2];
+        let mut went_on_to_ns: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         for (k, in_edge) in INPUT_EDGES.into_iter().enumerate() {
             match self.run_edge(job, in_edge, &mut doublings[k], &mut finer[k], &mut log_all) {
-                Ok(e) => edges.push(e),
+                Ok((e, end, went_on)) => {
+                    edges.push(e);
+                    end_ns[k] = end;
+                    went_on_to_ns[k] = went_on;
+                }
                 Err((err, cmds)) => {
                     self.loaded_deck = None;
                     let kept = self.keep_failure(job, &cmds, &log_all, &err);
@@ -576,6 +857,8 @@ impl Worker {
                         time_points: self.time_points,
                         settle_doublings: doublings,
                         finer_step: finer,
+                        end_ns,
+                        went_on_to_ns,
                     };
                 }
             }
@@ -589,6 +872,8 @@ impl Worker {
             time_points: self.time_points,
             settle_doublings: doublings,
             finer_step: finer,
+            end_ns,
+            went_on_to_ns,
         }
     }
 
@@ -600,11 +885,11 @@ impl Worker {
         attempt: &mut u32,
         finer: &mut bool,
         log_all: &mut Vec<String>,
-    ) -> std::result::Result<(measure::EdgeTiming, [f64; 2]), (String, Vec<String>)> {
+    ) -> std::result::Result<(EdgeValues, f64, Vec<f64>), (String, Vec<String>)> {
         loop {
             let w = Window::of_try(job, *attempt, *finer);
-            let cmds = sweep_commands(&job.bench, &job.point, &w, &job.rule, in_edge);
-            let r = self.run_once(job, &w, &cmds, in_edge);
+            let mut cmds = Vec::new();
+            let r = self.run_once(job, &w, in_edge, &mut cmds);
             log_all.extend(self.ng.take_log());
             match r {
                 Ok(Ok(v)) => return Ok(v),
@@ -618,13 +903,26 @@ impl Worker {
                 }
                 Err(e) if !*finer && !self.ng.exit_requested() => {
                     log_all.push(format!("vicorner: {e:#}; retrying with a quarter of the step"));
-                    self.loaded_deck = None;
+                    self.reset();
                     *finer = true;
                 }
                 Ok(Err(e)) => return Err((e.to_string(), cmds)),
-                Err(e) => return Err((format!("{e:#}"), cmds)),
+                Err(e) => {
+                    if cmds.is_empty() {
+                        cmds = sweep_commands(&job.bench, &job.point, &w, &job.rule, in_edge);
+                    }
+                    return Err((format!("{e:#}"), cmds));
+                }
             }
         }
+    }
+
+    /// Forgets the loaded circuit and clears any stop and plot a failed try left.
+    fn reset(&mut self) {
+        self.loaded_deck = None;
+        self.ng.command("delete all").ok();
+        self.ng.command("destroy all").ok();
+        self.ng.take_log();
     }
 
     fn keep_failure(&self, job: &Job, cmds: &[String], log: &[String], err: &str) -> Option<String> {
@@ -870,11 +1168,126 @@ mod tests {
         assert_eq!(c[4], "alter vs_c dc=0");
         assert!(c.last().unwrap().starts_with("tran "));
         // the rising edge starts at 0 V and the falling edge at the supply
-        let pwl = |c: &[String]| c.iter().find(|l| l.starts_with("alter @vin[pwl]")).unwrap().clone();
+        let pwl = |c: &[String]| c.iter().rfind(|l| l.starts_with("alter @vin[pwl]")).unwrap().clone();
         assert!(pwl(&c).starts_with("alter @vin[pwl] = [ 0 0 5.000000000e-11 0 "), "{}", pwl(&c));
         assert!(pwl(&c).ends_with(" 1.350000000e0 ]"), "{}", pwl(&c));
         let f = sweep_commands(&b, &p, &w, &WINDOW_RULE, Edge::Fall);
         assert!(pwl(&f).starts_with("alter @vin[pwl] = [ 0 1.350000000e0 5.000000000e-11 1.350000000e0 "), "{}", pwl(&f));
         assert!(pwl(&f).ends_with(" 0 ]"), "{}", pwl(&f));
+    }
+
+    #[test]
+    fn stop_share_shrinks_with_the_load_just_past_the_energy() {
+        println!("stop share: the rule's share, then half the energy over C V^2 just past it");
+        let r = WindowRule { stop_fraction: 0.002, stop_energy_fj: 0.04, stop_charge_share: 0.002, ..WINDOW_RULE };
+        let p = SimPoint { temp_c: 25.0, vdd: 1.0, slew_ns: 0.1, load_pf: 0.0 };
+        // 0.02 fJ over C V^2 equals 0.002 at 10 fF and 1 V
+        let at = |load_pf: f64| stop_share(&r, &SimPoint { load_pf, ..p });
+        assert_eq!(at(0.0099), 0.002);
+        assert!(at(0.0101) < 0.002 && (at(0.0101) - 0.02 / 10.1).abs() < 1e-12);
+        assert!((at(2.4) - 0.02 / 2400.0).abs() < 1e-15);
+        assert_eq!(stop_share(&WindowRule { stop_energy_fj: 0.0, stop_charge_share: 0.0, ..r }, &SimPoint { load_pf: 2.4, ..p }), 0.002);
+    }
+
+    #[test]
+    fn stop_level_and_line_on_each_output_edge() {
+        println!("stop level: below the end state for a rising output, above it for a falling one");
+        let b = ArcBench { input_node: "a".into(), output_node: "y".into(), side: vec![], out_edge_on_rise: Edge::Fall };
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.06, load_pf: 0.001 };
+        assert!((stop_level(&b, &p, Edge::Rise, 0.0001, 0.01) - 0.0121).abs() < 1e-12);
+        assert!((stop_level(&b, &p, Edge::Fall, 1.1999, 0.01) - 1.1879).abs() < 1e-12);
+        let w = Window::of(&p, &th(), &WINDOW_RULE, 0);
+        assert_eq!(stop_line(&b, &w, Edge::Rise, "$&level"), "stop when time > 1.500000000e-10 when v(y) < $&level");
+        assert!(stop_line(&b, &w, Edge::Fall, "1").ends_with("when v(y) > 1"));
+        let c = end_state_commands(&p, Edge::Rise);
+        assert_eq!(c, vec!["alter @vin[pwl] = [ 0 1.200000000e0 1e-9 1.200000000e0 ]".to_string(), "op".to_string()]);
+    }
+
+    /// A current of `amplitude` (A) decaying with `tau` (s) from 1 ns, sampled every 10 ps to
+    /// 2 ns, over `dc`, with the trapezoidal rule's alternation of `ringing` (A) on top.
+    fn decaying(amplitude: f64, tau: f64, dc: f64, ringing: f64) -> (Vec<f64>, Vec<f64>) {
+        let t: Vec<f64> = (0..=200).map(|k| k as f64 * 1e-11).collect();
+        let i = t
+            .iter()
+            .enumerate()
+            .map(|(k, &x)| dc + if x >= 1e-9 { amplitude * (-(x - 1e-9) / tau).exp() } else { amplitude } + if k % 2 == 0 { ringing } else { -ringing })
+            .collect();
+        (t, i)
+    }
+
+    #[test]
+    fn owed_charge_of_a_decaying_current_by_hand() {
+        println!("owed charge: an exponential's tail, with and without alternation, and a current that does not decay");
+        // 1 uA decaying with 100 ps from 1 ns: at 2 ns it owes 1 uA x exp(-10) x 100 ps; the
+        // mean over the last stretch is a little larger, so the estimate is within 5 % above
+        let exact = 1e-6 * (-10.0f64).exp() * 1e-10;
+        let (t, i) = decaying(1e-6, 1e-10, 2e-9, 0.0);
+        let got = owed_charge(&t, &i, 2e-9, 0.1e-9).unwrap();
+        assert!(got >= exact && got < 1.25 * exact, "{got:e} against {exact:e}");
+        // an alternation of 1 uA about it cancels over whole pairs of steps
+        let (t, i) = decaying(1e-6, 1e-10, 2e-9, 1e-6);
+        let ringing = owed_charge(&t, &i, 2e-9, 0.1e-9).unwrap();
+        assert!((ringing - got).abs() < 0.01 * got, "{ringing:e} against {got:e}");
+        // a current that does not decay owes itself over the time since the ramp's end
+        let (t, i) = decaying(1e-7, f64::INFINITY, 0.0, 0.0);
+        let flat = owed_charge(&t, &i, 0.0, 0.5e-9).unwrap();
+        assert!((flat - 1e-7 * 1.5e-9).abs() < 1e-6 * flat, "{flat:e}");
+        // a current rising away from its end state likewise
+        let (t, i) = decaying(1e-7, -1e-9, 0.0, 0.0);
+        assert!(owed_charge(&t, &i, 0.0, 0.5e-9).unwrap() > flat);
+        // a short or unequal run cannot tell
+        assert!(owed_charge(&t[..8], &i[..8], 0.0, 0.0).is_err());
+        assert!(owed_charge(&t, &i[..100], 0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn settled_just_inside_and_past_each_bound() {
+        println!("settled: the pin's share and the supply's energy, each just inside and past");
+        let r = WindowRule { stop_fraction: 0.002, stop_energy_fj: 0.04, stop_charge_share: 0.002, ..WINDOW_RULE };
+        assert!(settled(&Owed { charge_share: 0.00199, energy_fj: 0.0399 }, &r));
+        assert!(!settled(&Owed { charge_share: 0.00201, energy_fj: 0.0 }, &r));
+        assert!(!settled(&Owed { charge_share: 0.0, energy_fj: 0.0401 }, &r));
+        assert!(settled(&Owed { charge_share: 1.0, energy_fj: 1.0 }, &WindowRule { stop_charge_share: 0.0, ..r }));
+        assert!(!settled(&Owed { charge_share: f64::NAN, energy_fj: 0.0 }, &r));
+    }
+
+    #[test]
+    fn internal_energy_by_hand() {
+        println!("internal energy: a square pulse of supply current over leakage, both output edges");
+        let b = ArcBench { input_node: "a".into(), output_node: "y".into(), side: vec![], out_edge_on_rise: Edge::Rise };
+        let p = SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.06, load_pf: 0.01 };
+        let w = Window { t0: 0.05, ramp: 0.1, settle: 0.85, tmax: 0.001 };
+        // 10 nA of leakage before the input's 50 % point (0.1 ns), 20 nA after it, and 100 uA
+        // more from 0.2 to 0.3 ns: 1.2 V x 100 uA x 100 ps = 12 fJ of switching
+        let t: Vec<f64> = (0..=10000).map(|k| k as f64 * 1e-13).collect();
+        let i: Vec<f64> = t
+            .iter()
+            .map(|&x| -(if x < 0.1e-9 { 1e-8 } else { 2e-8 }) - if (0.2e-9..0.3e-9).contains(&x) { 1e-4 } else { 0.0 })
+            .collect();
+        let vout = vec![0.0; t.len()];
+        let end = EndState { vout: 1.2, i_vdd: -2e-8, i_in: 0.0 };
+        // the rising output owes 10 fF x 1.2 V x 1.2 V = 14.4 fJ to the load
+        let rising = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Rise, &end).unwrap();
+        assert!((rising - (12.0 - 14.4)).abs() < 0.01, "{rising} fJ");
+        let falling = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Fall, &end).unwrap();
+        assert!((falling - 12.0).abs() < 0.01, "{falling} fJ");
+        // taking the start state's leakage for the whole edge would leave 10 nA x 0.9 ns x 1.2 V
+        let wrong = EndState { i_vdd: -1e-8, ..end };
+        let leaky = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Fall, &wrong).unwrap();
+        assert!((leaky - 12.0 - 0.0108).abs() < 0.001, "{leaky} fJ");
+    }
+
+    #[test]
+    fn stop_rules_are_checked() {
+        println!("stop fields: shares within 0..0.1, bounds only with a share, an energy with the charge check");
+        let r = WindowRule { stop_fraction: 0.002, stop_energy_fj: 0.04, stop_charge_share: 0.002, ..WINDOW_RULE };
+        assert!(r.check().is_ok());
+        assert!(WindowRule { stop_fraction: 0.11, ..r }.check().is_err());
+        assert!(WindowRule { stop_fraction: 0.0, ..r }.check().is_err());
+        assert!(WindowRule { stop_energy_fj: -1.0, ..r }.check().is_err());
+        assert!(WindowRule { stop_energy_fj: 0.0, ..r }.check().is_err());
+        assert!(WindowRule { stop_charge_share: 0.0, ..r }.check().is_ok());
+        assert!(format!("{r}").contains("stop with the output within 0.002"));
+        assert!(format!("{}", WindowRule { stop_fraction: 0.0, stop_energy_fj: 0.0, stop_charge_share: 0.0, ..r }).ends_with("to the window's end"));
     }
 }
