@@ -3,6 +3,7 @@
 use crate::flow::{TABLE_KINDS, table_value};
 use crate::plan;
 use crate::pool::Pool;
+use crate::progress::Progress;
 use crate::spec::SpecCorner;
 use crate::worker::{self, ArcValues, Job, Window};
 use anyhow::{Context, Result, bail};
@@ -106,6 +107,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let pdk_root = s.kit.pdk_root();
     let queue = Mutex::new(0usize);
     let standalone: Mutex<Vec<Option<Result<Standalone>>>> = Mutex::new((0..n).map(|_| None).collect());
+    let progress = Progress::start("bench ngspice -b", n as u64, "points");
     std::thread::scope(|sc| {
         for _ in 0..jobs {
             sc.spawn(|| {
@@ -123,14 +125,14 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
                     let w = r.windows(job);
                     let dir: PathBuf = runs.join("cli").join(format!("p{k:03}"));
                     let got = run_standalone(job, &w, &dir, &spiceinit, &pdk_root);
-                    if (k + 1) % 20 == 0 || k + 1 == n {
-                        eprintln!("bench ngspice -b: {}/{} ({})", k + 1, n, job.label);
-                    }
                     standalone.lock().unwrap()[k] = Some(got);
+                    progress.set_message(&job.label);
+                    progress.inc(1);
                 }
             });
         }
     });
+    progress.finish();
     let mut cli_cpu = Vec::new();
     let mut worst_ps: (f64, usize) = (0.0, 0);
     let mut worst_pct: (f64, usize) = (0.0, 0);

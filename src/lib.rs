@@ -28,6 +28,7 @@ pub mod netlist;
 pub mod ngspice;
 pub mod plan;
 pub mod pool;
+pub mod progress;
 pub mod reconstruct;
 pub mod report;
 pub mod sdf_view;

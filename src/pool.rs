@@ -1,5 +1,6 @@
 //! Worker pool
 
+use crate::progress::Progress;
 use crate::worker::{Hello, Job, JobResult};
 use anyhow::{Context, Result, bail};
 use std::collections::VecDeque;
@@ -88,8 +89,8 @@ impl Pool {
         self.reports.lock().unwrap().clone()
     }
 
-    fn report(&self, line: String) {
-        eprintln!("{line}");
+    fn report(&self, progress: &Progress, line: String) {
+        progress.println(&line);
         self.reports.lock().unwrap().push(line);
     }
 
@@ -105,7 +106,7 @@ impl Pool {
 
     /// Runs `jobs`; the results come back in the jobs' order, one each. Consecutive jobs that
     /// share a deck go to one worker as a chunk, so it loads the bench once. Progress goes to
-    /// stderr at every 5 % of the jobs.
+    /// stderr (progress::Progress), counted in points.
     pub fn run(&self, jobs: &[Job], what: &str) -> Vec<JobResult> {
         self.run_each(jobs, what, &|_, _| {})
     }
@@ -129,28 +130,25 @@ impl Pool {
         }
         let queue = Mutex::new(chunks);
         let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; total]);
-        let done = Mutex::new(0usize);
-        let step = (total / 20).max(1);
+        let progress = Progress::start(what, total as u64, "points");
         std::thread::scope(|sc| {
             for (k, slot) in self.procs.iter().enumerate() {
-                let (queue, results, done) = (&queue, &results, &done);
+                let (queue, results, progress) = (&queue, &results, &progress);
                 sc.spawn(move || {
                     loop {
                         let Some((s, e)) = queue.lock().unwrap().pop_front() else { break };
                         for i in s..e {
-                            let r = self.run_one(k, slot, &jobs[i]);
+                            let r = self.run_one(k, slot, &jobs[i], progress);
                             done_one(i, &r);
                             results.lock().unwrap()[i] = Some(r);
-                            let mut d = done.lock().unwrap();
-                            *d += 1;
-                            if *d % step == 0 || *d == total {
-                                eprintln!("{what}: {}/{} jobs ({})", *d, total, jobs[i].label);
-                            }
+                            progress.set_message(&jobs[i].label);
+                            progress.inc(1);
                         }
                     }
                 });
             }
         });
+        progress.finish();
         results.into_inner().unwrap().into_iter().map(|r| r.expect("every job has a result")).collect()
     }
 
@@ -159,7 +157,7 @@ impl Pool {
     /// holding the job fails it, with its last words from worker.err, and is replaced. The
     /// real worker closes its stdin before the last answer it gives, so its end is found by
     /// the next write and costs no job.
-    fn run_one(&self, k: usize, slot: &Mutex<Option<Proc>>, job: &Job) -> JobResult {
+    fn run_one(&self, k: usize, slot: &Mutex<Option<Proc>>, job: &Job, progress: &Progress) -> JobResult {
         let mut guard = slot.lock().unwrap();
         let dir = self.runs.join(format!("w{k}"));
         let line = match serde_json::to_string(job) {
@@ -184,10 +182,8 @@ impl Pool {
                 }
                 Err(e) => {
                     let words = self.bury(k, &mut guard);
-                    self.report(format!(
-                        "worker w{k} was found dead before it took {} ({e}); last words: {words}; replaced, and the job sent again",
-                        job.label
-                    ));
+                    let line = format!("worker w{k} was found dead before it took {} ({e}); last words: {words}; replaced, and the job sent again", job.label);
+                    self.report(progress, line);
                 }
             }
         }
@@ -208,7 +204,7 @@ impl Pool {
             Ok(r) => failed(job, format!("worker w{k} answered for key {} instead", r.key)),
             Err(msg) => {
                 let words = self.bury(k, &mut guard);
-                self.report(format!("{msg} on {}; last words: {words}; replaced", job.label));
+                self.report(progress, format!("{msg} on {}; last words: {words}; replaced", job.label));
                 failed(job, format!("{msg}; last words: {words}"))
             }
         }

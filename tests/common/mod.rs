@@ -100,7 +100,7 @@ impl Done {
     }
     /// Lines of its stderr other than progress.
     pub fn summary(&self) -> String {
-        self.stderr.lines().filter(|l| !l.contains(" jobs (")).collect::<Vec<_>>().join("\n")
+        self.stderr.lines().filter(|l| !vicorner::progress::is_progress_line(l)).collect::<Vec<_>>().join("\n")
     }
 }
 

@@ -67,6 +67,19 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study" |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
 
+Each stage that runs the workers, and the `ngspice -b` runs of `vicorner bench`, shows its
+progress on stderr. On a terminal it is a bar with the points done out of the total, the rate in
+points a second and the time left. When stderr is not a terminal (CI, a pipe or a log file), a
+plain line is printed at every 5 % of the points instead, followed by the label of the last
+point done:
+
+```
+simulate tt: 49/980 points (5 %), 4.90 points/s, 3 min 10 s left (sg13g2_buf_8 A->X tt typ_1p20V_25C)
+```
+
+Each stage ends with one line giving the points, the time they took and the rate
+(`simulate tt: 980/980 points in 3 min 54 s, 4.19 points/s`).
+
 To spread a run over several machines, start `vicorner simulate --shard K/N` for K = 1 to N (for
 example as a Slurm array job) with build/cache on a shared file system, then run `vicorner run`
 on one machine. Parts may run at the same time in one project, because each part's workers use
@@ -294,6 +307,7 @@ src/deck.rs           deck templates -> text
 src/ngspice.rs        FFI to libngspice (shared API, callbacks)
 src/worker.rs         worker process: measurement rule, sweep commands, one transient an input edge
 src/pool.rs           job dispatch over worker processes
+src/progress.rs       progress of long stages: a bar on a terminal, plain lines every 5 % otherwise
 src/cache.rs          result cache keyed by everything a number depends on
 src/measure.rs        crossings (linear, quadratic or cubic), delay, transition, charge
 src/pin_capacitance.rs  the pin capacitance written from the charges of a capacitance point
