@@ -18,13 +18,9 @@
 //! writer that breaks what construction promised is caught.
 
 use crate::liberty::TimingSense;
-use crate::logic::{Expr, parse_liberty, parse_verilog};
+use crate::logic::{Expr, MAX_INPUTS, parse_liberty, parse_verilog};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeSet;
-
-/// Largest number of inputs `pin_arcs` and the truth-table checks enumerate (2^n vectors).
-/// The kit's combinational cells have at most 6 inputs (mux4_1).
-pub const MAX_INPUTS: usize = 10;
 
 /// Values of the side inputs (all inputs but the related one), in the cell's pin order.
 #[derive(Debug, Clone, PartialEq, Eq)]

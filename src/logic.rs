@@ -26,6 +26,10 @@
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeSet;
 
+/// Largest number of inputs `arcs::pin_arcs` and the truth-table checks enumerate (2^n
+/// vectors). The kit's combinational cells have at most 6 inputs (mux4_1).
+pub const MAX_INPUTS: usize = 10;
+
 /// A Boolean expression over named one-bit signals.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Expr {
@@ -54,11 +58,11 @@ impl Expr {
     }
 
     /// Whether `self` and `other` have the same value at every assignment of the variables
-    /// either reads (at most `crate::arcs::MAX_INPUTS` of them).
+    /// either reads (at most `MAX_INPUTS` of them).
     pub fn same_function(&self, other: &Expr) -> Result<bool> {
         let names: Vec<String> = self.vars().union(&other.vars()).cloned().collect();
-        if names.len() > crate::arcs::MAX_INPUTS {
-            bail!("{} variables, more than the {} a truth table enumerates", names.len(), crate::arcs::MAX_INPUTS);
+        if names.len() > MAX_INPUTS {
+            bail!("{} variables, more than the {MAX_INPUTS} a truth table enumerates", names.len());
         }
         for k in 0..1usize << names.len() {
             let value = |name: &str| names.iter().position(|n| n == name).map(|i| k >> i & 1 == 1);
