@@ -1,6 +1,6 @@
 //! CPU benchmark of a point
 
-use crate::flow::{TABLE_KINDS, table_value};
+use crate::model::{TABLE_KINDS, table_value};
 use crate::plan;
 use crate::pool::Pool;
 use crate::spec::SpecCorner;

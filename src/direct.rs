@@ -1,8 +1,9 @@
 //! Direct build at one corner
 
 use crate::cache::Cache;
-use crate::flow::{self, SimStats, Values};
+use crate::flow::{self, SimStats};
 use crate::liberty::{self, Table};
+use crate::model::{self, Values};
 use crate::plan::{self, CellPlan};
 use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};
@@ -31,7 +32,7 @@ pub fn spec_corner(limits: &spec::Limits, name: &str) -> Result<SpecCorner> {
     }
 }
 
-/// The four tables of one arc from its simulated grid, in the order of flow::TABLE_KINDS. A
+/// The four tables of one arc from its simulated grid, in the order of model::TABLE_KINDS. A
 /// point without a finite value is an error.
 pub fn arc_tables(cp: &CellPlan, grid: &[Vec<ArcValues>], what: &str) -> Result<[Table; 4]> {
     if grid.len() != cp.index_1.len() || grid.iter().any(|row| row.len() != cp.index_2.len()) {
@@ -42,9 +43,9 @@ pub fn arc_tables(cp: &CellPlan, grid: &[Vec<ArcValues>], what: &str) -> Result<
         for (i, row) in grid.iter().enumerate() {
             let mut out = Vec::new();
             for (j, v) in row.iter().enumerate() {
-                let x = flow::table_value(v, k);
+                let x = model::table_value(v, k);
                 if !x.is_finite() {
-                    bail!("{what} {}: no value at {} ns, {} pF", flow::TABLE_KINDS[k], cp.index_1[i], cp.index_2[j]);
+                    bail!("{what} {}: no value at {} ns, {} pF", model::TABLE_KINDS[k], cp.index_1[i], cp.index_2[j]);
                 }
                 out.push(x);
             }
@@ -77,7 +78,7 @@ pub fn cell_from_values(process: &str, ci: usize, cp: &CellPlan, corner: &str, v
         }
         caps.push((pin.clone(), rise, fall));
     }
-    flow::cell_model(cp, &tables, &caps)
+    model::cell_model(cp, &tables, &caps)
 }
 
 fn library_path(root: &Path, corner: &str) -> PathBuf {
@@ -132,7 +133,7 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
         corner.vdd,
         corner.temp
     );
-    let lib = flow::library_model(&s, &corner, comment, models);
+    let lib = model::library_model(&s, &corner, comment, models);
     let path = library_path(root, &corner.name);
     std::fs::create_dir_all(path.parent().expect("build/lib"))?;
     if liberty::write::write_library_or_none(&lib, &path)? {

@@ -1,8 +1,9 @@
 //! Grid sweep of each cell
 
 use crate::cache::Cache;
-use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
+use crate::flow::{self, SimStats};
 use crate::grid::{CellGrid, GridFile, INTERP_NS, INTERP_PCT, Judgement, MAX_ROUNDS, SweepCorner, doubled, judge, read_grids, refine, slowest_fastest, summary, write_grids};
+use crate::model::{TABLE_KINDS, table_value};
 use crate::plan::{self, CellPlan, Setup};
 use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};

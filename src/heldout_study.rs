@@ -2,7 +2,8 @@
 
 use crate::cache::Cache;
 use crate::fit::{self, Scale};
-use crate::flow::{self, SampleValues, SimStats, Values};
+use crate::flow::{self, SampleValues, SimStats};
+use crate::model::{self, Values};
 use crate::plan;
 use crate::pool::Pool;
 use crate::report;
@@ -38,15 +39,15 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     }
     drop(pool);
     stats.fail_on_failures("the held-out study")?;
-    flow::complete_anchors(&s, &s.processes, &mut values, &BTreeSet::new())?;
+    model::complete_anchors(&s, &s.processes, &mut values, &BTreeSet::new())?;
 
     let mut rows = Vec::new();
     for (k, p) in s.processes.iter().enumerate() {
-        let fitted: Vec<Option<flow::FittedCell>> =
-            s.cells.iter().enumerate().map(|(ci, cp)| flow::fit_cell(p, Scale::Linear, ci, cp, &values).map(Some)).collect::<Result<_>>()?;
+        let fitted: Vec<Option<model::FittedCell>> =
+            s.cells.iter().enumerate().map(|(ci, cp)| model::fit_cell(p, Scale::Linear, ci, cp, &values).map(Some)).collect::<Result<_>>()?;
         for (_, target) in held.iter().filter(|(j, _)| *j == k) {
             let fl = fit::flags(&p.points(), target.point());
-            let (lib, dropped) = flow::corner_library(&s, p, &fitted, target, &fl)?;
+            let (lib, dropped) = model::corner_library(&s, p, &fitted, target, &fl)?;
             if let Some((cell, why)) = dropped.first() {
                 bail!("{cell} left out at {}: {why}", target.name);
             }

@@ -2,7 +2,7 @@
 
 use crate::cache::Cache;
 use crate::fit::{self, Fitted, Point, Scale};
-use crate::flow::{self, FittedCell};
+use crate::model::{self, FittedCell};
 use crate::inversion_plot::{self, Panel};
 use crate::plan::{self, CellPlan, Setup};
 use crate::report::{self, HeldOutEntry};
@@ -476,7 +476,7 @@ pub fn from_cache(s: &Setup, cache: &Cache, ngspice_version: &str, p: &ProcessAn
     }
     let mut fitted = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
-        fitted.push(flow::fit_cell(p, Scale::Linear, ci, cp, &values).with_context(|| format!("fit of {} at {}", cp.kit.name, p.process))?);
+        fitted.push(model::fit_cell(p, Scale::Linear, ci, cp, &values).with_context(|| format!("fit of {} at {}", cp.kit.name, p.process))?);
     }
     let cells: Vec<&FittedCell> = fitted.iter().collect();
     Ok(ProcessReport { process: p.process.clone(), rows: Ok(process_rows(s, &p.process, &cells, &held.entries)?) })

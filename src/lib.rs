@@ -22,6 +22,7 @@ pub mod logic;
 pub mod matrix;
 pub mod measurement_study;
 pub mod measure;
+pub mod model;
 pub mod pin_capacitance;
 pub mod pin_capacitance_study;
 pub mod netlist;

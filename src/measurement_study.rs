@@ -1,7 +1,8 @@
 //! Measurement study
 
 use crate::cache::Cache;
-use crate::flow::{self, SimStats, TABLE_KINDS, table_value};
+use crate::flow::{self, SimStats};
+use crate::model::{TABLE_KINDS, table_value};
 use crate::plan;
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;

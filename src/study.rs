@@ -2,7 +2,8 @@
 
 use crate::cache::Cache;
 use crate::fit::{self, Form, Point, Scale};
-use crate::flow::{self, SimStats, TABLE_KINDS, Values, table_value};
+use crate::flow::{self, SimStats};
+use crate::model::{self, TABLE_KINDS, Values, table_value};
 use crate::plan::{self, CellPlan};
 use crate::pool::Pool;
 use crate::report::HeldOutEntry;
@@ -280,7 +281,7 @@ fn trial_simulations(s: &plan::Setup, trial: &ProcessAnchors) -> Result<usize> {
 }
 
 /// The trial's anchor grids: each subgrid anchor keeps its coverage's points only and is then
-/// completed from its parent (flow::complete_anchors); parents of another process keep their
+/// completed from its parent (model::complete_anchors); parents of another process keep their
 /// whole grid.
 fn trial_values(s: &plan::Setup, trial: &ProcessAnchors, values: &Values) -> Result<Values> {
     let mut tv = Values::new();
@@ -294,7 +295,7 @@ fn trial_values(s: &plan::Setup, trial: &ProcessAnchors, values: &Values) -> Res
                 for (i, row) in m.iter_mut().enumerate() {
                     for (j, v) in row.iter_mut().enumerate() {
                         if !keep.contains(&(i, j)) {
-                            *v = flow::NAN_VALUES;
+                            *v = model::NAN_VALUES;
                         }
                     }
                 }
@@ -305,7 +306,7 @@ fn trial_values(s: &plan::Setup, trial: &ProcessAnchors, values: &Values) -> Res
             }
         }
     }
-    flow::complete_anchors(s, std::slice::from_ref(trial), &mut tv, &BTreeSet::new())?;
+    model::complete_anchors(s, std::slice::from_ref(trial), &mut tv, &BTreeSet::new())?;
     Ok(tv)
 }
 
@@ -316,7 +317,7 @@ pub fn evaluate(s: &plan::Setup, trial: &ProcessAnchors, method: Method, studyc:
     let targets: Vec<Point> = studyc.iter().map(SpecCorner::point).collect();
     let mut rows = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
-        let fc = flow::fit_cell(trial, Scale::Linear, ci, cp, &tv)?;
+        let fc = model::fit_cell(trial, Scale::Linear, ci, cp, &tv)?;
         for (ai, a) in cp.arcs.iter().enumerate() {
             for k in 0..4 {
                 let pred: Vec<Vec<f64>> = match method {

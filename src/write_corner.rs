@@ -2,7 +2,7 @@
 
 use crate::cache::{Cache, Lookup};
 use crate::fit::{self, Scale};
-use crate::flow::{self, FittedCell, Values};
+use crate::model::{self, FittedCell, Values};
 use crate::liberty::{self, LibraryModel};
 use crate::plan::{self, Setup};
 use crate::pool::Pool;
@@ -168,13 +168,13 @@ pub fn anchor_values(s: &Setup, cache: &Cache, ngspice_version: &str, p: &Proces
         total += planned.jobs.len();
         process_values(s, cache, &q.process, &planned, &mut values)?;
     }
-    flow::complete_anchors(s, &used, &mut values, &Default::default())?;
+    model::complete_anchors(s, &used, &mut values, &Default::default())?;
     eprintln!("cache: {total} anchor points of {}; {} at {} anchors", needed.join(", "), p.process, p.anchors.len());
     Ok(values)
 }
 
 fn process_values(s: &Setup, cache: &Cache, process: &str, planned: &plan::Planned, values: &mut Values) -> Result<()> {
-    let nan = flow::NAN_VALUES;
+    let nan = model::NAN_VALUES;
     let (mut missing, mut garbled) = (0usize, 0usize);
     for (job, (ci, ai, corner, i, j)) in planned.jobs.iter().zip(&planned.place) {
         let v = match cache.get(&job.key) {
@@ -212,7 +212,7 @@ pub fn corner_model(s: &Setup, r: &Resolved, values: &Values) -> Result<(Library
     let mut fitted: Vec<Option<FittedCell>> = Vec::new();
     let mut excluded = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
-        match flow::fit_cell(&r.process, Scale::Linear, ci, cp, values) {
+        match model::fit_cell(&r.process, Scale::Linear, ci, cp, values) {
             Ok(f) => fitted.push(Some(f)),
             Err(e) => {
                 excluded.push((cp.kit.name.clone(), format!("{e:#}")));
@@ -220,7 +220,7 @@ pub fn corner_model(s: &Setup, r: &Resolved, values: &Values) -> Result<(Library
             }
         }
     }
-    let (lib, dropped) = flow::corner_library(s, &r.process, &fitted, &r.corner, &r.flags)?;
+    let (lib, dropped) = model::corner_library(s, &r.process, &fitted, &r.corner, &r.flags)?;
     excluded.extend(dropped);
     Ok((lib, excluded))
 }
@@ -271,7 +271,7 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
         c.vdd,
         c.temp,
         lib.cells.len(),
-        flow::flags_text(&r.flags),
+        model::flags_text(&r.flags),
         path.display()
     );
     if !excluded.is_empty() {

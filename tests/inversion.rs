@@ -7,7 +7,7 @@ use vicorner::fit::Scale;
 use vicorner::inversion::{self, Least, T_HIGH_C, T_LOW_C};
 use vicorner::pool::Pool;
 use vicorner::worker::SimPoint;
-use vicorner::{flow, plan, write_corner};
+use vicorner::{model, plan, write_corner};
 
 const CASE: &str = "tests/cases/inversion/case.toml";
 
@@ -70,7 +70,7 @@ fn the_reported_least_against_a_direct_sweep() {
     let ci = s.cells.iter().position(|c| c.kit.name == case.cell).unwrap_or_else(|| panic!("{} is not in scope", case.cell));
     let cp = &s.cells[ci];
     let values = write_corner::anchor_values(&s, &Cache::open(&cache_dir).unwrap(), &pool.ngspice_version, p).unwrap_or_else(|e| panic!("{e:#}"));
-    let fitted = flow::fit_cell(p, Scale::Linear, ci, cp, &values).unwrap();
+    let fitted = model::fit_cell(p, Scale::Linear, ci, cp, &values).unwrap();
     let rows = inversion::cell_rows(&s, &case.process, cp, &fitted, &held.entries).unwrap();
     let row = rows
         .iter()
@@ -105,13 +105,13 @@ fn the_reported_least_against_a_direct_sweep() {
     println!("sweep: {} simulations at {} ns, {} pF ({} temperatures by {} state arcs)", jobs.len(), cp.index_1[i], cp.index_2[j], temperatures.len(), report_arc.states.len());
     let results = pool.run(&jobs, "inversion sweep");
     drop(pool);
-    let kind = flow::TABLE_KINDS.iter().position(|k| *k == case.edge).unwrap_or_else(|| panic!("edge {} is no delay table", case.edge));
+    let kind = model::TABLE_KINDS.iter().position(|k| *k == case.edge).unwrap_or_else(|| panic!("edge {} is no delay table", case.edge));
     let delay_at = |m: usize| -> f64 {
         (0..report_arc.states.len())
             .map(|state| {
                 let r = &results[state * temperatures.len() + m];
                 let v = r.values.unwrap_or_else(|| panic!("{}: {:?}", jobs[state * temperatures.len() + m].label, r.error));
-                flow::table_value(&v, kind)
+                model::table_value(&v, kind)
             })
             .fold(f64::NEG_INFINITY, f64::max)
     };

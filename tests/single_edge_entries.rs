@@ -9,7 +9,7 @@ use vicorner::measure::Edge;
 use vicorner::pool::Pool;
 use vicorner::deck;
 use vicorner::worker::{SimPoint, meas_value};
-use vicorner::{flow, measurement_study, plan};
+use vicorner::{measurement_study, model, plan};
 
 const CELL: &str = "sg13g2_a22oi_1";
 const CASES: &str = "tests/cases/measurement";
@@ -33,10 +33,10 @@ fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// The value named `kind` (a table kind of flow::TABLE_KINDS) of an ArcValues.
+/// The value named `kind` (a table kind of model::TABLE_KINDS) of an ArcValues.
 fn value(v: &vicorner::worker::ArcValues, kind: &str) -> f64 {
-    let k = flow::TABLE_KINDS.iter().position(|t| *t == kind).unwrap_or_else(|| panic!("unknown entry kind {kind}"));
-    flow::table_value(v, k)
+    let k = model::TABLE_KINDS.iter().position(|t| *t == kind).unwrap_or_else(|| panic!("unknown entry kind {kind}"));
+    model::table_value(v, k)
 }
 
 /// The same kind on the other output edge.

@@ -6,7 +6,7 @@ mod common;
 use common::{Done, vicorner};
 use std::path::{Path, PathBuf};
 use vicorner::cache::{Cache, Lookup};
-use vicorner::flow::{self, TABLE_KINDS};
+use vicorner::model::{self, TABLE_KINDS};
 use vicorner::liberty::{ArcModel, LibraryModel};
 use vicorner::plan;
 use vicorner::write_corner::{self, Target};
@@ -179,7 +179,7 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
     eprintln!("step 3: every entry of {cell} against the simulated anchor");
     let ci = s.cells.iter().position(|c| c.kit.name == cell).unwrap();
     let cp = &s.cells[ci];
-    let fc = flow::fit_cell(&r.process, vicorner::fit::Scale::Linear, ci, cp, &values).unwrap();
+    let fc = model::fit_cell(&r.process, vicorner::fit::Scale::Linear, ci, cp, &values).unwrap();
     let cm = lib.cells.iter().find(|c| c.name == cell).unwrap();
     let (mut entries, mut worst) = (0usize, 0.0f64);
     for (ai, a) in cp.arcs.iter().enumerate() {
@@ -191,7 +191,7 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
         for k in 0..4 {
             for i in 0..cp.index_1.len() {
                 for j in 0..cp.index_2.len() {
-                    let (w, v) = (tables[k].values[i][j], flow::table_value(&sim[i][j], k));
+                    let (w, v) = (tables[k].values[i][j], model::table_value(&sim[i][j], k));
                     let bound = fc.arcs[ai][k][i][j].residual_max() + 1e-9;
                     assert!((w - v).abs() <= bound, "{} {} [{i}][{j}]: written {w}, simulated {v}, bound {bound}", a.label(), TABLE_KINDS[k]);
                     worst = worst.max((w - v).abs());

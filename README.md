@@ -271,8 +271,10 @@ src/main.rs           clap commands: run, write, inversion, simulate, grid, stud
                       gate-level, worker
 src/plan.rs           the plan: cells, arcs and states on their grids, the job list and its
                       coverage points
-src/flow.rs           vicorner run: simulate, complete subgrid anchors, fit, write, held-out
-                      gate, reports; vicorner simulate
+src/flow.rs           vicorner run: simulate, fit, write, held-out gate, reports; vicorner
+                      simulate
+src/model.rs          the fitted cell model: subgrid anchors completed, each table entry fitted,
+                      a corner's cells and library predicted
 src/reconstruct.rs    an anchor's grid from its subgrid and its parent's grid (ratio by splines)
 src/sample.rs         the sample points of held-out corners
 src/count.rs          the planned simulations of the cold run and the time points of CI, against their budgets
