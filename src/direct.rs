@@ -9,7 +9,7 @@ use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};
 use crate::worker::ArcValues;
 use anyhow::{Context, Result, bail};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::time::Instant;
 
 pub struct DirectOptions {
@@ -81,10 +81,6 @@ pub fn cell_from_values(process: &str, ci: usize, cp: &CellPlan, corner: &str, v
     model::cell_model(cp, &tables, &caps)
 }
 
-fn library_path(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/lib").join(format!("vicorner_sg13g2_{corner}.lib"))
-}
-
 /// `vicorner run --cells a,b --direct CORNER`: simulates the cells at every grid point of
 /// every arc at one corner of the specification and writes its library from those tables,
 /// with no anchor and no fit. No report and no other library is written.
@@ -134,8 +130,9 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
         corner.temp
     );
     let lib = model::library_model(&s, &corner, comment, models);
-    let path = library_path(root, &corner.name);
-    std::fs::create_dir_all(path.parent().expect("build/lib"))?;
+    let dir = liberty::write::library_dir(root);
+    std::fs::create_dir_all(&dir)?;
+    let path = liberty::write::library_path(&dir, &corner.name);
     if liberty::write::write_library_or_none(&lib, &path)? {
         eprintln!("write: {} with {} of {} cells", path.display(), lib.cells.len(), s.cells.len());
     }
@@ -157,7 +154,7 @@ mod tests {
     use super::*;
 
     fn limits() -> spec::Limits {
-        spec::read_limits(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/vicorner.limits.toml")).unwrap()
+        spec::read_limits(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/vicorner.limits.toml")).unwrap()
     }
 
     fn point(x: f64) -> ArcValues {

@@ -3,6 +3,7 @@
 use crate::cache::{Cache, Lookup};
 use crate::fit::{self, Scale};
 use crate::grid;
+use crate::liberty::write::{library_dir, library_path};
 use crate::liberty::{self, ArcModel, CellModel, LibraryModel};
 use crate::model::{FittedCell, NAN_VALUES, TABLE_KINDS, Values, complete_anchors, corner_library, fit_cell, flags_text, table_value};
 use crate::pin_capacitance;
@@ -340,7 +341,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
 
     // Fit and write.
     let t_fit = Instant::now();
-    let lib_dir = root.join("build/lib");
+    let lib_dir = library_dir(root);
     std::fs::create_dir_all(&lib_dir)?;
     let matrix_dir = root.join(crate::matrix::LIB_DIR);
     crate::matrix::clear_libraries(&matrix_dir)?;
@@ -368,7 +369,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             }
         }
         for target in &targets {
-            let path = lib_dir.join(format!("vicorner_sg13g2_{}.lib", target.name));
+            let path = library_path(&lib_dir, &target.name);
             let (lib, fl) = write_fitted_corner(&s, p, &fitted_cells, target, &path, "corner", &mut excluded)?;
             written.push(if fl.extrapolated { format!("{} (flagged {})", target.name, flags_text(&fl)) } else { target.name.clone() });
             written_corners.push((*target).clone());
@@ -393,7 +394,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         if let Some(pm) = matrix.iter().find(|m| m.process == p.process) {
             let mut done = crate::matrix::Written { process: p.process.clone(), corners: Vec::new() };
             for corner in &pm.corners {
-                let path = crate::matrix::library_path(&matrix_dir, &corner.name);
+                let path = library_path(&matrix_dir, &corner.name);
                 let (_, fl) = write_fitted_corner(&s, p, &fitted_cells, corner, &path, "matrix corner", &mut excluded)?;
                 done.corners.push((corner.name.clone(), flags_text(&fl)));
             }
@@ -409,7 +410,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
 
     // write the Verilog models from the typical library
     if written.iter().any(|w| w == crate::verilog::TYPICAL_CORNER) {
-        let typical = lib_dir.join(format!("vicorner_sg13g2_{}.lib", crate::verilog::TYPICAL_CORNER));
+        let typical = library_path(&lib_dir, crate::verilog::TYPICAL_CORNER);
         let models = crate::verilog::write_models(&typical, &root.join("build/verilog"))?;
         eprintln!("verilog: {} models under build/verilog from {}", models.len(), typical.display());
     } else {

@@ -1,5 +1,6 @@
 //! Gate-level timing in Icarus Verilog
 
+use crate::liberty::write::{library_dir, library_path};
 use crate::liberty::{Direction, KitCell};
 use crate::logic::{Expr, parse_liberty, parse_verilog};
 use crate::netlist::{Netlist, Signal};
@@ -551,7 +552,7 @@ pub fn prepare(root: &Path, corner: &str, netlist_path: &Path, top: &str, dir: &
             }
         })
         .collect();
-    let lib = sdf_view::library_of(root, corner);
+    let lib = library_path(&library_dir(root), corner);
     prepare_with(root, &lib, corner, netlist_path, top, dir, Annotation { file, paths, arcs, field: Field::Typ, negative })
 }
 
@@ -564,7 +565,7 @@ pub fn prepare_triples(root: &Path, corners: &[String], typ: &str, field: Field,
     let file = sdf::read::read_file(&t.path)?;
     let paths = sdf_view::iopaths(&file)?;
     let (arcs, negative) = field_arcs(&t.typ_arcs, &paths, field)?;
-    let lib = sdf_view::library_of(root, typ);
+    let lib = library_path(&library_dir(root), typ);
     let name = format!("triples {} at {}", corners.join(","), field.name());
     prepare_with(root, &lib, &name, netlist_path, top, dir, Annotation { file, paths, arcs, field, negative })
 }
@@ -673,7 +674,7 @@ pub fn check_mapping(root: &Path, lib: &Path, out: &Path) -> Result<Netlist> {
 pub fn run(root: &Path, corners: &[String]) -> Result<()> {
     let dir = root.join("build/gate-level");
     std::fs::create_dir_all(dir.join("map"))?;
-    let mut libs: Vec<PathBuf> = std::fs::read_dir(root.join("build/lib"))
+    let mut libs: Vec<PathBuf> = std::fs::read_dir(library_dir(root))
         .context("no build/lib (vicorner run writes it)")?
         .filter_map(|e| e.ok().map(|e| e.path()))
         .filter(|p| p.extension().is_some_and(|e| e == "lib"))

@@ -4,6 +4,7 @@ use crate::deck;
 use crate::plan::{CellPlan, Setup};
 use crate::kit::Kit;
 use crate::liberty::Thresholds;
+use crate::liberty::write::{library_dir, library_path};
 use crate::measure::Edge;
 use crate::spec::{self, SpecCorner};
 use anyhow::{Context, Result, bail, ensure};
@@ -551,7 +552,7 @@ pub fn table(rows: &[Row]) -> String {
 pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Result<()> {
     let s = crate::plan::setup(root)?;
     let corner = s.limits.corners.iter().find(|c| c.name == corner).cloned().with_context(|| format!("corner {corner} is not in the specification"))?;
-    let lib = lib.map(Path::to_path_buf).unwrap_or_else(|| crate::write_corner::library_path(root, &corner.name));
+    let lib = lib.map(Path::to_path_buf).unwrap_or_else(|| library_path(&library_dir(root), &corner.name));
     ensure!(lib.is_file(), "library {} does not exist (vicorner run writes it)", lib.display());
     let cases = read_cases(&root.join(CASES_FILE), &s.cells)?;
     let rows = judge(&s, root, &cases, &corner, &lib, &work_dir(root, "check", &corner.name), jobs)?;

@@ -3,7 +3,7 @@
 use crate::spec::{self, Limits, SpecCorner};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use toml::Spanned;
 
 pub const MATRIX_FILE: &str = "spec/matrix.toml";
@@ -53,11 +53,6 @@ impl Written {
 pub fn matrix_name(process: &str, vdd: f64, temp: f64) -> String {
     let anchor = spec::anchor_name(process, vdd, temp);
     format!("matrix_{}", &anchor["anchor_".len()..])
-}
-
-/// Library file of a matrix corner in `dir`.
-pub fn library_path(dir: &Path, name: &str) -> PathBuf {
-    dir.join(format!("vicorner_sg13g2_{name}.lib"))
 }
 
 /// Least and greatest supply (V) of the specification's corners of `process`.
@@ -248,7 +243,7 @@ mod tests {
         assert_eq!(ss[0], SpecCorner { name: "matrix_ss_1p08V_m40C".into(), process: "ss".into(), vdd: 1.08, temp: -40.0 });
         assert_eq!(ss[5].name, "matrix_ss_1p08V_150C");
         assert_eq!(ss[17].name, "matrix_ss_1p35V_150C");
-        assert_eq!(library_path(Path::new("build/lib/matrix"), &ss[5].name), Path::new("build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_150C.lib"));
+        assert_eq!(crate::liberty::write::library_path(Path::new("build/lib/matrix"), &ss[5].name), Path::new("build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_150C.lib"));
     }
 
     #[test]

@@ -1,7 +1,7 @@
 //! The fitted cell model
 
 use crate::fit::{self, Fitted, Point, Scale};
-use crate::liberty::{ArcModel, CellModel, CornerInfo, Direction, LibraryModel, PinModel, Table, TimingSense};
+use crate::liberty::{self, ArcModel, CellModel, CornerInfo, Direction, LibraryModel, PinModel, Table, TimingSense};
 use crate::pin_capacitance;
 use crate::plan::{ArcPlan, CellPlan, Setup};
 use crate::reconstruct;
@@ -147,7 +147,7 @@ pub fn corner_library(
 /// temperature.
 pub fn library_model(s: &Setup, corner: &SpecCorner, comment: String, cells: Vec<CellModel>) -> LibraryModel {
     LibraryModel {
-        name: format!("vicorner_sg13g2_{}", corner.name),
+        name: liberty::write::library_name(&corner.name),
         comment,
         header: s.header.clone(),
         corner: CornerInfo { name: corner.name.clone(), nom_process: 1.0, voltage: corner.vdd, temperature: corner.temp },

@@ -1,5 +1,6 @@
 //! SDF of a netlist at one corner
 
+use crate::liberty::write::{library_dir, library_path};
 use crate::logic::{parse_liberty, parse_verilog};
 use crate::sdf::merge::{self, CORNER_KEY, CornerFile, LIBRARY_KEY, Merged};
 use crate::sdf::{self, DelayFile};
@@ -52,11 +53,6 @@ pub struct IoPath {
     pub rise_ns: [f64; 3],
     pub fall_ns: [f64; 3],
     pub line: usize,
-}
-
-/// The library that `vicorner run` writes for a corner.
-pub fn library_of(root: &Path, corner: &str) -> PathBuf {
-    root.join(format!("build/lib/vicorner_sg13g2_{corner}.lib"))
 }
 
 fn edge(s: &str) -> Option<bool> {
@@ -422,7 +418,7 @@ pub fn read_back(root: &Path, lib: &Path, netlist: &Path, top: &str, sdf_path: &
 /// `out`, with its checks. The header comment names the corner, its library and the timing
 /// conditions. OpenSTA's own file and logs go beside `out`.
 pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -> Result<CornerSdf> {
-    let lib = library_of(root, corner);
+    let lib = library_path(&library_dir(root), corner);
     ensure!(lib.is_file(), "no library {} (vicorner run writes it)", lib.display());
     ensure!(netlist.is_file(), "no netlist {}", netlist.display());
     if let Some(parent) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
@@ -473,7 +469,7 @@ pub fn check_corners(root: &Path, corners: &[String], typ: &str) -> Result<()> {
     }
     ensure!(corners.iter().any(|c| c == typ), "--typ {typ} is none of --corners {}", corners.join(","));
     for c in corners {
-        let lib = library_of(root, c);
+        let lib = library_path(&library_dir(root), c);
         ensure!(lib.is_file(), "corner {c} has no written library {} (vicorner run writes it)", shown(root, &lib));
     }
     Ok(())
@@ -536,7 +532,7 @@ pub fn merge_files(root: &Path, corner_files: Vec<CornerFile>, typ: &str, out: &
             Some((netlist, top)) => {
                 let dir = out.with_extension("sta");
                 std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
-                read_back(root, &library_of(root, typ), netlist, top, &part, &dir.join("read_sdf.log"))?
+                read_back(root, &library_path(&library_dir(root), typ), netlist, top, &part, &dir.join("read_sdf.log"))?
             }
             None => 0,
         };

@@ -2,6 +2,7 @@
 
 use crate::deck;
 use crate::kit::Kit;
+use crate::liberty::write::{library_dir, library_path};
 use crate::liberty::{Direction, Thresholds};
 use crate::load::BOUND;
 use crate::logic::{Expr, parse_liberty};
@@ -730,7 +731,7 @@ pub fn compare(p: &TimedPath, stages: &str, sim: &SimPath, sta: &StaPath) -> Res
 
 /// Whether build/lib holds the library of every specification corner of `process`.
 pub fn built(s: &Setup, root: &Path, process: &str) -> bool {
-    s.limits.corners.iter().filter(|c| c.process == process).all(|c| crate::write_corner::library_path(root, &c.name).is_file())
+    s.limits.corners.iter().filter(|c| c.process == process).all(|c| library_path(&library_dir(root), &c.name).is_file())
 }
 
 /// The corners to judge: those named, or each gate corner of a process with anchors whose
@@ -758,7 +759,7 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
     let mut out = Vec::new();
     for name in names {
         let c = s.limits.corners.iter().find(|c| c.name == name).cloned().with_context(|| format!("corner {name} is not in the specification"))?;
-        let lib = crate::write_corner::library_path(root, &name);
+        let lib = library_path(&library_dir(root), &name);
         ensure!(lib.is_file(), "gated corner {name} has no library: {} does not exist (vicorner run writes it)", lib.display());
         out.push((c, lib));
     }

@@ -8,7 +8,7 @@ use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// The corner to write: a corner of the specification by name, or any point of a process.
 #[derive(Debug, Clone, PartialEq)]
@@ -225,11 +225,6 @@ pub fn corner_model(s: &Setup, r: &Resolved, values: &Values) -> Result<(Library
     Ok((lib, excluded))
 }
 
-/// Path of a corner's library under `root`.
-pub fn library_path(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/lib").join(format!("vicorner_sg13g2_{corner}.lib"))
-}
-
 /// `vicorner write`: the library of `target` from the anchors in build/cache, with no
 /// simulation.
 pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
@@ -256,8 +251,9 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
 
     // fit, predict and write
     let (lib, excluded) = corner_model(&s, &r, &values)?;
-    let path = library_path(root, &c.name);
-    std::fs::create_dir_all(path.parent().context("library folder")?)?;
+    let dir = liberty::write::library_dir(root);
+    std::fs::create_dir_all(&dir)?;
+    let path = liberty::write::library_path(&dir, &c.name);
     for (cell, why) in &excluded {
         eprintln!("left out: {cell}: {why}");
     }

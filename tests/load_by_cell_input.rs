@@ -2,6 +2,7 @@
 
 use anyhow::{Context, Result, bail};
 use std::path::PathBuf;
+use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::load::{self, BOUND, Load};
 use vicorner::measure::Edge;
 
@@ -77,7 +78,7 @@ fn scale_pin_caps(lib: &str, cell: &str, pin: &str, factor: f64) -> Result<Strin
 }
 
 fn library(corner: &str) -> PathBuf {
-    let lib = vicorner::write_corner::library_path(&root(), corner);
+    let lib = library_path(&library_dir(&root()), corner);
     assert!(lib.is_file(), "run `make run` (vicorner run) first: {} is missing", lib.display());
     lib
 }

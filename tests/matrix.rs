@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+use vicorner::liberty::write::library_path;
 use vicorner::matrix;
 use vicorner::spec::{self, SpecCorner};
 
@@ -35,7 +36,7 @@ fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
         .iter()
         .filter(|p| anchors.iter().any(|a| a.process == p.process) && built(&limits, &p.process))
         .flat_map(|p| p.corners.iter())
-        .map(|c| (c.clone(), matrix::library_path(&dir, &c.name)))
+        .map(|c| (c.clone(), library_path(&dir, &c.name)))
         .collect();
     assert!(!want.is_empty(), "{} asks no library of a process of spec/anchors.toml", matrix::MATRIX_FILE);
 

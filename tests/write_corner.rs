@@ -6,8 +6,9 @@ mod common;
 use common::{Done, vicorner};
 use std::path::{Path, PathBuf};
 use vicorner::cache::{Cache, Lookup};
-use vicorner::model::{self, TABLE_KINDS};
+use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::liberty::{ArcModel, LibraryModel};
+use vicorner::model::{self, TABLE_KINDS};
 use vicorner::plan;
 use vicorner::write_corner::{self, Target};
 
@@ -56,7 +57,7 @@ fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
 }
 
 fn library(root: &Path, corner: &str) -> PathBuf {
-    write_corner::library_path(root, corner)
+    library_path(&library_dir(root), corner)
 }
 
 /// The comment of a written library, from its second line.

@@ -20,7 +20,7 @@
 
 use std::fmt::Write as _;
 use std::io::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{Result, anyhow, bail};
 
@@ -381,6 +381,21 @@ pub fn write_library(lib: &LibraryModel) -> Result<String> {
     }
     writeln!(o, "}}").unwrap();
     Ok(o)
+}
+
+/// Folder of the corner libraries under the project's root.
+pub fn library_dir(root: &Path) -> PathBuf {
+    root.join("build/lib")
+}
+
+/// Name of a corner's library, e.g. vicorner_sg13g2_hot_lowsupply.
+pub fn library_name(corner: &str) -> String {
+    format!("vicorner_sg13g2_{corner}")
+}
+
+/// File of a corner's library in `dir` (library_dir, or the folder of the matrix libraries).
+pub fn library_path(dir: &Path, corner: &str) -> PathBuf {
+    dir.join(format!("{}.lib", library_name(corner)))
 }
 
 /// Writes `lib` to `path` through a temporary file in the same folder, renamed into place.
