@@ -36,6 +36,7 @@ pub mod sample;
 pub mod sdf;
 pub mod shard;
 pub mod spec;
+pub mod sta_compare;
 pub mod study;
 pub mod timed_paths;
 pub mod verilog;

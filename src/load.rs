@@ -7,16 +7,11 @@ use crate::liberty::Thresholds;
 use crate::liberty::write::{library_dir, library_path};
 use crate::measure::Edge;
 use crate::spec::{self, SpecCorner};
+use crate::sta_compare::{self, BOUND, Compared, word};
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::sync::Mutex;
-use std::sync::atomic::{AtomicUsize, Ordering};
-
-/// The specification's bound on whole timed paths; every driver delay is held to it.
-pub const BOUND: f64 = 0.10;
 
 /// Settle time after the input ramp (ns) and the limits of the largest time step (ps).
 const SETTLE_NS: f64 = 2.5;
@@ -206,13 +201,6 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-pub fn word(e: Edge) -> &'static str {
-    match e {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 /// The ngspice deck of a case at a corner from the template decks/load.sp. Each input edge
 /// is a transient of its own from the DC operating point of its starting level.
 pub fn render_deck(template: &str, netlist: &Path, case: &Case, load: Load, corner: &SpecCorner, th: &Thresholds, receiver_load_pf: f64) -> Result<String> {
@@ -292,72 +280,21 @@ impl Delays {
     }
 }
 
-/// The value of the one line `<key> = <number>` in `text`; none, two, or a value that is not a
-/// finite number is an error naming `source`.
-fn one_value(text: &str, key: &str, source: &str) -> Result<f64> {
-    let mut found = None;
-    for l in text.lines().map(str::trim) {
-        let Some(rest) = l.strip_prefix(key) else { continue };
-        let Some(value) = rest.trim_start().strip_prefix('=') else { continue };
-        ensure!(found.is_none(), "{source}: '{key}' printed twice");
-        let value = value.split_whitespace().next().unwrap_or("");
-        let x = value.parse::<f64>().ok().filter(|x| x.is_finite());
-        found = Some(x.with_context(|| format!("{source}: '{key}' value '{value}' is not a number"))?);
-    }
-    found.with_context(|| format!("{source}: no line '{key} = <value>'"))
-}
-
 /// The delays a load deck printed (seconds) in ns.
 pub fn parse_ngspice(text: &str) -> Result<Delays> {
     let src = "ngspice load deck";
-    Ok(Delays { rise_ns: one_value(text, "vicorner rise", src)? * 1e9, fall_ns: one_value(text, "vicorner fall", src)? * 1e9 })
+    Ok(Delays { rise_ns: sta_compare::printed_number(text, "rise", src)? * 1e9, fall_ns: sta_compare::printed_number(text, "fall", src)? * 1e9 })
 }
 
-/// Runs one deck with `ngspice -b` in `dir` (created, with the kit's .spiceinit).
+/// Runs one deck with `ngspice -b` in `dir`; its delays.
 pub fn run_ngspice(kit: &Kit, dir: &Path, deck: &str) -> Result<Delays> {
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
-    std::fs::copy(kit.spiceinit(), dir.join(".spiceinit")).with_context(|| format!("cannot copy {} into {}", kit.spiceinit().display(), dir.display()))?;
-    std::fs::write(dir.join("load.sp"), deck).with_context(|| format!("cannot write {}/load.sp", dir.display()))?;
-    let out = Command::new("ngspice")
-        .args(["-b", "load.sp"])
-        .env("PDK_ROOT", kit.pdk_root())
-        .env("PDK", crate::kit::KIT)
-        .current_dir(dir)
-        .output()
-        .context("cannot run ngspice (is it on PATH?)")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    std::fs::write(dir.join("ngspice.log"), &text).ok();
-    ensure!(out.status.success(), "ngspice exited with {} in {} (log: ngspice.log)", out.status, dir.display());
+    let text = sta_compare::run_ngspice(kit, dir, "load.sp", deck)?;
     parse_ngspice(&text).with_context(|| format!("in {}", dir.display()))
 }
 
-/// Runs decks (folder name, deck) under `work`, `jobs` at a time, one ngspice process each;
-/// prints progress as `what: done/total`.
-pub fn run_decks(kit: &Kit, work: &Path, decks: &[(String, String)], jobs: usize, what: &str) -> Vec<Result<Delays>> {
-    let next = AtomicUsize::new(0);
-    let done = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<Delays>>>> = Mutex::new((0..decks.len()).map(|_| None).collect());
-    let step = (decks.len() / 8).max(1);
-    std::thread::scope(|sc| {
-        for _ in 0..jobs.max(1) {
-            sc.spawn(|| {
-                loop {
-                    let k = next.fetch_add(1, Ordering::SeqCst);
-                    if k >= decks.len() {
-                        break;
-                    }
-                    let (name, deck) = &decks[k];
-                    let r = run_ngspice(kit, &work.join(name), deck);
-                    results.lock().expect("results")[k] = Some(r);
-                    let n = done.fetch_add(1, Ordering::SeqCst) + 1;
-                    if n % step == 0 || n == decks.len() {
-                        eprintln!("{what}: {n}/{} decks", decks.len());
-                    }
-                }
-            });
-        }
-    });
-    results.into_inner().expect("results").into_iter().map(|r| r.expect("every deck ran")).collect()
+/// Runs decks (folder name, deck) under `work`, `jobs` at a time, one ngspice process each.
+pub fn run_decks(kit: &Kit, work: &Path, decks: &[(String, String)], jobs: usize, what: &str) -> Result<Vec<Result<Delays>>> {
+    sta_compare::run_each(decks, jobs, what, |(name, deck)| run_ngspice(kit, &work.join(name), deck))
 }
 
 /// ngspice delays of every case at `corner` with its real receivers; a failed run fails.
@@ -369,7 +306,7 @@ pub fn simulate_cases(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner
         .iter()
         .map(|c| Ok((c.name.clone(), render_deck(&template, &netlist, c, Load::Cells, corner, &s.th, cases.receiver_load_pf)?)))
         .collect::<Result<_>>()?;
-    let got = run_decks(&s.kit, work, &decks, jobs, &format!("load cases at {}", corner.name));
+    let got = run_decks(&s.kit, work, &decks, jobs, &format!("load cases at {}", corner.name))?;
     let mut out = Vec::new();
     let mut failed = Vec::new();
     for (c, r) in cases.cases.iter().zip(got) {
@@ -467,18 +404,7 @@ pub fn run_sta(root: &Path, lib: &Path, dir: &Path, cases: &[Case]) -> Result<Ve
     let (netlist, list) = (dir.join("cases.v"), dir.join("cases.txt"));
     std::fs::write(&netlist, sta_netlist(cases))?;
     std::fs::write(&list, sta_case_lines(cases))?;
-    let out = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(root.join("sta/load_by_cell_input.tcl"))
-        .env("LIB", lib)
-        .env("NETLIST", &netlist)
-        .env("CASES", &list)
-        .current_dir(root)
-        .output()
-        .context("cannot run sta (is OpenSTA on PATH?)")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    std::fs::write(dir.join("sta.log"), &text).ok();
-    ensure!(out.status.success(), "sta on {} exited with {} (log {}/sta.log)", lib.display(), out.status, dir.display());
+    let text = sta_compare::run_sta(root, "sta/load_by_cell_input.tcl", lib, &[("NETLIST", netlist.into()), ("CASES", list.into())], &dir.join("sta.log"))?;
     parse_sta(&text, cases).with_context(|| format!("sta on {}", lib.display()))
 }
 
@@ -491,14 +417,18 @@ pub struct Row {
     pub sta_ns: f64,
 }
 
-impl Row {
-    /// (sta - ngspice) / ngspice.
-    pub fn error(&self) -> f64 {
-        (self.sta_ns - self.spice_ns) / self.spice_ns
+impl Compared for Row {
+    fn name(&self) -> &str {
+        &self.case
     }
-    /// Within `bound` either way; a delay that ngspice does not give as positive is no match.
-    pub fn within(&self, bound: f64) -> bool {
-        self.spice_ns > 0.0 && self.error().abs() <= bound
+    fn edge(&self) -> Edge {
+        self.edge
+    }
+    fn spice_ns(&self) -> f64 {
+        self.spice_ns
+    }
+    fn sta_ns(&self) -> f64 {
+        self.sta_ns
     }
 }
 
@@ -514,37 +444,12 @@ pub fn rows(cases: &[Case], spice: &[Delays], sta: &[StaCase]) -> Result<Vec<Row
     Ok(out)
 }
 
-/// The row of largest error magnitude; the first of equals.
-pub fn worst(rows: &[Row]) -> Option<&Row> {
-    rows.iter().fold(None, |w: Option<&Row>, r| match w {
-        Some(w) if w.error().abs() >= r.error().abs() => Some(w),
-        _ => Some(r),
-    })
-}
-
 /// Every case at `corner` against `lib`: ngspice with the real receivers, OpenSTA on the
 /// library, in folders under `work`.
 pub fn judge(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner, lib: &Path, work: &Path, jobs: usize) -> Result<Vec<Row>> {
     let spice = simulate_cases(s, root, cases, corner, &work.join("ngspice"), jobs)?;
     let sta = run_sta(root, lib, &work.join("sta"), &cases.cases)?;
     rows(&cases.cases, &spice, &sta)
-}
-
-/// One line a row: case, edge, both delays in ns, the error and whether it holds the bound.
-pub fn table(rows: &[Row]) -> String {
-    let mut out = format!("{:<48} {:<4} {:>10} {:>10} {:>8}\n", "case", "edge", "ngspice_ns", "sta_ns", "error_%");
-    for r in rows {
-        out.push_str(&format!(
-            "{:<48} {:<4} {:>10.6} {:>10.6} {:>+8.2}{}\n",
-            r.case,
-            word(r.edge),
-            r.spice_ns,
-            r.sta_ns,
-            100.0 * r.error(),
-            if r.within(BOUND) { "" } else { "  MISS" }
-        ));
-    }
-    out
 }
 
 /// `vicorner check-load`: the fixed cases at a corner of the specification against its
@@ -556,9 +461,9 @@ pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Resu
     ensure!(lib.is_file(), "library {} does not exist (vicorner run writes it)", lib.display());
     let cases = read_cases(&root.join(CASES_FILE), &s.cells)?;
     let rows = judge(&s, root, &cases, &corner, &lib, &work_dir(root, "check", &corner.name), jobs)?;
-    print!("{}", table(&rows));
+    print!("{}", sta_compare::table("case", &rows));
     let misses = rows.iter().filter(|r| !r.within(BOUND)).count();
-    if let Some(w) = worst(&rows) {
+    if let Some(w) = sta_compare::worst(&rows) {
         println!("load by cell inputs at {}: {} delays, worst {:+.2} % ({} {}), {misses} past {} %", corner.name, rows.len(), 100.0 * w.error(), w.case, word(w.edge), 100.0 * BOUND);
     }
     ensure!(misses == 0, "{misses} of {} delays miss {} % at {}", rows.len(), 100.0 * BOUND, corner.name);
@@ -704,23 +609,5 @@ mod tests {
         assert_eq!(v.matches("sg13g2_buf_8 r0_").count(), 4);
         assert!(v.contains("sg13g2_buf_8 r0_3 (.X(), .A(n0));"), "{v}");
         assert_eq!(sta_case_lines(&[case("a")]), "a in0 0.174 d0 B Y\n");
-    }
-
-    #[test]
-    fn bound_just_inside_and_just_past_both_ways() {
-        let r = |sta: f64| Row { case: "c".into(), edge: Edge::Rise, spice_ns: 1.0, sta_ns: sta };
-        assert!(r(1.0999).within(BOUND) && r(0.9001).within(BOUND));
-        assert!(!r(1.1001).within(BOUND) && !r(0.8999).within(BOUND));
-        let neg = Row { case: "c".into(), edge: Edge::Fall, spice_ns: -0.01, sta_ns: -0.01 };
-        assert!(!neg.within(BOUND));
-    }
-
-    #[test]
-    fn worst_takes_the_larger_magnitude_in_either_order() {
-        let r = |sta: f64| Row { case: format!("{sta}"), edge: Edge::Rise, spice_ns: 1.0, sta_ns: sta };
-        let (a, b) = (r(1.05), r(0.92));
-        assert_eq!(worst(&[a.clone(), b.clone()]).unwrap().case, "0.92");
-        assert_eq!(worst(&[b, a]).unwrap().case, "0.92");
-        assert!(worst(&[]).is_none());
     }
 }

@@ -10,6 +10,7 @@ use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::sample::{self, SamplePoint};
 use crate::spec::SpecCorner;
+use crate::sta_compare::{self, BOUND, Compared};
 use crate::worker::ArcValues;
 use crate::write_corner::{self, Target};
 use anyhow::{Context, Result, bail, ensure};
@@ -155,7 +156,7 @@ fn study_corner(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner, lib:
         refs.push((k, low, high));
         pins.push(PinResult { cell, pin, values: v, equivalent: (f64::NAN, f64::NAN), kit: None });
     }
-    let ideal = load::run_decks(&s.kit, &work.join("ideal"), &decks, jobs, &format!("ideal loads at {}", corner.name));
+    let ideal = load::run_decks(&s.kit, &work.join("ideal"), &decks, jobs, &format!("ideal loads at {}", corner.name))?;
     for (p, ((k, low, high), pair)) in pins.iter_mut().zip(refs.iter().zip(ideal.chunks(2))) {
         let (lo, hi) = match (&pair[0], &pair[1]) {
             (Ok(a), Ok(b)) => (a, b),
@@ -234,14 +235,14 @@ fn report(s: &Setup, version: &str, cases: &Cases, results: &[CornerResult]) -> 
     let _ = writeln!(md, "| to_threshold_floored | to_threshold, but at least {} of the full-swing charge, so that it stays inside signoff's factor of {} |", pin_capacitance::FLOOR_SHARE, pin_capacitance::SIGNOFF_FACTOR);
     let _ = writeln!(md, "| equivalent | the ideal capacitor whose delay from {} into {} inputs at {} ns equals the real inputs' delay (linear between two ideal-capacitor runs) |", cases.cases[0].driver.label(), cases.cases.iter().map(|c| c.fanout).max().unwrap_or(0), cases.cases[0].slew_ns);
     let _ = writeln!(md, "| kit library | the kit's own library, its tables and capacitances (read, never written; only where the kit has the corner). Its capacitance column is the load OpenSTA put on the reference driver over the fan-out: OpenSTA takes the upper end of the kit's rise_capacitance_range and fall_capacitance_range |\n");
-    let _ = writeln!(md, "The capacitance point of each pin is its first arc at the kit's middle input transition and the smallest load, driven by an ideal ramp. Every case's driver delay must lie within {} % of ngspice.\n", 100.0 * load::BOUND);
+    let _ = writeln!(md, "The capacitance point of each pin is its first arc at the kit's middle input transition and the smallest load, driven by an ideal ramp. Every case's driver delay must lie within {} % of ngspice.\n", 100.0 * BOUND);
 
     let _ = writeln!(md, "## Delay error by candidate\n");
-    let _ = writeln!(md, "| corner | candidate | delays | worst error | median of abs. error | past {} % |\n|---|---|---|---|---|---|", 100.0 * load::BOUND);
+    let _ = writeln!(md, "| corner | candidate | delays | worst error | median of abs. error | past {} % |\n|---|---|---|---|---|---|", 100.0 * BOUND);
     for cr in results {
         for (name, rows) in &cr.rows {
-            let w = load::worst(rows);
-            let past = rows.iter().filter(|r| !r.within(load::BOUND)).count();
+            let w = sta_compare::worst(rows);
+            let past = rows.iter().filter(|r| !r.within(BOUND)).count();
             let _ = writeln!(
                 md,
                 "| {} | {name} | {} | {} | {:.2} % | {past} |",

@@ -1,22 +1,19 @@
 //! Whole timed paths
 
 use crate::deck;
-use crate::kit::Kit;
 use crate::liberty::write::{library_dir, library_path};
 use crate::liberty::{Direction, Thresholds};
-use crate::load::BOUND;
 use crate::logic::{Expr, parse_liberty};
 use crate::measure::Edge;
 use crate::netlist::{Netlist, Signal};
 use crate::plan::{ArcPlan, CellPlan, Setup};
 use crate::spec::{self, SpecCorner};
+use crate::sta_compare::{self, BOUND, Compared, word};
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::Mutex;
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 /// The fixed paths, the deck template and the OpenSTA script, relative to the project's root.
 pub const PATHS_FILE: &str = "tests/cases/paths/paths.toml";
@@ -309,8 +306,6 @@ fn g(x: f64) -> String {
     format!("{x:.9e}")
 }
 
-pub use crate::load::word;
-
 /// The ngspice deck of a path at a corner from the template decks/path.sp: every instance of
 /// the path's netlist on the kit's subcircuits, the side inputs on the supply or ground, the
 /// input a straight ramp, a capacitor on every output port. Each input edge is a transient of
@@ -426,47 +421,27 @@ impl SimPath {
     }
 }
 
-/// The text after `<key> =` on the one line that starts with `key`; None if no line does.
-/// A key printed twice is an error naming `source`.
-fn raw_value<'a>(text: &'a str, key: &str, source: &str) -> Result<Option<&'a str>> {
-    let mut found = None;
-    for l in text.lines().map(str::trim) {
-        let Some(rest) = l.strip_prefix(key) else { continue };
-        let Some(value) = rest.trim_start().strip_prefix('=') else { continue };
-        ensure!(found.is_none(), "{source}: '{key}' printed twice");
-        found = Some(value.trim());
-    }
-    Ok(found)
-}
-
-fn number(s: &str) -> Option<f64> {
-    s.split_whitespace().next()?.parse::<f64>().ok().filter(|x| x.is_finite())
-}
-
 /// The values a path deck printed. A stage whose output does not cross 50 % of the supply,
 /// or ends on the side it started, did not switch: the error names the path and the stage.
 pub fn parse_ngspice(text: &str, p: &TimedPath, vdd: f64, source: &str) -> Result<SimPath> {
     let edge = |e: Edge| -> Result<SimEdge> {
         let w = word(e);
-        let need = |key: &str| -> Result<f64> {
-            let raw = raw_value(text, key, source)?.with_context(|| format!("{source}: no line '{key} = <value>'"))?;
-            number(raw).with_context(|| format!("{source}: '{key}' value '{raw}' is not a number"))
-        };
-        let t_in = need(&format!("vicorner {w} input"))?;
+        let need = |name: &str| sta_compare::printed_number(text, name, source);
+        let t_in = need(&format!("{w} input"))?;
         let half = vdd / 2.0;
         let mut stage_edges = Vec::new();
         let mut last = t_in;
         for (k, st) in p.stages.iter().enumerate() {
-            let key = |what: &str| format!("vicorner {w} stage {} {what}", k + 1);
-            let (start, end) = (need(&key("start"))?, need(&key("end"))?);
-            let cross_key = key("cross");
-            let cross = raw_value(text, &cross_key, source)?.with_context(|| format!("{source}: no line '{cross_key} = <value>'"))?;
+            let name = |what: &str| format!("{w} stage {} {what}", k + 1);
+            let (start, end) = (need(&name("start"))?, need(&name("end"))?);
+            let cross_name = name("cross");
+            let cross = sta_compare::printed(text, &cross_name, source)?.with_context(|| format!("{source}: no line 'vicorner {cross_name} = <value>'"))?;
             let switched = match (start < half, end < half) {
                 (true, false) => Some(Edge::Rise),
                 (false, true) => Some(Edge::Fall),
                 _ => None,
             };
-            let (Some(out), Some(t)) = (switched, number(cross)) else {
+            let (Some(out), Some(t)) = (switched, sta_compare::first_number(cross)) else {
                 bail!("path {}: stage {} did not switch on the input's {w} (from {start:.3} V to {end:.3} V)", p.name, st.label());
             };
             stage_edges.push(out);
@@ -477,56 +452,12 @@ pub fn parse_ngspice(text: &str, p: &TimedPath, vdd: f64, source: &str) -> Resul
     Ok(SimPath { rise: edge(Edge::Rise)?, fall: edge(Edge::Fall)? })
 }
 
-/// Runs one deck with `ngspice -b` in `dir` (created, with the kit's .spiceinit); the text
-/// it printed.
-pub fn run_ngspice(kit: &Kit, dir: &Path, deck: &str) -> Result<String> {
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
-    std::fs::copy(kit.spiceinit(), dir.join(".spiceinit")).with_context(|| format!("cannot copy {} into {}", kit.spiceinit().display(), dir.display()))?;
-    std::fs::write(dir.join("path.sp"), deck).with_context(|| format!("cannot write {}/path.sp", dir.display()))?;
-    let out = Command::new("ngspice")
-        .args(["-b", "path.sp"])
-        .env("PDK_ROOT", kit.pdk_root())
-        .env("PDK", crate::kit::KIT)
-        .current_dir(dir)
-        .output()
-        .context("cannot run ngspice (is it on PATH?)")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    std::fs::write(dir.join("ngspice.log"), &text).with_context(|| format!("cannot write {}/ngspice.log", dir.display()))?;
-    ensure!(out.status.success(), "ngspice exited with {} in {} (log: ngspice.log)", out.status, dir.display());
-    Ok(text)
-}
-
 /// A path simulated at a corner in `dir`.
 pub fn simulate(s: &Setup, root: &Path, paths: &Paths, p: &TimedPath, cells: &[CellView], corner: &SpecCorner, dir: &Path) -> Result<SimPath> {
     let template = deck::load_template(&root.join(TEMPLATE))?;
     let deck = render_deck(&template, &s.kit.netlist(), paths, p, cells, corner, &s.th)?;
-    let text = run_ngspice(&s.kit, dir, &deck)?;
+    let text = sta_compare::run_ngspice(&s.kit, dir, "path.sp", &deck)?;
     parse_ngspice(&text, p, corner.vdd, &format!("{}/ngspice.log", dir.display()))
-}
-
-/// Runs `work` items `jobs` at a time, each on a thread of its own, and prints progress as
-/// `what: done/total`; the results in the order of `work`.
-fn run_parallel<T: Sync, R: Send>(work: &[T], jobs: usize, what: &str, run: impl Fn(&T) -> R + Sync) -> Vec<R> {
-    let next = AtomicUsize::new(0);
-    let done = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<R>>> = Mutex::new((0..work.len()).map(|_| None).collect());
-    std::thread::scope(|sc| {
-        for _ in 0..jobs.max(1) {
-            sc.spawn(|| {
-                loop {
-                    let k = next.fetch_add(1, Ordering::SeqCst);
-                    if k >= work.len() {
-                        break;
-                    }
-                    let r = run(&work[k]);
-                    results.lock().expect("results")[k] = Some(r);
-                    let n = done.fetch_add(1, Ordering::SeqCst) + 1;
-                    eprintln!("{what}: {n}/{}", work.len());
-                }
-            });
-        }
-    });
-    results.into_inner().expect("results").into_iter().map(|r| r.expect("every item ran")).collect()
 }
 
 // OpenSTA
@@ -662,25 +593,17 @@ pub fn parse_sta(text: &str, p: &TimedPath, source: &str) -> Result<StaPath> {
 
 /// Runs sta/timed_paths.tcl on `lib` for one path, its log in `dir`.
 pub fn run_sta(root: &Path, lib: &Path, dir: &Path, paths: &Paths, p: &TimedPath) -> Result<StaPath> {
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
-    let out = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(root.join(STA_SCRIPT))
-        .env("LIB", lib)
-        .env("NETLIST", root.join(&p.netlist_file))
-        .env("TOP", &p.netlist.module)
-        .env("INPUT", &p.input)
-        .env("OUTPUT", &p.output)
-        .env("INPUT_TRANSITION", paths.input_transition_ns.to_string())
-        .env("LOAD", paths.output_load_pf.to_string())
-        .env("CASE", p.case_values())
-        .current_dir(root)
-        .output()
-        .context("cannot run sta (is OpenSTA on PATH?)")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    let env = [
+        ("NETLIST", root.join(&p.netlist_file).into()),
+        ("TOP", p.netlist.module.clone().into()),
+        ("INPUT", p.input.clone().into()),
+        ("OUTPUT", p.output.clone().into()),
+        ("INPUT_TRANSITION", paths.input_transition_ns.to_string().into()),
+        ("LOAD", paths.output_load_pf.to_string().into()),
+        ("CASE", p.case_values().into()),
+    ];
     let log = dir.join("sta.log");
-    std::fs::write(&log, &text).with_context(|| format!("cannot write {}", log.display()))?;
-    ensure!(out.status.success(), "sta on {} exited with {} (log {})", lib.display(), out.status, log.display());
+    let text = sta_compare::run_sta(root, STA_SCRIPT, lib, &env, &log)?;
     parse_sta(&text, p, &log.display().to_string())
 }
 
@@ -696,23 +619,19 @@ pub struct Row {
     pub spice_ns: f64,
 }
 
-impl Row {
-    /// (OpenSTA - ngspice) / ngspice.
-    pub fn error(&self) -> f64 {
-        (self.sta_ns - self.spice_ns) / self.spice_ns
+impl Compared for Row {
+    fn name(&self) -> &str {
+        &self.path
     }
-    /// Within `bound` either way; a delay that ngspice does not give as positive is no match.
-    pub fn within(&self, bound: f64) -> bool {
-        self.spice_ns > 0.0 && self.error().abs() <= bound
+    fn edge(&self) -> Edge {
+        self.edge
     }
-}
-
-/// The row of largest error magnitude; the first of equals.
-pub fn worst(rows: &[Row]) -> Option<&Row> {
-    rows.iter().fold(None, |w: Option<&Row>, r| match w {
-        Some(w) if w.error().abs() >= r.error().abs() => Some(w),
-        _ => Some(r),
-    })
+    fn spice_ns(&self) -> f64 {
+        self.spice_ns
+    }
+    fn sta_ns(&self) -> f64 {
+        self.sta_ns
+    }
 }
 
 /// Both input edges of a path; each stage's output edge must agree between the two tools.
@@ -784,23 +703,6 @@ fn tool_version(program: &str, arg: &str, pick: impl Fn(&str) -> Option<String>)
     text.lines().find_map(&pick).with_context(|| format!("{program} {arg} printed no version"))
 }
 
-/// One line a row: path, input edge, both delays in ns, the error and whether it holds.
-pub fn table(rows: &[Row]) -> String {
-    let mut out = format!("{:<16} {:<4} {:>10} {:>10} {:>8}\n", "path", "edge", "sta_ns", "ngspice_ns", "error_%");
-    for r in rows {
-        out.push_str(&format!(
-            "{:<16} {:<4} {:>10.4} {:>10.4} {:>+8.2}{}\n",
-            r.path,
-            word(r.edge),
-            r.sta_ns,
-            r.spice_ns,
-            100.0 * r.error(),
-            if r.within(BOUND) { "" } else { "  MISS" }
-        ));
-    }
-    out
-}
-
 /// The report "Timed paths".
 pub fn report(run: &str, paths: &Paths, results: &[CornerResult]) -> String {
     let mut out = String::from("# Timed paths\n\n");
@@ -827,7 +729,7 @@ pub fn report(run: &str, paths: &Paths, results: &[CornerResult]) -> String {
             ));
         }
         let misses = r.rows.iter().filter(|x| !x.within(BOUND)).count();
-        if let Some(w) = worst(&r.rows) {
+        if let Some(w) = sta_compare::worst(&r.rows) {
             out.push_str(&format!("\nWorst {:+.2} % ({}, input {}). Misses: {misses} of {} delays.\n", 100.0 * w.error(), w.path, word(w.edge), r.rows.len()));
         }
         for f in &r.failures {
@@ -849,10 +751,10 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
 
     // ngspice: every path at every corner
     let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..paths.paths.len()).map(move |p| (c, p))).collect();
-    let sims = run_parallel(&work, jobs, "paths in ngspice", |&(c, p)| {
+    let sims = sta_compare::run_each(&work, jobs, "paths in ngspice", |&(c, p)| {
         let (corner, path) = (&corners[c].0, &paths.paths[p]);
         simulate(&s, root, &paths, path, &cells, corner, &work_dir(root, &corner.name, &path.name))
-    });
+    })?;
 
     // OpenSTA, then the comparison
     let mut results = Vec::new();
@@ -870,7 +772,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
             }
         }
         eprintln!("paths at {}: OpenSTA on {}", corner.name, lib.display());
-        print!("timed paths at {}:\n{}", corner.name, table(&r.rows));
+        print!("timed paths at {}:\n{}", corner.name, sta_compare::table("path", &r.rows));
         results.push(r);
     }
 
@@ -888,7 +790,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
     let mut problems = Vec::new();
     for r in &results {
         let misses: Vec<&Row> = r.rows.iter().filter(|x| !x.within(BOUND)).collect();
-        if let Some(w) = worst(&r.rows) {
+        if let Some(w) = sta_compare::worst(&r.rows) {
             println!("timed paths at {}: {} delays, worst {:+.2} % ({} input {}), {} past {} %", r.corner.name, r.rows.len(), 100.0 * w.error(), w.path, word(w.edge), misses.len(), 100.0 * BOUND);
         }
         for m in misses {
@@ -1156,24 +1058,6 @@ Path Type: max
 
     fn row(sta: f64) -> Row {
         Row { path: format!("{sta}"), stages: String::new(), edge: Edge::Rise, sta_ns: sta, spice_ns: 1.0 }
-    }
-
-    #[test]
-    fn bound_just_inside_and_just_past_both_ways() {
-        println!("bound: 9.9 % either way holds, 10.1 % either way misses");
-        assert!(row(1.099).within(BOUND) && row(0.901).within(BOUND));
-        assert!(!row(1.101).within(BOUND) && !row(0.899).within(BOUND));
-        let negative = Row { spice_ns: -0.01, sta_ns: -0.01, ..row(1.0) };
-        assert!(!negative.within(BOUND));
-        assert!(table(&[row(1.101)]).contains("MISS") && !table(&[row(1.099)]).contains("MISS"));
-    }
-
-    #[test]
-    fn worst_takes_the_larger_magnitude_in_either_order() {
-        let (a, b) = (row(1.05), row(0.92));
-        assert_eq!(worst(&[a.clone(), b.clone()]).unwrap().path, "0.92");
-        assert_eq!(worst(&[b, a]).unwrap().path, "0.92");
-        assert!(worst(&[]).is_none());
     }
 
     #[test]

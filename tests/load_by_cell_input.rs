@@ -3,8 +3,9 @@
 use anyhow::{Context, Result, bail};
 use std::path::PathBuf;
 use vicorner::liberty::write::{library_dir, library_path};
-use vicorner::load::{self, BOUND, Load};
+use vicorner::load::{self, Load};
 use vicorner::measure::Edge;
+use vicorner::sta_compare::{self, BOUND, Compared};
 
 /// The case of the sensitivity checks and the second simulation: the weaker driver into four
 /// sg13g2_buf_8 A inputs at the faster transition.
@@ -97,7 +98,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
         let spice = load::simulate_cases(&s, &root, &cases, &corner, &work.join("ngspice"), jobs()).unwrap();
         let sta = load::run_sta(&root, &lib, &work.join("sta"), &cases.cases).unwrap();
         let rows = load::rows(&cases.cases, &spice, &sta).unwrap();
-        println!("load by cell inputs at {name} ({}):\n{}", lib.display(), load::table(&rows));
+        println!("load by cell inputs at {name} ({}):\n{}", lib.display(), sta_compare::table("case", &rows));
 
         // hand check: OpenSTA's load is the fan-out times the written pin capacitance
         for (c, st) in cases.cases.iter().zip(&sta) {
@@ -109,7 +110,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
             }
         }
         let misses: Vec<&load::Row> = rows.iter().filter(|r| !r.within(BOUND)).collect();
-        let worst = load::worst(&rows).unwrap();
+        let worst = sta_compare::worst(&rows).unwrap();
         println!("{name}: {} delays, worst {:+.2} % ({} {:?}), {} past {} %", rows.len(), 100.0 * worst.error(), worst.case, worst.edge, misses.len(), 100.0 * BOUND);
         for r in misses {
             failures.push(format!("{name} {} {:?}: OpenSTA {:.6} ns, ngspice {:.6} ns ({:+.2} %)", r.case, r.edge, r.sta_ns, r.spice_ns, 100.0 * r.error()));
@@ -125,7 +126,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
                 std::fs::write(&path, scaled).unwrap();
                 let sta = load::run_sta(&root, &path, &work.join(format!("sta_{factor}")), std::slice::from_ref(probe)).unwrap();
                 let rows = load::rows(std::slice::from_ref(probe), &spice[k..=k], &sta).unwrap();
-                println!("{PROBE} with {} {} capacitance x{factor}:\n{}", probe.receiver.cell, probe.receiver.pin, load::table(&rows));
+                println!("{PROBE} with {} {} capacitance x{factor}:\n{}", probe.receiver.cell, probe.receiver.pin, sta_compare::table("case", &rows));
                 if rows.iter().all(|r| r.within(BOUND)) {
                     failures.push(format!("{name}: {PROBE} stays within {} % with the receiver's capacitance x{factor}", 100.0 * BOUND));
                 }
@@ -159,7 +160,7 @@ fn an_ideal_capacitor_of_the_written_value_gives_the_real_delay() {
     let deck = |load: Load| load::render_deck(&template, &s.kit.netlist(), probe, load, &corner, &s.th, cases.receiver_load_pf).unwrap();
     let decks = vec![("real".to_string(), deck(Load::Cells)), ("ideal-rise".to_string(), deck(Load::Capacitor(rise))), ("ideal-fall".to_string(), deck(Load::Capacitor(fall)))];
     assert_eq!(decks.len(), load::SECOND_SIMULATION_DECKS);
-    let got: Vec<load::Delays> = load::run_decks(&s.kit, &load::work_dir(&root, "second", name), &decks, 3, "second simulation").into_iter().map(Result::unwrap).collect();
+    let got: Vec<load::Delays> = load::run_decks(&s.kit, &load::work_dir(&root, "second", name), &decks, 3, "second simulation").unwrap().into_iter().map(Result::unwrap).collect();
     for (e, ideal) in [(Edge::Rise, got[1].rise_ns), (Edge::Fall, got[2].fall_ns)] {
         let real = got[0].of(e);
         let err = (ideal - real) / real;

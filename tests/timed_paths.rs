@@ -4,6 +4,7 @@ use std::path::PathBuf;
 use vicorner::liberty::{Direction, KitLibrary, Table};
 use vicorner::measure::Edge;
 use vicorner::netlist::Signal;
+use vicorner::sta_compare::word;
 use vicorner::timed_paths::{self, CellView, Paths, StaEdge, TimedPath};
 
 /// OpenSTA's path delay against the hand sum of the written tables.
@@ -89,7 +90,7 @@ struct Looked<'a> {
 /// The hand sum of a path's stages against OpenSTA's path delay, printed; whether any stage's
 /// state differs from its default arc by more than the tolerance.
 fn hand_sum(lib: &KitLibrary, p: &TimedPath, cells: &[CellView], e: Edge, got: &StaEdge) -> (f64, bool) {
-    println!("hand sum: {} on the input's {}", p.name, timed_paths::word(e));
+    println!("hand sum: {} on the input's {}", p.name, word(e));
     let mut sum = 0.0;
     let mut apart = false;
     for (l, stage) in stage_tables(lib, p, cells, e, got).into_iter().zip(&got.stages) {
@@ -115,7 +116,7 @@ fn a_two_stage_path_is_the_hand_sum_of_its_written_tables() {
     for e in [Edge::Rise, Edge::Fall] {
         let got = sta.of(e);
         let (sum, apart) = hand_sum(&lib, p, &cells, e, got);
-        assert!((sum - got.delay_ns).abs() <= HAND_SUM_NS, "{} input {}: hand sum {sum} ns, OpenSTA {} ns", p.name, timed_paths::word(e), got.delay_ns);
+        assert!((sum - got.delay_ns).abs() <= HAND_SUM_NS, "{} input {}: hand sum {sum} ns, OpenSTA {} ns", p.name, word(e), got.delay_ns);
         assert!(apart, "{}: no stage's state differs from its default arc", p.name);
     }
 }
@@ -135,7 +136,7 @@ fn every_path_takes_the_arcs_whose_state_holds() {
             let (sum, a) = hand_sum(&lib, p, &cells, e, sta.of(e));
             apart |= a;
             if (sum - sta.of(e).delay_ns).abs() > HAND_SUM_NS {
-                misses.push(format!("{} input {}: hand sum {sum} ns, OpenSTA {} ns", p.name, timed_paths::word(e), sta.of(e).delay_ns));
+                misses.push(format!("{} input {}: hand sum {sum} ns, OpenSTA {} ns", p.name, word(e), sta.of(e).delay_ns));
             }
         }
     }

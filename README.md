@@ -301,6 +301,8 @@ src/measure.rs        crossings (linear, quadratic or cubic), delay, transition,
 src/pin_capacitance.rs  the pin capacitance written from the charges of a capacitance point
 src/pin_capacitance_study.rs  vicorner study-pin-capacitance: candidate measures on the load cases
 src/load.rs           load by cell inputs: driver delays into real cell inputs, ngspice against OpenSTA
+src/sta_compare.rs    ngspice decks and OpenSTA scripts run for load.rs and timed_paths.rs, the
+                      printed values read, each delay held to the bound
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/verilog.rs        cell models with specify blocks, and their specify paths
