@@ -1,7 +1,8 @@
 //! The vicorner command line
 
-use clap::{Parser, Subcommand};
+use clap::{ArgGroup, Parser, Subcommand};
 use std::path::PathBuf;
+use vicorner::write_corner;
 
 #[derive(Parser)]
 #[command(name = "vicorner", about = "Corner-scaled Liberty models of IHP sg13g2 standard cells from few ngspice runs")]
@@ -25,7 +26,7 @@ enum Cmd {
         cells: Option<Vec<String>>,
         /// Simulate the cells of --cells at this corner of the specification at every grid
         /// point, with no anchor and no fit, and write its library alone.
-        #[arg(long, value_name = "CORNER")]
+        #[arg(long, value_name = "CORNER", conflicts_with = "processes")]
         direct: Option<String>,
         /// Only these processes of spec/anchors.toml, comma-separated (default: every one).
         #[arg(long, value_delimiter = ',')]
@@ -35,19 +36,20 @@ enum Cmd {
     /// corner of the specification by name, or any point of a process that has anchors.
     Write {
         /// A corner of signoff/vicorner.limits.toml, by name.
-        #[arg(long)]
+        #[arg(long, value_parser = write_corner::corner_arg)]
         corner: Option<String>,
         /// Process of the point: tt, ss or ff.
-        #[arg(long)]
+        #[arg(long, value_parser = write_corner::process_arg)]
         process: Option<String>,
         /// Supply of the point, V.
-        #[arg(long, value_name = "V", allow_negative_numbers = true)]
+        #[arg(long, value_name = "V", allow_negative_numbers = true, value_parser = write_corner::supply_arg)]
         vdd: Option<f64>,
         /// Temperature of the point, degrees Celsius.
-        #[arg(long, value_name = "T", allow_negative_numbers = true)]
+        #[arg(long, value_name = "T", allow_negative_numbers = true, value_parser = write_corner::temperature_arg)]
         temp: Option<f64>,
-        /// Name of the point's corner (default <process>_<v>V_<t>C, e.g. tt_1p27V_m10C).
-        #[arg(long)]
+        /// Name of the point's corner (default <process>_<v>V_<t>C, e.g. tt_1p27V_m10C); --corner
+        /// writes the corner under its own name.
+        #[arg(long, conflicts_with = "corner", value_parser = write_corner::name_arg)]
         name: Option<String>,
         /// Writes a point outside the anchors' span of temperature or supply, flagged
         /// outside_anchors.
@@ -137,12 +139,13 @@ enum Cmd {
     /// corner's written library, read and written again, every IOPATH checked against OpenSTA's
     /// arc delays and read back by OpenSTA; at three corners (--corners with --typ), each
     /// corner's file under build/sdf/<top>/ merged into one file of (min:typ:max) triples.
-    #[command(args_conflicts_with_subcommands = true)]
+    #[command(args_conflicts_with_subcommands = true, subcommand_negates_reqs = true)]
+    #[command(group(ArgGroup::new("corner_form").args(["corner", "corners"]).required(true)))]
     Sdf {
         #[command(subcommand)]
         merge: Option<SdfCmd>,
         /// Structural Verilog of one module, e.g. synth/corner_block_mapped.v.
-        #[arg(long)]
+        #[arg(long, required = true)]
         netlist: Option<PathBuf>,
         /// A corner whose library is in build/lib.
         #[arg(long, conflicts_with_all = ["corners", "typ"])]
@@ -154,7 +157,7 @@ enum Cmd {
         #[arg(long, requires = "corners")]
         typ: Option<String>,
         /// The SDF written.
-        #[arg(short = 'o', long = "out")]
+        #[arg(short = 'o', long = "out", required = true)]
         out: Option<PathBuf>,
         /// With --corners: the report of the merge, e.g. reports/sdf-triples.md.
         #[arg(long, requires = "corners")]
@@ -223,9 +226,8 @@ fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, 
         }
         return Ok(());
     }
-    let (Some(netlist), Some(out)) = (netlist, out) else {
-        anyhow::bail!("vicorner sdf needs --netlist and -o, with --corner or with --corners and --typ (or the form `vicorner sdf merge`)");
-    };
+    // clap requires --netlist and -o, and --corner or --corners with --typ, without merge
+    let (Some(netlist), Some(out)) = (netlist, out) else { unreachable!("vicorner sdf without --netlist or -o") };
     let top = vicorner::netlist::read(&netlist)?.module;
     match (corner, corners, typ) {
         (Some(corner), None, None) => {
@@ -255,7 +257,7 @@ fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, 
                 println!("sdf: report {}", report.display());
             }
         }
-        _ => anyhow::bail!("vicorner sdf takes --corner, or --corners with --typ"),
+        _ => unreachable!("vicorner sdf without --corner, or --corners with --typ"),
     }
     Ok(())
 }
@@ -325,7 +327,6 @@ fn main() {
         Cmd::StudyPinCapacitance { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::pin_capacitance_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Bench { jobs } => vicorner::flow::project_root().and_then(|root| vicorner::bench::run(&root, jobs)),
-        Cmd::Run { processes: Some(_), direct: Some(_), .. } => Err(anyhow::anyhow!("--processes and --direct are exclusive: --direct names its corner")),
         Cmd::Run { jobs, cells, direct: Some(corner), .. } => vicorner::flow::project_root().and_then(|root| {
             vicorner::direct::run(&vicorner::direct::DirectOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, corner })
         }),
@@ -347,14 +348,52 @@ fn main() {
         Cmd::CheckPaths { corners, jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::timed_paths::check(&root, corners.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::Write { corner, process, vdd, temp, name, extrapolate } => {
-            vicorner::write_corner::Target::from_args(corner, process, vdd, temp, name).and_then(|target| {
+            write_corner::Target::from_args(corner, process, vdd, temp, name).and_then(|target| {
                 let root = vicorner::flow::project_root()?;
-                vicorner::write_corner::write(&root, &target, extrapolate)
+                write_corner::write(&root, &target, extrapolate)
             })
         }
     };
     if let Err(e) = r {
         eprintln!("vicorner: {e:#}");
         std::process::exit(1);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn refusal(args: &[&str]) -> String {
+        let line = std::iter::once("vicorner").chain(args.iter().copied());
+        Cli::try_parse_from(line).err().map(|e| e.to_string()).unwrap_or_else(|| panic!("accepted: {args:?}"))
+    }
+
+    #[test]
+    fn clap_refuses_conflicting_options_and_bad_values() {
+        println!("options: --direct with --processes, --name with --corner");
+        assert!(refusal(&["run", "--processes", "tt", "--direct", "typ_1p20V_25C"]).contains("cannot be used with"));
+        assert!(refusal(&["write", "--corner", "typ_1p20V_25C", "--name", "x"]).contains("'--name <NAME>'"));
+
+        println!("options: values of write, each with its own message");
+        let cases: [(&[&str], &str); 6] = [
+            (&["write", "--process", "nokit", "--vdd", "1.2", "--temp", "25"], "--process nokit is not a process (tt, ss or ff)"),
+            (&["write", "--process", "tt", "--vdd", "1.2V", "--temp", "25"], "invalid value '1.2V' for '--vdd <V>'"),
+            (&["write", "--process", "tt", "--vdd", "nan", "--temp", "25"], "--vdd NaN is not a supply"),
+            (&["write", "--process", "tt", "--vdd", "1.2", "--temp", "-273.2"], "--temp -273.2 is not a temperature"),
+            (&["write", "--process", "tt", "--vdd", "1.2", "--temp", "25", "--name", "a/b"], "--name 'a/b' is not a corner name"),
+            (&["write", "--corner", " "], "--corner needs the name of a corner"),
+        ];
+        for (args, says) in cases {
+            let e = refusal(args);
+            assert!(e.contains(says), "{args:?}: {e}");
+        }
+
+        println!("options: sdf needs --netlist, -o and a corner form, but merge needs none of them");
+        assert!(refusal(&["sdf", "--corner", "hot_lowsupply"]).contains("--netlist <NETLIST>"));
+        assert!(refusal(&["sdf", "--netlist", "n.v", "-o", "x.sdf"]).contains("<--corner <CORNER>|--corners <CORNERS>>"));
+        assert!(refusal(&["sdf", "--netlist", "n.v", "-o", "x.sdf", "--corner", "a", "--typ", "b"]).contains("cannot be used with"));
+        assert!(Cli::try_parse_from(["vicorner", "sdf", "merge", "--typ", "b", "-o", "x.sdf", "a.sdf", "b.sdf", "c.sdf"]).is_ok());
+        assert!(Cli::try_parse_from(["vicorner", "sdf", "--netlist", "n.v", "-o", "x.sdf", "--corners", "a,b,c", "--typ", "b"]).is_ok());
     }
 }

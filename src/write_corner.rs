@@ -19,7 +19,7 @@ pub enum Target {
 
 impl Target {
     /// The target from the options of `vicorner write`: `--corner`, or `--process`, `--vdd`
-    /// and `--temp` with an optional `--name`.
+    /// and `--temp` with an optional `--name`, each value checked by its parser below.
     pub fn from_args(
         corner: Option<String>,
         process: Option<String>,
@@ -32,12 +32,6 @@ impl Target {
             if point_given {
                 bail!("--corner and --process/--vdd/--temp are exclusive: give one of the two");
             }
-            if name.is_some() {
-                bail!("--name goes with --process/--vdd/--temp; --corner writes the corner under its own name");
-            }
-            if corner.trim().is_empty() {
-                bail!("--corner needs the name of a corner of the specification");
-            }
             return Ok(Target::Named(corner));
         }
         if !point_given {
@@ -45,31 +39,58 @@ impl Target {
         }
 
         // every part of the point
-        let missing: Vec<&str> = [("--process", process.is_none()), ("--vdd", vdd.is_none()), ("--temp", temp.is_none())]
-            .iter()
-            .filter(|m| m.1)
-            .map(|m| m.0)
-            .collect();
-        if !missing.is_empty() {
+        let (Some(process), Some(vdd), Some(temp)) = (&process, vdd, temp) else {
+            let missing: Vec<&str> = [("--process", process.is_none()), ("--vdd", vdd.is_none()), ("--temp", temp.is_none())]
+                .iter()
+                .filter(|m| m.1)
+                .map(|m| m.0)
+                .collect();
             bail!("{} missing: a point needs --process, --vdd and --temp", missing.join(" and "));
-        }
-        let (process, vdd, temp) = (process.unwrap_or_default(), vdd.unwrap_or_default(), temp.unwrap_or_default());
-        if !["tt", "ss", "ff"].contains(&process.as_str()) {
-            bail!("--process {process} is not a process (tt, ss or ff)");
-        }
-        if !(vdd.is_finite() && vdd > 0.0) {
-            bail!("--vdd {vdd} is not a supply (a positive number of volts)");
-        }
-        if !(temp.is_finite() && temp >= -273.15) {
-            bail!("--temp {temp} is not a temperature (degrees Celsius, -273.15 or above)");
-        }
-        if let Some(n) = &name {
-            if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-                bail!("--name '{n}' is not a corner name (letters, digits, _ and - only)");
-            }
-        }
-        Ok(Target::Point { process, vdd, temp, name })
+        };
+        Ok(Target::Point { process: process.clone(), vdd, temp, name })
     }
+}
+
+/// `--corner`: a name that is not blank.
+pub fn corner_arg(text: &str) -> std::result::Result<String, String> {
+    if text.trim().is_empty() {
+        return Err("--corner needs the name of a corner of the specification".into());
+    }
+    Ok(text.to_string())
+}
+
+/// `--process`: tt, ss or ff.
+pub fn process_arg(text: &str) -> std::result::Result<String, String> {
+    if !["tt", "ss", "ff"].contains(&text) {
+        return Err(format!("--process {text} is not a process (tt, ss or ff)"));
+    }
+    Ok(text.to_string())
+}
+
+/// `--vdd`: a positive number of volts.
+pub fn supply_arg(text: &str) -> std::result::Result<f64, String> {
+    let vdd: f64 = text.parse().map_err(|e: std::num::ParseFloatError| e.to_string())?;
+    if !(vdd.is_finite() && vdd > 0.0) {
+        return Err(format!("--vdd {vdd} is not a supply (a positive number of volts)"));
+    }
+    Ok(vdd)
+}
+
+/// `--temp`: degrees Celsius, -273.15 or above.
+pub fn temperature_arg(text: &str) -> std::result::Result<f64, String> {
+    let temp: f64 = text.parse().map_err(|e: std::num::ParseFloatError| e.to_string())?;
+    if !(temp.is_finite() && temp >= -273.15) {
+        return Err(format!("--temp {temp} is not a temperature (degrees Celsius, -273.15 or above)"));
+    }
+    Ok(temp)
+}
+
+/// `--name`: letters, digits, _ and - only.
+pub fn name_arg(text: &str) -> std::result::Result<String, String> {
+    if text.is_empty() || !text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
+        return Err(format!("--name '{text}' is not a corner name (letters, digits, _ and - only)"));
+    }
+    Ok(text.to_string())
 }
 
 /// A number as a corner name writes it: `p` for the point, `m` for the minus sign, at least
@@ -303,7 +324,7 @@ mod tests {
 
     #[test]
     fn a_point_needs_every_part() {
-        eprintln!("targets: a corner, a point, and each missing or garbled value");
+        eprintln!("targets: a corner, a point, and each missing part");
         assert_eq!(Target::from_args(Some("typ_1p20V_25C".into()), None, None, None, None).unwrap(), Target::Named("typ_1p20V_25C".into()));
         assert_eq!(
             point("tt", 1.27, -10.0).unwrap(),
@@ -316,9 +337,6 @@ mod tests {
         assert!(both.contains("exclusive"), "{both}");
         let both = error(Target::from_args(Some("typ_1p20V_25C".into()), None, None, Some(25.0), None));
         assert!(both.contains("exclusive"), "{both}");
-        let renamed = error(Target::from_args(Some("typ_1p20V_25C".into()), None, None, None, Some("x".into())));
-        assert!(renamed.contains("--name"), "{renamed}");
-        assert!(error(Target::from_args(Some(" ".into()), None, None, None, None)).contains("--corner"));
         assert!(error(Target::from_args(None, None, None, None, None)).contains("--corner NAME"));
         assert!(error(Target::from_args(None, None, None, None, Some("x".into()))).contains("--corner NAME"));
 
@@ -326,19 +344,29 @@ mod tests {
         assert_eq!(e, "--temp missing: a point needs --process, --vdd and --temp");
         let e = error(Target::from_args(None, None, Some(1.2), None, None));
         assert!(e.starts_with("--process and --temp missing"), "{e}");
+    }
 
-        assert!(error(point("nokit", 1.2, 25.0)).contains("--process nokit is not a process"));
-        assert!(error(point("TT", 1.2, 25.0)).contains("--process TT"));
-        for v in [f64::NAN, f64::INFINITY, 0.0, -1.2] {
-            assert!(error(point("tt", v, 25.0)).contains("is not a supply"), "{v}");
+    #[test]
+    fn each_value_is_checked_by_its_parser() {
+        eprintln!("option values: corner, process, supply, temperature and name, each just past its limit");
+        assert!(corner_arg(" ").unwrap_err().contains("--corner"));
+        assert_eq!(corner_arg("typ_1p20V_25C").unwrap(), "typ_1p20V_25C");
+        assert!(process_arg("nokit").unwrap_err().contains("--process nokit is not a process"));
+        assert!(process_arg("TT").unwrap_err().contains("--process TT"));
+        assert_eq!(process_arg("ss").unwrap(), "ss");
+        for v in ["nan", "inf", "0", "-1.2"] {
+            assert!(supply_arg(v).unwrap_err().contains("is not a supply"), "{v}");
         }
-        for t in [f64::NAN, f64::NEG_INFINITY, -273.2] {
-            assert!(error(point("tt", 1.2, t)).contains("is not a temperature"), "{t}");
+        assert_eq!(supply_arg("nan").unwrap_err(), "--vdd NaN is not a supply (a positive number of volts)");
+        assert_eq!(supply_arg("1.2V").unwrap_err(), "invalid float literal");
+        assert_eq!(supply_arg("1.08").unwrap(), 1.08);
+        for t in ["nan", "-inf", "-273.2"] {
+            assert!(temperature_arg(t).unwrap_err().contains("is not a temperature"), "{t}");
         }
-        assert!(point("tt", 1.2, -273.15).is_ok());
+        assert_eq!(temperature_arg("-273.15").unwrap(), -273.15);
         for n in ["", "a/b", "a b", "../x", "t.lib"] {
-            let e = error(Target::from_args(None, Some("tt".into()), Some(1.2), Some(25.0), Some(n.into())));
-            assert!(e.contains("is not a corner name"), "{n}: {e}");
+            assert!(name_arg(n).unwrap_err().contains("is not a corner name"), "{n}");
         }
+        assert_eq!(name_arg("cold-1").unwrap(), "cold-1");
     }
 }
