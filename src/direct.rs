@@ -1,14 +1,15 @@
 //! Direct build at one corner
 
 use crate::cache::Cache;
-use crate::flow::{self, SimStats, Values};
+use crate::flow::{self, SimStats};
 use crate::liberty::{self, Table};
+use crate::model::{self, Values};
 use crate::plan::{self, CellPlan};
 use crate::pool::Pool;
 use crate::spec::{self, SpecCorner};
 use crate::worker::ArcValues;
 use anyhow::{Context, Result, bail};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::time::Instant;
 
 pub struct DirectOptions {
@@ -31,7 +32,7 @@ pub fn spec_corner(limits: &spec::Limits, name: &str) -> Result<SpecCorner> {
     }
 }
 
-/// The four tables of one arc from its simulated grid, in the order of flow::TABLE_KINDS. A
+/// The four tables of one arc from its simulated grid, in the order of model::TABLE_KINDS. A
 /// point without a finite value is an error.
 pub fn arc_tables(cp: &CellPlan, grid: &[Vec<ArcValues>], what: &str) -> Result<[Table; 4]> {
     if grid.len() != cp.index_1.len() || grid.iter().any(|row| row.len() != cp.index_2.len()) {
@@ -42,9 +43,9 @@ pub fn arc_tables(cp: &CellPlan, grid: &[Vec<ArcValues>], what: &str) -> Result<
         for (i, row) in grid.iter().enumerate() {
             let mut out = Vec::new();
             for (j, v) in row.iter().enumerate() {
-                let x = flow::table_value(v, k);
+                let x = model::table_value(v, k);
                 if !x.is_finite() {
-                    bail!("{what} {}: no value at {} ns, {} pF", flow::TABLE_KINDS[k], cp.index_1[i], cp.index_2[j]);
+                    bail!("{what} {}: no value at {} ns, {} pF", model::TABLE_KINDS[k], cp.index_1[i], cp.index_2[j]);
                 }
                 out.push(x);
             }
@@ -77,11 +78,7 @@ pub fn cell_from_values(process: &str, ci: usize, cp: &CellPlan, corner: &str, v
         }
         caps.push((pin.clone(), rise, fall));
     }
-    flow::cell_model(cp, &tables, &caps)
-}
-
-fn library_path(root: &Path, corner: &str) -> PathBuf {
-    root.join("build/lib").join(format!("vicorner_sg13g2_{corner}.lib"))
+    model::cell_model(cp, &tables, &caps)
 }
 
 /// `vicorner run --cells a,b --direct CORNER`: simulates the cells at every grid point of
@@ -132,9 +129,10 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
         corner.vdd,
         corner.temp
     );
-    let lib = flow::library_model(&s, &corner, comment, models);
-    let path = library_path(root, &corner.name);
-    std::fs::create_dir_all(path.parent().expect("build/lib"))?;
+    let lib = model::library_model(&s, &corner, comment, models);
+    let dir = liberty::write::library_dir(root);
+    std::fs::create_dir_all(&dir)?;
+    let path = liberty::write::library_path(&dir, &corner.name);
     if liberty::write::write_library_or_none(&lib, &path)? {
         eprintln!("write: {} with {} of {} cells", path.display(), lib.cells.len(), s.cells.len());
     }
@@ -156,7 +154,7 @@ mod tests {
     use super::*;
 
     fn limits() -> spec::Limits {
-        spec::read_limits(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/vicorner.limits.toml")).unwrap()
+        spec::read_limits(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/vicorner.limits.toml")).unwrap()
     }
 
     fn point(x: f64) -> ArcValues {

@@ -6,8 +6,9 @@ mod common;
 use common::{Done, vicorner};
 use std::path::{Path, PathBuf};
 use vicorner::cache::{Cache, Lookup};
-use vicorner::flow::{self, TABLE_KINDS};
+use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::liberty::{ArcModel, LibraryModel};
+use vicorner::model::{self, TABLE_KINDS};
 use vicorner::plan;
 use vicorner::write_corner::{self, Target};
 
@@ -56,7 +57,7 @@ fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
 }
 
 fn library(root: &Path, corner: &str) -> PathBuf {
-    write_corner::library_path(root, corner)
+    library_path(&library_dir(root), corner)
 }
 
 /// The comment of a written library, from its second line.
@@ -179,7 +180,7 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
     eprintln!("step 3: every entry of {cell} against the simulated anchor");
     let ci = s.cells.iter().position(|c| c.kit.name == cell).unwrap();
     let cp = &s.cells[ci];
-    let fc = flow::fit_cell(&r.process, vicorner::fit::Scale::Linear, ci, cp, &values).unwrap();
+    let fc = model::fit_cell(&r.process, vicorner::fit::Scale::Linear, ci, cp, &values).unwrap();
     let cm = lib.cells.iter().find(|c| c.name == cell).unwrap();
     let (mut entries, mut worst) = (0usize, 0.0f64);
     for (ai, a) in cp.arcs.iter().enumerate() {
@@ -191,7 +192,7 @@ fn write_at_an_anchor_gives_its_simulated_tables_within_the_residual() {
         for k in 0..4 {
             for i in 0..cp.index_1.len() {
                 for j in 0..cp.index_2.len() {
-                    let (w, v) = (tables[k].values[i][j], flow::table_value(&sim[i][j], k));
+                    let (w, v) = (tables[k].values[i][j], model::table_value(&sim[i][j], k));
                     let bound = fc.arcs[ai][k][i][j].residual_max() + 1e-9;
                     assert!((w - v).abs() <= bound, "{} {} [{i}][{j}]: written {w}, simulated {v}, bound {bound}", a.label(), TABLE_KINDS[k]);
                     worst = worst.max((w - v).abs());

@@ -284,8 +284,10 @@ src/main.rs           clap commands: run, write, inversion, simulate, grid, stud
                       gate-level, worker
 src/plan.rs           the plan: cells, arcs and states on their grids, the job list and its
                       coverage points
-src/flow.rs           vicorner run: simulate, complete subgrid anchors, fit, write, held-out
-                      gate, reports; vicorner simulate
+src/flow.rs           vicorner run: simulate, fit, write, held-out gate, reports; vicorner
+                      simulate
+src/model.rs          the fitted cell model: subgrid anchors completed, each table entry fitted,
+                      a corner's cells and library predicted
 src/reconstruct.rs    an anchor's grid from its subgrid and its parent's grid (ratio by splines)
 src/sample.rs         the sample points of held-out corners
 src/count.rs          the planned simulations of the cold run and the time points of CI, against their budgets
@@ -313,6 +315,8 @@ src/measure.rs        crossings (linear, quadratic or cubic), delay, transition,
 src/pin_capacitance.rs  the pin capacitance written from the charges of a capacitance point
 src/pin_capacitance_study.rs  vicorner study-pin-capacitance: candidate measures on the load cases
 src/load.rs           load by cell inputs: driver delays into real cell inputs, ngspice against OpenSTA
+src/sta_compare.rs    ngspice decks and OpenSTA scripts run for load.rs and timed_paths.rs, the
+                      printed values read, each delay held to the bound
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/verilog.rs        cell models with specify blocks, and their specify paths
