@@ -7,7 +7,7 @@ use rayon::prelude::*;
 use std::ffi::OsString;
 use std::path::Path;
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
+use crate::progress::Progress;
 
 /// The specification's bound on whole timed paths; every driver delay is held to it.
 pub const BOUND: f64 = 0.10;
@@ -45,25 +45,19 @@ pub fn run_ngspice(kit: &Kit, dir: &Path, deck_file: &str, deck: &str) -> Result
 /// order of `items`.
 pub fn run_each<T: Sync, R: Send>(items: &[T], jobs: usize, what: &str, run: impl Fn(&T) -> R + Sync) -> Result<Vec<R>> {
     let threads = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build().with_context(|| format!("cannot start the threads of {what}"))?;
-    let done = AtomicUsize::new(0);
-    Ok(threads.install(|| {
+    let progress = Progress::start(what, items.len() as u64, "runs");
+    let results = threads.install(|| {
         items
             .par_iter()
             .map(|item| {
                 let r = run(item);
-                progress(what, done.fetch_add(1, Ordering::SeqCst) + 1, items.len());
+                progress.inc(1);
                 r
             })
             .collect()
-    }))
-}
-
-/// Prints how many of `total` items of `what` are done, at every eighth of them.
-fn progress(what: &str, done: usize, total: usize) {
-    let step = (total / 8).max(1);
-    if done % step == 0 || done == total {
-        eprintln!("{what}: {done}/{total}");
-    }
+    });
+    progress.finish();
+    Ok(results)
 }
 
 /// The text after `vicorner NAME =` on the one line that starts so; None if no line does. A
