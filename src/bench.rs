@@ -94,10 +94,13 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let planned = plan::plan_jobs(&s, &version, "tt", &[(corner.clone(), crate::spec::Coverage::Grid)])?;
     let n = planned.jobs.len();
 
-    // through the workers
+    // through the workers, and again to the window's end
     let results = pool.run(&planned.jobs, "bench workers");
+    let to_end = worker::WindowRule { stop_fraction: 0.0, stop_energy_fj: 0.0, stop_charge_share: 0.0, ..worker::WINDOW_RULE };
+    let full_jobs: Vec<Job> = planned.jobs.iter().map(|j| Job { rule: to_end, ..j.clone() }).collect();
+    let full = if to_end != worker::WINDOW_RULE { Some(pool.run(&full_jobs, "bench workers, to the window's end")) } else { None };
     drop(pool);
-    let failed: Vec<&str> = results.iter().filter_map(|r| r.error.as_deref()).collect();
+    let failed: Vec<&str> = results.iter().chain(full.iter().flatten()).filter_map(|r| r.error.as_deref()).collect();
     if !failed.is_empty() {
         bail!("{} benchmark points failed in the workers, the first: {}", failed.len(), failed[0]);
     }
@@ -177,7 +180,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     );
     let _ = writeln!(
         md,
-        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE ({r}), each input edge a transient of its own from the DC operating point, with no cache. The same decks and sweep commands, both transients of a point in one deck, were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit, and measured there with `meas` (delays, transitions, found on a line between time points where the worker uses crossings of order {}) and from its rawfile (the charge of the pin capacitance, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
+        "Every grid point of every arc of {} at {CORNER} (process tt, 1.20 V, 25 C) was simulated with worker::WINDOW_RULE ({r}), each input edge a transient of its own from the DC operating point, with no cache, and a second time with every transient run to the end of its window, which is the rule before the settled end. The same decks and commands, both transients of a point in one deck, were then run as one `ngspice -b` process a point, each in a run folder of its own under build/bench/cli with the kit's .spiceinit: each deck finds its own end state with `op`, sets its own `stop when` line from it, replays with `resume` the later stops at which the worker went on, and is measured with `meas` (delays, transitions, found on a line between time points where the worker uses crossings of order {}) and from its rawfile (the charge of the pin capacitance and the supply's energy, by the same trapezoid as the worker's, because `meas integ` lost 1.1 % of a fast ramp's charge). A worker's CPU seconds are its own (getrusage) for each job, deck loads and retries included. A standalone run's are those of the ngspice child (wait4). Workers, and standalone runs at a time: {jobs}.\n",
         s.cells.iter().map(|c| c.kit.name.as_str()).collect::<Vec<_>>().join(" and "),
         r.crossing_order,
     );
@@ -185,6 +188,11 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "| way | points | CPU-s in all | CPU-s a point, mean | CPU-s a point, greatest |");
     let _ = writeln!(md, "|---|---|---|---|---|");
     let _ = writeln!(md, "| worker (libngspice, one loaded bench) | {n} | {wc:.2} | {:.4} | {:.4} |", wc / n as f64, greatest(&worker_cpu));
+    if let Some(full) = &full {
+        let cpu: Vec<f64> = full.iter().map(|r| r.cpu_s).collect();
+        let all = sum(&cpu);
+        let _ = writeln!(md, "| worker, every transient to its window's end | {n} | {all:.2} | {:.4} | {:.4} |", all / n as f64, greatest(&cpu));
+    }
     let _ = writeln!(md, "| ngspice -b, one process a point | {n} | {cc:.2} | {:.4} | {:.4} |", cc / n as f64, greatest(&cli_cpu));
     let _ = writeln!(md);
     let _ = writeln!(md, "| figure | value |");
@@ -192,6 +200,12 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let _ = writeln!(md, "| ratio, ngspice -b over worker | {:.2} |", cc / wc);
     let points_mean = results.iter().map(|r| r.time_points as f64).sum::<f64>() / n as f64;
     let _ = writeln!(md, "| time points a point (worker), mean | {points_mean:.0} |");
+    if let Some(full) = &full {
+        let full_mean = full.iter().map(|r| r.time_points as f64).sum::<f64>() / n as f64;
+        let _ = writeln!(md, "| time points a point (worker, every transient to its window's end), mean | {full_mean:.0} |");
+        let went_on = results.iter().filter(|r| r.went_on_to_ns.iter().any(|v| !v.is_empty())).count();
+        let _ = writeln!(md, "| points whose run went on after a stop | {went_on} |");
+    }
     let _ = writeln!(md, "| budget a point (worker) | at most 0.15 CPU-s, goal 0.05 CPU-s |");
     let _ = writeln!(md, "| worker within the budget | {} |", if wc / n as f64 <= 0.15 { "yes" } else { "no" });
     let _ = writeln!(md, "| worker within the goal | {} |", if wc / n as f64 <= 0.05 { "yes" } else { "no" });
