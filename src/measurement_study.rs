@@ -163,6 +163,24 @@ pub fn compare(points: &[StudyPoint], reference: &[Option<ArcValues>], candidate
     Ok(rows)
 }
 
+/// Entries outside the budget among delays, transitions, charges and energies.
+pub fn misses_by_kind(rows: &[HeldOutEntry]) -> [usize; 4] {
+    let mut n = [0; 4];
+    for e in rows.iter().filter(|e| !within_budget(e)) {
+        let k = if e.kind.starts_with("cell_") {
+            0
+        } else if e.kind.ends_with("transition") {
+            1
+        } else if e.is_capacitance() {
+            2
+        } else {
+            3
+        };
+        n[k] += 1;
+    }
+    n
+}
+
 /// Whether an entry is an internal energy (fJ).
 pub fn is_energy(e: &HeldOutEntry) -> bool {
     e.kind.ends_with("_energy")
@@ -216,24 +234,51 @@ pub struct Summary {
     pub reruns_to_settle: u32,
     /// Points with an edge whose run went on after its stop because a current still flowed.
     pub went_on: usize,
+    /// Entries outside the budget by kind of value: delays, transitions, charges, energies.
+    pub misses_by_kind: [usize; 4],
     pub failed: usize,
 }
 
-/// The cheapest candidate with no entry outside the budget; ties keep the first. Cost is the
-/// mean count of time points a point, which follows CPU time but, unlike it, does not change
-/// from run to run with the load of a shared machine.
-pub fn choose(summaries: &[Summary]) -> Option<usize> {
-    let mut best: Option<usize> = None;
-    for (k, s) in summaries.iter().enumerate() {
-        if s.misses > 0 || s.entries == 0 {
-            continue;
+/// How a rule was chosen.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Choice {
+    /// The cheapest candidate with every entry within the budget.
+    WithinBudget(usize),
+    /// No candidate is within the budget: the cheapest that misses no more entries of any kind
+    /// than the rule in use.
+    NoWorseThanInUse(usize),
+    /// Neither exists.
+    None,
+}
+
+/// The cheapest candidate with no entry outside the budget; where none has that, the cheapest
+/// whose misses of each kind (delays, transitions, charges, energies) are no more than those of
+/// the rule in use (`in_use`, its place among the candidates). Ties keep the first. Cost is
+/// the mean count of time points a point, which follows CPU time but, unlike it, does not
+/// change from run to run with the load of a shared machine.
+pub fn choose(summaries: &[Summary], in_use: Option<usize>) -> Choice {
+    let cheapest = |fits: &dyn Fn(&Summary) -> bool| -> Option<usize> {
+        let mut best: Option<usize> = None;
+        for (k, s) in summaries.iter().enumerate() {
+            if s.entries == 0 || s.failed > 0 || !fits(s) {
+                continue;
+            }
+            match best {
+                Some(b) if s.steps_mean >= summaries[b].steps_mean => {}
+                _ => best = Some(k),
+            }
         }
-        match best {
-            Some(b) if s.steps_mean >= summaries[b].steps_mean => {}
-            _ => best = Some(k),
-        }
+        best
+    };
+    if let Some(k) = cheapest(&|s: &Summary| s.misses == 0) {
+        return Choice::WithinBudget(k);
     }
-    best
+    let Some(u) = in_use.filter(|&u| u < summaries.len()) else { return Choice::None };
+    let limit = summaries[u].misses_by_kind;
+    match cheapest(&|s: &Summary| s.misses_by_kind.iter().zip(limit).all(|(n, m)| *n <= m)) {
+        Some(k) => Choice::NoWorseThanInUse(k),
+        None => Choice::None,
+    }
 }
 
 fn describe(e: &HeldOutEntry) -> String {
@@ -332,6 +377,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let mut summaries = Vec::new();
     let mut sections = String::new();
     let mut command_line = String::new();
+    let mut misses_of: Vec<Vec<HeldOutEntry>> = Vec::new();
     for c in &spec.candidate {
         let results: Vec<JobResult> = pool.run(&jobs_of(&c.rule, &c.name), &c.name);
         let values: Vec<Option<ArcValues>> = results.iter().map(|r| r.values).collect();
@@ -353,6 +399,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             retries: results.iter().filter(|r| r.retried()).count(),
             reruns_to_settle: results.iter().map(|r| r.reruns_to_settle()).sum(),
             went_on: results.iter().filter(|r| r.went_on_to_ns.iter().any(|v| !v.is_empty())).count(),
+            misses_by_kind: misses_by_kind(&rows),
             failed: results.iter().filter(|r| r.values.is_none()).count(),
         };
         if c.rule.stop_fraction > 0.0 {
@@ -364,10 +411,12 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         );
         let _ = write!(sections, "{}", candidate_row(&summary, &rows));
         summaries.push(summary);
+        misses_of.push(rows.into_iter().filter(|e| !within_budget(e)).collect::<Vec<HeldOutEntry>>());
     }
     drop(pool);
 
-    let chosen = choose(&summaries);
+    let in_use = spec.candidate.iter().position(|c| c.rule == worker::WINDOW_RULE);
+    let chosen = choose(&summaries, in_use);
     let mut md = String::new();
     let _ = writeln!(md, "# Measurement study\n");
     let _ = writeln!(
@@ -395,16 +444,17 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         spec.scout.name,
         spec.scout.rule
     );
-    let _ = writeln!(md, "| candidate | rule | entries outside the budget | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | reruns to settle | points whose run went on | points failed | meets the budget |");
-    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(md, "| candidate | rule | entries outside the budget | of them delays, transitions, charges, energies | time points a point, mean | CPU-s a point, mean | CPU-s a point, greatest | points retried | reruns to settle | points whose run went on | points failed | meets the budget |");
+    let _ = writeln!(md, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     for (c, sm) in spec.candidate.iter().zip(&summaries) {
         let _ = writeln!(
             md,
-            "| {} | {} | {} of {} | {:.0} | {:.4} | {:.4} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} of {} | {} | {:.0} | {:.4} | {:.4} | {} | {} | {} | {} | {} |",
             c.name,
             c.rule,
             sm.misses,
             sm.entries,
+            sm.misses_by_kind.map(|n| n.to_string()).join(", "),
             sm.steps_mean,
             sm.cpu_mean,
             sm.cpu_max,
@@ -438,21 +488,44 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         let _ = writeln!(md);
     }
     let _ = writeln!(md, "## Choice\n");
+    let kinds = |n: [usize; 4]| format!("{} delays, {} transitions, {} charges and {} energies", n[0], n[1], n[2], n[3]);
     match chosen {
-        Some(k) => {
+        Choice::WithinBudget(k) | Choice::NoWorseThanInUse(k) => {
             let c = &spec.candidate[k];
+            if matches!(chosen, Choice::WithinBudget(_)) {
+                let _ = write!(md, "The chosen rule is `{}`, the cheapest candidate with every entry within the budget. ", c.name);
+            } else {
+                let u = in_use.expect("chosen against the rule in use");
+                let _ = write!(
+                    md,
+                    "No candidate has every entry within the budget. The chosen rule is `{}`, the cheapest that misses no more entries of any kind than the rule in use (`{}`, which misses {}). ",
+                    c.name,
+                    spec.candidate[u].name,
+                    kinds(summaries[u].misses_by_kind)
+                );
+            }
             let _ = writeln!(
                 md,
-                "The cheapest candidate with every entry within the budget is `{}`, with {:.0} time points, {:.4} CPU-s a point on average and {} reruns to settle. Candidates are ranked by time points, which follow CPU time but do not vary with the load of the machine from run to run. worker::WINDOW_RULE of the build that wrote this report {} this rule.",
-                c.name,
+                "It takes {:.0} time points and {:.4} CPU-s a point on average, with {} reruns to settle. Candidates are ranked by time points, which follow CPU time but do not vary with the load of the machine from run to run, and a candidate with a failed point is never chosen. worker::WINDOW_RULE of the build that wrote this report {} this rule.\n",
                 summaries[k].steps_mean,
                 summaries[k].cpu_mean,
                 summaries[k].reruns_to_settle,
                 if c.rule == worker::WINDOW_RULE { "is" } else { "is not" }
             );
+            let mut misses: Vec<&HeldOutEntry> = misses_of[k].iter().collect();
+            if !misses.is_empty() {
+                misses.sort_by(|a, b| b.error_pct().total_cmp(&a.error_pct()));
+                let _ = writeln!(md, "The chosen rule misses {} ({} entries). The twenty with the greatest error in percent:\n", kinds(summaries[k].misses_by_kind), misses.len());
+                let _ = writeln!(md, "| entry | chosen rule | reference | error % |");
+                let _ = writeln!(md, "|---|---|---|---|");
+                for e in misses.iter().take(20) {
+                    let _ = writeln!(md, "| {} {} {} {} at {} ns, {} pF | {:.6} | {:.6} | {:.3} |", e.corner, e.cell, e.arc, e.kind, e.slew_ns, e.load_pf, e.predicted, e.simulated, e.error_pct());
+                }
+                let _ = writeln!(md, "\nDelays and transitions are in ns, charges in pF and energies in fJ.");
+            }
         }
-        None => {
-            let _ = writeln!(md, "No candidate has every entry within the budget, so none is chosen.");
+        Choice::None => {
+            let _ = writeln!(md, "No candidate has every entry within the budget, and none misses no more of each kind than the rule in use, so none is chosen.");
         }
     }
     let out = root.join("reports/measurement-study.md");
@@ -460,11 +533,15 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     std::fs::write(&out, md).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-measurement: wrote {}", out.display());
     match chosen {
-        Some(k) => {
+        Choice::WithinBudget(k) => {
             eprintln!("study-measurement: chosen {}", spec.candidate[k].name);
             Ok(())
         }
-        None => bail!("no candidate rule meets the measurement budget"),
+        Choice::NoWorseThanInUse(k) => {
+            eprintln!("study-measurement: no candidate meets the whole budget; chosen {}, which misses no more of any kind than the rule in use", spec.candidate[k].name);
+            Ok(())
+        }
+        Choice::None => bail!("no candidate rule meets the measurement budget"),
     }
 }
 
@@ -570,7 +647,7 @@ mod tests {
     }
 
     fn summary(name: &str, misses: usize, steps: f64) -> Summary {
-        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, reruns_to_settle: 0, went_on: 0, failed: 0 }
+        Summary { name: name.into(), misses, entries: 10, cpu_mean: 0.1, cpu_max: 0.1, steps_mean: steps, retries: 0, reruns_to_settle: 0, went_on: 0, misses_by_kind: [0, 0, misses, 0], failed: 0 }
     }
 
     #[test]
@@ -579,9 +656,27 @@ mod tests {
         let cheap = summary("cheap", 0, 3000.0);
         let dear = summary("dear", 0, 9000.0);
         let missing = summary("missing", 1, 1000.0);
-        assert_eq!(choose(&[cheap.clone(), dear.clone(), missing.clone()]), Some(0));
-        assert_eq!(choose(&[missing.clone(), dear.clone(), cheap.clone()]), Some(2));
-        assert_eq!(choose(&[missing]), None);
+        assert_eq!(choose(&[cheap.clone(), dear.clone(), missing.clone()], None), Choice::WithinBudget(0));
+        assert_eq!(choose(&[missing.clone(), dear.clone(), cheap.clone()], None), Choice::WithinBudget(2));
+        assert_eq!(choose(&[missing], None), Choice::None);
+    }
+
+    #[test]
+    fn no_worse_than_the_rule_in_use_in_both_orders() {
+        println!("choice: with none within the budget, the cheapest no worse of any kind than the rule in use");
+        let in_use = Summary { misses_by_kind: [0, 0, 8, 156], misses: 164, ..summary("in_use", 0, 569.0) };
+        let cheaper_worse = Summary { misses_by_kind: [0, 0, 64, 242], misses: 306, ..summary("cheaper_worse", 0, 485.0) };
+        let cheaper_one_more = Summary { misses_by_kind: [0, 0, 9, 100], misses: 109, ..summary("one_more_charge", 0, 400.0) };
+        let cheaper_no_worse = Summary { misses_by_kind: [0, 0, 8, 150], misses: 158, ..summary("no_worse", 0, 500.0) };
+        let rows = [in_use.clone(), cheaper_worse.clone(), cheaper_one_more.clone(), cheaper_no_worse.clone()];
+        assert_eq!(choose(&rows, Some(0)), Choice::NoWorseThanInUse(3));
+        let reversed = [cheaper_no_worse.clone(), cheaper_one_more, cheaper_worse.clone(), in_use.clone()];
+        assert_eq!(choose(&reversed, Some(3)), Choice::NoWorseThanInUse(0));
+        assert_eq!(choose(&[cheaper_worse.clone(), in_use.clone()], Some(1)), Choice::NoWorseThanInUse(1));
+        assert_eq!(choose(&[cheaper_worse.clone(), in_use.clone()], None), Choice::None);
+        // a candidate with a failed point is never chosen
+        let failed = Summary { failed: 1, misses_by_kind: [0, 0, 0, 0], misses: 0, ..summary("failed", 0, 100.0) };
+        assert_eq!(choose(&[failed, in_use], Some(1)), Choice::NoWorseThanInUse(1));
     }
 
     fn values(x: f64) -> ArcValues {

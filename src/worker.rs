@@ -374,7 +374,8 @@ pub fn edge_commands(p: &SimPoint, w: &Window, in_edge: Edge) -> Vec<String> {
     ]
 }
 
-/// Every command of one edge in order, but the stop line that follows the operating point.
+/// Every command of one edge in order, but the stop line. The cache key is made of these,
+/// and a rule that does not stop runs them without the end state's operating point.
 pub fn sweep_commands(b: &ArcBench, p: &SimPoint, w: &Window, rule: &WindowRule, in_edge: Edge) -> Vec<String> {
     let mut c = point_commands(b, p, rule);
     c.extend(end_state_commands(p, in_edge));
@@ -470,18 +471,39 @@ pub fn go_on_to(last_s: f64, w: &Window) -> f64 {
     (last_s + (last_s - t0)).min(w.stop() * 1e-9)
 }
 
-/// Internal energy (fJ) of an edge from its supply current `i_vdd` (A into the source's +
-/// terminal): the supply's energy from the ramp's start to the run's end, less the start
-/// state's leakage until the input's 50 % point and the end state's after it, less the
-/// supply's charge on the load (C x output swing) times the supply where the output rises.
-pub fn internal_energy(t: &[f64], i_vdd: &[f64], vout: &[f64], b: &ArcBench, p: &SimPoint, w: &Window, in_edge: Edge, end: &EndState) -> Result<f64> {
+/// What an edge's run gives of its supply: the supply's energy (J) from the ramp's start to
+/// the run's end, the run's end (s), and the state it started from (its DC operating point).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Supply {
+    pub energy_j: f64,
+    pub end_s: f64,
+    pub start: EndState,
+}
+
+/// The supply's part of an edge's run from its vectors (A into each source's + terminal).
+pub fn supply(t: &[f64], i_vdd: &[f64], i_in: &[f64], vout: &[f64], p: &SimPoint, w: &Window) -> Result<Supply> {
+    let end_s = t[t.len() - 1];
+    let energy_j = -p.vdd * measure::charge(t, i_vdd, w.t0 * 1e-9, end_s)?;
+    Ok(Supply { energy_j, end_s, start: EndState { vout: vout[0], i_vdd: i_vdd[0], i_in: i_in[0] } })
+}
+
+/// Internal energy (fJ) of an edge: the supply's energy, less the start state's leakage until
+/// the input's 50 % point and the end state's after it (each the supply's power at its DC
+/// operating point), less the supply's charge on the load (C x output swing) times the supply
+/// where the output rises. The end state of one edge of a point is the start of the other.
+pub fn internal_energy(s: &Supply, end: &EndState, b: &ArcBench, p: &SimPoint, w: &Window, in_edge: Edge) -> f64 {
     let ns = 1e-9;
-    let (t0, t_mid, t_end) = (w.t0 * ns, (w.t0 + 0.5 * w.ramp) * ns, t[t.len() - 1]);
-    let supply = -p.vdd * measure::charge(t, i_vdd, t0, t_end)?;
-    let (p_start, p_end) = (-p.vdd * i_vdd[0], -p.vdd * end.i_vdd);
-    let leakage = p_start * (t_mid - t0) + p_end * (t_end - t_mid);
-    let load = if b.out_edge(in_edge) == Edge::Rise { p.load_pf * 1e-12 * (end.vout - vout[0]) * p.vdd } else { 0.0 };
-    Ok((supply - leakage - load) * 1e15)
+    let (t0, t_mid) = (w.t0 * ns, (w.t0 + 0.5 * w.ramp) * ns);
+    let (p_start, p_end) = (-p.vdd * s.start.i_vdd, -p.vdd * end.i_vdd);
+    let leakage = p_start * (t_mid - t0) + p_end * (s.end_s - t_mid);
+    let load = if b.out_edge(in_edge) == Edge::Rise { p.load_pf * 1e-12 * (end.vout - s.start.vout) * p.vdd } else { 0.0 };
+    (s.energy_j - leakage - load) * 1e15
+}
+
+/// The internal energies of a point's two edges, input rising then falling, each ending in the
+/// state the other starts from.
+pub fn internal_energies(supplies: &[Supply; 2], b: &ArcBench, p: &SimPoint, windows: &[Window; 2]) -> [f64; 2] {
+    [0, 1].map(|k| internal_energy(&supplies[k], &supplies[1 - k].start, b, p, &windows[k], INPUT_EDGES[k]))
 }
 
 /// Files the standalone deck writes the related pin's and the supply's currents into (ASCII
@@ -497,10 +519,10 @@ fn word(e: Edge) -> &'static str {
 
 /// A job as a deck for the ngspice command line (`ngspice -b`): the rendered bench, then a
 /// `.control` block with one thread and, for each input edge, the commands of its window with
-/// the stop line on the deck's own operating point, the worker's later stops
+/// the stop line on the deck's own operating point of the end state, the worker's later stops
 /// (`went_on_to_ns`) replayed with `resume`, `meas` lines for the output edge's delay and
-/// transition, the end state and the run's end printed, and the currents of VIN and VDD
-/// written to its STANDALONE_RAW.
+/// transition, the run's end printed, and the output and the currents of VIN and VDD written
+/// to its STANDALONE_RAW.
 pub fn standalone_deck(job: &Job, windows: &[Window; 2], went_on_to_ns: &[Vec<f64>; 2]) -> String {
     let b = &job.bench;
     let (p, th, rule) = (&job.point, &job.thresholds, &job.rule);
@@ -512,16 +534,11 @@ pub fn standalone_deck(job: &Job, windows: &[Window; 2], went_on_to_ns: &[Vec<f6
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
         let (e, w) = (word(inp), &windows[k]);
         d.extend(point_commands(b, p, rule));
-        d.extend(end_state_commands(p, inp));
-        for (name, vector) in [("vend", vout.clone()), ("ivdd", "vdd#branch".to_string()), ("iin", "vin#branch".to_string())] {
-            d.push(format!("let sa_{e}_{name} = {vector}"));
-            d.push(format!("print sa_{e}_{name}"));
-        }
         d.push("delete all".into());
         if rule.stop_fraction > 0.0 {
-            let share = stop_share(rule, p);
-            let offset = stop_level(b, p, inp, 0.0, share);
-            d.push(format!("let sa_{e}_level = sa_{e}_vend + {}", g(offset)));
+            d.extend(end_state_commands(p, inp));
+            let offset = stop_level(b, p, inp, 0.0, stop_share(rule, p));
+            d.push(format!("let sa_{e}_level = {vout} + {}", g(offset)));
             d.push(stop_line(b, w, inp, &format!("$&sa_{e}_level")));
         }
         d.extend(edge_commands(p, w, inp));
@@ -596,7 +613,7 @@ pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Win
     let get = |name: &str| meas_value(text, name).with_context(|| format!("for {}", job.label));
     let (b, p) = (&job.bench, &job.point);
     let mut caps = [[0.0; 2]; 2];
-    let mut energy = [0.0; 2];
+    let mut supplies = Vec::new();
     let mut end_ns = [0.0; 2];
     for (k, inp) in INPUT_EDGES.into_iter().enumerate() {
         let (names, cols) = read_ascii_raw(&raws[k]).with_context(|| format!("standalone rawfile {}", STANDALONE_RAW[k]))?;
@@ -605,12 +622,11 @@ pub fn read_standalone(text: &str, raws: &[String; 2], job: &Job, windows: &[Win
         if !named {
             bail!("standalone rawfile {} holds {names:?}, not time, {}", STANDALONE_RAW[k], want.join(", "));
         }
-        let e = word(inp);
-        let end = EndState { vout: get(&format!("sa_{e}_vend"))?, i_vdd: get(&format!("sa_{e}_ivdd"))?, i_in: get(&format!("sa_{e}_iin"))? };
         caps[k] = input_charges(&cols[0], &cols[2], p.vdd, &windows[k], &job.thresholds, inp)?;
-        energy[k] = internal_energy(&cols[0], &cols[3], &cols[1], b, p, &windows[k], inp, &end)?;
-        end_ns[k] = get(&format!("sa_{e}_end"))? / 1e-9;
+        supplies.push(supply(&cols[0], &cols[3], &cols[2], &cols[1], p, &windows[k])?);
+        end_ns[k] = get(&format!("sa_{}_end", word(inp)))? / 1e-9;
     }
+    let energy = internal_energies(&[supplies[0], supplies[1]], b, p, windows);
     let (ns, derate) = (1e-9, job.thresholds.slew_derate_from_library);
     let (rise_energy, fall_energy) = if b.out_edge_on_rise == Edge::Rise { (energy[0], energy[1]) } else { (energy[1], energy[0]) };
     let values = ArcValues {
@@ -658,18 +674,20 @@ pub fn measure_single_edge(
 }
 
 /// What one edge gives: its timing, its charges (full swing, then to the threshold) and its
-/// internal energy (fJ).
+/// supply's part.
 #[derive(Debug, Clone, Copy)]
 pub struct EdgeValues {
     pub timing: measure::EdgeTiming,
     pub charges: [f64; 2],
-    pub energy_fj: f64,
+    pub supply: Supply,
 }
 
-/// The values of a point from its two edges, input rising then falling.
-pub fn arc_values(b: &ArcBench, edges: [EdgeValues; 2]) -> ArcValues {
+/// The values of a point from its two edges, input rising then falling, and their windows.
+pub fn arc_values(b: &ArcBench, p: &SimPoint, windows: &[Window; 2], edges: [EdgeValues; 2]) -> ArcValues {
     let ns = 1e-9;
+    let energy = internal_energies(&[edges[0].supply, edges[1].supply], b, p, windows);
     let [on_rise, on_fall] = edges;
+    let (rise_energy, fall_energy) = if b.out_edge_on_rise == Edge::Rise { (energy[0], energy[1]) } else { (energy[1], energy[0]) };
     let (rise, fall) = match b.out_edge_on_rise {
         Edge::Rise => (on_rise, on_fall),
         Edge::Fall => (on_fall, on_rise),
@@ -683,8 +701,8 @@ pub fn arc_values(b: &ArcBench, edges: [EdgeValues; 2]) -> ArcValues {
         fall_capacitance: on_fall.charges[0],
         rise_capacitance_to_threshold: on_rise.charges[1],
         fall_capacitance_to_threshold: on_fall.charges[1],
-        rise_energy: rise.energy_fj,
-        fall_energy: fall.energy_fj,
+        rise_energy,
+        fall_energy,
     }
 }
 
@@ -770,17 +788,25 @@ impl Worker {
             cmds.push(c.to_string());
             ng.command(c)
         };
-        for c in point_commands(b, p, rule).iter().chain(&end_state_commands(p, in_edge)) {
-            send(&self.ng, c)?;
+        for c in point_commands(b, p, rule) {
+            send(&self.ng, &c)?;
         }
-        let first = |name: &str| -> Result<f64> { Ok(self.ng.vector(name)?[0]) };
-        let end = EndState { vout: first(&b.output_node)?, i_vdd: first("vdd#branch")?, i_in: first("vin#branch")? };
-        send(&self.ng, "delete all")?;
+
+        // the state the edge settles to, which only a stopping rule needs before the run
         let stopping = rule.stop_fraction > 0.0;
         let share = stop_share(rule, p);
-        if stopping {
+        send(&self.ng, "delete all")?;
+        let end = if stopping {
+            for c in end_state_commands(p, in_edge) {
+                send(&self.ng, &c)?;
+            }
+            let first = |name: &str| -> Result<f64> { Ok(self.ng.vector(name)?[0]) };
+            let end = EndState { vout: first(&b.output_node)?, i_vdd: first("vdd#branch")?, i_in: first("vin#branch")? };
             send(&self.ng, &stop_line(b, w, in_edge, &g(stop_level(b, p, in_edge, end.vout, share))))?;
-        }
+            Some(end)
+        } else {
+            None
+        };
         for c in edge_commands(p, w, in_edge) {
             send(&self.ng, &c)?;
         }
@@ -788,13 +814,13 @@ impl Worker {
         // go on while a current is still flowing
         let window_end = w.stop() * 1e-9;
         let mut went_on = Vec::new();
-        loop {
+        while let Some(end) = &end {
             let t = self.ng.vector("time")?;
             let last = t.last().copied().unwrap_or(0.0);
-            if !stopping || last >= window_end * (1.0 - 1e-9) {
+            if last >= window_end * (1.0 - 1e-9) {
                 break;
             }
-            let o = owed(&t, &self.ng.vector("vin#branch")?, &self.ng.vector("vdd#branch")?, &end, p.vdd, w)?;
+            let o = owed(&t, &self.ng.vector("vin#branch")?, &self.ng.vector("vdd#branch")?, end, p.vdd, w)?;
             if settled(&o, rule) {
                 break;
             }
@@ -814,12 +840,18 @@ impl Worker {
         let iin = self.ng.vector("vin#branch")?;
         let ivdd = self.ng.vector("vdd#branch")?;
         let (vdd, th) = (p.vdd, &job.thresholds);
-        let settle_share = if stopping { measure::SETTLE_TOLERANCE.max(share * 1.01) } else { measure::SETTLE_TOLERANCE };
+
+        // a stopped output is within the share of its end state, which leakage may hold off its rail
+        let rail = if b.out_edge(in_edge) == Edge::Rise { vdd } else { 0.0 };
+        let settle_share = match &end {
+            Some(end) => measure::SETTLE_TOLERANCE.max(1.01 * share + (end.vout - rail).abs() / vdd),
+            None => measure::SETTLE_TOLERANCE,
+        };
         let r = measure_single_edge(&t, &vin, &vout, b, vdd, th, in_edge, settle_share, rule.crossing_order).and_then(|timing| {
             let failed = |e: anyhow::Error| EdgeError::Failed(e.to_string());
             let charges = input_charges(&t, &iin, vdd, w, th, in_edge).map_err(failed)?;
-            let energy_fj = internal_energy(&t, &ivdd, &vout, b, p, w, in_edge, &end).map_err(failed)?;
-            Ok((EdgeValues { timing, charges, energy_fj }, t.last().copied().unwrap_or(0.0) / 1e-9, went_on))
+            let supply = supply(&t, &ivdd, &iin, &vout, p, w).map_err(failed)?;
+            Ok((EdgeValues { timing, charges, supply }, t.last().copied().unwrap_or(0.0) / 1e-9, went_on))
         });
         send(&self.ng, "delete all")?;
         send(&self.ng, "destroy all")?;
@@ -865,7 +897,7 @@ impl Worker {
         }
         JobResult {
             key: job.key.clone(),
-            values: Some(arc_values(&job.bench, [edges[0], edges[1]])),
+            values: Some(arc_values(&job.bench, &job.point, &[0, 1].map(|k| Window::of_try(job, doublings[k], finer[k])), [edges[0], edges[1]])),
             error: None,
             kept: None,
             cpu_s: 0.0,
@@ -1265,16 +1297,23 @@ mod tests {
             .map(|&x| -(if x < 0.1e-9 { 1e-8 } else { 2e-8 }) - if (0.2e-9..0.3e-9).contains(&x) { 1e-4 } else { 0.0 })
             .collect();
         let vout = vec![0.0; t.len()];
+        let zero = vec![0.0; t.len()];
+        let s = supply(&t, &i, &zero, &vout, &p, &w).unwrap();
+        assert_eq!(s.start, EndState { vout: 0.0, i_vdd: -1e-8, i_in: 0.0 });
         let end = EndState { vout: 1.2, i_vdd: -2e-8, i_in: 0.0 };
         // the rising output owes 10 fF x 1.2 V x 1.2 V = 14.4 fJ to the load
-        let rising = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Rise, &end).unwrap();
+        let rising = internal_energy(&s, &end, &b, &p, &w, Edge::Rise);
         assert!((rising - (12.0 - 14.4)).abs() < 0.01, "{rising} fJ");
-        let falling = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Fall, &end).unwrap();
+        let falling = internal_energy(&s, &end, &b, &p, &w, Edge::Fall);
         assert!((falling - 12.0).abs() < 0.01, "{falling} fJ");
         // taking the start state's leakage for the whole edge would leave 10 nA x 0.9 ns x 1.2 V
         let wrong = EndState { i_vdd: -1e-8, ..end };
-        let leaky = internal_energy(&t, &i, &vout, &b, &p, &w, Edge::Fall, &wrong).unwrap();
+        let leaky = internal_energy(&s, &wrong, &b, &p, &w, Edge::Fall);
         assert!((leaky - 12.0 - 0.0108).abs() < 0.001, "{leaky} fJ");
+        // a point's two edges each end where the other starts
+        let other = Supply { start: end, ..s };
+        let both = internal_energies(&[s, other], &b, &p, &[w, w]);
+        assert!((both[0] - rising).abs() < 1e-12, "{both:?}");
     }
 
     #[test]

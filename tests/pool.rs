@@ -17,7 +17,7 @@ echo '{"ngspice_version":"fake-1"}'
 while IFS= read -r line; do
   key=$(printf '%s\n' "$line" | sed -n 's/^{"key":"\([^"]*\)".*/\1/p')
   label=$(printf '%s\n' "$line" | sed -n 's/.*"label":"\([^"]*\)".*/\1/p')
-  answer="{\"key\":\"$key\",\"values\":{\"cell_rise\":0.1,\"rise_transition\":0.2,\"cell_fall\":0.3,\"fall_transition\":0.4,\"rise_capacitance\":0.005,\"fall_capacitance\":0.006,\"rise_capacitance_to_threshold\":0.004,\"fall_capacitance_to_threshold\":0.0045},\"error\":null,\"kept\":null}"
+  answer="{\"key\":\"$key\",\"values\":{\"cell_rise\":0.1,\"rise_transition\":0.2,\"cell_fall\":0.3,\"fall_transition\":0.4,\"rise_capacitance\":0.005,\"fall_capacitance\":0.006,\"rise_capacitance_to_threshold\":0.004,\"fall_capacitance_to_threshold\":0.0045,\"rise_energy\":2.5,\"fall_energy\":1.5},\"error\":null,\"kept\":null}"
   case "$label" in
     *die*)
       echo "fake worker: dies holding $label" >&2

@@ -146,8 +146,8 @@ fn standalone_output_missing_or_garbled_fails() {
     let job = nand3b_b_job(SimPoint { temp_c: 25.0, vdd: 1.2, slew_ns: 0.0186, load_pf: 0.001 });
     let w = [Window::of(&job.point, &job.thresholds, &job.rule, 0); 2];
     let mut good = "sa_cell_rise = 1.0e-11\nsa_rise_transition = 2e-11\nsa_cell_fall = 1.5e-11\nsa_fall_transition = 2e-11\n".to_string();
-    for (edge, vend) in [("rise", "0"), ("fall", "1.2")] {
-        good.push_str(&format!("sa_{edge}_vend = {vend}\nsa_{edge}_ivdd = -1e-07\nsa_{edge}_iin = 0\nsa_{edge}_end = 3e-10\n"));
+    for edge in ["rise", "fall"] {
+        good.push_str(&format!("sa_{edge}_end = 3e-10\n"));
     }
 
     // -1 uA into the pin over the rising edge's window and +1 uA over the falling one's; the
@@ -169,14 +169,15 @@ fn standalone_output_missing_or_garbled_fails() {
     assert!((v.rise_capacitance - expected).abs() < 1e-6 * expected, "{} against {expected}", v.rise_capacitance);
     assert!((v.fall_capacitance - expected).abs() < 1e-6 * expected, "{} against {expected}", v.fall_capacitance);
 
-    // leakage alone leaves no internal energy; the rising output owes the load's 1 fF x 1.2 V x 1.2 V
+    // leakage alone leaves no internal energy; the rising output owes the load's 1 fF x 1.2 V x
+    // 1.2 V, its end state being the start of the other edge's rawfile
     assert!(v.fall_energy.abs() < 1e-9, "fall_energy {} fJ", v.fall_energy);
     assert!((v.rise_energy + 1.44).abs() < 1e-9, "rise_energy {} fJ", v.rise_energy);
 
     let missing = good.replace("sa_cell_fall = 1.5e-11\n", "");
     assert!(format!("{:#}", read_standalone(&missing, &raws, &job, &w).unwrap_err()).contains("sa_cell_fall"));
-    let no_end_state = good.replace("sa_fall_ivdd = -1e-07\n", "");
-    assert!(format!("{:#}", read_standalone(&no_end_state, &raws, &job, &w).unwrap_err()).contains("sa_fall_ivdd"));
+    let no_end = good.replace("sa_fall_end = 3e-10\n", "");
+    assert!(format!("{:#}", read_standalone(&no_end, &raws, &job, &w).unwrap_err()).contains("sa_fall_end"));
     let garbled = good.replace("1.5e-11", "failed");
     assert!(format!("{:#}", read_standalone(&garbled, &raws, &job, &w).unwrap_err()).contains("unparsed"));
     assert!(read_standalone(&good, &[raws[0].clone(), String::new()], &job, &w).is_err());

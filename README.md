@@ -88,16 +88,15 @@ holds the ngspice version and the content of every model file, so results of unl
 never mix.
 
 Each grid point is two transients, one for each input edge, and each starts from the DC operating
-point of its starting input level, as signoff's decks do. Before each transient, an operating
-point with the input at its final level gives the state that the edge settles to. The transient
-stops (ngspice's `stop when`) once the input ramp has ended and the output is within a share of
-the supply of that state. Where the load is large the share shrinks, so that the energy the load
-is still owed stays within the rule's bound. If the related pin's current or the supply's current
-would still carry more charge or energy than the rule allows, the transient goes on (`resume`) to
-twice its length, until it has settled or reaches the end of its window. An edge whose output has
-not settled by the end of its window is run again with its settle time doubled, up to three
-times. A simulation that fails in another way is retried once with a
-quarter of the step, unless ngspice itself ended. If it fails again, its deck, sweep commands
+point of its starting input level, as signoff's decks do. A window rule can also end a transient
+once it has settled. It then finds the state that the edge settles to with an operating point,
+stops the transient with ngspice's `stop when` once the input ramp has ended and the output is
+within a share of the supply of that state, and goes on with `resume` while the related pin or the
+supply would still carry more charge or energy than the rule allows. The measurement study weighs
+that against running every transient to the end of its window, and `worker::WINDOW_RULE` holds
+the rule it chose. An edge whose output has not settled by the end of its window is run again
+with its settle time doubled, up to three times. A simulation that fails in another way is
+retried once with a quarter of the step, unless ngspice itself ended. If it fails again, its deck, sweep commands
 and ngspice log are kept under build/runs/, the cell is not written, and the command exits
 non-zero naming the failed runs. `vicorner grid` then keeps the cell's earlier grid in
 spec/grids.toml. A worker that dies is reported with its last words and replaced, and only the
@@ -411,9 +410,10 @@ crossing follow `worker::WINDOW_RULE`, chosen with `vicorner study-measurement` 
 "Measurement study"). Every point also keeps the internal energy of each output edge (fJ): the
 supply's energy from the start of the input ramp to the end of the transient, less the leakage of
 the start and end states (the supply's power at their operating points, split at the input's
-50 % point), and less the supply's charge on the load times the supply where the output rises.
-The measurement study judges it, and no written view carries it yet. `spec/left_out.toml` lists cells left out of a corner's library with their measured error;
-each also stands in signoff/pending.
+50 % point; each edge of a point ends in the state the other starts from), and less the
+supply's charge on the load times the supply where the output rises. The measurement study
+judges it, and no written view carries it yet. `spec/left_out.toml` lists cells left out of a
+corner's library with their measured error, and each also stands in signoff/pending.
 
 ## Pin capacitance
 
