@@ -308,14 +308,14 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        (``an_output_that_never_settles_fails``) and the o21ai_1 negative delay at ff
        (``a_negative_delay_stops_after_the_ramp``); the ``worker`` unit tests check the stop
        share, the stop level, what a run still owes and the bounds. The measurement study
-       (``vicorner study-measurement --jobs 8``, report "Measurement study", 934 points against
-       a 0.1 ps reference run over ten transitions) ran six settled-end candidates on the rule
+       (``vicorner study-measurement --jobs 6``, report "Measurement study", 934 points against
+       a 0.1 ps reference run over ten transitions) ran eight settled-end candidates on the rule
        in use. The settled end alone (``stop_1pct``) takes 353 time points a point against 569,
        and misses 586 charges and 1,112 energies against the rule in use's 8 and 156; with the
        energy scaling and the checks of the pin and the supply (``stop_1pct_energy_charge``)
        it takes 485 and misses 64 charges and 242 energies. No candidate meets the whole
-       budget, and none misses no more of each kind than the rule in use, so the rule in use
-       stays. On the study's points the step cap over the input ramp, not the settled tail,
+       budget, and every settled-end candidate misses more charges and energies than the rule
+       in use, so the study keeps the rule in use. On the study's points the step cap over the input ramp, not the settled tail,
        holds most time points. The fixed cases run as ``ngspice -b`` decks ended every run at
        the worker's time point (the report's table "Stop through the command line"). Process ff
        stays out of CI, and ``plan:budget:ci_minutes`` and ff's rows give the figures.
@@ -332,7 +332,7 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        output edge after its 50 % crossing). A stopping rule's share of the supply shrinks to
        half its energy bound over the load's C V squared. Without that (``stop_1pct``),
        sg13g2_buf_8 rising into 2.4 pF at tt 1.50 V -40 C came out at -5.06 fJ against
-       44.28 fJ, the finding's case. Every candidate, the rule in use included, misses energies
+       44.28 fJ, the finding's case at another supply and temperature. Every candidate, the rule in use included, misses energies
        of slow input ramps and of slow tails that a weak transistor level leaves on inner
        nodes, which ``plan:measure:energy`` lists with its figures (step 9 must fix the
        window of the energy it writes).
