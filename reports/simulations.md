@@ -33,40 +33,41 @@ This run used 31436 simulations for 28 written corners, 20.6 % of a full grid at
 
 | process | simulations | CPU-s a point | measured by | CPU-minutes | minutes on 2 cores |
 |---|---|---|---|---|---|
-| ff | 14450 | 0.148 | no 2-core run has measured ff, so the dearest process's cost, process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 35.5 | 17.8 |
-| ss | 18606 | 0.148 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 45.8 | 22.9 |
-| tt | 12830 | 0.135 | .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 28.8 | 14.4 |
-| planted faults | 2372 | 0.135 | process tt: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage | 5.3 | 2.7 |
-| whole specification | 48258 | | | 115.4 | 57.7 |
+| ff | 14450 | 0.153 | no 2-core run has measured ff, so the dearest process's cost, process tt: .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,256 s (its stderr line `cost:`); the other six cores of the machine ran the measurement study and the benchmark meanwhile | 36.8 | 18.4 |
+| ss | 18606 | 0.133 | .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,256 s (its stderr line `cost:`); the other six cores of the machine ran the measurement study and the benchmark meanwhile | 41.2 | 20.6 |
+| tt | 12830 | 0.153 | .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,256 s (its stderr line `cost:`); the other six cores of the machine ran the measurement study and the benchmark meanwhile | 32.7 | 16.4 |
+| planted faults | 2372 | 0.153 | process tt: .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,256 s (its stderr line `cost:`); the other six cores of the machine ran the measurement study and the benchmark meanwhile | 6.0 | 3.0 |
+| whole specification | 48258 | | | 116.9 | 58.4 |
 
-The processes this run built (ss, tt) take 37.3 minutes of simulation on 2 cores at these costs. The plan lets a process join CI only while the simulation of every process in CI stays within 33 minutes on 2 cores; ff would add 17.8 minutes.
+The processes this run built (ss, tt) take 37.0 minutes of simulation on 2 cores at these costs. The plan lets a process join CI only while the simulation of every process in CI stays within 33 minutes on 2 cores; ff would add 18.4 minutes.
 
 ## CI on 2 cores
 
-Stage times of .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, exit 0 in 3,498 s; two workers of an earlier, stopped run shared the two cores for the first minutes of its vicorner run stage (spec/ci-stages.toml).
+Stage times of .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, the other six cores of the machine busy with the measurement study and the benchmark; its signoff stage failed, because three planted-fault patches no longer applied, so the signoff stage here is `signoff run signoff/vicorner.toml` run again pinned to 2 cores in that clone at commit 18359d1, whose patches apply (SIGNOFF OPEN, 7 of 7 fault items, 1,354 s) (spec/ci-stages.toml).
 
 | stage | seconds |
 |---|---|
-| cargo build --release | 282 |
-| vicorner run | 2376 |
-| cargo test --release | 459 |
-| signoff run signoff/vicorner.toml | 381 |
-| in all | 3498 |
+| cargo build --release | 155 |
+| vicorner run | 2256 |
+| check-conditions, sdf triples, gate-level, timed paths | 30 |
+| cargo test --release | 593 |
+| signoff run signoff/vicorner.toml | 1354 |
+| in all | 4388 |
 
-The specification allows 60 minutes; this run took 58.3.
+The specification allows 60 minutes; this run took 73.1.
 
 ## Time points
 
-Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.188e-4 (process ss: .ci/run on a fresh clone pinned to 2 cores (taskset -c 0,1) at commit 4d35698, where `vicorner run` simulated 18,606 points of ss with 8,612,976 time points in its stage of 2,376 s (its stderr line `cost:`); two workers of an earlier, stopped run shared the two cores for the first minutes of that stage).
+Time points are those of ngspice's transients, retries included, as the run counted them (a point the cache held counts the time points of the run that stored it). They are priced at the greatest CPU-s a time point in spec/cost.toml, 3.197e-4 (process tt: .ci/run on a clean clone of commit ce9fb38 pinned to 2 cores (taskset -c 0,1) with an empty HOME, where `vicorner run` simulated 12,830 points of tt with 6,138,693 time points in its stage of 2,256 s (its stderr line `cost:`); the other six cores of the machine ran the measurement study and the benchmark meanwhile).
 
 | part | simulations | time points | time points a simulation | CPU-minutes |
 |---|---|---|---|---|
-| ss (this run) | 18606 | 8612976 | 463 | 45.8 |
-| tt (this run) | 12830 | 6138693 | 478 | 32.6 |
+| ss (this run) | 18606 | 8612976 | 463 | 45.9 |
+| tt (this run) | 12830 | 6138693 | 478 | 32.7 |
 | planted faults (signoff's builds, at the greatest mean a simulation above) | 2372 | 1134917 | | 6.0 |
-| this run's simulations and signoff's fault builds | | 15886586 | | 84.4 |
+| this run's simulations and signoff's fault builds | | 15886586 | | 84.6 |
 
-The plan's section Budgets allows the time points of the simulations in CI at most 66 CPU-minutes; this run's simulations (ss, tt) and signoff's fault builds take 84.4, over it. CI builds the processes of the Makefile's CI_PROCESSES. The load-by-cell-input decks are not counted here either.
+The plan's section Budgets allows the time points of the simulations in CI at most 66 CPU-minutes; this run's simulations (ss, tt) and signoff's fault builds take 84.6, over it. CI builds the processes of the Makefile's CI_PROCESSES. The load-by-cell-input decks are not counted here either.
 
 Corners written in this run: slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
 
