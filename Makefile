@@ -47,6 +47,7 @@ test:
 	$(call stage,timed paths,$(VICORNER) check-paths)
 	$(call stage,cargo test --release,$(CARGO) test --release)
 	$(call stage,signoff run signoff/vicorner.toml,$(SIGNOFF_RUN))
+	$(call stage,histograms,$(VICORNER) histograms)
 	$(call stage,check-pending,bash tools/check-pending.sh)
 	@echo "== Unmet figures (signoff/pending)"; cat signoff/pending
 

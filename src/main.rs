@@ -187,6 +187,20 @@ enum Cmd {
     /// anchors in build/cache and the held-out entries of the last `run`, with no simulation;
     /// writes reports/inversion.md and reports/inversion.svg.
     Inversion,
+    /// Histograms of the error of the predicted tables against the kit's shipped tables, from the
+    /// last signoff run, and against direct ngspice at the held-out corners; writes the report
+    /// "Error against the shipped library" and its images in a folder named after it.
+    Histograms {
+        /// signoff's run folder of vicorner.
+        #[arg(long, value_name = "DIR", default_value = "build/signoff/vicorner")]
+        signoff: PathBuf,
+        /// The held-out entries of the last `vicorner run`.
+        #[arg(long, value_name = "FILE", default_value = "build/heldout-entries.csv")]
+        heldout: PathBuf,
+        /// The report written.
+        #[arg(long, value_name = "FILE", default_value = "reports/kit-error.md")]
+        out: PathBuf,
+    },
     /// One simulation worker: jobs on stdin, results on stdout (started by the other commands).
     Worker {
         /// Run folder of this worker, e.g. build/runs/w0.
@@ -342,6 +356,8 @@ fn main() {
             let exe = std::env::current_exe().map_err(|e| anyhow::anyhow!("cannot find vicorner's own executable: {e}"))?;
             vicorner::inversion::run(&root, &exe)
         }),
+        Cmd::Histograms { signoff, heldout, out } => vicorner::flow::project_root()
+            .and_then(|root| vicorner::kit_error::run(&root, &vicorner::kit_error::Options { signoff, heldout, out })),
         Cmd::CheckConditions { libs, verilog } => check_conditions(&libs, verilog.as_deref()),
         Cmd::CheckLoad { corner, lib, jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::load::check(&root, &corner, lib.as_deref(), jobs.unwrap_or_else(vicorner::flow::default_jobs))),

@@ -52,6 +52,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
 | `vicorner write --process P --vdd V --temp T [--name N] [--extrapolate]` | the same at any point of a process (supply in V, temperature in degrees Celsius); see Flags below |
 | `vicorner inversion` | the temperature of least delay of every arc, edge and supply, from the anchors in build/cache and the held-out entries of the last `vicorner run`, with no simulation; writes the report "Temperature inversion" and its plot (see Temperature inversion below) |
+| `vicorner histograms [--signoff DIR] [--heldout FILE] [--out FILE]` | histograms and tables of the error of the predicted tables against the kit's shipped tables, from the last signoff run, and against direct ngspice at the held-out corners, with no simulation; writes the report "Error against the shipped library" and its images (see Error against the shipped library below) |
 | `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
 | `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
@@ -258,6 +259,52 @@ direct ngspice sweep in 5 C steps through the worker pool: the delay simulated a
 temperature must lie within 0.5 % of the sweep's least, and the sweep's least must lie inside
 the range.
 
+## Error against the shipped library
+
+The reference check of signoff judges each corner of the shipped library by one figure, the
+median error of the predicted delay and slew tables against the kit's tables. To see the spread
+behind that median, type:
+
+```
+vicorner histograms
+```
+
+It reads the last signoff run (its report.json and the entries that the reference check
+compared, models/reference.CORNER.csv) and the held-out entries that the last `vicorner run` left
+in build/heldout-entries.csv. It simulates nothing and writes reports/kit-error.md with its SVG
+images under reports/kit-error/. `make test` runs it after the sign-off.
+
+| option | default | what it names |
+|---|---|---|
+| `--signoff DIR` | build/signoff/vicorner | signoff's run folder of vicorner |
+| `--heldout FILE` | build/heldout-entries.csv | the held-out entries of the last `vicorner run` |
+| `--out FILE` | reports/kit-error.md | the report; its images go to a folder beside it named after it |
+
+![typ_1p20V_25C cell_rise against the kit](reports/kit-error/typ_1p20V_25C.cell_rise.svg)
+
+The error of an entry is |own - kit| / |kit| and its signed error (own - kit) / kit, in %, where
+own is the value of the predicted table. For each of the six shipped corners, the report gives
+signoff's median error, a table by table kind and a table by cell, and one histogram of signed
+errors a table kind. Each table row gives the count, the median error, the worst error with its
+entry (cell, arc, table, index and both values in ps) and the median signed error. The median
+signed error is the bias, and a negative bias means that the predicted values are mostly smaller
+than the kit's. The histograms use bins of 0.5 %, and a value on a bin edge counts in the bin above it.
+
+The predicted tables come from ngspice on the kit's transistor netlists and the kit's from its own
+characterisation, so a spread against the kit is expected. To see the fit's own error beside it,
+the report draws the same histograms and tables for the predicted tables against direct ngspice
+at each held-out corner of the entries file, in bins of 0.25 %. Pin capacitances are counted there
+but not drawn. The last table gives signoff's own simulation of the tables in its arcs check, as
+the distance of each table value to ngspice's range over the side states that the arc's `when`
+allows (0 inside the range, else in % of the nearer end).
+
+The report passes no verdict, because the reference check of signoff remains the gate. A shipped
+corner that signoff did not judge is named in the report with signoff's note (today the corners of
+process ff, which CI does not build). A shipped corner with neither entries nor such a note is an
+error, and so is a missing or garbled input, which is named with its line. The median of every
+entry of a corner must also agree with signoff's figure within 0.01 percentage points, so that the
+entries are known to be read as signoff reads them.
+
 ## Outputs
 
 ```
@@ -338,6 +385,9 @@ src/report.rs         held-out errors and the held-out entries file, simulations
 src/inversion.rs      vicorner inversion: temperature of least delay from the fits, flat within
                       fit error
 src/inversion_plot.rs the report's plot of delay against temperature (plotters, SVG)
+src/kit_error.rs      vicorner histograms: error against the kit's tables and at the held-out
+                      corners, the report "Error against the shipped library"
+src/histogram.rs      bins, medians and the SVG histogram of an error (plotters)
 src/matrix.rs         the corner matrix of spec/matrix.toml, written from the same fits
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
