@@ -416,6 +416,14 @@ pub fn run(root: &Path, o: &Options) -> Result<()> {
     let folder = out.with_extension("");
     let folder_name = folder.file_name().context("--out has no file name")?.to_string_lossy().into_owned();
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+
+    // Remove the images of an earlier run, so that a corner that has dropped out leaves no image.
+    for f in std::fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))? {
+        let f = f.with_context(|| format!("cannot list {}", folder.display()))?.path();
+        if f.extension().is_some_and(|x| x == "svg") {
+            std::fs::remove_file(&f).with_context(|| format!("cannot remove {}", f.display()))?;
+        }
+    }
     let mut images = 0;
     let mut image = |name: String, title: String, x_desc: &str, b: &Bins| -> Result<String> {
         histogram::write_svg(&folder.join(&name), &title, x_desc, b)?;

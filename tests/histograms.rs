@@ -206,6 +206,8 @@ fn the_command_line_writes_the_report_and_its_images() {
     let (signoff, heldout, out) = (d.path().join("signoff"), d.path().join("heldout.csv"), d.path().join("kit-error.md"));
     signoff_folder(&signoff, CASE_MEDIAN_PCT + 0.004, None);
     heldout_file(&heldout);
+    std::fs::create_dir_all(d.path().join("kit-error")).unwrap();
+    std::fs::write(d.path().join("kit-error/fast_1p32V_m40C.cell_rise.svg"), "<svg/>").unwrap();
     println!("histograms: vicorner histograms on files under {}", d.path().display());
     let o = Command::new(env!("CARGO_BIN_EXE_vicorner"))
         .args(["histograms", "--signoff", signoff.to_str().unwrap(), "--heldout", heldout.to_str().unwrap(), "--out", out.to_str().unwrap()])
@@ -244,6 +246,7 @@ fn the_command_line_writes_the_report_and_its_images() {
         assert!(md.contains(line), "missing: {line}\n{md}");
     }
     assert!(!md.contains("rise_capacitance.svg"), "a capacitance is drawn");
+    assert!(!d.path().join("kit-error/fast_1p32V_m40C.cell_rise.svg").exists(), "an image of an earlier run is kept");
     for name in ["typ_1p20V_25C.cell_rise", "typ_1p20V_25C.cell_fall", "typ_1p20V_25C.rise_transition", "typ_1p20V_25C.fall_transition", "heldout_tt_1p35V_60C.cell_rise"] {
         let svg = std::fs::read_to_string(d.path().join(format!("kit-error/{name}.svg"))).unwrap();
         assert!(svg.starts_with("<svg") && svg.contains("entries"), "{name}");
