@@ -69,6 +69,11 @@ impl Cache {
         Ok(Cache { dir: dir.to_path_buf() })
     }
 
+    /// The folder the cache keeps its entries in.
+    pub fn dir(&self) -> &Path {
+        &self.dir
+    }
+
     fn path(&self, key: &str) -> PathBuf {
         self.dir.join(format!("{key}.json"))
     }

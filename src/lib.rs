@@ -2,6 +2,7 @@
 
 pub mod arcs;
 pub mod bench;
+pub mod bracket;
 pub mod cache;
 pub mod conditions;
 pub mod count;
@@ -15,6 +16,7 @@ pub mod grid_sweep;
 pub mod heldout_study;
 pub mod inversion;
 pub mod inversion_plot;
+pub mod k_factor;
 pub mod kit;
 pub mod liberty;
 pub mod load;
@@ -34,6 +36,7 @@ pub mod reconstruct;
 pub mod report;
 pub mod sdf_view;
 pub mod sample;
+pub mod scaling_study;
 pub mod sdf;
 pub mod shard;
 pub mod spec;

@@ -103,6 +103,10 @@ enum Cmd {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Prediction against scaling: at every held-out corner, the fit, Liberty's linear
+    /// k-factors and interpolation between bracketing anchors against ngspice, every value from
+    /// build/cache with no simulation; writes reports/scaling-study.md.
+    StudyScaling,
     /// The measurement study of spec/measurement-study.toml: candidate measurement rules against
     /// a single-edge reference at a 0.1 ps step; writes reports/measurement-study.md.
     StudyMeasurement {
@@ -322,6 +326,7 @@ fn main() {
         }),
         Cmd::StudyHeldout { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::heldout_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
+        Cmd::StudyScaling => vicorner::flow::project_root().and_then(|root| vicorner::scaling_study::run(&root)),
         Cmd::StudyMeasurement { jobs } => vicorner::flow::project_root()
             .and_then(|root| vicorner::measurement_study::run(&root, jobs.unwrap_or_else(vicorner::flow::default_jobs))),
         Cmd::StudyPinCapacitance { jobs } => vicorner::flow::project_root()

@@ -239,6 +239,20 @@ impl NgSpice {
         Ok(())
     }
 
+    /// The version line of `version -s`, e.g. "ngspice-45", as a worker reports it in its hello
+    /// and the cache keys hold it.
+    pub fn version(&self) -> Result<String> {
+        self.take_log();
+        self.command("version -s")?;
+        let log = self.take_log();
+        let line = log
+            .iter()
+            .map(|l| l.trim_start_matches("stdout ").trim().to_string())
+            .find(|l| l.contains("ngspice"))
+            .context("ngspice printed no version")?;
+        Ok(line)
+    }
+
     /// Name of the current plot (e.g. tran3).
     pub fn current_plot(&self) -> String {
         let p = unsafe { (self.cur_plot)() };

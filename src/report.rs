@@ -60,7 +60,8 @@ impl HeldOutEntry {
     }
 }
 
-fn median(mut v: Vec<f64>) -> f64 {
+/// The median of `v`, NaN for none.
+pub fn median(mut v: Vec<f64>) -> f64 {
     if v.is_empty() {
         return f64::NAN;
     }

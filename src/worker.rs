@@ -755,15 +755,7 @@ impl Worker {
 
     /// ngspice's version line, e.g. "ngspice-45".
     pub fn version(&self) -> Result<String> {
-        self.ng.take_log();
-        self.ng.command("version -s")?;
-        let log = self.ng.take_log();
-        let line = log
-            .iter()
-            .map(|l| l.trim_start_matches("stdout ").trim().to_string())
-            .find(|l| l.contains("ngspice"))
-            .context("ngspice printed no version")?;
-        Ok(line)
+        self.ng.version()
     }
 
     fn load(&mut self, deck: &str) -> Result<()> {
