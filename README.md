@@ -63,6 +63,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
 | `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, outside CI, written to the report "Held-out study" |
+| `vicorner study-scaling` | the fit, Liberty's linear k-factors and interpolation between bracketing anchors against the whole grids of the held-out corners, every value from build/cache with no simulation, written to the report "Prediction against scaling" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
 | `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study" |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
@@ -258,6 +259,53 @@ direct ngspice sweep in 5 C steps through the worker pool: the delay simulated a
 temperature must lie within 0.5 % of the sweep's least, and the sweep's least must lie inside
 the range.
 
+## Prediction against scaling
+
+Without a fit, a library can follow supply and temperature in two plain ways: Liberty's linear
+k-factors applied to one nominal library, or interpolation between libraries characterised at
+anchor corners. To see what the fit gains over both at the held-out corners, type:
+
+```
+vicorner study-scaling
+```
+
+It plans the anchors and the whole grids of the held-out corners of every process as
+`vicorner study-heldout` does, reads every value from build/cache and simulates nothing. A point
+missing from the cache is an error that names the process, the corner and the count missing,
+with the command that makes them (`vicorner run` for anchors, `vicorner study-heldout` for
+held-out corners). The ngspice version of the cache keys is read from libngspice in the
+command's own process, as a worker reads it for its hello. The command writes
+reports/scaling-study.md. Every cell_rise, rise_transition, cell_fall and fall_transition entry
+of every arc at each held-out corner is predicted in three ways:
+
+| method | prediction |
+|---|---|
+| fit | the value `vicorner run` writes there |
+| k-factors | the full-grid anchor's value times (1 + k_temp dT)(1 + k_volt dV), with dT and dV from that anchor, one k_temp (1/C) and one k_volt (1/V) for each process and table kind, fitted by least squares on the ratios of the subgrid anchors' simulated values to the full-grid anchor's |
+| bracketing | bilinear in supply and temperature between the four anchors that bracket the corner, where each holds a simulated value at the entry, and linear in one axis where the corner shares the other axis with an anchor |
+
+Read the table Totals first. For each process and method it gives the entries covered, the
+median and worst error in % of the simulated value, and the entries past both 5 % and 2 ps,
+which are the misses the held-out gate would count. The table by corner and table kind shows
+where a method fails. Bracketing covers only the entries where the bracketing anchors were
+simulated on their subgrids, because outside them the anchors hold reconstructed values only,
+so its medians and worst errors cover part of the grid and must be read with the count covered.
+Percent errors of several hundred come from delays close to zero (a slow input ramp into a
+small load), where a few ps are a large share, and an entry counts as past only if its error
+also exceeds 2 ps. The ratios at such delays spread widely and weigh in the k-factors' least
+squares as much as any other. Note that heldout_tt_1p35V_60C lies 5 C from tt's full-grid
+anchor, so tt's rows say little about the k-factors. The last table gives the fitted k-factors
+with their units, the ratios pooled and the root mean square residual of the ratios. The pin
+capacitances are not compared.
+
+The committed report was made by `vicorner study-scaling` at commit 563dec6 with ngspice 45 on
+kit inputs 9ca0e1f69c08. It read 66382 points from the cache of the main checkout after
+`vicorner study-heldout` had filled it there.
+
+tests/scaling.rs checks the k-factors and the bracketing against hand calculations, that a fit
+without spread in temperature or supply fails, that the worst entry is the same whatever the
+order of the entries, and that a missing or garbled cache point fails naming its corner.
+
 ## Outputs
 
 ```
@@ -300,6 +348,10 @@ src/count.rs          the planned simulations of the cold run and the time point
 src/write_corner.rs   vicorner write: any corner from the fitted anchors, with its flags
 src/direct.rs         vicorner run --direct: one corner simulated at every grid point, no fit
 src/heldout_study.rs  vicorner study-heldout: every held-out corner on its whole grid and cell centres
+src/scaling_study.rs  vicorner study-scaling: the fit, k-factors and bracketing at the held-out
+                      corners, from the cache
+src/k_factor.rs       Liberty's linear k-factors, fitted by least squares and applied
+src/bracket.rs        linear interpolation between bracketing anchors
 src/study.rs          vicorner study: anchor layouts and fit methods judged at study corners
 src/grid.rs           refinement, bilinear interpolation, spec/grids.toml
 src/grid_sweep.rs     vicorner grid: each cell swept at its box corners and its grid refined
