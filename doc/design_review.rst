@@ -354,7 +354,14 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
    * - DR-L8
      - not ranked
      - Interpolation between bracketing anchors is undefined outside the subgrids.
-     - Not built yet (step 8, the scaling study).
+     - ``vicorner study-scaling`` interpolates only where the four bracketing anchors (or two,
+       where the corner shares an axis with an anchor) hold a simulated value at the entry, and
+       the report "Prediction against scaling" gives the entries each method covered. The
+       k-factors are fitted on the subgrid anchors' simulated values and applied to the
+       full-grid anchor. In the report's run (commit 563dec6, every held-out corner's whole grid
+       from the cache of `vicorner study-heldout`), bracketing covered 2,048 of tt's 21,800
+       entries, 6,144 of ss's 65,400 and 3,128 of ff's 21,800. ``tests/scaling.rs`` checks both
+       baselines against hand calculations and that an entry with no bracket is not covered.
    * - DR-O14, DR-L9, DR-O15, DR-B15, DR-O16; DR-O17, DR-O18, DR-O19, DR-B16, DR-L10
      - not ranked
      - The findings of the reviews of the sequential-cell plan (the first five) and of the IO

@@ -2,6 +2,7 @@
 
 pub mod arcs;
 pub mod bench;
+pub mod bracket;
 pub mod cache;
 pub mod conditions;
 pub mod count;
@@ -16,6 +17,7 @@ pub mod heldout_study;
 pub mod histogram;
 pub mod inversion;
 pub mod inversion_plot;
+pub mod k_factor;
 pub mod kit;
 pub mod kit_error;
 pub mod liberty;
@@ -36,6 +38,7 @@ pub mod reconstruct;
 pub mod report;
 pub mod sdf_view;
 pub mod sample;
+pub mod scaling_study;
 pub mod sdf;
 pub mod shard;
 pub mod spec;
