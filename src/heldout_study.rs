@@ -4,11 +4,11 @@ use crate::cache::Cache;
 use crate::fit::{self, Scale};
 use crate::flow::{self, SampleValues, SimStats};
 use crate::model::{self, Values};
-use crate::plan;
+use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::report;
 use crate::sample;
-use crate::spec::{Coverage, SpecCorner};
+use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeSet;
 use std::fmt::Write;
@@ -46,16 +46,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
         let fitted: Vec<Option<model::FittedCell>> =
             s.cells.iter().enumerate().map(|(ci, cp)| model::fit_cell(p, Scale::Linear, ci, cp, &values).map(Some)).collect::<Result<_>>()?;
         for (_, target) in held.iter().filter(|(j, _)| *j == k) {
-            let fl = fit::flags(&p.points(), target.point());
-            let (lib, dropped) = model::corner_library(&s, p, &fitted, target, &fl)?;
-            if let Some((cell, why)) = dropped.first() {
-                bail!("{cell} left out at {}: {why}", target.name);
-            }
-            for (ci, cp) in s.cells.iter().enumerate() {
-                let cm = lib.cells.iter().find(|c| c.name == cp.kit.name).with_context(|| format!("{} not predicted", cp.kit.name))?;
-                rows.extend(flow::compare_heldout(p, ci, cp, cm, target, &values)?);
-                rows.extend(flow::compare_samples(p, ci, cp, cm, target, &centres, false)?);
-            }
+            rows.extend(fit_rows(&s, p, &fitted, &values, target, Some(&centres))?);
         }
     }
     if rows.is_empty() {
@@ -81,4 +72,24 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let misses = rows.iter().filter(|r| !r.pass()).count();
     eprintln!("study-heldout: {} entries compared, {misses} miss the gate; wrote {}", rows.len(), out.display());
     Ok(())
+}
+
+/// The fit's error at a held-out corner: every cell predicted from the fitted anchors as
+/// `vicorner run` predicts it, compared entry by entry with the corner's grid in `values`, and
+/// with `centres` also at the cell centres. A cell left out of the prediction is an error.
+pub fn fit_rows(s: &Setup, p: &ProcessAnchors, fitted: &[Option<model::FittedCell>], values: &Values, target: &SpecCorner, centres: Option<&SampleValues>) -> Result<Vec<report::HeldOutEntry>> {
+    let fl = fit::flags(&p.points(), target.point());
+    let (lib, dropped) = model::corner_library(s, p, fitted, target, &fl)?;
+    if let Some((cell, why)) = dropped.first() {
+        bail!("{cell} left out at {}: {why}", target.name);
+    }
+    let mut rows = Vec::new();
+    for (ci, cp) in s.cells.iter().enumerate() {
+        let cm = lib.cells.iter().find(|c| c.name == cp.kit.name).with_context(|| format!("{} not predicted", cp.kit.name))?;
+        rows.extend(flow::compare_heldout(p, ci, cp, cm, target, values)?);
+        if let Some(centres) = centres {
+            rows.extend(flow::compare_samples(p, ci, cp, cm, target, centres, false)?);
+        }
+    }
+    Ok(rows)
 }

@@ -2,8 +2,8 @@
 
 use crate::bracket::{self, AnchorValue};
 use crate::cache::{Cache, Lookup};
-use crate::fit::{self, Scale};
-use crate::flow;
+use crate::fit::Scale;
+use crate::heldout_study;
 use crate::k_factor::{self, KFactors, Ratio};
 use crate::model::{self, NAN_VALUES, TABLE_KINDS, Values, table_value};
 use crate::ngspice::NgSpice;
@@ -421,16 +421,8 @@ pub fn run(root: &Path) -> Result<()> {
             eprintln!("study-scaling: {} {kind}: k_temp {:.4e} 1/C, k_volt {:.4e} 1/V over {} ratios", p.process, f.k_temp, f.k_volt, f.ratios);
         }
         for (_, target) in held.iter().filter(|(m, _)| *m == n) {
-            let fl = fit::flags(&p.points(), target.point());
-            let (lib, dropped) = model::corner_library(&s, p, &fitted, target, &fl)?;
-            if let Some((cell, why)) = dropped.first() {
-                bail!("{cell} left out at {}: {why}", target.name);
-            }
-            for (ci, cp) in s.cells.iter().enumerate() {
-                let cm = lib.cells.iter().find(|c| c.name == cp.kit.name).with_context(|| format!("{} not predicted", cp.kit.name))?;
-                for e in flow::compare_heldout(p, ci, cp, cm, target, &values)?.into_iter().filter(|e| !e.is_capacitance()) {
-                    rows.push(Row { process: p.process.clone(), method: Method::Fit, covered: true, entry: e });
-                }
+            for e in heldout_study::fit_rows(&s, p, &fitted, &values, target, None)?.into_iter().filter(|e| !e.is_capacitance()) {
+                rows.push(Row { process: p.process.clone(), method: Method::Fit, covered: true, entry: e });
             }
             rows.extend(scaling_rows(&s, p, &k, target, &simulated)?);
             eprintln!("study-scaling: {} compared", target.name);

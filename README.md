@@ -343,9 +343,10 @@ anchor, so tt's rows say little about the k-factors. The last table gives the fi
 with their units, the ratios pooled and the root mean square residual of the ratios. The pin
 capacitances are not compared.
 
-The committed report was made by `vicorner study-scaling` at commit 563dec6 with ngspice 45 on
-kit inputs 9ca0e1f69c08. It read 66382 points from the cache of the main checkout after
-`vicorner study-heldout` had filled it there.
+The committed report was made by `vicorner study-scaling` with ngspice 45 on kit inputs
+9ca0e1f69c08, first at commit 563dec6 and again, with the same figures, after the fit's
+comparison moved into one function shared with `vicorner study-heldout`. It read 66382 points
+from a cache that `vicorner study-heldout` had filled (report "Held-out study").
 
 tests/scaling.rs checks the k-factors and the bracketing against hand calculations, that a fit
 without spread in temperature or supply fails, that the worst entry is the same whatever the
