@@ -8,7 +8,8 @@ use crate::plan::{self, Setup};
 use crate::pool::Pool;
 use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
-use std::path::Path;
+use std::io::BufRead;
+use std::path::{Path, PathBuf};
 
 /// The corner to write: a corner of the specification by name, or any point of a process.
 #[derive(Debug, Clone, PartialEq)]
@@ -112,6 +113,91 @@ pub fn corner_name(process: &str, vdd: f64, temp: f64) -> String {
     format!("{process}_{}V_{}C", name_number(vdd, 2), name_number(temp, 0))
 }
 
+/// Folder of the kit's shipped standard-cell libraries, under the kit's root.
+pub const STDCELL_LIB_DIR: &str = "libs.ref/sg13g2_stdcell/lib";
+
+/// The supplies the kit's core devices are rated for, V, with the shipped libraries of the
+/// least and the greatest.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RatedSupply {
+    pub least: f64,
+    pub greatest: f64,
+    pub least_file: PathBuf,
+    pub greatest_file: PathBuf,
+}
+
+impl RatedSupply {
+    /// Whether `vdd` lies in the range, its ends included to 1 nV.
+    pub fn holds(&self, vdd: f64) -> bool {
+        vdd >= self.least - 1e-9 && vdd <= self.greatest + 1e-9
+    }
+
+    /// The range and where it comes from, for a message.
+    pub fn describe(&self) -> String {
+        format!(
+            "{}..{} V (the kit states no rated operating supply for its core devices, so this is the span of nom_voltage over its shipped standard-cell libraries, {} and {})",
+            self.least,
+            self.greatest,
+            self.least_file.display(),
+            self.greatest_file.display()
+        )
+    }
+}
+
+/// The rated supplies of the kit's core devices.
+///
+/// The kit states no rated operating supply for its core devices. The headers of its ngspice
+/// model files (sg13g2_moslv_parm.lib, cornerMOSlv.lib) give a maximum drain-source voltage of
+/// 1.5 V, and the SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) limits the
+/// gate-source voltage to 1.65 V at 125 C. Neither is a range of operation, and the kit's own
+/// fast library runs at 1.65 V, so the range is the span of nom_voltage over the shipped
+/// standard-cell libraries (1.08..1.65 V in the kit on this machine).
+pub fn rated_supply(kit: &crate::kit::Kit) -> Result<RatedSupply> {
+    rated_supply_in(&kit.root.join(STDCELL_LIB_DIR))
+}
+
+/// The span of nom_voltage over the libraries sg13g2_stdcell_*.lib in `dir`.
+pub fn rated_supply_in(dir: &Path) -> Result<RatedSupply> {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(dir)
+        .with_context(|| format!("cannot read the kit's standard-cell libraries in {}", dir.display()))?
+        .map(|e| e.map(|e| e.path()))
+        .collect::<std::io::Result<_>>()
+        .with_context(|| format!("cannot read {}", dir.display()))?;
+    files.retain(|f| f.file_name().is_some_and(|n| n.to_string_lossy().starts_with("sg13g2_stdcell_")) && f.extension().is_some_and(|e| e == "lib"));
+    files.sort();
+
+    // nom_voltage of each library
+    let mut supplies = Vec::new();
+    for f in &files {
+        supplies.push((nom_voltage(f)?, f.clone()));
+    }
+    let least = supplies.iter().min_by(|a, b| a.0.total_cmp(&b.0));
+    let greatest = supplies.iter().max_by(|a, b| a.0.total_cmp(&b.0));
+    let (Some(least), Some(greatest)) = (least, greatest) else {
+        bail!("{} holds no shipped library sg13g2_stdcell_*.lib, so the kit's rated supply is unknown", dir.display());
+    };
+    Ok(RatedSupply { least: least.0, greatest: greatest.0, least_file: least.1.clone(), greatest_file: greatest.1.clone() })
+}
+
+/// The nom_voltage of a Liberty file's header, V, read up to its first cell.
+fn nom_voltage(path: &Path) -> Result<f64> {
+    let file = std::fs::File::open(path).with_context(|| format!("cannot read {}", path.display()))?;
+    for (k, line) in std::io::BufReader::new(file).lines().enumerate() {
+        let line = line.with_context(|| format!("cannot read {} at line {}", path.display(), k + 1))?;
+        let text = line.trim();
+        if text.starts_with("cell (") || text.starts_with("cell(") {
+            break;
+        }
+        let Some(rest) = text.strip_prefix("nom_voltage") else { continue };
+        let value = rest.trim_start().strip_prefix(':').map(|v| v.trim().trim_end_matches(';').trim());
+        match value.and_then(|v| v.parse::<f64>().ok()).filter(|v| v.is_finite() && *v > 0.0) {
+            Some(v) => return Ok(v),
+            None => bail!("{}:{}: nom_voltage is not a supply in V: {text}", path.display(), k + 1),
+        }
+    }
+    bail!("{}: no nom_voltage in its header", path.display())
+}
+
 /// A target found in the specification and the anchors.
 #[derive(Debug, Clone)]
 pub struct Resolved {
@@ -120,8 +206,9 @@ pub struct Resolved {
     pub flags: fit::Flags,
 }
 
-/// Finds the target's corner and its process's anchors, and its flags. A point outside the
-/// anchors' span of temperature or supply is refused unless `extrapolate` is set.
+/// Finds the target's corner and its process's anchors, and its flags. A supply outside the
+/// kit's rated supplies is refused; a point outside the anchors' span of temperature or supply
+/// is refused unless `extrapolate` is set.
 pub fn resolve(s: &Setup, target: &Target, extrapolate: bool) -> Result<Resolved> {
     let corner = match target {
         Target::Named(n) => match s.limits.corners.iter().find(|c| &c.name == n) {
@@ -139,6 +226,15 @@ pub fn resolve(s: &Setup, target: &Target, extrapolate: bool) -> Result<Resolved
             SpecCorner { name, process: process.clone(), vdd: *vdd, temp: *temp }
         }
     };
+    let rated = rated_supply(&s.kit)?;
+    if !rated.holds(corner.vdd) {
+        bail!(
+            "supply {} V of corner {} is not written, not even with --extrapolate, because it lies outside the supplies that the kit's core devices are rated for, {}",
+            corner.vdd,
+            corner.name,
+            rated.describe()
+        );
+    }
     let Some(process) = s.processes.iter().find(|p| p.process == corner.process) else {
         bail!("process {} has no anchors in spec/anchors.toml, so corner {} cannot be written", corner.process, corner.name);
     };
@@ -246,6 +342,30 @@ pub fn corner_model(s: &Setup, r: &Resolved, values: &Values) -> Result<(Library
     Ok((lib, excluded))
 }
 
+/// Each cell of the scope that `lib` lacks, with its reason: the last one `reasons` gives for
+/// the cell (cell, reason), less a leading corner name, else its entry in spec/left_out.toml,
+/// else `otherwise`.
+pub fn left_out_cells(s: &Setup, lib: &LibraryModel, reasons: &[(String, String)], otherwise: &str) -> Vec<(String, String)> {
+    let corner = &lib.corner.name;
+    let prefix = format!("{corner}: ");
+    let mut out = Vec::new();
+    for cp in &s.cells {
+        let name = &cp.kit.name;
+        if lib.cells.iter().any(|c| &c.name == name) {
+            continue;
+        }
+        let why = match reasons.iter().rev().find(|(c, _)| c == name) {
+            Some((_, why)) => why.strip_prefix(&prefix).unwrap_or(why).to_string(),
+            None => match s.left_out.iter().find(|l| &l.cell == name && &l.corner == corner) {
+                Some(l) => format!("listed in spec/left_out.toml: {}", l.error),
+                None => otherwise.to_string(),
+            },
+        };
+        out.push((name.clone(), why));
+    }
+    out
+}
+
 /// `vicorner write`: the library of `target` from the anchors in build/cache, with no
 /// simulation.
 pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
@@ -271,11 +391,13 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
     let values = anchor_values(&s, &cache, &version, &r.process)?;
 
     // fit, predict and write
-    let (lib, excluded) = corner_model(&s, &r, &values)?;
+    let (mut lib, excluded) = corner_model(&s, &r, &values)?;
+    let left_out = left_out_cells(&s, &lib, &excluded, "not predicted");
+    lib.comment = liberty::write::comment_with_left_out(&lib.comment, &left_out);
     let dir = liberty::write::library_dir(root);
     std::fs::create_dir_all(&dir)?;
     let path = liberty::write::library_path(&dir, &c.name);
-    for (cell, why) in &excluded {
+    for (cell, why) in &left_out {
         eprintln!("left out: {cell}: {why}");
     }
     if !liberty::write::write_library_or_none(&lib, &path)? {
@@ -291,8 +413,18 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
         model::flags_text(&r.flags),
         path.display()
     );
-    if !excluded.is_empty() {
-        bail!("{} cells left out of {}", excluded.len(), path.display());
+
+    // A library that lacks a cell is kept, as its comment names the cells it lacks, but the
+    // command fails so that a script does not take it for a whole library.
+    if !left_out.is_empty() {
+        let names: Vec<&str> = left_out.iter().map(|(cell, _)| cell.as_str()).collect();
+        bail!(
+            "{} of {} cells left out of {}: {} (its comment names them)",
+            left_out.len(),
+            s.cells.len(),
+            path.display(),
+            names.join(", ")
+        );
     }
     Ok(())
 }
@@ -308,6 +440,83 @@ mod tests {
 
     fn error(r: Result<Target>) -> String {
         format!("{:#}", r.expect_err("accepted"))
+    }
+
+    /// A folder of made-up shipped libraries, each with a header holding `nom_voltage : v;`.
+    fn libraries(supplies: &[(&str, &str)]) -> tempfile::TempDir {
+        let d = tempfile::tempdir().unwrap();
+        for (corner, v) in supplies {
+            let text = format!("library (sg13g2_stdcell_{corner}) {{\n  delay_model : table_lookup;\n  nom_voltage : {v};\n  cell (sg13g2_inv_1) {{\n  }}\n}}\n");
+            std::fs::write(d.path().join(format!("sg13g2_stdcell_{corner}.lib")), text).unwrap();
+        }
+        std::fs::write(d.path().join("README.txt"), "not a library\n").unwrap();
+        d
+    }
+
+    #[test]
+    fn the_rated_supply_is_the_span_of_the_shipped_libraries() {
+        eprintln!("rated supply: least and greatest in both orders of the files");
+        for order in [[("a_1p08V", "1.08"), ("b_1p65V", "1.65"), ("c_1p2V", "1.2")], [("a_1p65V", "1.65"), ("b_1p2V", "1.2"), ("c_1p08V", "1.08")]] {
+            let d = libraries(&order);
+            let r = rated_supply_in(d.path()).unwrap();
+            assert_eq!((r.least, r.greatest), (1.08, 1.65));
+            assert!(r.least_file.to_string_lossy().contains("1p08V") && r.greatest_file.to_string_lossy().contains("1p65V"), "{r:?}");
+        }
+
+        eprintln!("rated supply: each end inside, a case just past each end outside");
+        let d = libraries(&[("slow", "1.08"), ("fast", "1.65")]);
+        let r = rated_supply_in(d.path()).unwrap();
+        for (vdd, inside) in [(1.08, true), (1.65, true), (1.2, true), (1.0799, false), (1.6501, false), (0.9, false), (1100.0, false)] {
+            assert_eq!(r.holds(vdd), inside, "{vdd} V");
+        }
+        assert!(r.describe().starts_with("1.08..1.65 V (the kit states no rated operating supply for its core devices, so this is the span of nom_voltage over its shipped standard-cell libraries, "), "{}", r.describe());
+
+        eprintln!("rated supply: a garbled nom_voltage fails with its file and line, a missing one with its file");
+        let d = libraries(&[("slow", "1.08"), ("fast", "1.6x5")]);
+        let e = format!("{:#}", rated_supply_in(d.path()).unwrap_err());
+        assert!(e.contains("sg13g2_stdcell_fast.lib:3: nom_voltage is not a supply in V: nom_voltage : 1.6x5;"), "{e}");
+        let d = libraries(&[("slow", "-1.08")]);
+        assert!(format!("{:#}", rated_supply_in(d.path()).unwrap_err()).contains("sg13g2_stdcell_slow.lib:3:"));
+        let d = libraries(&[("slow", "1.08")]);
+        std::fs::write(d.path().join("sg13g2_stdcell_odd.lib"), "library (odd) {\n  cell (x) {\n  nom_voltage : 1.2;\n  }\n}\n").unwrap();
+        let e = format!("{:#}", rated_supply_in(d.path()).unwrap_err());
+        assert!(e.contains("sg13g2_stdcell_odd.lib: no nom_voltage in its header"), "{e}");
+
+        eprintln!("rated supply: a folder with no library, and no folder");
+        let d = libraries(&[]);
+        assert!(format!("{:#}", rated_supply_in(d.path()).unwrap_err()).contains("holds no shipped library"));
+        assert!(format!("{:#}", rated_supply_in(&d.path().join("nokit")).unwrap_err()).contains("cannot read the kit's standard-cell libraries"));
+    }
+
+    #[test]
+    fn the_kit_of_this_machine_is_rated_for_1p08_to_1p65_volts() {
+        let kit = crate::kit::Kit::locate().expect("PDK_ROOT must name the kit");
+        let r = rated_supply(&kit).unwrap();
+        eprintln!("rated supply of {}: {}", kit.root.display(), r.describe());
+        assert_eq!((r.least, r.greatest), (1.08, 1.65));
+        assert!(r.least_file.ends_with("sg13g2_stdcell_slow_1p08V_125C.lib") && r.greatest_file.ends_with("sg13g2_stdcell_fast_1p65V_m40C.lib"), "{r:?}");
+    }
+
+    #[test]
+    fn each_cell_left_out_has_its_reason() {
+        eprintln!("left out: a library of no cell at hot_lowsupply, reasons from the prediction, spec/left_out.toml and the fallback");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut s = plan::setup(root).unwrap();
+        let corner = s.limits.corners.iter().find(|c| c.name == "hot_lowsupply").unwrap().clone();
+        let lib = model::library_model(&s, &corner, "test".into(), Vec::new());
+        s.left_out.push(crate::spec::LeftOut { cell: "sg13g2_xor2_1".into(), corner: "hot_lowsupply".into(), error: "6.1 % at 2.5 ns".into() });
+        let reasons = vec![
+            ("sg13g2_o21ai_1".to_string(), "hot_lowsupply: first reason".to_string()),
+            ("sg13g2_buf_8".to_string(), "fit failed".to_string()),
+            ("sg13g2_o21ai_1".to_string(), "hot_lowsupply: sg13g2_o21ai_1 rise_transition not monotonic in load".to_string()),
+        ];
+        let got = left_out_cells(&s, &lib, &reasons, "not predicted");
+        assert_eq!(got.len(), s.cells.len(), "{got:?}");
+        let why = |cell: &str| got.iter().find(|(c, _)| c == cell).map(|(_, w)| w.as_str()).unwrap();
+        assert_eq!(why("sg13g2_o21ai_1"), "sg13g2_o21ai_1 rise_transition not monotonic in load");
+        assert_eq!(why("sg13g2_buf_8"), "fit failed");
+        assert_eq!(why("sg13g2_xor2_1"), "listed in spec/left_out.toml: 6.1 % at 2.5 ns");
+        assert_eq!(why("sg13g2_mux2_1"), "not predicted");
     }
 
     #[test]

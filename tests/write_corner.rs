@@ -341,12 +341,16 @@ fn ff_flags_at_the_temperature_limits_and_a_supply_just_outside_its_anchors() {
     let r = resolve(1.485, -40.1, true).unwrap();
     assert!(r.flags.extrapolated, "{:?}", r.flags);
 
-    eprintln!("step 2: a supply just outside ff's anchors is refused naming the axis and the span, and written flagged with --extrapolate");
-    for vdd in [1.3199, 1.6501] {
-        let e = format!("{:#}", resolve(vdd, 25.0, false).unwrap_err());
-        assert!(e.contains(&format!("supply {vdd} V outside the anchors' 1.32..1.65 V")) && e.contains("--extrapolate"), "{e}");
-        let r = resolve(vdd, 25.0, true).unwrap();
-        assert_eq!(r.flags.outside_anchors.len(), 1, "{:?}", r.flags);
+    eprintln!("step 2: a supply just below ff's anchors is refused naming the axis and the span, and written flagged with --extrapolate");
+    let e = format!("{:#}", resolve(1.3199, 25.0, false).unwrap_err());
+    assert!(e.contains("supply 1.3199 V outside the anchors' 1.32..1.65 V") && e.contains("--extrapolate"), "{e}");
+    let r = resolve(1.3199, 25.0, true).unwrap();
+    assert_eq!(r.flags.outside_anchors.len(), 1, "{:?}", r.flags);
+
+    eprintln!("step 2b: just above ff's anchors lies past the kit's rated 1.65 V too: refused even with --extrapolate");
+    for extrapolate in [false, true] {
+        let e = format!("{:#}", resolve(1.6501, 25.0, extrapolate).unwrap_err());
+        assert!(e.contains("supply 1.6501 V of corner ff_1p6501V_25C is not written, not even with --extrapolate, because it lies outside the supplies that the kit's core devices are rated for, 1.08..1.65 V"), "{e}");
     }
     for vdd in [1.32, 1.65] {
         assert!(resolve(vdd, 25.0, false).unwrap().flags.outside_anchors.is_empty());

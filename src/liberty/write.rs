@@ -3,7 +3,9 @@
 //! Writes one [`LibraryModel`] as a Liberty library: header (units, thresholds and derate
 //! copied from the kit's header; nom_process, nom_voltage, nom_temperature and
 //! operating_conditions of the written corner), voltage_map, the kit's table templates, then
-//! each cell with pg_pins, input pins, output pins and their `timing ()` groups.
+//! each cell with pg_pins, input pins, output pins and their `timing ()` groups. The header's
+//! `comment` names each cell that the library leaves out, with the reason
+//! ([`comment_with_left_out`]), so that a library read on its own says which cells it lacks.
 //!
 //! Numbers: every number is written with 6 significant digits, rounded to nearest
 //! (Rust's `{:.5e}`), then spelled out in plain decimal notation without an exponent, with
@@ -278,6 +280,19 @@ fn cell(out: &mut String, lib: &LibraryModel, c: &CellModel, whose: &str) -> Res
     }
     writeln!(out, "  }}").unwrap();
     Ok(())
+}
+
+/// `comment` followed by the cells left out of the library, each with its reason on one line:
+/// `...; left out: sg13g2_o21ai_1 (reason), ...`. With no cell left out, `comment` as it is.
+pub fn comment_with_left_out(comment: &str, left_out: &[(String, String)]) -> String {
+    if left_out.is_empty() {
+        return comment.to_string();
+    }
+    let cells: Vec<String> = left_out
+        .iter()
+        .map(|(cell, why)| format!("{cell} ({})", why.split_whitespace().collect::<Vec<_>>().join(" ")))
+        .collect();
+    format!("{comment}; left out: {}", cells.join(", "))
 }
 
 /// The Liberty text of `lib`, or the first reason it cannot be written (see module doc).
@@ -922,6 +937,27 @@ mod tests {
         let mut m = model();
         m.comment = "two\nlines".to_string();
         refused(&m, "newline");
+    }
+
+    #[test]
+    fn comment_names_the_cells_left_out() {
+        println!("comment: none left out, then two cells, one reason on two lines");
+        assert_eq!(comment_with_left_out("vicorner test; flags: none", &[]), "vicorner test; flags: none");
+        let left_out = vec![
+            ("sg13g2_mux2_1".to_string(), "fall_transition not monotonic in load".to_string()),
+            ("sg13g2_o21ai_1".to_string(), "fit failed:\n  singular \"matrix\"".to_string()),
+        ];
+        let mut m = model();
+        m.comment = comment_with_left_out("vicorner test; flags: none", &left_out);
+        let text = write_library(&m).unwrap();
+        let line = text.lines().nth(1).unwrap();
+        println!("{line}");
+        assert_eq!(
+            line,
+            "  comment : \"vicorner test; flags: none; left out: sg13g2_mux2_1 (fall_transition not monotonic in load), sg13g2_o21ai_1 (fit failed: singular \\\"matrix\\\")\";"
+        );
+        let g = parse_liberty(&text).unwrap();
+        assert_eq!(g.simple("comment"), Some(m.comment.as_str()));
     }
 
     fn written() -> (tempfile::TempDir, std::path::PathBuf) {
