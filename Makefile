@@ -33,9 +33,12 @@ SIGNOFF_RUN = mkdir -p build; s=0; \
 
 .PHONY: run test clean mapped
 
+# Worker processes of `make run` (default: the cores), e.g. `make run JOBS=2`.
+JOBS ?=
+
 run:
 	$(CARGO) build --release
-	$(VICORNER) run
+	$(VICORNER) run$(if $(strip $(JOBS)), --jobs $(strip $(JOBS)))
 
 test:
 	$(call stage,check-pending self-test,bash tools/check-pending.sh --self-test)

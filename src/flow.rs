@@ -417,18 +417,20 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         eprintln!("verilog: not written, as {} was not written", crate::verilog::TYPICAL_CORNER);
     }
 
-    if opts.cells.is_some() {
-        eprintln!("reports: not written, as --cells narrows the run");
-    } else {
-        let reports = root.join("reports");
-        std::fs::create_dir_all(&reports)?;
+    let whole = processes.len() == s.processes.len();
+    let mut wrote: Vec<PathBuf> = Vec::new();
+    if opts.cells.is_none() {
+        let reports = report_dir(root, whole);
+        std::fs::create_dir_all(&reports).with_context(|| format!("cannot make {}", reports.display()))?;
         let command = match &opts.processes {
             Some(p) => format!("vicorner run --processes {}", p.join(",")),
             None => "vicorner run".to_string(),
         };
         let run_id = format!("`{command}` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
         let held = report::heldout_markdown(&heldout_rows, &s.heldout_full, &run_id);
-        std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
+        let path = reports.join("heldout.md");
+        std::fs::write(&path, held).with_context(|| format!("cannot write {}", path.display()))?;
+        wrote.push(path);
         let counts = crate::count::cold_run(&s)?;
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;
         let costs = crate::count::read_costs(&root.join("spec/cost.toml"))?;
@@ -436,7 +438,9 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &stats.cold)?;
         let stages = crate::count::read_ci_stages(&root.join(crate::count::CI_STAGES_FILE))?;
         let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &stages, &run_id)?;
-        std::fs::write(reports.join("simulations.md"), sims).context("cannot write reports/simulations.md")?;
+        let path = reports.join("simulations.md");
+        std::fs::write(&path, sims).with_context(|| format!("cannot write {}", path.display()))?;
+        wrote.push(path);
         report::write_heldout_entries(&root.join(report::HELDOUT_ENTRIES_FILE), &heldout_rows, &run_id)?;
         if !failures.is_empty() || !excluded.is_empty() {
             eprintln!("inversion: not written, as cells failed or were left out (listed below)");
@@ -445,10 +449,11 @@ pub fn run(opts: &RunOptions) -> Result<()> {
                 fitted_by_process.iter().map(|(p, cells)| (p.clone(), cells.iter().flatten().collect())).collect();
             let processes = crate::inversion::from_run(&s, &fitted, &heldout_rows, &command)?;
             let generated_by = format!("{run_id}, from the fits and the held-out entries of that run");
-            crate::inversion::write_report(root, &s, &processes, &generated_by)?;
+            wrote.extend(crate::inversion::write_report(root, &s, &processes, &generated_by)?);
         }
     }
 
+    // the end: what was left out or missed, the verdict, and where each report went
     let misses: Vec<&report::HeldOutEntry> = heldout_rows.iter().filter(|r| !r.pass()).collect();
     for (c, m) in &excluded {
         eprintln!("left out: {c}: {m}");
@@ -456,7 +461,23 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     for (c, m) in &failures {
         eprintln!("failed run: {c}: {m}");
     }
+    for m in misses.iter().take(20) {
+        eprintln!("held-out miss: {}", m.describe());
+    }
     eprintln!("run: done in {}", tstamp(t_all));
+    eprintln!("{}", heldout_verdict(&heldout_rows));
+    for path in &wrote {
+        eprintln!("report: {}", shown(root, path));
+    }
+    if opts.cells.is_some() {
+        eprintln!("reports: not written, as --cells narrows the run");
+    } else {
+        eprintln!("held-out entries: {} (read by vicorner inversion and vicorner histograms)", report::HELDOUT_ENTRIES_FILE);
+    }
+    if !wrote.is_empty() && !whole {
+        let left: Vec<&str> = s.processes.iter().filter(|p| !processes.iter().any(|q| q.process == p.process)).map(|p| p.process.as_str()).collect();
+        eprintln!("reports: under {PART_REPORTS_DIR}, as the run leaves out {}; only a run of every process writes {REPORTS_DIR}/", left.join(", "));
+    }
     if !failures.is_empty() {
         let names: Vec<&str> = failed_cells.iter().map(String::as_str).collect();
         bail!("{} simulations failed (listed above as failed run); not written: {}", failures.len(), names.join(", "));
@@ -465,9 +486,6 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         bail!("{} cells left out of the written libraries", excluded.len());
     }
     if !misses.is_empty() {
-        for m in misses.iter().take(20) {
-            eprintln!("held-out miss: {}", m.describe());
-        }
         bail!("held-out gate: {} of {} entries miss 5 % or 2 ps", misses.len(), heldout_rows.len());
     }
     if heldout_rows.is_empty() {
@@ -495,7 +513,10 @@ fn write_fitted_corner(
     if fl.extrapolated {
         eprintln!("flag: {} is extrapolated (temperature {} C outside -40..125 C)", target.name, target.temp);
     }
-    let (lib, dropped) = corner_library(s, p, fitted_cells, target, &fl)?;
+    let (mut lib, dropped) = corner_library(s, p, fitted_cells, target, &fl)?;
+    let reasons: Vec<(String, String)> = excluded.iter().chain(&dropped).cloned().collect();
+    let left_out = crate::write_corner::left_out_cells(s, &lib, &reasons, "not fitted, as a simulation of it failed");
+    lib.comment = liberty::write::comment_with_left_out(&lib.comment, &left_out);
     excluded.extend(dropped);
     liberty::write::write_library_or_none(&lib, path)?;
     Ok((lib, fl))
@@ -631,6 +652,43 @@ pub fn compare_samples(
     Ok(rows)
 }
 
+/// Folder of the committed reports, which only a run over every corner and process writes.
+pub const REPORTS_DIR: &str = "reports";
+
+/// Folder of the reports of a run over part of the corners or processes.
+pub const PART_REPORTS_DIR: &str = "build/reports";
+
+/// The folder of a run's reports under `root`: reports/ for a run over every corner and
+/// process (`whole`), build/reports/ otherwise, so that a partial run never replaces a
+/// committed report.
+pub fn report_dir(root: &Path, whole: bool) -> PathBuf {
+    root.join(if whole { REPORTS_DIR } else { PART_REPORTS_DIR })
+}
+
+/// A path as a message gives it: relative to `root` where it lies under it.
+pub fn shown(root: &Path, path: &Path) -> String {
+    path.strip_prefix(root).unwrap_or(path).display().to_string()
+}
+
+/// The held-out gate in one line: the entries compared, the misses of 5 % or 2 ps, and the
+/// worst miss, or the worst entry by percent when none misses.
+pub fn heldout_verdict(rows: &[report::HeldOutEntry]) -> String {
+    let misses: Vec<&report::HeldOutEntry> = rows.iter().filter(|r| !r.pass()).collect();
+    let every: Vec<&report::HeldOutEntry> = rows.iter().collect();
+    let (pool, label) = if misses.is_empty() { (&every, "worst") } else { (&misses, "worst miss") };
+    match report::worst(pool) {
+        Some(k) => format!(
+            "held-out gate: {} entries compared, {} miss {} % or {} ps; {label} {}",
+            rows.len(),
+            misses.len(),
+            report::GATE_PCT,
+            report::GATE_PS,
+            pool[k].describe()
+        ),
+        None => "held-out gate: no entry compared".to_string(),
+    }
+}
+
 /// Path helper for the project root.
 pub fn project_root() -> Result<PathBuf> {
     let cwd = std::env::current_dir()?;
@@ -660,6 +718,51 @@ mod tests {
         println!("processes: a name that is no process fails naming it");
         let e = format!("{:#}", select_processes(&all, Some(&["nokit".into()])).unwrap_err());
         assert!(e.contains("no process nokit") && e.contains("tt, ss, ff"), "{e}");
+    }
+
+    fn entry(cell: &str, predicted: f64, simulated: f64) -> report::HeldOutEntry {
+        report::HeldOutEntry {
+            corner: "heldout_tt_1p35V_60C".into(),
+            cell: cell.into(),
+            arc: "A->X".into(),
+            kind: "cell_rise".into(),
+            slew_ns: 0.1,
+            load_pf: 0.01,
+            predicted,
+            simulated,
+        }
+    }
+
+    #[test]
+    fn the_verdict_gives_the_count_the_misses_and_the_worst() {
+        println!("verdict: no entry, then two passing entries in both orders");
+        assert_eq!(heldout_verdict(&[]), "held-out gate: no entry compared");
+        // 4.9 % and 1.0 % of 0.1 ns
+        let (a, b) = (entry("sg13g2_buf_8", 0.1049, 0.1), entry("sg13g2_xor2_1", 0.101, 0.1));
+        for rows in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let v = heldout_verdict(&rows);
+            println!("{v}");
+            assert!(v.starts_with("held-out gate: 2 entries compared, 0 miss 5 % or 2 ps; worst heldout_tt_1p35V_60C sg13g2_buf_8 A->X cell_rise"), "{v}");
+        }
+
+        println!("verdict: a miss just past both bounds is named before a larger error that passes within 2 ps");
+        // 5.1 % and 5.1 ps; 30 % of 0.005 ns is 1.5 ps, within the gate
+        let miss = entry("sg13g2_mux2_1", 0.1051, 0.1);
+        let small = entry("sg13g2_o21ai_1", 0.0065, 0.005);
+        for rows in [vec![small.clone(), miss.clone(), a.clone()], vec![a.clone(), miss.clone(), small.clone()]] {
+            let v = heldout_verdict(&rows);
+            println!("{v}");
+            assert!(v.starts_with("held-out gate: 3 entries compared, 1 miss 5 % or 2 ps; worst miss heldout_tt_1p35V_60C sg13g2_mux2_1"), "{v}");
+        }
+    }
+
+    #[test]
+    fn a_partial_run_reports_under_build() {
+        println!("report folder: reports/ for the whole run, build/reports/ for part of it");
+        assert_eq!(report_dir(Path::new("/project"), true), PathBuf::from("/project/reports"));
+        assert_eq!(report_dir(Path::new("/project"), false), PathBuf::from("/project/build/reports"));
+        assert_eq!(shown(Path::new("/project"), Path::new("/project/build/reports/heldout.md")), "build/reports/heldout.md");
+        assert_eq!(shown(Path::new("/project"), Path::new("/elsewhere/x.md")), "/elsewhere/x.md");
     }
 
     #[test]

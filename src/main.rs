@@ -15,10 +15,10 @@ struct Cli {
 enum Cmd {
     /// The default job: every cell of spec/scope.toml at every specification corner of each
     /// process with anchors: simulate, fit, write Liberty under build/lib/, held-out gate,
-    /// reports under reports/.
+    /// reports under reports/ (under build/reports/ with --processes leaving a process out).
     Run {
         /// Worker processes (default: the cores).
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
         /// Only these cells, comma-separated (default: spec/scope.toml): the libraries hold
         /// them alone and the reports are not written.
@@ -77,14 +77,14 @@ enum Cmd {
         #[arg(long, value_name = "K/N")]
         shard: Option<String>,
         /// Worker processes (default: the cores).
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// Refined grids: sweeps each cell at the slowest and fastest box corner of every process
     /// and bisects intervals until interpolation is within 2 % or 0.8 ps; writes
     /// spec/grids.toml.
     Grid {
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
         /// Cells to grid, comma-separated (default: spec/scope.toml); other cells' entries of
         /// spec/grids.toml are kept.
@@ -94,13 +94,13 @@ enum Cmd {
     /// The fit study of spec/study.toml: candidate anchors and forms judged at study corners;
     /// writes reports/fit-study.md.
     Study {
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// Every held-out corner at every grid point and cell centre, outside CI; writes
     /// reports/heldout-study.md.
     StudyHeldout {
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// Prediction against scaling: at every held-out corner, the fit, Liberty's linear
@@ -110,19 +110,19 @@ enum Cmd {
     /// The measurement study of spec/measurement-study.toml: candidate measurement rules against
     /// a single-edge reference at a 0.1 ps step; writes reports/measurement-study.md.
     StudyMeasurement {
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// The pin capacitance study: candidate measures judged by OpenSTA against ngspice on the
     /// load cases at typ_1p20V_25C and an ss study corner; writes reports/pin-capacitance.md.
     StudyPinCapacitance {
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// CPU per point at typ_1p20V_25C through the workers and as one ngspice -b a point (no
     /// cache); writes reports/benchmark.md.
     Bench {
-        #[arg(long, default_value_t = 1)]
+        #[arg(long, default_value_t = 1, value_parser = jobs_arg)]
         jobs: usize,
     },
     /// Load by cell inputs: the fixed cases of tests/cases/load/cases.toml at a corner of the
@@ -136,7 +136,7 @@ enum Cmd {
         #[arg(long)]
         lib: Option<PathBuf>,
         /// ngspice processes at a time (default: the cores).
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// SDF of a netlist: at one corner (--corner), OpenSTA's `write_sdf -include_typ` on the
@@ -177,19 +177,21 @@ enum Cmd {
     },
     /// Whole timed paths: the fixed paths of tests/cases/paths/paths.toml, OpenSTA on each
     /// corner's written library against ngspice on the kit's transistor netlists; each path's
-    /// delay within 10 % for both input edges. Writes reports/timed-paths.md.
+    /// delay within 10 % for both input edges. Writes reports/timed-paths.md when it judges
+    /// the gate corners of every process, else build/reports/timed-paths.md.
     CheckPaths {
         /// Corners, comma-separated (default: typ_1p20V_25C and the held-out corner of each
         /// process built, heldout_tt_1p35V_60C and heldout_ss_1p26V_85C).
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
         /// ngspice processes at a time (default: the cores).
-        #[arg(long)]
+        #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
     /// The temperature of least delay of every arc, edge and supply of each process, from the
     /// anchors in build/cache and the held-out entries of the last `run`, with no simulation;
-    /// writes reports/inversion.md and reports/inversion.svg.
+    /// writes inversion.md and inversion.svg under reports/ when every process is built, else
+    /// under build/reports/.
     Inversion,
     /// Histograms of the error of the predicted tables against the kit's shipped tables, from the
     /// last signoff run, and against direct ngspice at the held-out corners; writes the report
@@ -230,6 +232,15 @@ enum SdfCmd {
         #[arg(num_args = 3, required = true)]
         files: Vec<PathBuf>,
     },
+}
+
+/// `--jobs`: 1 or more processes at a time.
+fn jobs_arg(text: &str) -> Result<usize, String> {
+    let jobs: usize = text.parse().map_err(|e: std::num::ParseIntError| e.to_string())?;
+    if jobs == 0 {
+        return Err("--jobs 0 runs nothing: give 1 or more processes at a time".into());
+    }
+    Ok(jobs)
 }
 
 /// `vicorner sdf` in its three forms.
@@ -388,6 +399,17 @@ mod tests {
     fn refusal(args: &[&str]) -> String {
         let line = std::iter::once("vicorner").chain(args.iter().copied());
         Cli::try_parse_from(line).err().map(|e| e.to_string()).unwrap_or_else(|| panic!("accepted: {args:?}"))
+    }
+
+    #[test]
+    fn jobs_takes_one_or_more() {
+        println!("--jobs: 0 just below the limit, 1 at it, garbled and negative values");
+        assert_eq!(jobs_arg("0").unwrap_err(), "--jobs 0 runs nothing: give 1 or more processes at a time");
+        assert_eq!(jobs_arg("1").unwrap(), 1);
+        assert_eq!(jobs_arg("16").unwrap(), 16);
+        assert!(jobs_arg("-1").is_err() && jobs_arg("two").is_err() && jobs_arg("").is_err());
+        assert!(refusal(&["bench", "--jobs", "0"]).contains("--jobs 0 runs nothing"));
+        assert!(matches!(Cli::try_parse_from(["vicorner", "bench"]).unwrap().cmd, Cmd::Bench { jobs: 1 }));
     }
 
     #[test]

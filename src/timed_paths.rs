@@ -19,7 +19,8 @@ use std::process::Command;
 pub const PATHS_FILE: &str = "tests/cases/paths/paths.toml";
 pub const TEMPLATE: &str = "decks/path.sp";
 pub const STA_SCRIPT: &str = "sta/timed_paths.tcl";
-pub const REPORT: &str = "reports/timed-paths.md";
+/// The report, under flow::report_dir: reports/ only when every gate corner was judged.
+pub const REPORT_FILE: &str = "timed-paths.md";
 
 /// The corners of the gate: the kit's typical corner and a held-out corner of each process.
 /// A corner whose process the last `vicorner run` did not build is not gated.
@@ -685,6 +686,28 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
     Ok(out)
 }
 
+/// The gate corners of every process with anchors, which a check-paths run must judge, and no
+/// other corner, for its report to replace the committed one.
+pub fn every_gate_corner(s: &Setup) -> Result<Vec<String>> {
+    let mut out = Vec::new();
+    for name in GATE_CORNERS {
+        let c = crate::direct::spec_corner(&s.limits, name)?;
+        if s.processes.iter().any(|p| p.process == c.process) {
+            out.push(name.to_string());
+        }
+    }
+    Ok(out)
+}
+
+/// Where the report of a run at `judged` goes, and the gate corners it leaves out: reports/
+/// when it judges exactly every gate corner, build/reports/ otherwise.
+pub fn report_path(s: &Setup, root: &Path, judged: &[&str]) -> Result<(PathBuf, Vec<String>)> {
+    let every = every_gate_corner(s)?;
+    let missing: Vec<String> = every.iter().filter(|c| !judged.contains(&c.as_str())).cloned().collect();
+    let whole = missing.is_empty() && judged.iter().all(|c| every.iter().any(|e| e == c));
+    Ok((crate::flow::report_dir(root, whole).join(REPORT_FILE), missing))
+}
+
 /// Work folder of a path at a corner.
 pub fn work_dir(root: &Path, corner: &str, path: &str) -> PathBuf {
     root.join("build/paths").join(corner).join(path)
@@ -783,9 +806,18 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
         None => "vicorner check-paths".to_string(),
     };
     let run = format!("`{command}` (src/timed_paths.rs) with ngspice \"{ngspice}\", OpenSTA {sta} and kit inputs digest {}, on the libraries that `vicorner run` wrote under build/lib", &s.digest[..12]);
-    let out = root.join(REPORT);
+    let judged: Vec<&str> = corners.iter().map(|(c, _)| c.name.as_str()).collect();
+    let (out, missing) = report_path(&s, root, &judged)?;
+    std::fs::create_dir_all(out.parent().unwrap_or(root)).with_context(|| format!("cannot make the folder of {}", out.display()))?;
     std::fs::write(&out, report(&run, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
-    eprintln!("paths: wrote {}", out.display());
+    let shown = crate::flow::shown(root, &out);
+    if out.starts_with(root.join(crate::flow::REPORTS_DIR)) {
+        eprintln!("paths: wrote {shown}");
+    } else if missing.is_empty() {
+        eprintln!("paths: wrote {shown}, as the run judges corners other than the gate's; only a run at exactly the gate corners writes {}/{REPORT_FILE}", crate::flow::REPORTS_DIR);
+    } else {
+        eprintln!("paths: wrote {shown}, as the run leaves out {}; only a run at every gate corner writes {}/{REPORT_FILE}", missing.join(", "), crate::flow::REPORTS_DIR);
+    }
 
     let mut problems = Vec::new();
     for r in &results {
@@ -833,6 +865,31 @@ mod tests {
 
     fn corner() -> SpecCorner {
         SpecCorner { name: "typ_1p20V_25C".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 }
+    }
+
+    #[test]
+    fn only_a_run_at_every_gate_corner_writes_the_committed_report() {
+        let mut s = crate::plan::setup(&root()).unwrap();
+        let r = Path::new("/project");
+        let (committed, part) = (PathBuf::from("/project/reports/timed-paths.md"), PathBuf::from("/project/build/reports/timed-paths.md"));
+        println!("report path: every gate corner of tt, ss and ff, in both orders");
+        let mut every = GATE_CORNERS.to_vec();
+        assert_eq!(report_path(&s, r, &every).unwrap(), (committed.clone(), vec![]));
+        every.reverse();
+        assert_eq!(report_path(&s, r, &every).unwrap(), (committed.clone(), vec![]));
+
+        println!("report path: ff's corner left out, one corner alone, one corner more than the gate's");
+        let tt_ss = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p26V_85C"];
+        assert_eq!(report_path(&s, r, &tt_ss).unwrap(), (part.clone(), vec!["heldout_ff_1p44V_100C".to_string()]));
+        let (path, missing) = report_path(&s, r, &["hot_lowsupply"]).unwrap();
+        assert_eq!((path, missing.len()), (part.clone(), 4));
+        every.push("hot_lowsupply");
+        assert_eq!(report_path(&s, r, &every).unwrap(), (part.clone(), vec![]));
+
+        println!("report path: with no anchors of ff, the corners of tt and ss are every gate corner");
+        s.processes.retain(|p| p.process != "ff");
+        assert_eq!(report_path(&s, r, &tt_ss).unwrap(), (committed, vec![]));
+        assert_eq!(report_path(&s, r, &tt_ss[..2]).unwrap(), (part, vec!["heldout_ss_1p26V_85C".to_string()]));
     }
 
     #[test]
