@@ -148,13 +148,23 @@ enum Cmd {
     Sdf {
         #[command(subcommand)]
         merge: Option<SdfCmd>,
-        /// Structural Verilog of one module, e.g. synth/corner_block_mapped.v.
+        /// Structural Verilog, e.g. synth/corner_block_mapped.v: buses, escaped names and
+        /// several modules as Yosys and OpenROAD write them.
         #[arg(long, required = true)]
         netlist: Option<PathBuf>,
-        /// A corner whose library is in build/lib.
+        /// The top module (default: the one module that no other instantiates).
+        #[arg(long)]
+        top: Option<String>,
+        /// The design's SDC, read by OpenSTA for set_input_transition, set_driving_cell and
+        /// set_load on ports. A port it leaves unset takes a 0.1 ns input transition or a
+        /// 0.005 pF output load, and the SDF header and stderr state each port's condition.
+        #[arg(long, value_name = "FILE")]
+        sdc: Option<PathBuf>,
+        /// A corner whose library is in build/lib or build/lib/matrix.
         #[arg(long, conflicts_with_all = ["corners", "typ"])]
         corner: Option<String>,
-        /// Three corners whose libraries are in build/lib, comma-separated, merged by value.
+        /// Three corners whose libraries are in build/lib or build/lib/matrix, comma-separated,
+        /// merged by value.
         #[arg(long, value_delimiter = ',', requires = "typ")]
         corners: Option<Vec<String>>,
         /// The corner of --corners whose values fill the typ field.
@@ -218,7 +228,8 @@ enum SdfCmd {
     /// Merges three single-corner SDF files of one netlist that `vicorner sdf --corner` wrote
     /// into one of (min:typ:max) triples: min and max the least and greatest of the corners'
     /// values, typ the typical corner's. Refuses files that differ in instances, cells,
-    /// IOPATHs, design or time scale, two files of one corner, and a corner with no library.
+    /// IOPATHs, design, time scale or timing conditions, two files of one corner, and a corner
+    /// with no library.
     Merge {
         /// The corner whose values fill the typ field.
         #[arg(long)]
@@ -232,9 +243,23 @@ enum SdfCmd {
     },
 }
 
+/// The options of `vicorner sdf`.
+struct SdfArgs {
+    merge: Option<SdfCmd>,
+    netlist: Option<PathBuf>,
+    top: Option<String>,
+    sdc: Option<PathBuf>,
+    corner: Option<String>,
+    corners: Option<Vec<String>>,
+    typ: Option<String>,
+    out: Option<PathBuf>,
+    report: Option<PathBuf>,
+}
+
 /// `vicorner sdf` in its three forms.
-fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, corners: Option<Vec<String>>, typ: Option<String>, out: Option<PathBuf>, report: Option<PathBuf>) -> anyhow::Result<()> {
+fn sdf(a: SdfArgs) -> anyhow::Result<()> {
     use vicorner::sdf_view;
+    let SdfArgs { merge, netlist, top, sdc, corner, corners, typ, out, report } = a;
     let root = vicorner::flow::project_root()?;
     if let Some(SdfCmd::Merge { typ, out, files }) = merge {
         let corner_files = sdf_view::read_corner_files(&root, &files)?;
@@ -246,10 +271,15 @@ fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, 
     }
     // clap requires --netlist and -o, and --corner or --corners with --typ, without merge
     let (Some(netlist), Some(out)) = (netlist, out) else { unreachable!("vicorner sdf without --netlist or -o") };
-    let top = vicorner::netlist::read(&netlist)?.module;
+    let design = vicorner::netlist::read_design(&netlist)?;
+    let top_arg = top;
+    let top = design.top(top_arg.as_deref()).map_err(|e| anyhow::anyhow!("{}: {e:#}", netlist.display()))?.name.clone();
     match (corner, corners, typ) {
         (Some(corner), None, None) => {
-            let s = sdf_view::write(&root, &netlist, &top, &corner, &out)?;
+            let s = sdf_view::write_under(&root, &netlist, &top, &corner, sdc.as_deref(), &out)?;
+            for line in s.conditions.lines() {
+                eprintln!("sdf: {line}");
+            }
             println!(
                 "sdf: wrote {} ({} IOPATHs; {} values equal OpenSTA's arc delays within {} ps; read back by OpenSTA)",
                 s.path.display(),
@@ -259,14 +289,16 @@ fn sdf(merge: Option<SdfCmd>, netlist: Option<PathBuf>, corner: Option<String>, 
             );
         }
         (None, Some(corners), Some(typ)) => {
-            let t = sdf_view::write_triples(&root, &netlist, &top, &corners, &typ, &out)?;
+            let t = sdf_view::write_triples_under(&root, &netlist, &top, &corners, &typ, sdc.as_deref(), &out)?;
             for line in sdf_view::triples_lines(&root, &t) {
                 println!("{line}");
             }
             if let Some(report) = report {
                 let command = format!(
-                    "vicorner sdf --netlist {} --corners {} --typ {typ} -o {} --report {}",
+                    "vicorner sdf --netlist {}{}{} --corners {} --typ {typ} -o {} --report {}",
                     netlist.display(),
+                    top_arg.as_ref().map_or(String::new(), |t| format!(" --top {t}")),
+                    sdc.as_ref().map_or(String::new(), |f| format!(" --sdc {}", f.display())),
                     corners.join(","),
                     out.display(),
                     report.display()
@@ -352,7 +384,7 @@ fn main() {
         Cmd::Run { jobs, cells, direct: None, processes } => vicorner::flow::project_root().and_then(|root| {
             vicorner::flow::run(&vicorner::flow::RunOptions { jobs: jobs.unwrap_or_else(vicorner::flow::default_jobs), root, cells, processes })
         }),
-        Cmd::Sdf { merge, netlist, corner, corners, typ, out, report } => sdf(merge, netlist, corner, corners, typ, out, report),
+        Cmd::Sdf { merge, netlist, top, sdc, corner, corners, typ, out, report } => sdf(SdfArgs { merge, netlist, top, sdc, corner, corners, typ, out, report }),
         Cmd::GateLevel { corners } => vicorner::flow::project_root().and_then(|root| {
             let corners = corners.unwrap_or_else(|| vicorner::gate_level::CORNERS.iter().map(|c| c.to_string()).collect());
             vicorner::gate_level::run(&root, &corners)

@@ -1,7 +1,9 @@
 //! SDF of a netlist at one corner
 
-use crate::liberty::write::{library_dir, library_path};
+use crate::liberty::write::{library_dir, library_name, library_path};
 use crate::logic::{parse_liberty, parse_verilog};
+use crate::matrix;
+use crate::netlist;
 use crate::sdf::merge::{self, CORNER_KEY, CornerFile, LIBRARY_KEY, Merged};
 use crate::sdf::{self, DelayFile};
 use anyhow::{Context, Result, bail, ensure};
@@ -9,9 +11,9 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Input transition (ns) that OpenSTA gives every input port.
+/// Input transition (ns) of an input port that no SDC drives.
 pub const INPUT_TRANSITION_NS: f64 = 0.1;
-/// Load (pF) on every output port.
+/// Load (pF) on an output port that no SDC loads.
 pub const OUTPUT_LOAD_PF: f64 = 0.005;
 /// Largest difference between an SDF value and OpenSTA's arc delay (ps).
 pub const VALUE_TOLERANCE_PS: f64 = 1.0;
@@ -177,12 +179,27 @@ pub fn iopaths(file: &DelayFile) -> Result<Vec<IoPath>> {
         .collect()
 }
 
+/// A hierarchical name of an SDF file as OpenSTA names the instance: each escaped character
+/// without its backslash.
+pub fn sdf_name(name: &str) -> String {
+    let mut out = String::new();
+    let mut chars = name.chars();
+    while let Some(c) = chars.next() {
+        match c {
+            '\\' => out.extend(chars.next()),
+            _ => out.push(c),
+        }
+    }
+    out
+}
+
 /// The arcs of OpenSTA that the value of `p` for one output edge annotates: the same instance,
 /// pins and output edge, and a condition of the same function, or none on both sides.
 pub fn matching_arcs(p: &IoPath, output_rises: bool, arcs: &[ArcDelay]) -> Result<Vec<usize>> {
     let mut out = Vec::new();
+    let instance = sdf_name(&p.instance);
     for (k, a) in arcs.iter().enumerate() {
-        if a.instance != p.instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
+        if a.instance != instance || a.from != p.from || a.to != p.to || a.output_rises != output_rises {
             continue;
         }
         let same = match (&p.cond, &a.condition) {
@@ -319,20 +336,459 @@ pub fn check_file_order(paths: &[IoPath]) -> Result<()> {
     Ok(())
 }
 
+/// The four fields of a port condition, in the order the arrays below keep them.
+const FIELDS: [&str; 4] = ["rise min", "rise max", "fall min", "fall max"];
+
+/// The fields that `-rise`, `-fall`, `-min` and `-max` of an SDC command select.
+fn selected(rise: bool, fall: bool, min: bool, max: bool) -> [bool; 4] {
+    let (rise, fall) = if rise || fall { (rise, fall) } else { (true, true) };
+    let (min, max) = if min || max { (min, max) } else { (true, true) };
+    [rise && min, rise && max, fall && min, fall && max]
+}
+
+/// A value as the header gives it: six decimals at most, no trailing zeros.
+fn number(x: f64) -> String {
+    format!("{}", (x * 1e6).round() / 1e6 + 0.0)
+}
+
+/// `set_driving_cell` of one port and field.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DrivingCell {
+    pub cell: String,
+    pub from_pin: Option<String>,
+    pub pin: String,
+    /// Transition at the driving cell's input, rise and fall (ns).
+    pub input_ns: [f64; 2],
+}
+
+/// What an SDC, as OpenSTA writes it again, sets on the ports: per port and field an input
+/// transition (ns), a driving cell, and a pin and a wire load (pF).
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct SdcSettings {
+    pub transitions: BTreeMap<String, [Option<f64>; 4]>,
+    pub cells: BTreeMap<String, [Option<DrivingCell>; 4]>,
+    pub loads: BTreeMap<String, [(Option<f64>, Option<f64>); 4]>,
+}
+
+/// SDC commands that leave the delays of an SDF alone, passed over.
+const TIMING_ONLY: [&str; 25] = [
+    "current_design",
+    "create_clock",
+    "create_generated_clock",
+    "set_clock_latency",
+    "set_clock_uncertainty",
+    "set_clock_transition",
+    "set_clock_groups",
+    "set_clock_sense",
+    "set_propagated_clock",
+    "set_input_delay",
+    "set_output_delay",
+    "set_false_path",
+    "set_multicycle_path",
+    "set_max_delay",
+    "set_min_delay",
+    "group_path",
+    "set_max_transition",
+    "set_max_capacitance",
+    "set_min_capacitance",
+    "set_max_fanout",
+    "set_max_area",
+    "set_ideal_network",
+    "set_data_check",
+    "set_max_time_borrow",
+    "set_min_pulse_width",
+];
+
+/// The words of one Tcl command line: a braced word without its braces, a bracketed one with
+/// its brackets.
+fn tcl_words(line: &str) -> Result<Vec<String>> {
+    let mut words = Vec::new();
+    let chars: Vec<char> = line.chars().collect();
+    let mut i = 0;
+    while i < chars.len() {
+        if chars[i].is_whitespace() {
+            i += 1;
+            continue;
+        }
+        let (open, close) = match chars[i] {
+            '{' => ('{', '}'),
+            '[' => ('[', ']'),
+            _ => {
+                let start = i;
+                while i < chars.len() && !chars[i].is_whitespace() {
+                    i += 1;
+                }
+                words.push(chars[start..i].iter().collect());
+                continue;
+            }
+        };
+        let (start, mut depth) = (i, 0);
+        loop {
+            ensure!(i < chars.len(), "`{open}` never closed");
+            if chars[i] == open {
+                depth += 1;
+            } else if chars[i] == close {
+                depth -= 1;
+                if depth == 0 {
+                    break;
+                }
+            }
+            i += 1;
+        }
+        let word: String = chars[start..=i].iter().collect();
+        words.push(if open == '{' { word[1..word.len() - 1].to_string() } else { word });
+        i += 1;
+    }
+    Ok(words)
+}
+
+/// The ports of `[get_ports {a b}]`; any other object fails.
+fn port_names(word: &str, command: &str) -> Result<Vec<String>> {
+    let inner = word.strip_prefix('[').and_then(|w| w.strip_suffix(']')).ok_or_else(|| anyhow::anyhow!("{command} on `{word}`, which is no port list"))?;
+    let words = tcl_words(inner)?;
+    match &words[..] {
+        [get, names] if get == "get_ports" => Ok(names.split_whitespace().map(str::to_string).collect()),
+        _ => bail!("{command} on `{word}` is not read (only ports: an SDF header states no condition of a net, pin or cell)"),
+    }
+}
+
+/// Reads the three conditions of the ports from an SDC that OpenSTA wrote (write_sdc): the
+/// commands of `TIMING_ONLY` are passed over, and any other command fails naming its line.
+pub fn parse_written_sdc(text: &str) -> Result<SdcSettings> {
+    let mut s = SdcSettings::default();
+    let mut joined: Vec<(usize, String)> = Vec::new();
+    let mut open: Option<(usize, String)> = None;
+    for (k, raw) in text.lines().enumerate() {
+        let (start, mut line) = open.take().unwrap_or((k + 1, String::new()));
+        line += raw;
+        match line.strip_suffix('\\') {
+            Some(l) => open = Some((start, l.to_string())),
+            None => joined.push((start, line)),
+        }
+    }
+    ensure!(open.is_none(), "the last command never ends (a backslash ends the file)");
+    for (n, line) in joined {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let words = tcl_words(line).with_context(|| format!("line {n}"))?;
+        let command = words[0].as_str();
+        if TIMING_ONLY.contains(&command) {
+            continue;
+        }
+        ensure!(
+            ["set_input_transition", "set_driving_cell", "set_load"].contains(&command),
+            "line {n}: `{command}` is not read: it can change delays that the SDF header would not state (vicorner sdf reads set_input_transition, set_driving_cell and set_load on ports)"
+        );
+        let Some((object, options)) = words[1..].split_last() else { bail!("line {n}: {command} without ports") };
+        let ports = port_names(object, command).with_context(|| format!("line {n}"))?;
+        let (mut edges, mut value, mut kind) = ([false; 4], None, None);
+        let mut cell = DrivingCell { cell: String::new(), from_pin: None, pin: String::new(), input_ns: [0.0; 2] };
+        let mut k = 0;
+        let argument = |k: &mut usize| -> Result<String> {
+            *k += 1;
+            options.get(*k).cloned().ok_or_else(|| anyhow::anyhow!("line {n}: {} has no value", options[*k - 1]))
+        };
+        while k < options.len() {
+            let o = options[k].as_str();
+            let float = |t: String| t.parse::<f64>().with_context(|| format!("line {n}: `{t}` is no number"));
+            match (command, o) {
+                (_, "-rise") => edges[0] = true,
+                (_, "-fall") => edges[1] = true,
+                (_, "-min") => edges[2] = true,
+                (_, "-max") => edges[3] = true,
+                ("set_load", "-pin_load" | "-wire_load") => kind = Some(o == "-pin_load"),
+                ("set_driving_cell", "-lib_cell") => cell.cell = argument(&mut k)?,
+                ("set_driving_cell", "-library") => {
+                    argument(&mut k)?;
+                }
+                ("set_driving_cell", "-pin") => cell.pin = argument(&mut k)?,
+                ("set_driving_cell", "-from_pin") => cell.from_pin = Some(argument(&mut k)?),
+                ("set_driving_cell", "-input_transition_rise") => cell.input_ns[0] = float(argument(&mut k)?)?,
+                ("set_driving_cell", "-input_transition_fall") => cell.input_ns[1] = float(argument(&mut k)?)?,
+                ("set_driving_cell", "-dont_scale" | "-no_design_rule") => {}
+                ("set_input_transition" | "set_load", _) if value.is_none() && !o.starts_with('-') => value = Some(float(o.to_string())?),
+                _ => bail!("line {n}: {command} option `{o}` is not read"),
+            }
+            k += 1;
+        }
+        let fields = selected(edges[0], edges[1], edges[2], edges[3]);
+        for port in ports {
+            match command {
+                "set_input_transition" => {
+                    let v = value.ok_or_else(|| anyhow::anyhow!("line {n}: set_input_transition without a value"))?;
+                    let e = s.transitions.entry(port).or_default();
+                    (0..4).filter(|f| fields[*f]).for_each(|f| e[f] = Some(v));
+                }
+                "set_driving_cell" => {
+                    ensure!(!cell.cell.is_empty() && !cell.pin.is_empty(), "line {n}: set_driving_cell without -lib_cell or -pin");
+                    let e = s.cells.entry(port).or_default();
+                    (0..4).filter(|f| fields[*f]).for_each(|f| e[f] = Some(cell.clone()));
+                }
+                _ => {
+                    let v = value.ok_or_else(|| anyhow::anyhow!("line {n}: set_load without a value"))?;
+                    let pin = kind.ok_or_else(|| anyhow::anyhow!("line {n}: set_load on port {port} without -pin_load or -wire_load"))?;
+                    let e = s.loads.entry(port).or_default();
+                    for f in (0..4).filter(|f| fields[*f]) {
+                        if pin { e[f].0 = Some(v) } else { e[f].1 = Some(v) }
+                    }
+                }
+            }
+        }
+    }
+    Ok(s)
+}
+
+/// What drives an input port in one field.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Drive {
+    /// A transition (ns), from the SDC or the default.
+    Transition { ns: f64, sdc: bool },
+    Cell(DrivingCell),
+}
+
+impl Drive {
+    fn text(&self) -> String {
+        match self {
+            Drive::Transition { ns, sdc } => format!("transition {} ns ({})", number(*ns), if *sdc { "SDC" } else { "default" }),
+            Drive::Cell(c) => format!(
+                "driving cell {} ({}{}) with {} ns rise and {} ns fall at its input (SDC)",
+                c.cell,
+                c.from_pin.as_ref().map_or(String::new(), |f| format!("{f} to ")),
+                c.pin,
+                number(c.input_ns[0]),
+                number(c.input_ns[1])
+            ),
+        }
+    }
+}
+
+/// The load (pF) on an output port in one field, from the SDC or the default.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Load {
+    pub pf: f64,
+    pub sdc: bool,
+}
+
+/// The conditions an SDF was written under, per port and field.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Conditions {
+    /// The SDC read, as the project shows its path.
+    pub sdc: Option<String>,
+    pub inputs: Vec<(String, [Drive; 4])>,
+    pub outputs: Vec<(String, [Load; 4])>,
+}
+
+/// The ports that sta/read_sdc.tcl lists, inputs and outputs.
+pub fn parse_ports(text: &str) -> Result<(Vec<String>, Vec<String>)> {
+    let (mut inputs, mut outputs, mut ended) = (Vec::new(), Vec::new(), false);
+    for (k, line) in text.lines().enumerate().map(|(k, l)| (k + 1, l.trim())) {
+        if line.is_empty() {
+            continue;
+        }
+        ensure!(!ended, "line {k}: `{line}` after the port listing ended");
+        match line.split_once(' ') {
+            Some(("input", name)) => inputs.push(name.to_string()),
+            Some(("output", name)) => outputs.push(name.to_string()),
+            _ if line == "ports written" => ended = true,
+            _ => bail!("line {k}: `{line}` is not read"),
+        }
+    }
+    ensure!(ended, "the port listing has no end line (`ports written`)");
+    Ok((inputs, outputs))
+}
+
+/// Each port's condition in each field: a driving cell before a transition, as OpenSTA takes
+/// them, then the default; a load sums its pin and wire parts. A setting on a port of the wrong
+/// direction, or on none, fails.
+pub fn resolve_conditions(inputs: &[String], outputs: &[String], s: &SdcSettings, sdc: Option<String>) -> Result<Conditions> {
+    for (port, what) in s.transitions.keys().map(|p| (p, "an input transition")).chain(s.cells.keys().map(|p| (p, "a driving cell"))) {
+        ensure!(inputs.contains(port), "the SDC sets {what} on {port}, which is no input port");
+    }
+    for port in s.loads.keys() {
+        ensure!(outputs.contains(port), "the SDC sets a load on {port}, which is no output port (vicorner sdf states loads on outputs only)");
+    }
+    let none_cell: [Option<DrivingCell>; 4] = Default::default();
+    let inputs = inputs
+        .iter()
+        .map(|p| {
+            let (t, c) = (s.transitions.get(p).copied().unwrap_or_default(), s.cells.get(p).unwrap_or(&none_cell));
+            let drive = |f: usize| match (&c[f], t[f]) {
+                (Some(c), _) => Drive::Cell(c.clone()),
+                (None, Some(ns)) => Drive::Transition { ns, sdc: true },
+                (None, None) => Drive::Transition { ns: INPUT_TRANSITION_NS, sdc: false },
+            };
+            (p.clone(), [drive(0), drive(1), drive(2), drive(3)])
+        })
+        .collect();
+    let outputs = outputs
+        .iter()
+        .map(|p| {
+            let l = s.loads.get(p).copied().unwrap_or_default();
+            let load = |f: usize| match l[f] {
+                (None, None) => Load { pf: OUTPUT_LOAD_PF, sdc: false },
+                (pin, wire) => Load { pf: pin.unwrap_or(0.0) + wire.unwrap_or(0.0), sdc: true },
+            };
+            (p.clone(), [load(0), load(1), load(2), load(3)])
+        })
+        .collect();
+    let c = Conditions { sdc, inputs, outputs };
+    let mut faults = Vec::new();
+    for (p, f) in &c.inputs {
+        for e in [0, 2] {
+            if let (Drive::Transition { ns: min, .. }, Drive::Transition { ns: max, .. }) = (&f[e], &f[e + 1])
+                && min > max
+            {
+                faults.push(format!("input {p} {}: min {} above max {}", if e == 0 { "rise" } else { "fall" }, f[e].text(), f[e + 1].text()));
+            }
+        }
+    }
+    for (p, f) in &c.outputs {
+        for e in [0, 2] {
+            if f[e].pf > f[e + 1].pf {
+                faults.push(format!("output {p} {}: min load {} pF above max load {} pF", if e == 0 { "rise" } else { "fall" }, number(f[e].pf), number(f[e + 1].pf)));
+            }
+        }
+    }
+    ensure!(faults.is_empty(), "{}; an SDF's min value would exceed its max", faults.join(", "));
+    Ok(c)
+}
+
+/// The fields of one port in words: once if all agree, else by edge, by analysis or each.
+fn fields_text<T: PartialEq>(f: &[T; 4], text: impl Fn(&T) -> String) -> String {
+    if f.iter().all(|x| *x == f[0]) {
+        text(&f[0])
+    } else if f[0] == f[1] && f[2] == f[3] {
+        format!("rise {}, fall {}", text(&f[0]), text(&f[2]))
+    } else if f[0] == f[2] && f[1] == f[3] {
+        format!("min {}, max {}", text(&f[0]), text(&f[1]))
+    } else {
+        FIELDS.iter().zip(f).map(|(name, x)| format!("{name} {}", text(x))).collect::<Vec<_>>().join(", ")
+    }
+}
+
+/// Ports grouped by the words of their condition, in port order.
+fn grouped(ports: impl Iterator<Item = (String, String)>) -> Vec<(String, Vec<String>)> {
+    let mut out: Vec<(String, Vec<String>)> = Vec::new();
+    for (port, text) in ports {
+        match out.iter_mut().find(|(t, _)| *t == text) {
+            Some((_, v)) => v.push(port),
+            None => out.push((text, vec![port])),
+        }
+    }
+    out
+}
+
+impl Conditions {
+    /// The lines that the SDF header and stderr give: where the conditions come from, then
+    /// the ports of each condition.
+    pub fn lines(&self) -> Vec<String> {
+        let mut out = vec![match &self.sdc {
+            Some(f) => format!(
+                "conditions: from SDC {f} as OpenSTA reads it; a port or field it leaves unset takes the default, a {} ns input transition or a {} pF output load",
+                number(INPUT_TRANSITION_NS),
+                number(OUTPUT_LOAD_PF)
+            ),
+            None => format!(
+                "conditions: no SDC given (--sdc), so every input port takes the default {} ns transition and every output port the default {} pF load",
+                number(INPUT_TRANSITION_NS),
+                number(OUTPUT_LOAD_PF)
+            ),
+        }];
+        for (text, ports) in grouped(self.inputs.iter().map(|(p, f)| (p.clone(), fields_text(f, Drive::text)))) {
+            out.push(format!("conditions: input {text}: {}", ports.join(", ")));
+        }
+        let load = |l: &Load| format!("load {} pF ({})", number(l.pf), if l.sdc { "SDC" } else { "default" });
+        for (text, ports) in grouped(self.outputs.iter().map(|(p, f)| (p.clone(), fields_text(f, load)))) {
+            out.push(format!("conditions: output {text}: {}", ports.join(", ")));
+        }
+        out
+    }
+
+    /// The SDC that sets every default field, for OpenSTA to read after the design's SDC.
+    pub fn defaults_sdc(&self, title: &str) -> Result<String> {
+        let mut s = format!("# {title}\n");
+        let target = |p: &str| -> Result<String> {
+            ensure!(!p.contains(['{', '}', '\\']), "port {p}: a name with a brace or backslash cannot be given to OpenSTA's get_ports");
+            Ok(format!("[get_ports {{{p}}}]"))
+        };
+        let flags = |f: usize| format!("-{} -{}", if f < 2 { "rise" } else { "fall" }, if f % 2 == 0 { "min" } else { "max" });
+        for (p, fields) in &self.inputs {
+            let unset: Vec<usize> = (0..4).filter(|&f| matches!(fields[f], Drive::Transition { sdc: false, .. })).collect();
+            match unset.len() {
+                0 => {}
+                4 => s += &format!("set_input_transition {} {}\n", INPUT_TRANSITION_NS, target(p)?),
+                _ => {
+                    for f in unset {
+                        s += &format!("set_input_transition {} {} {}\n", flags(f), INPUT_TRANSITION_NS, target(p)?);
+                    }
+                }
+            }
+        }
+        for (p, fields) in &self.outputs {
+            let unset: Vec<usize> = (0..4).filter(|&f| !fields[f].sdc).collect();
+            match unset.len() {
+                0 => {}
+                4 => s += &format!("set_load -pin_load {} {}\n", OUTPUT_LOAD_PF, target(p)?),
+                _ => {
+                    for f in unset {
+                        s += &format!("set_load -pin_load {} {} {}\n", flags(f), OUTPUT_LOAD_PF, target(p)?);
+                    }
+                }
+            }
+        }
+        Ok(s)
+    }
+
+    /// Whether `used` (the conditions OpenSTA wrote after reading the SDC and the defaults)
+    /// holds exactly these values in every field, with nothing left unset.
+    pub fn check_used(&self, used: &SdcSettings) -> Result<()> {
+        let mut faults = Vec::new();
+        for (p, fields) in &self.inputs {
+            for (f, want) in fields.iter().enumerate() {
+                let got = match (used.cells.get(p).and_then(|c| c[f].clone()), used.transitions.get(p).and_then(|t| t[f])) {
+                    (Some(c), _) => Some(Drive::Cell(c)),
+                    (None, Some(ns)) => Some(Drive::Transition { ns, sdc: true }),
+                    (None, None) => None,
+                };
+                let same = match (want, &got) {
+                    (Drive::Transition { ns, .. }, Some(Drive::Transition { ns: g, .. })) => (ns - g).abs() < 1e-9,
+                    (Drive::Cell(c), Some(Drive::Cell(g))) => c == g,
+                    _ => false,
+                };
+                if !same {
+                    faults.push(format!("input {p} {}: {} stated, OpenSTA holds {}", FIELDS[f], want.text(), got.map_or("none".to_string(), |g| g.text())));
+                }
+            }
+        }
+        for (p, fields) in &self.outputs {
+            for (f, want) in fields.iter().enumerate() {
+                let got = used.loads.get(p).map(|l| l[f]).filter(|l| l.0.is_some() || l.1.is_some()).map(|(a, b)| a.unwrap_or(0.0) + b.unwrap_or(0.0));
+                if got.is_none_or(|g| (g - want.pf).abs() > 1e-9) {
+                    faults.push(format!("output {p} {}: load {} pF stated, OpenSTA holds {}", FIELDS[f], number(want.pf), got.map_or("none".to_string(), |g| format!("{} pF", number(g)))));
+                }
+            }
+        }
+        ensure!(faults.is_empty(), "{} port conditions differ between the SDF header and OpenSTA:\n{}", faults.len(), faults.join("\n"));
+        Ok(())
+    }
+}
+
 fn sta(root: &Path, script: &str, envs: &[(&str, &Path)], log: &Path) -> Result<String> {
     let mut c = Command::new("sta");
     c.args(["-no_init", "-no_splash", "-exit"]).arg(root.join(script)).current_dir(root);
     for (k, v) in envs {
         c.env(k, v);
     }
-    c.env("INPUT_TRANSITION", INPUT_TRANSITION_NS.to_string()).env("LOAD", OUTPUT_LOAD_PF.to_string());
     let out = c.output().context("cannot run sta (is OpenSTA on PATH?)")?;
     let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     std::fs::write(log, &text).with_context(|| format!("cannot write {}", log.display()))?;
-    ensure!(out.status.success(), "sta {script} exited with {} (log {})", out.status, log.display());
-    for (k, line) in text.lines().enumerate() {
-        ensure!(!line.contains("Warning") && !line.contains("Error"), "sta {script}: line {} of {}: {line}", k + 1, log.display());
+    let fault = text.lines().enumerate().find(|(_, line)| line.contains("Warning") || line.contains("Error"));
+    if let Some((k, line)) = fault {
+        bail!("sta {script}: line {} of {}: {line}", k + 1, log.display());
     }
+    ensure!(out.status.success(), "sta {script} exited with {} (log {})", out.status, log.display());
     Ok(text)
 }
 
@@ -344,6 +800,7 @@ pub struct CornerSdf {
     pub paths: Vec<IoPath>,
     pub arcs: Vec<ArcDelay>,
     pub values_compared: usize,
+    pub conditions: Conditions,
 }
 
 /// A path as the project writes it: relative to `root` where it lies inside.
@@ -355,21 +812,31 @@ fn shown(root: &Path, path: &Path) -> String {
 /// and the CELLs left with no entry. Icarus 13 refuses an INTERCONNECT without
 /// `-ginterconnect` and turns the inputs behind it into x with it.
 pub fn drop_zero_interconnects(file: &mut DelayFile) -> Result<usize> {
-    let mut dropped = 0;
+    Ok(drop_interconnects(file, &[])?.0)
+}
+
+/// Drops the INTERCONNECT entries as `drop_zero_interconnects` does, except that one from a
+/// port of `driven` may hold a value. OpenSTA writes the delay of a port's driving cell there.
+/// Returns the number of zero entries and the greatest value from a driven port (ns).
+pub fn drop_interconnects(file: &mut DelayFile, driven: &[String]) -> Result<(usize, usize, f64)> {
+    let (mut zero, mut from_driven, mut greatest) = (0, 0, 0.0_f64);
     for c in &mut file.cells {
         for d in &c.delays {
             if let sdf::Delay::Interconnect { from, to, values, line } = d {
-                ensure!(
-                    values.iter().all(|v| [v.min, v.typ, v.max].iter().all(|x| *x == Some(0.0))),
-                    "line {line}: INTERCONNECT {from} {to} is not zero, but no parasitics were read"
-                );
-                dropped += 1;
+                let fields: Vec<f64> = values.iter().flat_map(|v| [v.min, v.typ, v.max]).flatten().collect();
+                if fields.iter().all(|x| *x == 0.0) {
+                    zero += 1;
+                    continue;
+                }
+                ensure!(driven.contains(&from.replace('\\', "")), "line {line}: INTERCONNECT {from} {to} is not zero, but no parasitics were read");
+                from_driven += 1;
+                greatest = fields.iter().fold(greatest, |a, b| a.max(*b));
             }
         }
         c.delays.retain(|d| matches!(d, sdf::Delay::IoPath { .. }));
     }
     file.cells.retain(|c| !c.delays.is_empty());
-    Ok(dropped)
+    Ok((zero, from_driven, greatest))
 }
 
 /// Every IOPATH and edge of a file read back by OpenSTA: each of OpenSTA's arcs of the same
@@ -414,40 +881,141 @@ pub fn read_back(root: &Path, lib: &Path, netlist: &Path, top: &str, sdf_path: &
     check_read_back(&iopaths(&file)?, &arcs).with_context(|| format!("{} read back by OpenSTA (log {})", sdf_path.display(), log.display()))
 }
 
-/// `vicorner sdf`: OpenSTA's SDF of `netlist` (module `top`) at `corner`, read and written to
-/// `out`, with its checks. The header comment names the corner, its library and the timing
-/// conditions. OpenSTA's own file and logs go beside `out`.
+/// Corners whose library is written, those of build/lib before those of build/lib/matrix,
+/// each folder in name order.
+pub fn written_corners(root: &Path) -> Result<Vec<String>> {
+    let prefix = library_name("");
+    let mut out = Vec::new();
+    for dir in [library_dir(root), root.join(matrix::LIB_DIR)] {
+        if !dir.is_dir() {
+            continue;
+        }
+        let mut names = Vec::new();
+        for entry in std::fs::read_dir(&dir).with_context(|| format!("cannot list {}", dir.display()))? {
+            let name = entry.with_context(|| format!("cannot list {}", dir.display()))?.file_name().to_string_lossy().to_string();
+            if let Some(corner) = name.strip_prefix(&prefix).and_then(|n| n.strip_suffix(".lib")) {
+                names.push(corner.to_string());
+            }
+        }
+        names.sort();
+        out.extend(names);
+    }
+    Ok(out)
+}
+
+/// The library of `corner`, from build/lib or, for a matrix corner, build/lib/matrix. A corner
+/// with neither fails, naming the corners that have one.
+pub fn corner_library(root: &Path, corner: &str) -> Result<PathBuf> {
+    if let Some(lib) = [library_dir(root), root.join(matrix::LIB_DIR)].iter().map(|d| library_path(d, corner)).find(|p| p.is_file()) {
+        return Ok(lib);
+    }
+    let written = written_corners(root)?;
+    let limits = crate::spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
+    let hint = match limits.corners.iter().any(|c| c.name == corner) {
+        true => format!(" (a corner of the specification: vicorner write --corner {corner} writes its library)"),
+        false => String::new(),
+    };
+    ensure!(!written.is_empty(), "corner {corner} has no library{hint}, and build/lib and {} hold none (vicorner run writes them)", matrix::LIB_DIR);
+    bail!("corner {corner} has no library in build/lib or {}{hint}; the corners with one are {}", matrix::LIB_DIR, written.join(", "))
+}
+
+/// The cells of a Liberty file, in file order.
+pub fn library_cells(lib: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(lib).with_context(|| format!("cannot read {}", lib.display()))?;
+    let top = crate::liberty::read::parse_liberty(&text).map_err(|e| anyhow::anyhow!("{}: Liberty syntax error at {e}", lib.display()))?;
+    Ok(top.children("cell").filter_map(|c| c.args.first().cloned()).collect())
+}
+
+/// Every cell instance under `top` is of a cell of `lib` or of a module of the netlist; the
+/// others fail, each with its line, followed by the cells the library holds.
+pub fn check_cells(root: &Path, netlist: &Path, top: &str, lib: &Path, corner: &str) -> Result<()> {
+    let design = netlist::read_design(netlist)?;
+    let module = design.top(Some(top)).with_context(|| format!("{}", netlist.display()))?;
+    let leaves = design.leaves(module).with_context(|| format!("{}", netlist.display()))?;
+    let cells = library_cells(lib)?;
+    let unknown: Vec<String> = leaves
+        .iter()
+        .filter(|l| !cells.contains(&l.cell))
+        .map(|l| format!("{}: line {}: instance {} is of cell {}, which is neither a module of the netlist nor a cell of the library", netlist.display(), l.line, l.path, l.cell))
+        .collect();
+    ensure!(unknown.is_empty(), "{}\nthe library of corner {corner} ({}) holds {}", unknown.join("\n"), shown(root, lib), cells.join(", "));
+    Ok(())
+}
+
+/// `vicorner sdf` with the default conditions: see `write_under`.
 pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -> Result<CornerSdf> {
-    let lib = library_path(&library_dir(root), corner);
-    ensure!(lib.is_file(), "no library {} (vicorner run writes it)", lib.display());
+    write_under(root, netlist, top, corner, None, out)
+}
+
+/// `vicorner sdf`: OpenSTA's SDF of `netlist` (module `top`) at `corner` under the conditions
+/// of `sdc` and the defaults, read and written to `out`, with its checks. The header comment
+/// names the corner, its library and the conditions of every port. OpenSTA's own files and
+/// logs go beside `out`.
+pub fn write_under(root: &Path, netlist: &Path, top: &str, corner: &str, sdc: Option<&Path>, out: &Path) -> Result<CornerSdf> {
+    let lib = corner_library(root, corner)?;
     ensure!(netlist.is_file(), "no netlist {}", netlist.display());
+    if let Some(f) = sdc {
+        ensure!(f.is_file(), "no SDC {}", f.display());
+    }
+    check_cells(root, netlist, top, &lib, corner)?;
     if let Some(parent) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
     }
     let dir = out.with_extension("sta");
     std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
-    let raw = dir.join("opensta.sdf");
     let top_path = PathBuf::from(top);
+    let none = PathBuf::new();
+    let sdc_env = sdc.unwrap_or(&none);
+
+    // the SDC as OpenSTA reads it, and the ports
+    let sdc_read = dir.join("sdc_read.sdc");
+    let log = dir.join("read_sdc.log");
+    let text = sta(root, "sta/read_sdc.tcl", &[("LIB", &lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDC", sdc_env), ("SDC_READ", &sdc_read)], &log).with_context(|| match sdc {
+        Some(f) => format!("OpenSTA cannot read SDC {} at corner {corner} (its library {} holds {})", f.display(), shown(root, &lib), library_cells(&lib).unwrap_or_default().join(", ")),
+        None => format!("OpenSTA cannot read {}", netlist.display()),
+    })?;
+    let (inputs, outputs) = parse_ports(&text).with_context(|| format!("the port listing of {}", log.display()))?;
+    let read_text = std::fs::read_to_string(&sdc_read).with_context(|| format!("cannot read {}", sdc_read.display()))?;
+    let of_sdc = || format!("SDC {} (as OpenSTA wrote it again, {})", sdc_env.display(), sdc_read.display());
+    let settings = parse_written_sdc(&read_text).with_context(of_sdc)?;
+    let conditions = resolve_conditions(&inputs, &outputs, &settings, sdc.map(|f| shown(root, f))).with_context(of_sdc)?;
+    let defaults = dir.join("defaults.sdc");
+    let title = format!("Conditions that {} leaves unset, at the defaults of vicorner sdf (src/sdf_view.rs); generated, do not edit", sdc.map_or("no SDC".to_string(), |f| shown(root, f)));
+    std::fs::write(&defaults, conditions.defaults_sdc(&title)?).with_context(|| format!("cannot write {}", defaults.display()))?;
+
+    // OpenSTA's SDF and arc delays under those conditions
+    let raw = dir.join("opensta.sdf");
+    let used = dir.join("conditions.sdc");
+    let log = dir.join("write_sdf.log");
     let text = sta(
         root,
         "sta/write_sdf.tcl",
-        &[("LIB", &lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDF", &raw)],
-        &dir.join("write_sdf.log"),
+        &[("LIB", &lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDF", &raw), ("SDC", sdc_env), ("DEFAULTS", &defaults), ("CONDITIONS", &used)],
+        &log,
     )?;
-    let arcs = parse_arcs(&text).with_context(|| format!("the arc listing of {}", dir.join("write_sdf.log").display()))?;
+    let used_text = std::fs::read_to_string(&used).with_context(|| format!("cannot read {}", used.display()))?;
+    conditions.check_used(&parse_written_sdc(&used_text).with_context(|| format!("{}", used.display()))?).with_context(|| format!("{}", used.display()))?;
+    let arcs = parse_arcs(&text).with_context(|| format!("the arc listing of {}", log.display()))?;
     ensure!(!arcs.is_empty(), "OpenSTA listed no arc of {}", netlist.display());
 
     // read OpenSTA's file and write ours
     let mut read = sdf::read::read_file(&raw)?;
     fill_header_typ(&mut read);
-    let dropped = drop_zero_interconnects(&mut read).with_context(|| format!("{}", raw.display()))?;
+    let driven: Vec<String> = conditions.inputs.iter().filter(|(_, f)| f.iter().any(|d| matches!(d, Drive::Cell(_)))).map(|(p, _)| p.clone()).collect();
+    let (dropped, from_driven, greatest) = drop_interconnects(&mut read, &driven).with_context(|| format!("{}", raw.display()))?;
     read.comments = vec![
         format!("SDF of {top} from {} written by vicorner sdf (OpenSTA write_sdf -include_typ)", shown(root, netlist)),
         format!("{CORNER_KEY}{corner}"),
         format!("{LIBRARY_KEY}{}", shown(root, &lib)),
-        format!("every input port has a {INPUT_TRANSITION_NS} ns transition and every output port a {OUTPUT_LOAD_PF} pF load"),
-        format!("{dropped} INTERCONNECT entries left out: no parasitics are read, so every wire delay is zero"),
     ];
+    read.comments.extend(conditions.lines());
+    read.comments.push(format!("{dropped} INTERCONNECT entries left out: no parasitics are read, so every wire delay is zero"));
+    if from_driven > 0 {
+        read.comments.push(format!(
+            "{from_driven} INTERCONNECT entries from ports with a driving cell left out: they hold that cell's own delay (up to {} ns), which belongs to the input delay and not to the netlist",
+            number(greatest)
+        ));
+    }
     std::fs::write(out, sdf::write::write(&read)).with_context(|| format!("cannot write {}", out.display()))?;
     let file = sdf::read::read_file(out)?;
     let paths = iopaths(&file)?;
@@ -457,7 +1025,7 @@ pub fn write(root: &Path, netlist: &Path, top: &str, corner: &str, out: &Path) -
 
     // OpenSTA reads the written file back
     read_back(root, &lib, netlist, top, out, &dir.join("read_sdf.log"))?;
-    Ok(CornerSdf { path: out.to_path_buf(), file, paths, arcs, values_compared })
+    Ok(CornerSdf { path: out.to_path_buf(), file, paths, arcs, values_compared, conditions })
 }
 
 /// The three corners of a merge, checked before anything is written: three names, each once,
@@ -469,8 +1037,7 @@ pub fn check_corners(root: &Path, corners: &[String], typ: &str) -> Result<()> {
     }
     ensure!(corners.iter().any(|c| c == typ), "--typ {typ} is none of --corners {}", corners.join(","));
     for c in corners {
-        let lib = library_path(&library_dir(root), c);
-        ensure!(lib.is_file(), "corner {c} has no written library {} (vicorner run writes it)", shown(root, &lib));
+        corner_library(root, c)?;
     }
     Ok(())
 }
@@ -497,6 +1064,15 @@ pub fn read_corner_files(root: &Path, files: &[PathBuf]) -> Result<Vec<CornerFil
         let c = CornerFile::new(f, sdf::read::read_file(f)?)?;
         ensure!(root.join(&c.library).is_file(), "{}: corner {} has no written library {} (vicorner run writes it)", f.display(), c.corner, c.library);
         out.push(c);
+    }
+    let conditions = |c: &CornerFile| c.file.comments.iter().filter(|l| l.starts_with("conditions: ")).cloned().collect::<Vec<_>>();
+    for c in &out[1..] {
+        ensure!(
+            conditions(c) == conditions(&out[0]),
+            "{}: its header states other timing conditions than {}; a merge takes files written under one SDC",
+            c.path.display(),
+            out[0].path.display()
+        );
     }
     Ok(out)
 }
@@ -532,7 +1108,7 @@ pub fn merge_files(root: &Path, corner_files: Vec<CornerFile>, typ: &str, out: &
             Some((netlist, top)) => {
                 let dir = out.with_extension("sta");
                 std::fs::create_dir_all(&dir).with_context(|| format!("cannot create {}", dir.display()))?;
-                read_back(root, &library_path(&library_dir(root), typ), netlist, top, &part, &dir.join("read_sdf.log"))?
+                read_back(root, &corner_library(root, typ)?, netlist, top, &part, &dir.join("read_sdf.log"))?
             }
             None => 0,
         };
@@ -550,17 +1126,27 @@ pub fn merge_files(root: &Path, corner_files: Vec<CornerFile>, typ: &str, out: &
     Ok(Triples { path: out.to_path_buf(), merged, checked, read_back, sources, typ_arcs: Vec::new() })
 }
 
-/// `vicorner sdf --corners`: the single-corner SDF of `netlist` at each of three corners under
-/// build/sdf/<top>/, merged into `out`.
+/// `vicorner sdf --corners` with the default conditions: see `write_triples_under`.
 pub fn write_triples(root: &Path, netlist: &Path, top: &str, corners: &[String], typ: &str, out: &Path) -> Result<Triples> {
+    write_triples_under(root, netlist, top, corners, typ, None, out)
+}
+
+/// `vicorner sdf --corners`: the single-corner SDF of `netlist` under the conditions of `sdc`
+/// at each of three corners under build/sdf/<top>/, merged into `out`.
+pub fn write_triples_under(root: &Path, netlist: &Path, top: &str, corners: &[String], typ: &str, sdc: Option<&Path>, out: &Path) -> Result<Triples> {
     check_corners(root, corners, typ)?;
     ensure!(netlist.is_file(), "no netlist {}", netlist.display());
     let dir = root.join("build/sdf").join(top);
     let mut files = Vec::new();
     let mut typ_arcs = Vec::new();
-    for c in corners {
+    for (k, c) in corners.iter().enumerate() {
         let path = dir.join(format!("{c}.sdf"));
-        let s = write(root, netlist, top, c, &path)?;
+        let s = write_under(root, netlist, top, c, sdc, &path)?;
+        if k == 0 {
+            for line in s.conditions.lines() {
+                eprintln!("sdf: {line}");
+            }
+        }
         eprintln!("sdf: {c}: {} ({} IOPATHs, equal to OpenSTA's arc delays and read back)", shown(root, &s.path), s.paths.len());
         if c == typ {
             typ_arcs = s.arcs;
@@ -871,5 +1457,152 @@ mod tests {
         first.merged.temperatures = vec![Some(-40.0), Some(150.0), Some(-40.0)];
         let (_, coldest, arcs) = max_counts(&first);
         assert_eq!((coldest, arcs.len()), (None, 0));
+    }
+
+    const WRITTEN_SDC: &str = "###\n# Created by write_sdc\ncurrent_design top\ncreate_clock -name v -period 5.000000 \nset_max_delay\\\n    -to [get_ports {x.q}] 1.000000\nset_load -pin_load 0.020000 [get_ports {x.q}]\nset_load -wire_load -rise -max 0.001000 [get_ports {x.q}]\nset_driving_cell -rise  -min -lib_cell sg13g2_buf_8 -pin {X} -input_transition_rise 0.050000 -input_transition_fall 0.000000 [get_ports {s}]\nset_input_transition 0.300000 [get_ports {a[0]}]\nset_input_transition -fall -max 0.200000 [get_ports {s}]\n";
+
+    #[test]
+    fn a_written_sdc_reads_by_port_and_field() {
+        println!("sdc: loads, a driving cell on one field, transitions, a continued line passed over");
+        let s = parse_written_sdc(WRITTEN_SDC).unwrap();
+        assert_eq!(s.transitions["a[0]"], [Some(0.3); 4]);
+        assert_eq!(s.transitions["s"], [None, None, None, Some(0.2)]);
+        assert_eq!(s.loads["x.q"][1], (Some(0.02), Some(0.001)));
+        assert_eq!(s.loads["x.q"][3], (Some(0.02), None));
+        let cell = s.cells["s"][0].clone().unwrap();
+        assert_eq!((cell.cell.as_str(), cell.pin.as_str(), cell.from_pin, cell.input_ns), ("sg13g2_buf_8", "X", None, [0.05, 0.0]));
+        assert!(s.cells["s"][1..].iter().all(Option::is_none));
+    }
+
+    #[test]
+    fn garbled_or_unread_sdc_lines_fail_naming_the_line() {
+        for (text, says) in [
+            ("current_design top\nset_load  0.003000 [get_nets {w[0]}]\n", "line 2: set_load on `[get_nets {w[0]}]` is not read"),
+            ("current_design top\n\nset_timing_derate -late 1.100000\n", "line 3: `set_timing_derate` is not read"),
+            ("set_case_analysis 0 [get_ports {s}]\n", "line 1: `set_case_analysis` is not read"),
+            ("set_load 0.01 [get_ports {y}]\n", "line 1: set_load on port y without -pin_load or -wire_load"),
+            ("set_input_transition -rise [get_ports {s}]\n", "line 1: set_input_transition without a value"),
+            ("set_input_transition 0.1 [get_ports {s}\n", "line 1: `[` never closed"),
+            ("set_input_transition 0.1x [get_ports {s}]\n", "line 1: `0.1x` is no number"),
+            ("set_driving_cell -lib_cell sg13g2_buf_8 -pin [get_ports {s}]\n", "line 1: -pin has no value"),
+            ("set_max_delay\\\n", "a backslash ends the file"),
+        ] {
+            println!("sdc: `{}` fails naming {says}", text.trim());
+            let e = format!("{:#}", parse_written_sdc(text).unwrap_err());
+            assert!(e.contains(says), "{e}");
+        }
+    }
+
+    fn names(v: &[&str]) -> Vec<String> {
+        v.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn a_driving_cell_wins_over_a_transition_and_unset_fields_take_the_defaults() {
+        let s = parse_written_sdc(WRITTEN_SDC).unwrap();
+        let c = resolve_conditions(&names(&["a[0]", "a[1]", "s"]), &names(&["x.q", "y"]), &s, Some("c.sdc".into())).unwrap();
+        println!("conditions: s has a driving cell on rise min, 0.2 ns on fall max, defaults between");
+        let s_fields = &c.inputs[2].1;
+        assert!(matches!(s_fields[0], Drive::Cell(_)));
+        assert_eq!(s_fields[1], Drive::Transition { ns: INPUT_TRANSITION_NS, sdc: false });
+        assert_eq!(s_fields[3], Drive::Transition { ns: 0.2, sdc: true });
+        println!("conditions: a driving cell wins over a transition on the same field, in either order of the commands");
+        for text in [
+            "set_input_transition 0.3 [get_ports {s}]\nset_driving_cell -lib_cell sg13g2_buf_8 -pin {X} [get_ports {s}]\n",
+            "set_driving_cell -lib_cell sg13g2_buf_8 -pin {X} [get_ports {s}]\nset_input_transition 0.3 [get_ports {s}]\n",
+        ] {
+            let c = resolve_conditions(&names(&["s"]), &[], &parse_written_sdc(text).unwrap(), None).unwrap();
+            assert!(c.inputs[0].1.iter().all(|d| matches!(d, Drive::Cell(_))));
+        }
+        println!("conditions: x.q's load sums pin and wire parts, y takes the default");
+        assert_eq!(c.outputs[0].1[1], Load { pf: 0.021, sdc: true });
+        assert_eq!(c.outputs[1].1, [Load { pf: OUTPUT_LOAD_PF, sdc: false }, Load { pf: OUTPUT_LOAD_PF, sdc: false }, Load { pf: OUTPUT_LOAD_PF, sdc: false }, Load { pf: OUTPUT_LOAD_PF, sdc: false }]);
+        let lines = c.lines();
+        println!("{}", lines.join("\n"));
+        assert_eq!(lines[1], "conditions: input transition 0.3 ns (SDC): a[0]");
+        assert_eq!(lines[2], "conditions: input transition 0.1 ns (default): a[1]");
+        assert!(lines[3].starts_with("conditions: input rise min driving cell sg13g2_buf_8 (X) with 0.05 ns rise and 0 ns fall at its input (SDC), rise max transition 0.1 ns (default)"), "{}", lines[3]);
+        assert_eq!(lines[4], "conditions: output rise min load 0.02 pF (SDC), rise max load 0.021 pF (SDC), fall min load 0.02 pF (SDC), fall max load 0.02 pF (SDC): x.q");
+        assert_eq!(lines[5], "conditions: output load 0.005 pF (default): y");
+    }
+
+    #[test]
+    fn the_defaults_fill_only_unset_fields_and_the_check_finds_a_differing_one() {
+        let s = parse_written_sdc(WRITTEN_SDC).unwrap();
+        let c = resolve_conditions(&names(&["a[0]", "a[1]", "s"]), &names(&["x.q", "y"]), &s, Some("c.sdc".into())).unwrap();
+        let d = c.defaults_sdc("defaults").unwrap();
+        println!("defaults:\n{d}");
+        assert_eq!(
+            d,
+            "# defaults\nset_input_transition 0.1 [get_ports {a[1]}]\nset_input_transition -rise -max 0.1 [get_ports {s}]\nset_input_transition -fall -min 0.1 [get_ports {s}]\nset_load -pin_load 0.005 [get_ports {y}]\n"
+        );
+        println!("check: the SDC and the defaults together are what the header states");
+        let used = format!("{WRITTEN_SDC}{}", d.replace("0.1 ", "0.100000 ").replace("0.005 ", "0.005000 "));
+        c.check_used(&parse_written_sdc(&used).unwrap()).unwrap();
+        println!("check: a default left out, and a load 1 fF off, each fail naming the port and field");
+        let e = format!("{:#}", c.check_used(&parse_written_sdc(WRITTEN_SDC).unwrap()).unwrap_err());
+        assert!(e.contains("input a[1] rise min: transition 0.1 ns (default) stated, OpenSTA holds none"), "{e}");
+        let off = used.replace("set_load -pin_load 0.005000 [get_ports {y}]", "set_load -pin_load 0.006000 [get_ports {y}]");
+        let e = format!("{:#}", c.check_used(&parse_written_sdc(&off).unwrap()).unwrap_err());
+        assert!(e.contains("output y rise min: load 0.005 pF stated, OpenSTA holds 0.006 pF") && e.contains("4 port conditions differ"), "{e}");
+    }
+
+    #[test]
+    fn settings_on_the_wrong_ports_or_min_above_max_fail() {
+        let s = |t: &str| parse_written_sdc(t).unwrap();
+        let r = |t: &str| resolve_conditions(&names(&["a"]), &names(&["y"]), &s(t), None).map(|_| ()).map_err(|e| format!("{e:#}"));
+        println!("conditions: a transition on an output and a load on an input fail");
+        assert!(r("set_input_transition 0.1 [get_ports {y}]\n").unwrap_err().contains("an input transition on y, which is no input port"));
+        assert!(r("set_load -pin_load 0.1 [get_ports {a}]\n").unwrap_err().contains("a load on a, which is no output port"));
+        println!("conditions: min equal to max passes, min 0.1 fF or 1 ps above max fails, in either field pair");
+        r("set_load -pin_load -min 0.005 [get_ports {y}]\n").unwrap();
+        assert!(r("set_load -pin_load -min 0.0051 [get_ports {y}]\n").unwrap_err().contains("output y rise: min load 0.0051 pF above max load 0.005 pF"));
+        r("set_input_transition -fall -max 0.1 [get_ports {a}]\nset_input_transition -fall -min 0.1 [get_ports {a}]\n").unwrap();
+        assert!(r("set_input_transition -fall -max 0.099 [get_ports {a}]\n").unwrap_err().contains("input a fall: min transition 0.1 ns (default) above max transition 0.099 ns (SDC)"));
+        r("set_input_transition -rise -max 0.101 [get_ports {a}]\n").unwrap();
+    }
+
+    #[test]
+    fn the_port_listing_reads_and_garbled_ones_fail() {
+        let text = "input a[0]\ninput s\noutput x.q\nports written\n";
+        assert_eq!(parse_ports(text).unwrap(), (names(&["a[0]", "s"]), names(&["x.q"])));
+        for (bad, says) in [(text.replace("ports written\n", ""), "no end line"), (text.replace("input s", "inout s"), "line 2"), (format!("{text}input t\n"), "line 5")] {
+            println!("ports: garbled listing fails naming {says}");
+            assert!(format!("{:#}", parse_ports(&bad).unwrap_err()).contains(says));
+        }
+    }
+
+    #[test]
+    fn escaped_sdf_names_match_opensta_names() {
+        println!("names: escapes dropped, the divider kept");
+        assert_eq!(sdf_name("u1\\.m"), "u1.m");
+        assert_eq!(sdf_name("u2/u0"), "u2/u0");
+        assert_eq!(sdf_name("a\\[0\\]/x\\\\y"), "a[0]/x\\y");
+    }
+
+    #[test]
+    fn a_driving_cell_delay_may_stand_only_on_its_own_port() {
+        let text = "(DELAYFILE\n (SDFVERSION \"3.0\")\n (TIMESCALE 1ns)\n (CELL\n  (CELLTYPE \"t\")\n  (INSTANCE)\n  (DELAY\n   (ABSOLUTE\n    (INTERCONNECT s u0/A (0.0063:0.0063:0.0063) (0.0064:0.0064:0.0064))\n    (INTERCONNECT a u0/B (0.0000:0.0000:0.0000))\n   )\n  )\n )\n)\n";
+        println!("interconnect: a value from the driven port s is dropped and counted");
+        let mut f = sdf::read::read(text).unwrap();
+        assert_eq!(drop_interconnects(&mut f, &names(&["s"])).unwrap(), (1, 1, 0.0064));
+        assert!(f.cells.is_empty());
+        println!("interconnect: the same value with s undriven fails naming its line");
+        let mut f = sdf::read::read(text).unwrap();
+        assert!(format!("{:#}", drop_interconnects(&mut f, &names(&["a"])).unwrap_err()).contains("line 9: INTERCONNECT s u0/A is not zero"));
+    }
+
+    #[test]
+    fn written_corners_come_from_both_folders() {
+        let t = tempfile::tempdir().unwrap();
+        let root = t.path();
+        println!("corners: none written yet");
+        assert!(written_corners(root).unwrap().is_empty());
+        std::fs::create_dir_all(root.join(matrix::LIB_DIR)).unwrap();
+        for f in ["build/lib/vicorner_sg13g2_typ_1p20V_25C.lib", "build/lib/vicorner_sg13g2_cold_lowsupply.lib", "build/lib/notes.txt", "build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_0C.lib"] {
+            std::fs::write(root.join(f), "").unwrap();
+        }
+        println!("corners: build/lib in name order, then the matrix");
+        assert_eq!(written_corners(root).unwrap(), ["cold_lowsupply", "typ_1p20V_25C", "matrix_ss_1p08V_0C"]);
     }
 }

@@ -1,9 +1,10 @@
 # Single-corner SDF and arc delays
-# Environment: LIB (Liberty), NETLIST (Verilog), TOP (module), SDF (file written),
-# INPUT_TRANSITION (ns, every input port), LOAD (pF, every output port). The arc delays go to
-# standard output, each instance arc after an "instance" line.
+# Environment: LIB (Liberty), NETLIST (Verilog), TOP (module), SDF (file written), SDC (the
+# design's constraints, or empty for none), DEFAULTS (the conditions the SDC leaves unset),
+# CONDITIONS (the constraints used, written again). The arc delays go to standard output, each
+# instance arc after an "instance" line.
 
-foreach name {LIB NETLIST TOP SDF INPUT_TRANSITION LOAD} {
+foreach name {LIB NETLIST TOP SDF SDC DEFAULTS CONDITIONS} {
   if {![info exists ::env($name)]} {
     puts "Error: write_sdf.tcl: $name is not set"
     exit 1
@@ -13,8 +14,11 @@ foreach name {LIB NETLIST TOP SDF INPUT_TRANSITION LOAD} {
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
-set_input_transition $::env(INPUT_TRANSITION) [all_inputs]
-set_load $::env(LOAD) [all_outputs]
+if {$::env(SDC) ne ""} {
+  read_sdc $::env(SDC)
+}
+read_sdc $::env(DEFAULTS)
+write_sdc -no_timestamp -digits 6 $::env(CONDITIONS)
 
 # fill the typ field, which Icarus reads
 write_sdf -include_typ -digits 4 -no_timestamp $::env(SDF)

@@ -101,7 +101,7 @@ fn the_short_form_refuses_bad_corners_before_it_writes() {
         ("cold_lowsupply,typ_1p20V_25C,cold_lowsupply", "typ_1p20V_25C", "--corners names cold_lowsupply twice"),
         ("cold_lowsupply,typ_1p20V_25C", "typ_1p20V_25C", "--corners takes three corners, not 2"),
         ("cold_lowsupply,typ_1p20V_25C,hot_lowsupply", "typ_1p50V_25C", "--typ typ_1p50V_25C is none of --corners"),
-        ("cold_lowsupply,typ_1p20V_25C,nokit_corner", "typ_1p20V_25C", "corner nokit_corner has no written library build/lib/vicorner_sg13g2_nokit_corner.lib"),
+        ("cold_lowsupply,typ_1p20V_25C,nokit_corner", "typ_1p20V_25C", "corner nokit_corner has no library in build/lib or build/lib/matrix; the corners with one are "),
     ] {
         println!("short form: {corners} with --typ {typ}");
         let (ok, text) = vicorner(&["sdf", "--netlist", "synth/corner_block_mapped.v", "--corners", corners, "--typ", typ, "-o", out.to_str().unwrap()]);

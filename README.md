@@ -124,10 +124,11 @@ vvp build/block.vvp -sdf-verbose
 ```
 
 `vicorner` is target/release/vicorner after `cargo build --release`. The file's header comment
-names the corner, its library and the timing conditions: every input port has a 0.1 ns
-transition and every output port a 0.005 pF load. The INTERCONNECT entries that OpenSTA writes
-are left out, because no parasitics are read and every one is zero, and Icarus refuses them
-without `-ginterconnect` and turns the inputs behind them into x with it.
+names the corner, its library and the timing conditions of every port, and the same condition
+lines go to stderr. Without `--sdc`, every input port has a 0.1 ns transition and every output
+port a 0.005 pF load. The INTERCONNECT entries that OpenSTA writes are left out, because no
+parasitics are read and every one is zero, and Icarus refuses them without `-ginterconnect`
+and turns the inputs behind them into x with it.
 
 Note that Icarus 13 does not apply COND IOPATHs (with `-sdf-verbose` it prints "COND not
 supported" for each) and applies a plain IOPATH to every path of its pins, so in such a run
@@ -137,6 +138,66 @@ model whose specparams hold that instance's values. Where an input net's slew de
 arc of its driver fired, OpenSTA gives a least and a greatest delay for the arc, and the SDF's
 typ field (the one Icarus reads by default) holds their mean. The gate compares each edge with
 that mean.
+
+### Your own netlist, corner and constraints
+
+`vicorner sdf` reads structural Verilog as Yosys and OpenROAD write it. Bus ports and wires,
+bit and part selects, sized constants, concatenations, unconnected pins, escaped identifiers
+(`\u1.q `) and attributes are read, and a file can hold several modules. The top module is the
+one that no other module instantiates, and `--top NAME` chooses another. An expression in an
+`assign`, a parameter or behavioural code is refused with its line. Every cell instance under
+the top must be a cell of the corner's library. An unknown cell is refused before OpenSTA runs,
+with its instance and line and the list of the cells that the library holds.
+
+The corner is any name whose library is written, in build/lib (the corners of the
+specification and those of `vicorner write`) or in build/lib/matrix (the corner matrix). For a
+name with no library, the command lists the corners that have one.
+
+Give the design's own timing conditions in an SDC file with `--sdc FILE`. OpenSTA reads the
+file, and these commands on ports set the conditions:
+
+| SDC command | sets | when the SDC leaves it unset |
+|---|---|---|
+| `set_input_transition` | the transition at an input port (ns) | 0.1 ns |
+| `set_driving_cell` | a cell of the corner's library that drives an input port, with the transition at its input (0 ns unless given) | 0.1 ns transition |
+| `set_load` | the load on an output port (pF), pin and wire parts added | 0.005 pF |
+
+Each of rise and fall and of min and max is taken apart (`-rise`, `-fall`, `-min`, `-max`), so a
+port that the SDC sets for one edge only takes the default for the other. A driving cell wins
+over a transition on the same port, as in OpenSTA. The header comment and stderr give every
+port's condition and whether it came from the SDC or is the default. The test netlist
+tests/cases/sdf/two_modules.v with tests/cases/sdf/conditions.sdc, for example, gives
+these lines among others:
+
+```
+conditions: input transition 0.3 ns (SDC): a[0]
+conditions: input driving cell sg13g2_buf_8 (X) with 0.05 ns rise and 0.05 ns fall at its input (SDC): s
+conditions: output load 0.005 pF (default): y[1], y[0]
+```
+
+Clocks, input and output delays, path exceptions and design rules are passed over, because
+they do not change an SDF delay. Commands that change delays in a way the header cannot state
+are refused (for example `set_timing_derate`, `set_case_analysis`, `set_drive` and a load on a
+net or an input port), and so is a min above the max of the same edge. An SDC that OpenSTA
+cannot read fails with OpenSTA's message, which names the file and the line. A driving cell
+must be a cell of the corner's library, and the message lists the library's cells when it is
+not. OpenSTA writes the delay of a driving cell itself as an INTERCONNECT from the port. That
+delay belongs to the input delay of the block, not to its cells, so it is left out as well and
+the header says how many such entries there were.
+
+OpenSTA's files go to a folder beside the output (build/block.sta for build/block.sdf):
+
+| file | contents |
+|---|---|
+| sdc_read.sdc | the SDC as OpenSTA read it, written again by `write_sdc` |
+| defaults.sdc | the defaults of every port and field that the SDC leaves unset |
+| conditions.sdc | every condition used, written by OpenSTA after both files were read |
+| opensta.sdf | OpenSTA's own SDF, before it is read and written again |
+| read_sdc.log, write_sdf.log, read_sdf.log | OpenSTA's logs |
+
+Before the SDF is written, conditions.sdc is compared with the header, so each condition the
+header states is one that OpenSTA used. The arc delays that every IOPATH is checked against
+come from the same OpenSTA run as `write_sdf`, under the same conditions.
 
 ## SDF triples
 
@@ -150,9 +211,9 @@ vvp build/block_max.vvp -sdf-verbose +sdf=build/block_triples.sdf
 ```
 
 It writes the single-corner file of each corner under build/sdf/<top>/ and merges them into
-one file whose every value is `(min:typ:max)`. For each IOPATH (with its COND) and each of rise
-and fall, min is the least of the three corners' values, max the greatest, and typ the value of
-the typical corner. The names of the corners decide nothing else, so under temperature
+one file whose every value is `(min:typ:max)`, with `--sdc` and `--top` applying to all three
+corners. For each IOPATH (with its COND) and each of rise and fall, min is the least of the
+three corners' values, max the greatest, and typ the value of the typical corner. The names of the corners decide nothing else, so under temperature
 inversion the cold corner's value lands in max. The header's VOLTAGE, PROCESS and TEMPERATURE
 give the two other corners (the colder first) in their min and max fields and the typical
 corner in typ, and the header comment names the three libraries. Icarus takes one field a run,
@@ -162,8 +223,8 @@ OpenSTA's `read_sdf` gives the min fields to min analysis and the max fields to 
 `vicorner sdf merge --typ C -o F A.sdf B.sdf C.sdf` merges three files that `vicorner sdf
 --corner` wrote, without a netlist. Both forms refuse, in one line that names the file and the
 entry, files that differ in instances, cells, IOPATHs (COND included), design or time scale,
-two files of one corner, a corner with no written library and a garbled file (with the line of
-the fault). The merged file is written only after every value has been compared with the three
+two files of one corner, files whose headers state other timing conditions, a corner with no
+written library and a garbled file (with the line of the fault). The merged file is written only after every value has been compared with the three
 single-corner files as read back from disk, and, in the short form, after OpenSTA has read it
 onto the netlist with no warning and given every min and max within 1 ps. Nothing is written
 when a refusal happens.
@@ -425,12 +486,14 @@ src/sta_compare.rs    ngspice decks and OpenSTA scripts run for load.rs and time
 src/fit.rs            model forms, least squares, prediction, flags
 src/liberty/          read.rs (nom), write.rs
 src/verilog.rs        cell models with specify blocks, and their specify paths
-src/netlist.rs        flat structural Verilog netlists (Yosys write_verilog)
+src/netlist.rs        structural Verilog netlists: flat ones (Yosys write_verilog), and
+                      several modules with buses and escaped names for vicorner sdf
 src/sdf/              read.rs (nom), write.rs: SDF with COND IOPATHs, default before COND;
                       merge.rs: triples from three corners; check_triples.rs: a merged file
                       against its single-corner files
 src/sdf_view.rs       vicorner sdf: OpenSTA's SDF and arc delays, read, written and checked;
-                      the triples of three corners and their report
+                      the timing conditions from an SDC; the triples of three corners and
+                      their report
 src/gate_level.rs     vicorner gate-level: Icarus against OpenSTA's arc delays, stand-in copies
 src/timed_paths.rs    vicorner check-paths: whole paths in OpenSTA against ngspice on the transistors
 src/report.rs         held-out errors and the held-out entries file, simulations used
@@ -444,7 +507,8 @@ src/matrix.rs         the corner matrix of spec/matrix.toml, written from the sa
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
 decks/path.sp         the path bench template: every instance of a netlist, one input ramped
-sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
+sta/                  OpenSTA scripts: read_sdc.tcl (an SDC read and written again, and the
+                      ports), write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl (an SDF read back, with the annotated delays),
                       arc_listing.tcl, load_by_cell_input.tcl
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
