@@ -24,6 +24,48 @@ See signoff/pending for what is not built yet.
   `signoff run signoff/vicorner.toml`, and only its last line SIGNOFF PASS is signed off;
   SIGNOFF OPEN means what fails stands on signoff/pending.
 
+## Set-up
+
+Put the tools above on PATH and point PDK_ROOT at the folder that holds the kit:
+
+```
+export PDK_ROOT=/opt/pdk        # the folder that holds ihp-sg13g2
+cargo build --release
+make run
+```
+
+Every command that simulates or reads the kit needs PDK_ROOT (`run`, `write`, `inversion`,
+`check-load`, `check-paths`, `bench` and the studies) and stops with "PDK_ROOT is not set"
+without it. `sdf`, `gate-level`, `check-conditions` and `histograms` read only what `vicorner
+run` wrote under build/ and do not need it. `.ci/run` takes /opt/pdk when PDK_ROOT is unset.
+
+## Corners
+
+The corners are those of the locked specification (signoff/vicorner.limits.toml). A library is
+written for each under build/lib/, named vicorner_sg13g2_<corner>.lib.
+
+| corner | process | VDD (V) | T (C) | role |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 | 25 | shipped corner of the kit |
+| typ_1p50V_25C | tt | 1.50 | 25 | shipped corner of the kit |
+| slow_1p08V_125C | ss | 1.08 | 125 | shipped corner of the kit |
+| slow_1p35V_125C | ss | 1.35 | 125 | shipped corner of the kit |
+| fast_1p32V_m40C | ff | 1.32 | -40 | shipped corner of the kit |
+| fast_1p65V_m40C | ff | 1.65 | -40 | shipped corner of the kit |
+| cold_lowsupply | ss | 1.08 | -40 | automotive corner |
+| hot_lowsupply | ss | 1.08 | 150 | automotive corner, above the kit's 125 C |
+| hot_highsupply | ff | 1.32 | 150 | automotive hold corner, above the kit's 125 C |
+| heldout_tt_1p35V_60C | tt | 1.35 | 60 | held out: simulated directly, never fitted |
+| heldout_ss_1p14V_0C | ss | 1.14 | 0 | held out |
+| heldout_ss_1p26V_85C | ss | 1.26 | 85 | held out |
+| heldout_ss_1p20V_150C | ss | 1.20 | 150 | held out, above 125 C |
+| heldout_ff_1p44V_100C | ff | 1.44 | 100 | held out |
+
+The kit ships its libraries for two nominal supplies, each at its slow, typical and fast
+corner: 1.08, 1.20 and 1.32 V around 1.2 V, and 1.35, 1.50 and 1.65 V around 1.5 V. The
+"high supply" of hot_highsupply is the high supply of the 1.2 V family, 1.32 V, and the least
+supply of any ff corner here.
+
 ## Commands
 
 ```
@@ -126,8 +168,11 @@ vvp build/block.vvp -sdf-verbose
 `vicorner` is target/release/vicorner after `cargo build --release`. The file's header comment
 names the corner, its library and the timing conditions: every input port has a 0.1 ns
 transition and every output port a 0.005 pF load. The INTERCONNECT entries that OpenSTA writes
-are left out, because no parasitics are read and every one is zero, and Icarus refuses them
-without `-ginterconnect` and turns the inputs behind them into x with it.
+are left out, because no parasitics are read and every one is zero. Icarus refuses each of them
+without `-ginterconnect` ("Could not find net"). With `-ginterconnect` it reads them, and the
+outputs of corner_block change at the same times as with the written file and are never x
+after the first vector (tests/readme_interconnect.rs runs both on the testbench's 1,023 vectors
+at typ_1p20V_25C).
 
 Note that Icarus 13 does not apply COND IOPATHs (with `-sdf-verbose` it prints "COND not
 supported" for each) and applies a plain IOPATH to every path of its pins, so in such a run
@@ -362,6 +407,10 @@ build/verilog/<cell>.v                   Verilog model of each cell with its spe
 build/gate-level/<corner>/<top>/         SDF, stand-in copies, testbench and logs of `vicorner gate-level`
 build/gate-level/triples_<min|max>/<top>/  the same for the SDF triples at min and at max
 build/sdf/<top>/<corner>.sdf             single-corner SDF files of `vicorner sdf --corners`
+<out>.sta/                               OpenSTA's folder of `vicorner sdf -o <out>.sdf`: its own
+                                         SDF (opensta.sdf), scripts and logs
+build/runs/write/, build/runs/inversion/ the worker that `write` and `inversion` start to ask
+                                         ngspice's version for the cache keys
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)
 build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
 build/bench/                             run folders of `vicorner bench`
@@ -374,7 +423,7 @@ reports/kit-error/                       the histograms of `vicorner histograms`
 
 ## Layout
 
-What exists now (the plan's section Layout names the parts still to come):
+What exists now:
 
 ```
 Cargo.toml            one crate, binary vicorner
@@ -446,7 +495,8 @@ decks/load.sp         the load bench template: a driver arc into real cell input
 decks/path.sp         the path bench template: every instance of a netlist, one input ramped
 sta/                  OpenSTA scripts: write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl (an SDF read back, with the annotated delays),
-                      arc_listing.tcl, load_by_cell_input.tcl
+                      arc_listing.tcl, load_by_cell_input.tcl (the load cases),
+                      timed_paths.tcl (the delay of one timed path)
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
                       netlist corner_block_mapped.v (generated), its testbench
                       corner_block_tb.v and one_instance.v
