@@ -24,29 +24,75 @@ See signoff/pending for what is not built yet.
   `signoff run signoff/vicorner.toml`, and only its last line SIGNOFF PASS is signed off;
   SIGNOFF OPEN means what fails stands on signoff/pending.
 
+## Set-up
+
+Put the tools above on PATH and point PDK_ROOT at the folder that holds the kit:
+
+```
+export PDK_ROOT=/opt/pdk        # the folder that holds ihp-sg13g2
+cargo build --release
+make run
+```
+
+Every command that simulates or reads the kit needs PDK_ROOT (`run`, `write`, `inversion`,
+`check-load`, `check-paths`, `bench` and the studies) and stops with "PDK_ROOT is not set"
+without it. `sdf`, `gate-level`, `check-conditions` and `histograms` read only what `vicorner
+run` wrote under build/ and do not need it. `.ci/run` takes /opt/pdk when PDK_ROOT is unset.
+
+## Corners
+
+The corners are those of the locked specification (signoff/vicorner.limits.toml). A library is
+written for each under build/lib/, named vicorner_sg13g2_<corner>.lib.
+
+| corner | process | VDD (V) | T (C) | role |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 | 25 | shipped corner of the kit |
+| typ_1p50V_25C | tt | 1.50 | 25 | shipped corner of the kit |
+| slow_1p08V_125C | ss | 1.08 | 125 | shipped corner of the kit |
+| slow_1p35V_125C | ss | 1.35 | 125 | shipped corner of the kit |
+| fast_1p32V_m40C | ff | 1.32 | -40 | shipped corner of the kit |
+| fast_1p65V_m40C | ff | 1.65 | -40 | shipped corner of the kit |
+| cold_lowsupply | ss | 1.08 | -40 | automotive corner |
+| hot_lowsupply | ss | 1.08 | 150 | automotive corner, above the kit's 125 C |
+| hot_highsupply | ff | 1.32 | 150 | automotive hold corner, above the kit's 125 C |
+| heldout_tt_1p35V_60C | tt | 1.35 | 60 | held out: simulated directly, never fitted |
+| heldout_ss_1p14V_0C | ss | 1.14 | 0 | held out |
+| heldout_ss_1p26V_85C | ss | 1.26 | 85 | held out |
+| heldout_ss_1p20V_150C | ss | 1.20 | 150 | held out, above 125 C |
+| heldout_ff_1p44V_100C | ff | 1.44 | 100 | held out |
+
+The kit ships its libraries for two nominal supplies, each at its slow, typical and fast
+corner: 1.08, 1.20 and 1.32 V around 1.2 V, and 1.35, 1.50 and 1.65 V around 1.5 V. The
+"high supply" of hot_highsupply is the high supply of the 1.2 V family, 1.32 V, and the least
+supply of any ff corner here.
+
 ## Commands
 
 ```
 make run     # the main job on its default: every cell, process and corner built so far,
-             # Liberty under build/lib/, reports under reports/
+             # Liberty under build/lib/, reports under reports/ (JOBS=N: N workers)
 make test    # the tests, the main job and the sign-off, as CI runs them via .ci/run
 ```
 
 `make test` characterises the processes of the Makefile's `CI_PROCESSES` (tt and ss). Process ff
 is built by `make run` only, because its simulations do not fit the 60 minutes that CI may take
 on 2 cores (reports/simulations.md gives the figures, and signoff/pending lists ff's corners).
+A run that leaves a process out, as `make test` does, writes its reports under build/reports/,
+so the committed reports under reports/ stay those of the full run.
 
 `make test` prints each stage with the seconds it took, saves signoff's output to
 `build/signoff.out`, fails on SIGNOFF FAIL or SIGNOFF ERROR, runs `tools/check-pending.sh`
 (accuracy gates never stand on signoff/pending) and prints the unmet figures.
 
 The binary's own commands are run from the project's root. Every command that simulates takes
-`--jobs N`, the number of worker processes (default: the cores).
+`--jobs N`, the number of worker processes (default: the cores, and 0 is refused). At its end,
+`vicorner run` prints the held-out gate's verdict (entries compared, misses and the worst entry)
+and each report it wrote.
 
 | command | what it does |
 |---|---|
 | `vicorner run` | simulates the anchors and held-out corners of every process in spec/anchors.toml (points already in build/cache are not run again), fits, writes the Liberty files and the reports, and applies the held-out gate |
-| `vicorner run --processes tt,ss` | the same for the processes named (the Makefile's `make test` runs tt and ss) |
+| `vicorner run --processes tt,ss` | the same for the processes named (the Makefile's `make test` runs tt and ss), with the reports under build/reports/ |
 | `vicorner run --cells a,b` | the same for the cells named; the libraries hold those cells only and the reports are not written (the narrow build of a planted fault) |
 | `vicorner run --cells a,b --direct CORNER` | simulates the cells named at every grid point of one corner of the specification and writes that corner's library from the simulated tables, with no anchor and no fit (the narrow build of a fault in the simulation) |
 | `vicorner write --corner NAME` | writes the library of a corner of the specification from the fitted anchors in build/cache, with no new simulation |
@@ -55,7 +101,7 @@ The binary's own commands are run from the project's root. Every command that si
 | `vicorner histograms [--signoff DIR] [--heldout FILE] [--out FILE]` | histograms and tables of the error of the predicted tables against the kit's shipped tables, from the last signoff run, and against direct ngspice at the held-out corners, with no simulation; writes the report "Error against the shipped library" and its images (see Error against the shipped library below) |
 | `vicorner check-load --corner C [--lib L]` | the load-by-cell-input cases of tests/cases/load/cases.toml at a corner of the specification: ngspice with the real receiving cells against OpenSTA on the corner's written library (or L); prints every delay and fails if one is off by more than 10 % |
 | `vicorner check-conditions [--verilog DIR] LIB...` | checks the state conditions of written libraries: `when` and `sdf_cond` agree over the whole truth table and name one state where the related pin controls the output, and each pin has its plain arc, or a default arc and an arc for every state; with `--verilog`, each cell model's `if`, `ifnone` and plain paths match the library's arcs as well |
-| `vicorner sdf --netlist N --corner C -o F` | the SDF of a netlist at a corner whose library is in build/lib: OpenSTA's `write_sdf -include_typ`, read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
+| `vicorner sdf --netlist N --corner C -o F [--sdc S] [--top T]` | the SDF of a netlist at a corner whose library is in build/lib or build/lib/matrix: OpenSTA's `write_sdf -include_typ` under the conditions of S (see Your own netlist, corner and constraints below), read and written again to F; every IOPATH is checked against OpenSTA's arc delays within 1 ps and read back by OpenSTA |
 | `vicorner sdf --netlist N --corners A,B,C --typ B -o F [--report R]` | the SDF of each of three corners under build/sdf/<top>/, merged into F as `(min:typ:max)` by value (see SDF triples); R is the report of the merge |
 | `vicorner sdf merge --typ B -o F A.sdf B.sdf C.sdf` | the merge of three single-corner files that `vicorner sdf --corner` wrote |
 | `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named), and on the SDF triples of those three corners at min and at max; every output edge must land at OpenSTA's arc delay, or at the triple's selected field, within 1 ps (zero where the value is negative) |
@@ -127,8 +173,11 @@ vvp build/block.vvp -sdf-verbose
 names the corner, its library and the timing conditions of every port, and the same condition
 lines go to stderr. Without `--sdc`, every input port has a 0.1 ns transition and every output
 port a 0.005 pF load. The INTERCONNECT entries that OpenSTA writes are left out, because no
-parasitics are read and every one is zero, and Icarus refuses them without `-ginterconnect`
-and turns the inputs behind them into x with it.
+parasitics are read and every one is zero. Icarus refuses each of them without
+`-ginterconnect` ("Could not find net"). With `-ginterconnect` it reads them, and the outputs of
+corner_block change at the same times as with the written file and are never x after the first
+vector (tests/readme_interconnect.rs runs both on the testbench's 1,023 vectors at
+typ_1p20V_25C).
 
 Note that Icarus 13 does not apply COND IOPATHs (with `-sdf-verbose` it prints "COND not
 supported" for each) and applies a plain IOPATH to every path of its pins, so in such a run
@@ -271,8 +320,13 @@ A library predicted at a temperature outside -40..125 C is flagged `extrapolated
 Liberty comment, on stderr and in the reports. A point outside the span of its process's anchors
 (temperature or supply) is flagged `outside_anchors`. `vicorner write` refuses it unless
 `--extrapolate` is given, and the message names the axis, the value and the anchors' span.
+A supply outside 1.08..1.65 V is refused even with `--extrapolate`. The kit states no rated
+operating supply for its core devices, so vicorner takes the span of `nom_voltage` over the
+kit's shipped standard-cell libraries, and the message names both files.
 A cell whose predicted tables fail a check (a transition that is not positive, a table not
-monotonic in load) is left out and named on stderr. A library from which every cell is left out
+monotonic in load) is left out. The library's header comment names each cell left out with its
+reason, stderr names them too, and `vicorner write` then exits non-zero, so that a script does
+not take the file for a whole library. A library from which every cell is left out
 is not written, and an earlier file of that corner is removed, so that a flow reading build/lib
 never finds a library of no cell.
 
@@ -423,6 +477,10 @@ build/verilog/<cell>.v                   Verilog model of each cell with its spe
 build/gate-level/<corner>/<top>/         SDF, stand-in copies, testbench and logs of `vicorner gate-level`
 build/gate-level/triples_<min|max>/<top>/  the same for the SDF triples at min and at max
 build/sdf/<top>/<corner>.sdf             single-corner SDF files of `vicorner sdf --corners`
+<out>.sta/                               OpenSTA's folder of `vicorner sdf -o <out>.sdf`: its own
+                                         SDF (opensta.sdf), scripts and logs
+build/runs/write/, build/runs/inversion/ the worker that `write` and `inversion` start to ask
+                                         ngspice's version for the cache keys
 build/runs/wN/                           run folder of worker N (decks and logs of failed runs)
 build/runs/shardKofN/wN/                 run folders of part K of `vicorner simulate --shard K/N`
 build/bench/                             run folders of `vicorner bench`
@@ -435,7 +493,7 @@ reports/kit-error/                       the histograms of `vicorner histograms`
 
 ## Layout
 
-What exists now (the plan's section Layout names the parts still to come):
+What exists now:
 
 ```
 Cargo.toml            one crate, binary vicorner
@@ -510,7 +568,8 @@ decks/path.sp         the path bench template: every instance of a netlist, one 
 sta/                  OpenSTA scripts: read_sdc.tcl (an SDC read and written again, and the
                       ports), write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl (an SDF read back, with the annotated delays),
-                      arc_listing.tcl, load_by_cell_input.tcl
+                      arc_listing.tcl, load_by_cell_input.tcl (the load cases),
+                      timed_paths.tcl (the delay of one timed path)
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
                       netlist corner_block_mapped.v (generated), its testbench
                       corner_block_tb.v and one_instance.v
