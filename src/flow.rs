@@ -301,13 +301,17 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), limits)?;
     let digest = &s.digest;
     eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
+
+    // share of a corner at an anchor that was simulated there
     for p in processes {
-        for c in limits.corners.iter().filter(|c| c.process == p.process) {
-            if p.anchors.iter().any(|a| (a.vdd - c.vdd).abs() < 1e-9 && (a.temp - c.temp).abs() < 1e-9) {
-                eprintln!("note: written corner {} coincides with an anchor", c.name);
+        for c in limits.corners.iter().filter(|c| c.process == p.process && report::coinciding_anchor(p, c).is_some()) {
+            for line in report::share_note(&report::anchor_share(&s, &s.processes, p, c, true)?) {
+                eprintln!("{line}");
             }
         }
     }
+    let built: Vec<String> = processes.iter().map(|p| p.process.clone()).collect();
+    let shares = report::automotive_shares(&s, &built)?;
     let cache = Cache::open(&root.join("build/cache"))?;
     let t_sim = Instant::now();
     let pool = Pool::start(opts.jobs, &root.join("build/runs"))?;
@@ -427,7 +431,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             None => "vicorner run".to_string(),
         };
         let run_id = format!("`{command}` with ngspice \"{}\", kit inputs digest {}", version.trim_start_matches("** "), &digest[..12]);
-        let held = report::heldout_markdown(&heldout_rows, &s.heldout_full, &run_id);
+        let held = report::heldout_markdown(&heldout_rows, &s.heldout_full, &shares, &run_id);
         std::fs::write(reports.join("heldout.md"), held).context("cannot write reports/heldout.md")?;
         let counts = crate::count::cold_run(&s)?;
         let faults = crate::count::fault_builds(&s, &root.join("signoff/vicorner.toml"))?;

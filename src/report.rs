@@ -2,6 +2,8 @@
 
 use crate::count::{self, FaultBuild, ProcessCount};
 use crate::plan::Setup;
+use crate::reconstruct;
+use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -83,7 +85,7 @@ pub fn worst(rows: &[&HeldOutEntry]) -> Option<usize> {
     best
 }
 
-pub fn heldout_markdown(rows: &[HeldOutEntry], full: &[String], run_id: &str) -> String {
+pub fn heldout_markdown(rows: &[HeldOutEntry], full: &[String], shares: &[AnchorShare], run_id: &str) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "# Held-out error\n");
     let _ = writeln!(
@@ -92,6 +94,14 @@ pub fn heldout_markdown(rows: &[HeldOutEntry], full: &[String], run_id: &str) ->
         if full.is_empty() { "No corner is".to_string() } else { format!("{} {} ", full.join(", "), if full.len() == 1 { "is" } else { "are" }) }.trim_end()
     );
     s.push_str(&heldout_table(rows));
+    let _ = writeln!(s, "\n## Automotive corners\n");
+    let _ = writeln!(
+        s,
+        "The automotive corners {} each coincide with an anchor of their process, so they are not held out and the gate above does not compare them. {} The report \"Held-out study\" samples these corners directly and gives the error at both kinds of entry.\n",
+        and_list(&AUTOMOTIVE_CORNERS),
+        share_meaning(shares)
+    );
+    s.push_str(&share_table(shares));
     s
 }
 
@@ -126,6 +136,315 @@ pub fn heldout_table(rows: &[HeldOutEntry]) -> String {
         let _ = writeln!(s, "- miss: {}", m.describe());
     }
     s
+}
+
+/// The automotive targets of the specification that the kit's library lacks.
+pub const AUTOMOTIVE_CORNERS: [&str; 3] = ["cold_lowsupply", "hot_lowsupply", "hot_highsupply"];
+
+/// Names joined with commas and a last "and".
+pub fn and_list<S: AsRef<str>>(names: &[S]) -> String {
+    match names {
+        [] => String::new(),
+        [one] => one.as_ref().to_string(),
+        [rest @ .., last] => format!("{} and {}", rest.iter().map(|n| n.as_ref()).collect::<Vec<_>>().join(", "), last.as_ref()),
+    }
+}
+
+/// What the shares of simulated and predicted entries mean for the libraries, in plain words.
+pub fn share_meaning(shares: &[AnchorShare]) -> String {
+    let fit = if !shares.is_empty() && shares.iter().all(|x| x.exact_fit) {
+        "The fit then sets every entry of the library from all anchors of the process. It has as many parameters as the process has anchors, so it passes through every anchor value and writes a simulated entry as it was simulated."
+    } else {
+        "The fit then sets every entry of the library from all anchors of the process, so even a simulated entry matches its run only within the fit's residual."
+    };
+    format!(
+        "A table entry counts as simulated where the anchor's value there comes from an ngspice run at the corner, and as predicted where it is the parent anchor's value times the ratio child to parent measured on the subgrid. {fit} Table entries are the four tables of every arc under every side state, at every grid point, and the default arcs take the slowest state of these. Every pin capacitance was simulated at the corner, at its capacitance point, and is not counted here."
+    )
+}
+
+/// How the table entries of one corner's library came about: simulated at the corner (by the
+/// anchor that coincides with it) or predicted, and in both cases fitted.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AnchorShare {
+    pub process: String,
+    pub corner: String,
+    /// The anchor at the corner and how it was simulated; None where no anchor lies there.
+    pub anchor: Option<String>,
+    pub simulated: usize,
+    pub predicted: usize,
+    /// Whether the run built the corner's process.
+    pub built: bool,
+    /// Whether both fit forms have as many parameters as the process has anchors, so the fit
+    /// passes through every anchor value.
+    pub exact_fit: bool,
+}
+
+impl AnchorShare {
+    pub fn entries(&self) -> usize {
+        self.simulated + self.predicted
+    }
+    pub fn simulated_pct(&self) -> f64 {
+        100.0 * self.simulated as f64 / self.entries().max(1) as f64
+    }
+}
+
+/// The anchor of `p` at the supply and temperature of `corner` (within 1e-9 V and C), and its
+/// coverage.
+pub fn coinciding_anchor<'a>(p: &'a ProcessAnchors, corner: &SpecCorner) -> Option<(&'a SpecCorner, &'a Coverage)> {
+    p.anchors.iter().zip(&p.coverage).find(|(a, _)| a.process == corner.process && (a.vdd - corner.vdd).abs() < 1e-9 && (a.temp - corner.temp).abs() < 1e-9)
+}
+
+/// Rows and columns of a grid of n1 by n2 points that `coverage` simulates.
+pub fn simulated_indices(n1: usize, n2: usize, coverage: &Coverage) -> Result<(Vec<usize>, Vec<usize>)> {
+    match coverage {
+        Coverage::Grid => Ok(((0..n1).collect(), (0..n2).collect())),
+        Coverage::Subgrid { points, .. } => Ok((reconstruct::subgrid_indices(n1, points[0])?, reconstruct::subgrid_indices(n2, points[1])?)),
+    }
+}
+
+/// Table entries (simulated, predicted) of one cell of `arcs` arcs on a grid of n1 by n2
+/// points, four tables an arc, at a corner where an anchor of `coverage` lies, or none.
+pub fn entry_share(n1: usize, n2: usize, arcs: usize, coverage: Option<&Coverage>) -> Result<(usize, usize)> {
+    let all = 4 * arcs * n1 * n2;
+    let Some(coverage) = coverage else { return Ok((0, all)) };
+    let (rows, cols) = simulated_indices(n1, n2, coverage)?;
+    let simulated = 4 * arcs * rows.len() * cols.len();
+    Ok((simulated, all - simulated))
+}
+
+/// An anchor's coverage in words, with its parent's down to a whole grid.
+fn describe_coverage(all: &[ProcessAnchors], coverage: &Coverage) -> String {
+    let Coverage::Subgrid { parent, points } = coverage else { return "the whole grid".to_string() };
+    let article = if [8, 11, 18].contains(&points[0]) || (80..90).contains(&points[0]) { "an" } else { "a" };
+    let subgrid = format!("{article} {} by {} subgrid", points[0], points[1]);
+    let found = all.iter().flat_map(|p| p.anchors.iter().zip(&p.coverage)).find(|(a, _)| &a.name == parent);
+    match found {
+        Some((a, Coverage::Grid)) => format!("{subgrid} of the {} V {} C grid", a.vdd, a.temp),
+        Some((a, c)) => format!("{subgrid} of the {} V {} C grid, itself on {}", a.vdd, a.temp, describe_coverage(all, c)),
+        None => format!("{subgrid} of {parent}"),
+    }
+}
+
+/// The share of `corner` of process `p` over the cells of `s`; `all` gives the parents' names.
+pub fn anchor_share(s: &Setup, all: &[ProcessAnchors], p: &ProcessAnchors, corner: &SpecCorner, built: bool) -> Result<AnchorShare> {
+    let anchor = coinciding_anchor(p, corner);
+    let (mut simulated, mut predicted) = (0, 0);
+    for cp in &s.cells {
+        let (a, b) = entry_share(cp.index_1.len(), cp.index_2.len(), cp.arcs.len(), anchor.map(|(_, c)| c))
+            .with_context(|| format!("{} at {}", cp.kit.name, corner.name))?;
+        simulated += a;
+        predicted += b;
+    }
+    Ok(AnchorShare {
+        process: p.process.clone(),
+        corner: corner.name.clone(),
+        anchor: anchor.map(|(a, c)| format!("{} V {} C on {}", a.vdd, a.temp, describe_coverage(all, c))),
+        simulated,
+        predicted,
+        built,
+        exact_fit: p.anchors.len() == p.delay_form.n_params() && p.anchors.len() == p.transition_form.n_params(),
+    })
+}
+
+/// The share of every automotive corner whose process has anchors; `built` names the processes
+/// the run builds. An automotive corner missing from the specification fails.
+pub fn automotive_shares(s: &Setup, built: &[String]) -> Result<Vec<AnchorShare>> {
+    let mut v = Vec::new();
+    for name in AUTOMOTIVE_CORNERS {
+        let c = s.limits.corners.iter().find(|c| c.name == name).with_context(|| format!("automotive corner {name} is not in the specification"))?;
+        if let Some(p) = s.processes.iter().find(|p| p.process == c.process) {
+            v.push(anchor_share(s, &s.processes, p, c, built.contains(&p.process))?);
+        }
+    }
+    Ok(v)
+}
+
+/// The note of `vicorner run` and `vicorner write` for a corner that coincides with an anchor.
+pub fn share_note(share: &AnchorShare) -> Vec<String> {
+    let Some(anchor) = &share.anchor else { return Vec::new() };
+    vec![
+        format!(
+            "note: written corner {} coincides with the {} anchor at {anchor}: {} of its {} table entries ({:.1} %) were simulated there and {} ({:.1} %) are predicted",
+            share.corner,
+            share.process,
+            share.simulated,
+            share.entries(),
+            share.simulated_pct(),
+            share.predicted,
+            100.0 - share.simulated_pct()
+        ),
+        format!(
+            "note: {}: {}The fit then sets every entry of the library from the {} anchors{}",
+            share.corner,
+            if share.predicted > 0 { "a predicted entry is the parent anchor's value times the ratio measured on the subgrid. " } else { "" },
+            share.process,
+            if share.exact_fit {
+                " with as many parameters as there are anchors, so a simulated entry is written as it was simulated"
+            } else {
+                ", so a simulated entry matches its run only within the fit's residual"
+            }
+        ),
+    ]
+}
+
+/// The table of simulated and predicted entries of each automotive corner, by process and in
+/// all; a process the run did not build is listed but not summed.
+pub fn share_table(shares: &[AnchorShare]) -> String {
+    let mut s = String::new();
+    if shares.is_empty() {
+        let _ = writeln!(s, "No automotive corner belongs to a process with anchors in spec/anchors.toml.");
+        return s;
+    }
+    let _ = writeln!(s, "| process | corner | anchor at the corner | table entries | simulated there | predicted | simulated % |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|");
+    let row = |s: &mut String, process: &str, corner: &str, anchor: &str, simulated: usize, predicted: usize| {
+        let pct = 100.0 * simulated as f64 / (simulated + predicted).max(1) as f64;
+        let _ = writeln!(s, "| {process} | {corner} | {anchor} | {} | {simulated} | {predicted} | {pct:.1} |", simulated + predicted);
+    };
+    let mut processes: Vec<&str> = Vec::new();
+    for x in shares {
+        if !processes.contains(&x.process.as_str()) {
+            processes.push(&x.process);
+        }
+    }
+    let (mut simulated_all, mut predicted_all, mut corners_all) = (0, 0, 0);
+    for process in processes {
+        let of: Vec<&AnchorShare> = shares.iter().filter(|x| x.process == process).collect();
+        for x in &of {
+            let corner = if x.built { x.corner.clone() } else { format!("{} (not built in this run)", x.corner) };
+            row(&mut s, process, &corner, x.anchor.as_deref().unwrap_or("none"), x.simulated, x.predicted);
+        }
+        let built: Vec<&&AnchorShare> = of.iter().filter(|x| x.built).collect();
+        if built.len() > 1 {
+            let (a, b) = built.iter().fold((0, 0), |(a, b), x| (a + x.simulated, b + x.predicted));
+            row(&mut s, process, &format!("its {} corners", built.len()), "", a, b);
+        }
+        simulated_all += built.iter().map(|x| x.simulated).sum::<usize>();
+        predicted_all += built.iter().map(|x| x.predicted).sum::<usize>();
+        corners_all += built.len();
+    }
+    row(&mut s, "in all", &format!("{corners_all} corners built"), "", simulated_all, predicted_all);
+    s
+}
+
+/// Where the written value of a compared entry comes from at a corner that coincides with an
+/// anchor: every grid entry it reads was simulated there, or one at least was predicted.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Basis {
+    Simulated,
+    Predicted,
+}
+
+impl Basis {
+    pub fn words(&self) -> &'static str {
+        match self {
+            Basis::Simulated => "simulated",
+            Basis::Predicted => "predicted",
+        }
+    }
+}
+
+/// A slew or load as the tables of the corners sampled directly give it: six significant
+/// digits, trailing zeros dropped.
+fn short(x: f64) -> String {
+    if x == 0.0 || !x.is_finite() {
+        return format!("{x}");
+    }
+    let text = format!("{:.*}", (5 - x.abs().log10().floor() as i32).max(0) as usize, x);
+    if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text }
+}
+
+fn entry_words(r: &HeldOutEntry, basis: Basis) -> String {
+    format!("{} {} {} at {} ns and {} pF, which reads {} values", r.cell, r.arc, r.kind, short(r.slew_ns), short(r.load_pf), basis.words())
+}
+
+/// The errors at the corners sampled directly, by corner, table kind and basis, and for each
+/// corner its worst entry in percent and in time and its entries past the held-out gate's bounds.
+pub fn sampled_table(rows: &[(HeldOutEntry, Basis)]) -> String {
+    let mut s = String::new();
+    let mut groups: BTreeMap<(String, String, Basis), Vec<&HeldOutEntry>> = BTreeMap::new();
+    for (r, b) in rows {
+        groups.entry((r.corner.clone(), r.kind.clone(), *b)).or_default().push(r);
+    }
+    let _ = writeln!(s, "| corner | table | entries read | compared | median % | worst % | worst ps | worst entry | past 5 % and 2 ps |");
+    let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|");
+    for ((corner, kind, basis), g) in &groups {
+        let med = median(g.iter().map(|r| r.error_pct()).collect());
+        let w = worst(g).map(|k| g[k]).unwrap();
+        let worst_ps = g.iter().map(|r| r.error_ps()).fold(0.0f64, f64::max);
+        let past = g.iter().filter(|r| !r.pass()).count();
+        let ps = if w.is_capacitance() { "-".to_string() } else { format!("{worst_ps:.2}") };
+        let _ = writeln!(
+            s,
+            "| {corner} | {kind} | {} | {} | {med:.2} | {:.2} | {ps} | {} {} at {} ns, {} pF | {past} |",
+            basis.words(),
+            g.len(),
+            w.error_pct(),
+            w.cell,
+            w.arc,
+            short(w.slew_ns),
+            short(w.load_pf)
+        );
+    }
+    let _ = writeln!(s);
+    for c in worst_by_corner(rows) {
+        let (w, basis) = c.by_pct;
+        let _ = write!(s, "- {}: the worst error in percent is {:.2} %", c.corner, w.error_pct());
+        if !w.is_capacitance() {
+            let _ = write!(s, " ({:.2} ps)", w.error_ps());
+        }
+        let _ = write!(s, ", {}.", entry_words(w, basis));
+        if let Some((t, basis)) = c.by_ps {
+            let _ = write!(s, " The worst in time is {:.2} ps ({:.2} %), {}.", t.error_ps(), t.error_pct(), entry_words(t, basis));
+        }
+        let _ = match c.past {
+            0 => writeln!(s, " None of its {} compared entries is past both 5 % and 2 ps.", c.compared),
+            1 => writeln!(s, " One of its {} compared entries is past both 5 % and 2 ps.", c.compared),
+            n => writeln!(s, " {n} of its {} compared entries are past both 5 % and 2 ps.", c.compared),
+        };
+    }
+    let past = rows.iter().filter(|(r, _)| !r.pass()).count();
+    let _ = writeln!(s, "\n{} entries compared, {past} past 5 % and 2 ps.", rows.len());
+    s
+}
+
+/// The worst entries of one corner sampled directly, each with its basis.
+pub struct CornerWorst<'a> {
+    pub corner: String,
+    /// By percent error.
+    pub by_pct: (&'a HeldOutEntry, Basis),
+    /// By error in ps, over delays and transitions; none where only capacitances were compared.
+    pub by_ps: Option<(&'a HeldOutEntry, Basis)>,
+    pub compared: usize,
+    /// Entries past both 5 % and 2 ps.
+    pub past: usize,
+}
+
+/// The worst entries of each corner, in the order of the corners' names; ties keep the first.
+pub fn worst_by_corner(rows: &[(HeldOutEntry, Basis)]) -> Vec<CornerWorst<'_>> {
+    let mut corners: Vec<&str> = rows.iter().map(|(r, _)| r.corner.as_str()).collect();
+    corners.sort();
+    corners.dedup();
+    let mut v = Vec::new();
+    for corner in corners {
+        let of: Vec<&(HeldOutEntry, Basis)> = rows.iter().filter(|(r, _)| r.corner == corner).collect();
+        let entries: Vec<&HeldOutEntry> = of.iter().map(|(r, _)| r).collect();
+        let Some(k) = worst(&entries) else { continue };
+        let mut by_ps: Option<usize> = None;
+        for (j, r) in entries.iter().enumerate().filter(|(_, r)| !r.is_capacitance()) {
+            if by_ps.is_none_or(|b| r.error_ps() > entries[b].error_ps()) {
+                by_ps = Some(j);
+            }
+        }
+        v.push(CornerWorst {
+            corner: corner.to_string(),
+            by_pct: (entries[k], of[k].1),
+            by_ps: by_ps.map(|j| (entries[j], of[j].1)),
+            compared: entries.len(),
+            past: entries.iter().filter(|r| !r.pass()).count(),
+        });
+    }
+    v
 }
 
 /// reports/simulations.md: the planned simulations of the whole specification's cold run next
@@ -475,9 +794,23 @@ mod tests {
     #[test]
     fn report_counts_misses() {
         let rows = vec![e(0.1, 0.1, "cell_rise"), e(0.2, 0.1, "cell_rise")];
-        let md = heldout_markdown(&rows, &["heldout_ss_1p20V_150C".to_string()], "test");
+        let md = heldout_markdown(&rows, &["heldout_ss_1p20V_150C".to_string()], &[], "test");
         assert!(md.contains("2 entries compared, 1 miss the gate."), "{md}");
         assert!(md.contains("| heldout_tt_1p35V_60C | c | cell_rise | 2 | 50.00 | 100.00 |"), "{md}");
+    }
+
+    #[test]
+    fn short_numbers_and_lists_of_names() {
+        eprintln!("short: six significant digits, trailing zeros dropped; lists joined with a last and");
+        assert_eq!(short(0.21284999999999998), "0.21285");
+        assert_eq!(short(0.047850000000000004), "0.04785");
+        assert_eq!(short(0.001), "0.001");
+        assert_eq!(short(2.5074), "2.5074");
+        assert_eq!(short(12.0), "12");
+        assert_eq!(short(0.0), "0");
+        assert_eq!(and_list::<&str>(&[]), "");
+        assert_eq!(and_list(&["cold_lowsupply"]), "cold_lowsupply");
+        assert_eq!(and_list(&["a", "b", "c"]), "a, b and c");
     }
 
     #[test]

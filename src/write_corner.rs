@@ -263,6 +263,9 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
             r.flags.outside_anchors.join("; ")
         );
     }
+    for line in crate::report::share_note(&crate::report::anchor_share(&s, &s.processes, &r.process, c, true)?) {
+        eprintln!("{line}");
+    }
 
     // anchors from the cache
     let exe = std::env::current_exe().context("cannot find vicorner's own executable")?;
