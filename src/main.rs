@@ -97,8 +97,8 @@ enum Cmd {
         #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
     },
-    /// Every held-out corner at every grid point and cell centre, outside CI; writes
-    /// reports/heldout-study.md.
+    /// Every held-out corner at every grid point and cell centre, and the automotive corners
+    /// at the sample points and cell centres, outside CI; writes reports/heldout-study.md.
     StudyHeldout {
         #[arg(long, value_parser = jobs_arg)]
         jobs: Option<usize>,
@@ -191,7 +191,7 @@ enum Cmd {
     /// the gate corners of every process, else build/reports/timed-paths.md.
     CheckPaths {
         /// Corners, comma-separated (default: typ_1p20V_25C and the held-out corner of each
-        /// process built, heldout_tt_1p35V_60C and heldout_ss_1p26V_85C).
+        /// process built: heldout_tt_1p35V_60C, heldout_ss_1p26V_85C and, with ff, heldout_ff_1p44V_100C).
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
         /// ngspice processes at a time (default: the cores).

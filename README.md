@@ -109,7 +109,7 @@ and each report it wrote.
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
-| `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, outside CI, written to the report "Held-out study" |
+| `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, and the automotive corners (cold_lowsupply, hot_lowsupply, hot_highsupply) at the ten sample points an arc and every cell centre, outside CI, written to the report "Held-out study" |
 | `vicorner study-scaling` | the fit, Liberty's linear k-factors and interpolation between bracketing anchors against the whole grids of the held-out corners, every value from build/cache with no simulation, written to the report "Prediction against scaling" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
 | `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study" |
