@@ -5,7 +5,8 @@ use std::process::Command;
 
 /// Every patch of tests/faults applies to the tree as it stands, so that signoff's fault items
 /// plant their bug rather than stop at a hunk that no longer matches; and each says first that
-/// it is a deliberate test bug.
+/// it is a deliberate test bug. No fuzz is allowed, so a hunk whose context has moved on fails
+/// here before a tool with stricter matching refuses it.
 #[test]
 fn every_planted_fault_applies_to_the_tree() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -16,7 +17,7 @@ fn every_planted_fault_applies_to_the_tree() {
         println!("dry run of {}", p.display());
         let text = std::fs::read_to_string(p).unwrap();
         assert!(text.starts_with("Deliberate test bug"), "{} does not open by saying it is a deliberate test bug", p.display());
-        let out = Command::new("patch").args(["-p1", "--dry-run", "-s", "-i"]).arg(p).current_dir(root).output().expect("patch must be on PATH");
+        let out = Command::new("patch").args(["-p1", "--dry-run", "-s", "--fuzz=0", "-i"]).arg(p).current_dir(root).output().expect("patch must be on PATH");
         assert!(out.status.success(), "{} does not apply: {}{}", p.display(), String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     }
 }
