@@ -569,8 +569,7 @@ sta/                  OpenSTA scripts: read_sdc.tcl (an SDC read and written aga
                       ports), write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl (an SDF read back, with the annotated delays),
                       arc_listing.tcl, load_by_cell_input.tcl (the load cases),
-                      timed_paths.tcl (the delay of one timed path), read_sdc.tcl (an SDC
-                      as OpenSTA reads it, for `vicorner sdf --sdc`)
+                      timed_paths.tcl (the delay of one timed path)
 synth/                design.v, map.tcl (Yosys), mapping_only.lib, tied_cells.v, the mapped
                       netlist corner_block_mapped.v (generated), its testbench
                       corner_block_tb.v and one_instance.v
