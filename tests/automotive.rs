@@ -3,17 +3,12 @@
 #[allow(dead_code)]
 mod common;
 
-use std::path::Path;
 use vicorner::fit::Form;
 use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::plan;
 use vicorner::reconstruct::subgrid_indices;
 use vicorner::report::{self, AnchorShare, Basis, HeldOutEntry, coinciding_anchor, entry_share, share_note, share_table};
 use vicorner::spec::{Coverage, ProcessAnchors, SpecCorner};
-
-fn project() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn corner(name: &str, process: &str, vdd: f64, temp: f64) -> SpecCorner {
     SpecCorner { name: name.into(), process: process.into(), vdd, temp }
@@ -137,17 +132,7 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     let t = tempfile::tempdir().unwrap();
     let root = t.path().join("root");
     eprintln!("step 1: a copy of the project's inputs in {}, its build/cache linked", root.display());
-    for dir in ["decks", "spec", "tests/cases/load"] {
-        copy_tree(&project().join(dir), &root.join(dir));
-    }
-    std::fs::create_dir_all(root.join("signoff")).unwrap();
-    for file in ["signoff/vicorner.limits.toml", "signoff/vicorner.toml"] {
-        std::fs::copy(project().join(file), root.join(file)).unwrap();
-    }
-    let cache = project().join("build/cache");
-    assert!(cache.is_dir(), "no {}: vicorner run --processes tt,ss makes it", cache.display());
-    std::fs::create_dir_all(root.join("build")).unwrap();
-    std::os::unix::fs::symlink(&cache, root.join("build/cache")).unwrap();
+    common::cached_root(&root);
 
     eprintln!("step 2: the share by hand from the cells' grids and ss's 4 by 4 subgrid at 1.08 V 150 C");
     let s = plan::setup(&root).unwrap();
@@ -175,14 +160,3 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     assert!(library_path(&library_dir(&root), "hot_lowsupply").is_file());
 }
 
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
-        let e = e.unwrap();
-        if e.file_type().unwrap().is_dir() {
-            copy_tree(&e.path(), &to.join(e.file_name()));
-        } else {
-            std::fs::copy(e.path(), to.join(e.file_name())).unwrap();
-        }
-    }
-}

@@ -1,5 +1,6 @@
 //! Direct build at one corner
 
+#[allow(dead_code)]
 mod common;
 
 use std::path::Path;

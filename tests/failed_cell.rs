@@ -1,5 +1,6 @@
 //! A cell whose runs fail
 
+#[allow(dead_code)]
 mod common;
 
 use common::{fail_buf_8, files, make_root, vicorner};

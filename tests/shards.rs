@@ -1,5 +1,6 @@
 //! Shards and determinism of the run
 
+#[allow(dead_code)]
 mod common;
 
 use common::{Done, files, finish, make_root, start, vicorner};

@@ -3,61 +3,19 @@
 #[allow(dead_code)]
 mod common;
 
-use common::{Done, vicorner};
-use std::path::{Path, PathBuf};
+use common::{Done, comment, library, vicorner};
+use std::path::Path;
 use std::process::Command;
 
 fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
-        let e = e.unwrap();
-        if e.file_type().unwrap().is_dir() {
-            copy_tree(&e.path(), &to.join(e.file_name()));
-        } else {
-            std::fs::copy(e.path(), to.join(e.file_name())).unwrap();
-        }
-    }
-}
-
-/// A project root in `root` with copies of the project's spec/, decks/, sta/, synth/, the
-/// load and path cases and signoff's configuration, and build/cache linked to the project's
-/// own, which `vicorner run --processes tt,ss` fills in CI.
-fn project_root(root: &Path) {
-    for dir in ["spec", "decks", "sta", "synth", "tests/cases/load", "tests/cases/paths"] {
-        copy_tree(&project().join(dir), &root.join(dir));
-    }
-    std::fs::create_dir_all(root.join("signoff")).unwrap();
-    for f in ["signoff/vicorner.limits.toml", "signoff/vicorner.toml"] {
-        std::fs::copy(project().join(f), root.join(f)).unwrap();
-    }
-    let cache = project().join("build/cache");
-    assert!(cache.is_dir(), "no {}: vicorner run makes it", cache.display());
-    std::fs::create_dir_all(root.join("build")).unwrap();
-    std::os::unix::fs::symlink(&cache, root.join("build/cache")).unwrap();
-    eprintln!("root: {} with the project's cache", root.display());
-}
-
-fn library(root: &Path, corner: &str) -> PathBuf {
-    vicorner::liberty::write::library_path(&vicorner::liberty::write::library_dir(root), corner)
-}
-
-/// The comment of a written library, from its second line.
-fn comment(path: &Path) -> String {
-    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-    let line = text.lines().nth(1).unwrap_or("").to_string();
-    assert!(line.trim_start().starts_with("comment : \""), "{}: second line {line}", path.display());
-    line
-}
-
 #[test]
 fn a_supply_past_the_rated_range_is_refused_even_with_extrapolate() {
     let t = tempfile::tempdir().unwrap();
     let root = t.path().join("root");
-    project_root(&root);
+    common::cached_root(&root);
     let rated = "1.08..1.65 V (the kit states no rated operating supply for its core devices, so this is the span of nom_voltage over its shipped standard-cell libraries, ";
 
     eprintln!("step 1: the trial's 1100 V, 0.9 V and a case just past each end, each refused with the range and its files");
@@ -86,7 +44,7 @@ fn a_supply_past_the_rated_range_is_refused_even_with_extrapolate() {
 fn a_cell_left_out_is_named_in_the_header_and_on_stderr() {
     let t = tempfile::tempdir().unwrap();
     let root = t.path().join("root");
-    project_root(&root);
+    common::cached_root(&root);
 
     // 0.9 V at tt, where the trial lost sg13g2_o21ai_1, is now refused, so the point is ss at
     // 1.65 V 25 C, inside the rated supplies and outside ss's anchors, where the cache of the
@@ -192,7 +150,7 @@ fn check_paths(root: &Path, args: &[&str]) -> Done {
 fn a_partial_check_paths_reports_under_build() {
     let t = tempfile::tempdir().unwrap();
     let root = t.path().join("root");
-    project_root(&root);
+    common::cached_root(&root);
     std::fs::create_dir_all(root.join("reports")).unwrap();
     let committed = root.join("reports/timed-paths.md");
     std::fs::write(&committed, "# Timed paths\n\nThe committed report, which a partial run must keep.\n").unwrap();
@@ -221,7 +179,7 @@ fn a_partial_check_paths_reports_under_build() {
 fn a_partial_run_ends_with_its_verdict_and_reports_under_build() {
     let t = tempfile::tempdir().unwrap();
     let root = t.path().join("root");
-    project_root(&root);
+    common::cached_root(&root);
 
     eprintln!("step 1: vicorner run --processes tt --jobs 2 on the project's cache");
     let d = vicorner(&root, &["run", "--processes", "tt", "--jobs", "2"]);

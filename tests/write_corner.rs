@@ -3,10 +3,9 @@
 #[allow(dead_code)]
 mod common;
 
-use common::{Done, vicorner};
-use std::path::{Path, PathBuf};
+use common::{Done, comment, copy_tree, library, project_cache, vicorner};
+use std::path::Path;
 use vicorner::cache::{Cache, Lookup};
-use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::liberty::{ArcModel, LibraryModel};
 use vicorner::model::{self, TABLE_KINDS};
 use vicorner::plan;
@@ -16,32 +15,13 @@ fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
-        let e = e.unwrap();
-        if e.file_type().unwrap().is_dir() {
-            copy_tree(&e.path(), &to.join(e.file_name()));
-        } else {
-            std::fs::copy(e.path(), to.join(e.file_name())).unwrap();
-        }
-    }
-}
-
-/// The project's cache, which `vicorner run` fills; every test here reads it.
-fn project_cache() -> PathBuf {
-    let cache = project().join("build/cache");
-    assert!(cache.is_dir(), "no {}: vicorner run makes it", cache.display());
-    cache
-}
-
 /// A project root in `root` with copies of the project's decks/, the load cases, spec/ and
 /// signoff/vicorner.limits.toml, and spec/scope.toml holding `cells` where given. Its
 /// build/cache is the project's own when `link_cache` is set, and absent otherwise.
 fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
-    copy_tree(&project().join("decks"), &root.join("decks"));
-    copy_tree(&project().join("tests/cases/load"), &root.join("tests/cases/load"));
-    copy_tree(&project().join("spec"), &root.join("spec"));
+    copy_tree(&project().join("decks"), &root.join("decks"), &[]);
+    copy_tree(&project().join("tests/cases/load"), &root.join("tests/cases/load"), &[]);
+    copy_tree(&project().join("spec"), &root.join("spec"), &[]);
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.toml"), root.join("signoff/vicorner.toml")).unwrap();
@@ -54,18 +34,6 @@ fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
         std::os::unix::fs::symlink(project_cache(), root.join("build/cache")).unwrap();
     }
     eprintln!("root: {} (cache linked: {link_cache})", root.display());
-}
-
-fn library(root: &Path, corner: &str) -> PathBuf {
-    library_path(&library_dir(root), corner)
-}
-
-/// The comment of a written library, from its second line.
-fn comment(path: &Path) -> String {
-    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-    let line = text.lines().nth(1).unwrap_or("");
-    assert!(line.trim_start().starts_with("comment : \""), "{}: second line {line}", path.display());
-    line.to_string()
 }
 
 fn write(root: &Path, args: &[&str]) -> Done {

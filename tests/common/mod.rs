@@ -21,7 +21,8 @@ pub const HELDOUT_FULL: &str = "# Written by the vicorner run tests: the held-ou
 full = [\"heldout_tt_1p35V_60C\"]
 ";
 
-fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
+/// Copies the folder `from` to `to`, leaving out the entries of `from` named in `skip`.
+pub fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
     std::fs::create_dir_all(to).unwrap();
     for e in std::fs::read_dir(from).unwrap_or_else(|e| panic!("cannot read {}: {e}", from.display())) {
         let e = e.unwrap();
@@ -35,6 +36,42 @@ fn copy_tree(from: &Path, to: &Path, skip: &[&str]) {
             std::fs::copy(e.path(), to.join(&name)).unwrap();
         }
     }
+}
+
+/// The project's cache, which `vicorner run` fills (`vicorner run --processes tt,ss` in CI).
+pub fn project_cache() -> PathBuf {
+    let cache = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/cache");
+    assert!(cache.is_dir(), "no {}: vicorner run makes it", cache.display());
+    cache
+}
+
+/// A project root in `root` with copies of the project's spec/, decks/, sta/, synth/, the load
+/// and path cases and signoff's configuration, and build/cache linked to the project's own.
+pub fn cached_root(root: &Path) {
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for dir in ["spec", "decks", "sta", "synth", "tests/cases/load", "tests/cases/paths"] {
+        copy_tree(&project.join(dir), &root.join(dir), &[]);
+    }
+    std::fs::create_dir_all(root.join("signoff")).unwrap();
+    for f in ["signoff/vicorner.limits.toml", "signoff/vicorner.toml"] {
+        std::fs::copy(project.join(f), root.join(f)).unwrap();
+    }
+    std::fs::create_dir_all(root.join("build")).unwrap();
+    std::os::unix::fs::symlink(project_cache(), root.join("build/cache")).unwrap();
+    eprintln!("root: {} with the project's cache", root.display());
+}
+
+/// The library of `corner` that a command writes under `root`.
+pub fn library(root: &Path, corner: &str) -> PathBuf {
+    vicorner::liberty::write::library_path(&vicorner::liberty::write::library_dir(root), corner)
+}
+
+/// The comment of a written library, from its second line.
+pub fn comment(path: &Path) -> String {
+    let text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
+    let line = text.lines().nth(1).unwrap_or("").to_string();
+    assert!(line.trim_start().starts_with("comment : \""), "{}: second line {line}", path.display());
+    line
 }
 
 /// A project root in `root` with copies of the project's decks/, the load cases, every file
