@@ -121,15 +121,22 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     Ok(())
 }
 
-/// The fit's error at a held-out corner: every cell predicted from the fitted anchors as
-/// `vicorner run` predicts it, compared entry by entry with the corner's grid in `values`, and
-/// with `centres` also at the cell centres. A cell left out of the prediction is an error.
-pub fn fit_rows(s: &Setup, p: &ProcessAnchors, fitted: &[Option<model::FittedCell>], values: &Values, target: &SpecCorner, centres: Option<&SampleValues>) -> Result<Vec<HeldOutEntry>> {
+/// The library predicted at `target` as `vicorner run` predicts it; a cell left out is an
+/// error, as a study compares every cell.
+fn whole_library(s: &Setup, p: &ProcessAnchors, fitted: &[Option<model::FittedCell>], target: &SpecCorner) -> Result<crate::liberty::LibraryModel> {
     let fl = fit::flags(&p.points(), target.point());
     let (lib, dropped) = model::corner_library(s, p, fitted, target, &fl)?;
     if let Some((cell, why)) = dropped.first() {
         bail!("{cell} left out at {}: {why}", target.name);
     }
+    Ok(lib)
+}
+
+/// The fit's error at a held-out corner: every cell predicted from the fitted anchors as
+/// `vicorner run` predicts it, compared entry by entry with the corner's grid in `values`, and
+/// with `centres` also at the cell centres. A cell left out of the prediction is an error.
+pub fn fit_rows(s: &Setup, p: &ProcessAnchors, fitted: &[Option<model::FittedCell>], values: &Values, target: &SpecCorner, centres: Option<&SampleValues>) -> Result<Vec<HeldOutEntry>> {
+    let lib = whole_library(s, p, fitted, target)?;
     let mut rows = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
         let cm = lib.cells.iter().find(|c| c.name == cp.kit.name).with_context(|| format!("{} not predicted", cp.kit.name))?;
@@ -154,11 +161,7 @@ pub fn sampled_rows(
     samples: &SampleValues,
 ) -> Result<Vec<(HeldOutEntry, Basis)>> {
     let (anchor, coverage) = report::coinciding_anchor(p, target).with_context(|| format!("{} coincides with no anchor of {}", target.name, p.process))?;
-    let fl = fit::flags(&p.points(), target.point());
-    let (lib, dropped) = model::corner_library(s, p, fitted, target, &fl)?;
-    if let Some((cell, why)) = dropped.first() {
-        bail!("{cell} left out at {}: {why}", target.name);
-    }
+    let lib = whole_library(s, p, fitted, target)?;
     let mut rows = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {
         let cm = lib.cells.iter().find(|c| c.name == cp.kit.name).with_context(|| format!("{} not predicted at {}", cp.kit.name, target.name))?;
