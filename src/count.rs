@@ -286,6 +286,20 @@ pub fn read_cold_run(path: &Path) -> Result<BTreeMap<String, ColdRun>> {
 /// Time points of the simulations that CI runs: those of the cold run, and each direct fault
 /// build's points at the greatest mean time points a point of any process (signoff runs the
 /// fault builds, so the run cannot count them).
+/// The processes that CI builds: the Makefile's `CI_PROCESSES := a,b` line.
+pub fn ci_processes(makefile: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(makefile).with_context(|| format!("cannot read {}", makefile.display()))?;
+    let Some((n, line)) = text.lines().enumerate().find(|(_, l)| l.trim_start().starts_with("CI_PROCESSES")) else {
+        bail!("{} has no CI_PROCESSES line, so the processes that CI builds are unknown", makefile.display());
+    };
+    let value = line.split_once(":=").map(|(_, v)| v.trim()).unwrap_or("");
+    let processes: Vec<String> = value.split(',').map(|p| p.trim().to_string()).filter(|p| !p.is_empty()).collect();
+    if processes.is_empty() || processes.iter().any(|p| !p.chars().all(|c| c.is_ascii_alphanumeric())) {
+        bail!("{}:{}: CI_PROCESSES is not a list of processes: {line}", makefile.display(), n + 1);
+    }
+    Ok(processes)
+}
+
 pub fn ci_time_points(cold: &BTreeMap<String, ColdRun>, faults: &[FaultBuild]) -> u64 {
     let run: u64 = cold.values().map(|c| c.time_points).sum();
     let per_point = cold.values().map(|c| c.time_points as f64 / c.simulations as f64).fold(0.0, f64::max);
@@ -296,6 +310,24 @@ pub fn ci_time_points(cold: &BTreeMap<String, ColdRun>, faults: &[FaultBuild]) -
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn ci_processes_come_from_the_makefile_and_a_missing_or_garbled_line_fails() {
+        let d = tempfile::tempdir().unwrap();
+        let makefile = d.path().join("Makefile");
+        println!("ci processes: a Makefile's line, a missing file, no line, an empty and a garbled list");
+        std::fs::write(&makefile, "# Run and test targets\nCI_PROCESSES := tt,ss\n").unwrap();
+        assert_eq!(ci_processes(&makefile).unwrap(), ["tt", "ss"]);
+        let e = format!("{:#}", ci_processes(&d.path().join("none")).unwrap_err());
+        assert!(e.contains("cannot read") && e.contains("none"), "{e}");
+        std::fs::write(&makefile, "run:\n\tcargo build\n").unwrap();
+        assert!(format!("{:#}", ci_processes(&makefile).unwrap_err()).contains("has no CI_PROCESSES line"));
+        for garbled in ["CI_PROCESSES :=\n", "CI_PROCESSES := tt, s s\n", "CI_PROCESSES = tt\n"] {
+            std::fs::write(&makefile, garbled).unwrap();
+            let e = format!("{:#}", ci_processes(&makefile).unwrap_err());
+            assert!(e.contains("Makefile:1: CI_PROCESSES is not a list of processes"), "{garbled}: {e}");
+        }
+    }
 
     #[test]
     fn the_ci_stage_file_reads_and_a_missing_garbled_or_empty_one_fails() {

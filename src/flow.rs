@@ -441,7 +441,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         let cases = crate::load::count_cases(&root.join(crate::load::CASES_FILE), &s.cells)?;
         crate::count::write_cold_run(&root.join(crate::count::COLD_RUN_FILE), &stats.cold)?;
         let stages = crate::count::read_ci_stages(&root.join(crate::count::CI_STAGES_FILE))?;
-        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &stages, &run_id)?;
+        let ci_processes = crate::count::ci_processes(&root.join("Makefile"))?;
+        let sims = report::simulations_markdown(&s, &counts, &faults, &costs, &stats.cold, crate::load::gate_decks(cases), &written, &written_corners, &matrix_written, &stages, &ci_processes, &run_id)?;
         let path = reports.join("simulations.md");
         std::fs::write(&path, sims).with_context(|| format!("cannot write {}", path.display()))?;
         wrote.push(path);

@@ -463,6 +463,7 @@ pub fn simulations_markdown(
     written_corners: &[crate::spec::SpecCorner],
     matrix: &[crate::matrix::Written],
     stages: &count::CiStages,
+    ci_processes: &[String],
     run_id: &str,
 ) -> Result<String> {
     let mut m = String::new();
@@ -556,7 +557,7 @@ pub fn simulations_markdown(
     let _ = writeln!(m, "|---|---|---|---|---|---|");
     let mut cpu_all = 0.0;
     let dearest = costs.iter().map(|(p, c)| (c.cpu_s, p.clone())).reduce(|a, b| if b.0 > a.0 { b } else { a }).context("spec/cost.toml has no cost")?.1;
-    let (mut in_run, mut others) = (0.0, Vec::new());
+    let (mut in_ci, mut others) = (0.0, Vec::new());
     for c in counts {
         let mut cost_of = c.projected_from.clone().unwrap_or_else(|| c.process.clone());
         let mut note = String::new();
@@ -568,8 +569,8 @@ pub fn simulations_markdown(
         let (cpu, run) = (cost.cpu_s, &cost.run);
         let minutes = c.total() as f64 * cpu / 60.0;
         cpu_all += minutes;
-        if cold.contains_key(&c.process) {
-            in_run += minutes / 2.0;
+        if ci_processes.contains(&c.process) {
+            in_ci += minutes / 2.0;
         } else {
             others.push((c.process.clone(), minutes / 2.0));
         }
@@ -583,16 +584,15 @@ pub fn simulations_markdown(
         let _ = writeln!(m, "| planted faults | {fault_points} | {cpu:.3} | process tt: {run} | {minutes:.1} | {:.1} |", minutes / 2.0);
     }
     let _ = writeln!(m, "| whole specification | {whole} | | | {cpu_all:.1} | {:.1} |\n", cpu_all / 2.0);
-    let built: Vec<&str> = cold.keys().map(String::as_str).collect();
     let _ = writeln!(
         m,
-        "The processes this run built ({}) take {in_run:.1} minutes of simulation on 2 cores at these costs. The plan lets a process join CI only while the simulation of every process in CI stays within {} minutes on 2 cores{}.\n",
-        built.join(", "),
+        "The processes that CI builds ({}, the Makefile's CI_PROCESSES) take {in_ci:.1} minutes of simulation on 2 cores at these costs. The plan lets a process join CI only while the simulation of every process in CI stays within {} minutes on 2 cores{}.\n",
+        ci_processes.join(", "),
         count::CI_SIMULATION_MINUTES,
         others.iter().map(|(p, x)| format!("; {p} would add {x:.1} minutes")).collect::<String>()
     );
     ci_stages_section(&mut m, stages);
-    time_points_section(&mut m, costs, cold, faults)?;
+    time_points_section(&mut m, costs, cold, faults, ci_processes)?;
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
     let names: Vec<String> = matrix
         .iter()
@@ -624,8 +624,10 @@ fn ci_stages_section(m: &mut String, stages: &count::CiStages) {
     );
 }
 
-/// The time points of the simulations that CI runs against the plan's second budget gate.
-fn time_points_section(m: &mut String, costs: &BTreeMap<String, count::Cost>, cold: &BTreeMap<String, count::ColdRun>, faults: &[FaultBuild]) -> Result<()> {
+/// The time points of the simulations that CI runs against the budget of its time points:
+/// those of the processes of this run that CI builds (`ci_processes`), with signoff's fault
+/// builds.
+fn time_points_section(m: &mut String, costs: &BTreeMap<String, count::Cost>, cold: &BTreeMap<String, count::ColdRun>, faults: &[FaultBuild], ci_processes: &[String]) -> Result<()> {
     let (per_tp, of) = count::greatest_time_point_cost(costs)?;
     let run = &costs[&of].run;
     let _ = writeln!(m, "## Time points\n");
@@ -636,34 +638,44 @@ fn time_points_section(m: &mut String, costs: &BTreeMap<String, count::Cost>, co
     let _ = writeln!(m, "| part | simulations | time points | time points a simulation | CPU-minutes |");
     let _ = writeln!(m, "|---|---|---|---|---|");
     for (p, c) in cold {
+        let in_ci = if ci_processes.contains(p) { ", in CI" } else { "" };
         let _ = writeln!(
             m,
-            "| {p} (this run) | {} | {} | {:.0} | {:.1} |",
+            "| {p} (this run{in_ci}) | {} | {} | {:.0} | {:.1} |",
             c.simulations,
             c.time_points,
             c.time_points as f64 / c.simulations as f64,
             count::time_point_minutes(c.time_points, per_tp)
         );
     }
-    let run_points: u64 = cold.values().map(|c| c.time_points).sum();
-    let all = count::ci_time_points(cold, faults);
+
+    // only the processes that CI builds count against the budget
+    let ci: BTreeMap<String, count::ColdRun> = cold.iter().filter(|(p, _)| ci_processes.contains(p)).map(|(p, c)| (p.clone(), c.clone())).collect();
+    if ci.is_empty() {
+        bail!("this run built none of the processes that CI builds ({}), so the time points of CI are unknown", ci_processes.join(", "));
+    }
+    let names = ci.keys().map(String::as_str).collect::<Vec<_>>().join(", ");
+    let run_points: u64 = ci.values().map(|c| c.time_points).sum();
+    let all = count::ci_time_points(&ci, faults);
     let fault_points: usize = faults.iter().map(|f| f.points).sum();
     if fault_points > 0 {
         let _ = writeln!(
             m,
-            "| planted faults (signoff's builds, at the greatest mean a simulation above) | {fault_points} | {} | | {:.1} |",
+            "| planted faults (signoff's builds, at the greatest mean a simulation of {names}) | {fault_points} | {} | | {:.1} |",
             all - run_points,
             count::time_point_minutes(all - run_points, per_tp)
         );
     }
     let minutes = count::time_point_minutes(all, per_tp);
-    let _ = writeln!(m, "| this run's simulations and signoff's fault builds | | {all} | | {minutes:.1} |\n");
+    let _ = writeln!(m, "| the simulations of CI's processes ({names}) and signoff's fault builds | | {all} | | {minutes:.1} |\n");
     let verdict = if count::within_time_point_budget(all, per_tp) { "within it" } else { "over it" };
+    let missing: Vec<&str> = ci_processes.iter().filter(|p| !cold.contains_key(*p)).map(String::as_str).collect();
     let _ = writeln!(
         m,
-        "The plan's section Budgets allows the time points of the simulations in CI at most {} CPU-minutes; this run's simulations ({}) and signoff's fault builds take {minutes:.1}, {verdict}. CI builds the processes of the Makefile's CI_PROCESSES. The load-by-cell-input decks are not counted here either.\n",
+        "The specification's budget allows the time points of the simulations in CI at most {} CPU-minutes. CI builds the processes of the Makefile's CI_PROCESSES ({}), and their simulations in this run ({names}) with signoff's fault builds take {minutes:.1}, {verdict}.{} The load-by-cell-input decks are not counted here.\n",
         count::TIME_POINT_BUDGET_CPU_MIN,
-        cold.keys().map(String::as_str).collect::<Vec<_>>().join(", ")
+        ci_processes.join(", "),
+        if missing.is_empty() { String::new() } else { format!(" This run did not build {}, so the figure leaves them out.", missing.join(", ")) }
     );
     Ok(())
 }

@@ -76,20 +76,22 @@ fn direct_fault_builds_are_counted() {
     assert!(count::fault_builds(&s, &d.path().join("none.toml")).is_err());
 }
 
-/// The plan's second budget gate: the time points of every simulation that CI runs, as the last
-/// `vicorner run` counted them, at the greatest CPU-s a time point that spec/cost.toml gives,
-/// within 66 CPU-minutes. The run's figures must be those of the whole planned job list.
+/// The budget of CI's time points: the time points of every simulation of the processes that CI
+/// builds (the Makefile's CI_PROCESSES), as the last `vicorner run` counted them, at the
+/// greatest CPU-s a time point that spec/cost.toml gives, within 66 CPU-minutes. The run's figures must be those of the whole planned job list.
 #[test]
 #[ignore = "known miss: the time points of the simulations in CI cost more than 66 CPU-minutes at the \
             greatest cost a time point of spec/cost.toml (signoff/pending plan:budget:time_points gives the figures)"]
 fn the_time_points_of_ci_stay_within_the_budget() {
     let s = plan::setup(project()).unwrap();
-    let cold = count::read_cold_run(&project().join(count::COLD_RUN_FILE)).unwrap_or_else(|e| panic!("{e:#}"));
+    let mut cold = count::read_cold_run(&project().join(count::COLD_RUN_FILE)).unwrap_or_else(|e| panic!("{e:#}"));
+    let ci = count::ci_processes(&project().join("Makefile")).unwrap();
+    cold.retain(|p, _| ci.contains(p));
     let counts = count::cold_run(&s).unwrap();
-    for p in &s.processes {
-        let planned = counts.iter().find(|c| c.process == p.process).unwrap().total();
-        let run = cold.get(&p.process).unwrap_or_else(|| panic!("{} has no process {}", count::COLD_RUN_FILE, p.process));
-        assert_eq!(run.simulations, planned, "{}: the last run's simulations are not the planned job list", p.process);
+    for p in &ci {
+        let planned = counts.iter().find(|c| &c.process == p).unwrap().total();
+        let run = cold.get(p).unwrap_or_else(|| panic!("{} has no process {p}", count::COLD_RUN_FILE));
+        assert_eq!(run.simulations, planned, "{p}: the last run's simulations are not the planned job list");
     }
     let faults = count::fault_builds(&s, &project().join("signoff/vicorner.toml")).unwrap();
     let costs = count::read_costs(&project().join("spec/cost.toml")).unwrap();

@@ -34,6 +34,11 @@ cargo build --release
 make run
 ```
 
+`make run` simulates 45,886 points from an empty cache. On a clean clone of commit 06008d1,
+`make run JOBS=8` took 19 min 4 s on 8 cores, of which `vicorner run` took 17 min 29 s and
+the build the rest. A second run that found every point in build/cache took 12 s. `JOBS=N`
+gives the run N workers, one a core.
+
 Every command that simulates or reads the kit needs PDK_ROOT (`run`, `write`, `inversion`,
 `check-load`, `check-paths`, `bench` and the studies) and stops with "PDK_ROOT is not set"
 without it. `sdf`, `gate-level`, `check-conditions` and `histograms` read only what `vicorner
