@@ -15,8 +15,8 @@ fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// A project root in `root` with copies of the project's decks/, the load cases, spec/ and
-/// signoff/vicorner.limits.toml, and spec/scope.toml holding `cells` where given. Its
+/// A project root in `root` with copies of the project's decks/, the load cases, spec/,
+/// signoff's configuration and the Makefile, and spec/scope.toml holding `cells` where given. Its
 /// build/cache is the project's own when `link_cache` is set, and absent otherwise.
 fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
     copy_tree(&project().join("decks"), &root.join("decks"), &[]);
@@ -25,6 +25,7 @@ fn project_root(root: &Path, cells: Option<&[&str]>, link_cache: bool) {
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
     std::fs::copy(project().join("signoff/vicorner.toml"), root.join("signoff/vicorner.toml")).unwrap();
+    std::fs::copy(project().join("Makefile"), root.join("Makefile")).unwrap();
     if let Some(cells) = cells {
         let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
         std::fs::write(root.join("spec/scope.toml"), format!("# Written by the vicorner write tests.\ncells = [{}]\n", list.join(", "))).unwrap();

@@ -46,14 +46,15 @@ pub fn project_cache() -> PathBuf {
 }
 
 /// A project root in `root` with copies of the project's spec/, decks/, sta/, synth/, the load
-/// and path cases and signoff's configuration, and build/cache linked to the project's own.
+/// and path cases, signoff's configuration and the Makefile (which names the processes of CI),
+/// and build/cache linked to the project's own.
 pub fn cached_root(root: &Path) {
     let project = Path::new(env!("CARGO_MANIFEST_DIR"));
     for dir in ["spec", "decks", "sta", "synth", "tests/cases/load", "tests/cases/paths"] {
         copy_tree(&project.join(dir), &root.join(dir), &[]);
     }
     std::fs::create_dir_all(root.join("signoff")).unwrap();
-    for f in ["signoff/vicorner.limits.toml", "signoff/vicorner.toml"] {
+    for f in ["signoff/vicorner.limits.toml", "signoff/vicorner.toml", "Makefile"] {
         std::fs::copy(project.join(f), root.join(f)).unwrap();
     }
     std::fs::create_dir_all(root.join("build")).unwrap();
@@ -75,7 +76,7 @@ pub fn comment(path: &Path) -> String {
 }
 
 /// A project root in `root` with copies of the project's decks/, the load cases, every file
-/// under spec/ and signoff/vicorner.limits.toml, and a signoff/vicorner.toml with no planted fault;
+/// under spec/, signoff/vicorner.limits.toml and the Makefile, and a signoff/vicorner.toml with no planted fault;
 /// spec/scope.toml holds `cells`, spec/anchors.toml BOX_ANCHORS, spec/heldout.toml HELDOUT_FULL,
 /// and spec/grids.toml gives each of `cells` the kit's own grid, which keeps these runs small.
 pub fn make_root(root: &Path, cells: &[&str]) {
@@ -86,6 +87,7 @@ pub fn make_root(root: &Path, cells: &[&str]) {
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::copy(project.join("signoff/vicorner.limits.toml"), root.join("signoff/vicorner.limits.toml")).unwrap();
     std::fs::write(root.join("signoff/vicorner.toml"), "# Written by the vicorner run tests: no planted fault.\n").unwrap();
+    std::fs::copy(project.join("Makefile"), root.join("Makefile")).unwrap();
     let list: Vec<String> = cells.iter().map(|c| format!("\"{c}\"")).collect();
     let scope = format!("# Written by the vicorner run tests.\ncells = [{}]\n", list.join(", "));
     std::fs::write(root.join("spec/scope.toml"), scope).unwrap();
