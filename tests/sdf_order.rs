@@ -28,6 +28,8 @@ fn default_iopath_comes_before_its_cond_iopaths() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let d = tempfile::tempdir().unwrap();
     let sdf = d.path().join("mux2_1.sdf");
+    let defaults = d.path().join("defaults.sdc");
+    std::fs::write(&defaults, "# Written by the IOPATH order test: the conditions of vicorner sdf without an SDC.\nset_input_transition 0.1 [all_inputs]\nset_load 0.005 [all_outputs]\n").unwrap();
     println!("sta: write_sdf on lib/vicorner_sg13g2_typ_1p20V_25C.lib and one sg13g2_mux2_1");
     let out = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
@@ -36,8 +38,9 @@ fn default_iopath_comes_before_its_cond_iopaths() {
         .env("NETLIST", root.join("tests/cases/sdf/mux2_1.v"))
         .env("TOP", "top")
         .env("SDF", &sdf)
-        .env("INPUT_TRANSITION", "0.1")
-        .env("LOAD", "0.005")
+        .env("SDC", "")
+        .env("DEFAULTS", &defaults)
+        .env("CONDITIONS", d.path().join("conditions.sdc"))
         .output()
         .expect("sta must be on PATH");
     let log = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
