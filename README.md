@@ -492,7 +492,7 @@ build/bench/                             run folders of `vicorner bench`
 build/cache/                             simulation results by key (<sha256>.json)
 build/heldout-entries.csv                the held-out gate's entries of the last `vicorner run`
 build/signoff.out                        output of the last sign-off in make test
-reports/                                 short reports, committed (written by the full run)
+reports/                                 short reports, committed (those of `vicorner run` from a run of every process)
 build/reports/                           the reports of a run that leaves a process out (make test's)
 reports/kit-error/                       the histograms of `vicorner histograms`, committed
 ```
