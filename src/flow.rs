@@ -424,7 +424,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let whole = processes.len() == s.processes.len();
     let mut wrote: Vec<PathBuf> = Vec::new();
     if opts.cells.is_none() {
-        let reports = report_dir(root, whole);
+        let reports = report::report_dir(root, whole);
         std::fs::create_dir_all(&reports).with_context(|| format!("cannot make {}", reports.display()))?;
         let command = match &opts.processes {
             Some(p) => format!("vicorner run --processes {}", p.join(",")),
@@ -472,7 +472,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     eprintln!("run: done in {}", tstamp(t_all));
     eprintln!("{}", heldout_verdict(&heldout_rows));
     for path in &wrote {
-        eprintln!("report: {}", shown(root, path));
+        eprintln!("report: {}", report::shown(root, path));
     }
     if opts.cells.is_some() {
         eprintln!("reports: not written, as --cells narrows the run");
@@ -481,7 +481,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     if !wrote.is_empty() && !whole {
         let left: Vec<&str> = s.processes.iter().filter(|p| !processes.iter().any(|q| q.process == p.process)).map(|p| p.process.as_str()).collect();
-        eprintln!("reports: under {PART_REPORTS_DIR}, as the run leaves out {}; only a run of every process writes {REPORTS_DIR}/", left.join(", "));
+        eprintln!("reports: under {}, as the run leaves out {}; only a run of every process writes {}/", report::PART_REPORTS_DIR, left.join(", "), report::REPORTS_DIR);
     }
     if !failures.is_empty() {
         let names: Vec<&str> = failed_cells.iter().map(String::as_str).collect();
@@ -657,24 +657,6 @@ pub fn compare_samples(
     Ok(rows)
 }
 
-/// Folder of the committed reports, which only a run over every corner and process writes.
-pub const REPORTS_DIR: &str = "reports";
-
-/// Folder of the reports of a run over part of the corners or processes.
-pub const PART_REPORTS_DIR: &str = "build/reports";
-
-/// The folder of a run's reports under `root`: reports/ for a run over every corner and
-/// process (`whole`), build/reports/ otherwise, so that a partial run never replaces a
-/// committed report.
-pub fn report_dir(root: &Path, whole: bool) -> PathBuf {
-    root.join(if whole { REPORTS_DIR } else { PART_REPORTS_DIR })
-}
-
-/// A path as a message gives it: relative to `root` where it lies under it.
-pub fn shown(root: &Path, path: &Path) -> String {
-    path.strip_prefix(root).unwrap_or(path).display().to_string()
-}
-
 /// The held-out gate in one line: the entries compared, the misses of 5 % or 2 ps, and the
 /// worst miss, or the worst entry by percent when none misses.
 pub fn heldout_verdict(rows: &[report::HeldOutEntry]) -> String {
@@ -759,15 +741,6 @@ mod tests {
             println!("{v}");
             assert!(v.starts_with("held-out gate: 3 entries compared, 1 miss 5 % or 2 ps; worst miss heldout_tt_1p35V_60C sg13g2_mux2_1"), "{v}");
         }
-    }
-
-    #[test]
-    fn a_partial_run_reports_under_build() {
-        println!("report folder: reports/ for the whole run, build/reports/ for part of it");
-        assert_eq!(report_dir(Path::new("/project"), true), PathBuf::from("/project/reports"));
-        assert_eq!(report_dir(Path::new("/project"), false), PathBuf::from("/project/build/reports"));
-        assert_eq!(shown(Path::new("/project"), Path::new("/project/build/reports/heldout.md")), "build/reports/heldout.md");
-        assert_eq!(shown(Path::new("/project"), Path::new("/elsewhere/x.md")), "/elsewhere/x.md");
     }
 
     #[test]

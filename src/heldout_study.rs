@@ -183,7 +183,7 @@ pub fn sampled_rows(
 
         // sample points and cell centres, by the entries they read
         for r in flow::compare_samples(p, ci, cp, cm, target, &between, false)? {
-            let read = sample::entries_read(&cp.index_1, &cp.index_2, r.slew_ns, r.load_pf);
+            let read = crate::grid::entries_read(&cp.index_1, &cp.index_2, r.slew_ns, r.load_pf);
             let basis = if read.iter().all(|(i, j)| on_rows.contains(i) && on_cols.contains(j)) { Basis::Simulated } else { Basis::Predicted };
             rows.push((r, basis));
         }

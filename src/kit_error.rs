@@ -335,11 +335,6 @@ impl Default for Options {
     }
 }
 
-/// A path under the project's root as a relative path.
-fn shown(root: &Path, path: &Path) -> String {
-    path.strip_prefix(root).unwrap_or(path).display().to_string()
-}
-
 fn cell(text: &str) -> String {
     text.replace('|', "\\|")
 }
@@ -391,7 +386,7 @@ pub fn run(root: &Path, o: &Options) -> Result<()> {
             KitCorner::Judged { csv, entries, signoff_median_pct, median_pct, .. } => eprintln!(
                 "histograms: {c}: {} entries of {}, median error {median_pct:.4} % (signoff's {signoff_median_pct:.4} %)",
                 entries.len(),
-                shown(root, csv)
+                report::shown(root, csv)
             ),
             KitCorner::NotJudged { check, note, .. } => eprintln!("histograms: {c}: not judged by signoff (check {check}: {note})"),
         }
@@ -408,7 +403,7 @@ pub fn run(root: &Path, o: &Options) -> Result<()> {
         heldout_corners.entry(e.corner.as_str()).or_default().push(e);
     }
     for (c, rows) in &heldout_corners {
-        eprintln!("histograms: {c}: {} held-out entries of {}", rows.len(), shown(root, &root.join(&o.heldout)));
+        eprintln!("histograms: {c}: {} held-out entries of {}", rows.len(), report::shown(root, &root.join(&o.heldout)));
     }
 
     // the images, in a folder named after the report
@@ -593,7 +588,7 @@ pub fn run(root: &Path, o: &Options) -> Result<()> {
     }
 
     std::fs::write(&out, s).with_context(|| format!("cannot write {}", out.display()))?;
-    eprintln!("histograms: wrote {} and {images} images under {}", shown(root, &out), shown(root, &folder));
+    eprintln!("histograms: wrote {} and {images} images under {}", report::shown(root, &out), report::shown(root, &folder));
     Ok(())
 }
 

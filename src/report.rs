@@ -7,7 +7,7 @@ use crate::spec::{Coverage, ProcessAnchors, SpecCorner};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Bounds of the held-out gate (the specification's arc bound): 5 % or 2 ps.
 pub const GATE_PCT: f64 = 5.0;
@@ -63,13 +63,8 @@ impl HeldOutEntry {
 }
 
 /// The median of `v`, NaN for none.
-pub fn median(mut v: Vec<f64>) -> f64 {
-    if v.is_empty() {
-        return f64::NAN;
-    }
-    v.sort_by(|a, b| a.total_cmp(b));
-    let n = v.len();
-    if n % 2 == 1 { v[n / 2] } else { 0.5 * (v[n / 2 - 1] + v[n / 2]) }
+pub fn median(v: Vec<f64>) -> f64 {
+    crate::histogram::median(&v).unwrap_or(f64::NAN)
 }
 
 /// The worst entry by percent error; ties keep the first.
@@ -136,6 +131,24 @@ pub fn heldout_table(rows: &[HeldOutEntry]) -> String {
         let _ = writeln!(s, "- miss: {}", m.describe());
     }
     s
+}
+
+/// Folder of the committed reports, which only a run over every corner and process writes.
+pub const REPORTS_DIR: &str = "reports";
+
+/// Folder of the reports of a run over part of the corners or processes.
+pub const PART_REPORTS_DIR: &str = "build/reports";
+
+/// The folder of a run's reports under `root`: reports/ for a run over every corner and
+/// process (`whole`), build/reports/ otherwise, so that a partial run never replaces a
+/// committed report.
+pub fn report_dir(root: &Path, whole: bool) -> PathBuf {
+    root.join(if whole { REPORTS_DIR } else { PART_REPORTS_DIR })
+}
+
+/// A path as a message gives it: relative to `root` where it lies under it.
+pub fn shown(root: &Path, path: &Path) -> String {
+    path.strip_prefix(root).unwrap_or(path).display().to_string()
 }
 
 /// The automotive targets of the specification that the kit's library lacks.
@@ -765,6 +778,15 @@ fn parse_heldout_entries(text: &str) -> Result<HeldOutEntries> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_partial_run_reports_under_build() {
+        println!("report folder: reports/ for the whole run, build/reports/ for part of it");
+        assert_eq!(report_dir(Path::new("/project"), true), PathBuf::from("/project/reports"));
+        assert_eq!(report_dir(Path::new("/project"), false), PathBuf::from("/project/build/reports"));
+        assert_eq!(shown(Path::new("/project"), Path::new("/project/build/reports/heldout.md")), "build/reports/heldout.md");
+        assert_eq!(shown(Path::new("/project"), Path::new("/elsewhere/x.md")), "/elsewhere/x.md");
+    }
 
     fn e(pred: f64, sim: f64, kind: &str) -> HeldOutEntry {
         HeldOutEntry {

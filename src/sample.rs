@@ -87,37 +87,6 @@ pub fn cell_centres(index_1: &[f64], index_2: &[f64]) -> Vec<SamplePoint> {
     v
 }
 
-/// The entries (row, column) of a table that a read at (slew ns, load pF) weighs, as OpenSTA
-/// interpolates: one at a grid point, two on a grid line, four between grid lines, and those of
-/// the outer interval outside the grid.
-pub fn entries_read(index_1: &[f64], index_2: &[f64], slew_ns: f64, load_pf: f64) -> Vec<(usize, usize)> {
-    let rows = axis_entries(index_1, slew_ns);
-    let cols = axis_entries(index_2, load_pf);
-    rows.iter().flat_map(|&i| cols.iter().map(move |&j| (i, j))).collect()
-}
-
-/// Points of one axis with a weight at `x`: the interval that holds it (the first or last
-/// outside the axis), less an end of weight zero.
-fn axis_entries(axis: &[f64], x: f64) -> Vec<usize> {
-    let n = axis.len();
-    if n < 2 {
-        return (0..n).collect();
-    }
-    let mut k = 0;
-    while k + 2 < n && x > axis[k + 1] {
-        k += 1;
-    }
-    let t = (x - axis[k]) / (axis[k + 1] - axis[k]);
-    let mut v = Vec::new();
-    if t != 1.0 {
-        v.push(k);
-    }
-    if t != 0.0 {
-        v.push(k + 1);
-    }
-    v
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -161,37 +130,6 @@ mod tests {
         assert!((v[0].slew_ns - 0.2).abs() < 1e-12 && (v[0].load_pf - 0.002).abs() < 1e-12);
         assert!((v[5].slew_ns - 0.7).abs() < 1e-12 && (v[5].load_pf - 0.0555).abs() < 1e-12);
         assert!(cell_centres(&[0.1], &[0.001, 0.01]).is_empty());
-    }
-
-    #[test]
-    fn entries_read_are_those_the_interpolation_weighs() {
-        eprintln!("entries read: off the grid in both axes, the last interval, grid lines, a grid point, outside");
-        let i1 = [0.02, 0.1, 0.5, 2.5];
-        let i2 = [0.001, 0.01, 0.1];
-        let table: Vec<Vec<f64>> = i1.iter().map(|s| i2.iter().map(|c| 0.01 + 0.3 * s + 4.0 * c + 2.0 * s * c).collect()).collect();
-        let cases: [(f64, f64, &[(usize, usize)]); 7] = [
-            (0.05, 0.005, &[(0, 0), (0, 1), (1, 0), (1, 1)]),
-            (1.5, 0.05, &[(2, 1), (2, 2), (3, 1), (3, 2)]),
-            (0.5, 0.05, &[(2, 1), (2, 2)]),
-            (1.5, 0.01, &[(2, 1), (3, 1)]),
-            (2.5, 0.1, &[(3, 2)]),
-            (0.02, 0.001, &[(0, 0)]),
-            (3.0, 0.0005, &[(2, 0), (2, 1), (3, 0), (3, 1)]),
-        ];
-        for (slew, load, want) in cases {
-            let got = entries_read(&i1, &i2, slew, load);
-            assert_eq!(got, want, "({slew} ns, {load} pF)");
-            // every other entry set far off: the interpolation does not change
-            let mut only = vec![vec![1.0e6; i2.len()]; i1.len()];
-            for &(i, j) in &got {
-                only[i][j] = table[i][j];
-            }
-            let full = crate::grid::interpolate(&i1, &i2, &table, slew, load);
-            let kept = crate::grid::interpolate(&i1, &i2, &only, slew, load);
-            assert!((full - kept).abs() < 1e-15, "({slew} ns, {load} pF): {full} {kept}");
-        }
-        assert!(entries_read(&[], &i2, 0.1, 0.01).is_empty());
-        assert_eq!(entries_read(&[0.1], &i2, 0.3, 0.01), [(0, 1)]);
     }
 
     #[test]

@@ -803,11 +803,6 @@ pub struct CornerSdf {
     pub conditions: Conditions,
 }
 
-/// A path as the project writes it: relative to `root` where it lies inside.
-fn shown(root: &Path, path: &Path) -> String {
-    path.strip_prefix(root).unwrap_or(path).display().to_string()
-}
-
 /// Drops the INTERCONNECT entries, which must all be zero because OpenSTA read no parasitics,
 /// and the CELLs left with no entry. Icarus 13 refuses an INTERCONNECT without
 /// `-ginterconnect` and turns the inputs behind it into x with it.
@@ -938,7 +933,7 @@ pub fn check_cells(root: &Path, netlist: &Path, top: &str, lib: &Path, corner: &
         .filter(|l| !cells.contains(&l.cell))
         .map(|l| format!("{}: line {}: instance {} is of cell {}, which is neither a module of the netlist nor a cell of the library", netlist.display(), l.line, l.path, l.cell))
         .collect();
-    ensure!(unknown.is_empty(), "{}\nthe library of corner {corner} ({}) holds {}", unknown.join("\n"), shown(root, lib), cells.join(", "));
+    ensure!(unknown.is_empty(), "{}\nthe library of corner {corner} ({}) holds {}", unknown.join("\n"), crate::report::shown(root, lib), cells.join(", "));
     Ok(())
 }
 
@@ -971,16 +966,16 @@ pub fn write_under(root: &Path, netlist: &Path, top: &str, corner: &str, sdc: Op
     let sdc_read = dir.join("sdc_read.sdc");
     let log = dir.join("read_sdc.log");
     let text = sta(root, "sta/read_sdc.tcl", &[("LIB", &lib), ("NETLIST", netlist), ("TOP", &top_path), ("SDC", sdc_env), ("SDC_READ", &sdc_read)], &log).with_context(|| match sdc {
-        Some(f) => format!("OpenSTA cannot read SDC {} at corner {corner} (its library {} holds {})", f.display(), shown(root, &lib), library_cells(&lib).unwrap_or_default().join(", ")),
+        Some(f) => format!("OpenSTA cannot read SDC {} at corner {corner} (its library {} holds {})", f.display(), crate::report::shown(root, &lib), library_cells(&lib).unwrap_or_default().join(", ")),
         None => format!("OpenSTA cannot read {}", netlist.display()),
     })?;
     let (inputs, outputs) = parse_ports(&text).with_context(|| format!("the port listing of {}", log.display()))?;
     let read_text = std::fs::read_to_string(&sdc_read).with_context(|| format!("cannot read {}", sdc_read.display()))?;
     let of_sdc = || format!("SDC {} (as OpenSTA wrote it again, {})", sdc_env.display(), sdc_read.display());
     let settings = parse_written_sdc(&read_text).with_context(of_sdc)?;
-    let conditions = resolve_conditions(&inputs, &outputs, &settings, sdc.map(|f| shown(root, f))).with_context(of_sdc)?;
+    let conditions = resolve_conditions(&inputs, &outputs, &settings, sdc.map(|f| crate::report::shown(root, f))).with_context(of_sdc)?;
     let defaults = dir.join("defaults.sdc");
-    let title = format!("Conditions that {} leaves unset, at the defaults of vicorner sdf (src/sdf_view.rs); generated, do not edit", sdc.map_or("no SDC".to_string(), |f| shown(root, f)));
+    let title = format!("Conditions that {} leaves unset, at the defaults of vicorner sdf (src/sdf_view.rs); generated, do not edit", sdc.map_or("no SDC".to_string(), |f| crate::report::shown(root, f)));
     std::fs::write(&defaults, conditions.defaults_sdc(&title)?).with_context(|| format!("cannot write {}", defaults.display()))?;
 
     // OpenSTA's SDF and arc delays under those conditions
@@ -1004,9 +999,9 @@ pub fn write_under(root: &Path, netlist: &Path, top: &str, corner: &str, sdc: Op
     let driven: Vec<String> = conditions.inputs.iter().filter(|(_, f)| f.iter().any(|d| matches!(d, Drive::Cell(_)))).map(|(p, _)| p.clone()).collect();
     let (dropped, from_driven, greatest) = drop_interconnects(&mut read, &driven).with_context(|| format!("{}", raw.display()))?;
     read.comments = vec![
-        format!("SDF of {top} from {} written by vicorner sdf (OpenSTA write_sdf -include_typ)", shown(root, netlist)),
+        format!("SDF of {top} from {} written by vicorner sdf (OpenSTA write_sdf -include_typ)", crate::report::shown(root, netlist)),
         format!("{CORNER_KEY}{corner}"),
-        format!("{LIBRARY_KEY}{}", shown(root, &lib)),
+        format!("{LIBRARY_KEY}{}", crate::report::shown(root, &lib)),
     ];
     read.comments.extend(conditions.lines());
     read.comments.push(format!("{dropped} INTERCONNECT entries left out: no parasitics are read, so every wire delay is zero"));
@@ -1147,7 +1142,7 @@ pub fn write_triples_under(root: &Path, netlist: &Path, top: &str, corners: &[St
                 eprintln!("sdf: {line}");
             }
         }
-        eprintln!("sdf: {c}: {} ({} IOPATHs, equal to OpenSTA's arc delays and read back)", shown(root, &s.path), s.paths.len());
+        eprintln!("sdf: {c}: {} ({} IOPATHs, equal to OpenSTA's arc delays and read back)", crate::report::shown(root, &s.path), s.paths.len());
         if c == typ {
             typ_arcs = s.arcs;
         }
@@ -1196,7 +1191,7 @@ pub fn triples_lines(root: &Path, t: &Triples) -> Vec<String> {
     let (counts, coldest, arcs) = max_counts(t);
     let mut out = vec![format!(
         "sdf: wrote {} ({} values of {} entries; min and max by value, typ from {}; {} values equal the single-corner files; {} read back by OpenSTA within {VALUE_TOLERANCE_PS} ps)",
-        shown(root, &t.path),
+        crate::report::shown(root, &t.path),
         m.values.len(),
         m.values.len() / 2,
         m.corners[m.typ],
@@ -1236,7 +1231,7 @@ pub fn triples_markdown(root: &Path, t: &Triples, command: &str) -> Result<Strin
     for (corner, library, path) in &t.sources {
         let text = std::fs::read_to_string(root.join(library)).with_context(|| format!("cannot read {library}"))?;
         let comment = text.lines().find_map(|l| l.trim().strip_prefix("comment : \"")).map(|c| c.trim_end_matches("\";").to_string()).unwrap_or_default();
-        s += &format!("| {corner} | {} | {library} | {} |\n", shown(root, path), comment.split(';').next().unwrap_or(""));
+        s += &format!("| {corner} | {} | {library} | {} |\n", crate::report::shown(root, path), comment.split(';').next().unwrap_or(""));
     }
     s += &format!(
         "\nThe merged file holds {} values (rise and fall of {} entries). Each agrees with the three single-corner files as read back from disk ({} values, `sdf::check_triples`), and OpenSTA's `read_sdf` of the merged file gives its min fields in min analysis and its max fields in max analysis within {VALUE_TOLERANCE_PS} ps ({} values).\n\n",

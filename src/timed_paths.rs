@@ -19,7 +19,7 @@ use std::process::Command;
 pub const PATHS_FILE: &str = "tests/cases/paths/paths.toml";
 pub const TEMPLATE: &str = "decks/path.sp";
 pub const STA_SCRIPT: &str = "sta/timed_paths.tcl";
-/// The report, under flow::report_dir: reports/ only when every gate corner was judged.
+/// The report, under report::report_dir: reports/ only when every gate corner was judged.
 pub const REPORT_FILE: &str = "timed-paths.md";
 
 /// The corners of the gate: the kit's typical corner and a held-out corner of each process.
@@ -705,7 +705,7 @@ pub fn report_path(s: &Setup, root: &Path, judged: &[&str]) -> Result<(PathBuf, 
     let every = every_gate_corner(s)?;
     let missing: Vec<String> = every.iter().filter(|c| !judged.contains(&c.as_str())).cloned().collect();
     let whole = missing.is_empty() && judged.iter().all(|c| every.iter().any(|e| e == c));
-    Ok((crate::flow::report_dir(root, whole).join(REPORT_FILE), missing))
+    Ok((crate::report::report_dir(root, whole).join(REPORT_FILE), missing))
 }
 
 /// Work folder of a path at a corner.
@@ -810,13 +810,13 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
     let (out, missing) = report_path(&s, root, &judged)?;
     std::fs::create_dir_all(out.parent().unwrap_or(root)).with_context(|| format!("cannot make the folder of {}", out.display()))?;
     std::fs::write(&out, report(&run, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
-    let shown = crate::flow::shown(root, &out);
-    if out.starts_with(root.join(crate::flow::REPORTS_DIR)) {
+    let shown = crate::report::shown(root, &out);
+    if out.starts_with(root.join(crate::report::REPORTS_DIR)) {
         eprintln!("paths: wrote {shown}");
     } else if missing.is_empty() {
-        eprintln!("paths: wrote {shown}, as the run judges corners other than the gate's; only a run at exactly the gate corners writes {}/{REPORT_FILE}", crate::flow::REPORTS_DIR);
+        eprintln!("paths: wrote {shown}, as the run judges corners other than the gate's; only a run at exactly the gate corners writes {}/{REPORT_FILE}", crate::report::REPORTS_DIR);
     } else {
-        eprintln!("paths: wrote {shown}, as the run leaves out {}; only a run at every gate corner writes {}/{REPORT_FILE}", missing.join(", "), crate::flow::REPORTS_DIR);
+        eprintln!("paths: wrote {shown}, as the run leaves out {}; only a run at every gate corner writes {}/{REPORT_FILE}", missing.join(", "), crate::report::REPORTS_DIR);
     }
 
     let mut problems = Vec::new();

@@ -571,7 +571,8 @@ src/matrix.rs         the corner matrix of spec/matrix.toml, written from the sa
 decks/arc.sp          the arc bench template (also gives pin capacitance by charge)
 decks/load.sp         the load bench template: a driver arc into real cell inputs or a capacitor
 decks/path.sp         the path bench template: every instance of a netlist, one input ramped
-sta/                  OpenSTA scripts: read_sdc.tcl (an SDC read and written again, and the
+sta/                  OpenSTA scripts: read_design.tcl (the library, netlist and SDC that the
+                      next two read), read_sdc.tcl (an SDC read and written again, and the
                       ports), write_sdf.tcl (single-corner SDF and arc delays),
                       read_sdf.tcl (an SDF read back, with the annotated delays),
                       arc_listing.tcl, load_by_cell_input.tcl (the load cases),
