@@ -134,7 +134,7 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     eprintln!("step 1: a copy of the project's inputs in {}, its build/cache linked", root.display());
     common::cached_root(&root);
 
-    eprintln!("step 2: the share by hand from the cells' grids and ss's 4 by 4 subgrid at 1.08 V 150 C");
+    eprintln!("step 2: the share counted from the cells' grids and ss's 4 by 4 subgrid at 1.08 V 150 C");
     let s = plan::setup(&root).unwrap();
     let (mut simulated, mut all) = (0, 0);
     for cp in &s.cells {
