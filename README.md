@@ -328,8 +328,10 @@ Liberty comment, on stderr and in the reports. A point outside the span of its p
 A supply outside 1.08..1.65 V is refused even with `--extrapolate`. The kit states no rated
 operating supply for its core devices, so vicorner takes the span of `nom_voltage` over the
 kit's shipped standard-cell libraries, and the message names both files.
-A cell whose predicted tables fail a check (a transition that is not positive, a table not
-monotonic in load) is left out. The library's header comment names each cell left out with its
+A cell whose state or plain arcs fail a check (a transition that is not positive, a table not
+monotonic in load) is left out. A default arc's transition table is not checked: it takes at each
+point the transition of the state with the greatest delay there, and can fall with load where that
+state changes. The library's header comment names each cell left out with its
 reason, stderr names them too, and `vicorner write` then exits non-zero, so that a script does
 not take the file for a whole library. A library from which every cell is left out
 is not written, and an earlier file of that corner is removed, so that a flow reading build/lib
