@@ -123,6 +123,11 @@ pub fn cold_run(s: &Setup) -> Result<Vec<ProcessCount>> {
     Ok(out)
 }
 
+/// The cells and corners that tests/automotive_direct.rs builds directly in `cargo test`, at
+/// every grid point of every arc: both corners coincide with an ss anchor on a subgrid.
+pub const DIRECT_CELLS: [&str; 2] = ["sg13g2_o21ai_1", "sg13g2_mux2_1"];
+pub const DIRECT_CORNERS: [&str; 2] = ["cold_lowsupply", "hot_lowsupply"];
+
 /// A planted fault's narrow build: the cells it simulates directly and at how many corners.
 #[derive(Debug, Clone, PartialEq)]
 pub struct FaultBuild {

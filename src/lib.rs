@@ -8,6 +8,7 @@ pub mod conditions;
 pub mod count;
 pub mod deck;
 pub mod direct;
+pub mod direct_error;
 pub mod flow;
 pub mod fit;
 pub mod gate_level;

@@ -225,6 +225,29 @@ pub fn entry_share(n1: usize, n2: usize, arcs: usize, coverage: Option<&Coverage
     Ok((simulated, all - simulated))
 }
 
+/// The simulations of tests/automotive_direct.rs in `cargo test` at each corner of
+/// count::DIRECT_CORNERS, as (corner, process, simulations, of them simulated by the anchor
+/// coinciding with the corner, which the cache holds after `vicorner run`): every grid point of
+/// every arc of each cell of count::DIRECT_CELLS that `s` holds.
+pub fn direct_test(s: &Setup) -> Result<Vec<(String, String, usize, usize)>> {
+    let mut out = Vec::new();
+    for name in count::DIRECT_CORNERS {
+        let corner = s.limits.corners.iter().find(|c| c.name == name).with_context(|| format!("{name} is not a corner of the specification"))?;
+        let anchor = s.processes.iter().find(|p| p.process == corner.process).and_then(|p| coinciding_anchor(p, corner));
+        let (mut all, mut cached) = (0, 0);
+        for cp in s.cells.iter().filter(|c| count::DIRECT_CELLS.contains(&c.kit.name.as_str())) {
+            for ai in 0..cp.arcs.len() {
+                all += cp.index_1.len() * cp.index_2.len();
+                if let Some((_, coverage)) = anchor {
+                    cached += crate::plan::coverage_points(cp, ai, coverage)?.len();
+                }
+            }
+        }
+        out.push((corner.name.clone(), corner.process.clone(), all, cached));
+    }
+    Ok(out)
+}
+
 /// An anchor's coverage in words, with its parent's down to a whole grid.
 fn describe_coverage(all: &[ProcessAnchors], coverage: &Coverage) -> String {
     let Coverage::Subgrid { parent, points } = coverage else { return "the whole grid".to_string() };
@@ -533,6 +556,24 @@ pub fn simulations_markdown(
         m,
         "The load-by-cell-input gate of `cargo test` runs {load_decks} ngspice decks besides, each a driver into its receiving cells or into an ideal capacitor, both edges (tests/load_by_cell_input.rs). They are not in the count above, and spec/cost.toml gives no cost for them.\n"
     );
+    let direct = direct_test(s)?;
+    if direct.iter().any(|d| d.2 > 0) {
+        let (mut all, mut cached, mut cpu_s) = (0, 0, 0.0);
+        for (corner, process, n, held) in &direct {
+            let cost = costs.get(process).with_context(|| format!("spec/cost.toml has no cost for process {process} of {corner}"))?;
+            all += n;
+            cached += held;
+            cpu_s += (n - held) as f64 * cost.cpu_s;
+        }
+        let _ = writeln!(
+            m,
+            "tests/automotive_direct.rs of `cargo test` simulates {} at every grid point of every arc at {} besides, {all} simulations, of which {cached} lie on the subgrids of the anchors that those corners coincide with and come from the cache: {} new simulations, {:.1} minutes on 2 cores at the costs a point of spec/cost.toml. They are not in the count above.\n",
+            count::DIRECT_CELLS.join(" and "),
+            count::DIRECT_CORNERS.join(" and "),
+            all - cached,
+            cpu_s / 60.0 / 2.0
+        );
+    }
     let _ = writeln!(m, "## A full grid at every written corner\n");
     let _ = writeln!(
         m,
