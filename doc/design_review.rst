@@ -4,7 +4,8 @@ Design review of vicorner
 This is the project's one review table. The first part gives each finding of the design review
 (the document "vicorner: design review of the architecture", IDs DR-xx) with the test or run
 that covers it now, or the step of the plan's section "Order of work" that will. The second part
-holds the cases of the second review of the plan. Nothing more is claimed than the row says.
+holds the cases of the second review of the plan, the third the faults found after landing.
+Nothing more is claimed than the row says.
 
 Findings of the design review
 -----------------------------
@@ -88,9 +89,10 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
      - "Few simulations" loses by the plan's own count.
      - In part, and missed as counted. Anchors on subgrids scaled from a parent grid
        (``reconstruct`` tests; the report "Fit study") take one grid and 8 subgrids a process,
-       12,504 simulations or 2.29 corner-grids, where per-entry forms took 9 grids. The report
+       12,504 simulations or 2.29 corner-grids in tt and 15,462 or 2.84 in ss, where per-entry
+       forms took 9 grids. The report
        "Simulations used" counts a full grid at every written corner beside them. The whole
-       specification still plans 44,526 simulations against the plan's 26,400
+       specification still plans 51,216 simulations against the plan's 26,400
        (``tests/simulation_count.rs``, a listed miss, and ``plan:budget:anchors``). The shared
        shape of three functions and the alpha-power law were measured and missed the gate at
        the study corners. The automotive corner matrix (spec/matrix.toml, six temperatures by
@@ -175,8 +177,9 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        heldout_ss_1p20V_150C with ten points an arc elsewhere is the held-out set in CI. The
        count gate fails, so it stands as a listed miss (ignored test) with
        ``plan:budget:anchors``, and CI does not fail on it. Full grids and every cell centre at
-       the four held-out corners of tt and ss are the study ``vicorner study-heldout``, outside
-       CI (report "Held-out study": 161,808 entries, none past 5 % or 2 ps).
+       the five held-out corners of tt, ss and ff are the study ``vicorner study-heldout``,
+       outside CI (report "Held-out study": 202,260 entries with the automotive corners' samples,
+       none past 5 % or 2 ps).
    * - DR-O8
      - not ranked
      - A capacitance measure below 0.74 of the full-swing charge passes the project's gate and
@@ -284,17 +287,17 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
    * - DR-B12
      - not ranked
      - The chosen anchors miss the fit budget at study-corner entries.
-     - Listed in ``plan:budget:anchors``. The fit study, run again on the single-edge
-       measurement (``vicorner study``), counts 66 (tt) and 36 (ss) of 109,160 entries of each
-       process past 2.5 % or 1 ps, where the two-edge bench gave 13 and 14. Two entries of tt miss
+     - Listed in ``plan:budget:anchors``. The fit study (``vicorner study``, on the single-edge
+       measurement) counts 66 (tt, trial v8_t4) and 31 (ss, trial v8_t4_low8) of 109,160
+       entries of each process past 2.5 % or 1 ps. Two entries of tt miss
        5 % or 2 ps as well: sg13g2_a22oi_1 A1 to Y cell_rise at 1.23 V 140 C, 1.263 ns and
        0.001 pF, 5.20 % and 5.04 % (6.5 ps), at a temperature flagged extrapolated. The report
        lists them. The layout with 5 by 5 temperature subgrids (v8_t5, 14,124 simulations a
-       process) misses no entry by 5 % or 2 ps and the fit budget at 15 (tt) and 6 (ss); it is a
-       candidate when ff's layout is chosen. The report "Held-out study" (``vicorner
-       study-heldout``, every held-out corner of tt and ss at every grid point and cell centre,
-       on the single-edge measurement: 161,808 entries, none past 5 % or 2 ps) is the evidence
-       at the specification's corners.
+       process) misses no entry by 5 % or 2 ps and the fit budget at 15 (tt) and 6 (ss); ff's
+       anchors take it. The report "Held-out study" (``vicorner study-heldout``, every
+       held-out corner of tt, ss and ff at every grid point and cell centre and the automotive
+       corners at their sample points and cell centres, on the single-edge measurement: 202,260
+       entries, none past 5 % or 2 ps) is the evidence at the specification's corners.
    * - DR-B13
      - not ranked
      - Every transient walks its settled tail to the end of the window in capped steps.
@@ -401,10 +404,10 @@ Second review of the plan
    * - 4
      - The anchor budget.
      - In part, and still listed. tt and ss take one grid and 8 subgrid anchors each (12,504
-       simulations, 2.29 grids) where tt took 9 grids; the held-out gate passes at every built
-       held-out corner (report "Held-out error"). The refined grids hold 5,450 simulations a
-       corner-grid against the plan's 2,200, so the whole specification plans 44,526 where the
-       plan allows 26,400 (``plan:budget:anchors``).
+       simulations, 2.29 grids, in tt and 15,462, 2.84 grids, in ss) where tt took 9 grids; the
+       held-out gate passes at every built held-out corner (report "Held-out error"). The
+       refined grids hold 5,450 simulations a corner-grid against the plan's 2,200, so the whole
+       specification plans 51,216 where the plan allows 26,400 (``plan:budget:anchors``).
 
 Cases from the issue "Cases from a second review of the plan", each checked against the plan
 (the plan, sections Measurement, Fit, Checks, Views and Budgets) with the shortest run that
@@ -490,11 +493,26 @@ specification.
 Now: most anchors are simulated on a subgrid and completed from a parent anchor's grid by the
 ratio of the two (src/reconstruct.rs). The study (report "Fit study") judged per-entry forms on
 nine grids, a shared shape of three functions, the alpha-power law and four subgrid layouts at
-five study corners of tt and of ss. The chosen layout (one grid, 8 by 8 subgrids at the other
-two supplies, 4 by 4 at the other two temperatures) takes 12,504 simulations a process. On the
-single-edge measurement it misses 5 % or 2 ps at 2 study-corner entries of tt, both at 140 C,
-and the plan's fit budget of 2.5 % or 1 ps at 66 (tt) and 36 (ss) entries. Of the subgrid
-layouts, none meets the fit budget at both processes; nine whole grids do. The
-cold run of tt and ss is 31,436 simulations, and of the whole specification 44,526 (report
-"Simulations used"). It stays open and listed in signoff/pending under
+five study corners of tt and of ss. tt's layout (one grid, 8 by 8 subgrids at the other two
+supplies, 4 by 4 at the other two temperatures) takes 12,504 simulations; ss's is the same with
+8 by 8 at 1.08 V -40 and 150 C, where cold_lowsupply and hot_lowsupply coincide with the
+anchors, 15,462. On the single-edge measurement they miss 5 % or 2 ps at 2 study-corner entries
+of tt, both at 140 C, and the plan's fit budget of 2.5 % or 1 ps at 66 (tt) and 31 (ss)
+entries. Of the subgrid layouts, none meets the fit budget at both processes; nine whole grids
+do. The cold run of tt and ss is 34,394 simulations, and of the whole specification 51,216
+(report "Simulations used"). It stays open and listed in signoff/pending under
 ``plan:budget:anchors``.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - fault
+     - now
+   * - Written tables at cold_lowsupply, hot_lowsupply and slow_1p08V_125C missed 5 % or 2 ps
+       of direct runs off the 4 by 4 subgrids of ss's 1.08 V anchors.
+     - 8 by 8 there; ``tests/automotive_direct.rs`` compares both automotive corners with
+       direct runs at every grid point.

@@ -726,7 +726,7 @@ fn time_points_section(m: &mut String, costs: &BTreeMap<String, count::Cost>, co
     let missing: Vec<&str> = ci_processes.iter().filter(|p| !cold.contains_key(*p)).map(String::as_str).collect();
     let _ = writeln!(
         m,
-        "The specification's budget allows the time points of the simulations in CI at most {} CPU-minutes. CI builds the processes of the Makefile's CI_PROCESSES ({}), and their simulations in this run ({names}) with signoff's fault builds take {minutes:.1}, {verdict}.{} The load-by-cell-input decks are not counted here.\n",
+        "The specification's budget allows the time points of the simulations in CI at most {} CPU-minutes. CI builds the processes of the Makefile's CI_PROCESSES ({}), and their simulations in this run ({names}) with signoff's fault builds take {minutes:.1}, {verdict}.{} The load-by-cell-input decks and the direct runs of tests/automotive_direct.rs are not counted here.\n",
         count::TIME_POINT_BUDGET_CPU_MIN,
         ci_processes.join(", "),
         if missing.is_empty() { String::new() } else { format!(" This run did not build {}, so the figure leaves them out.", missing.join(", ")) }

@@ -134,12 +134,12 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     eprintln!("step 1: a copy of the project's inputs in {}, its build/cache linked", root.display());
     common::cached_root(&root);
 
-    eprintln!("step 2: the share counted from the cells' grids and ss's 4 by 4 subgrid at 1.08 V 150 C");
+    eprintln!("step 2: the share counted from the cells' grids and ss's 8 by 8 subgrid at 1.08 V 150 C");
     let s = plan::setup(&root).unwrap();
     let (mut simulated, mut all) = (0, 0);
     for cp in &s.cells {
         let (n1, n2) = (cp.index_1.len(), cp.index_2.len());
-        simulated += 4 * cp.arcs.len() * subgrid_indices(n1, 4).unwrap().len() * subgrid_indices(n2, 4).unwrap().len();
+        simulated += 4 * cp.arcs.len() * subgrid_indices(n1, 8).unwrap().len() * subgrid_indices(n2, 8).unwrap().len();
         all += 4 * cp.arcs.len() * n1 * n2;
     }
     let predicted = all - simulated;
@@ -150,7 +150,7 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     assert!(d.ok, "{}", d.summary());
     let pct = 100.0 * simulated as f64 / all as f64;
     let want = format!(
-        "note: written corner hot_lowsupply coincides with the ss anchor at 1.08 V 150 C on a 4 by 4 subgrid of the 1.08 V 55 C grid, itself on an 8 by 8 subgrid of the 1.215 V 55 C grid: {simulated} of its {all} table entries ({pct:.1} %) were simulated there and {predicted} ({:.1} %) are predicted",
+        "note: written corner hot_lowsupply coincides with the ss anchor at 1.08 V 150 C on an 8 by 8 subgrid of the 1.08 V 55 C grid, itself on an 8 by 8 subgrid of the 1.215 V 55 C grid: {simulated} of its {all} table entries ({pct:.1} %) were simulated there and {predicted} ({:.1} %) are predicted",
         100.0 - pct
     );
     assert!(d.stderr.contains(&want), "want: {want}\n{}", d.summary());

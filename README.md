@@ -625,7 +625,11 @@ subgrid only (a few rows of index_1 by a few columns of index_2, ends kept). The
 anchor's grid is its parent anchor's grid times the ratio of the two, measured on the subgrid
 and interpolated by splines in ln(slew) and ln(load). A delay is shifted by the input ramp's
 time to its threshold before the ratio is taken, so that a delay near zero or below it keeps a
-meaningful ratio. Each table entry is then fitted over (T, V). `spec/heldout.toml` names the
+meaningful ratio. Each table entry is then fitted over (T, V). The temperature anchors at -40 and
+150 C are on 4 by 4 subgrids in tt and ss and on 5 by 5 in ff, except ss's at 1.08 V, which are
+on 8 by 8: cold_lowsupply and hot_lowsupply coincide with them, so most of those two corners'
+entries are such ratios, and `tests/automotive_direct.rs` compares their written tables with
+direct runs at every grid point of sg13g2_o21ai_1 and sg13g2_mux2_1. `spec/heldout.toml` names the
 held-out corners simulated at every grid point. Every other held-out corner is simulated at ten
 points an arc (the four grid corners, the centre, the last interval of each axis and the three
 midpoints of largest interpolation error from `vicorner grid`) and at the capacitance point of

@@ -7,7 +7,7 @@ Each row gives an arc's output edge at one supply: the temperature between -40 a
 | process | supplies (V) | rows | least at -40 C | least inside | least at 150 C | flat within fit error |
 |---|---|---|---|---|---|---|
 | ff | 1.32, 1.485, 1.65 | 246 | 140 | 75 | 25 | 6 |
-| ss | 1.08, 1.215, 1.35 | 246 | 71 | 49 | 100 | 26 |
+| ss | 1.08, 1.215, 1.35 | 246 | 72 | 51 | 100 | 23 |
 | tt | 1.2, 1.35, 1.5 | 246 | 95 | 87 | 62 | 2 |
 
 The plot shows the delay at the middle point against temperature for the 6 arcs whose delay at -40 C lies furthest above their least, in % of the least, among the rows outside the fit error (each arc at its edge and supply where it lies furthest); the red dot marks the least.
@@ -269,252 +269,252 @@ The plot shows the delay at the middle point against temperature for the 6 arcs 
 
 | cell | arc | edge | VDD (V) | least delay at (C) | extrapolated | least delay (ps) | fastest corner: least at (C) | slowest corner: least at (C) | delay at -40 C (ps) | delay at 150 C (ps) | spread (ps) | spread (%) | held-out error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.08 | 150.0 | yes | 264.33 | -40.0 | 150.0 (extrapolated) | 296.33 | 264.33 | 32.00 | 12.11 | 0.84 |
-| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.215 | 150.0 | yes | 213.89 | -40.0 | flat within fit error | 229.63 | 213.89 | 15.74 | 7.36 | 0.84 |
-| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.35 | 150.0 | yes | 178.86 | -40.0 | -40.0 | 182.62 | 178.86 | 3.77 | 2.11 | 0.84 |
-| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.08 | 150.0 | yes | 387.79 | 85.8 | 89.6 | 419.50 | 387.79 | 31.71 | 8.18 | 0.84 |
-| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.215 | 96.7 |  | 304.36 | -40.0 | -9.7 | 309.21 | 305.10 | 4.85 | 1.59 | 0.84 |
-| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.35 | -40.0 |  | 240.66 | -40.0 | -40.0 | 240.66 | 252.31 | 11.64 | 4.84 | 0.84 |
-| sg13g2_nand3b_1 | B->Y | cell_rise | 1.08 | 150.0 | yes | 247.89 | -40.0 | 150.0 (extrapolated) | 271.47 | 247.89 | 23.61 | 9.52 | 2.11 |
-| sg13g2_nand3b_1 | B->Y | cell_rise | 1.215 | 150.0 | yes | 214.82 | -40.0 | 150.0 (extrapolated) | 229.77 | 214.82 | 15.10 | 7.03 | 2.11 |
-| sg13g2_nand3b_1 | B->Y | cell_rise | 1.35 | 150.0 | yes | 187.65 | -40.0 | 150.0 (extrapolated) | 195.89 | 187.65 | 9.06 | 4.83 | 2.11 |
-| sg13g2_nand3b_1 | B->Y | cell_fall | 1.08 | 145.7 | yes | 368.32 | 35.8 | 87.1 | 390.95 | 368.33 | 22.62 | 6.14 | 2.11 |
-| sg13g2_nand3b_1 | B->Y | cell_fall | 1.215 | 77.7 |  | 295.65 | -40.0 | 15.4 | 302.37 | 298.18 | 6.72 | 2.27 | 2.11 |
-| sg13g2_nand3b_1 | B->Y | cell_fall | 1.35 | 26.9 |  | 245.25 | -40.0 | -34.6 | 247.42 | 252.59 | 7.33 | 2.99 | 2.11 |
-| sg13g2_nand3b_1 | C->Y | cell_rise | 1.08 | 150.0 | yes | 254.38 | -40.0 | 150.0 (extrapolated) | 276.88 | 254.38 | 22.59 | 8.88 | 2.56 |
-| sg13g2_nand3b_1 | C->Y | cell_rise | 1.215 | 150.0 | yes | 221.30 | -40.0 | 150.0 (extrapolated) | 235.17 | 221.30 | 14.20 | 6.42 | 2.56 |
-| sg13g2_nand3b_1 | C->Y | cell_rise | 1.35 | 150.0 | yes | 194.42 | -40.0 | flat within fit error | 201.93 | 194.42 | 8.45 | 4.34 | 2.56 |
-| sg13g2_nand3b_1 | C->Y | cell_fall | 1.08 | 150.0 | yes | 371.45 | 28.3 | 95.1 | 397.00 | 371.45 | 25.56 | 6.88 | 2.56 |
-| sg13g2_nand3b_1 | C->Y | cell_fall | 1.215 | 94.7 |  | 293.52 | -40.0 | 26.7 | 301.60 | 294.88 | 8.08 | 2.75 | 2.56 |
-| sg13g2_nand3b_1 | C->Y | cell_fall | 1.35 | flat within fit error |  | 239.42 | -40.0 | -19.6 | 242.35 | 244.68 | 5.26 | 2.20 | 2.56 |
-| sg13g2_buf_8 | A->X | cell_rise | 1.08 | 150.0 | yes | 293.90 | flat within fit error | 150.0 (extrapolated) | 323.40 | 293.90 | 29.51 | 10.04 | 2.03 |
+| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.08 | 150.0 | yes | 264.10 | -40.0 | 150.0 (extrapolated) | 296.62 | 264.10 | 32.52 | 12.31 | 0.83 |
+| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.215 | 150.0 | yes | 213.89 | -40.0 | flat within fit error | 229.63 | 213.89 | 15.74 | 7.36 | 0.83 |
+| sg13g2_nand3b_1 | A_N->Y | cell_rise | 1.35 | 150.0 | yes | 178.86 | -40.0 | -40.0 | 182.62 | 178.86 | 3.77 | 2.11 | 0.83 |
+| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.08 | 150.0 | yes | 387.22 | 85.8 | 89.6 | 419.25 | 387.22 | 32.03 | 8.27 | 0.83 |
+| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.215 | 96.7 |  | 304.36 | -40.0 | -9.7 | 309.21 | 305.10 | 4.85 | 1.59 | 0.83 |
+| sg13g2_nand3b_1 | A_N->Y | cell_fall | 1.35 | -40.0 |  | 240.66 | -40.0 | -40.0 | 240.66 | 252.31 | 11.64 | 4.84 | 0.83 |
+| sg13g2_nand3b_1 | B->Y | cell_rise | 1.08 | 150.0 | yes | 249.60 | -40.0 | 150.0 (extrapolated) | 271.64 | 249.60 | 22.04 | 8.83 | 2.16 |
+| sg13g2_nand3b_1 | B->Y | cell_rise | 1.215 | 150.0 | yes | 214.82 | -40.0 | 150.0 (extrapolated) | 229.77 | 214.82 | 15.10 | 7.03 | 2.16 |
+| sg13g2_nand3b_1 | B->Y | cell_rise | 1.35 | 150.0 | yes | 187.65 | -40.0 | flat within fit error | 195.89 | 187.65 | 9.06 | 4.83 | 2.16 |
+| sg13g2_nand3b_1 | B->Y | cell_fall | 1.08 | 146.5 | yes | 368.40 | 35.8 | 87.1 | 390.50 | 368.41 | 22.09 | 6.00 | 2.16 |
+| sg13g2_nand3b_1 | B->Y | cell_fall | 1.215 | 77.7 |  | 295.65 | -40.0 | 15.4 | 302.37 | 298.18 | 6.72 | 2.27 | 2.16 |
+| sg13g2_nand3b_1 | B->Y | cell_fall | 1.35 | 26.9 |  | 245.25 | -40.0 | -34.6 | 247.42 | 252.59 | 7.33 | 2.99 | 2.16 |
+| sg13g2_nand3b_1 | C->Y | cell_rise | 1.08 | 150.0 | yes | 255.90 | -40.0 | 150.0 (extrapolated) | 277.00 | 255.90 | 21.11 | 8.25 | 2.49 |
+| sg13g2_nand3b_1 | C->Y | cell_rise | 1.215 | 150.0 | yes | 221.30 | -40.0 | 150.0 (extrapolated) | 235.17 | 221.30 | 14.20 | 6.42 | 2.49 |
+| sg13g2_nand3b_1 | C->Y | cell_rise | 1.35 | 150.0 | yes | 194.42 | -40.0 | flat within fit error | 201.93 | 194.42 | 8.45 | 4.34 | 2.49 |
+| sg13g2_nand3b_1 | C->Y | cell_fall | 1.08 | 150.0 | yes | 371.39 | 28.3 | 95.1 | 396.76 | 371.39 | 25.37 | 6.83 | 2.49 |
+| sg13g2_nand3b_1 | C->Y | cell_fall | 1.215 | 94.7 |  | 293.52 | -40.0 | 26.7 | 301.60 | 294.88 | 8.08 | 2.75 | 2.49 |
+| sg13g2_nand3b_1 | C->Y | cell_fall | 1.35 | flat within fit error |  | 239.42 | -40.0 | -19.6 | 242.35 | 244.68 | 5.26 | 2.20 | 2.49 |
+| sg13g2_buf_8 | A->X | cell_rise | 1.08 | 150.0 | yes | 293.94 | flat within fit error | 150.0 (extrapolated) | 324.22 | 293.94 | 30.29 | 10.30 | 2.03 |
 | sg13g2_buf_8 | A->X | cell_rise | 1.215 | 150.0 | yes | 240.69 | -40.0 | flat within fit error | 254.19 | 240.69 | 13.50 | 5.61 | 2.03 |
 | sg13g2_buf_8 | A->X | cell_rise | 1.35 | flat within fit error |  | 203.17 | -40.0 | -40.0 | 205.14 | 203.17 | 1.97 | 0.97 | 2.03 |
-| sg13g2_buf_8 | A->X | cell_fall | 1.08 | 150.0 | yes | 293.62 | 150.0 (extrapolated) | 150.0 (extrapolated) | 322.84 | 293.62 | 29.21 | 9.95 | 2.03 |
+| sg13g2_buf_8 | A->X | cell_fall | 1.08 | 150.0 | yes | 293.48 | 150.0 (extrapolated) | 150.0 (extrapolated) | 323.14 | 293.48 | 29.66 | 10.11 | 2.03 |
 | sg13g2_buf_8 | A->X | cell_fall | 1.215 | 150.0 | yes | 243.01 | -40.0 | flat within fit error | 255.54 | 243.01 | 12.53 | 5.16 | 2.03 |
 | sg13g2_buf_8 | A->X | cell_fall | 1.35 | flat within fit error |  | 207.67 | -40.0 | -40.0 | 208.24 | 207.67 | 1.74 | 0.84 | 2.03 |
-| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.08 | 150.0 | yes | 408.61 | flat within fit error | 150.0 (extrapolated) | 431.37 | 408.61 | 23.11 | 5.66 | 2.54 |
-| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.215 | flat within fit error |  | 332.39 | -40.0 | flat within fit error | 332.39 | 332.68 | 4.57 | 1.38 | 2.54 |
-| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.35 | -40.0 |  | 268.35 | -40.0 | -40.0 | 268.35 | 280.78 | 12.43 | 4.63 | 2.54 |
-| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.08 | 150.0 | yes | 310.41 | 150.0 (extrapolated) | 150.0 (extrapolated) | 337.88 | 310.41 | 27.46 | 8.85 | 2.54 |
-| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.215 | 150.0 | yes | 252.74 | -40.0 | 90.0 | 262.78 | 252.74 | 10.24 | 4.05 | 2.54 |
-| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.35 | flat within fit error |  | 211.96 | -40.0 | -40.0 | 211.96 | 213.11 | 2.60 | 1.22 | 2.54 |
-| sg13g2_xor2_1 | A->X when B | cell_rise | 1.08 | 150.0 | yes | 372.36 | -40.0 | 150.0 (extrapolated) | 397.84 | 372.36 | 28.43 | 7.64 | 3.12 |
-| sg13g2_xor2_1 | A->X when B | cell_rise | 1.215 | 150.0 | yes | 305.30 | -40.0 | 150.0 (extrapolated) | 310.68 | 305.30 | 12.15 | 3.98 | 3.12 |
-| sg13g2_xor2_1 | A->X when B | cell_rise | 1.35 | -40.0 |  | 256.18 | -40.0 | flat within fit error | 256.18 | 260.76 | 9.27 | 3.62 | 3.12 |
-| sg13g2_xor2_1 | A->X when B | cell_fall | 1.08 | 102.4 |  | 316.64 | 9.5 | 119.0 | 328.66 | 317.99 | 12.01 | 3.79 | 3.12 |
-| sg13g2_xor2_1 | A->X when B | cell_fall | 1.215 | flat within fit error |  | 254.70 | -40.0 | flat within fit error | 256.80 | 260.58 | 5.88 | 2.31 | 3.12 |
-| sg13g2_xor2_1 | A->X when B | cell_fall | 1.35 | -18.3 |  | 212.13 | -40.0 | 0.7 | 212.30 | 222.15 | 10.02 | 4.72 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_rise | 1.08 | 150.0 | yes | 408.61 | flat within fit error | 150.0 (extrapolated) | 431.37 | 408.61 | 23.11 | 5.66 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_rise | 1.215 | flat within fit error |  | 332.39 | -40.0 | 150.0 (extrapolated) | 332.39 | 332.68 | 4.57 | 1.38 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_rise | 1.35 | -40.0 |  | 268.35 | -40.0 | flat within fit error | 268.35 | 280.78 | 12.43 | 4.63 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_fall | 1.08 | 121.6 |  | 316.86 | 150.0 (extrapolated) | 119.0 | 337.88 | 317.99 | 21.02 | 6.63 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_fall | 1.215 | flat within fit error |  | 257.20 | -40.0 | flat within fit error | 262.78 | 260.58 | 5.78 | 2.25 | 3.12 |
-| sg13g2_xor2_1 | A->X default | cell_fall | 1.35 | -34.4 |  | 212.22 | -40.0 | 0.7 | 212.30 | 222.15 | 9.93 | 4.68 | 3.12 |
-| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.08 | 150.0 | yes | 398.05 | flat within fit error | 150.0 (extrapolated) | 424.61 | 398.05 | 26.70 | 6.71 | 1.52 |
-| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.215 | 150.0 | yes | 321.54 | -40.0 | -40.0 | 323.66 | 321.54 | 5.67 | 1.76 | 1.52 |
-| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.35 | -40.0 |  | 258.42 | -40.0 | -40.0 | 258.42 | 269.41 | 11.00 | 4.26 | 1.52 |
-| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.08 | 150.0 | yes | 299.37 | 150.0 (extrapolated) | 150.0 (extrapolated) | 322.37 | 299.37 | 22.99 | 7.68 | 1.52 |
-| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.215 | 150.0 | yes | 248.22 | -40.0 | 21.7 | 252.34 | 248.22 | 4.21 | 1.69 | 1.52 |
-| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.35 | -40.0 |  | 205.82 | -40.0 | -40.0 | 205.82 | 212.75 | 6.92 | 3.36 | 1.52 |
-| sg13g2_xor2_1 | B->X when A | cell_rise | 1.08 | 150.0 | yes | 357.83 | 150.0 (extrapolated) | 150.0 (extrapolated) | 384.34 | 357.83 | 28.86 | 8.06 | 3.57 |
-| sg13g2_xor2_1 | B->X when A | cell_rise | 1.215 | 150.0 | yes | 293.35 | -40.0 | 150.0 (extrapolated) | 299.93 | 293.35 | 12.43 | 4.24 | 3.57 |
-| sg13g2_xor2_1 | B->X when A | cell_rise | 1.35 | flat within fit error |  | 246.76 | -40.0 | flat within fit error | 246.76 | 250.17 | 8.26 | 3.35 | 3.57 |
-| sg13g2_xor2_1 | B->X when A | cell_fall | 1.08 | flat within fit error |  | 308.15 | 20.0 | 104.8 | 319.14 | 310.22 | 10.99 | 3.57 | 3.57 |
-| sg13g2_xor2_1 | B->X when A | cell_fall | 1.215 | flat within fit error |  | 251.69 | -40.0 | flat within fit error | 253.31 | 259.13 | 7.45 | 2.96 | 3.57 |
-| sg13g2_xor2_1 | B->X when A | cell_fall | 1.35 | -30.7 |  | 212.95 | -40.0 | -21.5 | 212.99 | 224.98 | 12.03 | 5.65 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_rise | 1.08 | 150.0 | yes | 398.05 | flat within fit error | 150.0 (extrapolated) | 424.61 | 398.05 | 26.70 | 6.71 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_rise | 1.215 | flat within fit error |  | 321.54 | -40.0 | 150.0 (extrapolated) | 323.66 | 321.54 | 5.67 | 1.76 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_rise | 1.35 | -40.0 |  | 258.42 | -40.0 | flat within fit error | 258.42 | 269.41 | 11.00 | 4.26 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_fall | 1.08 | 92.5 |  | 308.15 | 150.0 (extrapolated) | 104.8 | 322.37 | 310.22 | 14.22 | 4.61 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_fall | 1.215 | flat within fit error |  | 251.90 | flat within fit error | flat within fit error | 253.31 | 259.13 | 7.23 | 2.87 | 3.57 |
-| sg13g2_xor2_1 | B->X default | cell_fall | 1.35 | -30.7 |  | 212.95 | -40.0 | -21.5 | 212.99 | 224.98 | 12.03 | 5.65 | 3.57 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.08 | 150.0 | yes | 341.99 | 37.0 | 150.0 (extrapolated) | 363.93 | 341.99 | 21.95 | 6.42 | 0.86 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.215 | 150.0 | yes | 279.46 | -40.0 | 150.0 (extrapolated) | 285.08 | 279.46 | 5.62 | 2.01 | 0.86 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.35 | -40.0 |  | 230.73 | -40.0 | -40.0 | 230.73 | 235.45 | 4.72 | 2.05 | 0.86 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.08 | 150.0 | yes | 377.23 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.70 | 377.23 | 31.47 | 8.34 | 0.86 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.215 | 150.0 | yes | 312.90 | -40.0 | 13.8 | 321.67 | 312.90 | 8.95 | 2.86 | 0.86 |
-| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.35 | -40.0 |  | 263.87 | -40.0 | -40.0 | 263.87 | 268.83 | 5.44 | 2.06 | 0.86 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.08 | 150.0 | yes | 337.82 | 125.6 (extrapolated) | 150.0 (extrapolated) | 363.32 | 337.82 | 25.50 | 7.55 | 0.98 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.215 | 150.0 | yes | 275.34 | -40.0 | 150.0 (extrapolated) | 283.20 | 275.34 | 7.86 | 2.85 | 0.98 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.35 | -40.0 |  | 228.30 | -40.0 | -40.0 | 228.30 | 231.69 | 3.39 | 1.49 | 0.98 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.08 | 150.0 | yes | 373.56 | 150.0 (extrapolated) | 150.0 (extrapolated) | 398.92 | 373.56 | 25.36 | 6.79 | 0.98 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.215 | 150.0 | yes | 312.01 | -40.0 | 9.9 | 317.31 | 312.01 | 5.95 | 1.91 | 0.98 |
-| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.35 | -40.0 |  | 262.08 | -40.0 | -40.0 | 262.08 | 268.87 | 6.91 | 2.64 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_rise | 1.08 | 150.0 | yes | 341.99 | 37.0 | 150.0 (extrapolated) | 363.93 | 341.99 | 21.95 | 6.42 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_rise | 1.215 | 150.0 | yes | 279.46 | -40.0 | 150.0 (extrapolated) | 285.08 | 279.46 | 5.62 | 2.01 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_rise | 1.35 | -40.0 |  | 230.73 | -40.0 | -40.0 | 230.73 | 235.45 | 4.72 | 2.05 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_fall | 1.08 | 150.0 | yes | 377.23 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.70 | 377.23 | 31.47 | 8.34 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_fall | 1.215 | 150.0 | yes | 312.90 | -40.0 | 13.8 | 321.67 | 312.90 | 8.95 | 2.86 | 0.98 |
-| sg13g2_mux2_1 | A0->X default | cell_fall | 1.35 | -40.0 |  | 263.87 | -40.0 | -40.0 | 263.87 | 268.87 | 5.44 | 2.06 | 0.98 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.08 | 150.0 | yes | 341.76 | 34.5 | 150.0 (extrapolated) | 363.69 | 341.76 | 21.93 | 6.42 | 0.85 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.215 | 150.0 | yes | 279.31 | -40.0 | 150.0 (extrapolated) | 284.94 | 279.31 | 5.63 | 2.02 | 0.85 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.35 | -40.0 |  | 230.64 | -40.0 | -40.0 | 230.64 | 235.34 | 4.70 | 2.04 | 0.85 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.08 | 150.0 | yes | 377.22 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.69 | 377.22 | 31.48 | 8.34 | 0.85 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.215 | 150.0 | yes | 312.91 | -40.0 | 13.8 | 321.67 | 312.91 | 8.95 | 2.86 | 0.85 |
-| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.35 | -40.0 |  | 263.88 | -40.0 | -40.0 | 263.88 | 268.84 | 5.44 | 2.06 | 0.85 |
-| sg13g2_mux2_1 | A1->X when A0&S | cell_rise | 1.08 | 150.0 | yes | 337.81 | 124.3 | 150.0 (extrapolated) | 363.33 | 337.81 | 25.51 | 7.55 | 0.97 |
+| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.08 | 150.0 | yes | 409.09 | flat within fit error | 150.0 (extrapolated) | 431.76 | 409.09 | 22.88 | 5.59 | 2.42 |
+| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.215 | flat within fit error |  | 332.39 | -40.0 | flat within fit error | 332.39 | 332.68 | 4.57 | 1.38 | 2.42 |
+| sg13g2_xor2_1 | A->X when !B | cell_rise | 1.35 | -40.0 |  | 268.35 | -40.0 | -40.0 | 268.35 | 280.78 | 12.43 | 4.63 | 2.42 |
+| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.08 | 150.0 | yes | 311.65 | 150.0 (extrapolated) | 150.0 (extrapolated) | 337.39 | 311.65 | 25.74 | 8.26 | 2.42 |
+| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.215 | 150.0 | yes | 252.74 | -40.0 | 90.0 | 262.78 | 252.74 | 10.24 | 4.05 | 2.42 |
+| sg13g2_xor2_1 | A->X when !B | cell_fall | 1.35 | flat within fit error |  | 211.96 | -40.0 | -40.0 | 211.96 | 213.11 | 2.60 | 1.22 | 2.42 |
+| sg13g2_xor2_1 | A->X when B | cell_rise | 1.08 | 150.0 | yes | 372.86 | -40.0 | 150.0 (extrapolated) | 398.41 | 372.86 | 28.11 | 7.54 | 2.99 |
+| sg13g2_xor2_1 | A->X when B | cell_rise | 1.215 | 150.0 | yes | 305.30 | -40.0 | 150.0 (extrapolated) | 310.68 | 305.30 | 12.15 | 3.98 | 2.99 |
+| sg13g2_xor2_1 | A->X when B | cell_rise | 1.35 | -40.0 |  | 256.18 | -40.0 | flat within fit error | 256.18 | 260.76 | 9.27 | 3.62 | 2.99 |
+| sg13g2_xor2_1 | A->X when B | cell_fall | 1.08 | 107.2 |  | 316.44 | 9.5 | 119.0 | 328.64 | 317.47 | 12.20 | 3.85 | 2.99 |
+| sg13g2_xor2_1 | A->X when B | cell_fall | 1.215 | flat within fit error |  | 254.70 | -40.0 | flat within fit error | 256.80 | 260.58 | 5.88 | 2.31 | 2.99 |
+| sg13g2_xor2_1 | A->X when B | cell_fall | 1.35 | -18.3 |  | 212.13 | -40.0 | 0.7 | 212.30 | 222.15 | 10.02 | 4.72 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_rise | 1.08 | 150.0 | yes | 409.09 | flat within fit error | 150.0 (extrapolated) | 431.76 | 409.09 | 22.88 | 5.59 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_rise | 1.215 | flat within fit error |  | 332.39 | -40.0 | 150.0 (extrapolated) | 332.39 | 332.68 | 4.57 | 1.38 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_rise | 1.35 | -40.0 |  | 268.35 | -40.0 | flat within fit error | 268.35 | 280.78 | 12.43 | 4.63 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_fall | 1.08 | 126.6 | yes | 316.65 | 150.0 (extrapolated) | 119.0 | 337.39 | 317.47 | 20.74 | 6.55 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_fall | 1.215 | flat within fit error |  | 257.20 | -40.0 | flat within fit error | 262.78 | 260.58 | 5.78 | 2.25 | 2.99 |
+| sg13g2_xor2_1 | A->X default | cell_fall | 1.35 | -34.4 |  | 212.22 | -40.0 | 0.7 | 212.30 | 222.15 | 9.93 | 4.68 | 2.99 |
+| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.08 | 150.0 | yes | 398.23 | flat within fit error | 150.0 (extrapolated) | 425.30 | 398.23 | 27.10 | 6.81 | 1.39 |
+| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.215 | 150.0 | yes | 321.54 | -40.0 | -40.0 | 323.66 | 321.54 | 5.67 | 1.76 | 1.39 |
+| sg13g2_xor2_1 | B->X when !A | cell_rise | 1.35 | -40.0 |  | 258.42 | -40.0 | -40.0 | 258.42 | 269.41 | 11.00 | 4.26 | 1.39 |
+| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.08 | 150.0 | yes | 299.91 | 150.0 (extrapolated) | 150.0 (extrapolated) | 321.45 | 299.91 | 21.55 | 7.18 | 1.39 |
+| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.215 | 150.0 | yes | 248.22 | -40.0 | 21.7 | 252.34 | 248.22 | 4.21 | 1.69 | 1.39 |
+| sg13g2_xor2_1 | B->X when !A | cell_fall | 1.35 | -40.0 |  | 205.82 | -40.0 | -40.0 | 205.82 | 212.75 | 6.92 | 3.36 | 1.39 |
+| sg13g2_xor2_1 | B->X when A | cell_rise | 1.08 | 150.0 | yes | 358.56 | 150.0 (extrapolated) | 150.0 (extrapolated) | 384.86 | 358.56 | 28.27 | 7.88 | 3.41 |
+| sg13g2_xor2_1 | B->X when A | cell_rise | 1.215 | 150.0 | yes | 293.35 | -40.0 | 150.0 (extrapolated) | 299.93 | 293.35 | 12.43 | 4.24 | 3.41 |
+| sg13g2_xor2_1 | B->X when A | cell_rise | 1.35 | flat within fit error |  | 246.76 | -40.0 | flat within fit error | 246.76 | 250.17 | 8.26 | 3.35 | 3.41 |
+| sg13g2_xor2_1 | B->X when A | cell_fall | 1.08 | 96.3 |  | 308.04 | 20.0 | 104.8 | 318.83 | 309.71 | 10.79 | 3.50 | 3.41 |
+| sg13g2_xor2_1 | B->X when A | cell_fall | 1.215 | flat within fit error |  | 251.69 | -40.0 | flat within fit error | 253.31 | 259.13 | 7.45 | 2.96 | 3.41 |
+| sg13g2_xor2_1 | B->X when A | cell_fall | 1.35 | -30.7 |  | 212.95 | -40.0 | -21.5 | 212.99 | 224.98 | 12.03 | 5.65 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_rise | 1.08 | 150.0 | yes | 398.23 | flat within fit error | 150.0 (extrapolated) | 425.30 | 398.23 | 27.10 | 6.81 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_rise | 1.215 | flat within fit error |  | 321.54 | -40.0 | 150.0 (extrapolated) | 323.66 | 321.54 | 5.67 | 1.76 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_rise | 1.35 | -40.0 |  | 258.42 | -40.0 | flat within fit error | 258.42 | 269.41 | 11.00 | 4.26 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_fall | 1.08 | 96.3 |  | 308.04 | 150.0 (extrapolated) | 104.8 | 321.45 | 309.71 | 13.42 | 4.36 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_fall | 1.215 | flat within fit error |  | 251.90 | flat within fit error | flat within fit error | 253.31 | 259.13 | 7.23 | 2.87 | 3.41 |
+| sg13g2_xor2_1 | B->X default | cell_fall | 1.35 | -30.7 |  | 212.95 | -40.0 | -21.5 | 212.99 | 224.98 | 12.03 | 5.65 | 3.41 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.08 | 150.0 | yes | 342.16 | 37.0 | 150.0 (extrapolated) | 364.48 | 342.16 | 22.32 | 6.52 | 0.89 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.215 | 150.0 | yes | 279.46 | -40.0 | 150.0 (extrapolated) | 285.08 | 279.46 | 5.62 | 2.01 | 0.89 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_rise | 1.35 | -40.0 |  | 230.73 | -40.0 | -40.0 | 230.73 | 235.45 | 4.72 | 2.05 | 0.89 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.08 | 150.0 | yes | 377.92 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.37 | 377.92 | 30.45 | 8.06 | 0.89 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.215 | 150.0 | yes | 312.90 | -40.0 | 13.8 | 321.67 | 312.90 | 8.95 | 2.86 | 0.89 |
+| sg13g2_mux2_1 | A0->X when !A1&!S | cell_fall | 1.35 | -40.0 |  | 263.87 | -40.0 | -40.0 | 263.87 | 268.83 | 5.44 | 2.06 | 0.89 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.08 | 150.0 | yes | 338.34 | 125.6 (extrapolated) | 150.0 (extrapolated) | 363.78 | 338.34 | 25.43 | 7.52 | 0.97 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.215 | 150.0 | yes | 275.34 | -40.0 | 150.0 (extrapolated) | 283.20 | 275.34 | 7.86 | 2.85 | 0.97 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_rise | 1.35 | -40.0 |  | 228.30 | -40.0 | -40.0 | 228.30 | 231.69 | 3.39 | 1.49 | 0.97 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.08 | 150.0 | yes | 374.39 | 150.0 (extrapolated) | 150.0 (extrapolated) | 398.91 | 374.39 | 24.51 | 6.55 | 0.97 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.215 | 150.0 | yes | 312.01 | -40.0 | 9.9 | 317.31 | 312.01 | 5.95 | 1.91 | 0.97 |
+| sg13g2_mux2_1 | A0->X when A1&!S | cell_fall | 1.35 | -40.0 |  | 262.08 | -40.0 | -40.0 | 262.08 | 268.87 | 6.91 | 2.64 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_rise | 1.08 | 150.0 | yes | 342.16 | 37.0 | 150.0 (extrapolated) | 364.48 | 342.16 | 22.32 | 6.52 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_rise | 1.215 | 150.0 | yes | 279.46 | -40.0 | 150.0 (extrapolated) | 285.08 | 279.46 | 5.62 | 2.01 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_rise | 1.35 | -40.0 |  | 230.73 | -40.0 | -40.0 | 230.73 | 235.45 | 4.72 | 2.05 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_fall | 1.08 | 150.0 | yes | 377.92 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.37 | 377.92 | 30.45 | 8.06 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_fall | 1.215 | 150.0 | yes | 312.90 | -40.0 | 13.8 | 321.67 | 312.90 | 8.95 | 2.86 | 0.97 |
+| sg13g2_mux2_1 | A0->X default | cell_fall | 1.35 | -40.0 |  | 263.87 | -40.0 | -40.0 | 263.87 | 268.87 | 5.44 | 2.06 | 0.97 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.08 | 150.0 | yes | 341.92 | 34.5 | 150.0 (extrapolated) | 364.23 | 341.92 | 22.31 | 6.52 | 0.88 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.215 | 150.0 | yes | 279.31 | -40.0 | 150.0 (extrapolated) | 284.94 | 279.31 | 5.63 | 2.02 | 0.88 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_rise | 1.35 | -40.0 |  | 230.64 | -40.0 | -40.0 | 230.64 | 235.34 | 4.70 | 2.04 | 0.88 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.08 | 150.0 | yes | 377.92 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.36 | 377.92 | 30.44 | 8.06 | 0.88 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.215 | 150.0 | yes | 312.91 | -40.0 | 13.8 | 321.67 | 312.91 | 8.95 | 2.86 | 0.88 |
+| sg13g2_mux2_1 | A1->X when !A0&S | cell_fall | 1.35 | -40.0 |  | 263.88 | -40.0 | -40.0 | 263.88 | 268.84 | 5.44 | 2.06 | 0.88 |
+| sg13g2_mux2_1 | A1->X when A0&S | cell_rise | 1.08 | 150.0 | yes | 338.35 | 124.3 | 150.0 (extrapolated) | 363.78 | 338.35 | 25.43 | 7.52 | 0.97 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_rise | 1.215 | 150.0 | yes | 275.34 | -40.0 | 150.0 (extrapolated) | 283.19 | 275.34 | 7.85 | 2.85 | 0.97 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_rise | 1.35 | -40.0 |  | 228.30 | -40.0 | -40.0 | 228.30 | 231.68 | 3.39 | 1.48 | 0.97 |
-| sg13g2_mux2_1 | A1->X when A0&S | cell_fall | 1.08 | 150.0 | yes | 373.70 | 150.0 (extrapolated) | 150.0 (extrapolated) | 399.06 | 373.70 | 25.36 | 6.79 | 0.97 |
+| sg13g2_mux2_1 | A1->X when A0&S | cell_fall | 1.08 | 150.0 | yes | 374.53 | 150.0 (extrapolated) | 150.0 (extrapolated) | 399.05 | 374.53 | 24.52 | 6.55 | 0.97 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_fall | 1.215 | 150.0 | yes | 312.12 | -40.0 | 10.0 | 317.39 | 312.12 | 5.93 | 1.90 | 0.97 |
 | sg13g2_mux2_1 | A1->X when A0&S | cell_fall | 1.35 | -40.0 |  | 262.12 | -40.0 | -40.0 | 262.12 | 268.92 | 6.92 | 2.64 | 0.97 |
-| sg13g2_mux2_1 | A1->X default | cell_rise | 1.08 | 150.0 | yes | 341.76 | 34.5 | 150.0 (extrapolated) | 363.69 | 341.76 | 21.93 | 6.42 | 0.97 |
+| sg13g2_mux2_1 | A1->X default | cell_rise | 1.08 | 150.0 | yes | 341.92 | 34.5 | 150.0 (extrapolated) | 364.23 | 341.92 | 22.31 | 6.52 | 0.97 |
 | sg13g2_mux2_1 | A1->X default | cell_rise | 1.215 | 150.0 | yes | 279.31 | -40.0 | 150.0 (extrapolated) | 284.94 | 279.31 | 5.63 | 2.02 | 0.97 |
 | sg13g2_mux2_1 | A1->X default | cell_rise | 1.35 | -40.0 |  | 230.64 | -40.0 | -40.0 | 230.64 | 235.34 | 4.70 | 2.04 | 0.97 |
-| sg13g2_mux2_1 | A1->X default | cell_fall | 1.08 | 150.0 | yes | 377.22 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.69 | 377.22 | 31.48 | 8.34 | 0.97 |
+| sg13g2_mux2_1 | A1->X default | cell_fall | 1.08 | 150.0 | yes | 377.92 | 150.0 (extrapolated) | 150.0 (extrapolated) | 408.36 | 377.92 | 30.44 | 8.06 | 0.97 |
 | sg13g2_mux2_1 | A1->X default | cell_fall | 1.215 | 150.0 | yes | 312.91 | -40.0 | 13.8 | 321.67 | 312.91 | 8.95 | 2.86 | 0.97 |
 | sg13g2_mux2_1 | A1->X default | cell_fall | 1.35 | -40.0 |  | 263.88 | -40.0 | -40.0 | 263.88 | 268.92 | 5.44 | 2.06 | 0.97 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.08 | 150.0 | yes | 346.42 | 29.1 | 150.0 (extrapolated) | 372.18 | 346.42 | 25.76 | 7.43 | 1.20 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.215 | 150.0 | yes | 279.79 | -40.0 | 150.0 (extrapolated) | 290.33 | 279.79 | 10.54 | 3.77 | 1.20 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.35 | flat within fit error |  | 232.86 | -40.0 | -40.0 | 233.58 | 232.88 | 0.72 | 0.31 | 1.20 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.08 | 150.0 | yes | 377.29 | 150.0 (extrapolated) | 150.0 (extrapolated) | 411.25 | 377.29 | 33.96 | 9.00 | 1.20 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.215 | 150.0 | yes | 307.31 | -40.0 | 86.5 | 321.41 | 307.31 | 14.37 | 4.68 | 1.20 |
-| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.35 | 150.0 | yes | 259.01 | -40.0 | -40.0 | 260.51 | 259.01 | 3.76 | 1.45 | 1.20 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.08 | 150.0 | yes | 388.26 | flat within fit error | 150.0 (extrapolated) | 418.69 | 388.26 | 30.43 | 7.84 | 1.05 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.215 | 150.0 | yes | 310.51 | -40.0 | 150.0 (extrapolated) | 317.00 | 310.51 | 7.67 | 2.47 | 1.05 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.35 | -40.0 |  | 251.19 | -40.0 | -40.0 | 251.19 | 259.40 | 8.43 | 3.36 | 1.05 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.08 | 150.0 | yes | 424.05 | 150.0 (extrapolated) | 150.0 (extrapolated) | 457.98 | 424.05 | 33.93 | 8.00 | 1.05 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.215 | 150.0 | yes | 339.38 | -40.0 | 49.2 | 346.94 | 339.38 | 7.56 | 2.23 | 1.05 |
-| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.35 | -40.0 |  | 275.05 | -40.0 | -40.0 | 275.05 | 282.92 | 7.87 | 2.86 | 1.05 |
-| sg13g2_mux2_1 | S->X default | cell_rise | 1.08 | 150.0 | yes | 388.26 | flat within fit error | 150.0 (extrapolated) | 418.69 | 388.26 | 30.43 | 7.84 | 1.20 |
-| sg13g2_mux2_1 | S->X default | cell_rise | 1.215 | 150.0 | yes | 310.51 | -40.0 | 150.0 (extrapolated) | 317.00 | 310.51 | 7.67 | 2.47 | 1.20 |
-| sg13g2_mux2_1 | S->X default | cell_rise | 1.35 | -40.0 |  | 251.19 | -40.0 | -40.0 | 251.19 | 259.40 | 8.43 | 3.36 | 1.20 |
-| sg13g2_mux2_1 | S->X default | cell_fall | 1.08 | 150.0 | yes | 424.05 | 150.0 (extrapolated) | 150.0 (extrapolated) | 457.98 | 424.05 | 33.93 | 8.00 | 1.20 |
-| sg13g2_mux2_1 | S->X default | cell_fall | 1.215 | 150.0 | yes | 339.38 | -40.0 | 86.5 | 346.94 | 339.38 | 7.56 | 2.23 | 1.20 |
-| sg13g2_mux2_1 | S->X default | cell_fall | 1.35 | -40.0 |  | 275.05 | -40.0 | -40.0 | 275.05 | 282.92 | 7.87 | 2.86 | 1.20 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 291.14 | 150.0 (extrapolated) | 150.0 (extrapolated) | 309.02 | 291.14 | 20.48 | 7.03 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.215 | flat within fit error |  | 239.58 | -40.0 | 150.0 (extrapolated) | 241.50 | 239.58 | 8.27 | 3.45 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.35 | -40.0 |  | 199.78 | -40.0 | flat within fit error | 199.78 | 205.19 | 8.69 | 4.35 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 291.90 | 1.0 | 103.3 | 298.15 | 298.61 | 6.71 | 2.30 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.215 | -22.8 |  | 230.16 | -40.0 | flat within fit error | 230.30 | 244.46 | 14.30 | 6.21 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.35 | -40.0 |  | 190.83 | -40.0 | -23.5 | 190.83 | 209.88 | 19.05 | 9.98 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.08 | 150.0 | yes | 361.36 | -40.0 | 150.0 (extrapolated) | 376.80 | 361.36 | 21.03 | 5.82 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.215 | -40.0 |  | 291.15 | -40.0 | 150.0 (extrapolated) | 291.15 | 294.47 | 10.87 | 3.73 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.35 | -40.0 |  | 238.17 | -40.0 | flat within fit error | 238.17 | 249.75 | 14.03 | 5.89 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.08 | flat within fit error |  | 286.11 | 10.6 | 100.6 | 292.64 | 292.90 | 6.79 | 2.37 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.215 | -20.1 |  | 225.90 | -40.0 | flat within fit error | 226.09 | 240.32 | 14.42 | 6.38 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.35 | -40.0 |  | 187.53 | -40.0 | -27.0 | 187.53 | 206.98 | 19.46 | 10.38 | 2.97 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 344.51 | 150.0 (extrapolated) | 150.0 (extrapolated) | 361.51 | 344.51 | 21.63 | 6.28 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.215 | flat within fit error |  | 279.08 | -40.0 | 150.0 (extrapolated) | 279.08 | 280.55 | 9.52 | 3.41 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.35 | -40.0 |  | 228.01 | -40.0 | flat within fit error | 228.01 | 237.74 | 12.52 | 5.49 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 285.64 | 11.6 | 103.9 | 292.34 | 291.76 | 6.70 | 2.35 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.215 | -18.5 |  | 225.57 | -40.0 | flat within fit error | 225.79 | 238.84 | 13.27 | 5.88 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.35 | -40.0 |  | 187.19 | -40.0 | -22.9 | 187.19 | 205.15 | 17.97 | 9.60 | 3.55 |
-| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.08 | 150.0 | yes | 361.36 | -40.0 | 150.0 (extrapolated) | 376.80 | 361.36 | 21.03 | 5.82 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.215 | -40.0 |  | 291.15 | -40.0 | 150.0 (extrapolated) | 291.15 | 294.47 | 10.87 | 3.73 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.35 | -40.0 |  | 238.17 | -40.0 | flat within fit error | 238.17 | 249.75 | 14.03 | 5.89 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.08 | flat within fit error |  | 291.90 | 1.0 | 103.3 | 298.15 | 298.61 | 6.71 | 2.30 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.215 | -22.8 |  | 230.16 | -40.0 | flat within fit error | 230.30 | 244.46 | 14.30 | 6.21 | 3.61 |
-| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.35 | -40.0 |  | 190.83 | -40.0 | -23.5 | 190.83 | 209.88 | 19.05 | 9.98 | 3.61 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 302.20 | 150.0 (extrapolated) | 150.0 (extrapolated) | 319.21 | 302.20 | 20.17 | 6.67 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.215 | 150.0 | yes | 248.87 | -40.0 | 150.0 (extrapolated) | 249.75 | 248.87 | 8.02 | 3.22 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.35 | -40.0 |  | 206.79 | -40.0 | flat within fit error | 206.79 | 213.17 | 9.58 | 4.63 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 301.56 | -6.7 | 117.1 | 308.01 | 307.61 | 6.46 | 2.14 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.215 | -20.9 |  | 235.39 | -40.0 | flat within fit error | 235.56 | 248.83 | 13.44 | 5.71 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.35 | -40.0 |  | 192.86 | -40.0 | -1.2 | 192.86 | 210.96 | 18.09 | 9.38 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.08 | 150.0 | yes | 376.08 | -40.0 | 150.0 (extrapolated) | 390.37 | 376.08 | 20.74 | 5.51 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.215 | -40.0 |  | 301.97 | -40.0 | 150.0 (extrapolated) | 301.97 | 306.64 | 11.98 | 3.97 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.35 | -40.0 |  | 247.38 | -40.0 | -40.0 | 247.38 | 260.30 | 15.21 | 6.15 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.08 | flat within fit error |  | 295.69 | 3.0 | 114.0 | 302.37 | 301.82 | 6.68 | 2.26 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.215 | -18.6 |  | 231.05 | -40.0 | flat within fit error | 231.27 | 244.67 | 13.63 | 5.90 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.35 | -40.0 |  | 189.47 | -40.0 | -4.0 | 189.47 | 208.04 | 18.57 | 9.80 | 2.65 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 359.20 | -40.0 | 150.0 (extrapolated) | 375.02 | 359.20 | 21.27 | 5.92 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.215 | -40.0 |  | 289.89 | -40.0 | 150.0 (extrapolated) | 289.89 | 292.75 | 10.64 | 3.67 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.35 | -40.0 |  | 237.26 | -40.0 | flat within fit error | 237.26 | 248.33 | 13.70 | 5.77 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 295.21 | 3.6 | 117.9 | 302.07 | 300.70 | 6.86 | 2.33 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.215 | -16.8 |  | 230.71 | -40.0 | flat within fit error | 230.96 | 243.22 | 12.51 | 5.42 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.35 | -40.0 |  | 189.12 | -40.0 | -0.3 | 189.12 | 206.22 | 17.10 | 9.04 | 3.10 |
-| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.08 | 150.0 | yes | 376.08 | -40.0 | 150.0 (extrapolated) | 390.37 | 376.08 | 20.74 | 5.51 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.215 | -40.0 |  | 301.97 | -40.0 | 150.0 (extrapolated) | 301.97 | 306.64 | 11.98 | 3.97 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.35 | -40.0 |  | 247.38 | -40.0 | flat within fit error | 247.38 | 260.30 | 15.21 | 6.15 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.08 | flat within fit error |  | 301.56 | -6.7 | 117.1 | 308.01 | 307.61 | 6.46 | 2.14 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.215 | -20.9 |  | 235.39 | -40.0 | flat within fit error | 235.56 | 248.83 | 13.44 | 5.71 | 3.17 |
-| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.35 | -40.0 |  | 192.86 | -40.0 | -1.2 | 192.86 | 210.96 | 18.09 | 9.38 | 3.17 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.08 | 150.0 | yes | 267.79 | -40.0 | 150.0 (extrapolated) | 278.67 | 267.79 | 13.66 | 5.10 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.215 | -40.0 |  | 222.21 | -40.0 | 150.0 (extrapolated) | 222.21 | 224.68 | 6.71 | 3.02 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.35 | -40.0 |  | 187.67 | -40.0 | -40.0 | 187.67 | 196.24 | 9.54 | 5.08 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.08 | 79.9 |  | 273.55 | 24.0 | 120.2 | 281.93 | 276.41 | 8.38 | 3.06 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.215 | -1.5 |  | 215.05 | -40.0 | flat within fit error | 215.61 | 223.76 | 8.71 | 4.05 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.06 | -40.0 | 1.7 | 177.06 | 190.47 | 13.41 | 7.57 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.08 | 150.0 | yes | 331.73 | 150.0 (extrapolated) | 150.0 (extrapolated) | 345.57 | 331.73 | 17.75 | 5.35 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.215 | -40.0 |  | 270.12 | -40.0 | 150.0 (extrapolated) | 270.12 | 274.55 | 9.43 | 3.49 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.35 | -40.0 |  | 224.35 | -40.0 | -40.0 | 224.35 | 237.01 | 13.62 | 6.07 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.08 | 78.8 |  | 274.22 | 23.0 | 120.4 | 282.53 | 277.20 | 8.30 | 3.03 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.215 | -2.5 |  | 215.54 | -40.0 | flat within fit error | 216.08 | 224.44 | 8.89 | 4.13 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.44 | -40.0 | 2.2 | 177.44 | 191.03 | 13.59 | 7.66 | 2.32 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.08 | 150.0 | yes | 348.66 | -40.0 | 150.0 (extrapolated) | 360.86 | 348.66 | 17.17 | 4.93 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.215 | -40.0 |  | 282.18 | -40.0 | 150.0 (extrapolated) | 282.18 | 288.43 | 10.88 | 3.86 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.35 | -40.0 |  | 234.56 | -40.0 | -40.0 | 234.56 | 249.00 | 15.23 | 6.49 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.08 | 74.8 |  | 274.77 | 21.9 | 116.5 | 282.84 | 278.23 | 8.07 | 2.94 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.215 | -4.9 |  | 215.90 | -40.0 | flat within fit error | 216.40 | 225.73 | 9.83 | 4.55 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.75 | -40.0 | -1.6 | 177.75 | 192.60 | 14.85 | 8.35 | 2.35 |
-| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.08 | 150.0 | yes | 348.66 | -40.0 | 150.0 (extrapolated) | 360.86 | 348.66 | 17.17 | 4.93 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.215 | -40.0 |  | 282.18 | -40.0 | 150.0 (extrapolated) | 282.18 | 288.43 | 10.88 | 3.86 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.35 | -40.0 |  | 234.56 | -40.0 | -40.0 | 234.56 | 249.00 | 15.23 | 6.49 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.08 | 74.8 |  | 274.77 | 21.9 | 116.5 | 282.84 | 278.23 | 8.07 | 2.94 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.215 | -4.9 |  | 215.90 | -40.0 | flat within fit error | 216.40 | 225.73 | 9.83 | 4.55 | 2.44 |
-| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.35 | -40.0 |  | 177.75 | -40.0 | -1.6 | 177.75 | 192.60 | 14.85 | 8.35 | 2.44 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.08 | 150.0 | yes | 257.33 | 150.0 (extrapolated) | 150.0 (extrapolated) | 269.20 | 257.33 | 14.14 | 5.49 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.215 | -40.0 |  | 214.43 | -40.0 | 150.0 (extrapolated) | 214.43 | 215.94 | 5.86 | 2.73 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.35 | -40.0 |  | 181.48 | -40.0 | -40.0 | 181.48 | 189.14 | 8.53 | 4.70 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.08 | 75.2 |  | 264.12 | 39.2 | 106.0 | 272.21 | 267.52 | 8.10 | 3.07 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.215 | -4.9 |  | 209.82 | -40.0 | flat within fit error | 210.32 | 219.52 | 9.70 | 4.62 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.35 | -40.0 |  | 175.42 | -40.0 | -20.9 | 175.42 | 189.96 | 14.54 | 8.29 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.08 | 150.0 | yes | 317.08 | 150.0 (extrapolated) | 150.0 (extrapolated) | 332.22 | 317.08 | 18.13 | 5.72 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.215 | -40.0 |  | 259.27 | -40.0 | 150.0 (extrapolated) | 259.27 | 262.48 | 8.28 | 3.19 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.35 | -40.0 |  | 215.16 | -40.0 | -40.0 | 215.16 | 226.60 | 12.34 | 5.74 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.08 | 74.5 |  | 264.85 | 37.9 | 106.2 | 272.84 | 268.33 | 7.99 | 3.02 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.215 | -6.0 |  | 210.37 | -40.0 | flat within fit error | 210.84 | 220.19 | 9.82 | 4.67 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.35 | -40.0 |  | 175.85 | -40.0 | -20.9 | 175.85 | 190.47 | 14.62 | 8.31 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.08 | 150.0 | yes | 333.88 | 150.0 (extrapolated) | 150.0 (extrapolated) | 347.26 | 333.88 | 17.43 | 5.22 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.215 | -40.0 |  | 271.32 | -40.0 | 150.0 (extrapolated) | 271.32 | 276.29 | 9.73 | 3.59 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.35 | -40.0 |  | 225.24 | -40.0 | -40.0 | 225.24 | 238.43 | 14.06 | 6.24 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.08 | 70.7 |  | 265.37 | 36.2 | 102.8 | 273.16 | 269.38 | 7.80 | 2.94 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.215 | -7.8 |  | 210.72 | -40.0 | 30.0 | 211.17 | 221.50 | 10.78 | 5.11 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.35 | -40.0 |  | 176.16 | -40.0 | -25.1 | 176.16 | 192.06 | 15.90 | 9.02 | 2.17 |
-| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.08 | 150.0 | yes | 333.88 | 150.0 (extrapolated) | 150.0 (extrapolated) | 347.26 | 333.88 | 17.43 | 5.22 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.215 | -40.0 |  | 271.32 | -40.0 | 150.0 (extrapolated) | 271.32 | 276.29 | 9.73 | 3.59 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.35 | -40.0 |  | 225.24 | -40.0 | -40.0 | 225.24 | 238.43 | 14.06 | 6.24 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.08 | 70.7 |  | 265.37 | 36.2 | 102.8 | 273.16 | 269.38 | 7.80 | 2.94 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.215 | -7.8 |  | 210.72 | -40.0 | flat within fit error | 211.17 | 221.50 | 10.78 | 5.11 | 2.40 |
-| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.35 | -40.0 |  | 176.16 | -40.0 | -25.1 | 176.16 | 192.06 | 15.90 | 9.02 | 2.40 |
-| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.08 | 150.0 | yes | 304.48 | -40.0 | 150.0 (extrapolated) | 317.58 | 304.48 | 18.14 | 5.96 | 1.89 |
-| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.215 | 150.0 | yes | 252.12 | -40.0 | -40.0 | 253.16 | 252.12 | 8.32 | 3.30 | 1.89 |
-| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.35 | -40.0 |  | 209.92 | -40.0 | -40.0 | 209.92 | 216.14 | 9.15 | 4.36 | 1.89 |
-| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.08 | 123.5 |  | 242.28 | -40.0 | flat within fit error | 250.29 | 242.50 | 8.01 | 3.30 | 1.89 |
-| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.215 | flat within fit error |  | 198.63 | -40.0 | -5.4 | 201.22 | 200.92 | 2.59 | 1.30 | 1.89 |
-| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.35 | 18.8 |  | 167.13 | -40.0 | -40.0 | 168.17 | 172.27 | 5.14 | 3.07 | 1.89 |
-| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.08 | 150.0 | yes | 293.10 | -40.0 | 150.0 (extrapolated) | 302.20 | 293.10 | 13.11 | 4.47 | 1.92 |
-| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.215 | -40.0 |  | 246.14 | -40.0 | -40.0 | 246.14 | 249.51 | 7.71 | 3.13 | 1.92 |
-| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.35 | -40.0 |  | 209.96 | -40.0 | -40.0 | 209.96 | 220.09 | 10.88 | 5.18 | 1.92 |
-| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.08 | 150.0 | yes | 225.76 | -40.0 | flat within fit error | 236.94 | 225.76 | 11.18 | 4.95 | 1.92 |
-| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.215 | 91.5 |  | 186.43 | -40.0 | -4.2 | 190.51 | 187.24 | 4.08 | 2.19 | 1.92 |
-| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.35 | 36.8 |  | 156.61 | -40.0 | -40.0 | 158.06 | 159.76 | 3.16 | 2.01 | 1.92 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.08 | 150.0 | yes | 192.72 | -40.0 | 150.0 (extrapolated) | 205.85 | 192.72 | 13.75 | 7.13 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.215 | 150.0 | yes | 168.51 | -40.0 | -40.0 | 174.95 | 168.51 | 7.38 | 4.38 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.35 | 150.0 | yes | 148.39 | -40.0 | -40.0 | 149.44 | 148.39 | 3.86 | 2.60 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.08 | 150.0 | yes | 212.51 | -15.2 | 46.4 | 222.01 | 212.51 | 9.49 | 4.47 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.215 | 61.6 |  | 179.51 | -40.0 | -24.6 | 182.60 | 181.84 | 3.09 | 1.72 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.35 | 2.7 |  | 153.57 | -40.0 | -40.0 | 154.03 | 158.98 | 5.40 | 3.52 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.08 | 150.0 | yes | 193.85 | -40.0 | 150.0 (extrapolated) | 206.41 | 193.85 | 13.23 | 6.82 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.215 | 150.0 | yes | 169.94 | -40.0 | -40.0 | 175.54 | 169.94 | 6.65 | 3.92 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.35 | 150.0 | yes | 150.30 | -40.0 | -40.0 | 150.31 | 150.30 | 3.16 | 2.10 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.08 | 98.7 |  | 231.86 | -30.5 | 44.7 | 238.30 | 232.74 | 6.43 | 2.77 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.215 | 33.7 |  | 193.70 | -40.0 | -26.0 | 195.47 | 198.11 | 4.41 | 2.28 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.35 | -0.9 |  | 166.83 | -40.0 | -40.0 | 167.39 | 175.14 | 8.31 | 4.98 | 1.45 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.08 | 150.0 | yes | 192.35 | -40.0 | 150.0 (extrapolated) | 205.59 | 192.35 | 13.81 | 7.18 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.215 | 150.0 | yes | 168.25 | -40.0 | -40.0 | 174.74 | 168.25 | 7.40 | 4.40 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.35 | 150.0 | yes | 148.30 | -40.0 | -40.0 | 149.26 | 148.30 | 3.77 | 2.54 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.08 | 150.0 | yes | 189.74 | -12.0 | 77.5 | 202.03 | 189.74 | 12.29 | 6.48 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.215 | 112.9 |  | 162.73 | -40.0 | 8.9 | 168.33 | 163.05 | 5.60 | 3.44 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.35 | flat within fit error |  | 139.58 | -40.0 | -36.5 | 141.27 | 141.43 | 1.84 | 1.32 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.08 | 150.0 | yes | 193.85 | -40.0 | 150.0 (extrapolated) | 206.41 | 193.85 | 13.23 | 6.82 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.215 | 150.0 | yes | 169.94 | -40.0 | -40.0 | 175.54 | 169.94 | 6.65 | 3.92 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.35 | 150.0 | yes | 150.30 | -40.0 | -40.0 | 150.31 | 150.30 | 3.16 | 2.10 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.08 | 98.7 |  | 231.86 | -30.5 | 44.7 | 238.30 | 232.74 | 6.43 | 2.77 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.215 | 33.7 |  | 193.70 | -40.0 | -26.0 | 195.47 | 198.11 | 4.41 | 2.28 | 1.46 |
-| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.35 | -0.9 |  | 166.83 | -40.0 | -40.0 | 167.39 | 175.14 | 8.31 | 4.98 | 1.46 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.08 | 150.0 | yes | 346.92 | 29.1 | 150.0 (extrapolated) | 372.85 | 346.92 | 25.93 | 7.47 | 1.23 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.215 | 150.0 | yes | 279.79 | -40.0 | 150.0 (extrapolated) | 290.33 | 279.79 | 10.54 | 3.77 | 1.23 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_rise | 1.35 | flat within fit error |  | 232.86 | -40.0 | -40.0 | 233.58 | 232.88 | 0.72 | 0.31 | 1.23 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.08 | 150.0 | yes | 377.93 | 150.0 (extrapolated) | 150.0 (extrapolated) | 411.04 | 377.93 | 33.10 | 8.76 | 1.23 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.215 | 150.0 | yes | 307.31 | -40.0 | 86.5 | 321.41 | 307.31 | 14.37 | 4.68 | 1.23 |
+| sg13g2_mux2_1 | S->X when !A0&A1 | cell_fall | 1.35 | 150.0 | yes | 259.01 | -40.0 | -40.0 | 260.51 | 259.01 | 3.76 | 1.45 | 1.23 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.08 | 150.0 | yes | 388.05 | flat within fit error | 150.0 (extrapolated) | 419.20 | 388.05 | 31.15 | 8.03 | 1.01 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.215 | 150.0 | yes | 310.51 | -40.0 | 150.0 (extrapolated) | 317.00 | 310.51 | 7.67 | 2.47 | 1.01 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_rise | 1.35 | -40.0 |  | 251.19 | -40.0 | -40.0 | 251.19 | 259.40 | 8.43 | 3.36 | 1.01 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.08 | 150.0 | yes | 423.79 | 150.0 (extrapolated) | 150.0 (extrapolated) | 457.92 | 423.79 | 34.12 | 8.05 | 1.01 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.215 | 150.0 | yes | 339.38 | -40.0 | 49.2 | 346.94 | 339.38 | 7.56 | 2.23 | 1.01 |
+| sg13g2_mux2_1 | S->X when A0&!A1 | cell_fall | 1.35 | -40.0 |  | 275.05 | -40.0 | -40.0 | 275.05 | 282.92 | 7.87 | 2.86 | 1.01 |
+| sg13g2_mux2_1 | S->X default | cell_rise | 1.08 | 150.0 | yes | 388.05 | flat within fit error | 150.0 (extrapolated) | 419.20 | 388.05 | 31.15 | 8.03 | 1.23 |
+| sg13g2_mux2_1 | S->X default | cell_rise | 1.215 | 150.0 | yes | 310.51 | -40.0 | 150.0 (extrapolated) | 317.00 | 310.51 | 7.67 | 2.47 | 1.23 |
+| sg13g2_mux2_1 | S->X default | cell_rise | 1.35 | -40.0 |  | 251.19 | -40.0 | -40.0 | 251.19 | 259.40 | 8.43 | 3.36 | 1.23 |
+| sg13g2_mux2_1 | S->X default | cell_fall | 1.08 | 150.0 | yes | 423.79 | 150.0 (extrapolated) | 150.0 (extrapolated) | 457.92 | 423.79 | 34.12 | 8.05 | 1.23 |
+| sg13g2_mux2_1 | S->X default | cell_fall | 1.215 | 150.0 | yes | 339.38 | -40.0 | 86.5 | 346.94 | 339.38 | 7.56 | 2.23 | 1.23 |
+| sg13g2_mux2_1 | S->X default | cell_fall | 1.35 | -40.0 |  | 275.05 | -40.0 | -40.0 | 275.05 | 282.92 | 7.87 | 2.86 | 1.23 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 291.36 | 150.0 (extrapolated) | 150.0 (extrapolated) | 309.14 | 291.36 | 20.27 | 6.96 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.215 | 150.0 | yes | 239.58 | -40.0 | 150.0 (extrapolated) | 241.50 | 239.58 | 8.27 | 3.45 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_rise | 1.35 | -40.0 |  | 199.78 | -40.0 | flat within fit error | 199.78 | 205.19 | 8.69 | 4.35 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 291.91 | 1.0 | 103.3 | 297.98 | 297.89 | 6.08 | 2.08 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.215 | -22.8 |  | 230.16 | -40.0 | flat within fit error | 230.30 | 244.46 | 14.30 | 6.21 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&!B2 | cell_fall | 1.35 | -40.0 |  | 190.83 | -40.0 | -23.5 | 190.83 | 209.88 | 19.05 | 9.98 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.08 | 150.0 | yes | 361.23 | -40.0 | 150.0 (extrapolated) | 377.05 | 361.23 | 21.23 | 5.88 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.215 | -40.0 |  | 291.15 | -40.0 | 150.0 (extrapolated) | 291.15 | 294.47 | 10.87 | 3.73 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_rise | 1.35 | -40.0 |  | 238.17 | -40.0 | -40.0 | 238.17 | 249.75 | 14.03 | 5.89 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.08 | flat within fit error |  | 286.11 | 10.6 | 100.6 | 292.34 | 292.19 | 6.23 | 2.18 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.215 | -20.1 |  | 225.90 | -40.0 | flat within fit error | 226.09 | 240.32 | 14.42 | 6.38 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&!B1&B2 | cell_fall | 1.35 | -40.0 |  | 187.53 | -40.0 | -27.0 | 187.53 | 206.98 | 19.46 | 10.38 | 2.84 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 344.59 | 150.0 (extrapolated) | 150.0 (extrapolated) | 361.72 | 344.59 | 21.59 | 6.27 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.215 | -40.0 |  | 279.08 | -40.0 | 150.0 (extrapolated) | 279.08 | 280.55 | 9.52 | 3.41 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_rise | 1.35 | -40.0 |  | 228.01 | -40.0 | flat within fit error | 228.01 | 237.74 | 12.52 | 5.49 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 285.63 | 11.6 | 103.9 | 292.04 | 291.11 | 6.41 | 2.24 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.215 | -18.5 |  | 225.57 | -40.0 | flat within fit error | 225.79 | 238.84 | 13.27 | 5.88 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y when A2&B1&!B2 | cell_fall | 1.35 | -40.0 |  | 187.19 | -40.0 | -22.9 | 187.19 | 205.15 | 17.97 | 9.60 | 3.36 |
+| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.08 | 150.0 | yes | 361.23 | -40.0 | 150.0 (extrapolated) | 377.05 | 361.23 | 21.23 | 5.88 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.215 | -40.0 |  | 291.15 | -40.0 | 150.0 (extrapolated) | 291.15 | 294.47 | 10.87 | 3.73 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y default | cell_rise | 1.35 | -40.0 |  | 238.17 | -40.0 | flat within fit error | 238.17 | 249.75 | 14.03 | 5.89 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.08 | flat within fit error |  | 291.91 | 1.0 | 103.3 | 297.98 | 297.89 | 6.08 | 2.08 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.215 | -22.8 |  | 230.16 | -40.0 | flat within fit error | 230.30 | 244.46 | 14.30 | 6.21 | 3.42 |
+| sg13g2_a22oi_1 | A1->Y default | cell_fall | 1.35 | -40.0 |  | 190.83 | -40.0 | -23.5 | 190.83 | 209.88 | 19.05 | 9.98 | 3.42 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 302.30 | 150.0 (extrapolated) | 150.0 (extrapolated) | 319.49 | 302.30 | 20.14 | 6.66 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.215 | 150.0 | yes | 248.87 | -40.0 | 150.0 (extrapolated) | 249.75 | 248.87 | 8.02 | 3.22 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_rise | 1.35 | -40.0 |  | 206.79 | -40.0 | flat within fit error | 206.79 | 213.17 | 9.58 | 4.63 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 301.55 | -6.7 | 117.1 | 307.98 | 306.99 | 6.43 | 2.13 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.215 | -20.9 |  | 235.39 | -40.0 | flat within fit error | 235.56 | 248.83 | 13.44 | 5.71 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&!B2 | cell_fall | 1.35 | -40.0 |  | 192.86 | -40.0 | -1.2 | 192.86 | 210.96 | 18.09 | 9.38 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.08 | 150.0 | yes | 375.80 | -40.0 | 150.0 (extrapolated) | 390.68 | 375.80 | 21.11 | 5.62 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.215 | -40.0 |  | 301.97 | -40.0 | 150.0 (extrapolated) | 301.97 | 306.64 | 11.98 | 3.97 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_rise | 1.35 | -40.0 |  | 247.38 | -40.0 | -40.0 | 247.38 | 260.30 | 15.21 | 6.15 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.08 | flat within fit error |  | 295.68 | 3.0 | 114.0 | 302.28 | 301.19 | 6.61 | 2.23 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.215 | -18.6 |  | 231.05 | -40.0 | flat within fit error | 231.27 | 244.67 | 13.63 | 5.90 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&!B1&B2 | cell_fall | 1.35 | -40.0 |  | 189.47 | -40.0 | -4.0 | 189.47 | 208.04 | 18.57 | 9.80 | 2.55 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.08 | 150.0 | yes | 359.08 | -40.0 | 150.0 (extrapolated) | 375.30 | 359.08 | 21.47 | 5.98 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.215 | -40.0 |  | 289.89 | -40.0 | 150.0 (extrapolated) | 289.89 | 292.75 | 10.64 | 3.67 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_rise | 1.35 | -40.0 |  | 237.26 | -40.0 | flat within fit error | 237.26 | 248.33 | 13.70 | 5.77 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.08 | flat within fit error |  | 295.19 | 3.6 | 117.9 | 301.97 | 300.09 | 6.78 | 2.30 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.215 | -16.8 |  | 230.71 | -40.0 | flat within fit error | 230.96 | 243.22 | 12.51 | 5.42 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y when A1&B1&!B2 | cell_fall | 1.35 | -40.0 |  | 189.12 | -40.0 | -0.3 | 189.12 | 206.22 | 17.10 | 9.04 | 2.96 |
+| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.08 | 150.0 | yes | 375.80 | -40.0 | 150.0 (extrapolated) | 390.68 | 375.80 | 21.11 | 5.62 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.215 | -40.0 |  | 301.97 | -40.0 | 150.0 (extrapolated) | 301.97 | 306.64 | 11.98 | 3.97 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y default | cell_rise | 1.35 | -40.0 |  | 247.38 | -40.0 | flat within fit error | 247.38 | 260.30 | 15.21 | 6.15 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.08 | flat within fit error |  | 301.55 | -6.7 | 117.1 | 307.98 | 306.99 | 6.43 | 2.13 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.215 | -20.9 |  | 235.39 | -40.0 | flat within fit error | 235.56 | 248.83 | 13.44 | 5.71 | 3.02 |
+| sg13g2_a22oi_1 | A2->Y default | cell_fall | 1.35 | -40.0 |  | 192.86 | -40.0 | -1.2 | 192.86 | 210.96 | 18.09 | 9.38 | 3.02 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.08 | 150.0 | yes | 268.09 | -40.0 | 150.0 (extrapolated) | 278.62 | 268.09 | 13.32 | 4.97 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.215 | -40.0 |  | 222.21 | -40.0 | 150.0 (extrapolated) | 222.21 | 224.68 | 6.71 | 3.02 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_rise | 1.35 | -40.0 |  | 187.67 | -40.0 | -40.0 | 187.67 | 196.24 | 9.54 | 5.08 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.08 | 83.3 |  | 273.47 | 24.0 | 120.2 | 281.71 | 275.89 | 8.23 | 3.01 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.215 | -1.5 |  | 215.05 | -40.0 | flat within fit error | 215.61 | 223.76 | 8.71 | 4.05 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&!A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.06 | -40.0 | 1.7 | 177.06 | 190.47 | 13.41 | 7.57 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.08 | 150.0 | yes | 332.03 | 150.0 (extrapolated) | 150.0 (extrapolated) | 345.69 | 332.03 | 17.44 | 5.25 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.215 | -40.0 |  | 270.12 | -40.0 | 150.0 (extrapolated) | 270.12 | 274.55 | 9.43 | 3.49 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_rise | 1.35 | -40.0 |  | 224.35 | -40.0 | -40.0 | 224.35 | 237.01 | 13.62 | 6.07 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.08 | 82.3 |  | 274.15 | 23.0 | 120.4 | 282.30 | 276.64 | 8.15 | 2.97 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.215 | -2.5 |  | 215.54 | -40.0 | flat within fit error | 216.08 | 224.44 | 8.89 | 4.13 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when !A1&A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.44 | -40.0 | 2.2 | 177.44 | 191.03 | 13.59 | 7.66 | 2.11 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.08 | 150.0 | yes | 348.76 | -40.0 | 150.0 (extrapolated) | 361.18 | 348.76 | 17.12 | 4.91 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.215 | -40.0 |  | 282.18 | -40.0 | 150.0 (extrapolated) | 282.18 | 288.43 | 10.88 | 3.86 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_rise | 1.35 | -40.0 |  | 234.56 | -40.0 | -40.0 | 234.56 | 249.00 | 15.23 | 6.49 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.08 | 78.2 |  | 274.70 | 21.9 | 116.5 | 282.62 | 277.63 | 7.92 | 2.88 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.215 | -4.9 |  | 215.90 | -40.0 | flat within fit error | 216.40 | 225.73 | 9.83 | 4.55 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y when A1&!A2&B2 | cell_fall | 1.35 | -40.0 |  | 177.75 | -40.0 | -1.6 | 177.75 | 192.60 | 14.85 | 8.35 | 2.14 |
+| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.08 | 150.0 | yes | 348.76 | -40.0 | 150.0 (extrapolated) | 361.18 | 348.76 | 17.12 | 4.91 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.215 | -40.0 |  | 282.18 | -40.0 | 150.0 (extrapolated) | 282.18 | 288.43 | 10.88 | 3.86 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y default | cell_rise | 1.35 | -40.0 |  | 234.56 | -40.0 | -40.0 | 234.56 | 249.00 | 15.23 | 6.49 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.08 | 78.2 |  | 274.70 | 21.9 | 116.5 | 282.62 | 277.63 | 7.92 | 2.88 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.215 | -4.9 |  | 215.90 | -40.0 | flat within fit error | 216.40 | 225.73 | 9.83 | 4.55 | 2.22 |
+| sg13g2_a22oi_1 | B1->Y default | cell_fall | 1.35 | -40.0 |  | 177.75 | -40.0 | -1.6 | 177.75 | 192.60 | 14.85 | 8.35 | 2.22 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.08 | 150.0 | yes | 257.73 | 150.0 (extrapolated) | 150.0 (extrapolated) | 269.22 | 257.73 | 13.70 | 5.32 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.215 | -40.0 |  | 214.43 | -40.0 | 150.0 (extrapolated) | 214.43 | 215.94 | 5.86 | 2.73 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_rise | 1.35 | -40.0 |  | 181.48 | -40.0 | -40.0 | 181.48 | 189.14 | 8.53 | 4.70 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.08 | 77.8 |  | 264.08 | 39.2 | 106.0 | 271.81 | 266.99 | 7.74 | 2.93 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.215 | -4.9 |  | 209.82 | -40.0 | flat within fit error | 210.32 | 219.52 | 9.70 | 4.62 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&!A2&B1 | cell_fall | 1.35 | -40.0 |  | 175.42 | -40.0 | -20.9 | 175.42 | 189.96 | 14.54 | 8.29 | 2.28 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.08 | 150.0 | yes | 317.65 | 150.0 (extrapolated) | 150.0 (extrapolated) | 332.04 | 317.65 | 17.43 | 5.49 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.215 | -40.0 |  | 259.27 | -40.0 | 150.0 (extrapolated) | 259.27 | 262.48 | 8.28 | 3.19 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_rise | 1.35 | -40.0 |  | 215.16 | -40.0 | -40.0 | 215.16 | 226.60 | 12.34 | 5.74 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.08 | 76.7 |  | 264.82 | 37.9 | 106.2 | 272.46 | 267.83 | 7.64 | 2.89 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.215 | -6.0 |  | 210.37 | -40.0 | flat within fit error | 210.84 | 220.19 | 9.82 | 4.67 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when !A1&A2&B1 | cell_fall | 1.35 | -40.0 |  | 175.85 | -40.0 | -20.9 | 175.85 | 190.47 | 14.62 | 8.31 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.08 | 150.0 | yes | 334.17 | 150.0 (extrapolated) | 150.0 (extrapolated) | 347.38 | 334.17 | 17.13 | 5.13 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.215 | -40.0 |  | 271.32 | -40.0 | 150.0 (extrapolated) | 271.32 | 276.29 | 9.73 | 3.59 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_rise | 1.35 | -40.0 |  | 225.24 | -40.0 | -40.0 | 225.24 | 238.43 | 14.06 | 6.24 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.08 | 73.0 |  | 265.34 | 36.2 | 102.8 | 272.78 | 268.80 | 7.44 | 2.81 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.215 | -7.8 |  | 210.72 | -40.0 | 30.0 | 211.17 | 221.50 | 10.78 | 5.11 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y when A1&!A2&B1 | cell_fall | 1.35 | -40.0 |  | 176.16 | -40.0 | -25.1 | 176.16 | 192.06 | 15.90 | 9.02 | 2.09 |
+| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.08 | 150.0 | yes | 334.17 | 150.0 (extrapolated) | 150.0 (extrapolated) | 347.38 | 334.17 | 17.13 | 5.13 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.215 | -40.0 |  | 271.32 | -40.0 | 150.0 (extrapolated) | 271.32 | 276.29 | 9.73 | 3.59 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y default | cell_rise | 1.35 | -40.0 |  | 225.24 | -40.0 | -40.0 | 225.24 | 238.43 | 14.06 | 6.24 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.08 | 73.0 |  | 265.34 | 36.2 | 102.8 | 272.78 | 268.80 | 7.44 | 2.81 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.215 | -7.8 |  | 210.72 | -40.0 | flat within fit error | 211.17 | 221.50 | 10.78 | 5.11 | 2.29 |
+| sg13g2_a22oi_1 | B2->Y default | cell_fall | 1.35 | -40.0 |  | 176.16 | -40.0 | -25.1 | 176.16 | 192.06 | 15.90 | 9.02 | 2.29 |
+| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.08 | 150.0 | yes | 305.06 | -40.0 | 150.0 (extrapolated) | 317.73 | 305.06 | 17.52 | 5.74 | 1.97 |
+| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.215 | 150.0 | yes | 252.12 | -40.0 | -40.0 | 253.16 | 252.12 | 8.32 | 3.30 | 1.97 |
+| sg13g2_o21ai_1 | A1->Y | cell_rise | 1.35 | -40.0 |  | 209.92 | -40.0 | -40.0 | 209.92 | 216.14 | 9.15 | 4.36 | 1.97 |
+| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.08 | 127.9 | yes | 242.10 | -40.0 | flat within fit error | 250.52 | 242.25 | 8.42 | 3.48 | 1.97 |
+| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.215 | flat within fit error |  | 198.63 | -40.0 | -5.4 | 201.22 | 200.92 | 2.59 | 1.30 | 1.97 |
+| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.35 | 18.8 |  | 167.13 | -40.0 | -40.0 | 168.17 | 172.27 | 5.14 | 3.07 | 1.97 |
+| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.08 | 150.0 | yes | 293.71 | -40.0 | 150.0 (extrapolated) | 301.97 | 293.71 | 12.40 | 4.22 | 1.99 |
+| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.215 | -40.0 |  | 246.14 | -40.0 | -40.0 | 246.14 | 249.51 | 7.71 | 3.13 | 1.99 |
+| sg13g2_o21ai_1 | A2->Y | cell_rise | 1.35 | -40.0 |  | 209.96 | -40.0 | -40.0 | 209.96 | 220.09 | 10.88 | 5.18 | 1.99 |
+| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.08 | 150.0 | yes | 225.92 | -40.0 | flat within fit error | 237.48 | 225.92 | 11.56 | 5.12 | 1.99 |
+| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.215 | 91.5 |  | 186.43 | -40.0 | -4.2 | 190.51 | 187.24 | 4.08 | 2.19 | 1.99 |
+| sg13g2_o21ai_1 | A2->Y | cell_fall | 1.35 | 36.8 |  | 156.61 | -40.0 | -40.0 | 158.06 | 159.76 | 3.16 | 2.01 | 1.99 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.08 | 150.0 | yes | 193.74 | -40.0 | 150.0 (extrapolated) | 206.56 | 193.74 | 13.05 | 6.74 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.215 | 150.0 | yes | 168.51 | -40.0 | -40.0 | 174.95 | 168.51 | 7.38 | 4.38 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_rise | 1.35 | 150.0 | yes | 148.39 | -40.0 | -40.0 | 149.44 | 148.39 | 3.86 | 2.60 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.08 | 143.9 | yes | 213.12 | -15.2 | 46.4 | 222.84 | 213.13 | 9.72 | 4.56 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.215 | 61.6 |  | 179.51 | -40.0 | -24.6 | 182.60 | 181.84 | 3.09 | 1.72 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when !A1&A2 | cell_fall | 1.35 | 2.7 |  | 153.57 | -40.0 | -40.0 | 154.03 | 158.98 | 5.40 | 3.52 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.08 | 150.0 | yes | 194.88 | -40.0 | 150.0 (extrapolated) | 207.18 | 194.88 | 12.54 | 6.44 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.215 | 150.0 | yes | 169.94 | -40.0 | -40.0 | 175.54 | 169.94 | 6.65 | 3.92 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_rise | 1.35 | 150.0 | yes | 150.30 | -40.0 | -40.0 | 150.31 | 150.30 | 3.16 | 2.10 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.08 | 99.5 |  | 231.81 | -30.5 | 44.7 | 238.59 | 232.70 | 6.77 | 2.92 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.215 | 33.7 |  | 193.70 | -40.0 | -26.0 | 195.47 | 198.11 | 4.41 | 2.28 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&!A2 | cell_fall | 1.35 | -0.9 |  | 166.83 | -40.0 | -40.0 | 167.39 | 175.14 | 8.31 | 4.98 | 1.43 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.08 | 150.0 | yes | 193.33 | -40.0 | 150.0 (extrapolated) | 206.26 | 193.33 | 13.14 | 6.80 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.215 | 150.0 | yes | 168.25 | -40.0 | -40.0 | 174.74 | 168.25 | 7.40 | 4.40 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_rise | 1.35 | 150.0 | yes | 148.30 | -40.0 | -40.0 | 149.26 | 148.30 | 3.77 | 2.54 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.08 | 150.0 | yes | 189.72 | -12.0 | 77.5 | 201.96 | 189.72 | 12.24 | 6.45 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.215 | 112.9 |  | 162.73 | -40.0 | 8.9 | 168.33 | 163.05 | 5.60 | 3.44 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y when A1&A2 | cell_fall | 1.35 | flat within fit error |  | 139.58 | -40.0 | -36.5 | 141.27 | 141.43 | 1.84 | 1.32 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.08 | 150.0 | yes | 194.88 | -40.0 | 150.0 (extrapolated) | 207.18 | 194.88 | 12.54 | 6.44 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.215 | 150.0 | yes | 169.94 | -40.0 | -40.0 | 175.54 | 169.94 | 6.65 | 3.92 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_rise | 1.35 | 150.0 | yes | 150.30 | -40.0 | -40.0 | 150.31 | 150.30 | 3.16 | 2.10 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.08 | 99.5 |  | 231.81 | -30.5 | 44.7 | 238.59 | 232.70 | 6.77 | 2.92 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.215 | 33.7 |  | 193.70 | -40.0 | -26.0 | 195.47 | 198.11 | 4.41 | 2.28 | 1.44 |
+| sg13g2_o21ai_1 | B1->Y default | cell_fall | 1.35 | -0.9 |  | 166.83 | -40.0 | -40.0 | 167.39 | 175.14 | 8.31 | 4.98 | 1.44 |
 
 ## tt
 
