@@ -140,9 +140,10 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        at tt, 1.35 V) in 5 C steps through the worker pool. On the anchors of
        ``vicorner run --processes tt,ss`` (ngspice 45, kit inputs digest 9ca0e1f69c08) the delay
        simulated at the reported 57.52 C lay 0.002 % above the sweep's least at 60 C, within the
-       bound of 0.5 %. In that run the sg13g2_xor2_1 rows at ss, 1.08 V are fastest at 150 C, except A to
-       X falling under B (102.4 C) and as the default arc (121.6 C) and B to X falling as the
-       default arc (92.5 C), and B to X falling under A is flat within fit error.
+       bound of 0.5 %. In the report of ``vicorner run`` on the anchors of commit 3061d0d, the
+       sg13g2_xor2_1 rows at ss, 1.08 V are fastest at 150 C, except A to X falling under B
+       (107.2 C) and as the default arc (126.6 C), and B to X falling under A and as the default
+       arc (96.3 C).
    * - DR-O6
      - unranked
      - The kit header's nom_voltage and nom_temperature were copied into another corner.

@@ -34,8 +34,8 @@ cargo build --release
 make run
 ```
 
-`make run` simulates 45,886 points from an empty cache. On a clean clone of commit 06008d1,
-`make run JOBS=8` took 19 min 4 s on 8 cores, of which `vicorner run` took 17 min 29 s and
+`make run` simulates 48,844 points from an empty cache (report "Simulations used"). On a clean
+clone of commit 06008d1, which simulated 45,886, `make run JOBS=8` took 19 min 4 s on 8 cores, of which `vicorner run` took 17 min 29 s and
 the build the rest. A second run that found every point in build/cache took 12 s. `JOBS=N`
 gives the run N workers, one a core.
 
