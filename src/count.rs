@@ -47,8 +47,13 @@ pub fn corner_grid(s: &Setup) -> usize {
 }
 
 fn coverage_count(s: &Setup, coverage: &Coverage) -> Result<usize> {
+    coverage_count_of(s, |_| true, coverage)
+}
+
+/// The points that `coverage` simulates, over every arc of the cells of `s` that `cells` keeps.
+fn coverage_count_of(s: &Setup, cells: impl Fn(&plan::CellPlan) -> bool, coverage: &Coverage) -> Result<usize> {
     let mut n = 0;
-    for cp in &s.cells {
+    for cp in s.cells.iter().filter(|c| cells(c)) {
         for ai in 0..cp.arcs.len() {
             n += plan::coverage_points(cp, ai, coverage)?.len();
         }
@@ -127,6 +132,25 @@ pub fn cold_run(s: &Setup) -> Result<Vec<ProcessCount>> {
 /// every grid point of every arc: both corners coincide with an ss anchor on a subgrid.
 pub const DIRECT_CELLS: [&str; 2] = ["sg13g2_o21ai_1", "sg13g2_mux2_1"];
 pub const DIRECT_CORNERS: [&str; 2] = ["cold_lowsupply", "hot_lowsupply"];
+
+/// The simulations of tests/automotive_direct.rs in `cargo test` at each corner of
+/// DIRECT_CORNERS, as (corner, process, simulations, of them simulated by the anchor coinciding
+/// with the corner, which the cache holds after `vicorner run`): every grid point of every arc
+/// of each cell of DIRECT_CELLS that `s` holds.
+pub fn direct_test(s: &Setup) -> Result<Vec<(String, String, usize, usize)>> {
+    let direct = |c: &plan::CellPlan| DIRECT_CELLS.contains(&c.kit.name.as_str());
+    let mut out = Vec::new();
+    for name in DIRECT_CORNERS {
+        let corner = s.limits.corners.iter().find(|c| c.name == name).with_context(|| format!("{name} is not a corner of the specification"))?;
+        let all = coverage_count_of(s, direct, &Coverage::Grid)?;
+        let cached = match s.processes.iter().find(|p| p.process == corner.process).and_then(|p| crate::spec::coinciding_anchor(p, corner)) {
+            Some((_, coverage)) => coverage_count_of(s, direct, coverage)?,
+            None => 0,
+        };
+        out.push((corner.name.clone(), corner.process.clone(), all, cached));
+    }
+    Ok(out)
+}
 
 /// A planted fault's narrow build: the cells it simulates directly and at how many corners.
 #[derive(Debug, Clone, PartialEq)]

@@ -304,7 +304,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
 
     // share of a corner at an anchor that was simulated there
     for p in processes {
-        for c in limits.corners.iter().filter(|c| c.process == p.process && report::coinciding_anchor(p, c).is_some()) {
+        for c in limits.corners.iter().filter(|c| c.process == p.process && crate::spec::coinciding_anchor(p, c).is_some()) {
             for line in report::share_note(&report::anchor_share(&s, &s.processes, p, c, true)?) {
                 eprintln!("{line}");
             }

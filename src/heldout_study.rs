@@ -160,7 +160,7 @@ pub fn sampled_rows(
     target: &SpecCorner,
     samples: &SampleValues,
 ) -> Result<Vec<(HeldOutEntry, Basis)>> {
-    let (anchor, coverage) = report::coinciding_anchor(p, target).with_context(|| format!("{} coincides with no anchor of {}", target.name, p.process))?;
+    let (anchor, coverage) = crate::spec::coinciding_anchor(p, target).with_context(|| format!("{} coincides with no anchor of {}", target.name, p.process))?;
     let lib = whole_library(s, p, fitted, target)?;
     let mut rows = Vec::new();
     for (ci, cp) in s.cells.iter().enumerate() {

@@ -201,12 +201,6 @@ impl AnchorShare {
     }
 }
 
-/// The anchor of `p` at the supply and temperature of `corner` (within 1e-9 V and C), and its
-/// coverage.
-pub fn coinciding_anchor<'a>(p: &'a ProcessAnchors, corner: &SpecCorner) -> Option<(&'a SpecCorner, &'a Coverage)> {
-    p.anchors.iter().zip(&p.coverage).find(|(a, _)| a.process == corner.process && (a.vdd - corner.vdd).abs() < 1e-9 && (a.temp - corner.temp).abs() < 1e-9)
-}
-
 /// Rows and columns of a grid of n1 by n2 points that `coverage` simulates.
 pub fn simulated_indices(n1: usize, n2: usize, coverage: &Coverage) -> Result<(Vec<usize>, Vec<usize>)> {
     match coverage {
@@ -225,29 +219,6 @@ pub fn entry_share(n1: usize, n2: usize, arcs: usize, coverage: Option<&Coverage
     Ok((simulated, all - simulated))
 }
 
-/// The simulations of tests/automotive_direct.rs in `cargo test` at each corner of
-/// count::DIRECT_CORNERS, as (corner, process, simulations, of them simulated by the anchor
-/// coinciding with the corner, which the cache holds after `vicorner run`): every grid point of
-/// every arc of each cell of count::DIRECT_CELLS that `s` holds.
-pub fn direct_test(s: &Setup) -> Result<Vec<(String, String, usize, usize)>> {
-    let mut out = Vec::new();
-    for name in count::DIRECT_CORNERS {
-        let corner = s.limits.corners.iter().find(|c| c.name == name).with_context(|| format!("{name} is not a corner of the specification"))?;
-        let anchor = s.processes.iter().find(|p| p.process == corner.process).and_then(|p| coinciding_anchor(p, corner));
-        let (mut all, mut cached) = (0, 0);
-        for cp in s.cells.iter().filter(|c| count::DIRECT_CELLS.contains(&c.kit.name.as_str())) {
-            for ai in 0..cp.arcs.len() {
-                all += cp.index_1.len() * cp.index_2.len();
-                if let Some((_, coverage)) = anchor {
-                    cached += crate::plan::coverage_points(cp, ai, coverage)?.len();
-                }
-            }
-        }
-        out.push((corner.name.clone(), corner.process.clone(), all, cached));
-    }
-    Ok(out)
-}
-
 /// An anchor's coverage in words, with its parent's down to a whole grid.
 fn describe_coverage(all: &[ProcessAnchors], coverage: &Coverage) -> String {
     let Coverage::Subgrid { parent, points } = coverage else { return "the whole grid".to_string() };
@@ -263,7 +234,7 @@ fn describe_coverage(all: &[ProcessAnchors], coverage: &Coverage) -> String {
 
 /// The share of `corner` of process `p` over the cells of `s`; `all` gives the parents' names.
 pub fn anchor_share(s: &Setup, all: &[ProcessAnchors], p: &ProcessAnchors, corner: &SpecCorner, built: bool) -> Result<AnchorShare> {
-    let anchor = coinciding_anchor(p, corner);
+    let anchor = crate::spec::coinciding_anchor(p, corner);
     let (mut simulated, mut predicted) = (0, 0);
     for cp in &s.cells {
         let (a, b) = entry_share(cp.index_1.len(), cp.index_2.len(), cp.arcs.len(), anchor.map(|(_, c)| c))
@@ -556,7 +527,7 @@ pub fn simulations_markdown(
         m,
         "The load-by-cell-input gate of `cargo test` runs {load_decks} ngspice decks besides, each a driver into its receiving cells or into an ideal capacitor, both edges (tests/load_by_cell_input.rs). They are not in the count above, and spec/cost.toml gives no cost for them.\n"
     );
-    let direct = direct_test(s)?;
+    let direct = count::direct_test(s)?;
     if direct.iter().any(|d| d.2 > 0) {
         let (mut all, mut cached, mut cpu_s) = (0, 0, 0.0);
         for (corner, process, n, held) in &direct {

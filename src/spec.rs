@@ -118,6 +118,12 @@ pub struct ProcessAnchors {
     pub coverage: Vec<Coverage>,
 }
 
+/// The anchor of `p` at the supply and temperature of `corner` (within 1e-9 V and C), and its
+/// coverage.
+pub fn coinciding_anchor<'a>(p: &'a ProcessAnchors, corner: &SpecCorner) -> Option<(&'a SpecCorner, &'a Coverage)> {
+    p.anchors.iter().zip(&p.coverage).find(|(a, _)| a.process == corner.process && (a.vdd - corner.vdd).abs() < 1e-9 && (a.temp - corner.temp).abs() < 1e-9)
+}
+
 impl ProcessAnchors {
     pub fn points(&self) -> Vec<fit::Point> {
         self.anchors.iter().map(SpecCorner::point).collect()

@@ -7,8 +7,8 @@ use vicorner::fit::Form;
 use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::plan;
 use vicorner::reconstruct::subgrid_indices;
-use vicorner::report::{self, AnchorShare, Basis, HeldOutEntry, coinciding_anchor, entry_share, share_note, share_table};
-use vicorner::spec::{Coverage, ProcessAnchors, SpecCorner};
+use vicorner::report::{self, AnchorShare, Basis, HeldOutEntry, entry_share, share_note, share_table};
+use vicorner::spec::{Coverage, ProcessAnchors, SpecCorner, coinciding_anchor};
 
 fn corner(name: &str, process: &str, vdd: f64, temp: f64) -> SpecCorner {
     SpecCorner { name: name.into(), process: process.into(), vdd, temp }

@@ -41,7 +41,7 @@ fn automotive_tables_lie_within_5_percent_or_2_ps_of_direct_runs() {
     assert!(misses.is_empty(), "{} of {} entries miss {GATE_PCT} % or {GATE_PS} ps (listed above)", misses.len(), rows.len());
 }
 
-/// The count that the report "Simulations used" gives for the test above, on the project's
+/// The count that the report "Simulations used" gives for the test above (count::direct_test), on the project's
 /// grids and anchors, against a hand count.
 #[test]
 fn the_direct_runs_counted_by_hand() {
@@ -51,7 +51,7 @@ fn the_direct_runs_counted_by_hand() {
     // hold its capacitance point (row 5, column 0), so 6 x 64 = 384; o21ai_1 rows 0, 2, 5, 7,
     // 10, 12, 15, 17 miss its capacitance row 9, which its 3 arcs that give a pin capacitance
     // add: 5 x 64 + 3 = 323; 707 in all.
-    let got = vicorner::report::direct_test(&s).unwrap();
+    let got = vicorner::count::direct_test(&s).unwrap();
     eprintln!("direct runs of the test: {got:?}");
     assert_eq!(got, vec![("cold_lowsupply".into(), "ss".into(), 2052, 707), ("hot_lowsupply".into(), "ss".into(), 2052, 707)]);
 }
