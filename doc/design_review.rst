@@ -14,7 +14,8 @@ The review ranked its findings in its first table as serious faults, except DR-O
 which it left unranked. It gave no rank to the corrections made after the first landing (DR-B6,
 DR-O7), to the findings of the later review (DR-B7, DR-O8, DR-L6), or to the corrections after
 step 4 and the review of those (DR-B8 to DR-B12, DR-O9 to DR-O11), after step 6 (DR-B13, DR-O12
-to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO pad plans.
+to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO pad plans and
+of the fourth-turn changes.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +180,8 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        count gate fails, so it stands as a listed miss (ignored test) with
        ``plan:budget:anchors``, and CI does not fail on it. Full grids and every cell centre at
        the five held-out corners of tt, ss and ff are the study ``vicorner study-heldout``,
-       outside CI (report "Held-out study": 202,260 entries with the automotive corners' samples,
-       none past 5 % or 2 ps).
+       outside CI (report "Held-out study", run on the anchors of commit 3061d0d: 202,260
+       entries with the automotive corners' samples, none past 5 % or 2 ps).
    * - DR-O8
      - not ranked
      - A capacitance measure below 0.74 of the full-swing charge passes the project's gate and
@@ -297,8 +298,9 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
        process) misses no entry by 5 % or 2 ps and the fit budget at 15 (tt) and 6 (ss); ff's
        anchors take it. The report "Held-out study" (``vicorner study-heldout``, every
        held-out corner of tt, ss and ff at every grid point and cell centre and the automotive
-       corners at their sample points and cell centres, on the single-edge measurement: 202,260
-       entries, none past 5 % or 2 ps) is the evidence at the specification's corners.
+       corners at their sample points and cell centres, on the single-edge measurement and the
+       anchors of commit 3061d0d: 202,260 entries, none past 5 % or 2 ps) is the evidence at the
+       specification's corners.
    * - DR-B13
      - not ranked
      - Every transient walks its settled tail to the end of the window in capped steps.
@@ -373,6 +375,15 @@ to DR-O13, DR-B14, DR-L7, DR-L8) or to the reviews of the sequential-cell and IO
      - Not built yet. The cells stand on signoff/pending as
        ``vicorner:liberty:sg13g2_dfrbpq_1/*/present`` and
        ``vicorner:liberty:sg13g2_dlhq_1/*/present``, the pads as ``plan:later:io_pads``.
+   * - DR-B17, DR-L11, DR-L12, DR-B18, DR-O20
+     - not ranked
+     - The findings of the review of the fourth-turn changes: signoff's time for the sequential
+       cells, removal and its proof, the recovery fault, the proof's bound, and leakage states
+       that cannot be held.
+     - Not built yet. The sequential cells stand on signoff/pending as
+       ``vicorner:liberty:sg13g2_dfrbpq_1/*/present`` and
+       ``vicorner:liberty:sg13g2_dlhq_1/*/present``, leakage with ``plan:power:tables``, and
+       signoff's share of CI's time with ``plan:budget:ci_minutes``.
 
 Second review of the plan
 -------------------------
