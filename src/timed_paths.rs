@@ -22,12 +22,11 @@ pub const STA_SCRIPT: &str = "sta/timed_paths.tcl";
 /// The report, under report::report_dir: reports/ only when every gate corner was judged.
 pub const REPORT_FILE: &str = "timed-paths.md";
 
-/// The corners of the gate: the kit's typical corner and a held-out corner of each process.
-/// A corner whose process the last `vicorner run` did not build is not gated.
-pub const GATE_CORNERS: [&str; 4] = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p26V_85C", "heldout_ff_1p44V_100C"];
-
-/// Settle time after the input ramp (ns) and the limits of the largest time step (ps).
+/// Settle time after the input ramp (ns): the first stage's, then each further stage's. A
+/// twelve-stage path at cold_lowsupply takes about 4.2 ns.
 const SETTLE_NS: f64 = 2.5;
+const SETTLE_NS_PER_STAGE: f64 = 0.5;
+/// The limits of the largest time step (ps).
 const STEP_LEAST_PS: f64 = 1.0;
 const STEP_GREATEST_PS: f64 = 5.0;
 
@@ -132,10 +131,14 @@ pub struct TimedPath {
     pub output: String,
     pub side: BTreeMap<String, bool>,
     pub stages: Vec<Stage>,
+    /// The transition of the path's input (ns, 20-80 %) and the capacitor on every output port
+    /// (pF): the path's own, or the file's.
+    pub input_transition_ns: f64,
+    pub output_load_pf: f64,
 }
 
-/// Every path of the file, the transition of each path's input (ns, 20-80 %) and the
-/// capacitor on every output port (pF).
+/// Every path of the file, and the transition of a path's input (ns, 20-80 %) and the
+/// capacitor on every output port (pF) of each path that gives neither of its own.
 #[derive(Debug, Clone)]
 pub struct Paths {
     pub input_transition_ns: f64,
@@ -160,6 +163,8 @@ struct PathEntry {
     output: String,
     stages: Vec<String>,
     side: BTreeMap<String, u8>,
+    input_transition_ns: Option<f64>,
+    output_load_pf: Option<f64>,
 }
 
 fn line_of(text: &str, offset: usize) -> usize {
@@ -175,8 +180,7 @@ pub fn read_paths(root: &Path, file: &Path, cells: &[CellView]) -> Result<Paths>
 /// The paths of `text`, named `source` in errors.
 pub fn parse_paths(text: &str, source: &str, root: &Path, cells: &[CellView]) -> Result<Paths> {
     let f: PathsFile = toml::from_str(text).with_context(|| format!("garbled path file {source}"))?;
-    ensure!(f.input_transition_ns.is_finite() && f.input_transition_ns > 0.0, "{source}: input_transition_ns {} is not a positive time", f.input_transition_ns);
-    ensure!(f.output_load_pf.is_finite() && f.output_load_pf > 0.0, "{source}: output_load_pf {} is not a positive capacitance", f.output_load_pf);
+    positive(f.input_transition_ns, f.output_load_pf).with_context(|| source.to_string())?;
     ensure!(!f.path.is_empty(), "{source}: no path");
     let mut netlists: BTreeMap<String, Netlist> = BTreeMap::new();
     let mut paths: Vec<TimedPath> = Vec::new();
@@ -189,12 +193,24 @@ pub fn parse_paths(text: &str, source: &str, root: &Path, cells: &[CellView]) ->
             let n = crate::netlist::read(&root.join(&e.netlist)).with_context(at)?;
             netlists.insert(e.netlist.clone(), n);
         }
-        let p = resolve(e, &netlists[&e.netlist], cells).with_context(at)?;
+        let mut p = resolve(e, &netlists[&e.netlist], cells).with_context(at)?;
+        p.input_transition_ns = e.input_transition_ns.unwrap_or(f.input_transition_ns);
+        p.output_load_pf = e.output_load_pf.unwrap_or(f.output_load_pf);
+        positive(p.input_transition_ns, p.output_load_pf).with_context(at)?;
         paths.push(p);
     }
     Ok(Paths { input_transition_ns: f.input_transition_ns, output_load_pf: f.output_load_pf, paths })
 }
 
+/// An input transition and an output capacitor that a deck can take.
+fn positive(input_transition_ns: f64, output_load_pf: f64) -> Result<()> {
+    ensure!(input_transition_ns.is_finite() && input_transition_ns > 0.0, "input_transition_ns {input_transition_ns} is not a positive time");
+    ensure!(output_load_pf.is_finite() && output_load_pf > 0.0, "output_load_pf {output_load_pf} is not a positive capacitance");
+    Ok(())
+}
+
+/// A path of the file, with the file's input transition and output capacitor until the caller
+/// sets the path's own.
 fn resolve(e: &PathEntry, n: &Netlist, cells: &[CellView]) -> Result<TimedPath> {
     ensure!(safe_name(&e.name), "the name is not a plain word of letters, digits, '-' and '_'");
     ensure!(n.inputs.contains(&e.input), "{} is not an input of module {}", e.input, n.module);
@@ -232,7 +248,17 @@ fn resolve(e: &PathEntry, n: &Netlist, cells: &[CellView]) -> Result<TimedPath> 
         net = out_net.clone();
     }
     ensure!(net == e.output, "the last stage drives {net}, not the output {}", e.output);
-    Ok(TimedPath { name: e.name.clone(), netlist_file: e.netlist.clone(), netlist: n.clone(), input: e.input.clone(), output: e.output.clone(), side, stages })
+    Ok(TimedPath {
+        name: e.name.clone(),
+        netlist_file: e.netlist.clone(),
+        netlist: n.clone(),
+        input: e.input.clone(),
+        output: e.output.clone(),
+        side,
+        stages,
+        input_transition_ns: f64::NAN,
+        output_load_pf: f64::NAN,
+    })
 }
 
 fn safe_name(s: &str) -> bool {
@@ -312,7 +338,7 @@ fn g(x: f64) -> String {
 /// input a straight ramp, a capacitor on every output port. Each input edge is a transient of
 /// its own from the DC operating point of its starting level, and measures the input's
 /// crossing and each stage output's level at the start, first crossing and end.
-pub fn render_deck(template: &str, kit_netlist: &Path, paths: &Paths, p: &TimedPath, cells: &[CellView], corner: &SpecCorner, th: &Thresholds) -> Result<String> {
+pub fn render_deck(template: &str, kit_netlist: &Path, p: &TimedPath, cells: &[CellView], corner: &SpecCorner, th: &Thresholds) -> Result<String> {
     ensure!(th.slew_derate_from_library == 1.0, "the path bench takes slew_derate_from_library 1, not {}", th.slew_derate_from_library);
     ensure!(
         th.slew_upper_threshold_pct_rise == th.slew_upper_threshold_pct_fall && th.slew_lower_threshold_pct_rise == th.slew_lower_threshold_pct_fall,
@@ -325,9 +351,10 @@ pub fn render_deck(template: &str, kit_netlist: &Path, paths: &Paths, p: &TimedP
         th.output_threshold_pct_fall
     );
     let span = (th.slew_upper_threshold_pct_rise - th.slew_lower_threshold_pct_rise) / 100.0;
-    let ramp = paths.input_transition_ns / span * 1e-9;
+    let ramp = p.input_transition_ns / span * 1e-9;
     let t0 = 0.05e-9;
-    let stop = t0 + ramp + SETTLE_NS * 1e-9;
+    let settle = SETTLE_NS + SETTLE_NS_PER_STAGE * (p.stages.len() as f64 - 1.0);
+    let stop = t0 + ramp + settle * 1e-9;
     let step = (ramp / 25.0).clamp(STEP_LEAST_PS * 1e-12, STEP_GREATEST_PS * 1e-12);
     let v = corner.vdd;
     let n = &p.netlist;
@@ -352,7 +379,7 @@ pub fn render_deck(template: &str, kit_netlist: &Path, paths: &Paths, p: &TimedP
         instances.push(format!("X{} {} {}", i.name, nodes.join(" "), c.name));
     }
     let sides: Vec<String> = p.side.iter().map(|(port, high)| format!("VSIDE_{port} {port} 0 {}", if *high { g(v) } else { "0".into() })).collect();
-    let loads: Vec<String> = n.outputs.iter().map(|o| format!("CLOAD_{o} {o} 0 {}", g(paths.output_load_pf * 1e-12))).collect();
+    let loads: Vec<String> = n.outputs.iter().map(|o| format!("CLOAD_{o} {o} 0 {}", g(p.output_load_pf * 1e-12))).collect();
 
     // the input's crossing and each stage output's start, first crossing and end
     let measures = |e: Edge| -> String {
@@ -454,9 +481,9 @@ pub fn parse_ngspice(text: &str, p: &TimedPath, vdd: f64, source: &str) -> Resul
 }
 
 /// A path simulated at a corner in `dir`.
-pub fn simulate(s: &Setup, root: &Path, paths: &Paths, p: &TimedPath, cells: &[CellView], corner: &SpecCorner, dir: &Path) -> Result<SimPath> {
+pub fn simulate(s: &Setup, root: &Path, p: &TimedPath, cells: &[CellView], corner: &SpecCorner, dir: &Path) -> Result<SimPath> {
     let template = deck::load_template(&root.join(TEMPLATE))?;
-    let deck = render_deck(&template, &s.kit.netlist(), paths, p, cells, corner, &s.th)?;
+    let deck = render_deck(&template, &s.kit.netlist(), p, cells, corner, &s.th)?;
     let text = sta_compare::run_ngspice(&s.kit, dir, "path.sp", &deck)?;
     parse_ngspice(&text, p, corner.vdd, &format!("{}/ngspice.log", dir.display()))
 }
@@ -593,14 +620,14 @@ pub fn parse_sta(text: &str, p: &TimedPath, source: &str) -> Result<StaPath> {
 }
 
 /// Runs sta/timed_paths.tcl on `lib` for one path, its log in `dir`.
-pub fn run_sta(root: &Path, lib: &Path, dir: &Path, paths: &Paths, p: &TimedPath) -> Result<StaPath> {
+pub fn run_sta(root: &Path, lib: &Path, dir: &Path, p: &TimedPath) -> Result<StaPath> {
     let env = [
         ("NETLIST", root.join(&p.netlist_file).into()),
         ("TOP", p.netlist.module.clone().into()),
         ("INPUT", p.input.clone().into()),
         ("OUTPUT", p.output.clone().into()),
-        ("INPUT_TRANSITION", paths.input_transition_ns.to_string().into()),
-        ("LOAD", paths.output_load_pf.to_string().into()),
+        ("INPUT_TRANSITION", p.input_transition_ns.to_string().into()),
+        ("LOAD", p.output_load_pf.to_string().into()),
         ("CASE", p.case_values().into()),
     ];
     let log = dir.join("sta.log");
@@ -661,13 +688,8 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
     let names: Vec<String> = match named {
         Some(n) => n.to_vec(),
         None => {
-            let mut out = Vec::new();
-            for name in GATE_CORNERS {
-                let c = crate::direct::spec_corner(&s.limits, name)?;
-                if s.processes.iter().any(|p| p.process == c.process) && built(s, root, &c.process) {
-                    out.push(name.to_string());
-                }
-            }
+            let built_corner = |name: &String| s.limits.corners.iter().any(|c| c.name == *name && built(s, root, &c.process));
+            let out: Vec<String> = every_gate_corner(s).into_iter().filter(built_corner).collect();
             ensure!(!out.is_empty(), "build/lib holds the libraries of no process with anchors (vicorner run writes them)");
             for p in s.processes.iter().filter(|p| built(s, root, &p.process)) {
                 let gated = out.iter().any(|n| s.limits.corners.iter().any(|c| c.name == *n && c.process == p.process && c.is_held_out()));
@@ -686,23 +708,18 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
     Ok(out)
 }
 
-/// The gate corners of every process with anchors, which a check-paths run must judge, and no
-/// other corner, for its report to replace the committed one.
-pub fn every_gate_corner(s: &Setup) -> Result<Vec<String>> {
-    let mut out = Vec::new();
-    for name in GATE_CORNERS {
-        let c = crate::direct::spec_corner(&s.limits, name)?;
-        if s.processes.iter().any(|p| p.process == c.process) {
-            out.push(name.to_string());
-        }
-    }
-    Ok(out)
+/// The corners of the gate: every corner of the specification whose process has anchors, in
+/// the specification's order. A check-paths run must judge these and no other corner for its
+/// report to replace the committed one; without a corner named, it judges those of the
+/// processes that the last `vicorner run` built.
+pub fn every_gate_corner(s: &Setup) -> Vec<String> {
+    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process)).map(|c| c.name.clone()).collect()
 }
 
 /// Where the report of a run at `judged` goes, and the gate corners it leaves out: reports/
 /// when it judges exactly every gate corner, build/reports/ otherwise.
 pub fn report_path(s: &Setup, root: &Path, judged: &[&str]) -> Result<(PathBuf, Vec<String>)> {
-    let every = every_gate_corner(s)?;
+    let every = every_gate_corner(s);
     let missing: Vec<String> = every.iter().filter(|c| !judged.contains(&c.as_str())).cloned().collect();
     let whole = missing.is_empty() && judged.iter().all(|c| every.iter().any(|e| e == c));
     Ok((crate::report::report_dir(root, whole).join(REPORT_FILE), missing))
@@ -729,8 +746,15 @@ fn tool_version(program: &str, arg: &str, pick: impl Fn(&str) -> Option<String>)
 /// The report "Timed paths".
 pub fn report(run: &str, paths: &Paths, results: &[CornerResult]) -> String {
     let mut out = String::from("# Timed paths\n\n");
+    let own: Vec<String> = paths
+        .paths
+        .iter()
+        .filter(|p| p.input_transition_ns != paths.input_transition_ns || p.output_load_pf != paths.output_load_pf)
+        .map(|p| format!("{} ({} ns, {} pF)", p.name, p.input_transition_ns, p.output_load_pf))
+        .collect();
+    let own = if own.is_empty() { String::new() } else { format!(", or the path's own: {}", own.join(", ")) };
     out.push_str(&format!(
-        "Generated by {run}. The paths are those of {PATHS_FILE}. OpenSTA ({STA_SCRIPT}) timed each path on the corner's written library with every other input held by `set_case_analysis`, so that it takes the arcs whose `when` holds, an input transition of {} ns on the path's input and {} pF on every output port. ngspice ran every instance of the path's netlist on the kit's transistor netlists ({TEMPLATE}) with the other inputs tied to the supply or ground, the same input ramp and the same output capacitors, each input edge a transient from its DC operating point. A delay runs from the input's 50 % crossing to the output's. Gate: |OpenSTA - ngspice| / ngspice within {} %.\n",
+        "Generated by {run}. The paths are those of {PATHS_FILE}. OpenSTA ({STA_SCRIPT}) timed each path on the corner's written library with every other input held by `set_case_analysis`, so that it takes the arcs whose `when` holds, an input transition of {} ns on the path's input and {} pF on every output port{own}. ngspice ran every instance of the path's netlist on the kit's transistor netlists ({TEMPLATE}) with the other inputs tied to the supply or ground, the same input ramp and the same output capacitors, each input edge a transient from its DC operating point. A delay runs from the input's 50 % crossing to the output's. Gate: |OpenSTA - ngspice| / ngspice within {} %.\n",
         paths.input_transition_ns,
         paths.output_load_pf,
         100.0 * BOUND
@@ -776,7 +800,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
     let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..paths.paths.len()).map(move |p| (c, p))).collect();
     let sims = sta_compare::run_each(&work, jobs, "paths in ngspice", |&(c, p)| {
         let (corner, path) = (&corners[c].0, &paths.paths[p]);
-        simulate(&s, root, &paths, path, &cells, corner, &work_dir(root, &corner.name, &path.name))
+        simulate(&s, root, path, &cells, corner, &work_dir(root, &corner.name, &path.name))
     })?;
 
     // OpenSTA, then the comparison
@@ -786,7 +810,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
         for (pi, p) in paths.paths.iter().enumerate() {
             let sim = &sims[ci * paths.paths.len() + pi];
             let got = sim.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|sim| {
-                let sta = run_sta(root, lib, &work_dir(root, &corner.name, &p.name), &paths, p)?;
+                let sta = run_sta(root, lib, &work_dir(root, &corner.name, &p.name), p)?;
                 compare(p, &labels[pi], sim, &sta)
             });
             match got {
@@ -867,29 +891,42 @@ mod tests {
         SpecCorner { name: "typ_1p20V_25C".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 }
     }
 
+    fn refs(v: &[String]) -> Vec<&str> {
+        v.iter().map(String::as_str).collect()
+    }
+
     #[test]
     fn only_a_run_at_every_gate_corner_writes_the_committed_report() {
         let mut s = crate::plan::setup(&root()).unwrap();
         let r = Path::new("/project");
         let (committed, part) = (PathBuf::from("/project/reports/timed-paths.md"), PathBuf::from("/project/build/reports/timed-paths.md"));
-        println!("report path: every gate corner of tt, ss and ff, in both orders");
-        let mut every = GATE_CORNERS.to_vec();
-        assert_eq!(report_path(&s, r, &every).unwrap(), (committed.clone(), vec![]));
+        let of = |process: &str| -> Vec<String> { s.limits.corners.iter().filter(|c| c.process == process).map(|c| c.name.clone()).collect() };
+        let (tt, ss, ff) = (of("tt"), of("ss"), of("ff"));
+        assert!(tt.contains(&"typ_1p20V_25C".to_string()) && ss.contains(&"cold_lowsupply".to_string()) && !ff.is_empty());
+        let names = |v: &[&Vec<String>]| -> Vec<String> { v.iter().flat_map(|x| x.iter().cloned()).collect() };
+        println!("report path: every corner of the specification, in both orders");
+        let mut every = names(&[&tt, &ss, &ff]);
+        assert_eq!(every.len(), s.limits.corners.len());
+        assert_eq!(report_path(&s, r, &refs(&every)).unwrap(), (committed.clone(), vec![]));
         every.reverse();
-        assert_eq!(report_path(&s, r, &every).unwrap(), (committed.clone(), vec![]));
+        assert_eq!(report_path(&s, r, &refs(&every)).unwrap(), (committed.clone(), vec![]));
 
-        println!("report path: ff's corner left out, one corner alone, one corner more than the gate's");
-        let tt_ss = ["typ_1p20V_25C", "heldout_tt_1p35V_60C", "heldout_ss_1p26V_85C"];
-        assert_eq!(report_path(&s, r, &tt_ss).unwrap(), (part.clone(), vec!["heldout_ff_1p44V_100C".to_string()]));
-        let (path, missing) = report_path(&s, r, &["hot_lowsupply"]).unwrap();
-        assert_eq!((path, missing.len()), (part.clone(), 4));
-        every.push("hot_lowsupply");
-        assert_eq!(report_path(&s, r, &every).unwrap(), (part.clone(), vec![]));
+        println!("report path: ff's corners left out, one corner alone, one corner that is no gate corner");
+        let tt_ss = names(&[&tt, &ss]);
+        assert_eq!(report_path(&s, r, &refs(&tt_ss)).unwrap(), (part.clone(), ff.clone()));
+        let (path, missing) = report_path(&s, r, &["cold_lowsupply"]).unwrap();
+        assert_eq!((path, missing.len()), (part.clone(), s.limits.corners.len() - 1));
+        let mut more = refs(&every);
+        more.push("study_ss_1p08V_10C");
+        assert_eq!(report_path(&s, r, &more).unwrap(), (part.clone(), vec![]));
 
         println!("report path: with no anchors of ff, the corners of tt and ss are every gate corner");
         s.processes.retain(|p| p.process != "ff");
-        assert_eq!(report_path(&s, r, &tt_ss).unwrap(), (committed, vec![]));
-        assert_eq!(report_path(&s, r, &tt_ss[..2]).unwrap(), (part, vec!["heldout_ss_1p26V_85C".to_string()]));
+        assert_eq!(report_path(&s, r, &refs(&tt_ss)).unwrap(), (committed, vec![]));
+        let cold = tt_ss.iter().position(|c| c == "cold_lowsupply").unwrap();
+        let mut short = tt_ss.clone();
+        short.remove(cold);
+        assert_eq!(report_path(&s, r, &refs(&short)).unwrap(), (part, vec!["cold_lowsupply".to_string()]));
     }
 
     #[test]
@@ -898,6 +935,11 @@ mod tests {
         let cells = cells();
         let ps = read_paths(&root(), &root().join(PATHS_FILE), &cells).unwrap();
         assert_eq!(ps.input_transition_ns, 0.1);
+        println!("paths: a path's own input transition and output capacitor, else the file's");
+        let r2 = ps.paths.iter().find(|p| p.name == "receivers-2").unwrap();
+        assert_eq!((r2.input_transition_ns, r2.output_load_pf), (0.05, 0.5));
+        let s1 = ps.paths.iter().find(|p| p.name == "s-y1").unwrap();
+        assert_eq!((s1.input_transition_ns, s1.output_load_pf), (0.1, 0.01));
         let b0 = ps.paths.iter().find(|p| p.name == "b0-y1").unwrap();
         let pins: Vec<(&str, &str, &str)> = b0.stages.iter().map(|s| (s.instance.as_str(), s.pin.as_str(), s.output_net.as_str())).collect();
         assert_eq!(pins, [("u2", "A", "n1"), ("u3", "B", "y0"), ("u5", "B1", "y1")]);
@@ -932,6 +974,9 @@ mod tests {
             (FILE.replace("0.01\n", "-0.01\n"), "output_load_pf -0.01 is not a positive capacitance"),
             (FILE.replace("name = \"s-y1\"", "name = \"s y1\""), "plain word"),
             (FILE.replace("side =", "sides ="), "line 11"),
+            (FILE.replace("side =", "input_transition_ns = -0.05\nside ="), "line 5: path s-y1: input_transition_ns -0.05 is not a positive time"),
+            (FILE.replace("side =", "output_load_pf = 0.0\nside ="), "line 5: path s-y1: output_load_pf 0 is not a positive capacitance"),
+            (FILE.replace("side =", "output_load_pf = \"0.5\"\nside ="), "line 11"),
         ];
         for (text, says) in cases {
             println!("paths: expect '{says}'");
@@ -986,7 +1031,7 @@ mod tests {
         println!("deck: instances in the kit's port order, side inputs, loads, measures of each stage");
         let ps = paths(FILE).unwrap();
         let p = &ps.paths[0];
-        let d = render_deck(TEMPLATE_TEXT, Path::new("cells.spice"), &ps, p, &cells(), &corner(), &crate::measure::tests_thresholds()).unwrap();
+        let d = render_deck(TEMPLATE_TEXT, Path::new("cells.spice"), p, &cells(), &corner(), &crate::measure::tests_thresholds()).unwrap();
         assert!(d.starts_with("* vicorner path bench: s-y1 from s to y1 of synth/corner_block_mapped.v\n"), "{d}");
         assert!(d.contains("Xu4 n0 b1 a1 s vdd vss sg13g2_mux2_1"), "{d}");
         assert!(d.contains("Xu5 y1 a2 n0 y0 vdd vss sg13g2_o21ai_1"), "{d}");
@@ -1011,7 +1056,7 @@ mod tests {
     fn a_cell_not_built_fails_the_deck() {
         let ps = paths(FILE).unwrap();
         let few: Vec<CellView> = cells().into_iter().filter(|c| c.name != "sg13g2_a22oi_1").collect();
-        let e = render_deck(TEMPLATE_TEXT, Path::new("x"), &ps, &ps.paths[0], &few, &corner(), &crate::measure::tests_thresholds()).unwrap_err();
+        let e = render_deck(TEMPLATE_TEXT, Path::new("x"), &ps.paths[0], &few, &corner(), &crate::measure::tests_thresholds()).unwrap_err();
         assert!(format!("{e:#}").contains("instance u1: cell sg13g2_a22oi_1 is not among the cells built"), "{e:#}");
     }
 

@@ -111,7 +111,7 @@ fn a_two_stage_path_is_the_hand_sum_of_its_written_tables() {
     let p = paths.paths.iter().find(|p| p.name == TWO_STAGES).expect("the two-stage path");
     assert_eq!(p.stages.len(), 2);
     let work = tempfile::tempdir().unwrap();
-    let sta = timed_paths::run_sta(&root(), &sample(), work.path(), &paths, p).unwrap();
+    let sta = timed_paths::run_sta(&root(), &sample(), work.path(), p).unwrap();
     println!("hand sum on {}", sample().display());
     for e in [Edge::Rise, Edge::Fall] {
         let got = sta.of(e);
@@ -131,7 +131,7 @@ fn every_path_takes_the_arcs_whose_state_holds() {
     let mut apart = false;
     let mut misses = Vec::new();
     for p in &paths.paths {
-        let sta = timed_paths::run_sta(&root(), &sample(), &work.path().join(&p.name), &paths, p).unwrap();
+        let sta = timed_paths::run_sta(&root(), &sample(), &work.path().join(&p.name), p).unwrap();
         for e in [Edge::Rise, Edge::Fall] {
             let (sum, a) = hand_sum(&lib, p, &cells, e, sta.of(e));
             apart |= a;
@@ -172,14 +172,14 @@ fn a_path_whose_side_value_blocks_it_fails_naming_the_stage() {
     // A1 of the mux high as well as A0: its output stays high whatever S does
     p.name = format!("{BLOCKED}-blocked");
     p.side.insert("a1".into(), true);
-    let corner = vicorner::direct::spec_corner(&s.limits, timed_paths::GATE_CORNERS[0]).unwrap();
+    let corner = vicorner::direct::spec_corner(&s.limits, "typ_1p20V_25C").unwrap();
     let work = tempfile::tempdir().unwrap();
     println!("blocked path: {} in ngspice at {}", p.name, corner.name);
-    let e = format!("{:#}", timed_paths::simulate(&s, &root(), &paths, &p, &cells, &corner, &work.path().join("ngspice")).unwrap_err());
+    let e = format!("{:#}", timed_paths::simulate(&s, &root(), &p, &cells, &corner, &work.path().join("ngspice")).unwrap_err());
     println!("  {e}");
     assert!(e.contains("path s-y1-blocked: stage u4 (sg13g2_mux2_1 X) did not switch on the input's rise"), "{e}");
     println!("blocked path: {} in OpenSTA", p.name);
-    let e = format!("{:#}", timed_paths::run_sta(&root(), &sample(), &work.path().join("sta"), &paths, &p).unwrap_err());
+    let e = format!("{:#}", timed_paths::run_sta(&root(), &sample(), &work.path().join("sta"), &p).unwrap_err());
     println!("  {e}");
     assert!(e.contains("OpenSTA finds no path from s on its rise to y1"), "{e}");
 }

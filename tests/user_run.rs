@@ -163,10 +163,9 @@ fn a_partial_check_paths_reports_under_build() {
     let d = check_paths(&root, &["--corners", "hot_lowsupply", "--jobs", "2"]);
     eprintln!("{}", d.summary());
     let said = d.stderr.lines().find(|l| l.starts_with("paths: wrote ")).unwrap_or_else(|| panic!("no line says where the report went:\n{}", d.summary()));
-    assert!(
-        said.starts_with("paths: wrote build/reports/timed-paths.md, as the run leaves out typ_1p20V_25C, heldout_tt_1p35V_60C, heldout_ss_1p26V_85C, heldout_ff_1p44V_100C;"),
-        "{said}"
-    );
+    // every other corner of the specification, in its order
+    assert!(said.starts_with("paths: wrote build/reports/timed-paths.md, as the run leaves out typ_1p20V_25C, slow_1p08V_125C, "), "{said}");
+    assert!(said.contains(", cold_lowsupply, hot_highsupply, ") && said.contains(", heldout_ff_1p44V_100C;") && !said.contains("hot_lowsupply"), "{said}");
     assert!(said.ends_with("only a run at every gate corner writes reports/timed-paths.md"), "{said}");
     let report = std::fs::read_to_string(root.join("build/reports/timed-paths.md")).unwrap();
     assert!(report.contains("`vicorner check-paths --corners hot_lowsupply`") && report.contains("\n## hot_lowsupply ("), "{report}");

@@ -110,7 +110,7 @@ and each report it wrote.
 | `vicorner sdf --netlist N --corners A,B,C --typ B -o F [--report R]` | the SDF of each of three corners under build/sdf/<top>/, merged into F as `(min:typ:max)` by value (see SDF triples); R is the report of the merge |
 | `vicorner sdf merge --typ B -o F A.sdf B.sdf C.sdf` | the merge of three single-corner files that `vicorner sdf --corner` wrote |
 | `vicorner gate-level [--corners a,b]` | maps synth/design.v onto every written library with Yosys, then runs the mapped design and the one-instance bench in Icarus at typ_1p20V_25C, hot_lowsupply and cold_lowsupply (or the corners named), and on the SDF triples of those three corners at min and at max; every output edge must land at OpenSTA's arc delay, or at the triple's selected field, within 1 ps (zero where the value is negative) |
-| `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at typ_1p20V_25C and at the held-out corner of each process whose libraries build/lib holds (heldout_tt_1p35V_60C, heldout_ss_1p26V_85C, heldout_ff_1p44V_100C), or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
+| `vicorner check-paths [--corners a,b]` | times the fixed paths of tests/cases/paths/paths.toml at every corner of the specification whose process's libraries build/lib holds, or at the corners named: OpenSTA on each corner's written library against ngspice on the kit's transistor netlists; writes the report "Timed paths" and fails if a path's delay is off by more than 10 % |
 | `vicorner simulate --shard K/N` | runs part K of N of the job list of `vicorner run` into build/cache and nothing else; a later `vicorner run` finds the points there |
 | `vicorner grid [--cells a,b]` | makes the refined grid of each cell and writes spec/grids.toml (run once for a kit, and for each cell added) |
 | `vicorner study` | the fit study of spec/study.toml, written to the report "Fit study" |
@@ -307,8 +307,12 @@ against the transistors. Each path in tests/cases/paths/paths.toml names its net
 that toggles, the output, the instances it passes through and a level for every other input.
 These levels choose the state of each stage, so the paths pass through state arcs of
 sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_a22oi_1 and sg13g2_o21ai_1, and every cell lies on at least
-one path. The file also gives the input transition and the capacitor on every output port, which
-both tools use.
+one path. Two netlists of twelve stages (tests/cases/paths/receivers_1.v and receivers_2.v,
+written by receivers.py there) pass through all six cells, and each of their inner nets also
+drives the A input of one or two sg13g2_buf_8, whose Miller charge slows the net after the delay
+threshold. The file also gives the input transition and the capacitor on every output port,
+which both tools use, and a path may give its own: receivers-1 and receivers-2 ramp in 0.05 ns
+into 0.5 pF, and receivers-1-light and receivers-2-light, on the same netlists, take the file's.
 
 OpenSTA (sta/timed_paths.tcl) reads the corner's written library and holds the other inputs with
 `set_case_analysis`, so it takes the arcs whose `when` holds. It reports the path's delay for the
@@ -316,8 +320,10 @@ input rising and for it falling, with the slew and load of every stage. ngspice 
 instance of the netlist on the kit's transistor netlists (decks/path.sp), so each internal net
 carries its real receivers, and each input edge starts from the DC operating point. A stage
 whose output does not switch in ngspice fails the path, and the message names the stage. Every
-delay must lie within 10 % of ngspice's. The run folders are kept under build/paths/, and the
-report "Timed paths" lists each path with its stages, both delays and the error at every corner.
+delay must lie within 10 % of ngspice's, at every corner of the specification of each process
+that the last `vicorner run` built (in CI, those of tt and ss). The run folders are kept under
+build/paths/, and the report "Timed paths" lists each path with its stages, both delays and the
+error at every corner.
 
 ## Flags
 
