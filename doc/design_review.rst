@@ -451,15 +451,16 @@ a gate in CI (``tests/load_by_cell_input.rs``, 128 cases at three corners, each 
 10 %).
 
 Whole timed paths are a gate in CI as well. ``vicorner check-paths`` (a stage of ``make test``)
-times ten fixed paths of the mapped design and the one-instance bench
-(tests/cases/paths/paths.toml), with every cell on a path and state arcs of sg13g2_xor2_1,
-sg13g2_mux2_1, sg13g2_a22oi_1 and sg13g2_o21ai_1. Each path runs in OpenSTA with
-``set_case_analysis`` on the corner's written library, and in ngspice with every instance of the
-netlist on the kit's transistor netlists (decks/path.sp), each edge from the DC operating point.
-It runs at typ_1p20V_25C and at the held-out corner of each process that the run built, and each
-delay must be within 10 % of ngspice. In the report "Timed paths" the worst errors are +4.93 %
-(typ_1p20V_25C), +5.03 % (heldout_tt_1p35V_60C), -4.53 % (heldout_ss_1p26V_85C) and +6.96 %
-(heldout_ff_1p44V_100C, after ``vicorner run`` of every process, outside CI).
+times fourteen fixed paths (tests/cases/paths/paths.toml): ten of the mapped design and the
+one-instance bench, with every cell on a path and state arcs of sg13g2_xor2_1, sg13g2_mux2_1,
+sg13g2_a22oi_1 and sg13g2_o21ai_1, and four of twelve stages whose nets also drive sg13g2_buf_8
+inputs. Each path runs in OpenSTA with ``set_case_analysis`` on the corner's written library, and
+in ngspice with every instance of the netlist on the kit's transistor netlists (decks/path.sp),
+each edge from the DC operating point. It runs at every corner of the specification of each
+process that the run built, and each delay must be within 10 % of ngspice. In the report "Timed
+paths" (after ``vicorner run`` of every process; ff's corners are outside CI) the worst error
+over the fourteen corners is -9.96 % (receivers-2-light at cold_lowsupply), and the worst of the
+ten shorter paths is +7.92 % (b0-y1 at hot_highsupply).
 ``tests/timed_paths.rs`` checks a two-stage path against a hand sum of the written tables within
 1 ps, and a blocked path that fails naming its stage.
 
@@ -528,3 +529,6 @@ Faults found after landing
        of direct runs off the 4 by 4 subgrids of ss's 1.08 V anchors.
      - 8 by 8 there; ``tests/automotive_direct.rs`` compares both automotive corners with
        direct runs at every grid point.
+   * - Twelve-stage paths with sg13g2_buf_8 inputs on every net ran 10 to 14 % fast in
+       OpenSTA: capacitance to the delay threshold shortened each handed-on transition.
+     - Capacitance 0.44 (rise), 0.32 (fall) of the way to full swing; paths gated at every corner.

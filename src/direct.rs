@@ -241,10 +241,11 @@ mod tests {
         values.insert(("tt".into(), 0, 0, "typ_1p20V_25C".into()), grid);
         let cm = cell_from_values("tt", 0, &cp, "typ_1p20V_25C", &values).unwrap();
         let a = cm.pins.iter().find(|p| p.name == "A").unwrap();
-        // the written measure: rise to its threshold, fall held at 0.78 of its full swing
-        assert_eq!(crate::pin_capacitance::WRITTEN, crate::pin_capacitance::Measure::ToThresholdFloored);
-        assert_eq!(a.rise_capacitance, Some(0.0060));
-        assert!((a.fall_capacitance.unwrap() - 0.78 * 0.0069).abs() < 1e-15);
+        // the written measure: rise 0.44 of the way from its threshold value to its swing, fall
+        // 0.32 of the way; both lie above 0.78 of the swing
+        assert_eq!(crate::pin_capacitance::WRITTEN, crate::pin_capacitance::Measure::Between { rise: 0.44, fall: 0.32 });
+        assert!((a.rise_capacitance.unwrap() - 0.006484).abs() < 1e-15, "{:?}", a.rise_capacitance);
+        assert!((a.fall_capacitance.unwrap() - 0.005608).abs() < 1e-15, "{:?}", a.fall_capacitance);
         let x = cm.pins.iter().find(|p| p.name == "X").unwrap();
         assert_eq!(x.timings.len(), 1);
         assert_eq!(x.timings[0].cell_rise.values[2][1], 3.25);

@@ -5,14 +5,15 @@ use crate::worker::ArcValues;
 /// Signoff compares each pin capacitance with its own charge over the swing within this factor.
 pub const SIGNOFF_FACTOR: f64 = 1.35;
 
-/// The least share of the full-swing charge that the floored measure writes. 1 / 1.35 is 0.741;
+/// The least share of the full-swing charge that the floored measures write. 1 / 1.35 is 0.741;
 /// the rest is room for the measurement budget of 0.5 % on the charge and for signoff's own
-/// charge over the swing, which came out up to 2.2 % above this project's where the share was
-/// 0.76 (the report "Pin capacitance study").
+/// charge over the swing, which came out up to 2.2 % above this project's in a signoff run
+/// before commit b9ae091 set this floor, where the share was 0.76 (no committed report keeps
+/// that figure).
 pub const FLOOR_SHARE: f64 = 0.78;
 
 /// Ways to turn the charges of a capacitance point into a Liberty pin capacitance.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Measure {
     /// Charge of the whole swing over the supply.
     Swing,
@@ -20,30 +21,42 @@ pub enum Measure {
     ToThreshold,
     /// ToThreshold, but never below FLOOR_SHARE of the full-swing charge.
     ToThresholdFloored,
+    /// ToThreshold plus a share of the way to Swing, a share for each edge of the input, and
+    /// never below FLOOR_SHARE of the full-swing charge. A real input takes most of its Miller
+    /// charge after its delay threshold: that charge hardly moves the driver's delay but slows
+    /// the transition it hands on, and one Liberty number must stand for both.
+    Between { rise: f64, fall: f64 },
 }
 
 /// The measure every written library uses, chosen by `vicorner study-pin-capacitance` (report
 /// "Pin capacitance study") at typ_1p20V_25C and study_ss_1p08V_10C: of the candidates that stay
-/// inside signoff's factor at every pin, edge and study corner, the one of least worst delay
-/// error on the load cases. It was the only such candidate.
-pub const WRITTEN: Measure = Measure::ToThresholdFloored;
+/// inside signoff's factor at every pin, edge and study corner, the one of least worst error
+/// over the driver delays of the load cases and the timed paths together.
+pub const WRITTEN: Measure = Measure::Between { rise: 0.44, fall: 0.32 };
 
 impl Measure {
     /// Rise and fall capacitance (pF) of a capacitance point's values.
     pub fn of(self, v: &ArcValues) -> (f64, f64) {
-        let pick = |swing: f64, threshold: f64| match self {
+        let pick = |swing: f64, threshold: f64, share: f64| match self {
             Measure::Swing => swing,
             Measure::ToThreshold => threshold,
             Measure::ToThresholdFloored => threshold.max(FLOOR_SHARE * swing),
+            Measure::Between { .. } => (threshold + share * (swing - threshold)).max(FLOOR_SHARE * swing),
         };
-        (pick(v.rise_capacitance, v.rise_capacitance_to_threshold), pick(v.fall_capacitance, v.fall_capacitance_to_threshold))
+        let (rise, fall) = match self {
+            Measure::Between { rise, fall } => (rise, fall),
+            _ => (0.0, 0.0),
+        };
+        (pick(v.rise_capacitance, v.rise_capacitance_to_threshold, rise), pick(v.fall_capacitance, v.fall_capacitance_to_threshold, fall))
     }
 
-    pub fn name(self) -> &'static str {
+    /// As in reports: between_r0.45_f0.30
+    pub fn name(self) -> String {
         match self {
-            Measure::Swing => "swing",
-            Measure::ToThreshold => "to_threshold",
-            Measure::ToThresholdFloored => "to_threshold_floored",
+            Measure::Swing => "swing".into(),
+            Measure::ToThreshold => "to_threshold".into(),
+            Measure::ToThresholdFloored => "to_threshold_floored".into(),
+            Measure::Between { rise, fall } => format!("between_r{rise:.2}_f{fall:.2}"),
         }
     }
 }
@@ -92,6 +105,32 @@ mod tests {
         assert!((r - 0.0078).abs() < 1e-15 && (f - 0.0156).abs() < 1e-15);
         let above = values(0.01, 0.0079);
         assert_eq!(Measure::ToThresholdFloored.of(&above), (0.0079, 0.0158));
+    }
+
+    #[test]
+    fn between_takes_each_edge_its_own_share_of_the_way_to_the_swing() {
+        // rise 9.0 fF to threshold, 10.0 fF swing; fall 18.0 and 20.0 fF: both above the floor
+        let v = values(0.0100, 0.0090);
+        let (r, f) = Measure::Between { rise: 0.45, fall: 0.30 }.of(&v);
+        assert!((r - 0.009_45).abs() < 1e-15, "{r}");
+        assert!((f - 0.018_60).abs() < 1e-15, "{f}");
+        // the shares swapped give other values on both edges
+        let (r2, f2) = Measure::Between { rise: 0.30, fall: 0.45 }.of(&v);
+        assert!((r2 - 0.009_30).abs() < 1e-15 && (f2 - 0.018_90).abs() < 1e-15, "{r2} {f2}");
+        // share 0 is to_threshold and share 1 is the swing
+        assert_eq!(Measure::Between { rise: 0.0, fall: 0.0 }.of(&v), Measure::ToThreshold.of(&v));
+        assert_eq!(Measure::Between { rise: 1.0, fall: 1.0 }.of(&v), Measure::Swing.of(&v));
+    }
+
+    #[test]
+    fn between_keeps_the_floor_just_below_and_gives_way_just_above() {
+        // 0.70 of the swing to threshold: 0.70 + 0.25 x 0.30 = 0.775, held at 0.78
+        let (r, _) = Measure::Between { rise: 0.25, fall: 0.0 }.of(&values(0.01, 0.0070));
+        assert!((r - 0.0078).abs() < 1e-15, "{r}");
+        // 0.70 + 0.27 x 0.30 = 0.781, above the floor
+        let (r, _) = Measure::Between { rise: 0.27, fall: 0.0 }.of(&values(0.01, 0.0070));
+        assert!((r - 0.00781).abs() < 1e-15, "{r}");
+        assert_eq!(Measure::Between { rise: 0.45, fall: 0.3 }.name(), "between_r0.45_f0.30");
     }
 
     #[test]

@@ -11,6 +11,7 @@ use crate::pool::Pool;
 use crate::sample::{self, SamplePoint};
 use crate::spec::SpecCorner;
 use crate::sta_compare::{self, BOUND, Compared};
+use crate::timed_paths::{self, CellView};
 use crate::worker::ArcValues;
 use crate::write_corner::{self, Target};
 use anyhow::{Context, Result, bail, ensure};
@@ -40,20 +41,33 @@ enum Candidate {
 }
 
 impl Candidate {
-    fn name(self) -> &'static str {
+    fn name(self) -> String {
         match self {
             Candidate::Measure(m) => m.name(),
-            Candidate::Equivalent => "equivalent",
+            Candidate::Equivalent => "equivalent".into(),
         }
     }
 }
 
-const CANDIDATES: [Candidate; 4] = [
-    Candidate::Measure(Measure::Swing),
-    Candidate::Measure(Measure::ToThreshold),
-    Candidate::Measure(Measure::ToThresholdFloored),
-    Candidate::Equivalent,
-];
+/// The shares of the `between` candidates, each rise share with each fall share.
+const RISE_SHARES: [f64; 6] = [0.40, 0.42, 0.44, 0.46, 0.48, 0.50];
+const FALL_SHARES: [f64; 6] = [0.26, 0.28, 0.30, 0.32, 0.34, 0.36];
+
+/// Every candidate, in the order of the report; the first of equals is chosen.
+fn candidates() -> Vec<Candidate> {
+    let mut out = vec![
+        Candidate::Measure(Measure::Swing),
+        Candidate::Measure(Measure::ToThreshold),
+        Candidate::Measure(Measure::ToThresholdFloored),
+        Candidate::Equivalent,
+    ];
+    for rise in RISE_SHARES {
+        for fall in FALL_SHARES {
+            out.push(Candidate::Measure(Measure::Between { rise, fall }));
+        }
+    }
+    out
+}
 
 /// One input pin at one corner: its capacitance point's values, the equivalent capacitor
 /// (rise, fall, pF) and the kit's own rise and fall capacitance where the kit has the corner.
@@ -77,15 +91,21 @@ impl PinResult {
 struct CornerResult {
     corner: SpecCorner,
     pins: Vec<PinResult>,
-    /// rows of each candidate, then of the kit's library where the kit has the corner
+    /// load-case rows of each candidate, then of the kit's library where the kit has the corner
     rows: Vec<(String, Vec<Row>)>,
+    /// timed-path rows of each candidate, then of the kit's library, in the same order
+    paths: Vec<(String, Vec<timed_paths::Row>)>,
 }
 
 /// `vicorner study-pin-capacitance`: every candidate measure judged by OpenSTA against
-/// ngspice on the load cases, at the study corners; writes reports/pin-capacitance.md.
+/// ngspice on the load cases and the timed paths, at the study corners; writes
+/// reports/pin-capacitance.md, and fails if the candidate that the rule chooses is not
+/// `pin_capacitance::WRITTEN`.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let s = plan::setup(root)?;
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells)?;
+    let cells: Vec<CellView> = s.cells.iter().map(CellView::of).collect::<Result<_>>()?;
+    let paths = timed_paths::read_paths(root, &root.join(timed_paths::PATHS_FILE), &cells)?;
     let cache = Cache::open(&root.join("build/cache"))?;
     let pool = Pool::start(jobs, &root.join("build/runs"))?;
     let version = pool.ngspice_version.clone();
@@ -100,12 +120,19 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
             bail!("{cell} is left out of {}: {why}", r.corner.name);
         }
         let points = capacitance_points(&s, &pool, &cache, &version, &r.corner, &mut stats)?;
-        results.push(study_corner(&s, root, &cases, &r.corner, &lib, points, jobs)?);
+        results.push(study_corner(&s, root, &cases, &paths, &cells, &r.corner, &lib, points, jobs)?);
     }
     drop(pool);
     let out = root.join("reports/pin-capacitance.md");
-    std::fs::write(&out, report(&s, &version, &cases, &results)).with_context(|| format!("cannot write {}", out.display()))?;
+    std::fs::write(&out, report(&s, &version, &cases, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-pin-capacitance: wrote {}", out.display());
+    let chosen = choice(&results).context("no candidate stays inside signoff's factor")?;
+    ensure!(
+        chosen == Candidate::Measure(pin_capacitance::WRITTEN),
+        "the rule chooses {}, but pin_capacitance::WRITTEN is {}: set it to the choice, or say why not",
+        chosen.name(),
+        pin_capacitance::WRITTEN.name()
+    );
     Ok(())
 }
 
@@ -128,9 +155,21 @@ fn capacitance_points(s: &Setup, pool: &Pool, cache: &Cache, version: &str, corn
     Ok(out)
 }
 
-fn study_corner(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner, lib: &LibraryModel, points: Vec<(String, String, ArcValues)>, jobs: usize) -> Result<CornerResult> {
+#[allow(clippy::too_many_arguments)]
+fn study_corner(s: &Setup, root: &Path, cases: &Cases, paths: &timed_paths::Paths, cells: &[CellView], corner: &SpecCorner, lib: &LibraryModel, points: Vec<(String, String, ArcValues)>, jobs: usize) -> Result<CornerResult> {
     let work = load::work_dir(root, "study", &corner.name);
     let spice = load::simulate_cases(s, root, cases, corner, &work.join("ngspice"), jobs)?;
+    let sims = sta_compare::run_each(&paths.paths, jobs, &format!("paths in ngspice at {}", corner.name), |p| timed_paths::simulate(s, root, p, cells, corner, &work.join("paths").join(&p.name)))?;
+    let sims: Vec<timed_paths::SimPath> = sims.into_iter().zip(&paths.paths).map(|(r, p)| r.with_context(|| format!("path {} at {}", p.name, corner.name))).collect::<Result<_>>()?;
+    let labels: Vec<String> = paths.paths.iter().map(|p| p.stages_label(cells)).collect::<Result<_>>()?;
+    let time_paths = |lib: &Path, tag: &str| -> Result<Vec<timed_paths::Row>> {
+        let mut rows = Vec::new();
+        for ((p, sim), label) in paths.paths.iter().zip(&sims).zip(&labels) {
+            let sta = timed_paths::run_sta(root, lib, &work.join(format!("paths-{tag}")).join(&p.name), p)?;
+            rows.extend(timed_paths::compare(p, label, sim, &sta)?);
+        }
+        Ok(rows)
+    };
     let kit_lib = s.kit.liberty(&corner.name);
 
     // the equivalent capacitor: reference driver, greatest fan-out, first transition
@@ -167,24 +206,79 @@ fn study_corner(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner, lib:
     }
 
     // every candidate's library, then the kit's
-    let mut rows = Vec::new();
-    for cand in CANDIDATES {
+    let all = candidates();
+    let lib_of = |c: &Candidate| work.join(format!("{}.lib", c.name()));
+    for cand in &all {
         let mut l = lib.clone();
-        set_pin_capacitances(&mut l, &pins, cand)?;
-        let path = work.join(format!("{}.lib", cand.name()));
-        liberty::write::write_library_file(&l, &path)?;
+        set_pin_capacitances(&mut l, &pins, *cand)?;
+        liberty::write::write_library_file(&l, &lib_of(cand))?;
+    }
+    let timed = sta_compare::run_each(&all, jobs, &format!("OpenSTA on each candidate at {}", corner.name), |cand| -> Result<(Vec<Row>, Vec<timed_paths::Row>)> {
+        let path = lib_of(cand);
         let sta = load::run_sta(root, &path, &work.join(format!("sta-{}", cand.name())), &cases.cases)?;
-        rows.push((cand.name().to_string(), load::rows(&cases.cases, &spice, &sta)?));
+        Ok((load::rows(&cases.cases, &spice, &sta)?, time_paths(&path, &cand.name())?))
+    })?;
+    let mut rows = Vec::new();
+    let mut path_rows = Vec::new();
+    for (cand, got) in all.iter().zip(timed) {
+        let (load_rows, p_rows) = got.with_context(|| format!("candidate {} at {}", cand.name(), corner.name))?;
+        rows.push((cand.name(), load_rows));
+        path_rows.push((cand.name(), p_rows));
     }
     if kit_lib.is_file() {
         let sta = load::run_sta(root, &kit_lib, &work.join("sta-kit"), &cases.cases)?;
         rows.push(("kit library".to_string(), load::rows(&cases.cases, &spice, &sta)?));
+        path_rows.push(("kit library".to_string(), time_paths(&kit_lib, "kit")?));
         // the kit's capacitance as OpenSTA takes it (the upper end of a *_capacitance_range)
         for (p, (k, _, _)) in pins.iter_mut().zip(&refs) {
             p.kit = Some((sta[*k].load_rise_pf / fanout as f64, sta[*k].load_fall_pf / fanout as f64));
         }
     }
-    Ok(CornerResult { corner: corner.clone(), pins, rows })
+    Ok(CornerResult { corner: corner.clone(), pins, rows, paths: path_rows })
+}
+
+/// A candidate's pins, edges and study corners outside signoff's factor, out of how many.
+fn outside_factor(results: &[CornerResult], cand: Candidate) -> (usize, usize) {
+    let outside = results
+        .iter()
+        .flat_map(|cr| cr.pins.iter())
+        .map(|p| {
+            let (r, f) = p.of(cand);
+            let (sr, sf) = Measure::Swing.of(&p.values);
+            usize::from(pin_capacitance::margin_to_signoff(r, sr) < 0.0) + usize::from(pin_capacitance::margin_to_signoff(f, sf) < 0.0)
+        })
+        .sum::<usize>();
+    (outside, results.iter().map(|cr| 2 * cr.pins.len()).sum())
+}
+
+/// A candidate's worst absolute error over both corners: on the load cases, on the timed paths.
+fn worst_errors(results: &[CornerResult], cand: Candidate) -> (f64, f64) {
+    let name = cand.name();
+    let load = results.iter().flat_map(|cr| cr.rows.iter().filter(|(n, _)| *n == name).flat_map(|(_, rows)| rows.iter())).map(|r| r.error().abs()).fold(0.0, f64::max);
+    let paths = results.iter().flat_map(|cr| cr.paths.iter().filter(|(n, _)| *n == name).flat_map(|(_, rows)| rows.iter())).map(|r| r.error().abs()).fold(0.0, f64::max);
+    (load, paths)
+}
+
+/// The rule's choice: of the candidates inside signoff's factor at every pin, edge and study
+/// corner, the one of least worst error over the load cases and the timed paths together; the
+/// first of equals.
+fn choice(results: &[CornerResult]) -> Option<Candidate> {
+    pick(candidates().into_iter().map(|c| {
+        let (load, paths) = worst_errors(results, c);
+        (c, outside_factor(results, c).0 == 0, load.max(paths))
+    }))
+}
+
+/// Of (candidate, inside the factor, worst error), the admitted one of least worst error; the
+/// first of equals.
+fn pick(scored: impl Iterator<Item = (Candidate, bool, f64)>) -> Option<Candidate> {
+    let mut best: Option<(Candidate, f64)> = None;
+    for (c, inside, worst) in scored {
+        if inside && best.is_none_or(|(_, w)| worst < w) {
+            best = Some((c, worst));
+        }
+    }
+    best.map(|(c, _)| c)
 }
 
 /// The capacitance (pF) at which an ideal load's delay equals `real`, by the straight line
@@ -218,67 +312,64 @@ fn median_abs(rows: &[Row]) -> f64 {
     if v.len() % 2 == 1 { v[m] } else { 0.5 * (v[m - 1] + v[m]) }
 }
 
-fn report(s: &Setup, version: &str, cases: &Cases, results: &[CornerResult]) -> String {
+fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, results: &[CornerResult]) -> String {
     let mut md = String::new();
+    let shares = |v: &[f64]| v.iter().map(|x| format!("{x:.2}")).collect::<Vec<_>>().join(", ");
     let _ = writeln!(md, "# Pin capacitance study\n");
     let _ = writeln!(
         md,
-        "Generated by `vicorner study-pin-capacitance` (src/pin_capacitance_study.rs) with ngspice \"{}\", kit inputs digest {}. Each candidate's capacitances were written into a copy of the library that `vicorner write` predicts at the corner from the anchors of spec/anchors.toml, and OpenSTA 3.1.0 (sta/load_by_cell_input.tcl) computed the driver delays of the {} fixed cases of {} from it. ngspice ran the same cases on the kit's transistor netlists with the real receivers (decks/load.sp, each edge from its DC operating point). Candidates:\n",
+        "Generated by `vicorner study-pin-capacitance` (src/pin_capacitance_study.rs) with ngspice \"{}\", kit inputs digest {}. Each candidate's capacitances were written into a copy of the library that `vicorner write` predicts at the corner from the anchors of spec/anchors.toml. From it OpenSTA 3.1.0 computed the driver delays of the {} fixed cases of {} (sta/load_by_cell_input.tcl) and the delays of the {} timed paths of {} ({}). ngspice ran the same cases and paths on the kit's transistor netlists with the real receivers (decks/load.sp and decks/path.sp, each edge from its DC operating point). Candidates:\n",
         version.trim_start_matches("** "),
         &s.digest[..12],
         cases.cases.len(),
-        load::CASES_FILE
+        load::CASES_FILE,
+        paths.paths.len(),
+        timed_paths::PATHS_FILE,
+        timed_paths::STA_SCRIPT
     );
     let _ = writeln!(md, "| candidate | what it writes |\n|---|---|");
-    let _ = writeln!(md, "| swing | charge into the pin over the whole input edge, over the supply (the measure written before this study) |");
+    let _ = writeln!(md, "| swing | charge into the pin over the whole input edge, over the supply |");
     let _ = writeln!(md, "| to_threshold | charge from the start of the input ramp until it reaches the delay threshold, over the voltage swung by then |");
     let _ = writeln!(md, "| to_threshold_floored | to_threshold, but at least {} of the full-swing charge, so that it stays inside signoff's factor of {} |", pin_capacitance::FLOOR_SHARE, pin_capacitance::SIGNOFF_FACTOR);
     let _ = writeln!(md, "| equivalent | the ideal capacitor whose delay from {} into {} inputs at {} ns equals the real inputs' delay (linear between two ideal-capacitor runs) |", cases.cases[0].driver.label(), cases.cases.iter().map(|c| c.fanout).max().unwrap_or(0), cases.cases[0].slew_ns);
+    let _ = writeln!(md, "| between_rR_fF | to_threshold plus the share R (rise_capacitance) or F (fall_capacitance) of the way to swing, at least {} of the full-swing charge; R is one of {} and F one of {} |", pin_capacitance::FLOOR_SHARE, shares(&RISE_SHARES), shares(&FALL_SHARES));
     let _ = writeln!(md, "| kit library | the kit's own library, its tables and capacitances (read, never written; only where the kit has the corner). Its capacitance column is the load OpenSTA put on the reference driver over the fan-out: OpenSTA takes the upper end of the kit's rise_capacitance_range and fall_capacitance_range |\n");
-    let _ = writeln!(md, "The capacitance point of each pin is its first arc at the kit's middle input transition and the smallest load, driven by an ideal ramp. Every case's driver delay must lie within {} % of ngspice.\n", 100.0 * BOUND);
+    let _ = writeln!(md, "The capacitance point of each pin is its first arc at the kit's middle input transition and the smallest load, driven by an ideal ramp. A load case's driver delay, and a timed path's delay, must lie within {} % of ngspice.\n", 100.0 * BOUND);
 
     let _ = writeln!(md, "## Delay error by candidate\n");
-    let _ = writeln!(md, "| corner | candidate | delays | worst error | median of abs. error | past {} % |\n|---|---|---|---|---|---|", 100.0 * BOUND);
+    let _ = writeln!(md, "| corner | candidate | load cases: worst error | median of abs. error | past {b} % | timed paths: worst error | past {b} % |\n|---|---|---|---|---|---|---|", b = 100.0 * BOUND);
     for cr in results {
-        for (name, rows) in &cr.rows {
+        for ((name, rows), (_, prows)) in cr.rows.iter().zip(&cr.paths) {
             let w = sta_compare::worst(rows);
             let past = rows.iter().filter(|r| !r.within(BOUND)).count();
+            let pw = sta_compare::worst(prows);
+            let ppast = prows.iter().filter(|r| !r.within(BOUND)).count();
+            let edge = |e: Edge| if e == Edge::Rise { "rise" } else { "fall" };
             let _ = writeln!(
                 md,
-                "| {} | {name} | {} | {} | {:.2} % | {past} |",
+                "| {} | {name} | {} | {:.2} % | {past} | {} | {ppast} |",
                 cr.corner.name,
-                rows.len(),
-                w.map_or("-".into(), |w| format!("{:+.2} % ({} {})", 100.0 * w.error(), w.case, if w.edge == Edge::Rise { "rise" } else { "fall" })),
-                100.0 * median_abs(rows)
+                w.map_or("-".into(), |w| format!("{:+.2} % ({} {})", 100.0 * w.error(), w.case, edge(w.edge))),
+                100.0 * median_abs(rows),
+                pw.map_or("-".into(), |w| format!("{:+.2} % ({} input {})", 100.0 * w.error(), w.path, edge(w.edge)))
             );
         }
     }
 
     let _ = writeln!(md, "\n## Choice\n");
-    let _ = writeln!(md, "A candidate may be written only if it stays inside signoff's factor at every pin, edge and study corner; of those, the one of least worst delay error over both corners is chosen.\n");
-    let _ = writeln!(md, "| candidate | pin, edge and corner outside the factor | worst abs. delay error over both corners |\n|---|---|---|");
-    for cand in CANDIDATES {
-        let outside = results
-            .iter()
-            .flat_map(|cr| cr.pins.iter())
-            .map(|p| {
-                let (r, f) = p.of(cand);
-                let (sr, sf) = Measure::Swing.of(&p.values);
-                usize::from(pin_capacitance::margin_to_signoff(r, sr) < 0.0) + usize::from(pin_capacitance::margin_to_signoff(f, sf) < 0.0)
-            })
-            .sum::<usize>();
-        let worst = results
-            .iter()
-            .flat_map(|cr| cr.rows.iter().filter(|(n, _)| n == cand.name()).flat_map(|(_, rows)| rows.iter()))
-            .map(|r| r.error().abs())
-            .fold(0.0, f64::max);
-        let total: usize = results.iter().map(|cr| 2 * cr.pins.len()).sum();
-        let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % |", cand.name(), 100.0 * worst);
+    let _ = writeln!(md, "A candidate may be written only if it stays inside signoff's factor at every pin, edge and study corner; of those, the one of least worst error over both corners, on the load cases and the timed paths together, is chosen (the first of equals, in the order below).\n");
+    let _ = writeln!(md, "| candidate | pin, edge and corner outside the factor | worst abs. error, load cases | worst abs. error, timed paths |\n|---|---|---|---|");
+    for cand in candidates() {
+        let (outside, total) = outside_factor(results, cand);
+        let (load, paths) = worst_errors(results, cand);
+        let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % | {:.2} % |", cand.name(), 100.0 * load, 100.0 * paths);
     }
-    let _ = writeln!(md, "\nWritten: {} (`pin_capacitance::WRITTEN`).", pin_capacitance::WRITTEN.name());
+    let chosen = choice(results).map_or("none".to_string(), Candidate::name);
+    let _ = writeln!(md, "\nChosen by the rule: {chosen}. Written: {} (`pin_capacitance::WRITTEN`).", pin_capacitance::WRITTEN.name());
     let _ = writeln!(md, "\n## Capacitance of each pin\n");
     let _ = writeln!(md, "Values in fF. The margin is each measure's share of the full-swing charge times {}, less one: signoff fails a pin below zero.\n", pin_capacitance::SIGNOFF_FACTOR);
-    let _ = writeln!(md, "| corner | pin | edge | swing | to_threshold | floored | equivalent | kit | margin to_threshold | margin floored | margin equivalent |\n|---|---|---|---|---|---|---|---|---|---|---|");
+    let written = Candidate::Measure(pin_capacitance::WRITTEN);
+    let _ = writeln!(md, "| corner | pin | edge | swing | to_threshold | floored | written | equivalent | kit | margin to_threshold | margin floored | margin written | margin equivalent |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for cr in results {
         for p in &cr.pins {
             for (k, edge) in [(0, "rise"), (1, "fall")] {
@@ -288,16 +379,18 @@ fn report(s: &Setup, version: &str, cases: &Cases, results: &[CornerResult]) -> 
                 let kit = p.kit.map_or("-".into(), |(r, f)| format!("{:.3}", 1e3 * if k == 0 { r } else { f }));
                 let _ = writeln!(
                     md,
-                    "| {} | {} {} | {edge} | {:.3} | {:.3} | {:.3} | {:.3} | {kit} | {} | {} | {} |",
+                    "| {} | {} {} | {edge} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {kit} | {} | {} | {} | {} |",
                     cr.corner.name,
                     p.cell,
                     p.pin,
                     1e3 * swing,
                     1e3 * pick(Candidate::Measure(Measure::ToThreshold)),
                     1e3 * pick(Candidate::Measure(Measure::ToThresholdFloored)),
+                    1e3 * pick(written),
                     1e3 * pick(Candidate::Equivalent),
                     m(Candidate::Measure(Measure::ToThreshold)),
                     m(Candidate::Measure(Measure::ToThresholdFloored)),
+                    m(written),
                     m(Candidate::Equivalent)
                 );
             }
@@ -318,6 +411,27 @@ mod tests {
         assert!((equivalent(0.010, 0.030, 0.1, 0.2, 0.25).unwrap() - 0.040).abs() < 1e-12);
         assert!(equivalent(0.010, 0.030, 0.2, 0.1, 0.15).is_err());
         assert!(equivalent(0.010, 0.030, 0.1, 0.1, 0.15).is_err());
+    }
+
+    #[test]
+    fn the_choice_is_the_least_worst_admitted_candidate_in_either_order() {
+        let a = Candidate::Measure(Measure::Between { rise: 0.4, fall: 0.3 });
+        let b = Candidate::Measure(Measure::Between { rise: 0.45, fall: 0.3 });
+        let out = Candidate::Measure(Measure::ToThreshold);
+        // unequal worst errors, both orders
+        assert_eq!(pick([(a, true, 0.0951), (b, true, 0.0950)].into_iter()), Some(b));
+        assert_eq!(pick([(b, true, 0.0950), (a, true, 0.0951)].into_iter()), Some(b));
+        // a smaller error outside signoff's factor is not admitted
+        assert_eq!(pick([(out, false, 0.04), (a, true, 0.0951)].into_iter()), Some(a));
+        // equals: the first
+        assert_eq!(pick([(a, true, 0.09), (b, true, 0.09)].into_iter()), Some(a));
+        assert_eq!(pick([(out, false, 0.04)].into_iter()), None);
+    }
+
+    #[test]
+    fn every_written_measure_is_a_candidate() {
+        assert!(candidates().contains(&Candidate::Measure(pin_capacitance::WRITTEN)));
+        assert_eq!(candidates().len(), 4 + RISE_SHARES.len() * FALL_SHARES.len());
     }
 
     #[test]

@@ -137,9 +137,11 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
 }
 
 /// Edges of the probe whose second simulation is a listed miss (signoff/pending
-/// plan:check:pin_capacitance_second_simulation): the floor of 0.78 of the full-swing charge
-/// writes sg13g2_buf_8 A's fall capacitance above the value that acts on the delay.
-const LISTED_MISSES: [Edge; 1] = [Edge::Fall];
+/// plan:check:pin_capacitance_second_simulation): the written measure puts sg13g2_buf_8 A's
+/// capacitance on both edges part of the way from the charge up to the delay threshold to the
+/// full-swing charge, above the value that acts on the driver's delay, so that the transition
+/// the driver hands on is closer to the real one (`pin_capacitance::WRITTEN`).
+const LISTED_MISSES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
 /// The written capacitance against a second simulation: an ideal capacitor of fan-out times
 /// the written value in place of the real inputs gives their delay within 2 %. A listed miss

@@ -117,7 +117,7 @@ and each report it wrote.
 | `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, and the automotive corners (cold_lowsupply, hot_lowsupply, hot_highsupply) at the ten sample points an arc and every cell centre, outside CI, written to the report "Held-out study" |
 | `vicorner study-scaling` | the fit, Liberty's linear k-factors and interpolation between bracketing anchors against the whole grids of the held-out corners, every value from build/cache with no simulation, written to the report "Prediction against scaling" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
-| `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study" |
+| `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases and the timed paths at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study"; fails if the candidate it chooses is not the one written |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
 
 Each stage that runs the workers, and the `ngspice -b` runs of `vicorner bench`, shows its
@@ -661,14 +661,34 @@ corner's library with their measured error, and each also stands in signoff/pend
 
 ## Pin capacitance
 
-A real gate input loads its driver less than the charge of its whole swing says, because most
-of the Miller charge flows after the input has passed its delay threshold. Each input's
-rise_capacitance and fall_capacitance is therefore the charge into the pin from the start of
-the input ramp until it reaches the delay threshold, over the voltage swung by then, measured on
-the arc bench at the pin's capacitance point. The value is held at 0.78 of the full-swing charge
-or above, because the sign-off compares pin capacitance with its own charge over the swing
-within a factor of 1.35 (`src/pin_capacitance.rs`). The choice was made with
-`vicorner study-pin-capacitance` (the report "Pin capacitance study").
+A real gate input takes most of its Miller charge after it has passed its delay threshold. That
+charge hardly moves its driver's delay, but it slows the rest of the driver's edge, and so the
+transition the driver hands to the next stage. Liberty gives an input one rise_capacitance and
+one fall_capacitance, and OpenSTA takes the same value for the driver's delay and for its
+transition, so no value gets both right. In the report "Pin capacitance study", the charge up to
+the delay threshold (over the voltage swung by then) gives the load cases' driver delays within
+4.03 % but whole timed paths through sg13g2_buf_8 inputs up to 16.84 % short. The charge of the
+whole swing gives every timed path within 7.21 % but driver delays into four sg13g2_buf_8 inputs
+up to 28.13 % long.
+
+Each input's rise_capacitance is therefore its capacitance up to the delay threshold plus 0.44 of
+the way to its full-swing capacitance, and its fall_capacitance the same with 0.32 of the way
+(`pin_capacitance::WRITTEN`). Both charges are measured on the arc bench at the pin's
+capacitance point. Neither value is written below 0.78 of the full-swing charge, because the
+sign-off compares pin capacitance with its own charge over the swing within a factor of 1.35
+(`src/pin_capacitance.rs`). `vicorner study-pin-capacitance` chose the shares from 36 pairs at
+typ_1p20V_25C and study_ss_1p08V_10C: the pair with the least worst error over the load cases
+and the timed paths together (9.31 % and 9.63 %).
+
+The margins are small, and the value cannot serve every net. In the report "Timed paths" the
+worst path is -9.96 % (receivers-2-light at cold_lowsupply). The load-by-cell-input gate's worst,
+in `cargo test --release --test load_by_cell_input` on the same libraries, is +9.35 %
+(sg13g2_nand3b_1 B into four sg13g2_buf_8 A at heldout_ss_1p14V_0C). A net that carries more
+late Miller charge than these can leave either bound: more sg13g2_buf_8 inputs on a net make a
+path through it faster in OpenSTA than in ngspice, and make a driver's own delay into them
+slower. Liberty's receiver models (receiver_capacitance1 and receiver_capacitance2) carry both
+values, but OpenSTA's default delay calculator does not read them, and vicorner does not write
+them.
 
 The load-by-cell-input gate (`tests/load_by_cell_input.rs`, also `vicorner check-load`) checks
 the result the way a timing engineer would: each of two drivers (sg13g2_nand3b_1 B to Y and
