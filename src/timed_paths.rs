@@ -193,10 +193,7 @@ pub fn parse_paths(text: &str, source: &str, root: &Path, cells: &[CellView]) ->
             let n = crate::netlist::read(&root.join(&e.netlist)).with_context(at)?;
             netlists.insert(e.netlist.clone(), n);
         }
-        let mut p = resolve(e, &netlists[&e.netlist], cells).with_context(at)?;
-        p.input_transition_ns = e.input_transition_ns.unwrap_or(f.input_transition_ns);
-        p.output_load_pf = e.output_load_pf.unwrap_or(f.output_load_pf);
-        positive(p.input_transition_ns, p.output_load_pf).with_context(at)?;
+        let p = resolve(e, &netlists[&e.netlist], cells, (f.input_transition_ns, f.output_load_pf)).with_context(at)?;
         paths.push(p);
     }
     Ok(Paths { input_transition_ns: f.input_transition_ns, output_load_pf: f.output_load_pf, paths })
@@ -209,10 +206,12 @@ fn positive(input_transition_ns: f64, output_load_pf: f64) -> Result<()> {
     Ok(())
 }
 
-/// A path of the file, with the file's input transition and output capacitor until the caller
-/// sets the path's own.
-fn resolve(e: &PathEntry, n: &Netlist, cells: &[CellView]) -> Result<TimedPath> {
+/// A path of the file; its input transition (ns) and output capacitor (pF) are its own, or else
+/// `file`'s.
+fn resolve(e: &PathEntry, n: &Netlist, cells: &[CellView], file: (f64, f64)) -> Result<TimedPath> {
     ensure!(safe_name(&e.name), "the name is not a plain word of letters, digits, '-' and '_'");
+    let (input_transition_ns, output_load_pf) = (e.input_transition_ns.unwrap_or(file.0), e.output_load_pf.unwrap_or(file.1));
+    positive(input_transition_ns, output_load_pf)?;
     ensure!(n.inputs.contains(&e.input), "{} is not an input of module {}", e.input, n.module);
     ensure!(n.outputs.contains(&e.output), "{} is not an output of module {}", e.output, n.module);
     for net in n.nets() {
@@ -256,8 +255,8 @@ fn resolve(e: &PathEntry, n: &Netlist, cells: &[CellView]) -> Result<TimedPath> 
         output: e.output.clone(),
         side,
         stages,
-        input_transition_ns: f64::NAN,
-        output_load_pf: f64::NAN,
+        input_transition_ns,
+        output_load_pf,
     })
 }
 
