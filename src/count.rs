@@ -139,10 +139,10 @@ pub const DIRECT_CORNERS: [&str; 2] = ["cold_lowsupply", "hot_lowsupply"];
 /// of each cell of DIRECT_CELLS that `s` holds.
 pub fn direct_test(s: &Setup) -> Result<Vec<(String, String, usize, usize)>> {
     let direct = |c: &plan::CellPlan| DIRECT_CELLS.contains(&c.kit.name.as_str());
+    let all = coverage_count_of(s, direct, &Coverage::Grid)?;
     let mut out = Vec::new();
     for name in DIRECT_CORNERS {
         let corner = s.limits.corners.iter().find(|c| c.name == name).with_context(|| format!("{name} is not a corner of the specification"))?;
-        let all = coverage_count_of(s, direct, &Coverage::Grid)?;
         let cached = match s.processes.iter().find(|p| p.process == corner.process).and_then(|p| crate::spec::coinciding_anchor(p, corner)) {
             Some((_, coverage)) => coverage_count_of(s, direct, coverage)?,
             None => 0,
