@@ -529,6 +529,6 @@ Faults found after landing
        of direct runs off the 4 by 4 subgrids of ss's 1.08 V anchors.
      - 8 by 8 there; ``tests/automotive_direct.rs`` compares both automotive corners with
        direct runs at every grid point.
-   * - Twelve-stage paths with sg13g2_buf_8 inputs on every net ran 10 to 14 % fast in
-       OpenSTA: capacitance to the delay threshold shortened each handed-on transition.
+   * - Twelve-stage paths with sg13g2_buf_8 inputs on every net ran past 10 % fast in
+       OpenSTA (commit f25c2f5): threshold capacitance shortened each handed-on transition.
      - Capacitance 0.44 (rise), 0.32 (fall) of the way to full swing; paths gated at every corner.
