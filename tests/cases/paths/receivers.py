@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes receivers_1.v and receivers_2.v beside this file: a twelve-stage path whose inner
-nets each also drive the A input of one, or two, sg13g2_buf_8 with open outputs.
+"""Writes receivers_1.v, receivers_2.v and receivers_3.v beside this file: a twelve-stage path
+whose inner nets each also drive the A input of one, two or three sg13g2_buf_8 with open outputs.
 
 Every side input of a stage is a port of its own, so that tests/cases/paths/paths.toml gives it
 a level. Run from anywhere: python3 tests/cases/paths/receivers.py
@@ -60,7 +60,7 @@ def side_levels():
 
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
-    for n in (1, 2):
+    for n in (1, 2, 3):
         with open(os.path.join(here, f"receivers_{n}.v"), "w") as f:
             f.write(netlist(n))
     print("side = {", side_levels(), "}")

@@ -307,12 +307,13 @@ against the transistors. Each path in tests/cases/paths/paths.toml names its net
 that toggles, the output, the instances it passes through and a level for every other input.
 These levels choose the state of each stage, so the paths pass through state arcs of
 sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_a22oi_1 and sg13g2_o21ai_1, and every cell lies on at least
-one path. Two netlists of twelve stages (tests/cases/paths/receivers_1.v and receivers_2.v,
-written by receivers.py there) pass through all six cells, and each of their inner nets also
-drives the A input of one or two sg13g2_buf_8, whose Miller charge slows the net after the delay
-threshold. The file also gives the input transition and the capacitor on every output port,
-which both tools use, and a path may give its own: receivers-1 and receivers-2 ramp in 0.05 ns
-into 0.5 pF, and receivers-1-light and receivers-2-light, on the same netlists, take the file's.
+one path. Three netlists of twelve stages (tests/cases/paths/receivers_1.v, receivers_2.v and
+receivers_3.v, written by receivers.py there) pass through all six cells, and each of their inner
+nets also drives the A input of one, two or three sg13g2_buf_8, whose Miller charge slows the net
+after the delay threshold. The file also gives the input transition and the capacitor on every
+output port, which both tools use, and a path may give its own: receivers-1, receivers-2 and
+receivers-3 ramp in 0.05 ns into 0.5 pF, and receivers-1-light, receivers-2-light and
+receivers-3-light, on the same netlists, take the file's.
 
 OpenSTA (sta/timed_paths.tcl) reads the corner's written library and holds the other inputs with
 `set_case_analysis`, so it takes the arcs whose `when` holds. It reports the path's delay for the
