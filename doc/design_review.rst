@@ -451,16 +451,19 @@ a gate in CI (``tests/load_by_cell_input.rs``, 128 cases at three corners, each 
 10 %).
 
 Whole timed paths are a gate in CI as well. ``vicorner check-paths`` (a stage of ``make test``)
-times fourteen fixed paths (tests/cases/paths/paths.toml): ten of the mapped design and the
+times sixteen fixed paths (tests/cases/paths/paths.toml): ten of the mapped design and the
 one-instance bench, with every cell on a path and state arcs of sg13g2_xor2_1, sg13g2_mux2_1,
-sg13g2_a22oi_1 and sg13g2_o21ai_1, and four of twelve stages whose nets also drive sg13g2_buf_8
-inputs. Each path runs in OpenSTA with ``set_case_analysis`` on the corner's written library, and
+sg13g2_a22oi_1 and sg13g2_o21ai_1, and six of twelve stages whose nets also drive one, two or
+three sg13g2_buf_8 inputs. Each path runs in OpenSTA with ``set_case_analysis`` on the corner's written library, and
 in ngspice with every instance of the netlist on the kit's transistor netlists (decks/path.sp),
 each edge from the DC operating point. It runs at every corner of the specification of each
 process that the run built, and each delay must be within 10 % of ngspice. In the report "Timed
-paths" (after ``vicorner run`` of every process; ff's corners are outside CI) the worst error
-over the fourteen corners is -9.96 % (receivers-2-light at cold_lowsupply), and the worst of the
-ten shorter paths is +7.92 % (b0-y1 at hot_highsupply).
+paths" (after ``vicorner run`` of every process; ff's corners are outside CI) the paths with
+three sg13g2_buf_8 inputs a net miss at cold_lowsupply, slow_1p08V_125C, hot_lowsupply and
+heldout_ss_1p14V_0C, the worst -11.49 % (receivers-3-light at cold_lowsupply), so the stage fails
+CI (README, section "Pin capacitance"). The worst of the other paths over the fourteen corners
+is -9.96 % (receivers-2-light at cold_lowsupply), and of the ten shorter paths +7.92 % (b0-y1 at
+hot_highsupply).
 ``tests/timed_paths.rs`` checks a two-stage path against a hand sum of the written tables within
 1 ps, and a blocked path that fails naming its stage.
 
@@ -532,3 +535,7 @@ Faults found after landing
    * - Twelve-stage paths with sg13g2_buf_8 inputs on every net ran past 10 % fast in
        OpenSTA (commit f25c2f5): threshold capacitance shortened each handed-on transition.
      - Capacitance 0.44 (rise), 0.32 (fall) of the way to full swing; paths gated at every corner.
+   * - Paths with three sg13g2_buf_8 inputs a net ran 11.49 % fast at cold_lowsupply (commit
+       1ad6400).
+     - Unmended: no share pair, receiver model or ramp shape holds both these paths and the load
+       gate; CI fails at four corners.

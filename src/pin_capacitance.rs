@@ -28,10 +28,12 @@ pub enum Measure {
     Between { rise: f64, fall: f64 },
 }
 
-/// The measure every written library uses, chosen by `vicorner study-pin-capacitance` (report
-/// "Pin capacitance study") at typ_1p20V_25C and study_ss_1p08V_10C: of the candidates that stay
-/// inside signoff's factor at every pin, edge and study corner, the one of least worst error
-/// over the driver delays of the load cases and the timed paths together.
+/// The measure every written library uses. `vicorner study-pin-capacitance` (report "Pin
+/// capacitance study") chose it at typ_1p20V_25C and study_ss_1p08V_10C while the timed paths
+/// went no further than two sg13g2_buf_8 inputs a net: of the candidates inside signoff's factor
+/// at every pin, edge and study corner, the one of least worst error over the driver delays of
+/// the load cases and the timed paths together, within 10 %. With receivers-3 among the paths
+/// no candidate is within 10 % on both, the rule chooses none, and this measure stays.
 pub const WRITTEN: Measure = Measure::Between { rise: 0.44, fall: 0.32 };
 
 impl Measure {

@@ -99,7 +99,7 @@ struct CornerResult {
 
 /// `vicorner study-pin-capacitance`: every candidate measure judged by OpenSTA against
 /// ngspice on the load cases and the timed paths, at the study corners; writes
-/// reports/pin-capacitance.md, and fails if the candidate that the rule chooses is not
+/// reports/pin-capacitance.md, and fails if the rule chooses no candidate, or one that is not
 /// `pin_capacitance::WRITTEN`.
 pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let s = plan::setup(root)?;
@@ -126,7 +126,16 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let out = root.join("reports/pin-capacitance.md");
     std::fs::write(&out, report(&s, &version, &cases, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-pin-capacitance: wrote {}", out.display());
-    let chosen = choice(&results).context("no candidate stays inside signoff's factor")?;
+    let (least, worst) = least_worst(&results).context("no candidate stays inside signoff's factor")?;
+    let Some(chosen) = within_bound(Some((least, worst))) else {
+        bail!(
+            "no candidate keeps the load cases' driver delays and the timed paths within {} % at every study corner: the least worst inside signoff's factor is {} ({:.2} %); pin_capacitance::WRITTEN stays {}",
+            100.0 * BOUND,
+            least.name(),
+            100.0 * worst,
+            pin_capacitance::WRITTEN.name()
+        );
+    };
     ensure!(
         chosen == Candidate::Measure(pin_capacitance::WRITTEN),
         "the rule chooses {}, but pin_capacitance::WRITTEN is {}: set it to the choice, or say why not",
@@ -259,26 +268,32 @@ fn worst_errors(results: &[CornerResult], cand: Candidate) -> (f64, f64) {
     (load, paths)
 }
 
-/// The rule's choice: of the candidates inside signoff's factor at every pin, edge and study
-/// corner, the one of least worst error over the load cases and the timed paths together; the
-/// first of equals.
-fn choice(results: &[CornerResult]) -> Option<Candidate> {
+/// Of the candidates inside signoff's factor at every pin, edge and study corner, the one of
+/// least worst absolute error over the load cases and the timed paths together, with that
+/// error; the first of equals.
+fn least_worst(results: &[CornerResult]) -> Option<(Candidate, f64)> {
     pick(candidates().into_iter().map(|c| {
         let (load, paths) = worst_errors(results, c);
         (c, outside_factor(results, c).0 == 0, load.max(paths))
     }))
 }
 
-/// Of (candidate, inside the factor, worst error), the admitted one of least worst error; the
-/// first of equals.
-fn pick(scored: impl Iterator<Item = (Candidate, bool, f64)>) -> Option<Candidate> {
+/// The rule's choice: the least worst candidate, if its worst error lies within the bound on
+/// both the load cases and the timed paths; none otherwise.
+fn within_bound(least: Option<(Candidate, f64)>) -> Option<Candidate> {
+    least.filter(|&(_, worst)| worst <= BOUND).map(|(c, _)| c)
+}
+
+/// Of (candidate, inside the factor, worst error), the admitted one of least worst error, with
+/// that error; the first of equals.
+fn pick(scored: impl Iterator<Item = (Candidate, bool, f64)>) -> Option<(Candidate, f64)> {
     let mut best: Option<(Candidate, f64)> = None;
     for (c, inside, worst) in scored {
         if inside && best.is_none_or(|(_, w)| worst < w) {
             best = Some((c, worst));
         }
     }
-    best.map(|(c, _)| c)
+    best
 }
 
 /// The capacitance (pF) at which an ideal load's delay equals `real`, by the straight line
@@ -357,14 +372,19 @@ fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, r
     }
 
     let _ = writeln!(md, "\n## Choice\n");
-    let _ = writeln!(md, "A candidate may be written only if it stays inside signoff's factor at every pin, edge and study corner; of those, the one of least worst error over both corners, on the load cases and the timed paths together, is chosen (the first of equals, in the order below).\n");
+    let _ = writeln!(md, "A candidate may be written only if it stays inside signoff's factor at every pin, edge and study corner; of those, the one of least worst error over both corners, on the load cases and the timed paths together, is chosen (the first of equals, in the order below), if that error is within {} %. Otherwise the rule chooses none, and the written measure stays.\n", 100.0 * BOUND);
     let _ = writeln!(md, "| candidate | pin, edge and corner outside the factor | worst abs. error, load cases | worst abs. error, timed paths |\n|---|---|---|---|");
     for cand in candidates() {
         let (outside, total) = outside_factor(results, cand);
         let (load, paths) = worst_errors(results, cand);
         let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % | {:.2} % |", cand.name(), 100.0 * load, 100.0 * paths);
     }
-    let chosen = choice(results).map_or("none".to_string(), Candidate::name);
+    let least = least_worst(results);
+    let chosen = match (within_bound(least), least) {
+        (Some(c), _) => c.name(),
+        (None, Some((c, w))) => format!("none: no candidate keeps both within {} %; the least worst, {}, has a worst error of {:.2} %", 100.0 * BOUND, c.name(), 100.0 * w),
+        (None, None) => "none: no candidate stays inside signoff's factor".to_string(),
+    };
     let _ = writeln!(md, "\nChosen by the rule: {chosen}. Written: {} (`pin_capacitance::WRITTEN`).", pin_capacitance::WRITTEN.name());
     let _ = writeln!(md, "\n## Capacitance of each pin\n");
     let _ = writeln!(md, "Values in fF. The margin is each measure's share of the full-swing charge times {}, less one: signoff fails a pin below zero.\n", pin_capacitance::SIGNOFF_FACTOR);
@@ -419,13 +439,28 @@ mod tests {
         let b = Candidate::Measure(Measure::Between { rise: 0.45, fall: 0.3 });
         let out = Candidate::Measure(Measure::ToThreshold);
         // unequal worst errors, both orders
-        assert_eq!(pick([(a, true, 0.0951), (b, true, 0.0950)].into_iter()), Some(b));
-        assert_eq!(pick([(b, true, 0.0950), (a, true, 0.0951)].into_iter()), Some(b));
+        assert_eq!(pick([(a, true, 0.0951), (b, true, 0.0950)].into_iter()), Some((b, 0.0950)));
+        assert_eq!(pick([(b, true, 0.0950), (a, true, 0.0951)].into_iter()), Some((b, 0.0950)));
         // a smaller error outside signoff's factor is not admitted
-        assert_eq!(pick([(out, false, 0.04), (a, true, 0.0951)].into_iter()), Some(a));
+        assert_eq!(pick([(out, false, 0.04), (a, true, 0.0951)].into_iter()), Some((a, 0.0951)));
         // equals: the first
-        assert_eq!(pick([(a, true, 0.09), (b, true, 0.09)].into_iter()), Some(a));
+        assert_eq!(pick([(a, true, 0.09), (b, true, 0.09)].into_iter()), Some((a, 0.09)));
         assert_eq!(pick([(out, false, 0.04)].into_iter()), None);
+    }
+
+    #[test]
+    fn the_least_worst_is_chosen_only_within_the_bound() {
+        let a = Candidate::Measure(Measure::Between { rise: 0.4, fall: 0.3 });
+        assert_eq!(BOUND, 0.10);
+        assert_eq!(within_bound(Some((a, 0.0999))), Some(a));
+        assert_eq!(within_bound(Some((a, 0.10))), Some(a));
+        // just past the bound: no choice, whatever the other candidates were
+        assert_eq!(within_bound(Some((a, 0.1001))), None);
+        assert_eq!(within_bound(None), None);
+        // the least worst of two past the bound is still no choice, in either order
+        let b = Candidate::Measure(Measure::Between { rise: 0.45, fall: 0.3 });
+        assert_eq!(within_bound(pick([(a, true, 0.1040), (b, true, 0.1017)].into_iter())), None);
+        assert_eq!(within_bound(pick([(b, true, 0.1017), (a, true, 0.1040)].into_iter())), None);
     }
 
     #[test]

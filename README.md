@@ -117,7 +117,7 @@ and each report it wrote.
 | `vicorner study-heldout` | every held-out corner at every grid point and at the centre of every grid cell, and the automotive corners (cold_lowsupply, hot_lowsupply, hot_highsupply) at the ten sample points an arc and every cell centre, outside CI, written to the report "Held-out study" |
 | `vicorner study-scaling` | the fit, Liberty's linear k-factors and interpolation between bracketing anchors against the whole grids of the held-out corners, every value from build/cache with no simulation, written to the report "Prediction against scaling" |
 | `vicorner study-measurement` | the measurement study of spec/measurement-study.toml, written to the report "Measurement study" |
-| `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases and the timed paths at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study"; fails if the candidate it chooses is not the one written |
+| `vicorner study-pin-capacitance` | the pin-capacitance study: candidate measures of input capacitance judged on the load cases and the timed paths at typ_1p20V_25C and an ss study corner, written to the report "Pin capacitance study"; fails if it chooses none (no candidate within 10 % on both, as now) or one that is not the one written |
 | `vicorner bench` | the CPU cost of a grid point, the worker against one `ngspice -b` process a point, written to the report "Benchmark" |
 
 Each stage that runs the workers, and the `ngspice -b` runs of `vicorner bench`, shows its
@@ -668,28 +668,50 @@ transition the driver hands to the next stage. Liberty gives an input one rise_c
 one fall_capacitance, and OpenSTA takes the same value for the driver's delay and for its
 transition, so no value gets both right. In the report "Pin capacitance study", the charge up to
 the delay threshold (over the voltage swung by then) gives the load cases' driver delays within
-4.03 % but whole timed paths through sg13g2_buf_8 inputs up to 16.84 % short. The charge of the
+4.03 % but whole timed paths through sg13g2_buf_8 inputs up to 18.99 % short. The charge of the
 whole swing gives every timed path within 7.21 % but driver delays into four sg13g2_buf_8 inputs
 up to 28.13 % long.
 
-Each input's rise_capacitance is therefore its capacitance up to the delay threshold plus 0.44 of
-the way to its full-swing capacitance, and its fall_capacitance the same with 0.32 of the way
+Each input's rise_capacitance is its capacitance up to the delay threshold plus 0.44 of the way
+to its full-swing capacitance, and its fall_capacitance the same with 0.32 of the way
 (`pin_capacitance::WRITTEN`). Both charges are measured on the arc bench at the pin's
 capacitance point. Neither value is written below 0.78 of the full-swing charge, because the
 sign-off compares pin capacitance with its own charge over the swing within a factor of 1.35
-(`src/pin_capacitance.rs`). `vicorner study-pin-capacitance` chose the shares from 36 pairs at
-typ_1p20V_25C and study_ss_1p08V_10C: the pair with the least worst error over the load cases
-and the timed paths together (9.31 % and 9.63 %).
+(`src/pin_capacitance.rs`). `vicorner study-pin-capacitance` judges 36 pairs of shares at
+typ_1p20V_25C and study_ss_1p08V_10C, and chooses the pair with the least worst error over the
+load cases and the timed paths together, if that error is within 10 %. On the timed paths of
+tests/cases/paths/paths.toml no pair is within 10 % on both: the least worst, 0.48 and 0.36, is
+10.24 % off on the load cases and 10.40 % on the timed paths. The study therefore chooses none
+and exits with an error, and the written pair stays 0.44 and 0.32, which the study chose from
+the paths with one and two sg13g2_buf_8 inputs a net.
 
-The margins are small, and the value cannot serve every net. In the report "Timed paths" the
-worst path is -9.96 % (receivers-2-light at cold_lowsupply). The load-by-cell-input gate's worst,
-in `cargo test --release --test load_by_cell_input` on the same libraries, is +9.35 %
-(sg13g2_nand3b_1 B into four sg13g2_buf_8 A at heldout_ss_1p14V_0C). A net that carries more
-late Miller charge than these can leave either bound: more sg13g2_buf_8 inputs on a net make a
-path through it faster in OpenSTA than in ngspice, and make a driver's own delay into them
-slower. Liberty's receiver models (receiver_capacitance1 and receiver_capacitance2) carry both
-values, but OpenSTA's default delay calculator does not read them, and vicorner does not write
-them.
+**Whole timed paths with three sg13g2_buf_8 inputs on every net fail the 10 % bound.** In the
+report "Timed paths", on the libraries of `vicorner run` of all three processes, receivers-3 and
+receivers-3-light with the input rising are faster in OpenSTA than in ngspice by more than 10 %
+at four corners:
+
+| corner | receivers-3 | receivers-3-light |
+|---|---|---|
+| cold_lowsupply | -11.10 % (4.7341 ns against 5.3254 ns) | -11.49 % (4.4984 ns against 5.0821 ns) |
+| slow_1p08V_125C | -10.22 % | -10.59 % |
+| heldout_ss_1p14V_0C | -10.36 % | -10.73 % |
+| hot_lowsupply | -10.08 % | -10.44 % |
+
+At the other ten corners they lie within 10 %, the closest -9.97 % (receivers-3-light at
+typ_1p20V_25C). With the input falling they lie within 7.53 %. So a setup path through such nets
+can pass OpenSTA and fail in silicon. `vicorner check-paths`, a stage of `make test`, fails on
+these eight delays, and CI fails with it. The paths with one and two sg13g2_buf_8 inputs a net
+lie within 10 % at every corner (worst -9.96 %, receivers-2-light at cold_lowsupply). The
+load-by-cell-input gate holds on the same libraries: its worst, in `cargo test --release --test
+load_by_cell_input`, is +9.35 % (sg13g2_nand3b_1 B into four sg13g2_buf_8 A at
+heldout_ss_1p14V_0C). No pair of shares in the study keeps both within 10 %. Most of a stage's
+error comes from the edge it receives: the late Miller charge of the inputs on its net gives
+that edge a slow tail, which neither an ideal capacitor nor the straight ramp of
+characterisation has. Liberty's receiver models (receiver_capacitance1 and
+receiver_capacitance2) describe that charge, but in a run outside the project OpenSTA 3.1.0 read
+such a model on sg13g2_buf_8 A with no warning and gave receivers-3 at cold_lowsupply the same
+4.7341 ns under each of its delay calculators dmp_ceff_elmore (the default), ccs_ceff and prima:
+on a net without parasitics none of them uses it. vicorner does not write them.
 
 The load-by-cell-input gate (`tests/load_by_cell_input.rs`, also `vicorner check-load`) checks
 the result the way a timing engineer would: each of two drivers (sg13g2_nand3b_1 B to Y and
