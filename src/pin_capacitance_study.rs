@@ -126,8 +126,9 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let out = root.join("reports/pin-capacitance.md");
     std::fs::write(&out, report(&s, &version, &cases, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-pin-capacitance: wrote {}", out.display());
-    let (least, worst) = least_worst(&results).context("no candidate stays inside signoff's factor")?;
-    let Some(chosen) = within_bound(Some((least, worst))) else {
+    let least_pair = least_worst(&results);
+    let (least, worst) = least_pair.context("no candidate stays inside signoff's factor")?;
+    let Some(chosen) = within_bound(least_pair) else {
         bail!(
             "no candidate keeps the load cases' driver delays and the timed paths within {} % at every study corner: the least worst inside signoff's factor is {} ({:.2} %); pin_capacitance::WRITTEN stays {}",
             100.0 * BOUND,
@@ -454,7 +455,7 @@ mod tests {
         assert_eq!(BOUND, 0.10);
         assert_eq!(within_bound(Some((a, 0.0999))), Some(a));
         assert_eq!(within_bound(Some((a, 0.10))), Some(a));
-        // just past the bound: no choice, whatever the other candidates were
+        // just past the bound: no choice
         assert_eq!(within_bound(Some((a, 0.1001))), None);
         assert_eq!(within_bound(None), None);
         // the least worst of two past the bound is still no choice, in either order
