@@ -87,7 +87,10 @@ so the committed reports under reports/ stay those of the full run.
 
 `make test` prints each stage with the seconds it took, saves signoff's output to
 `build/signoff.out`, fails on SIGNOFF FAIL or SIGNOFF ERROR, runs `tools/check-pending.sh`
-(accuracy gates never stand on signoff/pending) and prints the unmet figures.
+(accuracy gates never stand on signoff/pending) and prints the unmet figures. It stops at the
+first stage that fails. At present that is the stage "timed paths": whole paths with three
+sg13g2_buf_8 inputs on every net miss the 10 % bound at four corners (section "Pin
+capacitance"), so `make test` and CI fail there, and the later stages do not run.
 
 The binary's own commands are run from the project's root. Every command that simulates takes
 `--jobs N`, the number of worker processes (default: the cores, and 0 is refused). At its end,
