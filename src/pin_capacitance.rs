@@ -39,15 +39,16 @@ pub const WRITTEN: Measure = Measure::Between { rise: 0.44, fall: 0.32 };
 impl Measure {
     /// Rise and fall capacitance (pF) of a capacitance point's values.
     pub fn of(self, v: &ArcValues) -> (f64, f64) {
-        let pick = |swing: f64, threshold: f64, share: f64| match self {
-            Measure::Swing => swing,
-            Measure::ToThreshold => threshold,
-            Measure::ToThresholdFloored => threshold.max(FLOOR_SHARE * swing),
-            Measure::Between { .. } => (threshold + share * (swing - threshold)).max(FLOOR_SHARE * swing),
+        // the share of the way from the threshold value to the swing, and whether it is floored
+        let (rise, fall, floored) = match self {
+            Measure::Swing => (1.0, 1.0, false),
+            Measure::ToThreshold => (0.0, 0.0, false),
+            Measure::ToThresholdFloored => (0.0, 0.0, true),
+            Measure::Between { rise, fall } => (rise, fall, true),
         };
-        let (rise, fall) = match self {
-            Measure::Between { rise, fall } => (rise, fall),
-            _ => (0.0, 0.0),
+        let pick = |swing: f64, threshold: f64, share: f64| {
+            let c = if share == 1.0 { swing } else { threshold + share * (swing - threshold) };
+            if floored { c.max(FLOOR_SHARE * swing) } else { c }
         };
         (pick(v.rise_capacitance, v.rise_capacitance_to_threshold, rise), pick(v.fall_capacitance, v.fall_capacitance_to_threshold, fall))
     }

@@ -126,9 +126,8 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     let out = root.join("reports/pin-capacitance.md");
     std::fs::write(&out, report(&s, &version, &cases, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-pin-capacitance: wrote {}", out.display());
-    let least_pair = least_worst(&results);
-    let (least, worst) = least_pair.context("no candidate stays inside signoff's factor")?;
-    let Some(chosen) = within_bound(least_pair) else {
+    let (least, worst) = least_worst(&results).context("no candidate stays inside signoff's factor")?;
+    let Some(chosen) = within_bound(least, worst) else {
         bail!(
             "no candidate keeps the load cases' driver delays and the timed paths within {} % at every study corner: the least worst inside signoff's factor is {} ({:.2} %); pin_capacitance::WRITTEN stays {}",
             100.0 * BOUND,
@@ -175,8 +174,7 @@ fn study_corner(s: &Setup, root: &Path, cases: &Cases, paths: &timed_paths::Path
     let time_paths = |lib: &Path, tag: &str| -> Result<Vec<timed_paths::Row>> {
         let mut rows = Vec::new();
         for ((p, sim), label) in paths.paths.iter().zip(&sims).zip(&labels) {
-            let sta = timed_paths::run_sta(root, lib, &work.join(format!("paths-{tag}")).join(&p.name), p)?;
-            rows.extend(timed_paths::compare(p, label, sim, &sta)?);
+            rows.extend(timed_paths::time_path(root, lib, &work.join(format!("paths-{tag}")).join(&p.name), p, label, sim)?);
         }
         Ok(rows)
     };
@@ -281,8 +279,8 @@ fn least_worst(results: &[CornerResult]) -> Option<(Candidate, f64)> {
 
 /// The rule's choice: the least worst candidate, if its worst error lies within the bound on
 /// both the load cases and the timed paths; none otherwise.
-fn within_bound(least: Option<(Candidate, f64)>) -> Option<Candidate> {
-    least.filter(|&(_, worst)| worst <= BOUND).map(|(c, _)| c)
+fn within_bound(least: Candidate, worst: f64) -> Option<Candidate> {
+    (worst <= BOUND).then_some(least)
 }
 
 /// Of (candidate, inside the factor, worst error), the admitted one of least worst error, with
@@ -380,11 +378,10 @@ fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, r
         let (load, paths) = worst_errors(results, cand);
         let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % | {:.2} % |", cand.name(), 100.0 * load, 100.0 * paths);
     }
-    let least = least_worst(results);
-    let chosen = match (within_bound(least), least) {
-        (Some(c), _) => c.name(),
-        (None, Some((c, w))) => format!("none: no candidate keeps both within {} %; the least worst, {}, has a worst error of {:.2} %", 100.0 * BOUND, c.name(), 100.0 * w),
-        (None, None) => "none: no candidate stays inside signoff's factor".to_string(),
+    let chosen = match least_worst(results) {
+        Some((c, w)) if within_bound(c, w).is_some() => c.name(),
+        Some((c, w)) => format!("none: no candidate keeps both within {} %; the least worst, {}, has a worst error of {:.2} %", 100.0 * BOUND, c.name(), 100.0 * w),
+        None => "none: no candidate stays inside signoff's factor".to_string(),
     };
     let _ = writeln!(md, "\nChosen by the rule: {chosen}. Written: {} (`pin_capacitance::WRITTEN`).", pin_capacitance::WRITTEN.name());
     let _ = writeln!(md, "\n## Capacitance of each pin\n");
@@ -453,15 +450,17 @@ mod tests {
     fn the_least_worst_is_chosen_only_within_the_bound() {
         let a = Candidate::Measure(Measure::Between { rise: 0.4, fall: 0.3 });
         assert_eq!(BOUND, 0.10);
-        assert_eq!(within_bound(Some((a, 0.0999))), Some(a));
-        assert_eq!(within_bound(Some((a, 0.10))), Some(a));
+        assert_eq!(within_bound(a, 0.0999), Some(a));
+        assert_eq!(within_bound(a, 0.10), Some(a));
         // just past the bound: no choice
-        assert_eq!(within_bound(Some((a, 0.1001))), None);
-        assert_eq!(within_bound(None), None);
+        assert_eq!(within_bound(a, 0.1001), None);
         // the least worst of two past the bound is still no choice, in either order
         let b = Candidate::Measure(Measure::Between { rise: 0.45, fall: 0.3 });
-        assert_eq!(within_bound(pick([(a, true, 0.1040), (b, true, 0.1017)].into_iter())), None);
-        assert_eq!(within_bound(pick([(b, true, 0.1017), (a, true, 0.1040)].into_iter())), None);
+        for scored in [[(a, true, 0.1040), (b, true, 0.1017)], [(b, true, 0.1017), (a, true, 0.1040)]] {
+            let (c, w) = pick(scored.into_iter()).unwrap();
+            assert_eq!((c, w), (b, 0.1017));
+            assert_eq!(within_bound(c, w), None);
+        }
     }
 
     #[test]

@@ -661,6 +661,12 @@ impl Compared for Row {
     }
 }
 
+/// OpenSTA on `lib` for one path, its log in `dir`, against the path's ngspice run.
+pub fn time_path(root: &Path, lib: &Path, dir: &Path, p: &TimedPath, stages: &str, sim: &SimPath) -> Result<Vec<Row>> {
+    let sta = run_sta(root, lib, dir, p)?;
+    compare(p, stages, sim, &sta)
+}
+
 /// Both input edges of a path; each stage's output edge must agree between the two tools.
 pub fn compare(p: &TimedPath, stages: &str, sim: &SimPath, sta: &StaPath) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
@@ -687,8 +693,7 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
     let names: Vec<String> = match named {
         Some(n) => n.to_vec(),
         None => {
-            let built_corner = |name: &String| s.limits.corners.iter().any(|c| c.name == *name && built(s, root, &c.process));
-            let out: Vec<String> = every_gate_corner(s).into_iter().filter(built_corner).collect();
+            let out: Vec<String> = gate_corners(s).filter(|c| built(s, root, &c.process)).map(|c| c.name.clone()).collect();
             ensure!(!out.is_empty(), "build/lib holds the libraries of no process with anchors (vicorner run writes them)");
             for p in s.processes.iter().filter(|p| built(s, root, &p.process)) {
                 let gated = out.iter().any(|n| s.limits.corners.iter().any(|c| c.name == *n && c.process == p.process && c.is_held_out()));
@@ -712,7 +717,11 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
 /// report to replace the committed one; without a corner named, it judges those of the
 /// processes that the last `vicorner run` built.
 pub fn every_gate_corner(s: &Setup) -> Vec<String> {
-    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process)).map(|c| c.name.clone()).collect()
+    gate_corners(s).map(|c| c.name.clone()).collect()
+}
+
+fn gate_corners(s: &Setup) -> impl Iterator<Item = &SpecCorner> {
+    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process))
 }
 
 /// Where the report of a run at `judged` goes, and the gate corners it leaves out: reports/
@@ -808,10 +817,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
         let mut r = CornerResult { corner: corner.clone(), rows: Vec::new(), failures: Vec::new() };
         for (pi, p) in paths.paths.iter().enumerate() {
             let sim = &sims[ci * paths.paths.len() + pi];
-            let got = sim.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|sim| {
-                let sta = run_sta(root, lib, &work_dir(root, &corner.name, &p.name), p)?;
-                compare(p, &labels[pi], sim, &sta)
-            });
+            let got = sim.as_ref().map_err(|e| anyhow::anyhow!("{e:#}")).and_then(|sim| time_path(root, lib, &work_dir(root, &corner.name, &p.name), p, &labels[pi], sim));
             match got {
                 Ok(rows) => r.rows.extend(rows),
                 Err(e) => r.failures.push(format!("{}: {e:#}", p.name)),
