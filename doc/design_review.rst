@@ -535,7 +535,7 @@ Faults found after landing
    * - Twelve-stage paths with sg13g2_buf_8 inputs on every net ran past 10 % fast in
        OpenSTA (commit f25c2f5): threshold capacitance shortened each handed-on transition.
      - Capacitance 0.44 (rise), 0.32 (fall) of the way to full swing; paths gated at every corner.
-   * - Paths with three sg13g2_buf_8 inputs a net ran 11.49 % fast at cold_lowsupply (commit
-       1ad6400).
+   * - Paths with three sg13g2_buf_8 inputs a net ran 11.49 % fast at cold_lowsupply
+       (``vicorner check-paths`` at commit 1ad6400).
      - Unmended: no share pair, receiver model or ramp shape holds both these paths and the load
        gate; CI fails at four corners.

@@ -683,8 +683,9 @@ sign-off compares pin capacitance with its own charge over the swing within a fa
 (`src/pin_capacitance.rs`). `vicorner study-pin-capacitance` judges 36 pairs of shares at
 typ_1p20V_25C and study_ss_1p08V_10C, and chooses the pair with the least worst error over the
 load cases and the timed paths together, if that error is within 10 %. On the timed paths of
-tests/cases/paths/paths.toml no pair is within 10 % on both: the least worst, 0.48 and 0.36, is
-10.24 % off on the load cases and 10.40 % on the timed paths. The study therefore chooses none
+tests/cases/paths/paths.toml no pair is within 10 % on both. In the report "Pin capacitance
+study" the least worst, 0.48 and 0.36, is 10.24 % off on the load cases and 10.40 % on the
+timed paths. The study therefore chooses none
 and exits with an error, and the written pair stays 0.44 and 0.32, which the study chose from
 the paths with one and two sg13g2_buf_8 inputs a net.
 
