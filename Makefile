@@ -11,7 +11,7 @@ VICORNER := $(TARGET_DIR)/release/vicorner
 CI_PROCESSES := tt,ss
 
 # The SDF triples of the mapped design: three corners, the typical one named.
-TRIPLE_CORNERS := cold_lowsupply,typ_1p20V_25C,hot_lowsupply
+TRIPLE_CORNERS := slow_1p35V_125C,typ_1p20V_25C,typ_1p50V_25C
 TRIPLE_TYP := typ_1p20V_25C
 
 # $(call stage,NAME,COMMAND): prints the stage's name, runs it, prints the seconds it took

@@ -129,10 +129,8 @@ pub fn run(opts: &DirectOptions) -> Result<()> {
         corner.vdd,
         corner.temp
     );
-    let lib = model::library_model(&s, &corner, comment, models);
-    let dir = liberty::write::library_dir(root);
-    std::fs::create_dir_all(&dir)?;
-    let path = liberty::write::library_path(&dir, &corner.name);
+    let mut lib = model::library_model(&s, &corner, comment, models);
+    let path = crate::write_corner::place_library(&s, root, &corner, &mut lib)?;
     if liberty::write::write_library_or_none(&lib, &path)? {
         eprintln!("write: {} with {} of {} cells", path.display(), lib.cells.len(), s.cells.len());
     }

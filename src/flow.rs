@@ -373,9 +373,15 @@ pub fn run(opts: &RunOptions) -> Result<()> {
             }
         }
         for target in &targets {
-            let path = library_path(&lib_dir, &target.name);
-            let (lib, fl) = write_fitted_corner(&s, p, &fitted_cells, target, &path, "corner", &mut excluded)?;
-            written.push(if fl.extrapolated { format!("{} (flagged {})", target.name, flags_text(&fl)) } else { target.name.clone() });
+            let (lib, fl) = write_fitted_corner(&s, root, p, &fitted_cells, target, "corner", &mut excluded)?;
+            let mut notes = Vec::new();
+            if fl.extrapolated {
+                notes.push(format!("flagged {}", flags_text(&fl)));
+            }
+            if s.left_out_corner(&target.name).is_some() {
+                notes.push(format!("left out, under {}", crate::plan::LEFT_OUT_DIR));
+            }
+            written.push(if notes.is_empty() { target.name.clone() } else { format!("{} ({})", target.name, notes.join("; ")) });
             written_corners.push((*target).clone());
             // held-out gate: predicted against direct ngspice at every grid point, or at the
             // sample points
@@ -396,11 +402,13 @@ pub fn run(opts: &RunOptions) -> Result<()> {
 
         // write the matrix from the same fits, simulating nothing
         if let Some(pm) = matrix.iter().find(|m| m.process == p.process) {
-            let mut done = crate::matrix::Written { process: p.process.clone(), corners: Vec::new() };
+            let mut done = crate::matrix::Written { process: p.process.clone(), ..Default::default() };
             for corner in &pm.corners {
-                let path = library_path(&matrix_dir, &corner.name);
-                let (_, fl) = write_fitted_corner(&s, p, &fitted_cells, corner, &path, "matrix corner", &mut excluded)?;
+                let (_, fl) = write_fitted_corner(&s, root, p, &fitted_cells, corner, "matrix corner", &mut excluded)?;
                 done.corners.push((corner.name.clone(), flags_text(&fl)));
+                if s.left_out_at(corner).is_some() {
+                    done.left_out.push(corner.name.clone());
+                }
             }
             matrix_written.push(done);
         }
@@ -499,15 +507,15 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     Ok(())
 }
 
-/// Writes the library of `target` to `path` from the fitted cells of `p`, with its flags; a
-/// target outside the anchors' span fails, naming it as `what`. Cells the prediction drops go
-/// to `excluded`.
+/// Writes the library of `target`, a corner of the specification or the matrix, from the fitted
+/// cells of `p`, with its flags, where place_library puts it; a target outside the anchors'
+/// span fails, naming it as `what`. Cells the prediction drops go to `excluded`.
 fn write_fitted_corner(
     s: &Setup,
+    root: &Path,
     p: &ProcessAnchors,
     fitted_cells: &[Option<FittedCell>],
     target: &SpecCorner,
-    path: &Path,
     what: &str,
     excluded: &mut Vec<(String, String)>,
 ) -> Result<(LibraryModel, fit::Flags)> {
@@ -523,7 +531,8 @@ fn write_fitted_corner(
     let left_out = crate::write_corner::left_out_cells(s, &lib, &reasons, "not fitted, as a simulation of it failed");
     lib.comment = liberty::write::comment_with_left_out(&lib.comment, &left_out);
     excluded.extend(dropped);
-    liberty::write::write_library_or_none(&lib, path)?;
+    let path = crate::write_corner::place_library(s, root, target, &mut lib)?;
+    liberty::write::write_library_or_none(&lib, &path)?;
     Ok((lib, fl))
 }
 

@@ -12,8 +12,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Corners of the gate: the typical one and the two automotive low-supply corners.
-pub const CORNERS: [&str; 3] = ["typ_1p20V_25C", "hot_lowsupply", "cold_lowsupply"];
+/// Corners of the gate: the typical one, the kit's slow corner at 1.35 V 125 C and its typical
+/// corner at 1.50 V, all three delivered in CI (spec/left_out.toml leaves out the low-supply
+/// ss corners).
+pub const CORNERS: [&str; 3] = ["typ_1p20V_25C", "slow_1p35V_125C", "typ_1p50V_25C"];
 /// The mapped design and the one-instance bench, with their top modules.
 pub const NETLISTS: [(&str, &str); 2] = [("synth/corner_block_mapped.v", "corner_block"), ("synth/one_instance.v", "one_instance")];
 /// Time between input steps (ps); every path of the design settles well within it.

@@ -4,7 +4,6 @@ use crate::deck;
 use crate::plan::{CellPlan, Setup};
 use crate::kit::Kit;
 use crate::liberty::Thresholds;
-use crate::liberty::write::{library_dir, library_path};
 use crate::measure::Edge;
 use crate::spec::{self, SpecCorner};
 use crate::sta_compare::{self, BOUND, Compared, word};
@@ -453,11 +452,12 @@ pub fn judge(s: &Setup, root: &Path, cases: &Cases, corner: &SpecCorner, lib: &P
 }
 
 /// `vicorner check-load`: the fixed cases at a corner of the specification against its
-/// written library (or `lib`); every row is printed and a miss fails.
+/// written library (under build/left_out for a corner left out), or `lib`; every row is
+/// printed and a miss fails.
 pub fn check(root: &Path, corner: &str, lib: Option<&Path>, jobs: usize) -> Result<()> {
     let s = crate::plan::setup(root)?;
     let corner = s.limits.corners.iter().find(|c| c.name == corner).cloned().with_context(|| format!("corner {corner} is not in the specification"))?;
-    let lib = lib.map(Path::to_path_buf).unwrap_or_else(|| library_path(&library_dir(root), &corner.name));
+    let lib = lib.map(Path::to_path_buf).unwrap_or_else(|| s.library_file(root, &corner.name));
     ensure!(lib.is_file(), "library {} does not exist (vicorner run writes it)", lib.display());
     let cases = read_cases(&root.join(CASES_FILE), &s.cells)?;
     let rows = judge(&s, root, &cases, &corner, &lib, &work_dir(root, "check", &corner.name), jobs)?;

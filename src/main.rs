@@ -181,7 +181,7 @@ enum Cmd {
     /// mapped design and the one-instance bench with the cell models and each corner's SDF, and
     /// every output edge must land at OpenSTA's arc delay within 1 ps.
     GateLevel {
-        /// Corners, comma-separated (default: typ_1p20V_25C, hot_lowsupply, cold_lowsupply).
+        /// Corners, comma-separated (default: typ_1p20V_25C, slow_1p35V_125C, typ_1p50V_25C).
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
     },

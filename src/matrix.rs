@@ -36,11 +36,13 @@ pub struct ProcessMatrix {
 }
 
 /// The matrix libraries written for one process: each corner's name and its flags as the
-/// library's comment gives them.
+/// library's comment gives them, and those of them whose library spec/left_out.toml leaves out
+/// (written under build/left_out, the others under LIB_DIR).
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Written {
     pub process: String,
     pub corners: Vec<(String, String)>,
+    pub left_out: Vec<String>,
 }
 
 impl Written {
@@ -180,7 +182,16 @@ pub fn run_lines(matrix: &[ProcessMatrix], anchored: &[&str], written: &[Written
     let mut lines = Vec::new();
     for process in processes {
         let line = match written.iter().find(|w| w.process == process) {
-            Some(w) => format!("matrix: {process}: {} libraries written under {LIB_DIR}, {} of them flagged", w.corners.len(), w.flagged()),
+            Some(w) if w.left_out.is_empty() => format!("matrix: {process}: {} libraries written under {LIB_DIR}, {} of them flagged", w.corners.len(), w.flagged()),
+            Some(w) => format!(
+                "matrix: {process}: {} libraries written, {} of them flagged: {} under {LIB_DIR}, and {} under {} as spec/left_out.toml leaves them out ({})",
+                w.corners.len(),
+                w.flagged(),
+                w.corners.len() - w.left_out.len(),
+                w.left_out.len(),
+                crate::plan::LEFT_OUT_DIR,
+                w.left_out.join(", ")
+            ),
             None if !anchored.contains(&process) => {
                 format!("matrix: {process}: no library written, as this run fits no anchors of {process} (spec/anchors.toml, --processes)")
             }
@@ -345,8 +356,9 @@ mod tests {
         let ss = Written {
             process: "ss".into(),
             corners: vec![("matrix_ss_1p08V_125C".into(), "none".into()), ("matrix_ss_1p08V_150C".into(), "extrapolated".into())],
+            left_out: Vec::new(),
         };
-        let lines = run_lines(&m, &["ss", "tt"], &[ss]);
+        let lines = run_lines(&m, &["ss", "tt"], &[ss.clone()]);
         assert_eq!(
             lines,
             [
@@ -354,6 +366,12 @@ mod tests {
                 "matrix: ss: 2 libraries written under build/lib/matrix, 1 of them flagged",
                 "matrix: tt: no library written, as spec/matrix.toml has no [tt] section",
             ]
+        );
+        println!("matrix: a process with corners left out names them");
+        let ss = Written { left_out: vec!["matrix_ss_1p08V_150C".into()], ..ss };
+        assert_eq!(
+            run_lines(&m, &["ss"], &[ss])[1],
+            "matrix: ss: 2 libraries written, 1 of them flagged: 1 under build/lib/matrix, and 1 under build/left_out as spec/left_out.toml leaves them out (matrix_ss_1p08V_150C)"
         );
     }
 

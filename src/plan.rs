@@ -12,7 +12,7 @@ use crate::sample;
 use crate::spec::{self, Coverage, ProcessAnchors, SpecCorner};
 use crate::worker::{self, Job, SimPoint};
 use anyhow::{Context, Result, bail};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Version of the bench driving and window rule (worker::Window, sweep_commands); part of
 /// every cache key.
@@ -177,6 +177,8 @@ pub struct Planned {
 pub struct Setup {
     pub limits: spec::Limits,
     pub left_out: Vec<spec::LeftOut>,
+    /// Corners whose whole library is left out (spec/left_out.toml `[[corner]]`).
+    pub left_out_corners: Vec<spec::LeftOutCorner>,
     pub processes: Vec<ProcessAnchors>,
     pub kit: Kit,
     pub header: liberty::Header,
@@ -187,6 +189,58 @@ pub struct Setup {
     /// Held-out corners simulated at every grid point (spec/heldout.toml); the others are
     /// sampled (sample_points).
     pub heldout_full: Vec<String>,
+}
+
+/// Folder, under the project's root, of the libraries that spec/left_out.toml leaves out: they
+/// serve the project's own checks and are never delivered.
+pub const LEFT_OUT_DIR: &str = "build/left_out";
+
+/// Where a delivered library of a corner lies: build/lib/matrix for a matrix corner, build/lib
+/// for any other.
+pub fn delivered_file(root: &Path, corner: &str) -> PathBuf {
+    let dir = if corner.starts_with("matrix_") { root.join(crate::matrix::LIB_DIR) } else { liberty::write::library_dir(root) };
+    liberty::write::library_path(&dir, corner)
+}
+
+impl Setup {
+    /// The entry of spec/left_out.toml that leaves out the whole library of `corner`, if any.
+    pub fn left_out_corner(&self, corner: &str) -> Option<&spec::LeftOutCorner> {
+        self.left_out_corners.iter().find(|c| c.name == corner)
+    }
+
+    /// The entry that leaves out a library at `corner`'s process, supply and temperature: its
+    /// own, or that of a corner of the specification or the matrix at the same point, so that
+    /// `vicorner write` of such a point is left out too.
+    pub fn left_out_at(&self, corner: &SpecCorner) -> Option<&spec::LeftOutCorner> {
+        let same = |k: &SpecCorner| k.process == corner.process && k.vdd == corner.vdd && k.temp == corner.temp;
+        self.left_out_corner(&corner.name)
+            .or_else(|| self.limits.corners.iter().filter(|k| same(k)).find_map(|k| self.left_out_corner(&k.name)))
+            .or_else(|| self.left_out_corner(&crate::matrix::matrix_name(&corner.process, corner.vdd, corner.temp)))
+    }
+
+    /// Where `vicorner run` writes the library of a corner of the specification or the matrix:
+    /// build/left_out when spec/left_out.toml leaves it out, else where it is delivered.
+    pub fn library_file(&self, root: &Path, corner: &str) -> PathBuf {
+        match self.left_out_corner(corner) {
+            Some(_) => liberty::write::library_path(&root.join(LEFT_OUT_DIR), corner),
+            None => delivered_file(root, corner),
+        }
+    }
+}
+
+/// A matrix corner at the process, supply and temperature of a corner of the specification
+/// shares its library, so spec/left_out.toml must leave out both or neither.
+fn left_out_points_agree(limits: &spec::Limits, matrix: &[crate::matrix::ProcessMatrix], left_out: &[spec::LeftOutCorner]) -> Result<()> {
+    let listed = |name: &str| left_out.iter().any(|l| l.name == name);
+    for m in matrix.iter().flat_map(|m| m.corners.iter()) {
+        for c in limits.corners.iter().filter(|c| c.process == m.process && c.vdd == m.vdd && c.temp == m.temp) {
+            if listed(&m.name) != listed(&c.name) {
+                let (out, kept) = if listed(&m.name) { (&m.name, &c.name) } else { (&c.name, &m.name) };
+                bail!("spec/left_out.toml leaves out {out} but not {kept}, a corner at the same process, supply and temperature");
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Every cell of spec/scope.toml on its grid of spec/grids.toml.
@@ -209,6 +263,10 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
         None => spec::read_scope(&root.join("spec/scope.toml"), &limits)?,
     };
     let left_out = spec::read_left_out(&root.join("spec/left_out.toml"), &limits)?;
+    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), &limits)?;
+    let matrix_names: Vec<String> = matrix.iter().flat_map(|m| m.corners.iter().map(|c| c.name.clone())).collect();
+    let left_out_corners = spec::read_left_out_corners(&root.join("spec/left_out.toml"), &limits, &matrix_names)?;
+    left_out_points_agree(&limits, &matrix, &left_out_corners)?;
     let heldout_full = spec::read_heldout(&root.join("spec/heldout.toml"), &limits)?;
     let grids = if use_grids { Some(grid::read_grids(&root.join("spec/grids.toml"))?) } else { None };
     let kit = Kit::locate()?;
@@ -225,7 +283,7 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
     if let Some(g) = grids.as_ref().filter(|g| g.file.kit_digest != digest) {
         eprintln!("note: {} was made on kit inputs {}, these are {} (run vicorner grid)", g.path.display(), g.file.kit_digest, digest);
     }
-    Ok(Setup { limits, left_out, processes, kit, header, cells, th, digest, template, heldout_full })
+    Ok(Setup { limits, left_out, left_out_corners, processes, kit, header, cells, th, digest, template, heldout_full })
 }
 
 /// The rendered bench of one arc at one process, and how the worker drives it.
@@ -385,10 +443,27 @@ mod tests {
     use super::*;
     use crate::grid::{CellGrid, GridFile, Worst};
 
+    #[test]
+    fn a_matrix_corner_and_a_corner_at_its_point_are_left_out_together() {
+        let src = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let limits = spec::read_limits(&src.join("signoff/vicorner.limits.toml")).unwrap();
+        let matrix = crate::matrix::read_matrix(&src.join(crate::matrix::MATRIX_FILE), &limits).unwrap();
+        let out = |names: &[&str]| -> Vec<spec::LeftOutCorner> { names.iter().map(|n| spec::LeftOutCorner { name: n.to_string(), error: "-11 %".into() }).collect() };
+        println!("left out: both, neither, and one corner with no matrix corner at its point");
+        assert!(left_out_points_agree(&limits, &matrix, &out(&["cold_lowsupply", "matrix_ss_1p08V_m40C"])).is_ok());
+        assert!(left_out_points_agree(&limits, &matrix, &out(&[])).is_ok());
+        assert!(left_out_points_agree(&limits, &matrix, &out(&["heldout_ss_1p14V_0C", "matrix_ss_1p08V_0C"])).is_ok());
+        println!("left out: one of the two, in both orders");
+        let e = left_out_points_agree(&limits, &matrix, &out(&["cold_lowsupply"])).unwrap_err().to_string();
+        assert_eq!(e, "spec/left_out.toml leaves out cold_lowsupply but not matrix_ss_1p08V_m40C, a corner at the same process, supply and temperature");
+        let e = left_out_points_agree(&limits, &matrix, &out(&["matrix_ss_1p08V_150C"])).unwrap_err().to_string();
+        assert_eq!(e, "spec/left_out.toml leaves out matrix_ss_1p08V_150C but not hot_lowsupply, a corner at the same process, supply and temperature");
+    }
+
     fn root_without_grids() -> tempfile::TempDir {
         let d = tempfile::tempdir().unwrap();
         let src = Path::new(env!("CARGO_MANIFEST_DIR"));
-        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/left_out.toml", "spec/heldout.toml", "decks/arc.sp"] {
+        for f in ["signoff/vicorner.limits.toml", "spec/anchors.toml", "spec/left_out.toml", "spec/heldout.toml", "spec/matrix.toml", "decks/arc.sp"] {
             std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
             std::fs::copy(src.join(f), d.path().join(f)).unwrap();
         }

@@ -621,11 +621,20 @@ pub fn simulations_markdown(
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
     let names: Vec<String> = matrix
         .iter()
-        .flat_map(|w| &w.corners)
-        .map(|(name, flags)| if flags == "none" { name.clone() } else { format!("{name} (flagged {flags})") })
+        .flat_map(|w| w.corners.iter().map(move |(name, flags)| (name, flags, w.left_out.contains(name))))
+        .map(|(name, flags, left_out)| {
+            let mut notes = Vec::new();
+            if flags != "none" {
+                notes.push(format!("flagged {flags}"));
+            }
+            if left_out {
+                notes.push(format!("left out, under {}", crate::plan::LEFT_OUT_DIR));
+            }
+            if notes.is_empty() { name.clone() } else { format!("{name} ({})", notes.join("; ")) }
+        })
         .collect();
     if !names.is_empty() {
-        let _ = writeln!(m, "\nMatrix corners written in this run, under {}: {}.", crate::matrix::LIB_DIR, names.join(", "));
+        let _ = writeln!(m, "\nMatrix corners written in this run, under {} unless left out: {}.", crate::matrix::LIB_DIR, names.join(", "));
     }
     Ok(m)
 }

@@ -899,13 +899,19 @@ pub fn written_corners(root: &Path) -> Result<Vec<String>> {
 }
 
 /// The library of `corner`, from build/lib or, for a matrix corner, build/lib/matrix. A corner
-/// with neither fails, naming the corners that have one.
+/// with neither fails: one that spec/left_out.toml leaves out with its measured error, any
+/// other naming the corners that have one.
 pub fn corner_library(root: &Path, corner: &str) -> Result<PathBuf> {
     if let Some(lib) = [library_dir(root), root.join(matrix::LIB_DIR)].iter().map(|d| library_path(d, corner)).find(|p| p.is_file()) {
         return Ok(lib);
     }
     let written = written_corners(root)?;
     let limits = crate::spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
+    let matrix_names: Vec<String> = matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &limits)?.iter().flat_map(|m| m.corners.iter().map(|c| c.name.clone())).collect();
+    let left_out = crate::spec::read_left_out_corners(&root.join("spec/left_out.toml"), &limits, &matrix_names)?;
+    if let Some(l) = left_out.iter().find(|l| l.name == corner) {
+        bail!("corner {corner} is left out of the delivered libraries (spec/left_out.toml: {}), so no SDF is written at it", l.error);
+    }
     let hint = match limits.corners.iter().any(|c| c.name == corner) {
         true => format!(" (a corner of the specification: vicorner write --corner {corner} writes its library)"),
         false => String::new(),

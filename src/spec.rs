@@ -265,11 +265,24 @@ pub struct LeftOut {
     pub error: String,
 }
 
+/// A corner whose whole library is left out because its model missed a check (spec/
+/// left_out.toml `[[corner]]`): a corner of the specification or of the matrix. Its library
+/// is written to build/left_out for the project's own checks, never to build/lib.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeftOutCorner {
+    pub name: String,
+    /// The measured error and the run that measured it.
+    pub error: String,
+}
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct LeftOutFile {
     #[serde(default)]
     left_out: Vec<LeftOut>,
+    #[serde(default)]
+    corner: Vec<LeftOutCorner>,
 }
 
 /// Reads spec/left_out.toml; every cell and corner must be the specification's, and every
@@ -288,6 +301,24 @@ pub fn read_left_out(path: &Path, limits: &Limits) -> Result<Vec<LeftOut>> {
         }
     }
     Ok(f.left_out)
+}
+
+/// Reads the corners of spec/left_out.toml: each must be a corner of the specification or one
+/// of `matrix` (the matrix corners' names), named once, with its measured error.
+pub fn read_left_out_corners(path: &Path, limits: &Limits, matrix: &[String]) -> Result<Vec<LeftOutCorner>> {
+    let f: LeftOutFile = toml::from_str(&read_text(path)?).with_context(|| format!("garbled {}", path.display()))?;
+    for (i, c) in f.corner.iter().enumerate() {
+        if !limits.corners.iter().any(|k| k.name == c.name) && !matrix.contains(&c.name) {
+            bail!("{}: left-out corner {} is a corner of neither the specification nor the matrix", path.display(), c.name);
+        }
+        if f.corner[..i].iter().any(|k| k.name == c.name) {
+            bail!("{}: corner {} is left out twice", path.display(), c.name);
+        }
+        if c.error.trim().is_empty() {
+            bail!("{}: corner {} is left out without its measured error", path.display(), c.name);
+        }
+    }
+    Ok(f.corner)
 }
 
 #[derive(Debug, Deserialize)]
@@ -335,6 +366,30 @@ mod tests {
         std::fs::write(&p, "[[left_out]]\ncell = \"nokit_buf_8\"\ncorner = \"typ_1p50V_25C\"\nerror = \"x\"\n").unwrap();
         assert!(read_left_out(&p, &limits()).is_err());
         assert!(read_left_out(&d.path().join("none.toml"), &limits()).is_err());
+    }
+
+    #[test]
+    fn left_out_corners_are_known_once_with_their_error() {
+        let d = tempfile::tempdir().unwrap();
+        let p = d.path().join("left_out.toml");
+        let matrix = vec!["matrix_ss_1p08V_0C".to_string()];
+        let corner = |name: &str, error: &str| format!("[[corner]]\nname = \"{name}\"\nerror = \"{error}\"\n");
+        std::fs::write(&p, corner("cold_lowsupply", "-11.49 %") + &corner("matrix_ss_1p08V_0C", "-11.0 %")).unwrap();
+        let got = read_left_out_corners(&p, &limits(), &matrix).unwrap();
+        assert_eq!(got.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["cold_lowsupply", "matrix_ss_1p08V_0C"]);
+        assert!(read_left_out(&p, &limits()).unwrap().is_empty());
+        for (text, says) in [
+            (corner("cold_lowsupply", " "), "cold_lowsupply is left out without its measured error"),
+            (corner("nokit_corner", "-11 %"), "nokit_corner is a corner of neither"),
+            (corner("matrix_ss_1p08V_25C", "-11 %"), "matrix_ss_1p08V_25C is a corner of neither"),
+            (corner("cold_lowsupply", "-11 %") + &corner("cold_lowsupply", "-11 %"), "cold_lowsupply is left out twice"),
+            ("[[corner]]\nname = \"cold_lowsupply\"\n".to_string(), "garbled"),
+        ] {
+            std::fs::write(&p, &text).unwrap();
+            let e = format!("{:#}", read_left_out_corners(&p, &limits(), &matrix).unwrap_err());
+            assert!(e.contains(says), "{e}");
+        }
+        assert!(read_left_out_corners(&d.path().join("none.toml"), &limits(), &matrix).is_err());
     }
 
     #[test]

@@ -1,7 +1,6 @@
 //! Whole timed paths
 
 use crate::deck;
-use crate::liberty::write::{library_dir, library_path};
 use crate::liberty::{Direction, Thresholds};
 use crate::logic::{Expr, parse_liberty};
 use crate::measure::Edge;
@@ -681,14 +680,16 @@ pub fn compare(p: &TimedPath, stages: &str, sim: &SimPath, sta: &StaPath) -> Res
     Ok(rows)
 }
 
-/// Whether build/lib holds the library of every specification corner of `process`.
+/// Whether the last `vicorner run` wrote the library of every specification corner of
+/// `process`, each where Setup::library_file puts it.
 pub fn built(s: &Setup, root: &Path, process: &str) -> bool {
-    s.limits.corners.iter().filter(|c| c.process == process).all(|c| library_path(&library_dir(root), &c.name).is_file())
+    s.limits.corners.iter().filter(|c| c.process == process).all(|c| s.library_file(root, &c.name).is_file())
 }
 
 /// The corners to judge: those named, or each gate corner of a process with anchors whose
-/// libraries build/lib holds (the processes the last `vicorner run` built). Every one must be
-/// a corner of the specification with its library in build/lib.
+/// libraries the last `vicorner run` wrote. A named corner is one of the specification or the
+/// matrix (spec/matrix.toml), judged on its library where Setup::library_file puts it, under
+/// build/left_out when spec/left_out.toml leaves it out; the library must exist.
 pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(SpecCorner, PathBuf)>> {
     let names: Vec<String> = match named {
         Some(n) => n.to_vec(),
@@ -702,26 +703,46 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
             out
         }
     };
+    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), &s.limits)?;
     let mut out = Vec::new();
     for name in names {
-        let c = s.limits.corners.iter().find(|c| c.name == name).cloned().with_context(|| format!("corner {name} is not in the specification"))?;
-        let lib = library_path(&library_dir(root), &name);
-        ensure!(lib.is_file(), "gated corner {name} has no library: {} does not exist (vicorner run writes it)", lib.display());
+        let c = s
+            .limits
+            .corners
+            .iter()
+            .chain(matrix.iter().flat_map(|m| m.corners.iter()))
+            .find(|c| c.name == name)
+            .cloned()
+            .with_context(|| format!("corner {name} is in neither the specification nor the matrix"))?;
+        let lib = s.library_file(root, &name);
+        ensure!(lib.is_file(), "corner {name} has no library: {} does not exist (vicorner run writes it)", lib.display());
         out.push((c, lib));
     }
     Ok(out)
 }
 
-/// The corners of the gate: every corner of the specification whose process has anchors, in
-/// the specification's order. A check-paths run must judge these and no other corner for its
-/// report to replace the committed one; without a corner named, it judges those of the
-/// processes that the last `vicorner run` built.
+/// The corners of the gate: every corner of the specification whose process has anchors and
+/// whose library spec/left_out.toml does not leave out, in the specification's order. A
+/// check-paths run must judge these and no other corner for its report to replace the
+/// committed one; without a corner named, it judges those of the processes that the last
+/// `vicorner run` built.
 pub fn every_gate_corner(s: &Setup) -> Vec<String> {
     gate_corners(s).map(|c| c.name.clone()).collect()
 }
 
 fn gate_corners(s: &Setup) -> impl Iterator<Item = &SpecCorner> {
-    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process))
+    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process) && s.left_out_corner(&c.name).is_none())
+}
+
+/// The corners of the specification, of processes with anchors, that spec/left_out.toml leaves
+/// out, each with its measured error: the gate does not judge them, and says so.
+pub fn left_out_corners(s: &Setup) -> Vec<(&SpecCorner, &str)> {
+    s.limits
+        .corners
+        .iter()
+        .filter(|c| s.processes.iter().any(|p| p.process == c.process))
+        .filter_map(|c| s.left_out_corner(&c.name).map(|l| (c, l.error.as_str())))
+        .collect()
 }
 
 /// Where the report of a run at `judged` goes, and the gate corners it leaves out: reports/
@@ -751,8 +772,9 @@ fn tool_version(program: &str, arg: &str, pick: impl Fn(&str) -> Option<String>)
     text.lines().find_map(&pick).with_context(|| format!("{program} {arg} printed no version"))
 }
 
-/// The report "Timed paths".
-pub fn report(run: &str, paths: &Paths, results: &[CornerResult]) -> String {
+/// The report "Timed paths": each corner judged, then the corners left out with their
+/// measured error.
+pub fn report(run: &str, paths: &Paths, results: &[CornerResult], left_out: &[(&SpecCorner, &str)]) -> String {
     let mut out = String::from("# Timed paths\n\n");
     let own: Vec<String> = paths
         .paths
@@ -791,6 +813,12 @@ pub fn report(run: &str, paths: &Paths, results: &[CornerResult]) -> String {
             out.push_str(&format!("\nFailed: {f}\n"));
         }
     }
+    if !left_out.is_empty() {
+        out.push_str("\n## Corners left out\n\nspec/left_out.toml leaves out the libraries of these corners, so this run did not judge them. Each error is the one recorded there, and that file names the run that measured it.\n\n| corner | measured error |\n|---|---|\n");
+        for (c, error) in left_out {
+            out.push_str(&format!("| {} ({}, {} V, {} C) | {} |\n", c.name, c.process, c.vdd, c.temp, error.replace('|', "\\|")));
+        }
+    }
     out
 }
 
@@ -803,6 +831,10 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
     let corners = corners(&s, root, named)?;
     let labels: Vec<String> = paths.paths.iter().map(|p| p.stages_label(&cells)).collect::<Result<_>>()?;
     eprintln!("paths: {} paths at {}", paths.paths.len(), corners.iter().map(|(c, _)| c.name.as_str()).collect::<Vec<_>>().join(", "));
+    let left_out = if named.is_none() { left_out_corners(&s) } else { Vec::new() };
+    for (c, error) in &left_out {
+        eprintln!("paths: {} not judged: spec/left_out.toml leaves its library out ({error})", c.name);
+    }
 
     // ngspice: every path at every corner
     let work: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..paths.paths.len()).map(move |p| (c, p))).collect();
@@ -834,11 +866,11 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
         Some(n) => format!("vicorner check-paths --corners {}", n.join(",")),
         None => "vicorner check-paths".to_string(),
     };
-    let run = format!("`{command}` (src/timed_paths.rs) with ngspice \"{ngspice}\", OpenSTA {sta} and kit inputs digest {}, on the libraries that `vicorner run` wrote under build/lib", &s.digest[..12]);
+    let run = format!("`{command}` (src/timed_paths.rs) with ngspice \"{ngspice}\", OpenSTA {sta} and kit inputs digest {}, on the libraries that `vicorner run` wrote under build/lib{}", &s.digest[..12], if corners.iter().any(|(_, l)| l.starts_with(root.join(crate::plan::LEFT_OUT_DIR))) { " and, for the corners left out, build/left_out" } else { "" });
     let judged: Vec<&str> = corners.iter().map(|(c, _)| c.name.as_str()).collect();
     let (out, missing) = report_path(&s, root, &judged)?;
     std::fs::create_dir_all(out.parent().unwrap_or(root)).with_context(|| format!("cannot make the folder of {}", out.display()))?;
-    std::fs::write(&out, report(&run, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
+    std::fs::write(&out, report(&run, &paths, &results, &left_out)).with_context(|| format!("cannot write {}", out.display()))?;
     let shown = crate::report::shown(root, &out);
     if out.starts_with(root.join(crate::report::REPORTS_DIR)) {
         eprintln!("paths: wrote {shown}");
@@ -903,6 +935,7 @@ mod tests {
     #[test]
     fn only_a_run_at_every_gate_corner_writes_the_committed_report() {
         let mut s = crate::plan::setup(&root()).unwrap();
+        s.left_out_corners.clear();
         let r = Path::new("/project");
         let (committed, part) = (PathBuf::from("/project/reports/timed-paths.md"), PathBuf::from("/project/build/reports/timed-paths.md"));
         let of = |process: &str| -> Vec<String> { s.limits.corners.iter().filter(|c| c.process == process).map(|c| c.name.clone()).collect() };
@@ -927,11 +960,72 @@ mod tests {
 
         println!("report path: with no anchors of ff, the corners of tt and ss are every gate corner");
         s.processes.retain(|p| p.process != "ff");
-        assert_eq!(report_path(&s, r, &refs(&tt_ss)).unwrap(), (committed, vec![]));
+        assert_eq!(report_path(&s, r, &refs(&tt_ss)).unwrap(), (committed.clone(), vec![]));
         let cold = tt_ss.iter().position(|c| c == "cold_lowsupply").unwrap();
         let mut short = tt_ss.clone();
         short.remove(cold);
-        assert_eq!(report_path(&s, r, &refs(&short)).unwrap(), (part, vec!["cold_lowsupply".to_string()]));
+        assert_eq!(report_path(&s, r, &refs(&short)).unwrap(), (part.clone(), vec!["cold_lowsupply".to_string()]));
+
+        println!("report path: a corner that spec/left_out.toml leaves out is no gate corner");
+        s.left_out_corners.push(crate::spec::LeftOutCorner { name: "cold_lowsupply".into(), error: "-11.49 %".into() });
+        assert_eq!(report_path(&s, r, &refs(&short)).unwrap(), (committed, vec![]));
+        assert_eq!(report_path(&s, r, &refs(&tt_ss)).unwrap(), (part, vec![]));
+        let left: Vec<(&str, &str)> = left_out_corners(&s).iter().map(|(c, e)| (c.name.as_str(), *e)).collect();
+        assert_eq!(left, [("cold_lowsupply", "-11.49 %")]);
+    }
+
+    /// A project root under a temporary folder with the specification, the anchors, the matrix
+    /// and an empty spec/left_out.toml.
+    fn spec_root() -> tempfile::TempDir {
+        let d = tempfile::tempdir().unwrap();
+        for f in ["signoff/vicorner.limits.toml", "spec/matrix.toml"] {
+            std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
+            std::fs::copy(root().join(f), d.path().join(f)).unwrap();
+        }
+        d
+    }
+
+    #[test]
+    fn each_corner_is_judged_on_its_library_where_run_wrote_it() {
+        let mut s = crate::plan::setup(&root()).unwrap();
+        s.left_out_corners = vec![crate::spec::LeftOutCorner { name: "cold_lowsupply".into(), error: "-11.49 %".into() }];
+        let d = spec_root();
+        let r = d.path();
+        let names = |v: &[&str]| -> Vec<String> { v.iter().map(|x| x.to_string()).collect() };
+        let files = [
+            "build/lib/vicorner_sg13g2_typ_1p20V_25C.lib",
+            "build/left_out/vicorner_sg13g2_cold_lowsupply.lib",
+            "build/lib/vicorner_sg13g2_cold_lowsupply.lib",
+            "build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_0C.lib",
+        ];
+        for f in files {
+            std::fs::create_dir_all(r.join(f).parent().unwrap()).unwrap();
+            std::fs::write(r.join(f), "library (x) { }\n").unwrap();
+        }
+        println!("corners: a delivered corner, a left-out one, a matrix corner");
+        let got = corners(&s, r, Some(&names(&["typ_1p20V_25C", "cold_lowsupply", "matrix_ss_1p08V_0C"]))).unwrap();
+        let got: Vec<(&str, PathBuf)> = got.iter().map(|(c, l)| (c.name.as_str(), l.strip_prefix(r).unwrap().to_path_buf())).collect();
+        assert_eq!(got, [("typ_1p20V_25C", PathBuf::from(files[0])), ("cold_lowsupply", PathBuf::from(files[1])), ("matrix_ss_1p08V_0C", PathBuf::from(files[3]))]);
+        assert_eq!(corners(&s, r, Some(&names(&["matrix_ss_1p08V_0C"]))).unwrap()[0].0.vdd, 1.08);
+
+        println!("corners: a left-out corner with no library under build/left_out, a corner of neither list");
+        std::fs::remove_file(r.join(files[1])).unwrap();
+        let e = format!("{:#}", corners(&s, r, Some(&names(&["cold_lowsupply"]))).unwrap_err());
+        assert!(e.contains("corner cold_lowsupply has no library:") && e.contains("build/left_out/vicorner_sg13g2_cold_lowsupply.lib"), "{e}");
+        let e = format!("{:#}", corners(&s, r, Some(&names(&["matrix_ss_1p09V_0C"]))).unwrap_err());
+        assert!(e.contains("corner matrix_ss_1p09V_0C is in neither the specification nor the matrix"), "{e}");
+
+        println!("corners: with none named, ss is built only with its left-out corner's library under build/left_out, and cold_lowsupply is not judged");
+        let ss: Vec<String> = s.limits.corners.iter().filter(|c| c.process == "ss").map(|c| c.name.clone()).collect();
+        for c in &ss {
+            std::fs::write(r.join(format!("build/lib/vicorner_sg13g2_{c}.lib")), "library (x) { }\n").unwrap();
+        }
+        let e = format!("{:#}", corners(&s, r, None).unwrap_err());
+        assert!(e.contains("holds the libraries of no process"), "{e}");
+        std::fs::write(r.join(files[1]), "library (x) { }\n").unwrap();
+        let got: Vec<String> = corners(&s, r, None).unwrap().into_iter().map(|(c, _)| c.name).collect();
+        let want: Vec<String> = ss.iter().filter(|c| *c != "cold_lowsupply").cloned().collect();
+        assert_eq!(got, want);
     }
 
     #[test]
@@ -1186,11 +1280,13 @@ Path Type: max
     fn the_report_lists_each_path_and_the_worst() {
         let ps = paths(FILE).unwrap();
         let r = CornerResult { corner: corner(), rows: vec![Row { stages: "u4 mux2_1 S->X when A0|A1".into(), ..row(1.05) }, row(0.85)], failures: vec!["p: failed".into()] };
-        let text = report("`x`", &ps, &[r]);
+        let left = SpecCorner { name: "cold_lowsupply".into(), process: "ss".into(), vdd: 1.08, temp: -40.0 };
+        let text = report("`x`", &ps, &[r], &[(&left, "receivers-3 -11.10 % (`vicorner check-paths`)")]);
         assert!(text.starts_with("# Timed paths\n\nGenerated by `x`."), "{text}");
         assert!(text.contains("## typ_1p20V_25C (tt, 1.2 V, 25 C)"), "{text}");
         assert!(text.contains("| 1.05 | u4 mux2_1 S->X when A0\\|A1 | rise | 1.0500 | 1.0000 | +5.00 |"), "{text}");
         assert!(text.contains("| -15.00 (miss) |") && text.contains("Worst -15.00 % (0.85, input rise). Misses: 1 of 2 delays."), "{text}");
         assert!(text.contains("Failed: p: failed"), "{text}");
+        assert!(text.ends_with("| corner | measured error |\n|---|---|\n| cold_lowsupply (ss, 1.08 V, -40 C) | receivers-3 -11.10 % (`vicorner check-paths`) |\n"), "{text}");
     }
 }

@@ -366,6 +366,33 @@ pub fn left_out_cells(s: &Setup, lib: &LibraryModel, reasons: &[(String, String)
     out
 }
 
+/// The file that the library `lib` of `corner` goes to. A library at a point that spec/left_out.toml
+/// leaves out (Setup::left_out_at) goes to build/left_out, its comment gains the measured error,
+/// and its delivered file from an earlier run is removed; any other library goes where it is
+/// delivered, and its copy under build/left_out from an earlier run is removed. The folder is
+/// made.
+pub fn place_library(s: &Setup, root: &Path, corner: &SpecCorner, lib: &mut LibraryModel) -> Result<PathBuf> {
+    let name = corner.name.clone();
+    let delivered = plan::delivered_file(root, &name);
+    let left_out = liberty::write::library_path(&root.join(plan::LEFT_OUT_DIR), &name);
+    let (path, other) = match s.left_out_at(corner) {
+        Some(l) => {
+            let error = l.error.split_whitespace().collect::<Vec<_>>().join(" ");
+            let whose = if l.name == name { String::new() } else { format!(" (as {}, at the same point)", l.name) };
+            lib.comment = format!("{}; left out of the delivered libraries{whose}: {error}", lib.comment);
+            (left_out, delivered)
+        }
+        None => (delivered, left_out),
+    };
+    match std::fs::remove_file(&other) {
+        Err(e) if e.kind() != std::io::ErrorKind::NotFound => return Err(e).with_context(|| format!("cannot remove {}", other.display())),
+        _ => {}
+    }
+    let dir = path.parent().context("a library file has no folder")?;
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot make {}", dir.display()))?;
+    Ok(path)
+}
+
 /// `vicorner write`: the library of `target` from the anchors in build/cache, with no
 /// simulation.
 pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
@@ -397,9 +424,10 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
     let (mut lib, excluded) = corner_model(&s, &r, &values)?;
     let left_out = left_out_cells(&s, &lib, &excluded, "not predicted");
     lib.comment = liberty::write::comment_with_left_out(&lib.comment, &left_out);
-    let dir = liberty::write::library_dir(root);
-    std::fs::create_dir_all(&dir)?;
-    let path = liberty::write::library_path(&dir, &c.name);
+    let path = place_library(&s, root, c, &mut lib)?;
+    if let Some(l) = s.left_out_at(c) {
+        eprintln!("left out: the library of {} goes to {}, as spec/left_out.toml leaves out {}: {}", c.name, plan::LEFT_OUT_DIR, l.name, l.error);
+    }
     for (cell, why) in &left_out {
         eprintln!("left out: {cell}: {why}");
     }
@@ -520,6 +548,55 @@ mod tests {
         assert_eq!(why("sg13g2_buf_8"), "fit failed");
         assert_eq!(why("sg13g2_xor2_1"), "listed in spec/left_out.toml: 6.1 % at 2.5 ns");
         assert_eq!(why("sg13g2_mux2_1"), "not predicted");
+    }
+
+    #[test]
+    fn a_library_left_out_goes_to_build_left_out_and_its_stale_copy_goes() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut s = plan::setup(root).unwrap();
+        s.left_out_corners = vec![crate::spec::LeftOutCorner { name: "cold_lowsupply".into(), error: "receivers-3 -11.10 %".into() }];
+        let d = tempfile::tempdir().unwrap();
+        let r = d.path();
+        let corner = |name: &str, process: &str, vdd: f64, temp: f64| SpecCorner { name: name.into(), process: process.into(), vdd, temp };
+        let touch = |f: &str| {
+            std::fs::create_dir_all(r.join(f).parent().unwrap()).unwrap();
+            std::fs::write(r.join(f), "stale\n").unwrap();
+        };
+        let rel = |p: PathBuf| p.strip_prefix(r).unwrap().to_path_buf();
+
+        eprintln!("place: a left-out corner of the specification, with a stale delivered file from an earlier run");
+        touch("build/lib/vicorner_sg13g2_cold_lowsupply.lib");
+        let cold = corner("cold_lowsupply", "ss", 1.08, -40.0);
+        let mut lib = model::library_model(&s, &cold, "vicorner test".into(), Vec::new());
+        assert_eq!(rel(place_library(&s, r, &cold, &mut lib).unwrap()), PathBuf::from("build/left_out/vicorner_sg13g2_cold_lowsupply.lib"));
+        assert_eq!(lib.comment, "vicorner test; left out of the delivered libraries: receivers-3 -11.10 %");
+        assert!(!r.join("build/lib/vicorner_sg13g2_cold_lowsupply.lib").exists() && r.join("build/left_out").is_dir());
+
+        eprintln!("place: the matrix corner and a point of `vicorner write` at the same supply and temperature");
+        for (c, delivered) in [
+            (corner("matrix_ss_1p08V_m40C", "ss", 1.08, -40.0), "build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_m40C.lib"),
+            (corner("ss_1p08V_m40C", "ss", 1.08, -40.0), "build/lib/vicorner_sg13g2_ss_1p08V_m40C.lib"),
+        ] {
+            touch(delivered);
+            let mut lib = model::library_model(&s, &c, "vicorner test".into(), Vec::new());
+            let got = rel(place_library(&s, r, &c, &mut lib).unwrap());
+            assert_eq!(got, PathBuf::from(format!("build/left_out/vicorner_sg13g2_{}.lib", c.name)));
+            assert_eq!(lib.comment, "vicorner test; left out of the delivered libraries (as cold_lowsupply, at the same point): receivers-3 -11.10 %");
+            assert!(!r.join(delivered).exists(), "{delivered}");
+        }
+
+        eprintln!("place: another process at the same point, and a delivered corner whose copy under build/left_out is stale");
+        touch("build/left_out/vicorner_sg13g2_typ_1p20V_25C.lib");
+        for (c, want) in [
+            (corner("tt_1p08V_m40C", "tt", 1.08, -40.0), "build/lib/vicorner_sg13g2_tt_1p08V_m40C.lib"),
+            (corner("typ_1p20V_25C", "tt", 1.2, 25.0), "build/lib/vicorner_sg13g2_typ_1p20V_25C.lib"),
+            (corner("matrix_ss_1p08V_0C", "ss", 1.08, 0.0), "build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_0C.lib"),
+        ] {
+            let mut lib = model::library_model(&s, &c, "vicorner test".into(), Vec::new());
+            assert_eq!(rel(place_library(&s, r, &c, &mut lib).unwrap()), PathBuf::from(want));
+            assert_eq!(lib.comment, "vicorner test");
+        }
+        assert!(!r.join("build/left_out/vicorner_sg13g2_typ_1p20V_25C.lib").exists());
     }
 
     #[test]

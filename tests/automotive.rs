@@ -157,6 +157,9 @@ fn write_at_hot_lowsupply_says_what_was_simulated_there() {
     assert!(d.stderr.contains("note: hot_lowsupply: a predicted entry is the parent anchor's value times the ratio measured on the subgrid"), "{}", d.summary());
     assert!(d.stderr.contains("The fit then sets every entry of the library from the ss anchors with as many parameters as there are anchors, so a simulated entry is written as it was simulated"), "{}", d.summary());
     assert!(d.last_line().starts_with("write: hot_lowsupply (ss, 1.08 V, 150 C): "), "{}", d.summary());
-    assert!(library_path(&library_dir(&root), "hot_lowsupply").is_file());
+    eprintln!("step 4: spec/left_out.toml leaves hot_lowsupply out, so its library goes to build/left_out");
+    assert!(d.stderr.contains("left out: the library of hot_lowsupply goes to build/left_out, as spec/left_out.toml leaves out hot_lowsupply: "), "{}", d.summary());
+    assert!(common::library(&root, "hot_lowsupply").starts_with(root.join("build/left_out")) && common::library(&root, "hot_lowsupply").is_file());
+    assert!(!library_path(&library_dir(&root), "hot_lowsupply").exists());
 }
 

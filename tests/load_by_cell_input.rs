@@ -2,7 +2,6 @@
 
 use anyhow::{Context, Result, bail};
 use std::path::PathBuf;
-use vicorner::liberty::write::{library_dir, library_path};
 use vicorner::load::{self, Load};
 use vicorner::measure::Edge;
 use vicorner::sta_compare::{self, BOUND, Compared};
@@ -78,8 +77,10 @@ fn scale_pin_caps(lib: &str, cell: &str, pin: &str, factor: f64) -> Result<Strin
     Ok(format!("{}{}{}", &lib[..start], block, &lib[end..]))
 }
 
-fn library(corner: &str) -> PathBuf {
-    let lib = library_path(&library_dir(&root()), corner);
+/// The corner's library as `vicorner run` wrote it: under build/lib, or under build/left_out
+/// when spec/left_out.toml leaves the corner out, as the gate judges the method's model there too.
+fn library(s: &vicorner::plan::Setup, corner: &str) -> PathBuf {
+    let lib = s.library_file(&root(), corner);
     assert!(lib.is_file(), "run `make run` (vicorner run) first: {} is missing", lib.display());
     lib
 }
@@ -92,7 +93,7 @@ fn every_driver_delay_into_cell_inputs_within_the_bound() {
     let mut failures = Vec::new();
     for name in load::GATE_CORNERS {
         let corner = vicorner::direct::spec_corner(&s.limits, name).unwrap();
-        let lib = library(name);
+        let lib = library(&s, name);
         let text = std::fs::read_to_string(&lib).unwrap();
         let work = load::work_dir(&root, "gate", name);
         let spice = load::simulate_cases(&s, &root, &cases, &corner, &work.join("ngspice"), jobs()).unwrap();
@@ -153,7 +154,7 @@ fn an_ideal_capacitor_of_the_written_value_gives_the_real_delay() {
     let cases = load::read_cases(&root.join(load::CASES_FILE), &s.cells).unwrap();
     let name = load::GATE_CORNERS[0];
     let corner = vicorner::direct::spec_corner(&s.limits, name).unwrap();
-    let text = std::fs::read_to_string(library(name)).unwrap();
+    let text = std::fs::read_to_string(library(&s, name)).unwrap();
     let probe = cases.cases.iter().find(|c| c.name == PROBE).expect("probe case");
     let template = std::fs::read_to_string(root.join("decks/load.sp")).unwrap();
     let n = probe.fanout as f64;

@@ -4,41 +4,46 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use vicorner::liberty::write::library_path;
 use vicorner::matrix;
+use vicorner::plan::Setup;
 use vicorner::spec::{self, SpecCorner};
 
 fn project() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Every matrix corner of spec/matrix.toml of each process that the last `vicorner run` built
-/// (one whose specification corners have their libraries in build/lib), with its library in
-/// build/lib/matrix. A missing folder, a missing library or one more fails.
-fn built(limits: &spec::Limits, process: &str) -> bool {
-    let libs: Vec<bool> = limits
-        .corners
-        .iter()
-        .filter(|c| c.process == process)
-        .map(|c| project().join(format!("build/lib/vicorner_sg13g2_{}.lib", c.name)).is_file())
-        .collect();
-    assert!(libs.iter().all(|b| *b) || libs.iter().all(|b| !*b), "build/lib holds some corners of {process} but not all");
+/// Whether the last `vicorner run` built `process`: every specification corner of it has its
+/// library where Setup::library_file puts it (build/lib, or build/left_out for a corner that
+/// spec/left_out.toml leaves out). Some but not all fails.
+fn built(s: &Setup, process: &str) -> bool {
+    let libs: Vec<bool> = s.limits.corners.iter().filter(|c| c.process == process).map(|c| s.library_file(project(), &c.name).is_file()).collect();
+    assert!(libs.iter().all(|b| *b) || libs.iter().all(|b| !*b), "the last run wrote some corners of {process} but not all");
     libs.iter().all(|b| *b)
 }
 
+/// Every matrix corner of spec/matrix.toml of each process that the last `vicorner run` built,
+/// with its library: in build/lib/matrix, or under build/left_out for a corner that
+/// spec/left_out.toml leaves out (and then not in build/lib/matrix). A missing folder, a
+/// missing library or one more in build/lib/matrix fails.
 fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
     let root = project();
-    let limits = spec::read_limits(&root.join("signoff/vicorner.limits.toml")).unwrap();
-    let anchors = spec::read_anchors(&root.join("spec/anchors.toml"), &limits).unwrap();
-    let m = matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &limits).unwrap();
+    let s = vicorner::plan::setup(root).unwrap();
+    let m = matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &s.limits).unwrap();
     let dir = root.join(matrix::LIB_DIR);
     assert!(dir.is_dir(), "no {}: vicorner run writes it", dir.display());
 
-    let want: Vec<(SpecCorner, PathBuf)> = m
+    let every: Vec<(SpecCorner, PathBuf)> = m
         .iter()
-        .filter(|p| anchors.iter().any(|a| a.process == p.process) && built(&limits, &p.process))
+        .filter(|p| s.processes.iter().any(|a| a.process == p.process) && built(&s, &p.process))
         .flat_map(|p| p.corners.iter())
-        .map(|c| (c.clone(), library_path(&dir, &c.name)))
+        .map(|c| (c.clone(), s.library_file(root, &c.name)))
         .collect();
-    assert!(!want.is_empty(), "{} asks no library of a process of spec/anchors.toml", matrix::MATRIX_FILE);
+    assert!(!every.is_empty(), "{} asks no library of a process of spec/anchors.toml", matrix::MATRIX_FILE);
+    let (want, left_out): (Vec<_>, Vec<_>) = every.iter().cloned().partition(|(c, _)| s.left_out_corner(&c.name).is_none());
+    for (c, lib) in &left_out {
+        assert!(lib.is_file(), "{c:?}: no {} (vicorner run writes it)", lib.display());
+        assert!(!library_path(&dir, &c.name).exists(), "{} is left out but lies in {}", c.name, dir.display());
+    }
+    println!("matrix: {} libraries left out under {}", left_out.len(), vicorner::plan::LEFT_OUT_DIR);
 
     let mut found: Vec<PathBuf> = std::fs::read_dir(&dir)
         .unwrap_or_else(|e| panic!("cannot read {}: {e}", dir.display()))
@@ -51,7 +56,7 @@ fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
     assert!(missing.is_empty(), "{}: no library of {} (vicorner run writes them)", dir.display(), missing.join(", "));
     assert!(extra.is_empty(), "{}: libraries of no matrix corner: {}", dir.display(), extra.join(", "));
     println!("matrix: {} libraries in {}", want.len(), dir.display());
-    want
+    every
 }
 
 /// The lines of a tool's output that hold a warning or an error.
@@ -108,7 +113,11 @@ fn every_matrix_library_holds_its_corner_cells_and_flags() {
         assert!(text.starts_with(&format!("library (vicorner_sg13g2_{}) {{", corner.name)), "{}: first line", lib.display());
         let comment = text.lines().nth(1).unwrap_or("");
         assert!(comment.contains(&format!("({}, {} V, {} C)", corner.process, corner.vdd, corner.temp)), "{}: {comment}", lib.display());
-        assert!(comment.ends_with(&format!("; flags: {flags}\";")), "{}: {comment}", lib.display());
+        if lib.starts_with(project().join(vicorner::plan::LEFT_OUT_DIR)) {
+            assert!(comment.contains(&format!("; flags: {flags}; left out of the delivered libraries: timed path misses ")), "{}: {comment}", lib.display());
+        } else {
+            assert!(comment.ends_with(&format!("; flags: {flags}\";")), "{}: {comment}", lib.display());
+        }
         assert!(text.contains(&format!("nom_voltage : {};", corner.vdd)), "{}: nom_voltage", lib.display());
         assert!(text.contains(&format!("nom_temperature : {};", corner.temp)), "{}: nom_temperature", lib.display());
         for cell in &cells {

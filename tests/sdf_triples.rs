@@ -12,14 +12,14 @@ fn vicorner(args: &[&str]) -> (bool, String) {
     (out.status.success(), format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)))
 }
 
-const CORNERS: [&str; 3] = ["cold_lowsupply", "typ_1p20V_25C", "hot_lowsupply"];
+const CORNERS: [&str; 3] = ["slow_1p35V_125C", "typ_1p20V_25C", "typ_1p50V_25C"];
 
 /// The single-corner files of the mapped design, made by the short form into a temporary out.
 fn corner_files(dir: &Path) -> Vec<PathBuf> {
     let out = dir.join("made.sdf");
     let (ok, text) = vicorner(&["sdf", "--netlist", "synth/corner_block_mapped.v", "--corners", &CORNERS.join(","), "--typ", CORNERS[1], "-o", out.to_str().unwrap()]);
     assert!(ok, "{text}");
-    assert!(text.contains("sdf: max from cold_lowsupply: "), "{text}");
+    assert!(text.contains("sdf: max from slow_1p35V_125C: "), "{text}");
     CORNERS
         .iter()
         .map(|c| {
@@ -86,11 +86,11 @@ fn the_merge_form_writes_the_triples_and_refuses_what_differs() {
     std::fs::write(&cut, text.lines().take(30).collect::<Vec<_>>().join("\n")).unwrap();
     refused(dir, &[files[0].clone(), files[1].clone(), cut], CORNERS[1], &["cut.sdf: line 30: "]);
     println!("merge: two files of one corner");
-    refused(dir, &[files[0].clone(), files[1].clone(), files[0].clone()], CORNERS[1], &["are both of corner cold_lowsupply"]);
+    refused(dir, &[files[0].clone(), files[1].clone(), files[0].clone()], CORNERS[1], &["are both of corner slow_1p35V_125C"]);
     println!("merge: a corner with no written library");
-    refused(dir, &edit(2, "library: build/lib/vicorner_sg13g2_hot_lowsupply.lib", "library: build/lib/vicorner_sg13g2_nokit_corner.lib"), CORNERS[1], &["changed_2.sdf: corner hot_lowsupply has no written library build/lib/vicorner_sg13g2_nokit_corner.lib"]);
+    refused(dir, &edit(2, "library: build/lib/vicorner_sg13g2_typ_1p50V_25C.lib", "library: build/lib/vicorner_sg13g2_nokit_corner.lib"), CORNERS[1], &["changed_2.sdf: corner typ_1p50V_25C has no written library build/lib/vicorner_sg13g2_nokit_corner.lib"]);
     println!("merge: a typical corner that is none of the three");
-    refused(dir, &files, "typ_1p50V_25C", &["the typical corner typ_1p50V_25C is none"]);
+    refused(dir, &files, "heldout_tt_1p35V_60C", &["the typical corner heldout_tt_1p35V_60C is none"]);
 }
 
 #[test]
@@ -98,10 +98,12 @@ fn the_short_form_refuses_bad_corners_before_it_writes() {
     let t = tempfile::tempdir().unwrap();
     let out = t.path().join("never.sdf");
     for (corners, typ, says) in [
-        ("cold_lowsupply,typ_1p20V_25C,cold_lowsupply", "typ_1p20V_25C", "--corners names cold_lowsupply twice"),
-        ("cold_lowsupply,typ_1p20V_25C", "typ_1p20V_25C", "--corners takes three corners, not 2"),
-        ("cold_lowsupply,typ_1p20V_25C,hot_lowsupply", "typ_1p50V_25C", "--typ typ_1p50V_25C is none of --corners"),
-        ("cold_lowsupply,typ_1p20V_25C,nokit_corner", "typ_1p20V_25C", "corner nokit_corner has no library in build/lib or build/lib/matrix; the corners with one are "),
+        ("slow_1p35V_125C,typ_1p20V_25C,slow_1p35V_125C", "typ_1p20V_25C", "--corners names slow_1p35V_125C twice"),
+        ("slow_1p35V_125C,typ_1p20V_25C", "typ_1p20V_25C", "--corners takes three corners, not 2"),
+        ("slow_1p35V_125C,typ_1p20V_25C,typ_1p50V_25C", "heldout_tt_1p35V_60C", "--typ heldout_tt_1p35V_60C is none of --corners"),
+        ("slow_1p35V_125C,typ_1p20V_25C,nokit_corner", "typ_1p20V_25C", "corner nokit_corner has no library in build/lib or build/lib/matrix; the corners with one are "),
+        ("cold_lowsupply,typ_1p20V_25C,typ_1p50V_25C", "typ_1p20V_25C", "corner cold_lowsupply is left out of the delivered libraries (spec/left_out.toml: timed path misses with the input rising: receivers-3-light -11.49 %"),
+        ("slow_1p35V_125C,typ_1p20V_25C,matrix_ss_1p08V_0C", "typ_1p20V_25C", "corner matrix_ss_1p08V_0C is left out of the delivered libraries (spec/left_out.toml: "),
     ] {
         println!("short form: {corners} with --typ {typ}");
         let (ok, text) = vicorner(&["sdf", "--netlist", "synth/corner_block_mapped.v", "--corners", corners, "--typ", typ, "-o", out.to_str().unwrap()]);

@@ -148,16 +148,17 @@ fn bad_sdc_files_fail_naming_the_file_and_line() {
 fn corners_are_found_in_both_folders_and_listed_when_missing() {
     let t = tempfile::tempdir().unwrap();
     println!("corners: a matrix corner, whose library is under build/lib/matrix");
-    let (ok, out, text) = sdf(t.path(), "two_modules.v", "matrix_ss_1p08V_0C", None, &[]);
+    let (ok, out, text) = sdf(t.path(), "two_modules.v", "matrix_ss_1p35V_0C", None, &[]);
     assert!(ok, "{text}");
-    assert!(header(&out).contains(&"library: build/lib/matrix/vicorner_sg13g2_matrix_ss_1p08V_0C.lib".to_string()), "{:#?}", header(&out));
+    assert!(header(&out).contains(&"library: build/lib/matrix/vicorner_sg13g2_matrix_ss_1p35V_0C.lib".to_string()), "{:#?}", header(&out));
 
     println!("corners: a misspelt name lists the corners with a library, from both folders");
     let (ok, _, text) = sdf(t.path(), "two_modules.v", "hot_lowsuply", None, &[]);
     println!("  {}", text.trim());
     assert!(!ok, "{text}");
     assert!(text.contains("corner hot_lowsuply has no library in build/lib or build/lib/matrix; the corners with one are "), "{text}");
-    assert!(text.contains("typ_1p20V_25C") && text.contains("matrix_ss_1p08V_0C") && !text.contains("vicorner run writes it"), "{text}");
+    assert!(text.contains("typ_1p20V_25C") && text.contains("matrix_ss_1p35V_0C") && !text.contains("vicorner run writes it"), "{text}");
+    assert!(!text.contains("hot_lowsupply,") && !text.contains("matrix_ss_1p08V_0C"), "a corner left out is listed as one with a library: {text}");
 }
 
 #[test]
@@ -165,7 +166,7 @@ fn a_merge_refuses_files_written_under_other_conditions() {
     let t = tempfile::tempdir().unwrap();
     println!("merge: two corners without an SDC and one with conditions.sdc");
     let mut files = Vec::new();
-    for (corner, sdc) in [("cold_lowsupply", None), ("typ_1p20V_25C", None), ("hot_lowsupply", Some("conditions.sdc"))] {
+    for (corner, sdc) in [("slow_1p35V_125C", None), ("typ_1p20V_25C", None), ("typ_1p50V_25C", Some("conditions.sdc"))] {
         let (ok, out, text) = sdf(t.path(), "two_modules.v", corner, sdc, &[]);
         assert!(ok, "{text}");
         files.push(out.to_str().unwrap().to_string());
@@ -176,12 +177,12 @@ fn a_merge_refuses_files_written_under_other_conditions() {
     let (ok, stdout, stderr) = vicorner(&args);
     println!("  {}", stderr.trim());
     assert!(!ok && !merged.exists(), "{stdout}{stderr}");
-    assert!(stderr.contains("its header states other timing conditions than") && stderr.contains("hot_lowsupply_conditions.sdf"), "{stderr}");
+    assert!(stderr.contains("its header states other timing conditions than") && stderr.contains("typ_1p50V_25C_conditions.sdf"), "{stderr}");
 
     println!("merge: the same three corners without an SDC merge");
-    let (ok, _, text) = sdf(t.path(), "two_modules.v", "hot_lowsupply", None, &[]);
+    let (ok, _, text) = sdf(t.path(), "two_modules.v", "typ_1p50V_25C", None, &[]);
     assert!(ok, "{text}");
-    files[2] = t.path().join("two_modules_hot_lowsupply_none.sdf").to_str().unwrap().to_string();
+    files[2] = t.path().join("two_modules_typ_1p50V_25C_none.sdf").to_str().unwrap().to_string();
     let mut args = vec!["sdf", "merge", "--typ", "typ_1p20V_25C", "-o", merged.to_str().unwrap()];
     args.extend(files.iter().map(String::as_str));
     let (ok, stdout, stderr) = vicorner(&args);

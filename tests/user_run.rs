@@ -155,20 +155,20 @@ fn a_partial_check_paths_reports_under_build() {
     let committed = root.join("reports/timed-paths.md");
     std::fs::write(&committed, "# Timed paths\n\nThe committed report, which a partial run must keep.\n").unwrap();
 
-    eprintln!("step 1: the library of hot_lowsupply from the cache");
-    let d = vicorner(&root, &["write", "--corner", "hot_lowsupply"]);
+    eprintln!("step 1: the library of slow_1p35V_125C from the cache");
+    let d = vicorner(&root, &["write", "--corner", "slow_1p35V_125C"]);
     assert!(d.ok, "{}", d.summary());
 
-    eprintln!("step 2: vicorner check-paths --corners hot_lowsupply --jobs 2");
-    let d = check_paths(&root, &["--corners", "hot_lowsupply", "--jobs", "2"]);
+    eprintln!("step 2: vicorner check-paths --corners slow_1p35V_125C --jobs 2");
+    let d = check_paths(&root, &["--corners", "slow_1p35V_125C", "--jobs", "2"]);
     eprintln!("{}", d.summary());
     let said = d.stderr.lines().find(|l| l.starts_with("paths: wrote ")).unwrap_or_else(|| panic!("no line says where the report went:\n{}", d.summary()));
-    // every other corner of the specification, in its order
-    assert!(said.starts_with("paths: wrote build/reports/timed-paths.md, as the run leaves out typ_1p20V_25C, slow_1p08V_125C, "), "{said}");
-    assert!(said.contains(", cold_lowsupply, hot_highsupply, ") && said.contains(", heldout_ff_1p44V_100C;") && !said.contains("hot_lowsupply"), "{said}");
+    // every other gate corner, in the specification's order; none that spec/left_out.toml leaves out
+    assert!(said.starts_with("paths: wrote build/reports/timed-paths.md, as the run leaves out typ_1p20V_25C, fast_1p32V_m40C, typ_1p50V_25C, fast_1p65V_m40C, hot_highsupply, "), "{said}");
+    assert!(said.contains(", heldout_ff_1p44V_100C;") && !said.contains("slow_1p35V_125C") && !said.contains("lowsupply") && !said.contains("1p14V"), "{said}");
     assert!(said.ends_with("only a run at every gate corner writes reports/timed-paths.md"), "{said}");
     let report = std::fs::read_to_string(root.join("build/reports/timed-paths.md")).unwrap();
-    assert!(report.contains("`vicorner check-paths --corners hot_lowsupply`") && report.contains("\n## hot_lowsupply ("), "{report}");
+    assert!(report.contains("`vicorner check-paths --corners slow_1p35V_125C`") && report.contains("\n## slow_1p35V_125C ("), "{report}");
     assert_eq!(report.matches("\n## ").count(), 1, "{report}");
     let kept = std::fs::read_to_string(&committed).unwrap();
     assert!(kept.contains("The committed report, which a partial run must keep."), "reports/timed-paths.md was replaced:\n{kept}");

@@ -62,9 +62,18 @@ pub fn cached_root(root: &Path) {
     eprintln!("root: {} with the project's cache", root.display());
 }
 
-/// The library of `corner` that a command writes under `root`.
+/// The library of `corner` that a command writes under `root`: under build/left_out when the
+/// root's spec/left_out.toml leaves the corner out, else under build/lib.
 pub fn library(root: &Path, corner: &str) -> PathBuf {
-    vicorner::liberty::write::library_path(&vicorner::liberty::write::library_dir(root), corner)
+    let listed = match std::fs::read_to_string(root.join("spec/left_out.toml")) {
+        Ok(text) => {
+            let t: toml::Table = text.parse().unwrap_or_else(|e| panic!("garbled {}/spec/left_out.toml: {e}", root.display()));
+            t.get("corner").and_then(|c| c.as_array()).is_some_and(|a| a.iter().any(|c| c.get("name").and_then(|n| n.as_str()) == Some(corner)))
+        }
+        Err(_) => false,
+    };
+    let dir = if listed { root.join(vicorner::plan::LEFT_OUT_DIR) } else { vicorner::liberty::write::library_dir(root) };
+    vicorner::liberty::write::library_path(&dir, corner)
 }
 
 /// The comment of a written library, from its second line.

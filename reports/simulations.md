@@ -72,6 +72,6 @@ Time points are those of ngspice's transients, retries included, as the run coun
 
 The specification's budget allows the time points of the simulations in CI at most 66 CPU-minutes. CI builds the processes of the Makefile's CI_PROCESSES (tt, ss), and their simulations in this run (ss, tt) with signoff's fault builds take 91.6, over it. The load-by-cell-input decks and the direct runs of tests/automotive_direct.rs are not counted here.
 
-Corners written in this run: fast_1p32V_m40C, fast_1p65V_m40C, hot_highsupply (flagged extrapolated), heldout_ff_1p44V_100C, slow_1p08V_125C, slow_1p35V_125C, cold_lowsupply, hot_lowsupply (flagged extrapolated), heldout_ss_1p14V_0C, heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
+Corners written in this run: fast_1p32V_m40C, fast_1p65V_m40C, hot_highsupply (flagged extrapolated), heldout_ff_1p44V_100C, slow_1p08V_125C (left out, under build/left_out), slow_1p35V_125C, cold_lowsupply (left out, under build/left_out), hot_lowsupply (flagged extrapolated; left out, under build/left_out), heldout_ss_1p14V_0C (left out, under build/left_out), heldout_ss_1p26V_85C, heldout_ss_1p20V_150C (flagged extrapolated), typ_1p20V_25C, typ_1p50V_25C, heldout_tt_1p35V_60C.
 
-Matrix corners written in this run, under build/lib/matrix: matrix_ff_1p32V_m40C, matrix_ff_1p32V_0C, matrix_ff_1p32V_25C, matrix_ff_1p32V_85C, matrix_ff_1p32V_125C, matrix_ff_1p32V_150C (flagged extrapolated), matrix_ff_1p485V_m40C, matrix_ff_1p485V_0C, matrix_ff_1p485V_25C, matrix_ff_1p485V_85C, matrix_ff_1p485V_125C, matrix_ff_1p485V_150C (flagged extrapolated), matrix_ff_1p65V_m40C, matrix_ff_1p65V_0C, matrix_ff_1p65V_25C, matrix_ff_1p65V_85C, matrix_ff_1p65V_125C, matrix_ff_1p65V_150C (flagged extrapolated), matrix_ss_1p08V_m40C, matrix_ss_1p08V_0C, matrix_ss_1p08V_25C, matrix_ss_1p08V_85C, matrix_ss_1p08V_125C, matrix_ss_1p08V_150C (flagged extrapolated), matrix_ss_1p215V_m40C, matrix_ss_1p215V_0C, matrix_ss_1p215V_25C, matrix_ss_1p215V_85C, matrix_ss_1p215V_125C, matrix_ss_1p215V_150C (flagged extrapolated), matrix_ss_1p35V_m40C, matrix_ss_1p35V_0C, matrix_ss_1p35V_25C, matrix_ss_1p35V_85C, matrix_ss_1p35V_125C, matrix_ss_1p35V_150C (flagged extrapolated).
+Matrix corners written in this run, under build/lib/matrix unless left out: matrix_ff_1p32V_m40C, matrix_ff_1p32V_0C, matrix_ff_1p32V_25C, matrix_ff_1p32V_85C, matrix_ff_1p32V_125C, matrix_ff_1p32V_150C (flagged extrapolated), matrix_ff_1p485V_m40C, matrix_ff_1p485V_0C, matrix_ff_1p485V_25C, matrix_ff_1p485V_85C, matrix_ff_1p485V_125C, matrix_ff_1p485V_150C (flagged extrapolated), matrix_ff_1p65V_m40C, matrix_ff_1p65V_0C, matrix_ff_1p65V_25C, matrix_ff_1p65V_85C, matrix_ff_1p65V_125C, matrix_ff_1p65V_150C (flagged extrapolated), matrix_ss_1p08V_m40C (left out, under build/left_out), matrix_ss_1p08V_0C (left out, under build/left_out), matrix_ss_1p08V_25C (left out, under build/left_out), matrix_ss_1p08V_85C (left out, under build/left_out), matrix_ss_1p08V_125C (left out, under build/left_out), matrix_ss_1p08V_150C (flagged extrapolated; left out, under build/left_out), matrix_ss_1p215V_m40C (left out, under build/left_out), matrix_ss_1p215V_0C (left out, under build/left_out), matrix_ss_1p215V_25C (left out, under build/left_out), matrix_ss_1p215V_85C (left out, under build/left_out), matrix_ss_1p215V_125C, matrix_ss_1p215V_150C (flagged extrapolated), matrix_ss_1p35V_m40C (left out, under build/left_out), matrix_ss_1p35V_0C, matrix_ss_1p35V_25C, matrix_ss_1p35V_85C, matrix_ss_1p35V_125C, matrix_ss_1p35V_150C (flagged extrapolated).
