@@ -379,7 +379,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
                 notes.push(format!("flagged {}", flags_text(&fl)));
             }
             if s.left_out_corner(&target.name).is_some() {
-                notes.push(format!("left out, under {}", crate::plan::LEFT_OUT_DIR));
+                notes.push(format!("left out, under {}", crate::liberty::write::LEFT_OUT_DIR));
             }
             written.push(if notes.is_empty() { target.name.clone() } else { format!("{} ({})", target.name, notes.join("; ")) });
             written_corners.push((*target).clone());

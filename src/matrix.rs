@@ -189,7 +189,7 @@ pub fn run_lines(matrix: &[ProcessMatrix], anchored: &[&str], written: &[Written
                 w.flagged(),
                 w.corners.len() - w.left_out.len(),
                 w.left_out.len(),
-                crate::plan::LEFT_OUT_DIR,
+                crate::liberty::write::LEFT_OUT_DIR,
                 w.left_out.join(", ")
             ),
             None if !anchored.contains(&process) => {

@@ -191,10 +191,6 @@ pub struct Setup {
     pub heldout_full: Vec<String>,
 }
 
-/// Folder, under the project's root, of the libraries that spec/left_out.toml leaves out: they
-/// serve the project's own checks and are never delivered.
-pub const LEFT_OUT_DIR: &str = "build/left_out";
-
 /// Where a delivered library of a corner lies: build/lib/matrix for a matrix corner, build/lib
 /// for any other.
 pub fn delivered_file(root: &Path, corner: &str) -> PathBuf {
@@ -222,7 +218,7 @@ impl Setup {
     /// build/left_out when spec/left_out.toml leaves it out, else where it is delivered.
     pub fn library_file(&self, root: &Path, corner: &str) -> PathBuf {
         match self.left_out_corner(corner) {
-            Some(_) => liberty::write::library_path(&root.join(LEFT_OUT_DIR), corner),
+            Some(_) => liberty::write::library_path(&root.join(liberty::write::LEFT_OUT_DIR), corner),
             None => delivered_file(root, corner),
         }
     }

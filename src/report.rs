@@ -628,7 +628,7 @@ pub fn simulations_markdown(
                 notes.push(format!("flagged {flags}"));
             }
             if left_out {
-                notes.push(format!("left out, under {}", crate::plan::LEFT_OUT_DIR));
+                notes.push(format!("left out, under {}", crate::liberty::write::LEFT_OUT_DIR));
             }
             if notes.is_empty() { name.clone() } else { format!("{name} ({})", notes.join("; ")) }
         })

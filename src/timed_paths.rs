@@ -866,7 +866,7 @@ pub fn check(root: &Path, named: Option<&[String]>, jobs: usize) -> Result<()> {
         Some(n) => format!("vicorner check-paths --corners {}", n.join(",")),
         None => "vicorner check-paths".to_string(),
     };
-    let run = format!("`{command}` (src/timed_paths.rs) with ngspice \"{ngspice}\", OpenSTA {sta} and kit inputs digest {}, on the libraries that `vicorner run` wrote under build/lib{}", &s.digest[..12], if corners.iter().any(|(_, l)| l.starts_with(root.join(crate::plan::LEFT_OUT_DIR))) { " and, for the corners left out, build/left_out" } else { "" });
+    let run = format!("`{command}` (src/timed_paths.rs) with ngspice \"{ngspice}\", OpenSTA {sta} and kit inputs digest {}, on the libraries that `vicorner run` wrote under build/lib{}", &s.digest[..12], if corners.iter().any(|(_, l)| l.starts_with(root.join(crate::liberty::write::LEFT_OUT_DIR))) { " and, for the corners left out, build/left_out" } else { "" });
     let judged: Vec<&str> = corners.iter().map(|(c, _)| c.name.as_str()).collect();
     let (out, missing) = report_path(&s, root, &judged)?;
     std::fs::create_dir_all(out.parent().unwrap_or(root)).with_context(|| format!("cannot make the folder of {}", out.display()))?;

@@ -374,7 +374,7 @@ pub fn left_out_cells(s: &Setup, lib: &LibraryModel, reasons: &[(String, String)
 pub fn place_library(s: &Setup, root: &Path, corner: &SpecCorner, lib: &mut LibraryModel) -> Result<PathBuf> {
     let name = corner.name.clone();
     let delivered = plan::delivered_file(root, &name);
-    let left_out = liberty::write::library_path(&root.join(plan::LEFT_OUT_DIR), &name);
+    let left_out = liberty::write::library_path(&root.join(liberty::write::LEFT_OUT_DIR), &name);
     let (path, other) = match s.left_out_at(corner) {
         Some(l) => {
             let error = l.error.split_whitespace().collect::<Vec<_>>().join(" ");
@@ -426,7 +426,7 @@ pub fn write(root: &Path, target: &Target, extrapolate: bool) -> Result<()> {
     lib.comment = liberty::write::comment_with_left_out(&lib.comment, &left_out);
     let path = place_library(&s, root, c, &mut lib)?;
     if let Some(l) = s.left_out_at(c) {
-        eprintln!("left out: the library of {} goes to {}, as spec/left_out.toml leaves out {}: {}", c.name, plan::LEFT_OUT_DIR, l.name, l.error);
+        eprintln!("left out: the library of {} goes to {}, as spec/left_out.toml leaves out {}: {}", c.name, liberty::write::LEFT_OUT_DIR, l.name, l.error);
     }
     for (cell, why) in &left_out {
         eprintln!("left out: {cell}: {why}");

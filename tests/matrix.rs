@@ -43,7 +43,7 @@ fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
         assert!(lib.is_file(), "{c:?}: no {} (vicorner run writes it)", lib.display());
         assert!(!library_path(&dir, &c.name).exists(), "{} is left out but lies in {}", c.name, dir.display());
     }
-    println!("matrix: {} libraries left out under {}", left_out.len(), vicorner::plan::LEFT_OUT_DIR);
+    println!("matrix: {} libraries left out under {}", left_out.len(), vicorner::liberty::write::LEFT_OUT_DIR);
 
     let mut found: Vec<PathBuf> = std::fs::read_dir(&dir)
         .unwrap_or_else(|e| panic!("cannot read {}: {e}", dir.display()))
@@ -113,7 +113,7 @@ fn every_matrix_library_holds_its_corner_cells_and_flags() {
         assert!(text.starts_with(&format!("library (vicorner_sg13g2_{}) {{", corner.name)), "{}: first line", lib.display());
         let comment = text.lines().nth(1).unwrap_or("");
         assert!(comment.contains(&format!("({}, {} V, {} C)", corner.process, corner.vdd, corner.temp)), "{}: {comment}", lib.display());
-        if lib.starts_with(project().join(vicorner::plan::LEFT_OUT_DIR)) {
+        if lib.starts_with(project().join(vicorner::liberty::write::LEFT_OUT_DIR)) {
             assert!(comment.contains(&format!("; flags: {flags}; left out of the delivered libraries: timed path misses ")), "{}: {comment}", lib.display());
         } else {
             assert!(comment.ends_with(&format!("; flags: {flags}\";")), "{}: {comment}", lib.display());

@@ -398,6 +398,10 @@ pub fn write_library(lib: &LibraryModel) -> Result<String> {
     Ok(o)
 }
 
+/// Folder, under the project's root, of the libraries that spec/left_out.toml leaves out: they
+/// serve the project's own checks and are never delivered.
+pub const LEFT_OUT_DIR: &str = "build/left_out";
+
 /// Folder of the corner libraries under the project's root.
 pub fn library_dir(root: &Path) -> PathBuf {
     root.join("build/lib")

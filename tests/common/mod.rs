@@ -72,7 +72,7 @@ pub fn library(root: &Path, corner: &str) -> PathBuf {
         }
         Err(_) => false,
     };
-    let dir = if listed { root.join(vicorner::plan::LEFT_OUT_DIR) } else { vicorner::liberty::write::library_dir(root) };
+    let dir = if listed { root.join(vicorner::liberty::write::LEFT_OUT_DIR) } else { vicorner::liberty::write::library_dir(root) };
     vicorner::liberty::write::library_path(&dir, corner)
 }
 
