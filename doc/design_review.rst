@@ -540,5 +540,5 @@ Faults found after landing
      - Capacitance 0.44 (rise), 0.32 (fall) of the way to full swing; paths gated at every corner.
    * - Paths with three sg13g2_buf_8 inputs a net ran 11.49 % fast at cold_lowsupply
        (check-paths, 1ad6400).
-     - Unmended: no share pair, receiver model or ramp shape holds them and the load gate;
-       the four missing corners and eleven matrix corners are left out.
+     - Unmended, as no share pair, receiver model or ramp shape holds them and the load gate.
+       The four missing corners and eleven matrix corners are left out.

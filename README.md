@@ -54,15 +54,15 @@ corners that spec/left_out.toml leaves out (below, Corners left out).
 |---|---|---|---|---|
 | typ_1p20V_25C | tt | 1.20 | 25 | shipped corner of the kit |
 | typ_1p50V_25C | tt | 1.50 | 25 | shipped corner of the kit |
-| slow_1p08V_125C | ss | 1.08 | 125 | shipped corner of the kit; left out |
+| slow_1p08V_125C | ss | 1.08 | 125 | shipped corner of the kit, left out |
 | slow_1p35V_125C | ss | 1.35 | 125 | shipped corner of the kit |
 | fast_1p32V_m40C | ff | 1.32 | -40 | shipped corner of the kit |
 | fast_1p65V_m40C | ff | 1.65 | -40 | shipped corner of the kit |
-| cold_lowsupply | ss | 1.08 | -40 | automotive corner; left out |
-| hot_lowsupply | ss | 1.08 | 150 | automotive corner, above the kit's 125 C; left out |
+| cold_lowsupply | ss | 1.08 | -40 | automotive corner, left out |
+| hot_lowsupply | ss | 1.08 | 150 | automotive corner, above the kit's 125 C, left out |
 | hot_highsupply | ff | 1.32 | 150 | automotive hold corner, above the kit's 125 C |
 | heldout_tt_1p35V_60C | tt | 1.35 | 60 | held out: simulated directly, never fitted |
-| heldout_ss_1p14V_0C | ss | 1.14 | 0 | held out; left out |
+| heldout_ss_1p14V_0C | ss | 1.14 | 0 | held out, left out |
 | heldout_ss_1p26V_85C | ss | 1.26 | 85 | held out |
 | heldout_ss_1p20V_150C | ss | 1.20 | 150 | held out, above 125 C |
 | heldout_ff_1p44V_100C | ff | 1.44 | 100 | held out |
@@ -82,7 +82,7 @@ and signoff/pending lists each corner of the specification among them.
 
 Four corners of the specification are left out, as are eleven of the matrix (Corner matrix,
 below). At each of them, whole timed paths with three sg13g2_buf_8 A inputs on every inner net
-miss the specification's 10 %; the cause is in the section Pin capacitance. Of process ss,
+miss the specification's 10 %, for the cause given in the section Pin capacitance. Of process ss,
 vicorner delivers only the libraries of slow_1p35V_125C, heldout_ss_1p26V_85C and
 heldout_ss_1p20V_150C, and those of the matrix at 1.35 V from 0 C up and at 1.215 V at 125 and
 150 C. The automotive low-supply corners cold_lowsupply and hot_lowsupply are not delivered.
@@ -387,18 +387,18 @@ from the specification's range or that repeats a held-out corner. Note that sign
 the specification's corners, and tests/matrix.rs reads every matrix library with OpenSTA and
 Yosys.
 
-The timed paths are judged at the matrix corners by hand, not in CI: `vicorner check-paths
+The timed paths are judged at the matrix corners by hand, not in CI. `vicorner check-paths
 --corners` of all 36 matrix corners, on the libraries of `vicorner run` at commit cf1e469,
 found the paths with three sg13g2_buf_8 inputs a net past 10 % at eleven corners of ss. These
 are left out (spec/left_out.toml, with each figure), and their libraries go to build/left_out:
 
-| ss supply | left out at | worst (receivers-3-light, input rising) |
+| ss supply | left out at | largest and smallest miss (receivers-3-light, input rising) |
 |---|---|---|
 | 1.08 V | -40, 0, 25, 85, 125 and 150 C | -11.49 % at -40 C, -10.44 % at 150 C |
 | 1.215 V | -40, 0, 25 and 85 C | -10.74 % at -40 C, -10.002 % at 85 C |
 | 1.35 V | -40 C | -10.02 % |
 
-The other 25 lie within 10 %: ss at 1.215 V and 125 C, -9.74 %, is the closest of them, and
+The other 25 lie within 10 %. The closest of them is ss at 1.215 V and 125 C (-9.74 %), and
 ff's worst is -9.42 % (1.32 V, -40 C).
 
 ## Temperature inversion
@@ -706,8 +706,8 @@ the start and end states (the supply's power at their operating points, split at
 50 % point; each edge of a point ends in the state the other starts from), and less the
 supply's charge on the load times the supply where the output rises. The measurement study
 judges it, and no written view carries it yet. `spec/left_out.toml` lists the cells left out of
-a corner's library and the corners left out whole, each with its measured error; each cell, and
-each corner of the specification, among them also stands in signoff/pending.
+a corner's library and the corners left out whole, each with its measured error. Each such
+cell, and each such corner of the specification, also stands in signoff/pending.
 
 ## Pin capacitance
 
@@ -751,7 +751,7 @@ At the other ten corners they lie within 10 %, the closest -9.97 % (receivers-3-
 typ_1p20V_25C). With the input falling they lie within 7.53 %. So a setup path through such nets
 could pass OpenSTA and fail in silicon. These four corners are therefore left out of the
 delivered libraries, and so are the eleven corners of the matrix where the same paths miss
-(Corners left out, and Corner matrix); `vicorner check-paths` in `make test` judges every other
+(Corners left out, and Corner matrix). `vicorner check-paths` in `make test` judges every other
 corner of tt and ss. The paths with one and two sg13g2_buf_8 inputs a net
 lie within 10 % at every corner (worst -9.96 %, receivers-2-light at cold_lowsupply). The
 load-by-cell-input gate holds on the same libraries: its worst, in `cargo test --release --test
