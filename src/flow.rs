@@ -297,8 +297,8 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     let s = plan::setup_with(root, opts.cells.as_deref(), true)?;
     let selected = select_processes(&s.processes, opts.processes.as_deref())?;
     let (limits, processes, cells) = (&s.limits, &selected, &s.cells);
-    // read before any simulation, so a bad file fails at once
-    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), limits)?;
+    // setup read the matrix before any simulation, so a bad file fails at once
+    let matrix = &s.matrix;
     let digest = &s.digest;
     eprintln!("plan: {} cells, {} processes, kit inputs digest {} ({})", cells.len(), processes.len(), &digest[..12], tstamp(t_all));
 
@@ -374,14 +374,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
         }
         for target in &targets {
             let (lib, fl) = write_fitted_corner(&s, root, p, &fitted_cells, target, "corner", &mut excluded)?;
-            let mut notes = Vec::new();
-            if fl.extrapolated {
-                notes.push(format!("flagged {}", flags_text(&fl)));
-            }
-            if s.left_out_corner(&target.name).is_some() {
-                notes.push(format!("left out, under {}", crate::liberty::write::LEFT_OUT_DIR));
-            }
-            written.push(if notes.is_empty() { target.name.clone() } else { format!("{} ({})", target.name, notes.join("; ")) });
+            written.push(report::written_name(&target.name, &flags_text(&fl), s.left_out_at(target).is_some()));
             written_corners.push((*target).clone());
             // held-out gate: predicted against direct ngspice at every grid point, or at the
             // sample points
@@ -416,7 +409,7 @@ pub fn run(opts: &RunOptions) -> Result<()> {
     }
     eprintln!("fit and write: {} libraries ({})", written.len(), tstamp(t_fit));
     let anchored: Vec<&str> = processes.iter().map(|p| p.process.as_str()).collect();
-    for line in crate::matrix::run_lines(&matrix, &anchored, &matrix_written) {
+    for line in crate::matrix::run_lines(matrix, &anchored, &matrix_written) {
         eprintln!("{line}");
     }
 

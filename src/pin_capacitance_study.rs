@@ -124,9 +124,10 @@ pub fn run(root: &Path, jobs: usize) -> Result<()> {
     }
     drop(pool);
     let out = root.join("reports/pin-capacitance.md");
-    std::fs::write(&out, report(&s, &version, &cases, &paths, &results)).with_context(|| format!("cannot write {}", out.display()))?;
+    let least = least_worst(&results);
+    std::fs::write(&out, report(&s, &version, &cases, &paths, &results, least)).with_context(|| format!("cannot write {}", out.display()))?;
     eprintln!("study-pin-capacitance: wrote {}", out.display());
-    let (least, worst) = least_worst(&results).context("no candidate stays inside signoff's factor")?;
+    let (least, worst) = least.context("no candidate stays inside signoff's factor")?;
     let Some(chosen) = within_bound(least, worst) else {
         bail!(
             "no candidate keeps the load cases' driver delays and the timed paths within {} % at every study corner: the least worst inside signoff's factor is {} ({:.2} %); pin_capacitance::WRITTEN stays {}",
@@ -326,7 +327,9 @@ fn median_abs(rows: &[Row]) -> f64 {
     if v.len() % 2 == 1 { v[m] } else { 0.5 * (v[m - 1] + v[m]) }
 }
 
-fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, results: &[CornerResult]) -> String {
+/// The report "Pin capacitance study"; `least` is the least worst candidate and its error, as
+/// least_worst gives them.
+fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, results: &[CornerResult], least: Option<(Candidate, f64)>) -> String {
     let mut md = String::new();
     let shares = |v: &[f64]| v.iter().map(|x| format!("{x:.2}")).collect::<Vec<_>>().join(", ");
     let _ = writeln!(md, "# Pin capacitance study\n");
@@ -378,7 +381,7 @@ fn report(s: &Setup, version: &str, cases: &Cases, paths: &timed_paths::Paths, r
         let (load, paths) = worst_errors(results, cand);
         let _ = writeln!(md, "| {} | {outside} of {total} | {:.2} % | {:.2} % |", cand.name(), 100.0 * load, 100.0 * paths);
     }
-    let chosen = match least_worst(results) {
+    let chosen = match least {
         Some((c, w)) if within_bound(c, w).is_some() => c.name(),
         Some((c, w)) => format!("none: no candidate keeps both within {} %; the least worst, {}, has a worst error of {:.2} %", 100.0 * BOUND, c.name(), 100.0 * w),
         None => "none: no candidate stays inside signoff's factor".to_string(),

@@ -179,6 +179,8 @@ pub struct Setup {
     pub left_out: Vec<spec::LeftOut>,
     /// Corners whose whole library is left out (spec/left_out.toml `[[corner]]`).
     pub left_out_corners: Vec<spec::LeftOutCorner>,
+    /// The corner matrix of spec/matrix.toml.
+    pub matrix: Vec<crate::matrix::ProcessMatrix>,
     pub processes: Vec<ProcessAnchors>,
     pub kit: Kit,
     pub header: liberty::Header,
@@ -196,6 +198,21 @@ pub struct Setup {
 pub fn delivered_file(root: &Path, corner: &str) -> PathBuf {
     let dir = if corner.starts_with("matrix_") { root.join(crate::matrix::LIB_DIR) } else { liberty::write::library_dir(root) };
     liberty::write::library_path(&dir, corner)
+}
+
+/// Where the library of a corner left out lies: build/left_out.
+pub fn left_out_file(root: &Path, corner: &str) -> PathBuf {
+    liberty::write::library_path(&root.join(liberty::write::LEFT_OUT_DIR), corner)
+}
+
+/// The corners that spec/left_out.toml leaves out, each a corner of the specification or of
+/// `matrix`, and a matrix corner left out together with a corner of the specification at its
+/// point.
+pub fn read_left_out_corners(root: &Path, limits: &spec::Limits, matrix: &[crate::matrix::ProcessMatrix]) -> Result<Vec<spec::LeftOutCorner>> {
+    let names: Vec<String> = matrix.iter().flat_map(|m| m.corners.iter().map(|c| c.name.clone())).collect();
+    let left_out = spec::read_left_out_corners(&root.join("spec/left_out.toml"), limits, &names)?;
+    left_out_points_agree(limits, matrix, &left_out)?;
+    Ok(left_out)
 }
 
 impl Setup {
@@ -218,7 +235,7 @@ impl Setup {
     /// build/left_out when spec/left_out.toml leaves it out, else where it is delivered.
     pub fn library_file(&self, root: &Path, corner: &str) -> PathBuf {
         match self.left_out_corner(corner) {
-            Some(_) => liberty::write::library_path(&root.join(liberty::write::LEFT_OUT_DIR), corner),
+            Some(_) => left_out_file(root, corner),
             None => delivered_file(root, corner),
         }
     }
@@ -260,9 +277,7 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
     };
     let left_out = spec::read_left_out(&root.join("spec/left_out.toml"), &limits)?;
     let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), &limits)?;
-    let matrix_names: Vec<String> = matrix.iter().flat_map(|m| m.corners.iter().map(|c| c.name.clone())).collect();
-    let left_out_corners = spec::read_left_out_corners(&root.join("spec/left_out.toml"), &limits, &matrix_names)?;
-    left_out_points_agree(&limits, &matrix, &left_out_corners)?;
+    let left_out_corners = read_left_out_corners(root, &limits, &matrix)?;
     let heldout_full = spec::read_heldout(&root.join("spec/heldout.toml"), &limits)?;
     let grids = if use_grids { Some(grid::read_grids(&root.join("spec/grids.toml"))?) } else { None };
     let kit = Kit::locate()?;
@@ -279,7 +294,7 @@ pub fn setup_with(root: &Path, named: Option<&[String]>, use_grids: bool) -> Res
     if let Some(g) = grids.as_ref().filter(|g| g.file.kit_digest != digest) {
         eprintln!("note: {} was made on kit inputs {}, these are {} (run vicorner grid)", g.path.display(), g.file.kit_digest, digest);
     }
-    Ok(Setup { limits, left_out, left_out_corners, processes, kit, header, cells, th, digest, template, heldout_full })
+    Ok(Setup { limits, left_out, left_out_corners, matrix, processes, kit, header, cells, th, digest, template, heldout_full })
 }
 
 /// The rendered bench of one arc at one process, and how the worker drives it.

@@ -459,6 +459,19 @@ pub fn worst_by_corner(rows: &[(HeldOutEntry, Basis)]) -> Vec<CornerWorst<'_>> {
 /// next to a full grid at every written corner (the matrix included), and the CPU time at the
 /// cost a point of each process.
 #[allow(clippy::too_many_arguments)]
+/// A written corner's name as the run and the report "Simulations used" list it, with its flags
+/// (`flags`, "none" for none) and whether it is left out under build/left_out.
+pub fn written_name(name: &str, flags: &str, left_out: bool) -> String {
+    let mut notes = Vec::new();
+    if flags != "none" {
+        notes.push(format!("flagged {flags}"));
+    }
+    if left_out {
+        notes.push(format!("left out, under {}", crate::liberty::write::LEFT_OUT_DIR));
+    }
+    if notes.is_empty() { name.to_string() } else { format!("{name} ({})", notes.join("; ")) }
+}
+
 pub fn simulations_markdown(
     s: &Setup,
     counts: &[ProcessCount],
@@ -621,17 +634,7 @@ pub fn simulations_markdown(
     let _ = writeln!(m, "Corners written in this run: {}.", written.join(", "));
     let names: Vec<String> = matrix
         .iter()
-        .flat_map(|w| w.corners.iter().map(move |(name, flags)| (name, flags, w.left_out.contains(name))))
-        .map(|(name, flags, left_out)| {
-            let mut notes = Vec::new();
-            if flags != "none" {
-                notes.push(format!("flagged {flags}"));
-            }
-            if left_out {
-                notes.push(format!("left out, under {}", crate::liberty::write::LEFT_OUT_DIR));
-            }
-            if notes.is_empty() { name.clone() } else { format!("{name} ({})", notes.join("; ")) }
-        })
+        .flat_map(|w| w.corners.iter().map(move |(name, flags)| written_name(name, flags, w.left_out.contains(name))))
         .collect();
     if !names.is_empty() {
         let _ = writeln!(m, "\nMatrix corners written in this run, under {} unless left out: {}.", crate::matrix::LIB_DIR, names.join(", "));
@@ -799,6 +802,14 @@ fn parse_heldout_entries(text: &str) -> Result<HeldOutEntries> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_written_name_carries_its_flags_and_whether_it_is_left_out() {
+        assert_eq!(written_name("typ_1p20V_25C", "none", false), "typ_1p20V_25C");
+        assert_eq!(written_name("hot_highsupply", "extrapolated", false), "hot_highsupply (flagged extrapolated)");
+        assert_eq!(written_name("cold_lowsupply", "none", true), "cold_lowsupply (left out, under build/left_out)");
+        assert_eq!(written_name("hot_lowsupply", "extrapolated", true), "hot_lowsupply (flagged extrapolated; left out, under build/left_out)");
+    }
 
     #[test]
     fn a_partial_run_reports_under_build() {

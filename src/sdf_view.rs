@@ -907,8 +907,7 @@ pub fn corner_library(root: &Path, corner: &str) -> Result<PathBuf> {
     }
     let written = written_corners(root)?;
     let limits = crate::spec::read_limits(&root.join("signoff/vicorner.limits.toml"))?;
-    let matrix_names: Vec<String> = matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &limits)?.iter().flat_map(|m| m.corners.iter().map(|c| c.name.clone())).collect();
-    let left_out = crate::spec::read_left_out_corners(&root.join("spec/left_out.toml"), &limits, &matrix_names)?;
+    let left_out = crate::plan::read_left_out_corners(root, &limits, &matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &limits)?)?;
     if let Some(l) = left_out.iter().find(|l| l.name == corner) {
         bail!("corner {corner} is left out of the delivered libraries (spec/left_out.toml: {}), so no SDF is written at it", l.error);
     }

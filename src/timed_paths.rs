@@ -703,14 +703,13 @@ pub fn corners(s: &Setup, root: &Path, named: Option<&[String]>) -> Result<Vec<(
             out
         }
     };
-    let matrix = crate::matrix::read_matrix(&root.join(crate::matrix::MATRIX_FILE), &s.limits)?;
     let mut out = Vec::new();
     for name in names {
         let c = s
             .limits
             .corners
             .iter()
-            .chain(matrix.iter().flat_map(|m| m.corners.iter()))
+            .chain(s.matrix.iter().flat_map(|m| m.corners.iter()))
             .find(|c| c.name == name)
             .cloned()
             .with_context(|| format!("corner {name} is in neither the specification nor the matrix"))?;
@@ -731,18 +730,18 @@ pub fn every_gate_corner(s: &Setup) -> Vec<String> {
 }
 
 fn gate_corners(s: &Setup) -> impl Iterator<Item = &SpecCorner> {
-    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process) && s.left_out_corner(&c.name).is_none())
+    anchored_corners(s).filter(|c| s.left_out_corner(&c.name).is_none())
+}
+
+/// The corners of the specification whose process has anchors.
+fn anchored_corners(s: &Setup) -> impl Iterator<Item = &SpecCorner> {
+    s.limits.corners.iter().filter(|c| s.processes.iter().any(|p| p.process == c.process))
 }
 
 /// The corners of the specification, of processes with anchors, that spec/left_out.toml leaves
 /// out, each with its measured error: the gate does not judge them, and says so.
 pub fn left_out_corners(s: &Setup) -> Vec<(&SpecCorner, &str)> {
-    s.limits
-        .corners
-        .iter()
-        .filter(|c| s.processes.iter().any(|p| p.process == c.process))
-        .filter_map(|c| s.left_out_corner(&c.name).map(|l| (c, l.error.as_str())))
-        .collect()
+    anchored_corners(s).filter_map(|c| s.left_out_corner(&c.name).map(|l| (c, l.error.as_str()))).collect()
 }
 
 /// Where the report of a run at `judged` goes, and the gate corners it leaves out: reports/
@@ -974,22 +973,11 @@ mod tests {
         assert_eq!(left, [("cold_lowsupply", "-11.49 %")]);
     }
 
-    /// A project root under a temporary folder with the specification, the anchors, the matrix
-    /// and an empty spec/left_out.toml.
-    fn spec_root() -> tempfile::TempDir {
-        let d = tempfile::tempdir().unwrap();
-        for f in ["signoff/vicorner.limits.toml", "spec/matrix.toml"] {
-            std::fs::create_dir_all(d.path().join(f).parent().unwrap()).unwrap();
-            std::fs::copy(root().join(f), d.path().join(f)).unwrap();
-        }
-        d
-    }
-
     #[test]
     fn each_corner_is_judged_on_its_library_where_run_wrote_it() {
         let mut s = crate::plan::setup(&root()).unwrap();
         s.left_out_corners = vec![crate::spec::LeftOutCorner { name: "cold_lowsupply".into(), error: "-11.49 %".into() }];
-        let d = spec_root();
+        let d = tempfile::tempdir().unwrap();
         let r = d.path();
         let names = |v: &[&str]| -> Vec<String> { v.iter().map(|x| x.to_string()).collect() };
         let files = [

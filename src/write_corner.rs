@@ -374,7 +374,7 @@ pub fn left_out_cells(s: &Setup, lib: &LibraryModel, reasons: &[(String, String)
 pub fn place_library(s: &Setup, root: &Path, corner: &SpecCorner, lib: &mut LibraryModel) -> Result<PathBuf> {
     let name = corner.name.clone();
     let delivered = plan::delivered_file(root, &name);
-    let left_out = liberty::write::library_path(&root.join(liberty::write::LEFT_OUT_DIR), &name);
+    let left_out = plan::left_out_file(root, &name);
     let (path, other) = match s.left_out_at(corner) {
         Some(l) => {
             let error = l.error.split_whitespace().collect::<Vec<_>>().join(" ");

@@ -65,15 +65,13 @@ pub fn cached_root(root: &Path) {
 /// The library of `corner` that a command writes under `root`: under build/left_out when the
 /// root's spec/left_out.toml leaves the corner out, else under build/lib.
 pub fn library(root: &Path, corner: &str) -> PathBuf {
-    let listed = match std::fs::read_to_string(root.join("spec/left_out.toml")) {
-        Ok(text) => {
-            let t: toml::Table = text.parse().unwrap_or_else(|e| panic!("garbled {}/spec/left_out.toml: {e}", root.display()));
-            t.get("corner").and_then(|c| c.as_array()).is_some_and(|a| a.iter().any(|c| c.get("name").and_then(|n| n.as_str()) == Some(corner)))
-        }
-        Err(_) => false,
-    };
-    let dir = if listed { root.join(vicorner::liberty::write::LEFT_OUT_DIR) } else { vicorner::liberty::write::library_dir(root) };
-    vicorner::liberty::write::library_path(&dir, corner)
+    let limits = vicorner::spec::read_limits(&root.join("signoff/vicorner.limits.toml")).unwrap();
+    let matrix = vicorner::matrix::read_matrix(&root.join(vicorner::matrix::MATRIX_FILE), &limits).unwrap();
+    let left_out = vicorner::plan::read_left_out_corners(root, &limits, &matrix).unwrap();
+    match left_out.iter().any(|l| l.name == corner) {
+        true => vicorner::plan::left_out_file(root, corner),
+        false => vicorner::liberty::write::library_path(&vicorner::liberty::write::library_dir(root), corner),
+    }
 }
 
 /// The comment of a written library, from its second line.
