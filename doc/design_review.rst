@@ -462,9 +462,9 @@ must be within 10 % of ngspice. In the report "Timed paths" of commit cf1e469 (a
 run`` of every process; ff's corners are outside CI) the paths with three sg13g2_buf_8 inputs a
 net miss at cold_lowsupply, slow_1p08V_125C, hot_lowsupply and heldout_ss_1p14V_0C, the worst
 -11.49 % (receivers-3-light at cold_lowsupply). These four corners, and eleven ss corners of the
-matrix where the same paths miss (``vicorner check-paths --corners`` of every matrix corner, by
-hand), are left out of the delivered libraries with their errors (README, sections "Corners left
-out" and "Pin capacitance"). The worst of the other paths over the fourteen corners is -9.96 %
+matrix where the same paths miss (one run of ``vicorner check-paths --corners`` of every
+matrix corner, outside CI), are left out of the delivered libraries with their errors (README,
+sections "Corners left out" and "Pin capacitance"). The worst of the other paths over the fourteen corners is -9.96 %
 (receivers-2-light at cold_lowsupply), and of the ten shorter paths +7.92 % (b0-y1 at
 hot_highsupply).
 ``tests/timed_paths.rs`` checks a two-stage path against a hand sum of the written tables within

@@ -387,10 +387,11 @@ from the specification's range or that repeats a held-out corner. Note that sign
 the specification's corners, and tests/matrix.rs reads every matrix library with OpenSTA and
 Yosys.
 
-The timed paths are judged at the matrix corners by hand, not in CI. `vicorner check-paths
---corners` of all 36 matrix corners, on the libraries of `vicorner run` at commit cf1e469,
-found the paths with three sg13g2_buf_8 inputs a net past 10 % at eleven corners of ss. These
-are left out (spec/left_out.toml, with each figure), and their libraries go to build/left_out:
+CI does not judge the timed paths at the matrix corners. One run of `vicorner check-paths
+--corners` of all 36 matrix corners, on the libraries of `vicorner run` at commit cf1e469 (run
+outside CI on 8 cores, with no report committed), found the paths with three sg13g2_buf_8
+inputs a net past 10 % at eleven corners of ss. These are left out (spec/left_out.toml, with
+each figure), and their libraries go to build/left_out:
 
 | ss supply | left out at | largest and smallest miss (receivers-3-light, input rising) |
 |---|---|---|
