@@ -190,8 +190,9 @@ enum Cmd {
     /// delay within 10 % for both input edges. Writes reports/timed-paths.md when it judges
     /// the gate corners of every process, else build/reports/timed-paths.md.
     CheckPaths {
-        /// Corners, comma-separated (default: typ_1p20V_25C and the held-out corner of each
-        /// process built: heldout_tt_1p35V_60C, heldout_ss_1p26V_85C and, with ff, heldout_ff_1p44V_100C).
+        /// Corners, comma-separated, of the specification or the matrix (default: every corner of
+        /// the specification of each process that the last `vicorner run` built, less those that
+        /// spec/left_out.toml leaves out).
         #[arg(long, value_delimiter = ',')]
         corners: Option<Vec<String>>,
         /// ngspice processes at a time (default: the cores).
