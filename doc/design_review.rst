@@ -542,3 +542,7 @@ Faults found after landing
        (check-paths, 1ad6400).
      - Unmended, as no share pair, receiver model or ramp shape holds them and the load gate.
        The four missing corners and eleven matrix corners are left out.
+   * - Paths with four sg13g2_buf_8 or ten sg13g2_a22oi_1 inputs a net ran up to 14.51 %
+       fast at every corner (check-paths, 46a0a93).
+     - Unmended, not gated: leaving every corner out leaves signoff's kit comparison no
+       library. The README states the miss.

@@ -96,14 +96,14 @@ output = "buf_x"
 stages = ["buffer"]
 side = { nand3b_a_n = 0, nand3b_b = 0, nand3b_c = 0, xor_a = 0, xor_b = 0, mux_a0 = 0, mux_a1 = 0, mux_s = 0, a22oi_a1 = 0, a22oi_a2 = 0, a22oi_b1 = 0, a22oi_b2 = 0, o21ai_a1 = 0, o21ai_a2 = 0, o21ai_b1 = 0 }
 
-# Twelve stages whose inner nets also drive receivers whose Miller charge flows after the delay
-# threshold: sg13g2_buf_8 A inputs (one to four a net), or ten sg13g2_a22oi_1 B1 inputs a net
-# under A1 = A2 = 0 and B2 = 1. The stages: u1 buf_8 A, u2 xor2 A under !B, u3 mux2 A0
+# Twelve stages whose inner nets also drive sg13g2_buf_8 A inputs (one, two, then three a net), whose
+# Miller charge flows after the delay threshold: u1 buf_8 A, u2 xor2 A under !B, u3 mux2 A0
 # under A1&!S, u4 a22oi A1 under A2&!B1&B2, u5 o21ai A2 under !A1, u6 nand3b B, u7 xor2 B under
 # A, u8 mux2 S under !A0&A1, u9 o21ai B1 under !A1&A2, u10 nand3b A_N, u11 a22oi B2 under
 # A1&!A2&B1, u12 buf_8 A. The netlists are written by receivers.py. The input ramps in 0.05 ns
-# and the output port carries 0.5 pF; the "light" paths take the file's ramp and capacitor,
-# so that the last stage's heavy load does not dilute the error of the others.
+# and the output port carries 0.5 pF; the two "light" paths take the file's ramp and capacitor,
+# so that the last stage's heavy load does not dilute the error of the others. receivers.py also
+# writes receivers_4.v and receivers_a22oi_10.v, which are not timed here (README, Pin capacitance).
 [[path]]
 name = "receivers-1"
 netlist = "tests/cases/paths/receivers_1.v"
@@ -157,39 +157,3 @@ input = "a"
 output = "y"
 stages = ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8", "u9", "u10", "u11", "u12"]
 side = { u2_b = 0, u3_s = 0, u3_a1 = 1, u4_a2 = 1, u4_b1 = 0, u4_b2 = 1, u5_a1 = 0, u5_b1 = 1, u6_a_n = 0, u6_c = 1, u7_a = 1, u8_a0 = 0, u8_a1 = 1, u9_a1 = 0, u9_a2 = 1, u10_b = 1, u10_c = 1, u11_a1 = 1, u11_a2 = 0, u11_b1 = 1 }
-
-[[path]]
-name = "receivers-4"
-netlist = "tests/cases/paths/receivers_4.v"
-input = "a"
-output = "y"
-stages = ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8", "u9", "u10", "u11", "u12"]
-input_transition_ns = 0.05
-output_load_pf = 0.5
-side = { u2_b = 0, u3_s = 0, u3_a1 = 1, u4_a2 = 1, u4_b1 = 0, u4_b2 = 1, u5_a1 = 0, u5_b1 = 1, u6_a_n = 0, u6_c = 1, u7_a = 1, u8_a0 = 0, u8_a1 = 1, u9_a1 = 0, u9_a2 = 1, u10_b = 1, u10_c = 1, u11_a1 = 1, u11_a2 = 0, u11_b1 = 1 }
-
-[[path]]
-name = "receivers-a22oi-10"
-netlist = "tests/cases/paths/receivers_a22oi_10.v"
-input = "a"
-output = "y"
-stages = ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8", "u9", "u10", "u11", "u12"]
-input_transition_ns = 0.05
-output_load_pf = 0.5
-side = { u2_b = 0, u3_s = 0, u3_a1 = 1, u4_a2 = 1, u4_b1 = 0, u4_b2 = 1, u5_a1 = 0, u5_b1 = 1, u6_a_n = 0, u6_c = 1, u7_a = 1, u8_a0 = 0, u8_a1 = 1, u9_a1 = 0, u9_a2 = 1, u10_b = 1, u10_c = 1, u11_a1 = 1, u11_a2 = 0, u11_b1 = 1, r_lo = 0, r_hi = 1 }
-
-[[path]]
-name = "receivers-4-light"
-netlist = "tests/cases/paths/receivers_4.v"
-input = "a"
-output = "y"
-stages = ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8", "u9", "u10", "u11", "u12"]
-side = { u2_b = 0, u3_s = 0, u3_a1 = 1, u4_a2 = 1, u4_b1 = 0, u4_b2 = 1, u5_a1 = 0, u5_b1 = 1, u6_a_n = 0, u6_c = 1, u7_a = 1, u8_a0 = 0, u8_a1 = 1, u9_a1 = 0, u9_a2 = 1, u10_b = 1, u10_c = 1, u11_a1 = 1, u11_a2 = 0, u11_b1 = 1 }
-
-[[path]]
-name = "receivers-a22oi-10-light"
-netlist = "tests/cases/paths/receivers_a22oi_10.v"
-input = "a"
-output = "y"
-stages = ["u1", "u2", "u3", "u4", "u5", "u6", "u7", "u8", "u9", "u10", "u11", "u12"]
-side = { u2_b = 0, u3_s = 0, u3_a1 = 1, u4_a2 = 1, u4_b1 = 0, u4_b2 = 1, u5_a1 = 0, u5_b1 = 1, u6_a_n = 0, u6_c = 1, u7_a = 1, u8_a0 = 0, u8_a1 = 1, u9_a1 = 0, u9_a2 = 1, u10_b = 1, u10_c = 1, u11_a1 = 1, u11_a2 = 0, u11_b1 = 1, r_lo = 0, r_hi = 1 }

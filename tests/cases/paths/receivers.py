@@ -3,10 +3,12 @@
 receivers with open outputs:
 - receivers_1.v to receivers_4.v: the A input of one to four sg13g2_buf_8;
 - receivers_a22oi_10.v: the B1 input of ten sg13g2_a22oi_1, with A1 and A2 on the port r_lo
-  and B2 on the port r_hi (tests/cases/paths/paths.toml gives them 0 and 1).
+  and B2 on the port r_hi, which a path on it holds at 0 and 1.
 
 Every side input of a stage is a port of its own, so that tests/cases/paths/paths.toml gives it
-a level. Run from anywhere: python3 tests/cases/paths/receivers.py
+a level. paths.toml times receivers_1.v to receivers_3.v; receivers_4.v and receivers_a22oi_10.v
+are the nets on which whole timed paths miss 10 % at every corner (README, Pin capacitance).
+Run from anywhere: python3 tests/cases/paths/receivers.py
 """
 import os
 
