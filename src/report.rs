@@ -454,11 +454,6 @@ pub fn worst_by_corner(rows: &[(HeldOutEntry, Basis)]) -> Vec<CornerWorst<'_>> {
     v
 }
 
-/// reports/simulations.md: the planned simulations of the whole specification's cold run next
-/// to a full grid at each of its corners, the count against the plan's, this run's simulations
-/// next to a full grid at every written corner (the matrix included), and the CPU time at the
-/// cost a point of each process.
-#[allow(clippy::too_many_arguments)]
 /// A written corner's name as the run and the report "Simulations used" list it, with its flags
 /// (`flags`, "none" for none) and whether it is left out under build/left_out.
 pub fn written_name(name: &str, flags: &str, left_out: bool) -> String {
@@ -472,6 +467,11 @@ pub fn written_name(name: &str, flags: &str, left_out: bool) -> String {
     if notes.is_empty() { name.to_string() } else { format!("{name} ({})", notes.join("; ")) }
 }
 
+/// reports/simulations.md: the planned simulations of the whole specification's cold run next
+/// to a full grid at each of its corners, the count against the plan's, this run's simulations
+/// next to a full grid at every written corner (the matrix included), and the CPU time at the
+/// cost a point of each process.
+#[allow(clippy::too_many_arguments)]
 pub fn simulations_markdown(
     s: &Setup,
     counts: &[ProcessCount],
