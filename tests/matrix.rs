@@ -27,11 +27,11 @@ fn built(s: &Setup, process: &str) -> bool {
 fn matrix_libraries() -> Vec<(SpecCorner, PathBuf)> {
     let root = project();
     let s = vicorner::plan::setup(root).unwrap();
-    let m = matrix::read_matrix(&root.join(matrix::MATRIX_FILE), &s.limits).unwrap();
     let dir = root.join(matrix::LIB_DIR);
     assert!(dir.is_dir(), "no {}: vicorner run writes it", dir.display());
 
-    let every: Vec<(SpecCorner, PathBuf)> = m
+    let every: Vec<(SpecCorner, PathBuf)> = s
+        .matrix
         .iter()
         .filter(|p| s.processes.iter().any(|a| a.process == p.process) && built(&s, &p.process))
         .flat_map(|p| p.corners.iter())
